@@ -1,0 +1,79 @@
+Design review
+=============
+
+The plan was reviewed before any design work, by reading and by hand calculation. This table follows each finding of that review, "Design review of the plan", to the fix in the design and to the test or run that shows it. A row whose test is not built yet says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - R1
+     - The pair and the trim DAC had no body ties. The kit's DRC flags n+ Activ more than 20 µm from a pSD tie (LU.b) and LVS sees floating bulks, so CI would fail from the first landing.
+     - high
+     - Every command draws the ties of its own devices. ``pair`` surrounds its row with a closed p+ tie ring on Metal1, which is also the vss port and the rail of the dummies.
+     - ``signoff run signoff/fdota.toml`` in CI, where drc and lvs pass on pair_in by itself. The cargo test ``no_nmos_activ_is_far_from_the_ring`` bounds the distance for m = 16. trim_dac is not built yet.
+   * - R2
+     - CI was budgeted on 8 cores. On 2 cores the simulations alone would pass the 60-minute limit once fdota is laid out.
+     - high
+     - The budget is kept in core-minutes for 2 cores. Extraction is "c". Fault copies reuse the cached PCells.
+     - .ci/run prints the wall time of each stage. The two-core run of each step is recorded in its report (doc/reports/). The start-up transients and fault copies are not built yet.
+   * - R3
+     - cmloop had no operating point after the break, and with "rc" an edit keyed on cmc alone moves only some of the gates.
+     - high
+     - The servo feeds the capacitor side of the break. The edit moves every gate on cmc and cmc__* and fails unless the moved width is M10 plus M11.
+     - Not built yet: the netlist edit's tests and cmloop at three corners come with the benches.
+   * - R4
+     - Device look-ups such as @m...[gm] inside a sign-off deck void the run once the netlist is extracted.
+     - high
+     - No deck that signoff runs reads a device by name. Cross-checks run through ``signoff sim ... --schematic``.
+     - Not built yet: the test that scans the decks comes with the first bench.
+   * - R5
+     - The trim step follows gm1, so at ff the trim range shrinks to about ±2σ, and the search as planned leaves a whole step.
+     - high
+     - Codes c and c+1 are both run and the better kept. The sizing records Δ at every corner and sizes σ to 1.5 mV or less.
+     - Not built yet: the sizing report and the 40-sample runs at three corners.
+   * - R6
+     - The msb_half_units fault is caught only when three of 40 samples fall in its window.
+     - medium
+     - The design is not weakened to catch it. The sizing predicts the count, and an uncaught fault stays on the open list with its count.
+     - Not built yet: the schematic Monte Carlo with and without the fault.
+   * - R7
+     - Input noise at 10 kHz came to about 53 nV/√Hz against 30, with a 32 µm² pair.
+     - medium
+     - The pair grows to 8u/1u, m = 16, with the non-dominant poles rechecked.
+     - Not built yet: the noise bench and its comparison with the estimate from the .op.
+   * - R8
+     - Four one-unit groups cannot share a centroid, and cap_cmim's terminals were out of the router's reach.
+     - high
+     - ``capa`` splits each capacitor into two half units. Terminals come from each PCell's own pin layers. Via stacks reach from Cont to TopVia1.
+     - Not built yet: the centroid check with its one-unit case, and drc and lvs on cmfb_caps.
+   * - R9
+     - The crossing study read only supply current, which the mirrors hold even when a device leaves saturation.
+     - medium
+     - op also prints the DC gain from two .op points. The study runs op, loop and a 10-seed trim at each crossing.
+     - Not built yet: the crossing study.
+
+Second review
+-------------
+
+A second reading of the plan and the specification found the case below. Nothing was simulated for it, because the block does not exist yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - S1
+     - Only the step bench runs the real switched-capacitor CMFB, and its figures feed stretch rows only. A slip that charges Cs to the wrong reference shifts the output common mode by about 1 V, and every binding row still passes, because the ideal servo sets cmc in the other benches. A pair current below the one that vbn_ref assumes leaves a smaller shift unseen too.
+     - high
+     - The clocked bench prints the output common-mode error against vcm after 20 clock periods, from cmc at 0 V and at vdd, at trim codes 0 and 31. A project goal holds each printed value to at most 10 mV at every corner.
+     - Not built yet: the step bench. The rule stands in this row and under the open row stretch:slew until the bench exists.

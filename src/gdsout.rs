@@ -1,0 +1,75 @@
+//! The GDS of a cell: its leaves as they came from the cache, placed, with the drawn shapes and port labels.
+
+use std::collections::BTreeMap;
+
+use anyhow::Result;
+use gds21::{GdsBoundary, GdsElement, GdsLibrary, GdsPoint, GdsStruct, GdsStructRef, GdsTextElem};
+
+use crate::geom::Rect;
+use crate::layers::{self, Layer};
+use crate::leaf::Leaf;
+use crate::placement::Placement;
+
+fn boundary(layer: Layer, r: &Rect) -> GdsElement {
+    GdsElement::GdsBoundary(GdsBoundary {
+        layer: layer.number,
+        datatype: layer.datatype,
+        xy: GdsPoint::vec(&[
+            (r.x0, r.y0),
+            (r.x1, r.y0),
+            (r.x1, r.y1),
+            (r.x0, r.y1),
+            (r.x0, r.y0),
+        ]),
+        ..Default::default()
+    })
+}
+
+fn label(layer: Layer, text: &str, x: i32, y: i32) -> GdsElement {
+    GdsElement::GdsTextElem(GdsTextElem {
+        string: text.to_string(),
+        layer: layer.number,
+        texttype: layer.datatype,
+        xy: GdsPoint::new(x, y),
+        ..Default::default()
+    })
+}
+
+pub fn library(placement: &Placement, leaves: &[&Leaf]) -> Result<GdsLibrary> {
+    let mut library = GdsLibrary::new("pattern_tiler");
+    let by_name: BTreeMap<String, &Leaf> = leaves.iter().map(|l| (l.key.cell_name(), *l)).collect();
+    for leaf in by_name.values() {
+        library.structs.push(leaf.cell.clone());
+    }
+
+    let mut top = GdsStruct::new(placement.cell.clone());
+    for unit in &placement.units {
+        anyhow::ensure!(
+            by_name.contains_key(&unit.leaf),
+            "no leaf {} for unit {}",
+            unit.leaf,
+            unit.name
+        );
+        top.elems.push(GdsElement::GdsStructRef(GdsStructRef {
+            name: unit.leaf.clone(),
+            xy: GdsPoint::new(unit.x, unit.y),
+            ..Default::default()
+        }));
+    }
+    for shape in &placement.shapes {
+        top.elems
+            .push(boundary(layers::by_name(&shape.layer)?, &shape.rect));
+    }
+    for port in &placement.ports {
+        let pin = layers::pin_of(layers::by_name(&port.layer)?)?;
+        top.elems.push(boundary(pin, &port.rect));
+        top.elems.push(label(
+            pin,
+            &port.name,
+            port.rect.center_x(),
+            port.rect.center_y(),
+        ));
+    }
+    library.structs.push(top);
+    Ok(library)
+}

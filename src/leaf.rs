@@ -1,0 +1,308 @@
+//! Leaf devices drawn by the kit's SG13_dev PCells in KLayout, cached under build/cache.
+
+use std::collections::BTreeMap;
+use std::env;
+use std::fs;
+use std::path::{Path, PathBuf};
+use std::process::Command;
+
+use anyhow::{Context, Result, anyhow, bail};
+use gds21::{GdsElement, GdsLibrary, GdsStruct};
+use sha2::{Digest, Sha256};
+
+use crate::device::Device;
+use crate::geom::{Rect, bounding};
+use crate::layers::{self, Layer};
+use crate::units::format_length;
+
+const DRAW_SCRIPT: &str = include_str!("../scripts/draw_pcell.py");
+
+/// The process kit under $PDK_ROOT, with a fingerprint of its PCell code.
+pub struct Kit {
+    pub klayout_path: PathBuf,
+    pub version: String,
+}
+
+impl Kit {
+    pub fn from_env() -> Result<Kit> {
+        let root = env::var_os("PDK_ROOT")
+            .ok_or_else(|| anyhow!("PDK_ROOT is not set; it must hold ihp-sg13g2"))?;
+        Kit::at(&PathBuf::from(root).join("ihp-sg13g2"))
+    }
+
+    pub fn at(kit: &Path) -> Result<Kit> {
+        let klayout_path = kit.join("libs.tech/klayout");
+        let pcells = klayout_path.join("python/sg13g2_pycell_lib");
+        if !pcells.is_dir() {
+            bail!("the kit has no PCell library at {}", pcells.display());
+        }
+        let mut files = Vec::new();
+        collect_files(&pcells, &mut files)?;
+        files.sort();
+        let mut hash = Sha256::new();
+        for file in &files {
+            hash.update(
+                file.strip_prefix(&pcells)
+                    .unwrap_or(file)
+                    .to_string_lossy()
+                    .as_bytes(),
+            );
+            hash.update(fs::read(file).with_context(|| format!("reading {}", file.display()))?);
+        }
+        Ok(Kit {
+            klayout_path,
+            version: hex(&hash.finalize())[..16].to_string(),
+        })
+    }
+}
+
+fn collect_files(dir: &Path, found: &mut Vec<PathBuf>) -> Result<()> {
+    for entry in fs::read_dir(dir).with_context(|| format!("reading {}", dir.display()))? {
+        let path = entry?.path();
+        if path.is_dir() {
+            if path.file_name().is_some_and(|n| n != "__pycache__") {
+                collect_files(&path, found)?;
+            }
+        } else if path.extension().is_some_and(|e| e == "py" || e == "json") {
+            found.push(path);
+        }
+    }
+    Ok(())
+}
+
+fn hex(bytes: &[u8]) -> String {
+    bytes.iter().map(|b| format!("{b:02x}")).collect()
+}
+
+/// One transistor leaf: a device at one size, one gate finger.
+#[derive(Clone, Debug, PartialEq, Eq, PartialOrd, Ord)]
+pub struct LeafKey {
+    pub pcell: &'static str,
+    pub params: BTreeMap<&'static str, String>,
+}
+
+impl LeafKey {
+    pub fn mos(device: &Device, w: i32, l: i32) -> LeafKey {
+        let mut params = BTreeMap::new();
+        params.insert("w", format_length(w));
+        params.insert("l", format_length(l));
+        params.insert("ng", "1".to_string());
+        LeafKey {
+            pcell: device.pcell,
+            params,
+        }
+    }
+
+    /// Cell name of the leaf in every GDS that places it.
+    pub fn cell_name(&self) -> String {
+        let mut name = self.pcell.to_string();
+        for (key, value) in &self.params {
+            name.push_str(&format!("_{key}{}", value.replace('.', "p")));
+        }
+        name
+    }
+
+    fn params_text(&self) -> String {
+        self.params
+            .iter()
+            .map(|(k, v)| format!("{k}={v}"))
+            .collect::<Vec<_>>()
+            .join(";")
+    }
+}
+
+/// A cached leaf with the terminal shapes taken from the PCell's pin layers.
+#[derive(Clone, Debug)]
+pub struct Leaf {
+    pub key: LeafKey,
+    pub cell: GdsStruct,
+    pub bbox: Rect,
+    pub activ: Rect,
+    pub gate: Rect,
+    pub source: Rect,
+    pub drain: Rect,
+    pub thick_oxide: Option<Rect>,
+}
+
+/// Cache folder and kit, shared by every leaf that a command draws.
+pub struct LeafCache {
+    pub folder: PathBuf,
+    pub kit: Kit,
+}
+
+impl LeafCache {
+    pub fn new(folder: &Path, kit: Kit) -> LeafCache {
+        LeafCache {
+            folder: folder.to_path_buf(),
+            kit,
+        }
+    }
+
+    fn path_of(&self, key: &LeafKey) -> PathBuf {
+        let mut hash = Sha256::new();
+        hash.update(key.cell_name().as_bytes());
+        hash.update(key.params_text().as_bytes());
+        hash.update(self.kit.version.as_bytes());
+        hash.update(DRAW_SCRIPT.as_bytes());
+        let digest = hex(&hash.finalize());
+        self.folder
+            .join(format!("{}-{}.gds", key.cell_name(), &digest[..16]))
+    }
+
+    /// The leaf, drawn by KLayout unless the cache already holds it.
+    pub fn get(&self, key: &LeafKey) -> Result<Leaf> {
+        let path = self.path_of(key);
+        if !path.is_file() {
+            self.draw(key, &path)?;
+        }
+        read_leaf(key, &path)
+    }
+
+    fn draw(&self, key: &LeafKey, path: &Path) -> Result<()> {
+        let klayout = find_on_path("klayout")
+            .ok_or_else(|| anyhow!("klayout is not on PATH; it draws the kit's PCells"))?;
+        fs::create_dir_all(&self.folder)
+            .with_context(|| format!("creating the leaf cache {}", self.folder.display()))?;
+        let stem = format!(".drawing-{}-{}", std::process::id(), key.cell_name());
+        let script = self.folder.join(format!("{stem}.py"));
+        let partial = self.folder.join(format!("{stem}.gds"));
+        fs::write(&script, DRAW_SCRIPT)?;
+        let output = Command::new(klayout)
+            .env("KLAYOUT_PATH", &self.kit.klayout_path)
+            .arg("-zz")
+            .arg("-r")
+            .arg(&script)
+            .args(["-rd", &format!("pcell={}", key.pcell)])
+            .args(["-rd", &format!("params={}", key.params_text())])
+            .args(["-rd", &format!("cell={}", key.cell_name())])
+            .arg("-rd")
+            .arg(format!("out={}", partial.display()))
+            .output()
+            .context("starting klayout")?;
+        let _ = fs::remove_file(&script);
+        let said = String::from_utf8_lossy(&output.stderr);
+        let said = said
+            .lines()
+            .find(|l| l.starts_with("draw_pcell:"))
+            .unwrap_or("")
+            .trim_start_matches("draw_pcell: ");
+        if !output.status.success() || !partial.is_file() {
+            let _ = fs::remove_file(&partial);
+            if said.is_empty() {
+                bail!(
+                    "klayout failed to draw {} ({})",
+                    key.cell_name(),
+                    output.status
+                );
+            }
+            bail!("klayout failed to draw {}: {said}", key.cell_name());
+        }
+        fs::rename(&partial, path)
+            .with_context(|| format!("moving the leaf to {}", path.display()))?;
+        Ok(())
+    }
+}
+
+pub fn find_on_path(program: &str) -> Option<PathBuf> {
+    let paths = env::var_os("PATH")?;
+    env::split_paths(&paths)
+        .map(|dir| dir.join(program))
+        .find(|candidate| is_executable(candidate))
+}
+
+fn is_executable(path: &Path) -> bool {
+    use std::os::unix::fs::PermissionsExt;
+    fs::metadata(path)
+        .map(|m| m.is_file() && m.permissions().mode() & 0o111 != 0)
+        .unwrap_or(false)
+}
+
+fn rect_of(points: &[gds21::GdsPoint]) -> Option<Rect> {
+    let xs: Vec<i32> = points.iter().map(|p| p.x).collect();
+    let ys: Vec<i32> = points.iter().map(|p| p.y).collect();
+    let r = Rect::new(
+        *xs.iter().min()?,
+        *ys.iter().min()?,
+        *xs.iter().max()?,
+        *ys.iter().max()?,
+    );
+    let corners_only = points
+        .iter()
+        .all(|p| (p.x == r.x0 || p.x == r.x1) && (p.y == r.y0 || p.y == r.y1));
+    corners_only.then_some(r)
+}
+
+fn shapes_on(cell: &GdsStruct, layer: Layer) -> Vec<Rect> {
+    cell.elems
+        .iter()
+        .filter_map(|e| match e {
+            GdsElement::GdsBoundary(b)
+                if b.layer == layer.number && b.datatype == layer.datatype =>
+            {
+                rect_of(&b.xy)
+            }
+            _ => None,
+        })
+        .collect()
+}
+
+pub fn read_leaf(key: &LeafKey, path: &Path) -> Result<Leaf> {
+    let name = key.cell_name();
+    let library = GdsLibrary::load(path)
+        .map_err(|e| anyhow!("cannot read the leaf {}: {e:?}", path.display()))?;
+    let cell = library
+        .structs
+        .into_iter()
+        .find(|s| s.name == name)
+        .ok_or_else(|| anyhow!("the leaf {} holds no cell {name}", path.display()))?;
+    let everything: Vec<Rect> = cell
+        .elems
+        .iter()
+        .filter_map(|e| match e {
+            GdsElement::GdsBoundary(b) => rect_of(&b.xy).or_else(|| {
+                let r = Rect::new(
+                    b.xy.iter().map(|p| p.x).min()?,
+                    b.xy.iter().map(|p| p.y).min()?,
+                    b.xy.iter().map(|p| p.x).max()?,
+                    b.xy.iter().map(|p| p.y).max()?,
+                );
+                Some(r)
+            }),
+            _ => None,
+        })
+        .collect();
+    let bbox = bounding(&everything).ok_or_else(|| {
+        anyhow!(
+            "the PCell {} drew nothing for {}",
+            key.pcell,
+            key.params_text()
+        )
+    })?;
+    let activ = shapes_on(&cell, layers::ACTIV)
+        .into_iter()
+        .max_by_key(|r| r.area());
+    let gates = shapes_on(&cell, layers::GATPOLY_PIN);
+    let mut metal_pins = shapes_on(&cell, layers::METAL1_PIN);
+    metal_pins.sort_by_key(|r| r.x0);
+    let (Some(activ), [gate], [source, drain]) = (activ, gates.as_slice(), metal_pins.as_slice())
+    else {
+        bail!(
+            "the PCell {} for {} has {} gate pins and {} Metal1 pins; one gate and two Metal1 pins were expected",
+            key.pcell,
+            key.params_text(),
+            gates.len(),
+            metal_pins.len()
+        );
+    };
+    let thick_oxide = bounding(&shapes_on(&cell, layers::THICKGATEOX));
+    Ok(Leaf {
+        key: key.clone(),
+        bbox,
+        activ,
+        gate: *gate,
+        source: *source,
+        drain: *drain,
+        thick_oxide,
+        cell,
+    })
+}

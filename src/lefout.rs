@@ -1,0 +1,86 @@
+//! The LEF abstract of a cell: its ports as pins and the rest of its metal as obstructions.
+
+use std::collections::BTreeMap;
+
+use anyhow::{Result, anyhow};
+use lef21::{
+    LefDecimal, LefGeometry, LefLayerGeometries, LefLibrary, LefMacro, LefMacroClass, LefPin,
+    LefPinDirection, LefPinUse, LefPoint, LefPort, LefShape,
+};
+
+use crate::geom::{Rect, bounding};
+use crate::layers;
+use crate::placement::{Placement, PortUse};
+
+fn um(nm: i32) -> LefDecimal {
+    LefDecimal::new(nm as i64, 3).normalize()
+}
+
+fn rect(r: &Rect) -> LefGeometry {
+    LefGeometry::Shape(LefShape::Rect(
+        LefPoint::new(um(r.x0), um(r.y0)),
+        LefPoint::new(um(r.x1), um(r.y1)),
+    ))
+}
+
+fn on_layer(name: &str, rects: &[Rect]) -> LefLayerGeometries {
+    LefLayerGeometries {
+        layer_name: name.to_string(),
+        geometries: rects.iter().map(rect).collect(),
+        ..Default::default()
+    }
+}
+
+pub fn abstract_text(placement: &Placement) -> Result<String> {
+    let mut cell = LefMacro::new(placement.cell.clone());
+    cell.class = Some(LefMacroClass::Block { tp: None });
+    cell.origin = Some(LefPoint::new(um(0), um(0)));
+    cell.size = Some((um(placement.bbox.width()), um(placement.bbox.height())));
+
+    for port in &placement.ports {
+        let layer = layers::by_name(&port.layer)?
+            .lef
+            .ok_or_else(|| anyhow!("port {} is not on a metal", port.name))?;
+        let mut pin = LefPin {
+            name: port.name.clone(),
+            ..Default::default()
+        };
+        pin.direction = Some(LefPinDirection::Inout);
+        pin.use_ = Some(match port.usage {
+            PortUse::Signal => LefPinUse::Signal,
+            PortUse::Ground => LefPinUse::Ground,
+            PortUse::Power => LefPinUse::Power,
+        });
+        pin.ports = vec![LefPort {
+            layers: vec![on_layer(layer, &[port.rect])],
+            ..Default::default()
+        }];
+        cell.pins.push(pin);
+    }
+
+    // One obstruction per metal over the extent of its shapes that are not pins
+    let mut inner: BTreeMap<&str, Vec<Rect>> = BTreeMap::new();
+    for shape in &placement.shapes {
+        let layer = layers::by_name(&shape.layer)?;
+        let Some(metal) = layer.lef else { continue };
+        if !placement
+            .ports
+            .iter()
+            .any(|p| p.layer == shape.layer && p.rect.contains(&shape.rect))
+        {
+            inner.entry(metal).or_default().push(shape.rect);
+        }
+    }
+    for (metal, rects) in &inner {
+        if let Some(extent) = bounding(rects) {
+            cell.obs.push(on_layer(metal, &[extent]));
+        }
+    }
+
+    let mut library = LefLibrary::new();
+    library.version = Some(LefDecimal::new(58, 1));
+    library.macros.push(cell);
+    library
+        .to_string()
+        .map_err(|e| anyhow!("writing the LEF: {e:?}"))
+}

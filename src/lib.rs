@@ -1,0 +1,13 @@
+pub mod device;
+pub mod gdsout;
+pub mod geom;
+pub mod layers;
+pub mod leaf;
+pub mod lefout;
+pub mod output;
+pub mod pair;
+pub mod pattern;
+pub mod placement;
+pub mod rules;
+pub mod spice;
+pub mod units;

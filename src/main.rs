@@ -1,0 +1,125 @@
+use std::path::{Path, PathBuf};
+use std::process::ExitCode;
+
+use anyhow::{Context, Result};
+use clap::{Args, Parser, Subcommand};
+
+use pattern_tiler::leaf::{Kit, LeafCache, LeafKey};
+use pattern_tiler::output::{self, Staged};
+use pattern_tiler::{device, gdsout, lefout, pair, pattern, spice, units};
+
+#[derive(Parser)]
+#[command(
+    name = "pattern-tiler",
+    version,
+    about = "Tiles matched analog layout for IHP SG13G2 from the kit's PCells"
+)]
+struct Cli {
+    /// Folder of cached leaf cells
+    #[arg(long, global = true, default_value = "build/cache")]
+    cache: PathBuf,
+    #[command(subcommand)]
+    command: Command,
+}
+
+#[derive(Subcommand)]
+enum Command {
+    /// A matched pair in one row with end dummies and a body tie ring
+    Pair(PairArgs),
+}
+
+#[derive(Args)]
+struct PairArgs {
+    /// Device model, such as sg13_hv_nmos
+    #[arg(long)]
+    dev: String,
+    /// Width of one unit, such as 8u
+    #[arg(long)]
+    w: String,
+    /// Gate length, such as 1u
+    #[arg(long)]
+    l: String,
+    /// Units per side
+    #[arg(long)]
+    m: usize,
+    /// Unit order, ABBA or BAAB
+    #[arg(long)]
+    pattern: String,
+    /// Dummy units at each end of the row
+    #[arg(long, default_value_t = 1)]
+    dummies: usize,
+    /// Output folder; its name is the cell's name
+    #[arg(short = 'o', long)]
+    out: PathBuf,
+}
+
+fn cell_name(out: &Path) -> Result<String> {
+    let name = out.file_name().and_then(|n| n.to_str()).unwrap_or("");
+    let valid = !name.is_empty()
+        && name.chars().all(|c| c.is_ascii_alphanumeric() || c == '_')
+        && !name.starts_with(|c: char| c.is_ascii_digit());
+    anyhow::ensure!(
+        valid,
+        "the output folder's name '{name}' is not a valid cell name (letters, digits and _)"
+    );
+    Ok(name.to_string())
+}
+
+fn run_pair(cache: &Path, args: &PairArgs, command: String) -> Result<()> {
+    let device = device::lookup(&args.dev)?;
+    let w = units::parse_length(&args.w).context("--w")?;
+    let l = units::parse_length(&args.l).context("--l")?;
+    device.check_size(w, l)?;
+    pattern::pair_row(&args.pattern, args.m)?;
+    let cell = cell_name(&args.out)?;
+    output::check_target(&args.out)?;
+
+    let kit = Kit::from_env()?;
+    let kit_version = kit.version.clone();
+    let cache = LeafCache::new(cache, kit);
+    let leaf = cache.get(&LeafKey::mos(&device, w, l))?;
+    let spec = pair::PairSpec {
+        cell: cell.clone(),
+        device,
+        w,
+        l,
+        m: args.m,
+        pattern: args.pattern.clone(),
+        dummies: args.dummies,
+        command,
+        kit_version,
+    };
+    let placement = pair::build(&spec, &leaf)?;
+
+    let staged = Staged::new(&args.out)?;
+    staged.write(
+        "placement.json",
+        serde_json::to_string_pretty(&placement)? + "\n",
+    )?;
+    staged.write(&format!("{cell}.spice"), spice::subcircuit(&placement))?;
+    staged.write(&format!("{cell}.lef"), lefout::abstract_text(&placement)?)?;
+    let gds = gdsout::library(&placement, &[&leaf])?;
+    let gds_path = staged.dir.join(format!("{cell}.gds"));
+    gds.save(&gds_path)
+        .map_err(|e| anyhow::anyhow!("writing {}: {e:?}", gds_path.display()))?;
+    staged.commit()
+}
+
+fn main() -> ExitCode {
+    let cli = Cli::parse();
+    let words: Vec<String> = std::env::args().skip(1).collect();
+    let result = match &cli.command {
+        Command::Pair(args) => run_pair(
+            &cli.cache,
+            args,
+            format!("pattern-tiler {}", words.join(" ")),
+        ),
+    };
+    match result {
+        Ok(()) => ExitCode::SUCCESS,
+        Err(error) => {
+            eprintln!("pattern-tiler: {error:#}");
+            ExitCode::FAILURE
+        }
+    }
+}

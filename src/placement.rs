@@ -1,0 +1,115 @@
+//! The placement description: one record that the netlister, the GDS writer and the LEF writer all read.
+
+use std::collections::BTreeMap;
+
+use serde::{Deserialize, Serialize};
+
+use crate::geom::{Rect, bounding};
+
+#[derive(Clone, Debug, PartialEq, Eq, Serialize, Deserialize)]
+pub struct Terminals {
+    pub d: String,
+    pub g: String,
+    pub s: String,
+    pub b: String,
+}
+
+#[derive(Clone, Debug, Serialize, Deserialize)]
+pub struct Unit {
+    pub name: String,
+    pub group: String, // "A", "B", or "dummy"
+    pub model: String,
+    pub leaf: String, // cell name of the cached leaf
+    pub w: i32,
+    pub l: i32,
+    pub column: usize,
+    pub row: usize,
+    pub x: i32,
+    pub y: i32,
+    pub nets: Terminals,
+}
+
+#[derive(Clone, Debug, Serialize, Deserialize)]
+pub struct Shape {
+    pub layer: String,
+    pub rect: Rect,
+    #[serde(skip_serializing_if = "Option::is_none", default)]
+    pub net: Option<String>,
+}
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq, Serialize, Deserialize)]
+#[serde(rename_all = "lowercase")]
+pub enum PortUse {
+    Signal,
+    Ground,
+    Power,
+}
+
+#[derive(Clone, Debug, Serialize, Deserialize)]
+pub struct Port {
+    pub name: String,
+    pub layer: String, // a metal
+    pub rect: Rect,
+    #[serde(rename = "use")]
+    pub usage: PortUse,
+}
+
+#[derive(Clone, Debug, Serialize, Deserialize)]
+pub struct Placement {
+    pub cell: String,
+    pub command: String,
+    pub kit_version: String,
+    pub unit_pitch: i32,
+    pub units: Vec<Unit>,
+    pub shapes: Vec<Shape>,
+    pub ports: Vec<Port>,
+    pub bbox: Rect,
+}
+
+impl Placement {
+    /// Moves everything so that the cell's lower left corner is the origin.
+    pub fn normalise(&mut self) {
+        let Some(extent) = bounding(self.shapes.iter().map(|s| &s.rect)) else {
+            return;
+        };
+        let (dx, dy) = (-extent.x0, -extent.y0);
+        for unit in &mut self.units {
+            unit.x += dx;
+            unit.y += dy;
+        }
+        for shape in &mut self.shapes {
+            shape.rect = shape.rect.shifted(dx, dy);
+        }
+        for port in &mut self.ports {
+            port.rect = port.rect.shifted(dx, dy);
+        }
+        self.bbox = extent.shifted(dx, dy);
+    }
+
+    /// Units that share model, size and nets, in the order of their first unit, dummies last.
+    pub fn device_groups(&self) -> Vec<(&Unit, usize)> {
+        let mut order: Vec<(&Unit, usize)> = Vec::new();
+        let mut index: BTreeMap<(String, i32, i32, String, String, String, String), usize> =
+            BTreeMap::new();
+        for unit in &self.units {
+            let key = (
+                unit.model.clone(),
+                unit.w,
+                unit.l,
+                unit.nets.d.clone(),
+                unit.nets.g.clone(),
+                unit.nets.s.clone(),
+                unit.nets.b.clone(),
+            );
+            match index.get(&key) {
+                Some(&i) => order[i].1 += 1,
+                None => {
+                    index.insert(key, order.len());
+                    order.push((unit, 1));
+                }
+            }
+        }
+        order.sort_by_key(|(unit, _)| unit.group == "dummy");
+        order
+    }
+}

@@ -1,0 +1,20 @@
+//! SG13G2 layout rules that the tiler draws to, in nm, with a margin where it costs little area.
+
+pub const CONT: i32 = 160; // Cnt.a
+pub const CONT_SPACE: i32 = 180; // Cnt.b
+pub const CONT_IN_POLY: i32 = 70; // Cnt.d
+pub const CONT_PITCH_RING: i32 = 360; // Cnt.b with margin for long rows
+pub const M1_ENDCAP: i32 = 50; // M1.c1
+pub const VIA1: i32 = 190; // V1.a
+pub const VIA_PAD: i32 = VIA1 + 2 * 50; // Metal1 and Metal2 around a Via1, V1.c1 and M2.c1 on every side
+pub const METAL_EXTEND: i32 = 100; // track end past its last via
+
+// Placement choices
+pub const UNIT_GAP: i32 = 600; // Activ to Activ between units
+pub const GATE_CONT_FROM_ACTIV: i32 = 300; // Cnt.e is 140
+pub const TRACK_WIDTH: i32 = 400;
+pub const TRACK_SPACE: i32 = 400; // M2.b is 210
+pub const FIRST_TRACK_GAP: i32 = 500; // from Activ to the first source or drain track
+pub const RING_GAP: i32 = 600; // from the content to the ring's inner edge
+pub const RING_WIDTH: i32 = 500; // Activ and Metal1 of the body tie ring
+pub const PSD_OVER_ACTIV: i32 = 30; // as the kit's ptap1 draws it

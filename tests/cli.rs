@@ -1,0 +1,260 @@
+//! The pair command from the outside: bad input is refused in one line and leaves no files.
+
+use std::fs;
+use std::os::unix::fs::PermissionsExt;
+use std::path::{Path, PathBuf};
+use std::process::{Command, Output};
+
+use gds21::{GdsElement, GdsLibrary, GdsStruct};
+
+const GOOD: [&str; 10] = [
+    "--dev",
+    "sg13_hv_nmos",
+    "--w",
+    "8u",
+    "--l",
+    "1u",
+    "--m",
+    "4",
+    "--pattern",
+    "ABBA",
+];
+
+struct Run {
+    root: tempfile::TempDir,
+}
+
+impl Run {
+    fn new() -> Run {
+        let root = tempfile::tempdir().unwrap();
+        fs::create_dir(root.path().join("out")).unwrap();
+        Run { root }
+    }
+
+    fn out(&self) -> PathBuf {
+        self.root.path().join("out")
+    }
+
+    fn cache(&self) -> PathBuf {
+        self.root.path().join("cache")
+    }
+
+    fn pair(&self, args: &[&str], path: Option<&str>) -> Output {
+        let mut command = Command::new(env!("CARGO_BIN_EXE_pattern-tiler"));
+        command
+            .arg("--cache")
+            .arg(self.cache())
+            .arg("pair")
+            .args(args)
+            .current_dir(self.root.path());
+        if let Some(path) = path {
+            command.env("PATH", path);
+        }
+        command.output().unwrap()
+    }
+
+    /// Runs GOOD with one option replaced, into out/pair_in.
+    fn pair_with(&self, option: &str, value: &str) -> Output {
+        let mut args: Vec<String> = GOOD.iter().map(|s| s.to_string()).collect();
+        match args.iter().position(|a| a == option) {
+            Some(i) => args[i + 1] = value.to_string(),
+            None => args.extend([option.to_string(), value.to_string()]),
+        }
+        args.extend([
+            "-o".to_string(),
+            self.out().join("pair_in").display().to_string(),
+        ]);
+        self.pair(&args.iter().map(String::as_str).collect::<Vec<_>>(), None)
+    }
+
+    /// The run failed with one line naming the problem, and out/ is still empty.
+    fn refused(&self, output: &Output, words: &str) {
+        let said = String::from_utf8_lossy(&output.stderr);
+        assert!(
+            !output.status.success(),
+            "exit 0 where '{words}' was expected"
+        );
+        assert_eq!(said.trim().lines().count(), 1, "not one line: {said}");
+        assert!(said.contains(words), "'{words}' is not in: {said}");
+        let left: Vec<_> = fs::read_dir(self.out()).unwrap().collect();
+        assert!(left.is_empty(), "files left behind: {left:?}");
+    }
+}
+
+#[test]
+fn unknown_device() {
+    let run = Run::new();
+    run.refused(&run.pair_with("--dev", "nokit"), "unknown device 'nokit'");
+}
+
+#[test]
+fn malformed_size() {
+    let run = Run::new();
+    run.refused(&run.pair_with("--w", "8q"), "size '8q'");
+    run.refused(&run.pair_with("--l", "1"), "size '1'");
+}
+
+#[test]
+fn zero_units() {
+    let run = Run::new();
+    run.refused(&run.pair_with("--m", "0"), "--m 0");
+}
+
+#[test]
+fn odd_unit_count() {
+    let run = Run::new();
+    run.refused(&run.pair_with("--m", "3"), "--m 3 is odd");
+}
+
+#[test]
+fn interdigitated_pattern() {
+    let run = Run::new();
+    run.refused(&run.pair_with("--pattern", "ABAB"), "no common centroid");
+}
+
+#[test]
+fn unknown_pattern() {
+    let run = Run::new();
+    run.refused(
+        &run.pair_with("--pattern", "AABB"),
+        "unknown pattern 'AABB'",
+    );
+    run.refused(
+        &run.pair_with("--pattern", "ABBAX"),
+        "unknown pattern 'ABBAX'",
+    );
+}
+
+#[test]
+fn missing_parent_of_output() {
+    let run = Run::new();
+    let mut args = GOOD.to_vec();
+    let target = run
+        .out()
+        .join("missing")
+        .join("pair_in")
+        .display()
+        .to_string();
+    args.extend(["-o", &target]);
+    run.refused(&run.pair(&args, None), "parent");
+}
+
+#[test]
+fn klayout_missing_from_path() {
+    let run = Run::new();
+    let empty = run.root.path().join("bin");
+    fs::create_dir(&empty).unwrap();
+    let mut args = GOOD.to_vec();
+    let target = run.out().join("pair_in").display().to_string();
+    args.extend(["-o", &target]);
+    run.refused(
+        &run.pair(&args, Some(empty.to_str().unwrap())),
+        "klayout is not on PATH",
+    );
+}
+
+/// A stand-in for klayout that writes a GDS whose leaf cell is empty, as a PCell that draws nothing would.
+fn empty_drawing_klayout(run: &Run) -> PathBuf {
+    let bin = run.root.path().join("bin");
+    fs::create_dir(&bin).unwrap();
+    let mut library = GdsLibrary::new("empty");
+    library.structs.push(GdsStruct::new("nmosHV_l1u_ng1_w8u"));
+    let gds = bin.join("empty.gds");
+    library.save(&gds).unwrap();
+    let script = bin.join("klayout");
+    let text = format!(
+        "#!/bin/sh\nfor arg in \"$@\"; do case \"$arg\" in out=*) cp '{}' \"${{arg#out=}}\";; esac; done\n",
+        gds.display()
+    );
+    fs::write(&script, text).unwrap();
+    fs::set_permissions(&script, fs::Permissions::from_mode(0o755)).unwrap();
+    bin
+}
+
+#[test]
+fn pcell_that_draws_nothing() {
+    let run = Run::new();
+    let bin = empty_drawing_klayout(&run);
+    let mut args = GOOD.to_vec();
+    let target = run.out().join("pair_in").display().to_string();
+    args.extend(["-o", &target]);
+    let path = format!("{}:/usr/bin:/bin", bin.display());
+    run.refused(&run.pair(&args, Some(&path)), "drew nothing");
+}
+
+fn labels(gds: &Path, cell: &str) -> Vec<(String, i16, i16)> {
+    let library = GdsLibrary::load(gds).unwrap();
+    let top = library
+        .structs
+        .iter()
+        .find(|s| s.name == cell)
+        .expect("top cell");
+    top.elems
+        .iter()
+        .filter_map(|e| match e {
+            GdsElement::GdsTextElem(t) => Some((t.string.clone(), t.layer, t.texttype)),
+            _ => None,
+        })
+        .collect()
+}
+
+#[test]
+fn builds_pair_in_and_reuses_its_leaf() {
+    let run = Run::new();
+    let target = run.out().join("pair_in");
+    let mut args = GOOD.to_vec();
+    let target_text = target.display().to_string();
+    args.extend(["-o", &target_text]);
+    let output = run.pair(&args, None);
+    assert!(
+        output.status.success(),
+        "{}",
+        String::from_utf8_lossy(&output.stderr)
+    );
+    for file in [
+        "pair_in.spice",
+        "pair_in.gds",
+        "pair_in.lef",
+        "placement.json",
+    ] {
+        assert!(target.join(file).is_file(), "{file} missing");
+    }
+
+    let spice = fs::read_to_string(target.join("pair_in.spice")).unwrap();
+    assert!(
+        spice.contains(".subckt pair_in da db ga gb s vss\n"),
+        "{spice}"
+    );
+    assert!(
+        spice.contains("XMA da ga s vss sg13_hv_nmos w=8u l=1u ng=1 m=4\n"),
+        "{spice}"
+    );
+    assert!(
+        spice.contains("XMB db gb s vss sg13_hv_nmos w=8u l=1u ng=1 m=4\n"),
+        "{spice}"
+    );
+
+    let found = labels(&target.join("pair_in.gds"), "pair_in");
+    for port in ["da", "db", "ga", "gb", "s"] {
+        assert!(
+            found.contains(&(port.to_string(), 10, 2)),
+            "{port} is not labelled on Metal2: {found:?}"
+        );
+    }
+    assert!(
+        found.contains(&("vss".to_string(), 8, 2)),
+        "vss is not labelled on Metal1: {found:?}"
+    );
+
+    let leaves = || fs::read_dir(run.cache()).unwrap().count();
+    assert_eq!(leaves(), 1);
+    let nothing = run.root.path().join("nothing");
+    fs::create_dir(&nothing).unwrap();
+    let again = run.pair(&args, Some(nothing.to_str().unwrap()));
+    assert!(
+        again.status.success(),
+        "a warm build called klayout: {}",
+        String::from_utf8_lossy(&again.stderr)
+    );
+    assert_eq!(leaves(), 1);
+}
