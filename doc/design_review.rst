@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work, by reading and by hand calculation. This table follows each finding of that review, "Design review of the plan", to the fix in the design and to the test or run that shows it. A row whose test is not built yet says so.
+The document "Design review of the plan" lists nine failing cases that it found in the plan by reading and by hand calculation, before any design work. This table follows each of them to the fix in the design and to the test or run that shows it. A row whose test is not built yet says so.
 
 .. list-table::
    :header-rows: 1

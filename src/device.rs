@@ -18,20 +18,8 @@ pub struct Device {
 }
 
 pub const DEVICES: [Device; 2] = [
-    Device {
-        model: "sg13_hv_nmos",
-        pcell: "nmosHV",
-        polarity: Polarity::N,
-        min_w: 300,
-        min_l: 450,
-    },
-    Device {
-        model: "sg13_hv_pmos",
-        pcell: "pmosHV",
-        polarity: Polarity::P,
-        min_w: 300,
-        min_l: 400,
-    },
+    Device { model: "sg13_hv_nmos", pcell: "nmosHV", polarity: Polarity::N, min_w: 300, min_l: 450 },
+    Device { model: "sg13_hv_pmos", pcell: "pmosHV", polarity: Polarity::P, min_w: 300, min_l: 400 },
 ];
 
 pub fn lookup(model: &str) -> Result<Device> {
@@ -39,10 +27,7 @@ pub fn lookup(model: &str) -> Result<Device> {
         Some(d) => Ok(*d),
         None => {
             let known: Vec<_> = DEVICES.iter().map(|d| d.model).collect();
-            bail!(
-                "unknown device '{model}'; this kit offers {}",
-                known.join(", ")
-            )
+            bail!("unknown device '{model}'; this kit offers {}", known.join(", "))
         }
     }
 }
@@ -50,18 +35,10 @@ pub fn lookup(model: &str) -> Result<Device> {
 impl Device {
     pub fn check_size(&self, w: i32, l: i32) -> Result<()> {
         if w < self.min_w {
-            bail!(
-                "{} needs w of at least {} nm, got {w} nm",
-                self.model,
-                self.min_w
-            );
+            bail!("{} needs w of at least {} nm, got {w} nm", self.model, self.min_w);
         }
         if l < self.min_l {
-            bail!(
-                "{} needs l of at least {} nm, got {l} nm",
-                self.model,
-                self.min_l
-            );
+            bail!("{} needs l of at least {} nm, got {l} nm", self.model, self.min_l);
         }
         Ok(())
     }

@@ -14,13 +14,7 @@ fn boundary(layer: Layer, r: &Rect) -> GdsElement {
     GdsElement::GdsBoundary(GdsBoundary {
         layer: layer.number,
         datatype: layer.datatype,
-        xy: GdsPoint::vec(&[
-            (r.x0, r.y0),
-            (r.x1, r.y0),
-            (r.x1, r.y1),
-            (r.x0, r.y1),
-            (r.x0, r.y0),
-        ]),
+        xy: GdsPoint::vec(&[(r.x0, r.y0), (r.x1, r.y0), (r.x1, r.y1), (r.x0, r.y1), (r.x0, r.y0)]),
         ..Default::default()
     })
 }
@@ -44,12 +38,7 @@ pub fn library(placement: &Placement, leaves: &[&Leaf]) -> Result<GdsLibrary> {
 
     let mut top = GdsStruct::new(placement.cell.clone());
     for unit in &placement.units {
-        anyhow::ensure!(
-            by_name.contains_key(&unit.leaf),
-            "no leaf {} for unit {}",
-            unit.leaf,
-            unit.name
-        );
+        anyhow::ensure!(by_name.contains_key(&unit.leaf), "no leaf {} for unit {}", unit.leaf, unit.name);
         top.elems.push(GdsElement::GdsStructRef(GdsStructRef {
             name: unit.leaf.clone(),
             xy: GdsPoint::new(unit.x, unit.y),
@@ -57,18 +46,12 @@ pub fn library(placement: &Placement, leaves: &[&Leaf]) -> Result<GdsLibrary> {
         }));
     }
     for shape in &placement.shapes {
-        top.elems
-            .push(boundary(layers::by_name(&shape.layer)?, &shape.rect));
+        top.elems.push(boundary(layers::by_name(&shape.layer)?, &shape.rect));
     }
     for port in &placement.ports {
         let pin = layers::pin_of(layers::by_name(&port.layer)?)?;
         top.elems.push(boundary(pin, &port.rect));
-        top.elems.push(label(
-            pin,
-            &port.name,
-            port.rect.center_x(),
-            port.rect.center_y(),
-        ));
+        top.elems.push(label(pin, &port.name, port.rect.center_x(), port.rect.center_y()));
     }
     library.structs.push(top);
     Ok(library)

@@ -11,22 +11,12 @@ pub struct Rect {
 
 impl Rect {
     pub fn new(x0: i32, y0: i32, x1: i32, y1: i32) -> Rect {
-        Rect {
-            x0: x0.min(x1),
-            y0: y0.min(y1),
-            x1: x0.max(x1),
-            y1: y0.max(y1),
-        }
+        Rect { x0: x0.min(x1), y0: y0.min(y1), x1: x0.max(x1), y1: y0.max(y1) }
     }
 
     /// A rectangle of the given size centred on (x, y).
     pub fn around(x: i32, y: i32, width: i32, height: i32) -> Rect {
-        Rect::new(
-            x - width / 2,
-            y - height / 2,
-            x - width / 2 + width,
-            y - height / 2 + height,
-        )
+        Rect::new(x - width / 2, y - height / 2, x - width / 2 + width, y - height / 2 + height)
     }
 
     pub fn width(&self) -> i32 {
@@ -54,12 +44,7 @@ impl Rect {
     }
 
     pub fn union(&self, other: &Rect) -> Rect {
-        Rect::new(
-            self.x0.min(other.x0),
-            self.y0.min(other.y0),
-            self.x1.max(other.x1),
-            self.y1.max(other.y1),
-        )
+        Rect::new(self.x0.min(other.x0), self.y0.min(other.y0), self.x1.max(other.x1), self.y1.max(other.y1))
     }
 
     pub fn contains(&self, other: &Rect) -> bool {
@@ -73,9 +58,7 @@ impl Rect {
 
 /// Bounding box of a set of rectangles, None when there are none.
 pub fn bounding<'a>(rects: impl IntoIterator<Item = &'a Rect>) -> Option<Rect> {
-    rects
-        .into_iter()
-        .fold(None, |acc, r| Some(acc.map_or(*r, |a: Rect| a.union(r))))
+    rects.into_iter().fold(None, |acc, r| Some(acc.map_or(*r, |a: Rect| a.union(r))))
 }
 
 /// Rounds down to the manufacturing grid.

@@ -11,12 +11,7 @@ pub struct Layer {
 }
 
 const fn layer(name: &'static str, number: i16, datatype: i16, lef: Option<&'static str>) -> Layer {
-    Layer {
-        name,
-        number,
-        datatype,
-        lef,
-    }
+    Layer { name, number, datatype, lef }
 }
 
 pub const ACTIV: Layer = layer("Activ", 1, 0, None);
@@ -32,20 +27,8 @@ pub const VIA1: Layer = layer("Via1", 19, 0, None);
 pub const METAL2: Layer = layer("Metal2", 10, 0, Some("Metal2"));
 pub const METAL2_PIN: Layer = layer("Metal2.pin", 10, 2, None);
 
-pub const ALL: [Layer; 12] = [
-    ACTIV,
-    GATPOLY,
-    GATPOLY_PIN,
-    CONT,
-    PSD,
-    NWELL,
-    THICKGATEOX,
-    METAL1,
-    METAL1_PIN,
-    VIA1,
-    METAL2,
-    METAL2_PIN,
-];
+pub const ALL: [Layer; 12] =
+    [ACTIV, GATPOLY, GATPOLY_PIN, CONT, PSD, NWELL, THICKGATEOX, METAL1, METAL1_PIN, VIA1, METAL2, METAL2_PIN];
 
 pub fn by_name(name: &str) -> Result<Layer> {
     match ALL.iter().find(|l| l.name == name) {

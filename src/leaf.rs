@@ -25,8 +25,7 @@ pub struct Kit {
 
 impl Kit {
     pub fn from_env() -> Result<Kit> {
-        let root = env::var_os("PDK_ROOT")
-            .ok_or_else(|| anyhow!("PDK_ROOT is not set; it must hold ihp-sg13g2"))?;
+        let root = env::var_os("PDK_ROOT").ok_or_else(|| anyhow!("PDK_ROOT is not set; it must hold ihp-sg13g2"))?;
         Kit::at(&PathBuf::from(root).join("ihp-sg13g2"))
     }
 
@@ -41,18 +40,10 @@ impl Kit {
         files.sort();
         let mut hash = Sha256::new();
         for file in &files {
-            hash.update(
-                file.strip_prefix(&pcells)
-                    .unwrap_or(file)
-                    .to_string_lossy()
-                    .as_bytes(),
-            );
+            hash.update(file.strip_prefix(&pcells).unwrap_or(file).to_string_lossy().as_bytes());
             hash.update(fs::read(file).with_context(|| format!("reading {}", file.display()))?);
         }
-        Ok(Kit {
-            klayout_path,
-            version: hex(&hash.finalize())[..16].to_string(),
-        })
+        Ok(Kit { klayout_path, version: hex(&hash.finalize())[..16].to_string() })
     }
 }
 
@@ -87,10 +78,7 @@ impl LeafKey {
         params.insert("w", format_length(w));
         params.insert("l", format_length(l));
         params.insert("ng", "1".to_string());
-        LeafKey {
-            pcell: device.pcell,
-            params,
-        }
+        LeafKey { pcell: device.pcell, params }
     }
 
     /// Cell name of the leaf in every GDS that places it.
@@ -103,11 +91,7 @@ impl LeafKey {
     }
 
     fn params_text(&self) -> String {
-        self.params
-            .iter()
-            .map(|(k, v)| format!("{k}={v}"))
-            .collect::<Vec<_>>()
-            .join(";")
+        self.params.iter().map(|(k, v)| format!("{k}={v}")).collect::<Vec<_>>().join(";")
     }
 }
 
@@ -132,10 +116,7 @@ pub struct LeafCache {
 
 impl LeafCache {
     pub fn new(folder: &Path, kit: Kit) -> LeafCache {
-        LeafCache {
-            folder: folder.to_path_buf(),
-            kit,
-        }
+        LeafCache { folder: folder.to_path_buf(), kit }
     }
 
     fn path_of(&self, key: &LeafKey) -> PathBuf {
@@ -145,8 +126,7 @@ impl LeafCache {
         hash.update(self.kit.version.as_bytes());
         hash.update(DRAW_SCRIPT.as_bytes());
         let digest = hex(&hash.finalize());
-        self.folder
-            .join(format!("{}-{}.gds", key.cell_name(), &digest[..16]))
+        self.folder.join(format!("{}-{}.gds", key.cell_name(), &digest[..16]))
     }
 
     /// The leaf, drawn by KLayout unless the cache already holds it.
@@ -159,10 +139,8 @@ impl LeafCache {
     }
 
     fn draw(&self, key: &LeafKey, path: &Path) -> Result<()> {
-        let klayout = find_on_path("klayout")
-            .ok_or_else(|| anyhow!("klayout is not on PATH; it draws the kit's PCells"))?;
-        fs::create_dir_all(&self.folder)
-            .with_context(|| format!("creating the leaf cache {}", self.folder.display()))?;
+        let klayout = find_on_path("klayout").ok_or_else(|| anyhow!("klayout is not on PATH; it draws the kit's PCells"))?;
+        fs::create_dir_all(&self.folder).with_context(|| format!("creating the leaf cache {}", self.folder.display()))?;
         let stem = format!(".drawing-{}-{}", std::process::id(), key.cell_name());
         let script = self.folder.join(format!("{stem}.py"));
         let partial = self.folder.join(format!("{stem}.gds"));
@@ -181,54 +159,34 @@ impl LeafCache {
             .context("starting klayout")?;
         let _ = fs::remove_file(&script);
         let said = String::from_utf8_lossy(&output.stderr);
-        let said = said
-            .lines()
-            .find(|l| l.starts_with("draw_pcell:"))
-            .unwrap_or("")
-            .trim_start_matches("draw_pcell: ");
+        let said = said.lines().find(|l| l.starts_with("draw_pcell:")).unwrap_or("").trim_start_matches("draw_pcell: ");
         if !output.status.success() || !partial.is_file() {
             let _ = fs::remove_file(&partial);
             if said.is_empty() {
-                bail!(
-                    "klayout failed to draw {} ({})",
-                    key.cell_name(),
-                    output.status
-                );
+                bail!("klayout failed to draw {} ({})", key.cell_name(), output.status);
             }
             bail!("klayout failed to draw {}: {said}", key.cell_name());
         }
-        fs::rename(&partial, path)
-            .with_context(|| format!("moving the leaf to {}", path.display()))?;
+        fs::rename(&partial, path).with_context(|| format!("moving the leaf to {}", path.display()))?;
         Ok(())
     }
 }
 
 pub fn find_on_path(program: &str) -> Option<PathBuf> {
     let paths = env::var_os("PATH")?;
-    env::split_paths(&paths)
-        .map(|dir| dir.join(program))
-        .find(|candidate| is_executable(candidate))
+    env::split_paths(&paths).map(|dir| dir.join(program)).find(|candidate| is_executable(candidate))
 }
 
 fn is_executable(path: &Path) -> bool {
     use std::os::unix::fs::PermissionsExt;
-    fs::metadata(path)
-        .map(|m| m.is_file() && m.permissions().mode() & 0o111 != 0)
-        .unwrap_or(false)
+    fs::metadata(path).map(|m| m.is_file() && m.permissions().mode() & 0o111 != 0).unwrap_or(false)
 }
 
 fn rect_of(points: &[gds21::GdsPoint]) -> Option<Rect> {
     let xs: Vec<i32> = points.iter().map(|p| p.x).collect();
     let ys: Vec<i32> = points.iter().map(|p| p.y).collect();
-    let r = Rect::new(
-        *xs.iter().min()?,
-        *ys.iter().min()?,
-        *xs.iter().max()?,
-        *ys.iter().max()?,
-    );
-    let corners_only = points
-        .iter()
-        .all(|p| (p.x == r.x0 || p.x == r.x1) && (p.y == r.y0 || p.y == r.y1));
+    let r = Rect::new(*xs.iter().min()?, *ys.iter().min()?, *xs.iter().max()?, *ys.iter().max()?);
+    let corners_only = points.iter().all(|p| (p.x == r.x0 || p.x == r.x1) && (p.y == r.y0 || p.y == r.y1));
     corners_only.then_some(r)
 }
 
@@ -236,11 +194,7 @@ fn shapes_on(cell: &GdsStruct, layer: Layer) -> Vec<Rect> {
     cell.elems
         .iter()
         .filter_map(|e| match e {
-            GdsElement::GdsBoundary(b)
-                if b.layer == layer.number && b.datatype == layer.datatype =>
-            {
-                rect_of(&b.xy)
-            }
+            GdsElement::GdsBoundary(b) if b.layer == layer.number && b.datatype == layer.datatype => rect_of(&b.xy),
             _ => None,
         })
         .collect()
@@ -248,8 +202,7 @@ fn shapes_on(cell: &GdsStruct, layer: Layer) -> Vec<Rect> {
 
 pub fn read_leaf(key: &LeafKey, path: &Path) -> Result<Leaf> {
     let name = key.cell_name();
-    let library = GdsLibrary::load(path)
-        .map_err(|e| anyhow!("cannot read the leaf {}: {e:?}", path.display()))?;
+    let library = GdsLibrary::load(path).map_err(|e| anyhow!("cannot read the leaf {}: {e:?}", path.display()))?;
     let cell = library
         .structs
         .into_iter()
@@ -271,21 +224,12 @@ pub fn read_leaf(key: &LeafKey, path: &Path) -> Result<Leaf> {
             _ => None,
         })
         .collect();
-    let bbox = bounding(&everything).ok_or_else(|| {
-        anyhow!(
-            "the PCell {} drew nothing for {}",
-            key.pcell,
-            key.params_text()
-        )
-    })?;
-    let activ = shapes_on(&cell, layers::ACTIV)
-        .into_iter()
-        .max_by_key(|r| r.area());
+    let bbox = bounding(&everything).ok_or_else(|| anyhow!("the PCell {} drew nothing for {}", key.pcell, key.params_text()))?;
+    let activ = shapes_on(&cell, layers::ACTIV).into_iter().max_by_key(|r| r.area());
     let gates = shapes_on(&cell, layers::GATPOLY_PIN);
     let mut metal_pins = shapes_on(&cell, layers::METAL1_PIN);
     metal_pins.sort_by_key(|r| r.x0);
-    let (Some(activ), [gate], [source, drain]) = (activ, gates.as_slice(), metal_pins.as_slice())
-    else {
+    let (Some(activ), [gate], [source, drain]) = (activ, gates.as_slice(), metal_pins.as_slice()) else {
         bail!(
             "the PCell {} for {} has {} gate pins and {} Metal1 pins; one gate and two Metal1 pins were expected",
             key.pcell,
@@ -295,14 +239,5 @@ pub fn read_leaf(key: &LeafKey, path: &Path) -> Result<Leaf> {
         );
     };
     let thick_oxide = bounding(&shapes_on(&cell, layers::THICKGATEOX));
-    Ok(Leaf {
-        key: key.clone(),
-        bbox,
-        activ,
-        gate: *gate,
-        source: *source,
-        drain: *drain,
-        thick_oxide,
-        cell,
-    })
+    Ok(Leaf { key: key.clone(), bbox, activ, gate: *gate, source: *source, drain: *drain, thick_oxide, cell })
 }

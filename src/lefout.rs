@@ -4,8 +4,8 @@ use std::collections::BTreeMap;
 
 use anyhow::{Result, anyhow};
 use lef21::{
-    LefDecimal, LefGeometry, LefLayerGeometries, LefLibrary, LefMacro, LefMacroClass, LefPin,
-    LefPinDirection, LefPinUse, LefPoint, LefPort, LefShape,
+    LefDecimal, LefGeometry, LefLayerGeometries, LefLibrary, LefMacro, LefMacroClass, LefPin, LefPinDirection, LefPinUse,
+    LefPoint, LefPort, LefShape,
 };
 
 use crate::geom::{Rect, bounding};
@@ -17,18 +17,11 @@ fn um(nm: i32) -> LefDecimal {
 }
 
 fn rect(r: &Rect) -> LefGeometry {
-    LefGeometry::Shape(LefShape::Rect(
-        LefPoint::new(um(r.x0), um(r.y0)),
-        LefPoint::new(um(r.x1), um(r.y1)),
-    ))
+    LefGeometry::Shape(LefShape::Rect(LefPoint::new(um(r.x0), um(r.y0)), LefPoint::new(um(r.x1), um(r.y1))))
 }
 
 fn on_layer(name: &str, rects: &[Rect]) -> LefLayerGeometries {
-    LefLayerGeometries {
-        layer_name: name.to_string(),
-        geometries: rects.iter().map(rect).collect(),
-        ..Default::default()
-    }
+    LefLayerGeometries { layer_name: name.to_string(), geometries: rects.iter().map(rect).collect(), ..Default::default() }
 }
 
 pub fn abstract_text(placement: &Placement) -> Result<String> {
@@ -38,23 +31,15 @@ pub fn abstract_text(placement: &Placement) -> Result<String> {
     cell.size = Some((um(placement.bbox.width()), um(placement.bbox.height())));
 
     for port in &placement.ports {
-        let layer = layers::by_name(&port.layer)?
-            .lef
-            .ok_or_else(|| anyhow!("port {} is not on a metal", port.name))?;
-        let mut pin = LefPin {
-            name: port.name.clone(),
-            ..Default::default()
-        };
+        let layer = layers::by_name(&port.layer)?.lef.ok_or_else(|| anyhow!("port {} is not on a metal", port.name))?;
+        let mut pin = LefPin { name: port.name.clone(), ..Default::default() };
         pin.direction = Some(LefPinDirection::Inout);
         pin.use_ = Some(match port.usage {
             PortUse::Signal => LefPinUse::Signal,
             PortUse::Ground => LefPinUse::Ground,
             PortUse::Power => LefPinUse::Power,
         });
-        pin.ports = vec![LefPort {
-            layers: vec![on_layer(layer, &[port.rect])],
-            ..Default::default()
-        }];
+        pin.ports = vec![LefPort { layers: vec![on_layer(layer, &[port.rect])], ..Default::default() }];
         cell.pins.push(pin);
     }
 
@@ -63,11 +48,7 @@ pub fn abstract_text(placement: &Placement) -> Result<String> {
     for shape in &placement.shapes {
         let layer = layers::by_name(&shape.layer)?;
         let Some(metal) = layer.lef else { continue };
-        if !placement
-            .ports
-            .iter()
-            .any(|p| p.layer == shape.layer && p.rect.contains(&shape.rect))
-        {
+        if !placement.ports.iter().any(|p| p.layer == shape.layer && p.rect.contains(&shape.rect)) {
             inner.entry(metal).or_default().push(shape.rect);
         }
     }
@@ -80,7 +61,24 @@ pub fn abstract_text(placement: &Placement) -> Result<String> {
     let mut library = LefLibrary::new();
     library.version = Some(LefDecimal::new(58, 1));
     library.macros.push(cell);
-    library
-        .to_string()
-        .map_err(|e| anyhow!("writing the LEF: {e:?}"))
+    let text = library.to_string().map_err(|e| anyhow!("writing the LEF: {e:?}"))?;
+    Ok(mended(&text, &placement.cell))
+}
+
+/// lef21 0.2 ends the MACRO line with a semicolon, which LEF does not have and lef21's own reader refuses.
+/// Its lines also carry trailing blanks, which are dropped here.
+fn mended(text: &str, cell: &str) -> String {
+    let wrong = format!("MACRO {cell} ;");
+    text.lines()
+        .map(|line| if line.trim_end() == wrong { format!("MACRO {cell}") } else { line.trim_end().to_string() } + "\n")
+        .collect()
+}
+
+#[cfg(test)]
+mod tests {
+    #[test]
+    fn macro_line_has_no_semicolon() {
+        let text = super::mended("VERSION 5.8 ; \nMACRO pair_in ; \n    CLASS BLOCK  ;\nEND pair_in \n", "pair_in");
+        assert_eq!(text, "VERSION 5.8 ;\nMACRO pair_in\n    CLASS BLOCK  ;\nEND pair_in\n");
+    }
 }

@@ -9,11 +9,7 @@ use pattern_tiler::output::{self, Staged};
 use pattern_tiler::{device, gdsout, lefout, pair, pattern, spice, units};
 
 #[derive(Parser)]
-#[command(
-    name = "pattern-tiler",
-    version,
-    about = "Tiles matched analog layout for IHP SG13G2 from the kit's PCells"
-)]
+#[command(name = "pattern-tiler", version, about = "Tiles matched analog layout for IHP SG13G2 from the kit's PCells")]
 struct Cli {
     /// Folder of cached leaf cells
     #[arg(long, global = true, default_value = "build/cache")]
@@ -58,10 +54,7 @@ fn cell_name(out: &Path) -> Result<String> {
     let valid = !name.is_empty()
         && name.chars().all(|c| c.is_ascii_alphanumeric() || c == '_')
         && !name.starts_with(|c: char| c.is_ascii_digit());
-    anyhow::ensure!(
-        valid,
-        "the output folder's name '{name}' is not a valid cell name (letters, digits and _)"
-    );
+    anyhow::ensure!(valid, "the output folder's name '{name}' is not a valid cell name (letters, digits and _)");
     Ok(name.to_string())
 }
 
@@ -70,6 +63,9 @@ fn run_pair(cache: &Path, args: &PairArgs, command: String) -> Result<()> {
     let w = units::parse_length(&args.w).context("--w")?;
     let l = units::parse_length(&args.l).context("--l")?;
     device.check_size(w, l)?;
+    if device.polarity != device::Polarity::N {
+        anyhow::bail!("pair draws NMOS rows in a p+ tie ring only, and {} would need an NWell and n+ ties", device.model);
+    }
     pattern::pair_row(&args.pattern, args.m)?;
     let cell = cell_name(&args.out)?;
     output::check_target(&args.out)?;
@@ -92,16 +88,12 @@ fn run_pair(cache: &Path, args: &PairArgs, command: String) -> Result<()> {
     let placement = pair::build(&spec, &leaf)?;
 
     let staged = Staged::new(&args.out)?;
-    staged.write(
-        "placement.json",
-        serde_json::to_string_pretty(&placement)? + "\n",
-    )?;
+    staged.write("placement.json", serde_json::to_string_pretty(&placement)? + "\n")?;
     staged.write(&format!("{cell}.spice"), spice::subcircuit(&placement))?;
     staged.write(&format!("{cell}.lef"), lefout::abstract_text(&placement)?)?;
     let gds = gdsout::library(&placement, &[&leaf])?;
     let gds_path = staged.dir.join(format!("{cell}.gds"));
-    gds.save(&gds_path)
-        .map_err(|e| anyhow::anyhow!("writing {}: {e:?}", gds_path.display()))?;
+    gds.save(&gds_path).map_err(|e| anyhow::anyhow!("writing {}: {e:?}", gds_path.display()))?;
     staged.commit()
 }
 
@@ -109,11 +101,7 @@ fn main() -> ExitCode {
     let cli = Cli::parse();
     let words: Vec<String> = std::env::args().skip(1).collect();
     let result = match &cli.command {
-        Command::Pair(args) => run_pair(
-            &cli.cache,
-            args,
-            format!("pattern-tiler {}", words.join(" ")),
-        ),
+        Command::Pair(args) => run_pair(&cli.cache, args, format!("pattern-tiler {}", words.join(" "))),
     };
     match result {
         Ok(()) => ExitCode::SUCCESS,

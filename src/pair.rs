@@ -31,25 +31,13 @@ struct Drawing {
 
 impl Drawing {
     fn add(&mut self, layer: Layer, rect: Rect, net: Option<&str>) {
-        self.shapes.push(Shape {
-            layer: layer.name.to_string(),
-            rect,
-            net: net.map(str::to_string),
-        });
+        self.shapes.push(Shape { layer: layer.name.to_string(), rect, net: net.map(str::to_string) });
     }
 
     fn via1(&mut self, x: i32, y: i32, net: &str) {
         self.add(layers::VIA1, Rect::around(x, y, VIA1, VIA1), Some(net));
-        self.add(
-            layers::METAL1,
-            Rect::around(x, y, VIA_PAD, VIA_PAD),
-            Some(net),
-        );
-        self.add(
-            layers::METAL2,
-            Rect::around(x, y, VIA_PAD, VIA_PAD),
-            Some(net),
-        );
+        self.add(layers::METAL1, Rect::around(x, y, VIA_PAD, VIA_PAD), Some(net));
+        self.add(layers::METAL2, Rect::around(x, y, VIA_PAD, VIA_PAD), Some(net));
     }
 }
 
@@ -60,23 +48,10 @@ fn gate_contacts(leaf: &Leaf) -> (Vec<Rect>, Rect, Rect) {
     let span = count * CONT + (count - 1) * CONT_SPACE;
     let x0 = snap(gate.center_x() - span / 2, GRID);
     let y0 = leaf.activ.y1 + GATE_CONT_FROM_ACTIV;
-    let contacts: Vec<Rect> = (0..count)
-        .map(|i| {
-            Rect::new(
-                x0 + i * (CONT + CONT_SPACE),
-                y0,
-                x0 + i * (CONT + CONT_SPACE) + CONT,
-                y0 + CONT,
-            )
-        })
-        .collect();
+    let contacts: Vec<Rect> =
+        (0..count).map(|i| Rect::new(x0 + i * (CONT + CONT_SPACE), y0, x0 + i * (CONT + CONT_SPACE) + CONT, y0 + CONT)).collect();
     let poly = Rect::new(gate.x0, leaf.activ.y1, gate.x1, y0 + CONT + CONT_IN_POLY);
-    let pad = Rect::new(
-        x0 - M1_ENDCAP,
-        y0 - M1_ENDCAP,
-        x0 + span + M1_ENDCAP,
-        y0 + CONT + M1_ENDCAP,
-    );
+    let pad = Rect::new(x0 - M1_ENDCAP, y0 - M1_ENDCAP, x0 + span + M1_ENDCAP, y0 + CONT + M1_ENDCAP);
     (contacts, poly, pad)
 }
 
@@ -103,24 +78,9 @@ pub fn build(spec: &PairSpec, leaf: &Leaf) -> Result<Placement> {
     let mut units = Vec::new();
     for (column, role) in roles.iter().enumerate() {
         let nets = match role {
-            Some('A') => Terminals {
-                d: "da".into(),
-                g: "ga".into(),
-                s: "s".into(),
-                b: "vss".into(),
-            },
-            Some(_) => Terminals {
-                d: "db".into(),
-                g: "gb".into(),
-                s: "s".into(),
-                b: "vss".into(),
-            },
-            None => Terminals {
-                d: "vss".into(),
-                g: "vss".into(),
-                s: "vss".into(),
-                b: "vss".into(),
-            },
+            Some('A') => Terminals::new("da", "ga", "s", "vss"),
+            Some(_) => Terminals::new("db", "gb", "s", "vss"),
+            None => Terminals::new("vss", "vss", "vss", "vss"),
         };
         let group = role.map_or("dummy".to_string(), |c| c.to_string());
         units.push(Unit {
@@ -139,51 +99,29 @@ pub fn build(spec: &PairSpec, leaf: &Leaf) -> Result<Placement> {
     }
 
     // THICK OXIDE OVER THE WHOLE ROW
-    let placed_oxide: Vec<Rect> = units
-        .iter()
-        .filter_map(|u| leaf.thick_oxide.map(|t| t.shifted(u.x, u.y)))
-        .collect();
+    let placed_oxide: Vec<Rect> = units.iter().filter_map(|u| leaf.thick_oxide.map(|t| t.shifted(u.x, u.y))).collect();
     if let Some(oxide) = bounding(&placed_oxide) {
         drawing.add(layers::THICKGATEOX, oxide, None);
     }
 
     // GATE CONTACTS AND GATE TRACKS ABOVE THE ROW
     let (contacts, poly, pad) = gate_contacts(leaf);
-    let gate_tracks = [
-        ("ga", track_above(pad.y1 + TRACK_SPACE, 0)),
-        ("gb", track_above(pad.y1 + TRACK_SPACE, 1)),
-    ];
+    let gate_tracks = [("ga", track_above(pad.y1 + TRACK_SPACE, 0)), ("gb", track_above(pad.y1 + TRACK_SPACE, 1))];
     let below = leaf.activ.y0 - FIRST_TRACK_GAP;
-    let source_drain_tracks = [
-        ("s", track_below(below, 0)),
-        ("da", track_below(below, 1)),
-        ("db", track_below(below, 2)),
-    ];
+    let source_drain_tracks = [("s", track_below(below, 0)), ("da", track_below(below, 1)), ("db", track_below(below, 2))];
     let mut track_spans: Vec<(String, i32, i32, Rect)> = Vec::new(); // net, leftmost via x, rightmost via x, track
-    let mut note_via =
-        |net: &str, x: i32, rect: Rect| match track_spans.iter_mut().find(|t| t.0 == net) {
-            Some(t) => {
-                t.1 = t.1.min(x);
-                t.2 = t.2.max(x);
-            }
-            None => track_spans.push((net.to_string(), x, x, rect)),
-        };
+    let mut note_via = |net: &str, x: i32, rect: Rect| match track_spans.iter_mut().find(|t| t.0 == net) {
+        Some(t) => {
+            t.1 = t.1.min(x);
+            t.2 = t.2.max(x);
+        }
+        None => track_spans.push((net.to_string(), x, x, rect)),
+    };
 
     let content_top = gate_tracks[1].1.y1;
     let content_bottom = source_drain_tracks[2].1.y0;
-    let unit_extent = bounding(
-        &units
-            .iter()
-            .map(|u| leaf.bbox.shifted(u.x, u.y))
-            .collect::<Vec<_>>(),
-    )
-    .expect("a pair has units");
-    let content = Rect::new(
-        unit_extent.x0,
-        content_bottom.min(unit_extent.y0),
-        unit_extent.x1,
-        content_top.max(unit_extent.y1),
-    );
+    let unit_extent = bounding(&units.iter().map(|u| leaf.bbox.shifted(u.x, u.y)).collect::<Vec<_>>()).expect("a pair has units");
+    let content = Rect::new(unit_extent.x0, content_bottom.min(unit_extent.y0), unit_extent.x1, content_top.max(unit_extent.y1));
     let inner = content.enlarged(RING_GAP, RING_GAP);
     let outer = inner.enlarged(RING_WIDTH, RING_WIDTH);
 
@@ -197,35 +135,19 @@ pub fn build(spec: &PairSpec, leaf: &Leaf) -> Result<Placement> {
         let gate_track = gate_tracks.iter().find(|t| t.0 == unit.nets.g).map(|t| t.1);
         match gate_track {
             Some(t) => {
-                drawing.add(
-                    layers::METAL1,
-                    Rect::new(pad.x0, pad.y0, pad.x1, t.y1),
-                    Some(&unit.nets.g),
-                );
+                drawing.add(layers::METAL1, Rect::new(pad.x0, pad.y0, pad.x1, t.y1), Some(&unit.nets.g));
                 drawing.via1(pad.center_x(), t.center_y(), &unit.nets.g);
                 note_via(&unit.nets.g, pad.center_x(), t);
             }
-            None => drawing.add(
-                layers::METAL1,
-                Rect::new(pad.x0, pad.y0, pad.x1, inner.y1 + RING_WIDTH / 2),
-                Some("vss"),
-            ),
+            None => drawing.add(layers::METAL1, Rect::new(pad.x0, pad.y0, pad.x1, inner.y1 + RING_WIDTH / 2), Some("vss")),
         }
 
         for (stripe, net) in [(leaf.source, &unit.nets.s), (leaf.drain, &unit.nets.d)] {
             let stripe = stripe.shifted(dx, dy);
-            match source_drain_tracks
-                .iter()
-                .find(|t| t.0 == net.as_str())
-                .map(|t| t.1)
-            {
+            match source_drain_tracks.iter().find(|t| t.0 == net.as_str()).map(|t| t.1) {
                 Some(t) => {
                     let via_y = t.center_y();
-                    drawing.add(
-                        layers::METAL1,
-                        Rect::new(stripe.x0, via_y - VIA_PAD / 2, stripe.x1, stripe.y0),
-                        Some(net),
-                    );
+                    drawing.add(layers::METAL1, Rect::new(stripe.x0, via_y - VIA_PAD / 2, stripe.x1, stripe.y0), Some(net));
                     drawing.via1(stripe.center_x(), via_y, net);
                     note_via(net, stripe.center_x(), t);
                 }
@@ -241,19 +163,9 @@ pub fn build(spec: &PairSpec, leaf: &Leaf) -> Result<Placement> {
     // STRAPS AND THEIR PORTS
     let mut ports = Vec::new();
     for (net, left, right, t) in &track_spans {
-        let strap = Rect::new(
-            left - VIA_PAD / 2 - METAL_EXTEND,
-            t.y0,
-            right + VIA_PAD / 2 + METAL_EXTEND,
-            t.y1,
-        );
+        let strap = Rect::new(left - VIA_PAD / 2 - METAL_EXTEND, t.y0, right + VIA_PAD / 2 + METAL_EXTEND, t.y1);
         drawing.add(layers::METAL2, strap, Some(net));
-        ports.push(Port {
-            name: net.to_string(),
-            layer: layers::METAL2.name.to_string(),
-            rect: strap,
-            usage: PortUse::Signal,
-        });
+        ports.push(Port { name: net.to_string(), layer: layers::METAL2.name.to_string(), rect: strap, usage: PortUse::Signal });
     }
 
     // BODY TIE RING
@@ -265,11 +177,7 @@ pub fn build(spec: &PairSpec, leaf: &Leaf) -> Result<Placement> {
     ];
     for side in &sides {
         drawing.add(layers::ACTIV, *side, Some("vss"));
-        drawing.add(
-            layers::PSD,
-            side.enlarged(PSD_OVER_ACTIV, PSD_OVER_ACTIV),
-            None,
-        );
+        drawing.add(layers::PSD, side.enlarged(PSD_OVER_ACTIV, PSD_OVER_ACTIV), None);
         drawing.add(layers::METAL1, *side, Some("vss"));
     }
     let inset = (RING_WIDTH - CONT) / 2;
@@ -293,12 +201,7 @@ pub fn build(spec: &PairSpec, leaf: &Leaf) -> Result<Placement> {
             drawing.add(layers::CONT, contact, Some("vss"));
         }
     }
-    ports.push(Port {
-        name: "vss".into(),
-        layer: layers::METAL1.name.to_string(),
-        rect: sides[0],
-        usage: PortUse::Ground,
-    });
+    ports.push(Port { name: "vss".into(), layer: layers::METAL1.name.to_string(), rect: sides[0], usage: PortUse::Ground });
     ports.sort_by_key(|p| PORTS.iter().position(|n| *n == p.name));
 
     let mut placement = Placement {
@@ -356,23 +259,14 @@ mod tests {
         placement
             .units
             .iter()
-            .map(|u| {
-                u.group
-                    .chars()
-                    .next()
-                    .map(|c| if u.group == "dummy" { 'D' } else { c })
-                    .unwrap()
-            })
+            .map(|u| u.group.chars().next().map(|c| if u.group == "dummy" { 'D' } else { c }).unwrap())
             .collect()
     }
 
     #[test]
     fn abba_row_with_end_dummies() {
         let placement = build(&spec("ABBA", 4, 1), &leaf()).unwrap();
-        assert_eq!(
-            row(&placement).into_iter().collect::<String>(),
-            "DABBAABBAD"
-        );
+        assert_eq!(row(&placement).into_iter().collect::<String>(), "DABBAABBAD");
         let xs: Vec<i32> = placement.units.iter().map(|u| u.x).collect();
         assert!(xs.windows(2).all(|w| w[1] - w[0] == placement.unit_pitch));
         let row = row(&placement);
@@ -391,15 +285,7 @@ mod tests {
     fn dummies_have_every_terminal_on_the_rail() {
         let placement = build(&spec("ABBA", 4, 1), &leaf()).unwrap();
         for unit in placement.units.iter().filter(|u| u.group == "dummy") {
-            assert_eq!(
-                unit.nets,
-                Terminals {
-                    d: "vss".into(),
-                    g: "vss".into(),
-                    s: "vss".into(),
-                    b: "vss".into()
-                }
-            );
+            assert_eq!(unit.nets, Terminals::new("vss", "vss", "vss", "vss"));
         }
     }
 
@@ -418,11 +304,7 @@ mod tests {
     fn each_gate_has_one_via_on_its_own_strap() {
         let placement = build(&spec("ABBA", 4, 1), &leaf()).unwrap();
         for port in placement.ports.iter().filter(|p| p.layer == "Metal2") {
-            let vias = placement
-                .shapes
-                .iter()
-                .filter(|s| s.layer == "Via1" && port.rect.contains(&s.rect))
-                .count();
+            let vias = placement.shapes.iter().filter(|s| s.layer == "Via1" && port.rect.contains(&s.rect)).count();
             let expected = match port.name.as_str() {
                 "s" => 8,
                 _ => 4,
@@ -435,22 +317,14 @@ mod tests {
     fn no_nmos_activ_is_far_from_the_ring() {
         // Every point of a unit lies within this distance of the ring's top or bottom side (LU.b asks 20 um).
         let placement = build(&spec("ABBA", 16, 1), &leaf()).unwrap();
-        let sides: Vec<Rect> = placement
-            .shapes
-            .iter()
-            .filter(|s| s.layer == "Activ" && s.rect.width() > s.rect.height())
-            .map(|s| s.rect)
-            .collect();
+        let sides: Vec<Rect> =
+            placement.shapes.iter().filter(|s| s.layer == "Activ" && s.rect.width() > s.rect.height()).map(|s| s.rect).collect();
         let bottom = sides.iter().min_by_key(|r| r.y0).unwrap();
         let top = sides.iter().max_by_key(|r| r.y0).unwrap();
         for unit in &placement.units {
             let a = leaf().activ.shifted(unit.x, unit.y);
             let farthest = (a.y1 - bottom.y1).min(top.y0 - a.y0);
-            assert!(
-                farthest < 20_000,
-                "unit {} lies up to {farthest} nm from the ring",
-                unit.name
-            );
+            assert!(farthest < 20_000, "unit {} lies up to {farthest} nm from the ring", unit.name);
         }
     }
 }

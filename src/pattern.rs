@@ -13,21 +13,14 @@ pub fn pair_row(pattern: &str, m: usize) -> Result<Vec<char>> {
         bail!("--m 0 places no unit; give an even number of units per side, at least 2");
     }
     if m % 2 != 0 {
-        bail!(
-            "--m {m} is odd, and a one-row pair shares a centroid only with an even number of units per side"
-        );
+        bail!("--m {m} is odd, and a one-row pair shares a centroid only with an even number of units per side");
     }
     Ok(order.iter().cycle().take(2 * m).copied().collect())
 }
 
 /// Centroid of a group in unit positions, None when the group is absent.
 pub fn centroid(row: &[char], group: char) -> Option<f64> {
-    let positions: Vec<usize> = row
-        .iter()
-        .enumerate()
-        .filter(|(_, c)| **c == group)
-        .map(|(i, _)| i)
-        .collect();
+    let positions: Vec<usize> = row.iter().enumerate().filter(|(_, c)| **c == group).map(|(i, _)| i).collect();
     (!positions.is_empty()).then(|| positions.iter().sum::<usize>() as f64 / positions.len() as f64)
 }
 
@@ -56,18 +49,8 @@ mod tests {
 
     #[test]
     fn interdigitated_and_unknown_orders_are_refused() {
-        assert!(
-            pair_row("ABAB", 4)
-                .unwrap_err()
-                .to_string()
-                .contains("common centroid")
-        );
-        assert!(
-            pair_row("AABB", 4)
-                .unwrap_err()
-                .to_string()
-                .contains("unknown pattern")
-        );
+        assert!(pair_row("ABAB", 4).unwrap_err().to_string().contains("common centroid"));
+        assert!(pair_row("AABB", 4).unwrap_err().to_string().contains("unknown pattern"));
         assert!(pair_row("abba", 4).is_err());
         assert!(pair_row("", 4).is_err());
     }

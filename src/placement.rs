@@ -14,6 +14,12 @@ pub struct Terminals {
     pub b: String,
 }
 
+impl Terminals {
+    pub fn new(d: &str, g: &str, s: &str, b: &str) -> Terminals {
+        Terminals { d: d.into(), g: g.into(), s: s.into(), b: b.into() }
+    }
+}
+
 #[derive(Clone, Debug, Serialize, Deserialize)]
 pub struct Unit {
     pub name: String,
@@ -89,8 +95,7 @@ impl Placement {
     /// Units that share model, size and nets, in the order of their first unit, dummies last.
     pub fn device_groups(&self) -> Vec<(&Unit, usize)> {
         let mut order: Vec<(&Unit, usize)> = Vec::new();
-        let mut index: BTreeMap<(String, i32, i32, String, String, String, String), usize> =
-            BTreeMap::new();
+        let mut index: BTreeMap<(String, i32, i32, String, String, String, String), usize> = BTreeMap::new();
         for unit in &self.units {
             let key = (
                 unit.model.clone(),

@@ -7,18 +7,7 @@ use std::process::{Command, Output};
 
 use gds21::{GdsElement, GdsLibrary, GdsStruct};
 
-const GOOD: [&str; 10] = [
-    "--dev",
-    "sg13_hv_nmos",
-    "--w",
-    "8u",
-    "--l",
-    "1u",
-    "--m",
-    "4",
-    "--pattern",
-    "ABBA",
-];
+const GOOD: [&str; 10] = ["--dev", "sg13_hv_nmos", "--w", "8u", "--l", "1u", "--m", "4", "--pattern", "ABBA"];
 
 struct Run {
     root: tempfile::TempDir,
@@ -41,12 +30,7 @@ impl Run {
 
     fn pair(&self, args: &[&str], path: Option<&str>) -> Output {
         let mut command = Command::new(env!("CARGO_BIN_EXE_pattern-tiler"));
-        command
-            .arg("--cache")
-            .arg(self.cache())
-            .arg("pair")
-            .args(args)
-            .current_dir(self.root.path());
+        command.arg("--cache").arg(self.cache()).arg("pair").args(args).current_dir(self.root.path());
         if let Some(path) = path {
             command.env("PATH", path);
         }
@@ -60,20 +44,14 @@ impl Run {
             Some(i) => args[i + 1] = value.to_string(),
             None => args.extend([option.to_string(), value.to_string()]),
         }
-        args.extend([
-            "-o".to_string(),
-            self.out().join("pair_in").display().to_string(),
-        ]);
+        args.extend(["-o".to_string(), self.out().join("pair_in").display().to_string()]);
         self.pair(&args.iter().map(String::as_str).collect::<Vec<_>>(), None)
     }
 
     /// The run failed with one line naming the problem, and out/ is still empty.
     fn refused(&self, output: &Output, words: &str) {
         let said = String::from_utf8_lossy(&output.stderr);
-        assert!(
-            !output.status.success(),
-            "exit 0 where '{words}' was expected"
-        );
+        assert!(!output.status.success(), "exit 0 where '{words}' was expected");
         assert_eq!(said.trim().lines().count(), 1, "not one line: {said}");
         assert!(said.contains(words), "'{words}' is not in: {said}");
         let left: Vec<_> = fs::read_dir(self.out()).unwrap().collect();
@@ -85,6 +63,12 @@ impl Run {
 fn unknown_device() {
     let run = Run::new();
     run.refused(&run.pair_with("--dev", "nokit"), "unknown device 'nokit'");
+}
+
+#[test]
+fn pmos_pair_is_refused() {
+    let run = Run::new();
+    run.refused(&run.pair_with("--dev", "sg13_hv_pmos"), "NMOS rows");
 }
 
 #[test]
@@ -115,26 +99,15 @@ fn interdigitated_pattern() {
 #[test]
 fn unknown_pattern() {
     let run = Run::new();
-    run.refused(
-        &run.pair_with("--pattern", "AABB"),
-        "unknown pattern 'AABB'",
-    );
-    run.refused(
-        &run.pair_with("--pattern", "ABBAX"),
-        "unknown pattern 'ABBAX'",
-    );
+    run.refused(&run.pair_with("--pattern", "AABB"), "unknown pattern 'AABB'");
+    run.refused(&run.pair_with("--pattern", "ABBAX"), "unknown pattern 'ABBAX'");
 }
 
 #[test]
 fn missing_parent_of_output() {
     let run = Run::new();
     let mut args = GOOD.to_vec();
-    let target = run
-        .out()
-        .join("missing")
-        .join("pair_in")
-        .display()
-        .to_string();
+    let target = run.out().join("missing").join("pair_in").display().to_string();
     args.extend(["-o", &target]);
     run.refused(&run.pair(&args, None), "parent");
 }
@@ -147,10 +120,7 @@ fn klayout_missing_from_path() {
     let mut args = GOOD.to_vec();
     let target = run.out().join("pair_in").display().to_string();
     args.extend(["-o", &target]);
-    run.refused(
-        &run.pair(&args, Some(empty.to_str().unwrap())),
-        "klayout is not on PATH",
-    );
+    run.refused(&run.pair(&args, Some(empty.to_str().unwrap())), "klayout is not on PATH");
 }
 
 /// A stand-in for klayout that writes a GDS whose leaf cell is empty, as a PCell that draws nothing would.
@@ -184,11 +154,7 @@ fn pcell_that_draws_nothing() {
 
 fn labels(gds: &Path, cell: &str) -> Vec<(String, i16, i16)> {
     let library = GdsLibrary::load(gds).unwrap();
-    let top = library
-        .structs
-        .iter()
-        .find(|s| s.name == cell)
-        .expect("top cell");
+    let top = library.structs.iter().find(|s| s.name == cell).expect("top cell");
     top.elems
         .iter()
         .filter_map(|e| match e {
@@ -206,55 +172,33 @@ fn builds_pair_in_and_reuses_its_leaf() {
     let target_text = target.display().to_string();
     args.extend(["-o", &target_text]);
     let output = run.pair(&args, None);
-    assert!(
-        output.status.success(),
-        "{}",
-        String::from_utf8_lossy(&output.stderr)
-    );
-    for file in [
-        "pair_in.spice",
-        "pair_in.gds",
-        "pair_in.lef",
-        "placement.json",
-    ] {
+    assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
+    for file in ["pair_in.spice", "pair_in.gds", "pair_in.lef", "placement.json"] {
         assert!(target.join(file).is_file(), "{file} missing");
     }
 
     let spice = fs::read_to_string(target.join("pair_in.spice")).unwrap();
-    assert!(
-        spice.contains(".subckt pair_in da db ga gb s vss\n"),
-        "{spice}"
-    );
-    assert!(
-        spice.contains("XMA da ga s vss sg13_hv_nmos w=8u l=1u ng=1 m=4\n"),
-        "{spice}"
-    );
-    assert!(
-        spice.contains("XMB db gb s vss sg13_hv_nmos w=8u l=1u ng=1 m=4\n"),
-        "{spice}"
-    );
+    assert!(spice.contains(".subckt pair_in da db ga gb s vss\n"), "{spice}");
+    assert!(spice.contains("XMA da ga s vss sg13_hv_nmos w=8u l=1u ng=1 m=4\n"), "{spice}");
+    assert!(spice.contains("XMB db gb s vss sg13_hv_nmos w=8u l=1u ng=1 m=4\n"), "{spice}");
 
     let found = labels(&target.join("pair_in.gds"), "pair_in");
     for port in ["da", "db", "ga", "gb", "s"] {
-        assert!(
-            found.contains(&(port.to_string(), 10, 2)),
-            "{port} is not labelled on Metal2: {found:?}"
-        );
+        assert!(found.contains(&(port.to_string(), 10, 2)), "{port} is not labelled on Metal2: {found:?}");
     }
-    assert!(
-        found.contains(&("vss".to_string(), 8, 2)),
-        "vss is not labelled on Metal1: {found:?}"
-    );
+    assert!(found.contains(&("vss".to_string(), 8, 2)), "vss is not labelled on Metal1: {found:?}");
+
+    let placement: serde_json::Value = serde_json::from_str(&fs::read_to_string(target.join("placement.json")).unwrap()).unwrap();
+    assert_eq!(placement["units"].as_array().unwrap().len(), 10);
+    let lef = lef21::LefLibrary::open(target.join("pair_in.lef")).unwrap();
+    let pins: Vec<&str> = lef.macros[0].pins.iter().map(|p| p.name.as_str()).collect();
+    assert_eq!(pins, ["da", "db", "ga", "gb", "s", "vss"]);
 
     let leaves = || fs::read_dir(run.cache()).unwrap().count();
     assert_eq!(leaves(), 1);
     let nothing = run.root.path().join("nothing");
     fs::create_dir(&nothing).unwrap();
     let again = run.pair(&args, Some(nothing.to_str().unwrap()));
-    assert!(
-        again.status.success(),
-        "a warm build called klayout: {}",
-        String::from_utf8_lossy(&again.stderr)
-    );
+    assert!(again.status.success(), "a warm build called klayout: {}", String::from_utf8_lossy(&again.stderr));
     assert_eq!(leaves(), 1);
 }
