@@ -41,7 +41,7 @@ signoff judges what the project built. Its last line is the verdict, and only `S
 | s | Metal2 | common source |
 | vss | Metal1 | body tie ring, and every terminal of the dummies |
 
-The units sit in one row in ABBA order with one dummy at each end. Gate contacts sit on the poly above the row and reach the gate straps through Metal1 and Via1. Source and drain stripes reach their straps below the row. A closed p+ tie ring (Activ and pSD, contacted to Metal1) surrounds the row, so no n+ Activ lies more than a few micrometres from a tie (LU.b asks for 20 µm).
+The units sit in one row in ABBA order with one dummy at each end. Gate contacts sit on the poly above the row and reach the gate straps through Metal1 and Via1. Source and drain stripes reach their straps below the row. A closed p+ tie ring (Activ and pSD, contacted to Metal1) surrounds the row. The cargo test `no_nmos_activ_is_far_from_the_ring` holds every unit of a 16-unit-per-side row within 20 µm of the ring, the distance that LU.b allows.
 
 The views views/pair_in.spice and views/pair_in.lef are committed. signoff compares them with the ones just built.
 
@@ -53,5 +53,5 @@ The views views/pair_in.spice and views/pair_in.lef are committed. signoff compa
 | scripts/ | the KLayout script that draws one PCell, and the stage timer |
 | views/ | committed SPICE and LEF views |
 | signoff/ | fdota.toml, the copied specification and the open list |
-| doc/ | the project's design review |
+| doc/ | the project's design review, and a report for each step in doc/reports |
 | tests/ | command-line tests |
