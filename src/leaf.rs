@@ -132,13 +132,14 @@ impl LeafCache {
     /// The leaf, drawn by KLayout unless the cache already holds it.
     pub fn get(&self, key: &LeafKey) -> Result<Leaf> {
         let path = self.path_of(key);
-        if !path.is_file() {
-            self.draw(key, &path)?;
+        if path.is_file() {
+            return read_leaf(key, &path);
         }
-        read_leaf(key, &path)
+        self.draw(key, &path)
     }
 
-    fn draw(&self, key: &LeafKey, path: &Path) -> Result<()> {
+    /// Draws the leaf into the cache. A drawing that does not read as a leaf is not kept.
+    fn draw(&self, key: &LeafKey, path: &Path) -> Result<Leaf> {
         let klayout = find_on_path("klayout").ok_or_else(|| anyhow!("klayout is not on PATH; it draws the kit's PCells"))?;
         fs::create_dir_all(&self.folder).with_context(|| format!("creating the leaf cache {}", self.folder.display()))?;
         let stem = format!(".drawing-{}-{}", std::process::id(), key.cell_name());
@@ -167,8 +168,13 @@ impl LeafCache {
             }
             bail!("klayout failed to draw {}: {said}", key.cell_name());
         }
-        fs::rename(&partial, path).with_context(|| format!("moving the leaf to {}", path.display()))?;
-        Ok(())
+        let leaf = read_leaf(key, &partial);
+        if leaf.is_ok() {
+            fs::rename(&partial, path).with_context(|| format!("moving the leaf to {}", path.display()))?;
+        } else {
+            let _ = fs::remove_file(&partial);
+        }
+        leaf
     }
 }
 
@@ -182,10 +188,15 @@ fn is_executable(path: &Path) -> bool {
     fs::metadata(path).map(|m| m.is_file() && m.permissions().mode() & 0o111 != 0).unwrap_or(false)
 }
 
+fn extent(points: &[gds21::GdsPoint]) -> Option<Rect> {
+    let xs = points.iter().map(|p| p.x);
+    let ys = points.iter().map(|p| p.y);
+    Some(Rect::new(xs.clone().min()?, ys.clone().min()?, xs.max()?, ys.max()?))
+}
+
+/// The rectangle that a boundary draws, None for any other polygon.
 fn rect_of(points: &[gds21::GdsPoint]) -> Option<Rect> {
-    let xs: Vec<i32> = points.iter().map(|p| p.x).collect();
-    let ys: Vec<i32> = points.iter().map(|p| p.y).collect();
-    let r = Rect::new(*xs.iter().min()?, *ys.iter().min()?, *xs.iter().max()?, *ys.iter().max()?);
+    let r = extent(points)?;
     let corners_only = points.iter().all(|p| (p.x == r.x0 || p.x == r.x1) && (p.y == r.y0 || p.y == r.y1));
     corners_only.then_some(r)
 }
@@ -212,15 +223,7 @@ pub fn read_leaf(key: &LeafKey, path: &Path) -> Result<Leaf> {
         .elems
         .iter()
         .filter_map(|e| match e {
-            GdsElement::GdsBoundary(b) => rect_of(&b.xy).or_else(|| {
-                let r = Rect::new(
-                    b.xy.iter().map(|p| p.x).min()?,
-                    b.xy.iter().map(|p| p.y).min()?,
-                    b.xy.iter().map(|p| p.x).max()?,
-                    b.xy.iter().map(|p| p.y).max()?,
-                );
-                Some(r)
-            }),
+            GdsElement::GdsBoundary(b) => extent(&b.xy),
             _ => None,
         })
         .collect();

@@ -150,6 +150,7 @@ fn pcell_that_draws_nothing() {
     args.extend(["-o", &target]);
     let path = format!("{}:/usr/bin:/bin", bin.display());
     run.refused(&run.pair(&args, Some(&path)), "drew nothing");
+    assert_eq!(fs::read_dir(run.cache()).unwrap().count(), 0, "the empty drawing was cached");
 }
 
 fn labels(gds: &Path, cell: &str) -> Vec<(String, i16, i16)> {
