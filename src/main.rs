@@ -49,13 +49,12 @@ struct PairArgs {
     out: PathBuf,
 }
 
+/// The cell takes the output folder's name, which must be a valid cell name.
 fn cell_name(out: &Path) -> Result<String> {
-    let name = out.file_name().and_then(|n| n.to_str()).unwrap_or("");
-    let valid = !name.is_empty()
-        && name.chars().all(|c| c.is_ascii_alphanumeric() || c == '_')
-        && !name.starts_with(|c: char| c.is_ascii_digit());
+    let (_, name) = output::check_target(out)?;
+    let valid = name.chars().all(|c| c.is_ascii_alphanumeric() || c == '_') && !name.starts_with(|c: char| c.is_ascii_digit());
     anyhow::ensure!(valid, "the output folder's name '{name}' is not a valid cell name (letters, digits and _)");
-    Ok(name.to_string())
+    Ok(name)
 }
 
 fn run_pair(cache: &Path, args: &PairArgs, command: String) -> Result<()> {
@@ -63,12 +62,9 @@ fn run_pair(cache: &Path, args: &PairArgs, command: String) -> Result<()> {
     let w = units::parse_length(&args.w).context("--w")?;
     let l = units::parse_length(&args.l).context("--l")?;
     device.check_size(w, l)?;
-    if device.polarity != device::Polarity::N {
-        anyhow::bail!("pair draws NMOS rows in a p+ tie ring only, and {} would need an NWell and n+ ties", device.model);
-    }
+    pair::check_device(&device)?;
     pattern::pair_row(&args.pattern, args.m)?;
     let cell = cell_name(&args.out)?;
-    output::check_target(&args.out)?;
 
     let kit = Kit::from_env()?;
     let kit_version = kit.version.clone();

@@ -1,8 +1,8 @@
 //! A matched pair in one row: units in ABBA order, end dummies, straps on Metal2 and a body tie ring.
 
-use anyhow::Result;
+use anyhow::{Result, bail};
 
-use crate::device::Device;
+use crate::device::{Device, Polarity};
 use crate::geom::{Rect, bounding, snap};
 use crate::layers::{self, Layer};
 use crate::leaf::Leaf;
@@ -23,6 +23,14 @@ pub struct PairSpec {
     pub dummies: usize,
     pub command: String,
     pub kit_version: String,
+}
+
+/// The row sits in a p+ tie ring, which suits NMOS units only.
+pub fn check_device(device: &Device) -> Result<()> {
+    if device.polarity != Polarity::N {
+        bail!("pair draws NMOS rows in a p+ tie ring only, and {} would need an NWell and n+ ties", device.model);
+    }
+    Ok(())
 }
 
 struct Drawing {
@@ -256,11 +264,7 @@ mod tests {
     }
 
     fn row(placement: &Placement) -> Vec<char> {
-        placement
-            .units
-            .iter()
-            .map(|u| u.group.chars().next().map(|c| if u.group == "dummy" { 'D' } else { c }).unwrap())
-            .collect()
+        placement.units.iter().map(|u| if u.group == "dummy" { 'D' } else { u.group.chars().next().unwrap() }).collect()
     }
 
     #[test]

@@ -28,7 +28,14 @@ impl Run {
         self.root.path().join("cache")
     }
 
-    fn pair(&self, args: &[&str], path: Option<&str>) -> Output {
+    /// GOOD with -o TARGET.
+    fn good_into(target: &Path) -> Vec<String> {
+        let mut args: Vec<String> = GOOD.iter().map(|s| s.to_string()).collect();
+        args.extend(["-o".to_string(), target.display().to_string()]);
+        args
+    }
+
+    fn pair(&self, args: &[String], path: Option<&str>) -> Output {
         let mut command = Command::new(env!("CARGO_BIN_EXE_pattern-tiler"));
         command.arg("--cache").arg(self.cache()).arg("pair").args(args).current_dir(self.root.path());
         if let Some(path) = path {
@@ -45,7 +52,7 @@ impl Run {
             None => args.extend([option.to_string(), value.to_string()]),
         }
         args.extend(["-o".to_string(), self.out().join("pair_in").display().to_string()]);
-        self.pair(&args.iter().map(String::as_str).collect::<Vec<_>>(), None)
+        self.pair(&args, None)
     }
 
     /// The run failed with one line naming the problem, and out/ is still empty.
@@ -106,9 +113,7 @@ fn unknown_pattern() {
 #[test]
 fn missing_parent_of_output() {
     let run = Run::new();
-    let mut args = GOOD.to_vec();
-    let target = run.out().join("missing").join("pair_in").display().to_string();
-    args.extend(["-o", &target]);
+    let args = Run::good_into(&run.out().join("missing").join("pair_in"));
     run.refused(&run.pair(&args, None), "parent");
 }
 
@@ -117,9 +122,7 @@ fn klayout_missing_from_path() {
     let run = Run::new();
     let empty = run.root.path().join("bin");
     fs::create_dir(&empty).unwrap();
-    let mut args = GOOD.to_vec();
-    let target = run.out().join("pair_in").display().to_string();
-    args.extend(["-o", &target]);
+    let args = Run::good_into(&run.out().join("pair_in"));
     run.refused(&run.pair(&args, Some(empty.to_str().unwrap())), "klayout is not on PATH");
 }
 
@@ -145,9 +148,7 @@ fn empty_drawing_klayout(run: &Run) -> PathBuf {
 fn pcell_that_draws_nothing() {
     let run = Run::new();
     let bin = empty_drawing_klayout(&run);
-    let mut args = GOOD.to_vec();
-    let target = run.out().join("pair_in").display().to_string();
-    args.extend(["-o", &target]);
+    let args = Run::good_into(&run.out().join("pair_in"));
     let path = format!("{}:/usr/bin:/bin", bin.display());
     run.refused(&run.pair(&args, Some(&path)), "drew nothing");
     assert_eq!(fs::read_dir(run.cache()).unwrap().count(), 0, "the empty drawing was cached");
@@ -169,9 +170,7 @@ fn labels(gds: &Path, cell: &str) -> Vec<(String, i16, i16)> {
 fn builds_pair_in_and_reuses_its_leaf() {
     let run = Run::new();
     let target = run.out().join("pair_in");
-    let mut args = GOOD.to_vec();
-    let target_text = target.display().to_string();
-    args.extend(["-o", &target_text]);
+    let args = Run::good_into(&target);
     let output = run.pair(&args, None);
     assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
     for file in ["pair_in.spice", "pair_in.gds", "pair_in.lef", "placement.json"] {
