@@ -1,9 +1,10 @@
 CARGO ?= cargo
+KLAYOUT ?= klayout
 TILER := target/release/pattern-tiler
 CELL ?= fdota
 TIMED := scripts/timed
 
-.PHONY: all cells test signoff clean
+.PHONY: all cells check test signoff clean
 
 all: cells
 
@@ -11,15 +12,25 @@ $(TILER): Cargo.toml Cargo.lock $(wildcard src/*.rs) scripts/draw_pcell.py
 	$(CARGO) build --release --locked
 
 # CELLS
-cells: build/pair_in/pair_in.gds
+MATCHED := build/pair_in/pair_in.gds
+
+cells: $(MATCHED)
 
 build/pair_in/pair_in.gds: $(TILER)
 	@mkdir -p build
 	$(TILER) pair --dev sg13_hv_nmos --w 8u --l 1u --m 4 --pattern ABBA --dummies 1 -o build/pair_in
 
 # CHECKS
+# Every check runs on every matched cell before the verdict, so that one failure does not hide another.
+LAYOUT_CHECKS := centroid dummies
+
+check: cells
+	@status=0; for gds in $(MATCHED); do for name in $(LAYOUT_CHECKS); do \
+	  $(KLAYOUT) -zz -r checks/$$name.py -rd gds=$$gds || status=1; done; done; exit $$status
+
 test: cells
 	$(TIMED) cargo-test $(CARGO) test --release --locked
+	$(TIMED) check $(MAKE) --no-print-directory check
 	$(TIMED) signoff signoff run signoff/fdota.toml
 
 signoff: cells

@@ -1,0 +1,200 @@
+# Finds the MOS devices of a built GDS and the labelled nets on their terminals, for the layout checks.
+import os
+import sys
+
+import pya
+
+# SG13G2 LAYERS
+ACTIV = (1, 0)
+GATPOLY = (5, 0)
+CONT = (6, 0)
+PSD = (14, 0)
+NWELL = (31, 0)
+THICKGATEOX = (44, 0)
+METALS = [(8, "Metal1"), (10, "Metal2"), (30, "Metal3"), (50, "Metal4"), (67, "Metal5"), (126, "TopMetal1"), (134, "TopMetal2")]
+VIAS = [19, 29, 49, 66, 125, 133]  # Via1 to TopVia2, each between METALS[i] and METALS[i + 1]
+LABEL_TYPES = (2, 25)  # pin and text datatypes, both carry net names here
+
+
+class CheckFailed(Exception):
+    pass
+
+
+class Device:
+    def __init__(self, model, x, y, top, bottom, area, gate, source, drain):
+        self.model = model
+        self.x = x  # centre of the channel, in um
+        self.y = y
+        self.top = top
+        self.bottom = bottom
+        self.area = area  # channel area, um2
+        self.gate = gate
+        self.source = source
+        self.drain = drain
+
+    def is_dummy(self):
+        return self.gate == self.source == self.drain
+
+    def group(self):
+        """Devices of one group share model, gate net and the pair of source and drain nets."""
+        return (self.model, self.gate, tuple(sorted((self.source, self.drain))))
+
+    def where(self):
+        return f"{self.model} at ({self.x:.3f}, {self.y:.3f}) um"
+
+
+def group_name(key):
+    model, gate, channel = key
+    return f"{model} g={gate} sd={'/'.join(channel)}"
+
+
+def read_top(path, cell_name=None):
+    if not path:
+        raise CheckFailed("no GDS given (-rd gds=FILE)")
+    if not os.path.isfile(path):
+        raise CheckFailed(f"{path} is not a file")
+    layout = pya.Layout()
+    try:
+        layout.read(path)
+    except Exception as error:
+        raise CheckFailed(f"cannot read {path}: {str(error).splitlines()[0]}")
+    if cell_name:
+        if not layout.has_cell(cell_name):
+            raise CheckFailed(f"{path} has no cell {cell_name}")
+        top = layout.cell(cell_name)
+    else:
+        tops = list(layout.each_top_cell())
+        if len(tops) != 1:
+            raise CheckFailed(f"{path} has {len(tops)} top cells; name one with -rd cell=NAME")
+        top = layout.cell(tops[0])
+    return layout, top
+
+
+def extract(path, cell_name=None):
+    """The cell's name and its MOS devices, each with the labelled nets on its gate, source and drain."""
+    layout, top = read_top(path, cell_name)
+    top.flatten(True)
+    l2n = pya.LayoutToNetlist(pya.RecursiveShapeIterator(layout, top, []))
+
+    def polygons(layer, name):
+        return l2n.make_layer(layout.layer(*layer), name)
+
+    activ = polygons(ACTIV, "activ")
+    poly = polygons(GATPOLY, "poly")
+    cont = polygons(CONT, "cont")
+    psd = polygons(PSD, "psd")
+    nwell = polygons(NWELL, "nwell")
+    oxide = polygons(THICKGATEOX, "oxide")
+
+    # DERIVED LAYERS
+    gate = activ & poly
+    nactiv = activ - psd
+    pactiv = activ & psd
+    channels = {
+        "sg13_lv_nmos": (nactiv & gate) - nwell - oxide,
+        "sg13_hv_nmos": ((nactiv & gate) - nwell) & oxide,
+        "sg13_lv_pmos": ((pactiv & gate) & nwell) - oxide,
+        "sg13_hv_pmos": ((pactiv & gate) & nwell) & oxide,
+    }
+    nsd = (nactiv - poly) - nwell
+    psd_fet = (pactiv - poly) & nwell
+    ptap = (pactiv - poly) - nwell
+    ntap = (nactiv - poly) & nwell
+    for name, region in [("nsd", nsd), ("psd_fet", psd_fet), ("ptap", ptap), ("ntap", ntap)]:
+        l2n.register(region, name)
+    for name, region in channels.items():
+        l2n.register(region, name)
+
+    # DEVICES
+    for model, channel in channels.items():
+        diffusion = nsd if "nmos" in model else psd_fet
+        l2n.extract_devices(pya.DeviceExtractorMOS3Transistor(model), {"SD": diffusion, "G": channel, "P": poly})
+
+    # CONNECTIVITY
+    metals = []
+    for number, name in METALS:
+        metal = polygons((number, 0), name)
+        l2n.connect(metal)
+        for datatype in LABEL_TYPES:
+            l2n.connect(metal, l2n.make_text_layer(layout.layer(number, datatype), f"{name}_label{datatype}"))
+        metals.append(metal)
+    for conductor in [nsd, psd_fet, ptap, ntap, poly]:
+        l2n.connect(conductor)
+        l2n.connect(conductor, cont)
+    l2n.connect(cont, metals[0])
+    for index, number in enumerate(VIAS):
+        via = polygons((number, 0), f"via{index + 1}")
+        l2n.connect(metals[index], via)
+        l2n.connect(via, metals[index + 1])
+    l2n.extract_netlist()
+
+    circuit = l2n.netlist().circuit_by_name(top.name)
+    devices = []
+    problems = []
+    dbu = layout.dbu
+    for device in circuit.each_device() if circuit else []:
+        nets = {}
+        channel_box = None
+        for terminal in device.device_class().terminal_definitions():
+            net = device.net_for_terminal(terminal.id())
+            nets[terminal.name] = net.name if net and net.name else None
+            if terminal.name == "G" and net:
+                for reference in net.each_terminal():
+                    if reference.device().id() == device.id() and reference.terminal_id() == terminal.id():
+                        for region in l2n.shapes_of_terminal(reference, pya.ICplxTrans()).values():
+                            channel_box = region.bbox() if channel_box is None else channel_box + region.bbox()
+        model = device.device_class().name
+        x, y = channel_box.center().x * dbu, channel_box.center().y * dbu
+        area = device.parameter("W") * device.parameter("L")
+        found = Device(model, x, y, channel_box.top * dbu, channel_box.bottom * dbu, area, nets["G"], nets["S"], nets["D"])
+        for terminal, net in [("gate", found.gate), ("source", found.source), ("drain", found.drain)]:
+            if net is None:
+                problems.append(f"{found.where()} has an unlabelled {terminal} net")
+            elif "," in net:
+                problems.append(f"{found.where()} has a {terminal} net with several labels ({net})")
+        devices.append(found)
+    if problems:
+        raise CheckFailed("; ".join(problems))
+    if not devices:
+        raise CheckFailed(f"cell {top.name} holds no MOS device")
+    devices.sort(key=lambda d: (d.y, d.x))
+    return top.name, devices
+
+
+def rows(devices):
+    """Devices in rows from the bottom up, each sorted left to right; a row is a run of channels that overlap in y."""
+    found = []
+    for device in sorted(devices, key=lambda d: d.bottom):
+        if found and device.bottom < max(d.top for d in found[-1]):
+            found[-1].append(device)
+        else:
+            found.append([device])
+    return [sorted(row, key=lambda d: d.x) for row in found]
+
+
+def most_common(values):
+    """The most frequent value, rounded to 1 nm; the smaller one on a tie. None when there is none."""
+    counts = {}
+    for value in values:
+        key = round(value, 3)
+        counts[key] = counts.get(key, 0) + 1
+    if not counts:
+        return None
+    return min(counts, key=lambda v: (-counts[v], v))
+
+
+def run(check, label, body, variables):
+    """Runs one check on the GDS named by -rd gds=FILE (and -rd cell=NAME where it has several top cells).
+
+    body(devices) returns the finding lines and whether the cell passed.
+    """
+    try:
+        cell, devices = extract(variables.get("gds"), variables.get("cell"))
+        lines, passed = body(devices)
+    except CheckFailed as error:
+        print(f"{check}: FAIL {error}")
+        sys.exit(1)
+    for line in lines:
+        print(f"{check} {cell}: {line}")
+    print(f"{check} {cell}: {'PASS' if passed else 'FAIL'} {label}")
+    sys.exit(0 if passed else 1)

@@ -1,0 +1,27 @@
+# End-dummy check: klayout -zz -r checks/dummies.py -rd gds=FILE [-rd cell=NAME]
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from devices import group_name, rows, run  # noqa: E402
+
+
+def describe(device):
+    return "a dummy" if device.is_dummy() else f"{group_name(device.group())} at x = {device.x:.3f} um"
+
+
+def judge(devices):
+    found = rows(devices)
+    lines = []
+    for number, row in enumerate(found, 1):
+        first, last = row[0], row[-1]
+        passed = first.is_dummy() and last.is_dummy()
+        y = sum(d.y for d in row) / len(row)
+        lines.append(
+            f"{'pass' if passed else 'FAIL'} row {number} of {len(found)} at y = {y:.3f} um, {len(row)} devices, "
+            f"begins with {describe(first)} and ends with {describe(last)}"
+        )
+    return lines, all(line.startswith("pass") for line in lines)
+
+
+run("dummies", "every row begins and ends with a dummy", judge, globals())

@@ -1,0 +1,202 @@
+//! The centroid and dummies checks on cases drawn from tests/cases, and on pair cells as the tiler builds them.
+
+use std::fs;
+use std::path::{Path, PathBuf};
+use std::process::Command;
+
+fn root() -> PathBuf {
+    PathBuf::from(env!("CARGO_MANIFEST_DIR"))
+}
+
+struct Verdict {
+    passed: bool,
+    text: String,
+}
+
+impl Verdict {
+    fn has(&self, words: &str) -> &Self {
+        assert!(self.text.contains(words), "'{words}' is not in:\n{}", self.text);
+        self
+    }
+
+    fn passes(&self) -> &Self {
+        assert!(self.passed, "failed:\n{}", self.text);
+        self
+    }
+
+    fn fails(&self) -> &Self {
+        assert!(!self.passed, "passed:\n{}", self.text);
+        self
+    }
+}
+
+fn check(name: &str, gds: &Path) -> Verdict {
+    let script = root().join("checks").join(format!("{name}.py"));
+    let output = Command::new("klayout")
+        .args(["-zz", "-r"])
+        .arg(&script)
+        .arg("-rd")
+        .arg(format!("gds={}", gds.display()))
+        .output()
+        .expect("klayout runs");
+    let text = String::from_utf8_lossy(&output.stdout).to_string() + &String::from_utf8_lossy(&output.stderr);
+    Verdict { passed: output.status.success(), text }
+}
+
+/// Draws tests/cases/NAME.case into a GDS in a fresh folder.
+fn drawn(name: &str) -> (tempfile::TempDir, PathBuf) {
+    let dir = tempfile::tempdir().unwrap();
+    let gds = dir.path().join(format!("{name}.gds"));
+    let output = Command::new("klayout")
+        .args(["-zz", "-r"])
+        .arg(root().join("tests/draw_case.py"))
+        .arg("-rd")
+        .arg(format!("case={}", root().join("tests/cases").join(format!("{name}.case")).display()))
+        .arg("-rd")
+        .arg(format!("out={}", gds.display()))
+        .output()
+        .expect("klayout runs");
+    assert!(output.status.success(), "{name}: {}", String::from_utf8_lossy(&output.stderr));
+    (dir, gds)
+}
+
+fn both(name: &str) -> (Verdict, Verdict) {
+    let (_dir, gds) = drawn(name);
+    (check("centroid", &gds), check("dummies", &gds))
+}
+
+// ORDERS
+
+#[test]
+fn abba_row_passes() {
+    let (centroid, dummies) = both("abba");
+    centroid.passes().has("+0.000 unit pitch from the common centre in x");
+    dummies.passes();
+}
+
+#[test]
+fn aabb_row_fails_by_the_hand_calculation() {
+    // A at 1.5 and B at 3.5 pitches: each group 1 pitch from the centre, the two 2 pitches apart.
+    let (centroid, dummies) = both("aabb");
+    centroid
+        .fails()
+        .has("FAIL group sg13_hv_nmos g=ga sd=da/s (2 units) lies -1.000 unit pitch from the common centre in x")
+        .has("FAIL group sg13_hv_nmos g=gb sd=db/s (2 units) lies +1.000 unit pitch")
+        .has("group centroids lie up to 2.000 unit pitch apart in x");
+    dummies.passes();
+}
+
+#[test]
+fn one_unit_groups_fail() {
+    let (centroid, _) = both("ab");
+    centroid.fails().has("(one unit, which must sit on the centre position) lies -0.500 unit pitch");
+}
+
+#[test]
+fn one_unit_group_on_the_centre_passes() {
+    let (centroid, dummies) = both("one_unit_on_centre");
+    centroid.passes().has("g=gc sd=dc/s (one unit, which must sit on the centre position) lies +0.000");
+    dummies.passes();
+}
+
+// LIMIT
+
+#[test]
+fn just_past_the_limit_fails() {
+    let (centroid, _) = both("just_past_limit");
+    centroid.fails().has("lies -0.102 unit pitch").has("FAIL group sg13_hv_nmos g=gb sd=db/s (2 units) lies +0.102");
+}
+
+#[test]
+fn just_inside_the_limit_passes() {
+    let (centroid, _) = both("just_inside_limit");
+    centroid.passes().has("lies -0.098 unit pitch").has("lies +0.098 unit pitch");
+}
+
+#[test]
+fn worst_group_is_found_in_either_order() {
+    let (a, _) = both("a_worst");
+    a.fails().has("worst group sg13_hv_nmos g=ga sd=da/s: 0.167 unit pitch");
+    let (b, _) = both("b_worst");
+    b.fails().has("worst group sg13_hv_nmos g=gb sd=db/s: 0.167 unit pitch");
+}
+
+// DUMMIES
+
+#[test]
+fn row_without_its_last_dummy_fails() {
+    let (_, dummies) = both("no_last_dummy");
+    dummies.fails().has("begins with a dummy and ends with sg13_hv_nmos g=ga sd=da/s");
+}
+
+#[test]
+fn row_without_its_first_dummy_fails() {
+    let (_, dummies) = both("no_first_dummy");
+    dummies.fails().has("begins with sg13_hv_nmos g=ga sd=da/s at x = 0.000 um and ends with a dummy");
+}
+
+#[test]
+fn every_row_is_judged() {
+    let (centroid, dummies) = both("upper_row_no_dummy");
+    centroid.passes().has("2 rows");
+    dummies.fails().has("pass row 1 of 2").has("FAIL row 2 of 2");
+}
+
+// INPUT THAT CANNOT BE JUDGED
+
+#[test]
+fn missing_file_fails() {
+    let dir = tempfile::tempdir().unwrap();
+    for name in ["centroid", "dummies"] {
+        check(name, &dir.path().join("none.gds")).fails().has("is not a file");
+    }
+}
+
+#[test]
+fn garbled_file_fails() {
+    let dir = tempfile::tempdir().unwrap();
+    let gds = dir.path().join("garbled.gds");
+    fs::write(&gds, b"\x00\x06\x00\x02\x02\x58 this is not a stream of records").unwrap();
+    for name in ["centroid", "dummies"] {
+        check(name, &gds).fails().has("FAIL");
+    }
+}
+
+#[test]
+fn cell_without_devices_fails() {
+    let (centroid, dummies) = both("empty");
+    centroid.fails().has("holds no MOS device");
+    dummies.fails().has("holds no MOS device");
+}
+
+#[test]
+fn unlabelled_net_fails() {
+    let (centroid, dummies) = both("unlabelled_drain");
+    centroid.fails().has("has an unlabelled drain net");
+    dummies.fails().has("has an unlabelled drain net");
+}
+
+// PAIRS FROM THE TILER
+
+fn tiled_pair(m: &str, pattern: &str) -> (tempfile::TempDir, PathBuf) {
+    let dir = tempfile::tempdir().unwrap();
+    let target = dir.path().join("pair_in");
+    let output = Command::new(env!("CARGO_BIN_EXE_pattern-tiler"))
+        .arg("--cache")
+        .arg(root().join("build/cache"))
+        .args(["pair", "--dev", "sg13_hv_nmos", "--w", "8u", "--l", "1u", "--m", m, "--pattern", pattern, "-o"])
+        .arg(&target)
+        .output()
+        .unwrap();
+    assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
+    (dir, target.join("pair_in.gds"))
+}
+
+#[test]
+fn tiled_pairs_pass() {
+    for (m, pattern, devices) in [("4", "ABBA", "10 devices"), ("16", "ABBA", "34 devices"), ("2", "BAAB", "6 devices")] {
+        let (_dir, gds) = tiled_pair(m, pattern);
+        check("centroid", &gds).passes().has("unit pitch 2.280 um in x").has("2 groups");
+        check("dummies", &gds).passes().has(devices);
+    }
+}
