@@ -51,7 +51,7 @@ The document "Design review of the plan" lists nine failing cases that it found 
      - Four one-unit groups cannot share a centroid, and cap_cmim's terminals were out of the router's reach.
      - high
      - ``capa`` splits each capacitor into two half units. Terminals come from each PCell's own pin layers. Via stacks reach from Cont to TopVia1.
-     - Not built yet: the centroid check with its one-unit case, and drc and lvs on cmfb_caps.
+     - The centroid check (checks/centroid.py) fails a row of two one-unit groups in the cargo test ``one_unit_groups_fail`` (case tests/cases/ab.case) and passes a one-unit group on the centre position in ``one_unit_group_on_the_centre_passes``. Not built yet: cmfb_caps, its drc and lvs, and the centroid check on it.
    * - R9
      - The crossing study read only supply current, which the mirrors hold even when a device leaves saturation.
      - medium
@@ -77,3 +77,38 @@ A second reading of the plan and the specification found the case below. Nothing
      - high
      - The clocked bench prints the output common-mode error against vcm after 20 clock periods, from cmc at 0 V and at vdd, at trim codes 0 and 31. A project goal holds each printed value to at most 10 mV at every corner.
      - Not built yet: the step bench. The rule stands in this row and under the open row stretch:slew until the bench exists.
+
+Review of the block layout
+--------------------------
+
+The block's layout and the replica bias of the CMFB were reviewed after the first landing. The review lists four more cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - B1
+     - A trim DAC that dumps unused bits to vss moves each sink's current between codes 0 and 31, so no fixed vbn_ref holds the output common mode to 10 mV at both codes.
+     - high
+     - Each bit is steered between xp and xn. vbn_ref comes from a replica of the half output branch, with the replica M10 in sink_n's array.
+     - Not built yet: the step bench's cm_error at codes 0 and 31, and the op bench's supply current at both codes.
+   * - B2
+     - Mirror-image routing could not be built with the CMFB capacitors beside the core, because outp or outn had to cross the axis.
+     - high
+     - The capacitor array and its switches sit on the axis, with p-side ports on the left and n-side ports on the right. The match is proven on the extracted netlist.
+     - Not built yet: the match check and fdota's drc and lvs.
+   * - B3
+     - The block's own cells had no drc, lvs or centroid check, so an AABB order in src_p would pass.
+     - medium
+     - Every cell of the block is listed in signoff/fdota.toml and passes drc, lvs, pex, lef and the own checks by itself.
+     - ``make check`` runs the centroid and dummies checks on every matched cell that is built, today pair_in alone. The planted fault pair_aabb shows the centroid check failing on an AABB pair. Not built yet: src_p, casc_p, casc_n, sink_n, bias_n and bias_p.
+   * - B4
+     - signoff's drc leaves the kit's antenna rules out, while the specification asks for zero errors on the full deck.
+     - medium
+     - ``make test`` runs the kit's antenna deck on every cell.
+     - Not built yet: the antenna stage.

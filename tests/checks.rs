@@ -3,6 +3,7 @@
 use std::fs;
 use std::path::{Path, PathBuf};
 use std::process::Command;
+use std::sync::OnceLock;
 
 fn root() -> PathBuf {
     PathBuf::from(env!("CARGO_MANIFEST_DIR"))
@@ -43,25 +44,32 @@ fn check(name: &str, gds: &Path) -> Verdict {
     Verdict { passed: output.status.success(), text }
 }
 
-/// Draws tests/cases/NAME.case into a GDS in a fresh folder.
-fn drawn(name: &str) -> (tempfile::TempDir, PathBuf) {
-    let dir = tempfile::tempdir().unwrap();
-    let gds = dir.path().join(format!("{name}.gds"));
-    let output = Command::new("klayout")
-        .args(["-zz", "-r"])
-        .arg(root().join("tests/draw_case.py"))
-        .arg("-rd")
-        .arg(format!("case={}", root().join("tests/cases").join(format!("{name}.case")).display()))
-        .arg("-rd")
-        .arg(format!("out={}", gds.display()))
-        .output()
-        .expect("klayout runs");
-    assert!(output.status.success(), "{name}: {}", String::from_utf8_lossy(&output.stderr));
-    (dir, gds)
+/// Every case of tests/cases, drawn once for the whole test run, as one KLayout start costs seconds.
+fn drawn(name: &str) -> PathBuf {
+    static FOLDER: OnceLock<PathBuf> = OnceLock::new();
+    let folder = FOLDER.get_or_init(|| {
+        let folder = Path::new(env!("CARGO_TARGET_TMPDIR")).join("check-cases");
+        let _ = fs::remove_dir_all(&folder);
+        fs::create_dir_all(&folder).unwrap();
+        let output = Command::new("klayout")
+            .args(["-zz", "-r"])
+            .arg(root().join("tests/draw_case.py"))
+            .arg("-rd")
+            .arg(format!("cases={}", root().join("tests/cases").display()))
+            .arg("-rd")
+            .arg(format!("out={}", folder.display()))
+            .output()
+            .expect("klayout runs");
+        assert!(output.status.success(), "drawing the cases: {}", String::from_utf8_lossy(&output.stderr));
+        folder
+    });
+    let gds = folder.join(format!("{name}.gds"));
+    assert!(gds.is_file(), "no case {name}");
+    gds
 }
 
 fn both(name: &str) -> (Verdict, Verdict) {
-    let (_dir, gds) = drawn(name);
+    let gds = drawn(name);
     (check("centroid", &gds), check("dummies", &gds))
 }
 

@@ -1,4 +1,4 @@
-# Draws a layout check case as a GDS: klayout -zz -r tests/draw_case.py -rd case=FILE.case -rd out=FILE.gds
+# Draws each layout check case of a folder as a GDS: klayout -zz -r tests/draw_case.py -rd cases=DIR -rd out=DIR
 #
 # A case file holds lines of these forms, and # starts a comment:
 #   pitch 3.0          unit pitch in x, um (default 3.0)
@@ -6,6 +6,7 @@
 #   row D A B@-0.4 D   a unit moved along the row by a share of the pitch
 #   unlabelled da      the net da is drawn without a label
 # Group X has its gate on gX, its drain on dX and its source on s; a dummy has every terminal on vss.
+import os
 import sys
 
 import pya
@@ -62,23 +63,31 @@ def draw_unit(layout, cell, x, y, nets, unlabelled):
 
 LAYERS = {"activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "oxide": (44, 0), "metal1": (8, 0), "label": (8, 25)}
 
+def draw(source, target):
+    pitch, rows, unlabelled = parse(source)
+    layout = pya.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("case")
+    box(top, layout.layer(8, 0), -2.0, -4.0, 2.0, -3.0)
+    top.shapes(layout.layer(8, 25)).insert(pya.DText("vss", 0.0, -3.5))
+    for row_index, units in enumerate(rows):
+        for column, (role, shift) in enumerate(units):
+            if role == "D":
+                nets = {"gate": "vss", "source": "vss", "drain": "vss"}
+            else:
+                letter = role.lower()
+                nets = {"gate": f"g{letter}", "source": "s", "drain": f"d{letter}"}
+            draw_unit(layout, top, (column + shift) * pitch, row_index * ROW_PITCH, nets, unlabelled)
+    layout.write(target)
+
+
 try:
-    source, target = case, out  # noqa: F821
+    folder, target = cases, out  # noqa: F821
 except NameError as missing:
     fail(f"missing variable: {missing}")
 
-pitch, rows, unlabelled = parse(source)
-layout = pya.Layout()
-layout.dbu = 0.001
-top = layout.create_cell("case")
-box(top, layout.layer(8, 0), -2.0, -4.0, 2.0, -3.0)
-top.shapes(layout.layer(8, 25)).insert(pya.DText("vss", 0.0, -3.5))
-for row_index, units in enumerate(rows):
-    for column, (role, shift) in enumerate(units):
-        if role == "D":
-            nets = {"gate": "vss", "source": "vss", "drain": "vss"}
-        else:
-            letter = role.lower()
-            nets = {"gate": f"g{letter}", "source": "s", "drain": f"d{letter}"}
-        draw_unit(layout, top, (column + shift) * pitch, row_index * ROW_PITCH, nets, unlabelled)
-layout.write(target)
+names = sorted(name for name in os.listdir(folder) if name.endswith(".case"))
+if not names:
+    fail(f"{folder} holds no .case file")
+for name in names:
+    draw(os.path.join(folder, name), os.path.join(target, name[: -len(".case")] + ".gds"))

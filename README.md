@@ -2,14 +2,14 @@
 
 pattern-tiler is a Rust program that tiles matched analog layout for the IHP SG13G2 process at 3.3 V. Each command writes a SPICE subcircuit, a GDS and a LEF for one cell, all from one placement description, which it also writes as placement.json. Leaf transistors come from the kit's own SG13_dev PCells, drawn once by KLayout and cached under build/cache.
 
-The first block built with it is fdota, a fully differential folded-cascode OTA with switched-capacitor common-mode feedback and a 5-bit offset trim DAC. It is the amplifier of the column integrator of a microbolometer readout. What is built so far is the OTA's input pair, pair_in. Everything that is not built or not met yet is listed in signoff/pending.
+The first block built with it is fdota, a fully differential folded-cascode OTA with switched-capacitor common-mode feedback and a 5-bit offset trim DAC. It is the amplifier of the column integrator of a microbolometer readout. What is built so far is the OTA's input pair, pair_in, with the centroid and dummies checks that every matched cell will pass. Everything that is not built or not met yet is listed in signoff/pending.
 
 ## Use
 
     make        # builds the tool and every cell into build/
-    make test   # cargo tests, then signoff run signoff/fdota.toml
+    make test   # cargo tests, the layout checks, then signoff run signoff/fdota.toml
 
-`make signoff CELL=fdota` runs the sign-off alone, and `make clean` removes build/ and target/.
+`make check` runs the layout checks alone, `make signoff CELL=fdota` runs the sign-off alone, and `make clean` removes build/ and target/.
 
 The input pair is made by
 
@@ -45,13 +45,32 @@ The units sit in one row in ABBA order with one dummy at each end. Gate contacts
 
 The views views/pair_in.spice and views/pair_in.lef are committed. signoff compares them with the ones just built.
 
+## Layout checks
+
+Extraction cannot tell whether the groups of a matched cell share a centroid or whether its rows end in dummies, so `make check` runs two checks of our own on every matched cell. Both are KLayout Python scripts that read the built GDS, never placement.json, so a fault in the tiler's placement or in its GDS writer is seen either way:
+
+    klayout -zz -r checks/centroid.py -rd gds=build/pair_in/pair_in.gds
+    klayout -zz -r checks/dummies.py -rd gds=build/pair_in/pair_in.gds
+
+The cell is flattened and its MOS devices are extracted by klayout.db with the kit's layer numbers (sg13_lv and sg13_hv, nmos and pmos, told apart by pSD, NWell and ThickGateOx). Nets take their names from the labels on the pin and text datatypes of Metal1 to TopMetal2. A device whose gate, source and drain sit on one net is a dummy. The other devices fall into groups by model, gate net and the pair of source and drain nets, so the A and B units of pair_in form two groups. A row is a run of devices whose channels overlap in y.
+
+| Check | Rule | Figure printed |
+|---|---|---|
+| centroid | Each group's centroid lies within 0.1 unit pitch of the common centre in x and in y. A one-unit group therefore has to sit on the centre position. | each group's offset in unit pitches, the worst group, and the largest distance between two group centroids |
+| dummies | Every row begins and ends with a dummy. | each row's first and last device |
+
+The common centre is the centroid of all matched devices, weighted by channel area. The unit pitch in x is the most common step between neighbouring devices of a row, and in y the most common step between rows (the x pitch where there is one row). Each check prints one line per finding and a last line with PASS or FAIL, and exits non-zero on FAIL. A missing or unreadable GDS, a cell with no MOS device, a terminal on an unlabelled net and a net with two labels are failures of both checks, and a cell with fewer than two groups fails the centroid check.
+
+The checks are tested by `cargo test` (tests/checks.rs) on small layouts that tests/draw_case.py draws from the descriptions in tests/cases, and on pair cells that the tiler builds. For the four-unit AABB row the centroid check prints each group 1.000 unit pitch from the centre and the two centroids 2.000 unit pitches apart, as the hand calculation in tests/cases/aabb.case gives. The planted fault tests/faults/pair_aabb.patch makes the pair command place AABB where ABBA is asked, and signoff's faults check shows that `make check` then fails on pair_in.
+
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
 | src/ | the tool: command line, patterns, placement description, leaf cache, writers |
 | scripts/ | the KLayout script that draws one PCell, and the stage timer |
+| checks/ | the layout checks (centroid, dummies), KLayout Python |
 | views/ | committed SPICE and LEF views |
 | signoff/ | fdota.toml, the copied specification and the open list |
 | doc/ | the project's design review, and a report for each step in doc/reports |
-| tests/ | command-line tests |
+| tests/ | cargo tests of the command line and of the layout checks; check cases in tests/cases, planted faults in tests/faults |
