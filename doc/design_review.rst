@@ -81,7 +81,7 @@ A second reading of the plan and the specification found the case below. Nothing
 Review of the block layout
 --------------------------
 
-The block's layout and the replica bias of the CMFB were reviewed after the first landing. The review lists four more cases.
+The section "Review of the block layout" of the same document was written after the first landing. It covers the block's layout and the replica bias of the CMFB, and lists four more cases.
 
 .. list-table::
    :header-rows: 1

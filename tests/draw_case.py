@@ -1,17 +1,11 @@
 # Draws each layout check case of a folder as a GDS: klayout -zz -r tests/draw_case.py -rd cases=DIR -rd out=DIR
-#
-# A case file holds lines of these forms, and # starts a comment:
-#   pitch 3.0          unit pitch in x, um (default 3.0)
-#   row D A B B A D    one row of units from left to right, rows stacked upwards; D is a dummy
-#   row D A B@-0.4 D   a unit moved along the row by a share of the pitch
-#   unlabelled da      the net da is drawn without a label
-# Group X has its gate on gX, its drain on dX and its source on s; a dummy has every terminal on vss.
 import os
 import sys
 
 import pya
 
 ROW_PITCH = 8.0
+LAYERS = {"activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "oxide": (44, 0), "metal1": (8, 0), "label": (8, 25)}
 
 
 def fail(message):
@@ -61,15 +55,13 @@ def draw_unit(layout, cell, x, y, nets, unlabelled):
             cell.shapes(layer["label"]).insert(pya.DText(nets[terminal], cx, cy))
 
 
-LAYERS = {"activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "oxide": (44, 0), "metal1": (8, 0), "label": (8, 25)}
-
 def draw(source, target):
     pitch, rows, unlabelled = parse(source)
     layout = pya.Layout()
     layout.dbu = 0.001
     top = layout.create_cell("case")
-    box(top, layout.layer(8, 0), -2.0, -4.0, 2.0, -3.0)
-    top.shapes(layout.layer(8, 25)).insert(pya.DText("vss", 0.0, -3.5))
+    box(top, layout.layer(*LAYERS["metal1"]), -2.0, -4.0, 2.0, -3.0)
+    top.shapes(layout.layer(*LAYERS["label"])).insert(pya.DText("vss", 0.0, -3.5))
     for row_index, units in enumerate(rows):
         for column, (role, shift) in enumerate(units):
             if role == "D":
