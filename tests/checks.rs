@@ -150,6 +150,13 @@ fn every_row_is_judged() {
     dummies.fails().has("pass row 1 of 2").has("FAIL row 2 of 2");
 }
 
+#[test]
+fn one_group_is_no_matched_cell() {
+    let (centroid, dummies) = both("one_group");
+    centroid.fails().has("1 group of matched devices; a matched cell has at least two");
+    dummies.passes();
+}
+
 // INPUT THAT CANNOT BE JUDGED
 
 #[test]
@@ -182,6 +189,13 @@ fn unlabelled_net_fails() {
     let (centroid, dummies) = both("unlabelled_drain");
     centroid.fails().has("has an unlabelled drain net");
     dummies.fails().has("has an unlabelled drain net");
+}
+
+#[test]
+fn net_with_two_labels_fails() {
+    let (centroid, dummies) = both("two_labels");
+    centroid.fails().has("has a drain net with several labels (da,db)");
+    dummies.fails().has("several labels");
 }
 
 // PAIRS FROM THE TILER

@@ -14,7 +14,7 @@ def fail(message):
 
 
 def parse(path):
-    pitch, rows, unlabelled = 3.0, [], set()
+    pitch, rows, unlabelled, extra = 3.0, [], set(), {}
     with open(path) as text:
         for number, line in enumerate(text, 1):
             words = line.split("#")[0].split()
@@ -32,16 +32,18 @@ def parse(path):
                 rows.append(units)
             elif words[0] == "unlabelled" and len(words) == 2:
                 unlabelled.add(words[1])
+            elif words[0] == "also" and len(words) == 3:
+                extra[words[1]] = words[2]
             else:
                 fail(f"{path}:{number}: cannot read '{line.strip()}'")
-    return pitch, rows, unlabelled
+    return pitch, rows, unlabelled, extra
 
 
 def box(cell, layer, x0, y0, x1, y1):
     cell.shapes(layer).insert(pya.DBox(x0, y0, x1, y1))
 
 
-def draw_unit(layout, cell, x, y, nets, unlabelled):
+def draw_unit(layout, cell, x, y, nets, unlabelled, extra):
     layer = {name: layout.layer(*number) for name, number in LAYERS.items()}
     box(cell, layer["activ"], x - 0.5, y - 1.0, x + 0.5, y + 1.0)
     box(cell, layer["poly"], x - 0.15, y - 1.2, x + 0.15, y + 1.8)
@@ -53,10 +55,12 @@ def draw_unit(layout, cell, x, y, nets, unlabelled):
         box(cell, layer["metal1"], cx - half_width, cy - half_height, cx + half_width, cy + half_height)
         if nets[terminal] not in unlabelled:
             cell.shapes(layer["label"]).insert(pya.DText(nets[terminal], cx, cy))
+        if nets[terminal] in extra:
+            cell.shapes(layer["label"]).insert(pya.DText(extra[nets[terminal]], cx, cy + 0.1))
 
 
 def draw(source, target):
-    pitch, rows, unlabelled = parse(source)
+    pitch, rows, unlabelled, extra = parse(source)
     layout = pya.Layout()
     layout.dbu = 0.001
     top = layout.create_cell("case")
@@ -69,7 +73,7 @@ def draw(source, target):
             else:
                 letter = role.lower()
                 nets = {"gate": f"g{letter}", "source": "s", "drain": f"d{letter}"}
-            draw_unit(layout, top, (column + shift) * pitch, row_index * ROW_PITCH, nets, unlabelled)
+            draw_unit(layout, top, (column + shift) * pitch, row_index * ROW_PITCH, nets, unlabelled, extra)
     layout.write(target)
 
 

@@ -15,7 +15,7 @@ With tests/faults/pair_aabb.patch applied, the pair command places AABBAABB. The
 
 ## Tests
 
-tests/checks.rs runs the checks on twelve cases that tests/draw_case.py draws from tests/cases and on three pairs that the tiler builds (ABBA with 4 and 16 units per side, BAAB with 2). Every case gave the expected verdict in the CI run below.
+tests/checks.rs runs the checks on fourteen cases that tests/draw_case.py draws from tests/cases and on three pairs that the tiler builds (ABBA with 4 and 16 units per side, BAAB with 2). Every case gave the expected verdict in the CI run below.
 
 | Case | Centroid | Dummies |
 |---|---|---|
@@ -29,7 +29,8 @@ tests/checks.rs runs the checks on twelve cases that tests/draw_case.py draws fr
 | three groups with B the worst | fail, worst B at 0.167 | |
 | last dummy missing, first dummy missing | | fail |
 | two rows, the upper one without its last dummy | pass | fail on row 2 only |
-| no device, drain net without a label, missing file, garbled file | fail | fail |
+| one group only | fail | pass |
+| no device, drain net without a label, drain net with two labels, missing file, garbled file | fail | fail |
 
 ## CI
 

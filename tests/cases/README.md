@@ -8,5 +8,6 @@ Each .case file describes a small layout for the centroid and dummies checks. te
 | `row D A B B A D` | one row of units from left to right; rows stack upwards 8 µm apart |
 | `row D A B@-0.4 D` | a unit moved along its row by a share of the pitch |
 | `unlabelled da` | the net da is drawn without its labels |
+| `also da db` | each piece of the net da carries the label db as well, as a short between the two nets would |
 
 A unit of group X has its gate on gX, its drain on dX and its source on s. A dummy (D) has every terminal on vss. Text after # is a comment. Each case says in its first lines what it is and, where a test compares a printed offset, the hand calculation of that offset.
