@@ -2,7 +2,7 @@
 
 use std::fs;
 use std::path::{Path, PathBuf};
-use std::process::Command;
+use std::process::{Command, Output};
 use std::sync::OnceLock;
 
 fn root() -> PathBuf {
@@ -31,15 +31,18 @@ impl Verdict {
     }
 }
 
+/// klayout -zz -r SCRIPT with one -rd for each variable.
+fn klayout(script: &Path, variables: &[(&str, &Path)]) -> Output {
+    let mut command = Command::new("klayout");
+    command.args(["-zz", "-r"]).arg(script);
+    for (name, value) in variables {
+        command.arg("-rd").arg(format!("{name}={}", value.display()));
+    }
+    command.output().expect("klayout runs")
+}
+
 fn check(name: &str, gds: &Path) -> Verdict {
-    let script = root().join("checks").join(format!("{name}.py"));
-    let output = Command::new("klayout")
-        .args(["-zz", "-r"])
-        .arg(&script)
-        .arg("-rd")
-        .arg(format!("gds={}", gds.display()))
-        .output()
-        .expect("klayout runs");
+    let output = klayout(&root().join("checks").join(format!("{name}.py")), &[("gds", gds)]);
     let text = String::from_utf8_lossy(&output.stdout).to_string() + &String::from_utf8_lossy(&output.stderr);
     Verdict { passed: output.status.success(), text }
 }
@@ -51,15 +54,7 @@ fn drawn(name: &str) -> PathBuf {
         let folder = Path::new(env!("CARGO_TARGET_TMPDIR")).join("check-cases");
         let _ = fs::remove_dir_all(&folder);
         fs::create_dir_all(&folder).unwrap();
-        let output = Command::new("klayout")
-            .args(["-zz", "-r"])
-            .arg(root().join("tests/draw_case.py"))
-            .arg("-rd")
-            .arg(format!("cases={}", root().join("tests/cases").display()))
-            .arg("-rd")
-            .arg(format!("out={}", folder.display()))
-            .output()
-            .expect("klayout runs");
+        let output = klayout(&root().join("tests/draw_case.py"), &[("cases", &root().join("tests/cases")), ("out", &folder)]);
         assert!(output.status.success(), "drawing the cases: {}", String::from_utf8_lossy(&output.stderr));
         folder
     });
