@@ -34,4 +34,4 @@ tests/checks.rs runs the checks on fourteen cases that tests/draw_case.py draws 
 
 ## CI
 
-`taskset -c 0,1 bash .ci/run` on a fresh clone of commit "Check cases drawn once per test run", with an empty HOME and a copy of the shared folder beside it, was green in 243 s. Its stage lines were install 1 s, cells 92 s, cargo-test 95 s (the check tests alone 76 s), check 8 s and signoff 47 s, of which drc took 20 s and the pair_aabb fault 26 s. Each KLayout start costs about 3 s of one core, so the cases are drawn for all tests in one KLayout run.
+`taskset -c 0,1 bash .ci/run` on a fresh clone of commit 77804d8 ("Check cases for a net with two labels and for a cell with one group"), with an empty HOME and a copy of the shared folder beside it, was green in 227 s. Its stage lines were install 2 s, cells 93 s, cargo-test 84 s (the check tests alone 68 s), check 7 s and signoff 41 s, of which drc took 15 s and the pair_aabb fault 25 s. Each KLayout start costs about 3 s of one core, so the cases are drawn for all tests in one KLayout run.
