@@ -144,6 +144,8 @@ def extract(path, cell_name=None):
                         for region in l2n.shapes_of_terminal(reference, pya.ICplxTrans()).values():
                             channel_box = region.bbox() if channel_box is None else channel_box + region.bbox()
         model = device.device_class().name
+        if channel_box is None:
+            raise CheckFailed(f"{model} device {device.expanded_name()} has no channel shape")
         x, y = channel_box.center().x * dbu, channel_box.center().y * dbu
         area = device.parameter("W") * device.parameter("L")
         found = Device(model, x, y, channel_box.top * dbu, channel_box.bottom * dbu, area, nets["G"], nets["S"], nets["D"])

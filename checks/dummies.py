@@ -13,15 +13,17 @@ def describe(device):
 def judge(devices):
     found = rows(devices)
     lines = []
+    every_row = True
     for number, row in enumerate(found, 1):
         first, last = row[0], row[-1]
         passed = first.is_dummy() and last.is_dummy()
+        every_row = every_row and passed
         y = sum(d.y for d in row) / len(row)
         lines.append(
             f"{'pass' if passed else 'FAIL'} row {number} of {len(found)} at y = {y:.3f} um, {len(row)} devices, "
             f"begins with {describe(first)} and ends with {describe(last)}"
         )
-    return lines, all(line.startswith("pass") for line in lines)
+    return lines, every_row
 
 
 run("dummies", "every row begins and ends with a dummy", judge, globals())
