@@ -42,11 +42,21 @@ check: cells
 	@status=0; for gds in $(MATCHED); do for name in $(LAYOUT_CHECKS); do \
 	  $(KLAYOUT) -zz -r checks/$$name.py -rd gds=$$gds || status=1; done; done; exit $$status
 
-# The sizing report's gm and a hand UGF against the schematic at tt, through the bench that reads devices.
+# Figures compared a second way on the schematic at tt, through benches that may read devices by name:
+# gm and headroom against the sizing report, the UGF against gm1/(2 pi CL), the noise against a hand
+# estimate from the .op gm, and the loop's phase margin against the overshoot of a small step.
+CROSS_BENCHES := xcheck noise loop xstep
+
 crosscheck: cells
 	@mkdir -p build/crosscheck
-	signoff sim signoff/fdota.toml xcheck --schematic --corner tt > build/crosscheck/xcheck.txt
-	$(PYTHON) scripts/crosscheck.py build/fdota/sizing.md build/crosscheck/xcheck.txt signoff/fdota.limits.toml
+	@for bench in $(CROSS_BENCHES); do \
+	  signoff sim signoff/fdota.toml $$bench --schematic --corner tt > build/crosscheck/$$bench.txt || exit 1; done
+	@status=0; \
+	$(PYTHON) scripts/crosscheck.py ugf build/fdota/sizing.md build/crosscheck/xcheck.txt signoff/fdota.limits.toml || status=1; \
+	$(PYTHON) scripts/crosscheck.py noise build/fdota/sizing.md build/crosscheck/xcheck.txt build/crosscheck/noise.txt \
+	  signoff/fdota.limits.toml || status=1; \
+	$(PYTHON) scripts/crosscheck.py overshoot build/crosscheck/loop.txt build/crosscheck/xstep.txt || status=1; \
+	exit $$status
 
 test: cells
 	$(TIMED) cargo-test $(CARGO) test --release --locked

@@ -222,6 +222,7 @@ impl Sizes {
 #[derive(Clone, Debug)]
 pub struct Prediction {
     pub corner: String,
+    pub temp_c: f64,
     pub pair: Point,
     pub gm1_us: f64,
     pub load_pf: f64,
@@ -236,7 +237,25 @@ pub struct Prediction {
     pub range_sigmas: f64,
     pub residual_mv: f64,
     pub noise_nv: f64,
+    pub noise_parts: Vec<NoisePart>,
     pub margins: Vec<(&'static str, f64)>,
+}
+
+/// One device's share of the input noise at 10 kHz, from the tables at its operating point.
+#[derive(Clone, Debug)]
+pub struct NoisePart {
+    pub device: &'static str,
+    pub area_um2: f64,   // W L m of one side
+    pub flicker_wl: f64, // V^2 um^2/Hz at its own gate
+    pub gamma: f64,
+    pub gm_us: f64,
+}
+
+impl NoisePart {
+    /// Gate-referred PSD in V^2/Hz: flicker over the gate area plus 4kT gamma/gm.
+    fn psd(&self, temp: f64) -> f64 {
+        self.flicker_wl / self.area_um2 + 4.0 * BOLTZMANN * (temp + 273.15) * self.gamma / (self.gm_us * 1e-6)
+    }
 }
 
 /// One unit's W from the square law, beside the W that the tables give for the same current and gm/ID.
@@ -574,13 +593,19 @@ fn predict(
     let half_range = s.dac_units() as f64 / 2.0 * delta;
 
     // NOISE
-    let kt4 = 4.0 * BOLTZMANN * (temp + 273.15);
-    let svg = |p: &Point, mos: Mos, m: usize, gm_us: f64| {
-        p.svg_flicker_wl / (mos.area_um2() * m as f64) + kt4 * p.gamma / (gm_us * 1e-6)
+    let part = |device, p: &Point, mos: Mos, m: usize, gm_us| NoisePart {
+        device,
+        area_um2: mos.area_um2() * m as f64,
+        flicker_wl: p.svg_flicker_wl,
+        gamma: p.gamma,
+        gm_us,
     };
-    let input = svg(&p1, s.pair, s.pair_m, gm1)
-        + (gm4 / gm1).powi(2) * svg(&p4, s.source_unit, units, gm4)
-        + (gm10 / gm1).powi(2) * svg(&p10, s.sink_unit, units, gm10);
+    let noise_parts = vec![
+        part("M1 (input pair)", &p1, s.pair, s.pair_m, gm1),
+        part("M4 (folding source)", &p4, s.source_unit, units, gm4),
+        part("M10 (CMFB sink)", &p10, s.sink_unit, units, gm10),
+    ];
+    let input: f64 = noise_parts.iter().map(|part| (part.gm_us / gm1).powi(2) * part.psd(temp)).sum();
     let noise = (2.0 * input).sqrt() * 1e9;
 
     // HEADROOM
@@ -598,6 +623,7 @@ fn predict(
 
     Ok(Prediction {
         corner: corner.to_string(),
+        temp_c: temp,
         pair: p1,
         gm1_us: gm1,
         load_pf: load / 1e3,
@@ -612,6 +638,7 @@ fn predict(
         range_sigmas: half_range / sigma,
         residual_mv: delta / 2.0 + 3.0 * sigma_dac,
         noise_nv: noise,
+        noise_parts,
         margins,
     })
 }
@@ -738,6 +765,24 @@ pub fn report(sizing: &Sizing, schematic: &crate::fdota::Schematic, tables: &Tab
         }
     }
     line(String::new());
+    if let Some(tt) = sizing.predictions.iter().find(|p| p.corner == "tt") {
+        line("## Noise at tt".into());
+        line(String::new());
+        line(format!(
+            "Each side's devices at 10 kHz, from the tables at their operating points and {:.0} C. The input noise is the square root of twice the sum of each device's gate PSD times (gm/gm1)^2.",
+            tt.temp_c
+        ));
+        line(String::new());
+        line("| Device | W L m, um2 | flicker x W L, V^2 um^2/Hz | gamma | gm, uS |".into());
+        line("|---|---|---|---|---|".into());
+        for part in &tt.noise_parts {
+            line(format!(
+                "| {} | {:.1} | {:.4e} | {:.3} | {:.0} |",
+                part.device, part.area_um2, part.flicker_wl, part.gamma, part.gm_us
+            ));
+        }
+        line(String::new());
+    }
     let verdict = match check_trim(sizing) {
         Ok(()) => "met".to_string(),
         Err(e) => format!("not met: {e}"),

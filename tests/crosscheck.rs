@@ -1,16 +1,31 @@
-//! scripts/crosscheck.py on hand-written inputs: a 2500 fF load and 700 uS give 44.563 MHz by hand.
+//! scripts/crosscheck.py on hand-written inputs. In the ugf cases a 2500 fF load and 700 uS give 44.563 MHz by hand;
+//! the noise cases' hand estimate of 32.95 nV/rtHz is worked in report_noise.md; a two-pole loop of 51.83 deg has a
+//! damping of 0.5 and overshoots by 16.30%.
 
 use std::path::PathBuf;
 use std::process::Command;
 
-fn run(sim: &str, report: &str) -> (bool, String) {
+fn check(name: &str, inputs: &[&str]) -> (bool, String) {
     let cases = PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("tests/cases/crosscheck");
     let output = Command::new("python3")
         .arg(PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("scripts/crosscheck.py"))
-        .args([cases.join(report), cases.join(sim), cases.join("limits.toml")])
+        .arg(name)
+        .args(inputs.iter().map(|input| cases.join(input)))
         .output()
         .unwrap();
     (output.status.success(), String::from_utf8_lossy(&output.stdout).into_owned())
+}
+
+fn run(sim: &str, report: &str) -> (bool, String) {
+    check("ugf", &[report, sim, "limits.toml"])
+}
+
+fn noise(printed: &str) -> (bool, String) {
+    check("noise", &["report_noise.md", "xcheck_noise.txt", printed, "limits.toml"])
+}
+
+fn overshoot(loop_output: &str, step: &str) -> (bool, String) {
+    check("overshoot", &[loop_output, step])
 }
 
 #[test]
@@ -61,5 +76,100 @@ fn missing_or_garbled_input_fails() {
         let (passed, text) = run(sim, report);
         assert!(!passed, "{sim} with {report}: {text}");
         assert!(text.contains("unreadable input"), "{text}");
+    }
+}
+
+#[test]
+fn noise_matches_the_hand_estimate() {
+    let (passed, text) = noise("noise_ok.txt");
+    assert!(passed, "{text}");
+    assert!(text.contains("flicker 31.8, thermal 8.6, together 32.9 nV/rtHz"), "{text}");
+}
+
+#[test]
+fn noise_just_inside_passes_and_just_past_fails_on_both_sides() {
+    for case in ["noise_just_inside_high.txt", "noise_just_inside_low.txt"] {
+        let (passed, text) = noise(case);
+        assert!(passed, "{case}: {text}");
+    }
+    for case in ["noise_just_past_high.txt", "noise_just_past_low.txt"] {
+        let (passed, text) = noise(case);
+        assert!(!passed, "{case}: {text}");
+        assert!(text.contains("(within 20%): FAIL"), "{case}: {text}");
+    }
+}
+
+#[test]
+fn missing_or_garbled_noise_input_fails() {
+    for inputs in [
+        ["report_noise.md", "xcheck_noise.txt", "noise_missing.txt", "limits.toml"],
+        ["report_noise.md", "xcheck_noise.txt", "noise_garbled.txt", "limits.toml"],
+        ["report_noise.md", "xcheck_noise.txt", "noise_reversed.txt", "limits.toml"],
+        ["report_noise_without_m10.md", "xcheck_noise.txt", "noise_ok.txt", "limits.toml"],
+        ["report_noise.md", "xcheck_without_gm4.txt", "noise_ok.txt", "limits.toml"],
+        ["report_noise.md", "xcheck_noise.txt", "missing.txt", "limits.toml"],
+    ] {
+        let (passed, text) = check("noise", &inputs);
+        assert!(!passed, "{inputs:?}: {text}");
+        assert!(text.contains("unreadable input"), "{inputs:?}: {text}");
+    }
+}
+
+#[test]
+fn overshoot_follows_the_phase_margin() {
+    let (passed, text) = overshoot("loop_82.txt", "xstep_flat.txt");
+    assert!(passed, "{text}");
+    let (passed, text) = overshoot("loop_51.txt", "xstep_16_pct.txt");
+    assert!(passed, "{text}");
+    assert!(text.contains("16.30% for a two-pole loop of 51.8 deg (damping 0.50)"), "{text}");
+    let (passed, text) = overshoot("loop_45_60.txt", "xstep_8_23.txt");
+    assert!(passed, "{text}");
+}
+
+#[test]
+fn overshoot_just_inside_passes_and_just_past_fails_on_both_sides() {
+    for case in ["xstep_just_inside_high.txt", "xstep_just_inside_low.txt"] {
+        let (passed, text) = overshoot("loop_51.txt", case);
+        assert!(passed, "{case}: {text}");
+    }
+    for case in ["xstep_just_past_high.txt", "xstep_just_past_low.txt"] {
+        let (passed, text) = overshoot("loop_51.txt", case);
+        assert!(!passed, "{case}: {text}");
+    }
+    let (passed, text) = overshoot("loop_82.txt", "xstep_2_pct.txt");
+    assert!(!passed, "{text}");
+}
+
+#[test]
+fn the_least_overshoot_goes_with_the_greatest_margin() {
+    // 23.3% belongs to 45 deg and 8.8% to 60 deg; 23.3% to 30% cannot come from 45 to 60 deg
+    let (passed, text) = overshoot("loop_45_60.txt", "xstep_23_30.txt");
+    assert!(!passed, "{text}");
+    assert!(text.contains("least overshoot of the small step: 23.30% against 8.77%"), "{text}");
+}
+
+#[test]
+fn missing_or_garbled_overshoot_input_fails() {
+    for (loop_output, step) in [
+        ("loop_unstable.txt", "xstep_flat.txt"),
+        ("loop_82.txt", "noise_ok.txt"),
+        ("xstep_flat.txt", "xstep_flat.txt"),
+        ("loop_82.txt", "missing.txt"),
+    ] {
+        let (passed, text) = overshoot(loop_output, step);
+        assert!(!passed, "{loop_output} {step}: {text}");
+        assert!(text.contains("unreadable input"), "{loop_output} {step}: {text}");
+    }
+}
+
+#[test]
+fn an_unknown_check_or_a_wrong_count_is_refused() {
+    for inputs in [vec!["slew"], vec!["noise", "report_noise.md"], vec![]] {
+        let output = Command::new("python3")
+            .arg(PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("scripts/crosscheck.py"))
+            .args(&inputs)
+            .output()
+            .unwrap();
+        assert_eq!(output.status.code(), Some(2), "{inputs:?}");
     }
 }

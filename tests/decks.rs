@@ -11,10 +11,12 @@ fn root() -> &'static Path {
 #[test]
 fn signoff_decks_read_no_device() {
     let decks = signoff_decks(root(), Path::new("signoff/fdota.toml")).unwrap();
-    for bench in ["benches/op.sp", "benches/loop.sp"] {
+    for bench in ["benches/op.sp", "benches/loop.sp", "benches/noise.sp", "benches/cmloop.py", "benches/cmloop.sp"] {
         assert!(decks.contains(&PathBuf::from(bench)), "{bench} is not among {decks:?}");
     }
-    assert!(!decks.contains(&PathBuf::from("benches/xcheck.sp")), "no row uses xcheck, but it is among {decks:?}");
+    for bench in ["benches/xcheck.sp", "benches/xstep.sp"] {
+        assert!(!decks.contains(&PathBuf::from(bench)), "no row uses {bench}, but it is among {decks:?}");
+    }
     for deck in decks {
         let text = std::fs::read_to_string(root().join(&deck)).unwrap_or_else(|e| panic!("{}: {e}", deck.display()));
         let found = device_lookups(&text);

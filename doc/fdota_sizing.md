@@ -125,6 +125,16 @@ From the tables at each corner's supply and temperature, with 2.0 pF of load per
 | output top: vdd - VSD(M4) - VDS,sat(M6) - vcm, V | 1.016 | 0.765 | 1.270 |
 | output bottom: vcm - VDS(M10) - VDS,sat(M8), V | 0.982 | 0.734 | 1.220 |
 
+## Noise at tt
+
+Each side's devices at 10 kHz, from the tables at their operating points and 27 C. The input noise is the square root of twice the sum of each device's gate PSD times (gm/gm1)^2.
+
+| Device | W L m, um2 | flicker x W L, V^2 um^2/Hz | gamma | gm, uS |
+|---|---|---|---|---|
+| M1 (input pair) | 128.0 | 3.8881e-14 | 0.761 | 692 |
+| M4 (folding source) | 152.0 | 3.4428e-14 | 0.990 | 400 |
+| M10 (CMFB sink) | 85.1 | 5.0965e-14 | 0.823 | 200 |
+
 Trim conditions (trim range at least 2.5 sigma at ff, residual at most 0.400 mV at ss): met.
 
 Limits read from the specification: ugf min, MHz 20, pm_diff min, deg 60, supply_current max, uA 400, noise_10k max, nV/rtHz 30, vos_max at ss, mV 0.5.
