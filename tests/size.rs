@@ -85,7 +85,7 @@ fn fdota_is_written_with_the_plan_s_ports() {
     assert!(
         spice.contains(".subckt fdota inp inn outp outn vcm ibias phi1 phi2 trim[4] trim[3] trim[2] trim[1] trim[0] vdd vss\n")
     );
-    assert_eq!(spice_line(&spice, "XM1"), "XM1 xn inp tail vss sg13_hv_nmos w=8u l=1u ng=1 m=16");
+    assert_eq!(spice_line(&spice, "XM1"), "XM1 xn inp tail vss sg13_hv_nmos w=8u l=1u ng=1 m=32");
     assert!(spice_line(&spice, "XM10").contains(" cmc "));
     // the binary weights of the DAC and its steering to both folding nodes
     for bit in 0..5 {
