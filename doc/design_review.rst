@@ -26,7 +26,7 @@ The document "Design review of the plan" lists nine failing cases that it found 
      - cmloop had no operating point after the break, and with "rc" an edit keyed on cmc alone moves only some of the gates.
      - high
      - The servo feeds the capacitor side of the break. The edit moves every gate on cmc and cmc__* and fails unless the moved width is M10 plus M11.
-     - Not built yet: the netlist edit's tests and cmloop at three corners come with the benches.
+     - tests/cmloop.rs runs the edit on small netlists (``every_gate_on_the_pieces_moves_and_nothing_else`` with gates on cmc, cmc__1 and cmc__2, ``a_netlist_without_cmc_is_refused``, ``a_width_off_the_schematic_is_refused``, ``width_just_inside_passes_and_just_past_fails_on_both_sides`` and ``garbled_or_opaque_netlists_are_refused``), and ``a_failed_simulation_fails_the_bench`` shows the bench failing when ngspice does. cmloop ran on the schematic at tt, ss and ff with an operating point at each (87.8° at worst, at ss). The extracted runs come with the layout.
    * - R4
      - Device look-ups such as @m...[gm] inside a sign-off deck void the run once the netlist is extracted.
      - high
@@ -45,8 +45,8 @@ The document "Design review of the plan" lists nine failing cases that it found 
    * - R7
      - Input noise at 10 kHz came to about 53 nV/√Hz against 30, with a 32 µm² pair.
      - medium
-     - The pair grows to 8u/1u, m = 16, with the non-dominant poles rechecked.
-     - The sizing report estimates the noise at 10 kHz from the flicker and white noise columns of the gm/ID tables at each corner. The sinks M10 and M11 went to L = 4 µm for it. Not built yet: the noise bench and its comparison with the estimate from the .op.
+     - The pair grew to 8u/1u, m = 16, and the sinks M10 and M11 to L = 4 µm. The noise bench then measured 30.5, 35.5 and 25.1 nV/√Hz at tt, ss and ff, two thirds of the power from the pair's flicker noise, so the pair grew again to m = 32 a side. The loop bench rechecked the non-dominant poles (77.9° at worst).
+     - The noise bench at tt, ss and ff on the schematic gives 22.7, 26.7 and 18.4 nV/√Hz. ``make crosscheck`` compares it with the estimate from the .op gm and the tables' flicker and white noise (22.7 nV/√Hz at tt, within 20%), and tests/crosscheck.rs holds that comparison to its tolerance on hand-made inputs (``noise_just_inside_passes_and_just_past_fails_on_both_sides``).
    * - R8
      - Four one-unit groups cannot share a centroid, and cap_cmim's terminals were out of the router's reach.
      - high

@@ -2,7 +2,7 @@
 
 pattern-tiler is a Rust program that tiles matched analog layout for the IHP SG13G2 process at 3.3 V. Each command writes a SPICE subcircuit, a GDS and a LEF for one cell, all from one placement description, which it also writes as placement.json. Leaf transistors come from the kit's own SG13_dev PCells, drawn once by KLayout and cached under build/cache.
 
-The first block built with it is fdota, a fully differential folded-cascode OTA with switched-capacitor common-mode feedback and a 5-bit offset trim DAC. It is the amplifier of the column integrator of a microbolometer readout. What is built so far is the OTA's input pair, pair_in, with the centroid and dummies checks that every matched cell will pass, and fdota's schematic, sized from gm/ID tables and measured at tt, ss and ff by the op and loop benches. Everything that is not built or not met yet is listed in signoff/pending.
+The first block built with it is fdota, a fully differential folded-cascode OTA with switched-capacitor common-mode feedback and a 5-bit offset trim DAC. It is the amplifier of the column integrator of a microbolometer readout. What is built so far is the OTA's input pair, pair_in, with the centroid and dummies checks that every matched cell will pass, and fdota's schematic, sized from gm/ID tables and measured at tt, ss and ff by the op, loop, cmloop and noise benches. Everything that is not built or not met yet is listed in signoff/pending.
 
 ## Use
 
@@ -73,9 +73,24 @@ The tables in tables/ hold gm/ID, ID/W, gds/ID, Cgg/W, VDS,sat and the flicker a
 |---|---|---|
 | benches/op.sp | unity-gain feedback, trim codes 0 and 31, then ±10 mV in the feedback paths | op.idd_ua for each code, op.dc_gain_db from the two operating points |
 | benches/loop.sp | unity-gain feedback with a Tian probe in each feedback path, driven in antiphase, phi1 held and then phi2 held | loop.dc_gain_db, loop.ugf_mhz and loop.pm_deg for each phase |
-| benches/xcheck.sp | as loop, phi2 held | gm of M1 and M2, the gate capacitance of M1, the headroom of M4 and M10 and cmc minus vbn_ref from the .op, and the UGF |
+| benches/cmloop.py with benches/cmloop.sp | the common-mode loop broken at the gates of M10 and M11 with a Tian probe, in unity-gain feedback, phi1 held and then phi2 held | cmloop.ugf_mhz and cmloop.pm_deg for each phase |
+| benches/noise.sp | unity-gain feedback, .noise on v(outp,outn) from a source in the inn feedback path, phi1 held and then phi2 held | noise.vn_10k_nv for each phase |
+| benches/xcheck.sp | as loop, phi2 held | gm of M1, M2, M4 and M10, the gate capacitance of M1, the headroom of M4 and M10 and cmc minus vbn_ref from the .op, and the UGF |
+| benches/xstep.sp | as loop, with a 10 mV differential step in the feedback paths in place of the probes | the step's overshoot for each phase |
 
-In op and loop a servo holds cmc at DC through 1 GH and the run stops with an error when the output common mode is more than 10 mV from vcm. tests/benches.rs aims the servo 9.7 mV and 10.3 mV above vcm and sees each bench run and stop. Neither reads a device by name, because the extracted netlist renumbers its devices, and the cargo test `signoff_decks_read_no_device` holds every deck that a row uses to that. xcheck does read devices. No row uses it, so `signoff run` leaves it out, and `make crosscheck` runs it on the schematic at tt through `signoff sim`. scripts/crosscheck.py then compares gm of M1 and M2 with the sizing report, and the UGF with gm1 / (2π CL), where CL is cload, Cc, Cs and the input device's gate, each within 20%. It also holds the headroom of M4 and M10 (VDS above VDS,sat) within 50 mV of the report.
+Every bench that holds cmc does it with a servo through 1 GH, and the run stops with an error when the output common mode is more than 10 mV from vcm. tests/benches.rs aims the servo of op, loop, cmloop and noise 9.7 mV and 10.3 mV above vcm and sees each bench run and stop. No bench that a row uses reads a device by name, because the extracted netlist renumbers its devices, and the cargo test `signoff_decks_read_no_device` holds every deck and bench script that a row uses to that.
+
+cmloop is a command bench. benches/cmloop.py copies the netlist that signoff hands it, moves the gate of every MOS device on cmc or on a piece cmc__N to a new net cmc_gate, and brings cmc and cmc_gate out as two more ports of fdota. benches/cmloop.sp then puts the Tian probe between them and the servo on the capacitor side. The edit refuses a netlist unless the moved gates add up to the width of M10 plus M11 in views/fdota.spice within 0.1%, and it refuses anything else on cmc that it cannot read as a MOS device, a capacitor or a resistor. The bench exits non-zero when ngspice fails, reports an error or prints other than one number per phase for each figure. tests/cmloop.rs runs the edit on small netlists in tests/cases/cmloop: gates on split pieces, no cmc, a width one finger short and widths just inside and just past 0.1% on both sides, a garbled line, a garbled width, a device with three nodes and a subcircuit instance on cmc. It also runs the bench with a stand-in for ngspice that fails, reports an error, prints one phase only or prints nan.
+
+xcheck reads devices by name, and xstep serves only a comparison. No row uses either, so `signoff run` leaves them out, and `make crosscheck` runs them with noise and loop on the schematic at tt through `signoff sim`. scripts/crosscheck.py then makes three comparisons:
+
+| Check | Compared | Within |
+|---|---|---|
+| ugf | gm of M1 and M2 against the sizing report; the UGF against gm1 / (2π CL), where CL is cload, Cc, Cs and the input device's gate; the headroom of M4 and M10 (VDS above VDS,sat) against the report | 20%, 20%, 50 mV |
+| noise | both printed values of noise.vn_10k_nv against twice the sum of the gate PSD of M1, M4 and M10, each weighted by (gm/gm1)², with gm from the .op and flicker × WL and the white-noise gamma from the sizing report's noise table | 20% |
+| overshoot | the step's overshoot against a two-pole loop with the loop bench's phase margin, the least overshoot with the greatest margin | 2 points plus a quarter of the predicted overshoot |
+
+tests/crosscheck.rs runs each comparison on hand-made inputs in tests/cases/crosscheck: a case that matches the hand calculation, cases just inside and just past each tolerance on both sides, and missing or garbled inputs.
 
 ## Layout checks
 
