@@ -44,8 +44,8 @@ check: cells
 
 # Figures compared a second way on the schematic at tt, through benches that may read devices by name:
 # gm and headroom against the sizing report, the UGF against gm1/(2 pi CL), the noise against a hand
-# estimate from the .op gm, and the loop's phase margin against the overshoot of a small step.
-CROSS_BENCHES := xcheck noise loop xstep
+# estimate from the .op gm, and the phase margin and UGF of each loop against a small closed-loop step.
+CROSS_BENCHES := xcheck noise loop xstep cmloop xcmstep
 
 crosscheck: cells
 	@mkdir -p build/crosscheck
@@ -56,6 +56,7 @@ crosscheck: cells
 	$(PYTHON) scripts/crosscheck.py noise build/fdota/sizing.md build/crosscheck/xcheck.txt build/crosscheck/noise.txt \
 	  signoff/fdota.limits.toml || status=1; \
 	$(PYTHON) scripts/crosscheck.py overshoot build/crosscheck/loop.txt build/crosscheck/xstep.txt || status=1; \
+	$(PYTHON) scripts/crosscheck.py cmloop build/crosscheck/cmloop.txt build/crosscheck/xcmstep.txt || status=1; \
 	exit $$status
 
 test: cells

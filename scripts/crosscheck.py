@@ -16,7 +16,8 @@ MARGINS = {
 NOISE_DEVICES = {"M1 (input pair)": "gm1_us", "M4 (folding source)": "gm4_us", "M10 (CMFB sink)": "gm10_us"}
 USAGE = """usage: crosscheck.py ugf REPORT XCHECK LIMITS
        crosscheck.py noise REPORT XCHECK NOISE LIMITS
-       crosscheck.py overshoot LOOP XSTEP"""
+       crosscheck.py overshoot LOOP XSTEP
+       crosscheck.py cmloop CMLOOP XCMSTEP"""
 
 
 class Unreadable(Exception):
@@ -157,9 +158,8 @@ def overshoot_pct(pm_deg):
     return 100 * math.exp(-math.pi * zeta / math.sqrt(1 - zeta**2)) if zeta < 1 else 0.0
 
 
-def overshoot(loop, xstep):
-    margins = sim_figures(loop, "loop", ("pm_deg",), ranges=("pm_deg",))["pm_deg"]
-    measured = sim_figures(xstep, "xstep", ("overshoot_pct",), ranges=("overshoot_pct",))["overshoot_pct"]
+def compare_overshoot(margins, measured):
+    """Pairs the least overshoot with the greatest phase margin, and the greatest with the least."""
     if margins[0] <= 0:
         raise Unreadable(f"a phase margin of {margins[0]} deg is an unstable loop, which has no overshoot")
     results = []
@@ -175,7 +175,25 @@ def overshoot(loop, xstep):
     return results
 
 
-CHECKS = {"ugf": (ugf, 3), "noise": (noise, 4), "overshoot": (overshoot, 2)}
+def overshoot(loop, xstep):
+    margins = sim_figures(loop, "loop", ("pm_deg",), ranges=("pm_deg",))["pm_deg"]
+    measured = sim_figures(xstep, "xstep", ("overshoot_pct",), ranges=("overshoot_pct",))["overshoot_pct"]
+    return compare_overshoot(margins, measured)
+
+
+def cmloop(cmloop_output, xcmstep):
+    names = ("ugf_mhz", "pm_deg")
+    loop = sim_figures(cmloop_output, "cmloop", names, ranges=names)
+    names = ("cm_ugf_mhz", "cm_overshoot_pct")
+    step = sim_figures(xcmstep, "xcmstep", names, ranges=names)
+    results = [
+        compare(f"{which} UGF of the common-mode loop against 1/(2 pi tau) of the common-mode step, MHz", value, expected, UGF_TOLERANCE)
+        for which, value, expected in zip(("least", "greatest"), loop["ugf_mhz"], step["cm_ugf_mhz"])
+    ]
+    return results + compare_overshoot(loop["pm_deg"], step["cm_overshoot_pct"])
+
+
+CHECKS = {"ugf": (ugf, 3), "noise": (noise, 4), "overshoot": (overshoot, 2), "cmloop": (cmloop, 2)}
 
 
 def main(arguments):

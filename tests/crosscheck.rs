@@ -1,6 +1,7 @@
 //! scripts/crosscheck.py on hand-written inputs. In the ugf cases a 2500 fF load and 700 uS give 44.563 MHz by hand;
 //! the noise cases' hand estimate of 32.95 nV/rtHz is worked in report_noise.md; a two-pole loop of 51.83 deg has a
-//! damping of 0.5 and overshoots by 16.30%.
+//! damping of 0.5 and overshoots by 16.30%. The cmloop cases compare a UGF with 1/(2 pi tau) of a step, so a loop
+//! of 4 MHz passes against a step of 3.34 MHz (+19.8%) and fails against 3.33 MHz (+20.1%).
 
 use std::path::PathBuf;
 use std::process::Command;
@@ -22,6 +23,10 @@ fn run(sim: &str, report: &str) -> (bool, String) {
 
 fn noise(printed: &str) -> (bool, String) {
     check("noise", &["report_noise.md", "xcheck_noise.txt", printed, "limits.toml"])
+}
+
+fn cmloop(step: &str) -> (bool, String) {
+    check("cmloop", &["cmloop_ok.txt", step])
 }
 
 fn overshoot(loop_output: &str, step: &str) -> (bool, String) {
@@ -159,6 +164,48 @@ fn missing_or_garbled_overshoot_input_fails() {
         let (passed, text) = overshoot(loop_output, step);
         assert!(!passed, "{loop_output} {step}: {text}");
         assert!(text.contains("unreadable input"), "{loop_output} {step}: {text}");
+    }
+}
+
+#[test]
+fn the_common_mode_loop_matches_its_step() {
+    let (passed, text) = cmloop("xcmstep_ok.txt");
+    assert!(passed, "{text}");
+    assert!(
+        text.contains("least UGF of the common-mode loop against 1/(2 pi tau) of the common-mode step, MHz: 4 against 4.1"),
+        "{text}"
+    );
+}
+
+#[test]
+fn common_mode_ugf_just_inside_passes_and_just_past_fails_on_both_sides() {
+    for case in ["xcmstep_just_inside_high.txt", "xcmstep_just_inside_low.txt"] {
+        let (passed, text) = cmloop(case);
+        assert!(passed, "{case}: {text}");
+    }
+    for (case, says) in [
+        ("xcmstep_just_past_high.txt", "least UGF"),
+        ("xcmstep_just_past_low.txt", "greatest UGF"),
+        ("xcmstep_overshoot_past.txt", "greatest overshoot"),
+    ] {
+        let (passed, text) = cmloop(case);
+        assert!(!passed, "{case}: {text}");
+        let failed = text.lines().find(|line| line.ends_with("FAIL")).unwrap_or("");
+        assert!(failed.starts_with(says), "{case}: {text}");
+    }
+}
+
+#[test]
+fn missing_or_garbled_common_mode_input_fails() {
+    for inputs in [
+        ["cmloop_ok.txt", "xcmstep_garbled.txt"],
+        ["cmloop_ok.txt", "xcmstep_missing.txt"],
+        ["loop_82.txt", "xcmstep_ok.txt"],
+        ["cmloop_ok.txt", "missing.txt"],
+    ] {
+        let (passed, text) = check("cmloop", &inputs);
+        assert!(!passed, "{inputs:?}: {text}");
+        assert!(text.contains("unreadable input"), "{inputs:?}: {text}");
     }
 }
 

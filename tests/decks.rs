@@ -14,7 +14,7 @@ fn signoff_decks_read_no_device() {
     for bench in ["benches/op.sp", "benches/loop.sp", "benches/noise.sp", "benches/cmloop.py", "benches/cmloop.sp"] {
         assert!(decks.contains(&PathBuf::from(bench)), "{bench} is not among {decks:?}");
     }
-    for bench in ["benches/xcheck.sp", "benches/xstep.sp"] {
+    for bench in ["benches/xcheck.sp", "benches/xstep.sp", "benches/xcmstep.sp"] {
         assert!(!decks.contains(&PathBuf::from(bench)), "no row uses {bench}, but it is among {decks:?}");
     }
     for deck in decks {

@@ -77,18 +77,20 @@ The tables in tables/ hold gm/ID, ID/W, gds/ID, Cgg/W, VDS,sat and the flicker a
 | benches/noise.sp | unity-gain feedback, .noise on v(outp,outn) from a source in the inn feedback path, phi1 held and then phi2 held | noise.vn_10k_nv for each phase |
 | benches/xcheck.sp | as loop, phi2 held | gm of M1, M2, M4 and M10, the gate capacitance of M1, the headroom of M4 and M10 and cmc minus vbn_ref from the .op, and the UGF |
 | benches/xstep.sp | as loop, with a 10 mV differential step in the feedback paths in place of the probes | the step's overshoot for each phase |
+| benches/xcmstep.sp | as loop without probes, with equal current steps of 0.5 µA into both outputs | the common-mode time constant, its UGF 1/(2π τ) and overshoot for each phase |
 
 Every bench that holds cmc does it with a servo through 1 GH, and the run stops with an error when the output common mode is more than 10 mV from vcm. tests/benches.rs aims the servo of op, loop, cmloop and noise 9.7 mV and 10.3 mV above vcm and sees each bench run and stop. No bench that a row uses reads a device by name, because the extracted netlist renumbers its devices, and the cargo test `signoff_decks_read_no_device` holds every deck and bench script that a row uses to that.
 
 cmloop is a command bench. benches/cmloop.py copies the netlist that signoff hands it, moves the gate of every MOS device on cmc or on a piece cmc__N to a new net cmc_gate, and brings cmc and cmc_gate out as two more ports of fdota. benches/cmloop.sp then puts the Tian probe between them and the servo on the capacitor side. The edit refuses a netlist unless the moved gates add up to the width of M10 plus M11 in views/fdota.spice within 0.1%, and it refuses anything else on cmc that it cannot read as a MOS device, a capacitor or a resistor. The bench exits non-zero when ngspice fails, reports an error or prints other than one number per phase for each figure. tests/cmloop.rs runs the edit on small netlists in tests/cases/cmloop: gates on split pieces, no cmc, a width one finger short and widths just inside and just past 0.1% on both sides, a garbled line, a garbled width, a device with three nodes and a subcircuit instance on cmc. It also runs the bench with a stand-in for ngspice that fails, reports an error, prints one phase only or prints nan.
 
-xcheck reads devices by name, and xstep serves only a comparison. No row uses either, so `signoff run` leaves them out, and `make crosscheck` runs them with noise and loop on the schematic at tt through `signoff sim`. scripts/crosscheck.py then makes three comparisons:
+xcheck reads devices by name, and xstep and xcmstep serve only comparisons. No row uses them, so `signoff run` leaves them out, and `make crosscheck` runs them with noise, loop and cmloop on the schematic at tt through `signoff sim`. scripts/crosscheck.py then makes four comparisons:
 
 | Check | Compared | Within |
 |---|---|---|
 | ugf | gm of M1 and M2 against the sizing report; the UGF against gm1 / (2π CL), where CL is cload, Cc, Cs and the input device's gate; the headroom of M4 and M10 (VDS above VDS,sat) against the report | 20%, 20%, 50 mV |
 | noise | both printed values of noise.vn_10k_nv against twice the sum of the gate PSD of M1, M4 and M10, each weighted by (gm/gm1)², with gm from the .op and flicker × WL and the white-noise gamma from the sizing report's noise table | 20% |
 | overshoot | the step's overshoot against a two-pole loop with the loop bench's phase margin, the least overshoot with the greatest margin | 2 points plus a quarter of the predicted overshoot |
+| cmloop | cmloop's UGF against 1/(2π τ) of the common-mode step, least with least; the step's overshoot against a two-pole loop with cmloop's phase margin, as above | 20%; 2 points plus a quarter |
 
 tests/crosscheck.rs runs each comparison on hand-made inputs in tests/cases/crosscheck: a case that matches the hand calculation, cases just inside and just past each tolerance on both sides, and missing or garbled inputs.
 
