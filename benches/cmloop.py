@@ -1,9 +1,3 @@
-"""Common-mode loop bench of fdota: breaks the loop at the gates on cmc and runs benches/cmloop.sp.
-
-signoff runs it as a command bench, `cmloop.py benches/cmloop.sp`. `cmloop.py break NETLIST SCHEMATIC OUT`
-runs the netlist edit alone.
-"""
-
 import math
 import os
 import re
