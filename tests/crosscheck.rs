@@ -33,6 +33,14 @@ fn overshoot(loop_output: &str, step: &str) -> (bool, String) {
     check("overshoot", &[loop_output, step])
 }
 
+fn assert_unreadable(name: &str, cases: &[&[&str]]) {
+    for inputs in cases {
+        let (passed, text) = check(name, inputs);
+        assert!(!passed, "{inputs:?}: {text}");
+        assert!(text.contains("unreadable input"), "{inputs:?}: {text}");
+    }
+}
+
 #[test]
 fn matching_figures_pass() {
     let (passed, text) = run("ok.txt", "report.md");
@@ -72,16 +80,15 @@ fn margins_within_50_mv_pass_and_past_it_fail() {
 
 #[test]
 fn missing_or_garbled_input_fails() {
-    for (sim, report) in [
-        ("no_ugf.txt", "report.md"),
-        ("ranges.txt", "report.md"),
-        ("ok.txt", "report_without_gm.md"),
-        ("missing.txt", "report.md"),
-    ] {
-        let (passed, text) = run(sim, report);
-        assert!(!passed, "{sim} with {report}: {text}");
-        assert!(text.contains("unreadable input"), "{text}");
-    }
+    assert_unreadable(
+        "ugf",
+        &[
+            &["report.md", "no_ugf.txt", "limits.toml"],
+            &["report.md", "ranges.txt", "limits.toml"],
+            &["report_without_gm.md", "ok.txt", "limits.toml"],
+            &["report.md", "missing.txt", "limits.toml"],
+        ],
+    );
 }
 
 #[test]
@@ -106,18 +113,17 @@ fn noise_just_inside_passes_and_just_past_fails_on_both_sides() {
 
 #[test]
 fn missing_or_garbled_noise_input_fails() {
-    for inputs in [
-        ["report_noise.md", "xcheck_noise.txt", "noise_missing.txt", "limits.toml"],
-        ["report_noise.md", "xcheck_noise.txt", "noise_garbled.txt", "limits.toml"],
-        ["report_noise.md", "xcheck_noise.txt", "noise_reversed.txt", "limits.toml"],
-        ["report_noise_without_m10.md", "xcheck_noise.txt", "noise_ok.txt", "limits.toml"],
-        ["report_noise.md", "xcheck_without_gm4.txt", "noise_ok.txt", "limits.toml"],
-        ["report_noise.md", "xcheck_noise.txt", "missing.txt", "limits.toml"],
-    ] {
-        let (passed, text) = check("noise", &inputs);
-        assert!(!passed, "{inputs:?}: {text}");
-        assert!(text.contains("unreadable input"), "{inputs:?}: {text}");
-    }
+    assert_unreadable(
+        "noise",
+        &[
+            &["report_noise.md", "xcheck_noise.txt", "noise_missing.txt", "limits.toml"],
+            &["report_noise.md", "xcheck_noise.txt", "noise_garbled.txt", "limits.toml"],
+            &["report_noise.md", "xcheck_noise.txt", "noise_reversed.txt", "limits.toml"],
+            &["report_noise_without_m10.md", "xcheck_noise.txt", "noise_ok.txt", "limits.toml"],
+            &["report_noise.md", "xcheck_without_gm4.txt", "noise_ok.txt", "limits.toml"],
+            &["report_noise.md", "xcheck_noise.txt", "missing.txt", "limits.toml"],
+        ],
+    );
 }
 
 #[test]
@@ -155,16 +161,15 @@ fn the_least_overshoot_goes_with_the_greatest_margin() {
 
 #[test]
 fn missing_or_garbled_overshoot_input_fails() {
-    for (loop_output, step) in [
-        ("loop_unstable.txt", "xstep_flat.txt"),
-        ("loop_82.txt", "noise_ok.txt"),
-        ("xstep_flat.txt", "xstep_flat.txt"),
-        ("loop_82.txt", "missing.txt"),
-    ] {
-        let (passed, text) = overshoot(loop_output, step);
-        assert!(!passed, "{loop_output} {step}: {text}");
-        assert!(text.contains("unreadable input"), "{loop_output} {step}: {text}");
-    }
+    assert_unreadable(
+        "overshoot",
+        &[
+            &["loop_unstable.txt", "xstep_flat.txt"],
+            &["loop_82.txt", "noise_ok.txt"],
+            &["xstep_flat.txt", "xstep_flat.txt"],
+            &["loop_82.txt", "missing.txt"],
+        ],
+    );
 }
 
 #[test]
@@ -197,16 +202,15 @@ fn common_mode_ugf_just_inside_passes_and_just_past_fails_on_both_sides() {
 
 #[test]
 fn missing_or_garbled_common_mode_input_fails() {
-    for inputs in [
-        ["cmloop_ok.txt", "xcmstep_garbled.txt"],
-        ["cmloop_ok.txt", "xcmstep_missing.txt"],
-        ["loop_82.txt", "xcmstep_ok.txt"],
-        ["cmloop_ok.txt", "missing.txt"],
-    ] {
-        let (passed, text) = check("cmloop", &inputs);
-        assert!(!passed, "{inputs:?}: {text}");
-        assert!(text.contains("unreadable input"), "{inputs:?}: {text}");
-    }
+    assert_unreadable(
+        "cmloop",
+        &[
+            &["cmloop_ok.txt", "xcmstep_garbled.txt"],
+            &["cmloop_ok.txt", "xcmstep_missing.txt"],
+            &["loop_82.txt", "xcmstep_ok.txt"],
+            &["cmloop_ok.txt", "missing.txt"],
+        ],
+    );
 }
 
 #[test]
