@@ -6,14 +6,15 @@
 use std::path::PathBuf;
 use std::process::Command;
 
+fn script() -> Command {
+    let mut command = Command::new("python3");
+    command.arg(PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("scripts/crosscheck.py"));
+    command
+}
+
 fn check(name: &str, inputs: &[&str]) -> (bool, String) {
     let cases = PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("tests/cases/crosscheck");
-    let output = Command::new("python3")
-        .arg(PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("scripts/crosscheck.py"))
-        .arg(name)
-        .args(inputs.iter().map(|input| cases.join(input)))
-        .output()
-        .unwrap();
+    let output = script().arg(name).args(inputs.iter().map(|input| cases.join(input))).output().unwrap();
     (output.status.success(), String::from_utf8_lossy(&output.stdout).into_owned())
 }
 
@@ -31,6 +32,20 @@ fn cmloop(step: &str) -> (bool, String) {
 
 fn overshoot(loop_output: &str, step: &str) -> (bool, String) {
     check("overshoot", &[loop_output, step])
+}
+
+/// Each inside case passes; each past case fails, and its first failing line begins as given.
+fn assert_band(run: impl Fn(&str) -> (bool, String), inside: &[&str], past: &[(&str, &str)]) {
+    for case in inside {
+        let (passed, text) = run(case);
+        assert!(passed, "{case}: {text}");
+    }
+    for (case, says) in past {
+        let (passed, text) = run(case);
+        assert!(!passed, "{case}: {text}");
+        let failed = text.lines().find(|line| line.ends_with("FAIL")).unwrap_or("");
+        assert!(failed.starts_with(says), "{case}: {text}");
+    }
 }
 
 fn assert_unreadable(name: &str, cases: &[&[&str]]) {
@@ -51,21 +66,20 @@ fn matching_figures_pass() {
 
 #[test]
 fn gm_just_inside_passes_and_just_past_fails_on_both_sides() {
-    assert!(run("gm_just_inside.txt", "report.md").0);
-    for case in ["gm_just_past_high.txt", "gm_just_past_low.txt"] {
-        let (passed, text) = run(case, "report.md");
-        assert!(!passed, "{case}: {text}");
-        assert!(text.contains("against the sizing report, uS: ") && text.contains("FAIL"), "{text}");
-    }
+    assert_band(
+        |case| run(case, "report.md"),
+        &["gm_just_inside.txt"],
+        &[("gm_just_past_high.txt", "gm of M1 from the .op"), ("gm_just_past_low.txt", "gm of M2 from the .op")],
+    );
 }
 
 #[test]
 fn ugf_just_inside_passes_and_just_past_fails_on_both_sides() {
-    assert!(run("ugf_just_inside.txt", "report.md").0);
-    for case in ["ugf_just_past_high.txt", "ugf_just_past_low.txt"] {
-        let (passed, text) = run(case, "report.md");
-        assert!(!passed, "{case}: {text}");
-    }
+    assert_band(
+        |case| run(case, "report.md"),
+        &["ugf_just_inside.txt"],
+        &[("ugf_just_past_high.txt", "UGF from the loop gain"), ("ugf_just_past_low.txt", "UGF from the loop gain")],
+    );
 }
 
 #[test]
@@ -100,15 +114,11 @@ fn noise_matches_the_hand_estimate() {
 
 #[test]
 fn noise_just_inside_passes_and_just_past_fails_on_both_sides() {
-    for case in ["noise_just_inside_high.txt", "noise_just_inside_low.txt"] {
-        let (passed, text) = noise(case);
-        assert!(passed, "{case}: {text}");
-    }
-    for case in ["noise_just_past_high.txt", "noise_just_past_low.txt"] {
-        let (passed, text) = noise(case);
-        assert!(!passed, "{case}: {text}");
-        assert!(text.contains("(within 20%): FAIL"), "{case}: {text}");
-    }
+    assert_band(
+        noise,
+        &["noise_just_inside_high.txt", "noise_just_inside_low.txt"],
+        &[("noise_just_past_high.txt", "greatest noise"), ("noise_just_past_low.txt", "least noise")],
+    );
 }
 
 #[test]
@@ -139,16 +149,12 @@ fn overshoot_follows_the_phase_margin() {
 
 #[test]
 fn overshoot_just_inside_passes_and_just_past_fails_on_both_sides() {
-    for case in ["xstep_just_inside_high.txt", "xstep_just_inside_low.txt"] {
-        let (passed, text) = overshoot("loop_51.txt", case);
-        assert!(passed, "{case}: {text}");
-    }
-    for case in ["xstep_just_past_high.txt", "xstep_just_past_low.txt"] {
-        let (passed, text) = overshoot("loop_51.txt", case);
-        assert!(!passed, "{case}: {text}");
-    }
-    let (passed, text) = overshoot("loop_82.txt", "xstep_2_pct.txt");
-    assert!(!passed, "{text}");
+    assert_band(
+        |case| overshoot("loop_51.txt", case),
+        &["xstep_just_inside_high.txt", "xstep_just_inside_low.txt"],
+        &[("xstep_just_past_high.txt", "least overshoot"), ("xstep_just_past_low.txt", "least overshoot")],
+    );
+    assert_band(|case| overshoot("loop_82.txt", case), &[], &[("xstep_2_pct.txt", "greatest overshoot")]);
 }
 
 #[test]
@@ -184,20 +190,15 @@ fn the_common_mode_loop_matches_its_step() {
 
 #[test]
 fn common_mode_ugf_just_inside_passes_and_just_past_fails_on_both_sides() {
-    for case in ["xcmstep_just_inside_high.txt", "xcmstep_just_inside_low.txt"] {
-        let (passed, text) = cmloop(case);
-        assert!(passed, "{case}: {text}");
-    }
-    for (case, says) in [
-        ("xcmstep_just_past_high.txt", "least UGF"),
-        ("xcmstep_just_past_low.txt", "greatest UGF"),
-        ("xcmstep_overshoot_past.txt", "greatest overshoot"),
-    ] {
-        let (passed, text) = cmloop(case);
-        assert!(!passed, "{case}: {text}");
-        let failed = text.lines().find(|line| line.ends_with("FAIL")).unwrap_or("");
-        assert!(failed.starts_with(says), "{case}: {text}");
-    }
+    assert_band(
+        cmloop,
+        &["xcmstep_just_inside_high.txt", "xcmstep_just_inside_low.txt"],
+        &[
+            ("xcmstep_just_past_high.txt", "least UGF"),
+            ("xcmstep_just_past_low.txt", "greatest UGF"),
+            ("xcmstep_overshoot_past.txt", "greatest overshoot"),
+        ],
+    );
 }
 
 #[test]
@@ -216,11 +217,7 @@ fn missing_or_garbled_common_mode_input_fails() {
 #[test]
 fn an_unknown_check_or_a_wrong_count_is_refused() {
     for inputs in [vec!["slew"], vec!["noise", "report_noise.md"], vec![]] {
-        let output = Command::new("python3")
-            .arg(PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("scripts/crosscheck.py"))
-            .args(&inputs)
-            .output()
-            .unwrap();
+        let output = script().args(&inputs).output().unwrap();
         assert_eq!(output.status.code(), Some(2), "{inputs:?}");
     }
 }
