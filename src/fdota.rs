@@ -4,6 +4,7 @@ use std::collections::BTreeMap;
 
 use crate::circuit::Circuit;
 use crate::sizing::{Mos, Sizes};
+use crate::units::format_length;
 
 /// The plan's port order, with one trim bit per DAC bit from the MSB down.
 pub fn ports(bits: u32) -> Vec<String> {
@@ -11,6 +12,21 @@ pub fn ports(bits: u32) -> Vec<String> {
     ports.extend((0..bits).rev().map(|bit| format!("trim[{bit}]")));
     ports.extend(["vdd".to_string(), "vss".to_string()]);
     ports
+}
+
+/// The arguments of the mirror command that draws the trim DAC's units: bits 0 up to the MSB, then the replica's
+/// share, beside the diode-connected reference group.
+pub fn trim_dac_args(s: &Sizes) -> String {
+    let mut ratio: Vec<String> = (0..s.bits).map(|bit| (1usize << bit).to_string()).collect();
+    ratio.push(s.replica_dac_units.to_string());
+    format!(
+        "mirror --dev {} --ratio {} --ref {} --unit-w {} --l {} --pattern auto",
+        s.dac_unit.model,
+        ratio.join(":"),
+        s.dac_reference_units,
+        format_length(s.dac_unit.w),
+        format_length(s.dac_unit.l)
+    )
 }
 
 /// The schematic and the design current of every transistor, in uA.

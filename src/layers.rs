@@ -26,9 +26,27 @@ pub const METAL1_PIN: Layer = layer("Metal1.pin", 8, 2, None);
 pub const VIA1: Layer = layer("Via1", 19, 0, None);
 pub const METAL2: Layer = layer("Metal2", 10, 0, Some("Metal2"));
 pub const METAL2_PIN: Layer = layer("Metal2.pin", 10, 2, None);
+pub const VIA2: Layer = layer("Via2", 29, 0, None);
+pub const METAL3: Layer = layer("Metal3", 30, 0, Some("Metal3"));
+pub const METAL3_PIN: Layer = layer("Metal3.pin", 30, 2, None);
 
-pub const ALL: [Layer; 12] =
-    [ACTIV, GATPOLY, GATPOLY_PIN, CONT, PSD, NWELL, THICKGATEOX, METAL1, METAL1_PIN, VIA1, METAL2, METAL2_PIN];
+pub const ALL: [Layer; 15] = [
+    ACTIV,
+    GATPOLY,
+    GATPOLY_PIN,
+    CONT,
+    PSD,
+    NWELL,
+    THICKGATEOX,
+    METAL1,
+    METAL1_PIN,
+    VIA1,
+    METAL2,
+    METAL2_PIN,
+    VIA2,
+    METAL3,
+    METAL3_PIN,
+];
 
 pub fn by_name(name: &str) -> Result<Layer> {
     match ALL.iter().find(|l| l.name == name) {
@@ -42,6 +60,7 @@ pub fn pin_of(metal: Layer) -> Result<Layer> {
     match metal.name {
         "Metal1" => Ok(METAL1_PIN),
         "Metal2" => Ok(METAL2_PIN),
+        "Metal3" => Ok(METAL3_PIN),
         _ => bail!("{} has no pin layer here", metal.name),
     }
 }

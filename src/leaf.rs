@@ -106,6 +106,7 @@ pub struct Leaf {
     pub source: Rect,
     pub drain: Rect,
     pub thick_oxide: Option<Rect>,
+    pub psd: Option<Rect>,
 }
 
 /// Cache folder and kit, shared by every leaf that a command draws.
@@ -242,5 +243,6 @@ pub fn read_leaf(key: &LeafKey, path: &Path) -> Result<Leaf> {
         );
     };
     let thick_oxide = bounding(&shapes_on(&cell, layers::THICKGATEOX));
-    Ok(Leaf { key: key.clone(), bbox, activ, gate: *gate, source: *source, drain: *drain, thick_oxide, cell })
+    let psd = bounding(&shapes_on(&cell, layers::PSD));
+    Ok(Leaf { key: key.clone(), bbox, activ, gate: *gate, source: *source, drain: *drain, thick_oxide, psd, cell })
 }

@@ -1,6 +1,7 @@
 pub mod circuit;
 pub mod decks;
 pub mod device;
+pub mod draw;
 pub mod fdota;
 pub mod gdsout;
 pub mod geom;
@@ -9,6 +10,7 @@ pub mod layers;
 pub mod leaf;
 pub mod lefout;
 pub mod limits;
+pub mod mirror;
 pub mod output;
 pub mod pair;
 pub mod pattern;

@@ -5,12 +5,13 @@ use anyhow::{Context, Result};
 use clap::{Args, Parser, Subcommand};
 
 use pattern_tiler::kitmodels::KitModels;
-use pattern_tiler::leaf::{Kit, LeafCache, LeafKey};
+use pattern_tiler::leaf::{Kit, Leaf, LeafCache, LeafKey};
 use pattern_tiler::limits::Limits;
 use pattern_tiler::output::{self, Staged};
+use pattern_tiler::placement::Placement;
 use pattern_tiler::sizing::{self, Design};
 use pattern_tiler::tables::Tables;
-use pattern_tiler::{device, fdota, gdsout, lefout, pair, pattern, spice, units};
+use pattern_tiler::{device, fdota, gdsout, lefout, mirror, pair, pattern, spice, units};
 
 #[derive(Parser)]
 #[command(name = "pattern-tiler", version, about = "Tiles matched analog layout for IHP SG13G2 from the kit's PCells")]
@@ -26,8 +27,38 @@ struct Cli {
 enum Command {
     /// A matched pair in one row with end dummies and a body tie ring
     Pair(PairArgs),
+    /// Current mirror groups in a two-dimensional common-centroid array with end dummies and body ties
+    Mirror(MirrorArgs),
     /// Sizes a block from gm/ID tables and writes its schematic and a sizing report
     Size(SizeArgs),
+}
+
+#[derive(Args)]
+struct MirrorArgs {
+    /// Device model, sg13_hv_pmos or sg13_hv_nmos
+    #[arg(long)]
+    dev: String,
+    /// Units of each output group, such as 1:2:4:8:16
+    #[arg(long)]
+    ratio: String,
+    /// Units of a diode-connected reference group on the gate net
+    #[arg(long = "ref", default_value_t = 0)]
+    reference: usize,
+    /// Width of one unit, such as 2u
+    #[arg(long)]
+    unit_w: String,
+    /// Gate length, such as 2u
+    #[arg(long)]
+    l: String,
+    /// Unit order; auto is the only one
+    #[arg(long)]
+    pattern: String,
+    /// Dummy units at each end of every row
+    #[arg(long, default_value_t = 1)]
+    dummies: usize,
+    /// Output folder; its name is the cell's name
+    #[arg(short = 'o', long)]
+    out: PathBuf,
 }
 
 #[derive(Args)]
@@ -106,12 +137,48 @@ fn run_pair(cache: &Path, args: &PairArgs, command: String) -> Result<()> {
         kit_version,
     };
     let placement = pair::build(&spec, &leaf)?;
+    write_cell(&args.out, &placement, &leaf)
+}
 
-    let staged = Staged::new(&args.out)?;
-    staged.write("placement.json", serde_json::to_string_pretty(&placement)? + "\n")?;
-    staged.write(&format!("{cell}.spice"), spice::subcircuit(&placement))?;
-    staged.write(&format!("{cell}.lef"), lefout::abstract_text(&placement)?)?;
-    let gds = gdsout::library(&placement, &[&leaf])?;
+fn run_mirror(cache: &Path, args: &MirrorArgs, command: String) -> Result<()> {
+    let device = device::lookup(&args.dev)?;
+    let w = units::parse_length(&args.unit_w).context("--unit-w")?;
+    let l = units::parse_length(&args.l).context("--l")?;
+    device.check_size(w, l)?;
+    anyhow::ensure!(args.pattern == "auto", "unknown pattern '{}'; mirror places its groups with --pattern auto", args.pattern);
+    let ratio = pattern::parse_ratio(&args.ratio)?;
+    let cell = cell_name(&args.out)?;
+    let mut spec = mirror::MirrorSpec {
+        cell: cell.clone(),
+        device,
+        w,
+        l,
+        ratio,
+        reference: args.reference,
+        dummies: args.dummies,
+        command,
+        kit_version: String::new(),
+    };
+    mirror::check(&spec)?;
+
+    let kit = Kit::from_env()?;
+    spec.kit_version = kit.version.clone();
+    let cache = LeafCache::new(cache, kit);
+    let leaf = cache.get(&LeafKey::mos(&device, w, l))?;
+    let placement = mirror::build(&spec, &leaf)?;
+    write_cell(&args.out, &placement, &leaf)?;
+    print!("{}", mirror::order_text(&placement));
+    Ok(())
+}
+
+/// The views of one cell, written together or not at all.
+fn write_cell(out: &Path, placement: &Placement, leaf: &Leaf) -> Result<()> {
+    let cell = &placement.cell;
+    let staged = Staged::new(out)?;
+    staged.write("placement.json", serde_json::to_string_pretty(placement)? + "\n")?;
+    staged.write(&format!("{cell}.spice"), spice::subcircuit(placement))?;
+    staged.write(&format!("{cell}.lef"), lefout::abstract_text(placement)?)?;
+    let gds = gdsout::library(placement, &[leaf])?;
     let gds_path = staged.dir.join(format!("{cell}.gds"));
     gds.save(&gds_path).map_err(|e| anyhow::anyhow!("writing {}: {e:?}", gds_path.display()))?;
     staged.commit()
@@ -132,6 +199,7 @@ fn run_size(args: &SizeArgs, command: String) -> Result<()> {
     let title = format!("fdota written by pattern-tiler from its sizing ({command})");
     staged.write("fdota.spice", schematic.circuit.spice(&title))?;
     staged.write("sizing.md", sizing::report(&sized, &schematic, &tables, &command))?;
+    staged.write("trim_dac.args", fdota::trim_dac_args(&sized.sizes) + "\n")?;
     staged.commit()
 }
 
@@ -140,6 +208,7 @@ fn main() -> ExitCode {
     let words: Vec<String> = std::env::args().skip(1).collect();
     let result = match &cli.command {
         Command::Pair(args) => run_pair(&cli.cache, args, format!("pattern-tiler {}", words.join(" "))),
+        Command::Mirror(args) => run_mirror(&cli.cache, args, format!("pattern-tiler {}", words.join(" "))),
         Command::Size(args) => run_size(args, format!("pattern-tiler {}", words.join(" "))),
     };
     match result {

@@ -3,13 +3,13 @@
 use anyhow::{Result, bail};
 
 use crate::device::{Device, Polarity};
-use crate::geom::{Rect, bounding, snap};
-use crate::layers::{self, Layer};
+use crate::draw::{Drawing, gate_contacts, track_above, track_below};
+use crate::geom::{Rect, bounding};
+use crate::layers;
 use crate::leaf::Leaf;
 use crate::pattern::pair_row;
-use crate::placement::{Placement, Port, PortUse, Shape, Terminals, Unit};
+use crate::placement::{Placement, Port, PortUse, Terminals, Unit};
 use crate::rules::*;
-use crate::units::GRID;
 
 pub const PORTS: [&str; 6] = ["da", "db", "ga", "gb", "s", "vss"];
 
@@ -33,51 +33,10 @@ pub fn check_device(device: &Device) -> Result<()> {
     Ok(())
 }
 
-struct Drawing {
-    shapes: Vec<Shape>,
-}
-
-impl Drawing {
-    fn add(&mut self, layer: Layer, rect: Rect, net: Option<&str>) {
-        self.shapes.push(Shape { layer: layer.name.to_string(), rect, net: net.map(str::to_string) });
-    }
-
-    fn via1(&mut self, x: i32, y: i32, net: &str) {
-        self.add(layers::VIA1, Rect::around(x, y, VIA1, VIA1), Some(net));
-        self.add(layers::METAL1, Rect::around(x, y, VIA_PAD, VIA_PAD), Some(net));
-        self.add(layers::METAL2, Rect::around(x, y, VIA_PAD, VIA_PAD), Some(net));
-    }
-}
-
-/// Gate contacts over the poly above Activ, in the leaf's coordinates: the contacts and their Metal1 pad.
-fn gate_contacts(leaf: &Leaf) -> (Vec<Rect>, Rect, Rect) {
-    let gate = leaf.gate;
-    let count = ((gate.width() - 2 * CONT_IN_POLY + CONT_SPACE) / (CONT + CONT_SPACE)).max(1);
-    let span = count * CONT + (count - 1) * CONT_SPACE;
-    let x0 = snap(gate.center_x() - span / 2, GRID);
-    let y0 = leaf.activ.y1 + GATE_CONT_FROM_ACTIV;
-    let contacts: Vec<Rect> =
-        (0..count).map(|i| Rect::new(x0 + i * (CONT + CONT_SPACE), y0, x0 + i * (CONT + CONT_SPACE) + CONT, y0 + CONT)).collect();
-    let poly = Rect::new(gate.x0, leaf.activ.y1, gate.x1, y0 + CONT + CONT_IN_POLY);
-    let pad = Rect::new(x0 - M1_ENDCAP, y0 - M1_ENDCAP, x0 + span + M1_ENDCAP, y0 + CONT + M1_ENDCAP);
-    (contacts, poly, pad)
-}
-
-/// Track `index` of a stack that grows down from `top` (index counts away from the row).
-fn track_below(top: i32, index: i32) -> Rect {
-    let y1 = top - index * (TRACK_WIDTH + TRACK_SPACE);
-    Rect::new(0, y1 - TRACK_WIDTH, 0, y1)
-}
-
-fn track_above(bottom: i32, index: i32) -> Rect {
-    let y0 = bottom + index * (TRACK_WIDTH + TRACK_SPACE);
-    Rect::new(0, y0, 0, y0 + TRACK_WIDTH)
-}
-
 pub fn build(spec: &PairSpec, leaf: &Leaf) -> Result<Placement> {
     let row = pair_row(&spec.pattern, spec.m)?;
     let pitch = leaf.activ.width() + UNIT_GAP;
-    let mut drawing = Drawing { shapes: Vec::new() };
+    let mut drawing = Drawing::new();
 
     // UNITS
     let mut roles: Vec<Option<char>> = vec![None; spec.dummies];
@@ -183,31 +142,9 @@ pub fn build(spec: &PairSpec, leaf: &Leaf) -> Result<Placement> {
         Rect::new(outer.x0, inner.y0, inner.x0, inner.y1),
         Rect::new(inner.x1, inner.y0, outer.x1, inner.y1),
     ];
-    for side in &sides {
-        drawing.add(layers::ACTIV, *side, Some("vss"));
-        drawing.add(layers::PSD, side.enlarged(PSD_OVER_ACTIV, PSD_OVER_ACTIV), None);
-        drawing.add(layers::METAL1, *side, Some("vss"));
-    }
-    let inset = (RING_WIDTH - CONT) / 2;
     for (index, side) in sides.iter().enumerate() {
-        let horizontal = index < 2;
-        let (start, end) = if horizontal {
-            (side.x0 + inset, side.x1 - inset)
-        } else {
-            (side.y0 + inset + CONT_SPACE, side.y1 - inset - CONT_SPACE)
-        };
-        let count = (end - start - CONT) / CONT_PITCH_RING + 1;
-        let used = (count - 1) * CONT_PITCH_RING + CONT;
-        let first = snap(start + (end - start - used) / 2, GRID);
-        for i in 0..count {
-            let along = first + i * CONT_PITCH_RING;
-            let contact = if horizontal {
-                Rect::new(along, side.y0 + inset, along + CONT, side.y0 + inset + CONT)
-            } else {
-                Rect::new(side.x0 + inset, along, side.x0 + inset + CONT, along + CONT)
-            };
-            drawing.add(layers::CONT, contact, Some("vss"));
-        }
+        let margin = if index < 2 { 0 } else { CONT_SPACE };
+        drawing.tie(*side, margin, true, "vss");
     }
     ports.push(Port { name: "vss".into(), layer: layers::METAL1.name.to_string(), rect: sides[0], usage: PortUse::Ground });
     ports.sort_by_key(|p| PORTS.iter().position(|n| *n == p.name));
@@ -246,6 +183,7 @@ mod tests {
             source: Rect::new(70, 0, 230, 8000),
             drain: Rect::new(1450, 0, 1610, 8000),
             thick_oxide: Some(Rect::new(-270, -520, 1950, 8520)),
+            psd: None,
         }
     }
 

@@ -12,7 +12,7 @@ pub fn pair_row(pattern: &str, m: usize) -> Result<Vec<char>> {
     if m == 0 {
         bail!("--m 0 places no unit; give an even number of units per side, at least 2");
     }
-    if m % 2 != 0 {
+    if !m.is_multiple_of(2) {
         bail!("--m {m} is odd, and a one-row pair shares a centroid only with an even number of units per side");
     }
     Ok(order.iter().cycle().take(2 * m).copied().collect())
@@ -22,6 +22,209 @@ pub fn pair_row(pattern: &str, m: usize) -> Result<Vec<char>> {
 pub fn centroid(row: &[char], group: char) -> Option<f64> {
     let positions: Vec<usize> = row.iter().enumerate().filter(|(_, c)| **c == group).map(|(i, _)| i).collect();
     (!positions.is_empty()).then(|| positions.iter().sum::<usize>() as f64 / positions.len() as f64)
+}
+
+// AUTO PATTERN
+
+/// Largest array that `--pattern auto` places.
+pub const MAX_UNITS: usize = 1024;
+
+/// Unit counts of a ratio such as "1:2:4:8:16".
+pub fn parse_ratio(text: &str) -> Result<Vec<usize>> {
+    let mut counts = Vec::new();
+    for part in text.split(':') {
+        let count: usize = match part.trim().parse() {
+            Ok(n) if !part.trim().starts_with('+') => n,
+            _ => bail!("ratio '{text}' has '{part}', which is not a whole number of units"),
+        };
+        counts.push(count);
+    }
+    Ok(counts)
+}
+
+/// Units in rows and columns: each cell holds a group's index, or None for a filler dummy. Row 0 is at the bottom.
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct Grid {
+    pub rows: usize,
+    pub columns: usize,
+    pub cells: Vec<Option<usize>>,
+}
+
+impl Grid {
+    pub fn at(&self, row: usize, column: usize) -> Option<usize> {
+        self.cells[row * self.columns + column]
+    }
+
+    /// Offset of a group's centroid from the array centre, in unit pitches (x, y).
+    pub fn offset(&self, group: usize) -> Option<(f64, f64)> {
+        let (mut x, mut y, mut n) = (0.0, 0.0, 0usize);
+        for row in 0..self.rows {
+            for column in 0..self.columns {
+                if self.at(row, column) == Some(group) {
+                    x += column as f64 - (self.columns as f64 - 1.0) / 2.0;
+                    y += row as f64 - (self.rows as f64 - 1.0) / 2.0;
+                    n += 1;
+                }
+            }
+        }
+        (n > 0).then(|| (x / n as f64, y / n as f64))
+    }
+
+    pub fn count(&self, group: usize) -> usize {
+        self.cells.iter().filter(|c| **c == Some(group)).count()
+    }
+
+    pub fn fillers(&self) -> usize {
+        self.cells.iter().filter(|c| c.is_none()).count()
+    }
+
+    pub fn has_centre(&self) -> bool {
+        self.rows % 2 == 1 && self.columns % 2 == 1
+    }
+
+    pub fn centre(&self) -> Option<usize> {
+        self.has_centre().then(|| self.at(self.rows / 2, self.columns / 2)).flatten()
+    }
+}
+
+pub fn check_counts(counts: &[usize]) -> Result<usize> {
+    if counts.len() < 2 {
+        bail!("a mirror needs at least two groups to match, and got {}", counts.len());
+    }
+    if counts.contains(&0) {
+        bail!("a group of zero units has nothing to place");
+    }
+    if counts.iter().filter(|c| **c == 1).count() > 1 {
+        bail!("only one one-unit group can sit on the centre, and this ratio has several");
+    }
+    let total: usize = counts.iter().sum();
+    if total > MAX_UNITS {
+        bail!("{total} units is more than the {MAX_UNITS} that one array takes");
+    }
+    Ok(total)
+}
+
+/// A two-dimensional common-centroid order for the given unit counts. Every group's centroid lies on the array
+/// centre and a one-unit group sits on the centre position. `pitch_x` and `pitch_y` are the unit pitches and
+/// `end_columns` the dummy columns at both row ends, which weigh in the choice of shape.
+pub fn auto_grid(counts: &[usize], pitch_x: i64, pitch_y: i64, end_columns: usize) -> Result<Grid> {
+    let total = check_counts(counts)?;
+    let odd = counts.iter().any(|c| c % 2 == 1);
+
+    // SHAPES, least area first, with a penalty for an elongated array
+    let mut shapes: Vec<(f64, usize, usize)> = Vec::new();
+    for rows in (1..=total).filter(|r| !odd || r % 2 == 1) {
+        let mut columns = total.div_ceil(rows);
+        if odd && columns % 2 == 0 {
+            columns += 1;
+        }
+        for extra in 0..3 {
+            let columns = columns + extra * if odd { 2 } else { 1 };
+            let width = ((columns + 2 * end_columns) as i64 * pitch_x) as f64;
+            let height = (rows as i64 * pitch_y) as f64;
+            let (long, short) = (width.max(height), width.min(height));
+            shapes.push((width * height * (1.0 + (long - short) / (2.0 * short)), rows, columns));
+        }
+    }
+    shapes.sort_by(|a, b| a.0.total_cmp(&b.0).then(a.1.cmp(&b.1)));
+    shapes
+        .iter()
+        .find_map(|(_, rows, columns)| assign(counts, *rows, *columns, pitch_x, pitch_y))
+        .ok_or_else(|| anyhow::anyhow!("no common-centroid array holds the ratio {counts:?}"))
+}
+
+type Point = (i64, i64); // doubled offsets from the centre
+
+fn assign(counts: &[usize], rows: usize, columns: usize, pitch_x: i64, pitch_y: i64) -> Option<Grid> {
+    let total: usize = counts.iter().sum();
+    if rows * columns < total {
+        return None;
+    }
+    let point =
+        |row: usize, column: usize| -> Point { (2 * column as i64 - (columns as i64 - 1), 2 * row as i64 - (rows as i64 - 1)) };
+    let index = |p: Point| -> Option<usize> {
+        let column = p.0 + columns as i64 - 1;
+        let row = p.1 + rows as i64 - 1;
+        let inside = column >= 0 && row >= 0 && column % 2 == 0 && row % 2 == 0;
+        let (column, row) = ((column / 2) as usize, (row / 2) as usize);
+        (inside && column < columns && row < rows).then_some(row * columns + column)
+    };
+    let radius = |p: &Point| (p.0 * pitch_x).pow(2) + (p.1 * pitch_y).pow(2);
+
+    let mut cells: Vec<Option<usize>> = vec![None; rows * columns];
+    let mut free: Vec<bool> = vec![true; rows * columns];
+    let mut needed: Vec<usize> = counts.to_vec();
+
+    // CENTRE: the one-unit group, else the largest odd group
+    let mut odd: Vec<usize> = (0..counts.len()).filter(|g| counts[*g] % 2 == 1).collect();
+    odd.sort_by_key(|g| (counts[*g], std::cmp::Reverse(*g)));
+    if let Some(&taker) = odd.first().filter(|g| counts[**g] == 1).or(odd.last()) {
+        if rows.is_multiple_of(2) || columns.is_multiple_of(2) {
+            return None;
+        }
+        let centre = index((0, 0))?;
+        cells[centre] = Some(taker);
+        free[centre] = false;
+        needed[taker] -= 1;
+        odd.retain(|g| *g != taker);
+    } else if rows % 2 == 1 && columns % 2 == 1 {
+        free[index((0, 0))?] = false;
+    }
+
+    // TRIPLES: every other odd group takes three units around the centre, and the mirrored three go to the next
+    let mut by_radius: Vec<Point> = (0..rows).flat_map(|r| (0..columns).map(move |c| (r, c))).map(|(r, c)| point(r, c)).collect();
+    by_radius.sort_by_key(|p| (radius(p), p.1, p.0));
+    let mut triple_takers = odd.into_iter();
+    while let Some(first) = triple_takers.next() {
+        let triple = find_triple(&by_radius, &free, &index)?;
+        for p in &triple {
+            let (here, there) = (index(*p)?, index((-p.0, -p.1))?);
+            free[here] = false;
+            free[there] = false;
+            cells[here] = Some(first);
+        }
+        needed[first] -= 3;
+        if let Some(second) = triple_takers.next() {
+            for p in &triple {
+                cells[index((-p.0, -p.1))?] = Some(second);
+            }
+            needed[second] -= 3;
+        }
+    }
+
+    // PAIRS: the rest in mirrored pairs, innermost first, each group spread over every radius
+    let pairs: Vec<Point> = by_radius.iter().copied().filter(|p| (p.0, p.1) > (0, 0) && free[index(*p).unwrap()]).collect();
+    let halves: Vec<usize> = needed.iter().map(|n| n / 2).collect();
+    let wanted: usize = halves.iter().sum();
+    if wanted > pairs.len() {
+        return None;
+    }
+    let mut given = vec![0usize; counts.len()];
+    for (step, p) in pairs.iter().take(wanted).enumerate() {
+        let due = |g: usize| halves[g] as i64 * (step as i64 + 1) - given[g] as i64 * wanted as i64;
+        let group =
+            (0..counts.len()).filter(|g| given[*g] < halves[*g]).max_by_key(|g| (due(*g), halves[*g], std::cmp::Reverse(*g)))?;
+        given[group] += 1;
+        cells[index(*p)?] = Some(group);
+        cells[index((-p.0, -p.1))?] = Some(group);
+    }
+    Some(Grid { rows, columns, cells })
+}
+
+/// Three free points that sum to the centre and whose mirror images are free as well.
+fn find_triple(by_radius: &[Point], free: &[bool], index: &dyn Fn(Point) -> Option<usize>) -> Option<[Point; 3]> {
+    let open = |p: Point| index(p).is_some_and(|i| free[i]) && index((-p.0, -p.1)).is_some_and(|i| free[i]);
+    let candidates: Vec<Point> = by_radius.iter().copied().filter(|p| *p != (0, 0) && open(*p)).collect();
+    for (i, a) in candidates.iter().enumerate() {
+        for b in &candidates[i + 1..] {
+            let c = (-a.0 - b.0, -a.1 - b.1);
+            let distinct = c != *a && c != *b && c != (0, 0) && *b != (-a.0, -a.1) && c != (-a.0, -a.1) && c != (-b.0, -b.1);
+            if distinct && open(c) {
+                return Some([*a, *b, c]);
+            }
+        }
+    }
+    None
 }
 
 #[cfg(test)]
@@ -59,5 +262,148 @@ mod tests {
     fn zero_and_odd_counts_are_refused() {
         assert!(pair_row("ABBA", 0).is_err());
         assert!(pair_row("ABBA", 3).is_err());
+    }
+    // AUTO PATTERN
+    const PITCH_X: i64 = 5280;
+    const PITCH_Y: i64 = 11000;
+
+    fn common_centroid(counts: &[usize], grid: &Grid) -> Result<(), String> {
+        if grid.cells.len() != grid.rows * grid.columns {
+            return Err(format!("{} cells in {} x {}", grid.cells.len(), grid.rows, grid.columns));
+        }
+        for (group, count) in counts.iter().enumerate() {
+            if grid.count(group) != *count {
+                return Err(format!("group {group} has {} units, not {count}", grid.count(group)));
+            }
+            let (x, y) = grid.offset(group).unwrap();
+            if x.abs() > 0.1 || y.abs() > 0.1 {
+                return Err(format!("group {group} is off the centre by ({x:.3}, {y:.3})"));
+            }
+            if *count == 1 && grid.centre() != Some(group) {
+                return Err(format!("the one-unit group {group} is not on the centre"));
+            }
+        }
+        Ok(())
+    }
+
+    fn placed(ratio: &str) -> Grid {
+        let counts = parse_ratio(ratio).unwrap();
+        let grid = auto_grid(&counts, PITCH_X, PITCH_Y, 1).unwrap();
+        common_centroid(&counts, &grid).unwrap_or_else(|e| panic!("{ratio}: {e}"));
+        grid
+    }
+
+    #[test]
+    fn binary_dac_has_its_lsb_on_the_centre() {
+        let grid = placed("1:2:4:8:16");
+        assert_eq!(grid.centre(), Some(0));
+        assert!(grid.has_centre());
+        let block = placed("16:1:2:4:8:16:2");
+        assert_eq!(block.centre(), Some(1));
+        assert_eq!(block.cells.len() - block.fillers(), 49);
+    }
+
+    #[test]
+    fn the_listed_ratios_share_one_centroid() {
+        for ratio in ["2:2", "1:3", "1:2:4:8:16:32", "1:2:4:8:16:16", "3:5:7", "1:2:4:8:16:32:64:128"] {
+            placed(ratio);
+        }
+    }
+
+    #[test]
+    fn odd_groups_without_a_one_unit_group() {
+        // The largest odd group takes the centre, and the others take mirrored triples.
+        let grid = placed("3:5:7:9");
+        assert_eq!(grid.centre(), Some(3));
+    }
+
+    /// Every partition of `total` into at most `parts` parts, largest first.
+    fn partitions(total: usize, largest: usize, parts: usize, prefix: &mut Vec<usize>, found: &mut dyn FnMut(&[usize])) {
+        if total == 0 {
+            found(prefix);
+            return;
+        }
+        if parts == 0 {
+            return;
+        }
+        for part in (1..=largest.min(total)).rev() {
+            prefix.push(part);
+            partitions(total - part, part, parts - 1, prefix, found);
+            prefix.pop();
+        }
+    }
+
+    #[test]
+    fn every_accepted_ratio_up_to_64_units_shares_one_centroid() {
+        // The placement depends on the counts and not on their order, so one order of each multiset is enough:
+        // every multiset up to 64 units with at most seven groups, and every one up to 24 units.
+        let totals: Vec<usize> = (2..=64).collect();
+        let results: Vec<(usize, usize, Vec<String>)> = std::thread::scope(|scope| {
+            let workers: Vec<_> = (0..4)
+                .map(|worker| {
+                    let mine: Vec<usize> = totals.iter().copied().filter(|t| t % 4 == worker).collect();
+                    scope.spawn(move || {
+                        let (mut accepted, mut refused, mut misses) = (0usize, 0usize, Vec::new());
+                        let mut test = |counts: &[usize]| {
+                            if check_counts(counts).is_err() {
+                                refused += 1;
+                                return;
+                            }
+                            accepted += 1;
+                            let verdict = auto_grid(counts, PITCH_X, PITCH_Y, 1)
+                                .map_err(|e| e.to_string())
+                                .and_then(|grid| common_centroid(counts, &grid));
+                            if let Err(e) = verdict {
+                                misses.push(format!("{counts:?}: {e}"));
+                            }
+                        };
+                        for total in mine {
+                            let parts = if total <= 24 { total } else { 7 };
+                            partitions(total, total, parts, &mut Vec::new(), &mut test);
+                        }
+                        (accepted, refused, misses)
+                    })
+                })
+                .collect();
+            workers.into_iter().map(|w| w.join().unwrap()).collect()
+        });
+        let accepted: usize = results.iter().map(|r| r.0).sum();
+        let refused: usize = results.iter().map(|r| r.1).sum();
+        let misses: Vec<&String> = results.iter().flat_map(|r| &r.2).collect();
+        assert!(misses.is_empty(), "{} of {accepted} missed, first {:?}", misses.len(), &misses[..misses.len().min(5)]);
+        assert!(accepted > 300_000 && refused > 0, "{accepted} accepted, {refused} refused");
+    }
+
+    #[test]
+    fn order_of_the_ratio_only_renames_groups() {
+        let forward = placed("1:2:4:8:16");
+        let backward = placed("16:8:4:2:1");
+        let renamed: Vec<Option<usize>> = forward.cells.iter().map(|c| c.map(|g| 4 - g)).collect();
+        assert_eq!((forward.rows, forward.columns), (backward.rows, backward.columns));
+        assert_eq!(renamed, backward.cells);
+    }
+
+    #[test]
+    fn impossible_ratios_are_refused() {
+        for (ratio, words) in [
+            ("1:1", "one one-unit group"),
+            ("1:2:1:4", "one one-unit group"),
+            ("1:0:2", "zero units"),
+            ("512:513", "more than the 1024"),
+            ("8", "at least two groups"),
+        ] {
+            let counts = parse_ratio(ratio).unwrap();
+            let err = auto_grid(&counts, PITCH_X, PITCH_Y, 1).unwrap_err().to_string();
+            assert!(err.contains(words), "{ratio}: {err}");
+        }
+        assert!(auto_grid(&[512, 512], PITCH_X, PITCH_Y, 1).is_ok());
+    }
+
+    #[test]
+    fn ratios_that_are_not_whole_numbers_are_refused() {
+        for ratio in ["1.5:2", "1:a", "1::2", "", "1:2:", "-1:2", "+1:2", "1/2"] {
+            assert!(parse_ratio(ratio).is_err(), "{ratio} was taken");
+        }
+        assert_eq!(parse_ratio("1:2:4").unwrap(), vec![1, 2, 4]);
     }
 }

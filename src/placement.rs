@@ -114,7 +114,7 @@ impl Placement {
                 }
             }
         }
-        order.sort_by_key(|(unit, _)| unit.group == "dummy");
+        order.sort_by(|a, b| (a.0.group == "dummy", &a.0.group).cmp(&(b.0.group == "dummy", &b.0.group)));
         order
     }
 }

@@ -217,3 +217,38 @@ fn tiled_pairs_pass() {
         check("dummies", &gds).passes().has(devices);
     }
 }
+
+// MIRRORS FROM THE TILER
+
+fn tiled_mirror(dev: &str, ratio: &str, reference: &str) -> (tempfile::TempDir, PathBuf) {
+    let dir = tempfile::tempdir().unwrap();
+    let target = dir.path().join("mirror");
+    let output = Command::new(env!("CARGO_BIN_EXE_pattern-tiler"))
+        .arg("--cache")
+        .arg(root().join("build/cache"))
+        .args(["mirror", "--dev", dev, "--ratio", ratio, "--ref", reference, "--unit-w", "2u", "--l", "2u"])
+        .args(["--pattern", "auto", "-o"])
+        .arg(&target)
+        .output()
+        .unwrap();
+    assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
+    (dir, target.join("mirror.gds"))
+}
+
+#[test]
+fn tiled_mirrors_pass() {
+    // A one-unit group on the centre; odd groups in mirrored triples; an NMOS array with a reference group
+    for (dev, ratio, reference, groups) in [
+        ("sg13_hv_pmos", "1:2:4:8:16", "0", "5 groups"),
+        ("sg13_hv_pmos", "3:5:7", "0", "3 groups"),
+        ("sg13_hv_nmos", "1:3:4", "2", "4 groups"),
+    ] {
+        let (_dir, gds) = tiled_mirror(dev, ratio, reference);
+        let centroid = check("centroid", &gds);
+        centroid.passes().has(groups).has("+0.000 in y");
+        if ratio.starts_with("1:") {
+            centroid.has("one unit, which must sit on the centre position");
+        }
+        check("dummies", &gds).passes();
+    }
+}

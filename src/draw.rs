@@ -1,0 +1,104 @@
+use crate::geom::{Rect, snap};
+use crate::layers::{self, Layer};
+use crate::leaf::Leaf;
+use crate::placement::Shape;
+use crate::rules::*;
+use crate::units::GRID;
+
+pub struct Drawing {
+    pub shapes: Vec<Shape>,
+}
+
+impl Drawing {
+    pub fn new() -> Drawing {
+        Drawing { shapes: Vec::new() }
+    }
+
+    pub fn add(&mut self, layer: Layer, rect: Rect, net: Option<&str>) {
+        self.shapes.push(Shape { layer: layer.name.to_string(), rect, net: net.map(str::to_string) });
+    }
+
+    pub fn via1(&mut self, x: i32, y: i32, net: &str) {
+        self.add(layers::VIA1, Rect::around(x, y, VIA1, VIA1), Some(net));
+        self.add(layers::METAL1, Rect::around(x, y, VIA_PAD, VIA_PAD), Some(net));
+        self.add(layers::METAL2, Rect::around(x, y, VIA_PAD, VIA_PAD), Some(net));
+    }
+
+    pub fn via2(&mut self, x: i32, y: i32, net: &str) {
+        self.add(layers::VIA2, Rect::around(x, y, VIA2, VIA2), Some(net));
+        self.add(layers::METAL2, Rect::around(x, y, VIA2_PAD, VIA2_PAD), Some(net));
+        self.add(layers::METAL3, Rect::around(x, y, VIA2_PAD, VIA2_PAD), Some(net));
+    }
+
+    /// A body tie strip: Activ and Metal1 with one row of contacts along its length, `margin` kept clear at both
+    /// ends. NMOS arrays take pSD over their ties, and the ties of PMOS arrays are n+ by leaving pSD out.
+    pub fn tie(&mut self, strip: Rect, margin: i32, psd: bool, net: &str) {
+        self.add(layers::ACTIV, strip, Some(net));
+        if psd {
+            self.add(layers::PSD, strip.enlarged(PSD_OVER_ACTIV, PSD_OVER_ACTIV), None);
+        }
+        self.add(layers::METAL1, strip, Some(net));
+        for contact in tie_contacts(&strip, margin) {
+            self.add(layers::CONT, contact, Some(net));
+        }
+    }
+}
+
+impl Default for Drawing {
+    fn default() -> Drawing {
+        Drawing::new()
+    }
+}
+
+/// Contacts centred across a strip and spread along it at the ring pitch.
+pub fn tie_contacts(strip: &Rect, margin: i32) -> Vec<Rect> {
+    let horizontal = strip.width() >= strip.height();
+    let across = if horizontal { strip.height() } else { strip.width() };
+    let inset = (across - CONT) / 2;
+    let (start, end) = if horizontal {
+        (strip.x0 + inset + margin, strip.x1 - inset - margin)
+    } else {
+        (strip.y0 + inset + margin, strip.y1 - inset - margin)
+    };
+    if end - start < CONT {
+        return Vec::new();
+    }
+    let count = (end - start - CONT) / CONT_PITCH_RING + 1;
+    let used = (count - 1) * CONT_PITCH_RING + CONT;
+    let first = snap(start + (end - start - used) / 2, GRID);
+    (0..count)
+        .map(|i| {
+            let along = first + i * CONT_PITCH_RING;
+            if horizontal {
+                Rect::new(along, strip.y0 + inset, along + CONT, strip.y0 + inset + CONT)
+            } else {
+                Rect::new(strip.x0 + inset, along, strip.x0 + inset + CONT, along + CONT)
+            }
+        })
+        .collect()
+}
+
+/// Gate contacts over the poly above Activ, in the leaf's coordinates: the contacts and their Metal1 pad.
+pub fn gate_contacts(leaf: &Leaf) -> (Vec<Rect>, Rect, Rect) {
+    let gate = leaf.gate;
+    let count = ((gate.width() - 2 * CONT_IN_POLY + CONT_SPACE) / (CONT + CONT_SPACE)).max(1);
+    let span = count * CONT + (count - 1) * CONT_SPACE;
+    let x0 = snap(gate.center_x() - span / 2, GRID);
+    let y0 = leaf.activ.y1 + GATE_CONT_FROM_ACTIV;
+    let contacts: Vec<Rect> =
+        (0..count).map(|i| Rect::new(x0 + i * (CONT + CONT_SPACE), y0, x0 + i * (CONT + CONT_SPACE) + CONT, y0 + CONT)).collect();
+    let poly = Rect::new(gate.x0, leaf.activ.y1, gate.x1, y0 + CONT + CONT_IN_POLY);
+    let pad = Rect::new(x0 - M1_ENDCAP, y0 - M1_ENDCAP, x0 + span + M1_ENDCAP, y0 + CONT + M1_ENDCAP);
+    (contacts, poly, pad)
+}
+
+/// Track `index` of a stack that grows down from `top` (index counts away from the row).
+pub fn track_below(top: i32, index: i32) -> Rect {
+    let y1 = top - index * (TRACK_WIDTH + TRACK_SPACE);
+    Rect::new(0, y1 - TRACK_WIDTH, 0, y1)
+}
+
+pub fn track_above(bottom: i32, index: i32) -> Rect {
+    let y0 = bottom + index * (TRACK_WIDTH + TRACK_SPACE);
+    Rect::new(0, y0, 0, y0 + TRACK_WIDTH)
+}
