@@ -14,13 +14,17 @@ $(TILER): Cargo.toml Cargo.lock $(wildcard src/*.rs) scripts/draw_pcell.py
 	$(CARGO) build --release --locked
 
 # CELLS
-MATCHED := build/pair_in/pair_in.gds
+MATCHED := build/pair_in/pair_in.gds build/trim_dac/trim_dac.gds
 
 cells: $(MATCHED) build/fdota/fdota.spice
 
 build/pair_in/pair_in.gds: $(TILER)
 	@mkdir -p build
 	$(TILER) pair --dev sg13_hv_nmos --w 8u --l 1u --m 4 --pattern ABBA --dummies 1 -o build/pair_in
+
+# The DAC's unit size and group counts are the sizing run's.
+build/trim_dac/trim_dac.gds: $(TILER) build/fdota/fdota.spice
+	$(TILER) $$(cat build/fdota/trim_dac.args) -o build/trim_dac
 
 # SIZING
 # The schematic and the sizing report come from the design inputs, the specification and the tables.
@@ -31,16 +35,30 @@ build/fdota/fdota.spice: $(TILER) specs/fdota.toml signoff/fdota.limits.toml $(w
 # Copies the generated views over the committed ones; signoff's rebuilt check compares them.
 views: cells
 	cp build/pair_in/pair_in.spice build/pair_in/pair_in.lef views/
+	cp build/trim_dac/trim_dac.spice build/trim_dac/trim_dac.lef views/
 	cp build/fdota/fdota.spice views/fdota.spice
 	cp build/fdota/sizing.md doc/fdota_sizing.md
 
 # CHECKS
 # Every check runs on every matched cell before the verdict, so that one failure does not hide another.
 LAYOUT_CHECKS := centroid dummies
+ANTENNA_CELLS := $(MATCHED)
 
-check: cells
+.PHONY: layout-checks antenna
+
+# The two stages are sub-makes, not prerequisites, so a failing first stage does not stop the second.
+check:
+	@status=0; $(MAKE) --no-print-directory layout-checks || status=1; \
+	$(MAKE) --no-print-directory antenna || status=1; exit $$status
+
+layout-checks: cells
 	@status=0; for gds in $(MATCHED); do for name in $(LAYOUT_CHECKS); do \
 	  $(KLAYOUT) -zz -r checks/$$name.py -rd gds=$$gds || status=1; done; done; exit $$status
+
+# The kit's antenna deck, which signoff's drc leaves out. Reports go to build/antenna/CELL.
+antenna: $(ANTENNA_CELLS)
+	@status=0; for gds in $(ANTENNA_CELLS); do \
+	  $(PYTHON) checks/antenna.py $$gds --run-dir build/antenna/$$(basename $$gds .gds) || status=1; done; exit $$status
 
 # Figures compared a second way on the schematic at tt, through benches that may read devices by name:
 # gm and headroom against the sizing report, the UGF against gm1/(2 pi CL), the noise against a hand
@@ -61,7 +79,8 @@ crosscheck: cells
 
 test: cells
 	$(TIMED) cargo-test $(CARGO) test --release --locked
-	$(TIMED) check $(MAKE) --no-print-directory check
+	$(TIMED) check $(MAKE) --no-print-directory layout-checks
+	$(TIMED) antenna $(MAKE) --no-print-directory antenna
 	$(TIMED) crosscheck $(MAKE) --no-print-directory crosscheck
 	$(TIMED) signoff signoff run signoff/fdota.toml
 

@@ -1,0 +1,80 @@
+VERSION 5.8 ;
+MACRO trim_dac
+    CLASS BLOCK  ;
+    ORIGIN 0 0 ;
+    SIZE 84.32 BY 59.54 ;
+    PIN g
+        DIRECTION INOUT ;
+        USE SIGNAL ;
+        PORT
+            LAYER Metal2 ;
+                RECT 6.52 34.3 77.8 34.7 ;
+        END
+    END g
+    PIN d0
+        DIRECTION INOUT ;
+        USE SIGNAL ;
+        PORT
+            LAYER Metal2 ;
+                RECT 5.72 28.84 78.6 29.24 ;
+        END
+    END d0
+    PIN d1
+        DIRECTION INOUT ;
+        USE SIGNAL ;
+        PORT
+            LAYER Metal2 ;
+                RECT 4.92 16.48 79.4 16.88 ;
+        END
+    END d1
+    PIN d2
+        DIRECTION INOUT ;
+        USE SIGNAL ;
+        PORT
+            LAYER Metal2 ;
+                RECT 4.12 27.24 80.2 27.64 ;
+        END
+    END d2
+    PIN d3
+        DIRECTION INOUT ;
+        USE SIGNAL ;
+        PORT
+            LAYER Metal2 ;
+                RECT 3.32 14.88 81 15.28 ;
+        END
+    END d3
+    PIN d4
+        DIRECTION INOUT ;
+        USE SIGNAL ;
+        PORT
+            LAYER Metal2 ;
+                RECT 2.52 25.64 81.8 26.04 ;
+        END
+    END d4
+    PIN d5
+        DIRECTION INOUT ;
+        USE SIGNAL ;
+        PORT
+            LAYER Metal2 ;
+                RECT 1.72 1.72 82.6 2.12 ;
+        END
+    END d5
+    PIN vdd
+        DIRECTION INOUT ;
+        USE POWER ;
+        PORT
+            LAYER Metal2 ;
+                RECT 0.87 30.44 83.45 30.84 ;
+        END
+    END vdd
+    OBS
+        LAYER Metal1 ;
+            RECT 0.62 0.62 83.7 58.92 ;
+        LAYER Metal2 ;
+            RECT 0.725 2.52 83.595 57.82 ;
+        LAYER Metal3 ;
+            RECT 1.72 1.72 82.6 57.82 ;
+    END
+END trim_dac
+END LIBRARY
+
