@@ -15,8 +15,8 @@ The document "Design review of the plan" lists nine failing cases that it found 
    * - R1
      - The pair and the trim DAC had no body ties. The kit's DRC flags n+ Activ more than 20 µm from a pSD tie (LU.b) and LVS sees floating bulks, so CI would fail from the first landing.
      - high
-     - Every command draws the ties of its own devices. ``pair`` surrounds its row with a closed p+ tie ring on Metal1, which is also the vss port and the rail of the dummies.
-     - ``signoff run signoff/fdota.toml`` in CI, where drc and lvs pass on pair_in by itself. The cargo test ``no_nmos_activ_is_far_from_the_ring`` bounds the distance for m = 16. trim_dac is not built yet.
+     - Every command draws the ties of its own devices. ``pair`` surrounds its row with a closed p+ tie ring on Metal1, which is also the vss port and the rail of the dummies. ``mirror`` runs a tie strip between every two rows and joins them to two side strips, n+ inside one NWell for PMOS and p+ for NMOS.
+     - ``signoff run signoff/fdota.toml`` in CI, where drc and lvs pass on pair_in and on trim_dac by themselves. The cargo tests ``no_nmos_activ_is_far_from_the_ring`` (pair, m = 16) and ``every_unit_lies_within_20_um_of_a_tie`` (an NMOS mirror of 127 units) bound the distance.
    * - R2
      - CI was budgeted on 8 cores. On 2 cores the simulations alone would pass the 60-minute limit once fdota is laid out.
      - high
@@ -96,7 +96,7 @@ The section "Review of the block layout" of the same document was written after 
      - A trim DAC that dumps unused bits to vss moves each sink's current between codes 0 and 31, so no fixed vbn_ref holds the output common mode to 10 mV at both codes.
      - high
      - Each bit is steered between xp and xn. vbn_ref comes from a replica of the half output branch, with the replica M10 in sink_n's array.
-     - Not built yet: the step bench's cm_error at codes 0 and 31, and the op bench's supply current at both codes.
+     - The schematic steers each bit (views/fdota.spice), and trim_dac brings each group's drain out as a whole Metal2 track centred on the cell's axis. The cm_error row is written in signoff/fdota.toml and stands open on signoff/pending. Not built yet: the step bench's cm_error at codes 0 and 31.
    * - B2
      - Mirror-image routing could not be built with the CMFB capacitors beside the core, because outp or outn had to cross the axis.
      - high
@@ -106,9 +106,9 @@ The section "Review of the block layout" of the same document was written after 
      - The block's own cells had no drc, lvs or centroid check, so an AABB order in src_p would pass.
      - medium
      - Every cell of the block is listed in signoff/fdota.toml and passes drc, lvs, pex, lef and the own checks by itself.
-     - ``make check`` runs the centroid and dummies checks on every matched cell that is built, today pair_in alone. The planted fault pair_aabb shows the centroid check failing on an AABB pair. Not built yet: src_p, casc_p, casc_n, sink_n, bias_n and bias_p.
+     - ``make check`` runs the centroid and dummies checks on every matched cell that is built, today pair_in and trim_dac, and both are listed in signoff/fdota.toml. ``mirror`` takes sg13_hv_nmos as well as sg13_hv_pmos. The planted fault pair_aabb shows the centroid check failing on an AABB pair. Not built yet: src_p, casc_p, casc_n, sink_n and bias_n.
    * - B4
      - signoff's drc leaves the kit's antenna rules out, while the specification asks for zero errors on the full deck.
      - medium
-     - ``make test`` runs the kit's antenna deck on every cell.
-     - Not built yet: the antenna stage.
+     - ``make check`` runs the kit's antenna deck on every cell, and ``make test`` times it as its own stage.
+     - checks/antenna.py on pair_in and trim_dac in ``make test``. tests/antenna.rs plants a gate with a 300 µm Metal1 strap (ratio 333 against 200) and sees it fail, and sees a run cut short fail.

@@ -2,14 +2,14 @@
 
 pattern-tiler is a Rust program that tiles matched analog layout for the IHP SG13G2 process at 3.3 V. Each command writes a SPICE subcircuit, a GDS and a LEF for one cell, all from one placement description, which it also writes as placement.json. Leaf transistors come from the kit's own SG13_dev PCells, drawn once by KLayout and cached under build/cache.
 
-The first block built with it is fdota, a fully differential folded-cascode OTA with switched-capacitor common-mode feedback and a 5-bit offset trim DAC. It is the amplifier of the column integrator of a microbolometer readout. What is built so far is the OTA's input pair, pair_in, with the centroid and dummies checks that every matched cell will pass, and fdota's schematic, sized from gm/ID tables and measured at tt, ss and ff by the op, loop, cmloop and noise benches. Everything that is not built or not met yet is listed in signoff/pending.
+The first block built with it is fdota, a fully differential folded-cascode OTA with switched-capacitor common-mode feedback and a 5-bit offset trim DAC. It is the amplifier of the column integrator of a microbolometer readout. What is built so far is the OTA's input pair, pair_in, and the trim DAC's mirror array, trim_dac, with the centroid, dummies and antenna checks that every cell will pass, and fdota's schematic, sized from gm/ID tables and measured at tt, ss and ff by the op, loop, cmloop and noise benches. Everything that is not built or not met yet is listed in signoff/pending.
 
 ## Use
 
     make        # builds the tool and every cell into build/
     make test   # cargo tests, the layout checks, the cross-check, then signoff run signoff/fdota.toml
 
-`make check` runs the layout checks alone, `make signoff CELL=fdota` runs the sign-off alone, and `make clean` removes build/ and target/.
+`make check` runs the layout checks and the kit's antenna deck alone, `make signoff CELL=fdota` runs the sign-off alone, and `make clean` removes build/ and target/.
 
 The input pair is made by
 
@@ -44,6 +44,33 @@ signoff judges what the project built. Its last line is the verdict, and only `S
 The units sit in one row in ABBA order with one dummy at each end. Gate contacts sit on the poly above the row and reach the gate straps through Metal1 and Via1. Source and drain stripes reach their straps below the row. A closed p+ tie ring (Activ and pSD, contacted to Metal1) surrounds the row. The cargo test `no_nmos_activ_is_far_from_the_ring` holds every unit of a 16-unit-per-side row within 20 µm of the ring, the distance that LU.b allows.
 
 The views views/pair_in.spice and views/pair_in.lef are committed. signoff compares them with the ones just built.
+
+## trim_dac
+
+The trim DAC's current sources are one PMOS mirror array:
+
+    pattern-tiler mirror --dev sg13_hv_pmos --ratio 1:2:4:8:16:2 --ref 16 --unit-w 2.05u --l 4u --pattern auto -o build/trim_dac
+
+`--ratio` gives the unit count of each output group, here the five bits from the LSB up and the two units of the vbn_ref replica's DAC share. `--ref 16` adds a diode-connected reference group on the gate net. The unit size and the counts are the sizing run's, which writes these arguments to build/fdota/trim_dac.args, and the Makefile reads them from there. The command also takes sg13_hv_nmos, for the bias and sink mirrors of the block, and any ratio that gives at least two groups, at most one group of one unit and at most 1024 units. Anything else is refused with one line and no output.
+
+| Port | Layer | Net |
+|---|---|---|
+| g | Metal2 | common gate, and the drains of the reference group |
+| d0 to d4 | Metal2 | drains of the bits, 1, 2, 4, 8 and 16 units |
+| d5 | Metal2 | drains of the replica's share, 2 units |
+| vdd | Metal2 | sources, bodies, n+ ties and every terminal of the dummies (vss in an NMOS mirror) |
+
+`--pattern auto` chooses the rows and columns with the least area, with a penalty for an elongated array, and places the groups so that each group's centroid falls exactly on the array centre. The one-unit group takes the centre position, and with it the grid has an odd number of rows and columns. The other groups fill mirrored pairs of positions from the centre outwards, each group spread over every radius in proportion to its size. A group with an odd count takes a triple of positions that sums to the centre, and the mirror image of that triple goes to the next odd group. Left-over positions are dummies, and every row ends in a dummy on both sides. The 49 units of trim_dac come out in 5 rows of 11 (from `make cells`, top row first, `--` a dummy):
+
+    --  --  d4  ref ref d5  d4  ref d4  d4  --  --  --
+    --  d3  d4  d3  d2  ref d3  d4  ref d1  d3  ref --
+    --  d2  ref d4  d4  ref d0  ref d4  d4  ref d2  --
+    --  ref d3  d1  ref d4  d3  ref d2  d3  d4  d3  --
+    --  --  --  d4  d4  ref d4  d5  ref ref d4  --  --
+
+Each row has its gate track above it and its vdd and drain tracks below it on Metal2. Metal3 columns on both sides of the array join each net's tracks across the rows. The two sides are mirror images about the array's vertical axis, and every port is a whole track, so the block can pick each drain up at either end and route the xp and xn steering symmetrically. n+ tie strips run between the rows and join two side strips, all inside one NWell, which keeps every unit within 20 µm of a tie. The cell is 84.3 µm by 59.5 µm (5020 µm², signoff's lef check in `make test`). The cargo tests `every_unit_lies_within_20_um_of_a_tie` and `nmos_rows_get_psd_ties_and_no_nwell` hold the tie distance and the p+ ties of an NMOS mirror.
+
+The pattern code carries its own test of the centroid rule over every multiset of group counts up to 64 units with at most seven groups, and every one up to 24 units (`every_accepted_ratio_up_to_64_units_shares_one_centroid`). The views views/trim_dac.spice and views/trim_dac.lef are committed and compared by signoff.
 
 ## fdota schematic
 
@@ -96,7 +123,7 @@ tests/crosscheck.rs runs each comparison on hand-made inputs in tests/cases/cros
 
 ## Layout checks
 
-Extraction cannot tell whether the groups of a matched cell share a centroid or whether its rows end in dummies, so `make check` runs two checks of our own on every matched cell. Both are KLayout Python scripts that read the built GDS, never placement.json, so a fault in the tiler's placement or in its GDS writer is seen either way:
+Extraction cannot tell whether the groups of a matched cell share a centroid or whether its rows end in dummies, so `make check` runs two checks of our own on every matched cell, today pair_in and trim_dac. Both are KLayout Python scripts that read the built GDS, never placement.json, so a fault in the tiler's placement or in its GDS writer is seen either way:
 
     klayout -zz -r checks/centroid.py -rd gds=build/pair_in/pair_in.gds
     klayout -zz -r checks/dummies.py -rd gds=build/pair_in/pair_in.gds
@@ -112,6 +139,14 @@ The common centre is the centroid of all matched devices, weighted by channel ar
 
 The checks are tested by `cargo test` (tests/checks.rs) on small layouts that tests/draw_case.py draws from the descriptions in tests/cases, and on pair cells that the tiler builds. For the four-unit AABB row the centroid check prints each group 1.000 unit pitch from the centre and the two centroids 2.000 unit pitches apart, as the hand calculation in tests/cases/aabb.case gives. The planted fault tests/faults/pair_aabb.patch makes the pair command place AABB where ABBA is asked, and signoff's faults check shows that `make check` then fails on pair_in.
 
+### Antenna stage
+
+signoff's drc leaves the kit's antenna rules out, while the specification asks for no error on the full deck. `make check` (and `make antenna` alone) therefore runs the kit's antenna deck on every built cell:
+
+    python3 checks/antenna.py build/trim_dac/trim_dac.gds --run-dir build/antenna/trim_dac
+
+checks/antenna.py runs the kit's run_drc.py with --antenna_only, prints one line per violation with its rule and the gate's box, and ends with PASS or FAIL. It fails on any violation, and also when the GDS or the deck is missing, the run exits non-zero or passes 1200 s, or the result database is missing, unreadable or lacks any of the 31 rule categories that the deck writes. A run cut short can exit 0 and report no violation, and the missing categories show it. tests/antenna.rs runs the script on two cells that tests/cases/antenna/draw.py draws: one sg13_hv_nmos gate with a 300 µm Metal1 strap, which fails every Ant.b rule with a ratio of 333 against 200 (150 µm² of Metal1 over 0.45 µm² of gate, by hand as by the deck), and the same gate with straps of 184 µm (ratio 204, fails), 176 µm (196, passes) and 4 µm (passes). Stand-in decks in those tests cover a run without a database, a garbled database, a deck cut short and a run past its time limit.
+
 ## Layout of the repository
 
 | Path | Contents |
@@ -121,7 +156,7 @@ The checks are tested by `cargo test` (tests/checks.rs) on small layouts that te
 | specs/ | fdota's design inputs |
 | tables/ | the gm/ID tables and their generator |
 | benches/ | the ngspice benches |
-| checks/ | the layout checks (centroid, dummies), KLayout Python |
+| checks/ | the layout checks (centroid, dummies, KLayout Python) and the antenna stage (antenna.py) |
 | views/ | committed SPICE and LEF views, and fdota's schematic |
 | signoff/ | fdota.toml, the copied specification and the open list |
 | doc/ | the project's design review, fdota's sizing report, and a report for each step in doc/reports |
