@@ -4,45 +4,11 @@ use std::process::Command;
 use std::sync::OnceLock;
 use std::time::{Duration, Instant};
 
-fn root() -> PathBuf {
-    PathBuf::from(env!("CARGO_MANIFEST_DIR"))
-}
+mod common;
+use common::{Verdict, root};
 
 fn kit_drc() -> PathBuf {
     PathBuf::from(std::env::var("PDK_ROOT").expect("PDK_ROOT")).join("ihp-sg13g2/libs.tech/klayout/tech/drc")
-}
-
-struct Verdict {
-    passed: bool,
-    text: String,
-}
-
-impl Verdict {
-    fn has(&self, words: &str) -> &Self {
-        assert!(self.text.contains(words), "'{words}' is not in:\n{}", self.text);
-        self
-    }
-
-    fn lacks(&self, words: &str) -> &Self {
-        assert!(!self.text.contains(words), "'{words}' is in:\n{}", self.text);
-        self
-    }
-
-    fn ends_with(&self, line: &str) -> &Self {
-        let last = self.text.lines().last().unwrap_or("");
-        assert!(last.starts_with(line), "the last line is not '{line}...':\n{}", self.text);
-        self
-    }
-
-    fn passes(&self) -> &Self {
-        assert!(self.passed, "failed:\n{}", self.text);
-        self
-    }
-
-    fn fails(&self) -> &Self {
-        assert!(!self.passed, "passed:\n{}", self.text);
-        self
-    }
 }
 
 /// python3 checks/antenna.py GDS, with the kit's deck unless a stand-in folder is given.
@@ -58,8 +24,7 @@ fn antenna(gds: &Path, stand_in: Option<&Path>, timeout: Option<&str>) -> Verdic
         command.env("ANTENNA_TIMEOUT", seconds);
     }
     let output = command.output().expect("python3 runs");
-    let text = String::from_utf8_lossy(&output.stdout).to_string() + &String::from_utf8_lossy(&output.stderr);
-    Verdict { passed: output.status.success(), text }
+    Verdict::of(&output)
 }
 
 /// Both straps of tests/cases/antenna, drawn once for the whole test run.

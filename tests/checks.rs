@@ -1,35 +1,12 @@
-//! The centroid and dummies checks on cases drawn from tests/cases, and on pair cells as the tiler builds them.
+//! The centroid and dummies checks on cases drawn from tests/cases, and on pair and mirror cells as the tiler builds them.
 
 use std::fs;
 use std::path::{Path, PathBuf};
 use std::process::{Command, Output};
 use std::sync::OnceLock;
 
-fn root() -> PathBuf {
-    PathBuf::from(env!("CARGO_MANIFEST_DIR"))
-}
-
-struct Verdict {
-    passed: bool,
-    text: String,
-}
-
-impl Verdict {
-    fn has(&self, words: &str) -> &Self {
-        assert!(self.text.contains(words), "'{words}' is not in:\n{}", self.text);
-        self
-    }
-
-    fn passes(&self) -> &Self {
-        assert!(self.passed, "failed:\n{}", self.text);
-        self
-    }
-
-    fn fails(&self) -> &Self {
-        assert!(!self.passed, "passed:\n{}", self.text);
-        self
-    }
-}
+mod common;
+use common::{Verdict, root};
 
 /// klayout -zz -r SCRIPT with one -rd for each variable.
 fn klayout(script: &Path, variables: &[(&str, &Path)]) -> Output {
@@ -43,8 +20,7 @@ fn klayout(script: &Path, variables: &[(&str, &Path)]) -> Output {
 
 fn check(name: &str, gds: &Path) -> Verdict {
     let output = klayout(&root().join("checks").join(format!("{name}.py")), &[("gds", gds)]);
-    let text = String::from_utf8_lossy(&output.stdout).to_string() + &String::from_utf8_lossy(&output.stderr);
-    Verdict { passed: output.status.success(), text }
+    Verdict::of(&output)
 }
 
 /// Every case of tests/cases, drawn once for the whole test run, as one KLayout start costs seconds.
