@@ -169,20 +169,26 @@ fn net_with_two_labels_fails() {
     dummies.fails().has("several labels");
 }
 
-// PAIRS FROM THE TILER
+// CELLS FROM THE TILER
 
-fn tiled_pair(m: &str, pattern: &str) -> (tempfile::TempDir, PathBuf) {
+/// Runs the tiler with ARGS into a temporary folder CELL, with the project's leaf cache, and gives the GDS.
+fn tiled(cell: &str, args: &[&str]) -> (tempfile::TempDir, PathBuf) {
     let dir = tempfile::tempdir().unwrap();
-    let target = dir.path().join("pair_in");
+    let target = dir.path().join(cell);
     let output = Command::new(env!("CARGO_BIN_EXE_pattern-tiler"))
         .arg("--cache")
         .arg(root().join("build/cache"))
-        .args(["pair", "--dev", "sg13_hv_nmos", "--w", "8u", "--l", "1u", "--m", m, "--pattern", pattern, "-o"])
+        .args(args)
+        .arg("-o")
         .arg(&target)
         .output()
         .unwrap();
     assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
-    (dir, target.join("pair_in.gds"))
+    (dir, target.join(format!("{cell}.gds")))
+}
+
+fn tiled_pair(m: &str, pattern: &str) -> (tempfile::TempDir, PathBuf) {
+    tiled("pair_in", &["pair", "--dev", "sg13_hv_nmos", "--w", "8u", "--l", "1u", "--m", m, "--pattern", pattern])
 }
 
 #[test]
@@ -194,21 +200,11 @@ fn tiled_pairs_pass() {
     }
 }
 
-// MIRRORS FROM THE TILER
-
 fn tiled_mirror(dev: &str, ratio: &str, reference: &str) -> (tempfile::TempDir, PathBuf) {
-    let dir = tempfile::tempdir().unwrap();
-    let target = dir.path().join("mirror");
-    let output = Command::new(env!("CARGO_BIN_EXE_pattern-tiler"))
-        .arg("--cache")
-        .arg(root().join("build/cache"))
-        .args(["mirror", "--dev", dev, "--ratio", ratio, "--ref", reference, "--unit-w", "2u", "--l", "2u"])
-        .args(["--pattern", "auto", "-o"])
-        .arg(&target)
-        .output()
-        .unwrap();
-    assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
-    (dir, target.join("mirror.gds"))
+    let size = ["--unit-w", "2u", "--l", "2u", "--pattern", "auto"];
+    let mut args = vec!["mirror", "--dev", dev, "--ratio", ratio, "--ref", reference];
+    args.extend(size);
+    tiled("mirror", &args)
 }
 
 #[test]
