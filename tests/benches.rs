@@ -17,7 +17,7 @@ fn run(bench: &str, offset: &str) -> (bool, String) {
     let deck = fs::read_to_string(root().join("benches").join(bench)).unwrap();
     let aimed = deck.replace("-v(vcm))))'", &format!("-v(vcm)-{offset})))'"));
     assert_ne!(aimed, deck, "{bench} has no servo line to aim");
-    let header = ".lib cornerMOShv.lib mos_tt\n.lib cornerCAP.lib cap_typ\n.param vdd = 3.3 cload = 2p\n";
+    let header = ".lib cornerMOShv.lib mos_tt\n.lib cornerCAP.lib cap_typ\n.param vdd = 3.3 cload = 2p vos_max = 0.5m\n";
     let wrapper = if bench == "cmloop.sp" {
         // the deck includes header.spice and the netlist that cmloop.py breaks
         fs::write(folder.path().join("header.spice"), header).unwrap();
@@ -73,4 +73,9 @@ fn cmloop_stops_just_past_10_mv() {
 #[test]
 fn noise_stops_just_past_10_mv() {
     stops_just_past_10_mv("noise.sp", "vn_10k_nv = ");
+}
+
+#[test]
+fn trim_stops_just_past_10_mv() {
+    stops_just_past_10_mv("trim.sp", "trim_ok = ");
 }
