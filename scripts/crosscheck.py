@@ -14,10 +14,17 @@ MARGINS = {
     "m10_margin_v": "M10: VDS - VDS,sat, V",
 }
 NOISE_DEVICES = {"M1 (input pair)": "gm1_us", "M4 (folding source)": "gm4_us", "M10 (CMFB sink)": "gm10_us"}
+TRIM_STEP_TOLERANCE = 0.2
+TRIM_RESIDUAL_MARGIN_MV = 0.05  # beyond half a step
+TRIM_EDGE_MV = 0.05  # the edge cases sit this far either side of vos_max
+TRIM_EDGE_TOLERANCE_MV = 0.01
+TRIM_FIXED_MV = {"plus_2mv": 2.0, "minus_2mv": -2.0}
 USAGE = """usage: crosscheck.py ugf REPORT XCHECK LIMITS
        crosscheck.py noise REPORT XCHECK NOISE LIMITS
        crosscheck.py overshoot LOOP XSTEP
-       crosscheck.py cmloop CMLOOP XCMSTEP"""
+       crosscheck.py cmloop CMLOOP XCMSTEP
+       crosscheck.py trim-offsets XTRIM LIMITS
+       crosscheck.py trim XTRIM OFFSETS TRIM LIMITS"""
 
 
 class Unreadable(Exception):
@@ -193,7 +200,104 @@ def cmloop(cmloop_output, xcmstep):
     return results + compare_overshoot(loop["pm_deg"], step["cm_overshoot_pct"])
 
 
-CHECKS = {"ugf": (ugf, 3), "noise": (noise, 4), "overshoot": (overshoot, 2), "cmloop": (cmloop, 2)}
+# TRIM
+def trim_step(xtrim):
+    sim = sim_figures(xtrim, "xtrim", ("vout0_mv", "vout16_mv", "vout17_mv", "vout31_mv", "gm1_us", "iu_ua"))
+    if sim["gm1_us"] <= 0 or sim["iu_ua"] <= 0:
+        raise Unreadable("gm1 and the unit current must be positive")
+    return sim, sim["vout17_mv"] - sim["vout16_mv"]
+
+
+def trim_offsets(xtrim, limits):
+    """The offset source of each case, in volts. The edge cases put the output at the end codes just inside and just
+    past vos_max, from the outputs that xtrim printed there."""
+    sim, delta = trim_step(xtrim)
+    if delta <= 0:
+        raise Unreadable(f"the step from code 16 to 17 is {delta:.4f} mV; raising the code must raise the output")
+    vos_max = corner_tt(limits)["params"]["vos_max"] * 1e3
+    offsets = dict(TRIM_FIXED_MV)
+    offsets["steps_16_5"] = 16.5 * delta
+    for name, past in (("inside", -TRIM_EDGE_MV), ("past", TRIM_EDGE_MV)):
+        offsets[f"{name}_high"] = vos_max + past - sim["vout0_mv"]
+        offsets[f"{name}_low"] = -(vos_max + past) - sim["vout31_mv"]
+    for name, millivolts in offsets.items():
+        print(f"{name} {millivolts * 1e-3:.6e}")
+    return []
+
+
+def trim_runs(text):
+    """Figures of each 'trim tt vos_in=V:' line, by V in mV."""
+    runs = {}
+    for line in text.splitlines():
+        match = re.match(r"^trim tt vos_in=([^:]+):", line)
+        if not match:
+            continue
+        try:
+            volts = float(match.group(1))
+        except ValueError:
+            raise Unreadable(f"'{match.group(1)}' is not an offset")
+        names = ("vos_before_mv", "code", "vos_after_mv", "trim_ok")
+        runs[round(volts * 1e3, 6)] = sim_figures(line.replace(match.group(0), "trim tt:", 1), "trim", names)
+    return runs
+
+
+def trim(xtrim, offsets, trim_output, limits):
+    sim, delta = trim_step(xtrim)
+    vos_max = corner_tt(limits)["params"]["vos_max"] * 1e3
+    hand = 2 * sim["iu_ua"] / sim["gm1_us"] * 1e3
+    results = [compare("trim step from code 16 to 17 against 2 Iu/gm1, mV", delta, hand, TRIM_STEP_TOLERANCE)]
+    cases = {}
+    for line in offsets.splitlines():
+        name, _, volts = line.partition(" ")
+        try:
+            cases[name] = round(float(volts) * 1e3, 6)
+        except ValueError:
+            raise Unreadable(f"'{line}' is not a case and its offset")
+    expected = {*TRIM_FIXED_MV, "steps_16_5", "inside_high", "past_high", "inside_low", "past_low"}
+    if set(cases) != expected:
+        raise Unreadable(f"the offsets name {sorted(cases)}, not {sorted(expected)}")
+    runs = trim_runs(trim_output)
+    for name, millivolts in cases.items():
+        if millivolts not in runs:
+            raise Unreadable(f"no trim run with vos_in of {millivolts} mV ({name})")
+
+    def verdict(name, ok, says):
+        print(f"trim {name}: {says}: {'ok' if ok else 'FAIL'}")
+        results.append(ok)
+
+    for name in TRIM_FIXED_MV:
+        run = runs[cases[name]]
+        code = min(range(32), key=lambda c: abs(run["vos_before_mv"] + delta * (c - 15.5)))
+        verdict(name, run["code"] == code, f"code {run['code']:.0f} against {code} by hand from {run['vos_before_mv']:+.3f} mV")
+        bound = delta / 2 + TRIM_RESIDUAL_MARGIN_MV
+        verdict(name, abs(run["vos_after_mv"]) <= bound, f"|vos_after| {abs(run['vos_after_mv']):.3f} mV, at most {bound:.3f}")
+
+    run = runs[cases["steps_16_5"]]
+    ok = run["code"] == 0 and abs(run["vos_after_mv"] - delta) <= TRIM_RESIDUAL_MARGIN_MV
+    verdict("steps_16_5", ok, f"code {run['code']:.0f} and vos_after {run['vos_after_mv']:+.3f} mV against 0 and one step, {delta:.3f}")
+    verdict("steps_16_5", run["trim_ok"] == float(delta <= vos_max), f"trim_ok {run['trim_ok']:.0f} with one step against {vos_max} mV")
+
+    for name, code, sign, passes in (
+        ("inside_high", 0, 1, 1.0),
+        ("past_high", 0, 1, 0.0),
+        ("inside_low", 31, -1, 1.0),
+        ("past_low", 31, -1, 0.0),
+    ):
+        run = runs[cases[name]]
+        aim = sign * (vos_max - TRIM_EDGE_MV if passes else vos_max + TRIM_EDGE_MV)
+        ok = run["code"] == code and abs(run["vos_after_mv"] - aim) <= TRIM_EDGE_TOLERANCE_MV and run["trim_ok"] == passes
+        verdict(name, ok, f"code {run['code']:.0f}, vos_after {run['vos_after_mv']:+.3f} mV, trim_ok {run['trim_ok']:.0f} against {code}, {aim:+.3f} and {passes:.0f}")
+    return results
+
+
+CHECKS = {
+    "ugf": (ugf, 3),
+    "noise": (noise, 4),
+    "overshoot": (overshoot, 2),
+    "cmloop": (cmloop, 2),
+    "trim-offsets": (trim_offsets, 2),
+    "trim": (trim, 4),
+}
 
 
 def main(arguments):
@@ -210,6 +314,8 @@ def main(arguments):
     except (OSError, Unreadable, tomllib.TOMLDecodeError, KeyError, TypeError) as error:
         print(f"crosscheck {arguments[0]}: FAIL, unreadable input: {error}")
         return 1
+    if arguments[0] == "trim-offsets":
+        return 0
     print(f"crosscheck {arguments[0]}: PASS" if all(results) else f"crosscheck {arguments[0]}: FAIL")
     return 0 if all(results) else 1
 

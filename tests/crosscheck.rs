@@ -221,3 +221,132 @@ fn an_unknown_check_or_a_wrong_count_is_refused() {
         assert_eq!(output.status.code(), Some(2), "{inputs:?}");
     }
 }
+
+fn trim(xtrim: &str, runs: &str) -> (bool, String) {
+    check("trim", &[xtrim, "offsets_ok.txt", runs, "limits.toml"])
+}
+
+#[test]
+fn trim_offsets_follow_the_hand_calculation() {
+    // xtrim_ok has a step of 0.45 - 0.15 = 0.3 mV, vout0 -4.65 mV and vout31 +4.6 mV, and vos_max is 0.5 mV:
+    // steps_16_5 16.5 * 0.3 = 4.95 mV, inside_high 0.5 - 0.05 + 4.65 = 5.1 mV, inside_low -(0.5 - 0.05) - 4.6 = -5.05 mV,
+    // past_high 0.5 + 0.05 + 4.65 = 5.2 mV and past_low -(0.5 + 0.05) - 4.6 = -5.15 mV
+    let (passed, text) = check("trim-offsets", &["xtrim_ok.txt", "limits.toml"]);
+    assert!(passed, "{text}");
+    let hand = "plus_2mv 2.000000e-03\nminus_2mv -2.000000e-03\nsteps_16_5 4.950000e-03\ninside_high 5.100000e-03\n\
+                inside_low -5.050000e-03\npast_high 5.200000e-03\npast_low -5.150000e-03\n";
+    assert_eq!(text, hand);
+    let offsets =
+        std::fs::read_to_string(PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("tests/cases/crosscheck/offsets_ok.txt"));
+    assert_eq!(offsets.unwrap(), hand);
+}
+
+#[test]
+fn a_falling_step_or_missing_input_fails_trim_offsets() {
+    assert_unreadable(
+        "trim-offsets",
+        &[
+            &["xtrim_falling_step.txt", "limits.toml"],
+            &["xtrim_missing.txt", "limits.toml"],
+            &["xtrim_garbled.txt", "limits.toml"],
+            &["xtrim_ok.txt", "trim_limits_without_tt.toml"],
+            &["xtrim_ok.txt", "trim_limits_without_vos_max.toml"],
+            &["missing.txt", "limits.toml"],
+        ],
+    );
+}
+
+#[test]
+fn matching_trim_runs_pass() {
+    let (passed, text) = trim("xtrim_ok.txt", "trim_ok.txt");
+    assert!(passed, "{text}");
+    assert!(text.contains("trim plus_2mv: code 9 against 9 by hand from +2.000 mV: ok"), "{text}");
+    assert!(text.contains("trim minus_2mv: code 22 against 22 by hand from -2.000 mV: ok"), "{text}");
+}
+
+#[test]
+fn trim_step_just_inside_passes_and_just_past_fails_on_both_sides() {
+    // 2 Iu/gm1 is 2 * 0.12 uA / gm1, so the 0.3 mV step is off by gm1/800 uS - 1: 959 and 641 uS are inside
+    // (+19.9% and -19.9%), 961 and 639 uS are past (+20.1% and -20.1%)
+    assert_band(
+        |case| trim(case, "trim_ok.txt"),
+        &["xtrim_step_just_inside_high.txt", "xtrim_step_just_inside_low.txt"],
+        &[
+            ("xtrim_step_just_past_high.txt", "trim step from code 16 to 17"),
+            ("xtrim_step_just_past_low.txt", "trim step from code 16 to 17"),
+        ],
+    );
+}
+
+#[test]
+fn a_code_one_off_the_hand_code_fails() {
+    // +2 mV is closest to 0.3 mV * (15.5 - 9) = 1.95 mV, so code 9 by hand, and -2 mV gives code 22
+    assert_band(
+        |case| trim("xtrim_ok.txt", case),
+        &[],
+        &[
+            ("trim_plus_code_8.txt", "trim plus_2mv: code 8 against 9"),
+            ("trim_plus_code_10.txt", "trim plus_2mv: code 10 against 9"),
+            ("trim_minus_code_21.txt", "trim minus_2mv: code 21 against 22"),
+            ("trim_minus_code_23.txt", "trim minus_2mv: code 23 against 22"),
+        ],
+    );
+}
+
+#[test]
+fn residual_just_inside_passes_and_just_past_fails_on_both_sides() {
+    // half a step and 0.05 mV is 0.2 mV
+    assert_band(
+        |case| trim("xtrim_ok.txt", case),
+        &["trim_residual_just_inside.txt"],
+        &[
+            ("trim_plus_residual_just_past.txt", "trim plus_2mv: |vos_after| 0.201 mV"),
+            ("trim_minus_residual_just_past.txt", "trim minus_2mv: |vos_after| 0.201 mV"),
+        ],
+    );
+}
+
+#[test]
+fn sixteen_and_a_half_steps_need_code_0_and_trim_ok() {
+    // one step of 0.3 mV is within vos_max, so trim_ok must be 1
+    assert_band(
+        |case| trim("xtrim_ok.txt", case),
+        &[],
+        &[("trim_steps_code_1.txt", "trim steps_16_5: code 1"), ("trim_steps_trim_ok_0.txt", "trim steps_16_5: trim_ok 0")],
+    );
+}
+
+#[test]
+fn edge_cases_need_their_trim_ok_and_aim() {
+    // aims are +-0.45 mV inside and +-0.55 mV past, within 0.01 mV
+    assert_band(
+        |case| trim("xtrim_ok.txt", case),
+        &["trim_edges_just_inside.txt"],
+        &[
+            ("trim_inside_high_flipped.txt", "trim inside_high:"),
+            ("trim_past_high_flipped.txt", "trim past_high:"),
+            ("trim_inside_low_flipped.txt", "trim inside_low:"),
+            ("trim_past_low_flipped.txt", "trim past_low:"),
+            ("trim_inside_high_past_aim.txt", "trim inside_high: code 0, vos_after +0.461"),
+            ("trim_past_high_past_aim.txt", "trim past_high: code 0, vos_after +0.539"),
+            ("trim_inside_low_past_aim.txt", "trim inside_low: code 31, vos_after -0.439"),
+            ("trim_past_low_past_aim.txt", "trim past_low: code 31, vos_after -0.561"),
+        ],
+    );
+}
+
+#[test]
+fn missing_or_garbled_trim_input_fails() {
+    assert_unreadable(
+        "trim",
+        &[
+            &["xtrim_ok.txt", "offsets_missing_case.txt", "trim_ok.txt", "limits.toml"],
+            &["xtrim_ok.txt", "offsets_garbled.txt", "trim_ok.txt", "limits.toml"],
+            &["xtrim_ok.txt", "offsets_ok.txt", "trim_missing_run.txt", "limits.toml"],
+            &["xtrim_ok.txt", "offsets_ok.txt", "trim_garbled.txt", "limits.toml"],
+            &["xtrim_missing.txt", "offsets_ok.txt", "trim_ok.txt", "limits.toml"],
+            &["xtrim_ok.txt", "offsets_ok.txt", "trim_ok.txt", "trim_limits_without_tt.toml"],
+            &["xtrim_ok.txt", "offsets_ok.txt", "missing.txt", "limits.toml"],
+        ],
+    );
+}

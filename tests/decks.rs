@@ -11,10 +11,12 @@ fn root() -> &'static Path {
 #[test]
 fn signoff_decks_read_no_device() {
     let decks = signoff_decks(root(), Path::new("signoff/fdota.toml")).unwrap();
-    for bench in ["benches/op.sp", "benches/loop.sp", "benches/noise.sp", "benches/cmloop.py", "benches/cmloop.sp"] {
+    for bench in
+        ["benches/op.sp", "benches/loop.sp", "benches/noise.sp", "benches/cmloop.py", "benches/cmloop.sp", "benches/trim.sp"]
+    {
         assert!(decks.contains(&PathBuf::from(bench)), "{bench} is not among {decks:?}");
     }
-    for bench in ["benches/xcheck.sp", "benches/xstep.sp", "benches/xcmstep.sp"] {
+    for bench in ["benches/xcheck.sp", "benches/xstep.sp", "benches/xcmstep.sp", "benches/xtrim.sp"] {
         assert!(!decks.contains(&PathBuf::from(bench)), "no row uses {bench}, but it is among {decks:?}");
     }
     for deck in decks {

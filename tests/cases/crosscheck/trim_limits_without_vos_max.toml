@@ -1,0 +1,6 @@
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 3.3
+temp = 27
+params = { cload = 2e-12 }
