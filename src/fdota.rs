@@ -17,7 +17,7 @@ pub fn ports(bits: u32) -> Vec<String> {
 /// The arguments of the mirror command that draws the trim DAC's units: bits 0 up to the MSB, then the replica's
 /// share, beside the diode-connected reference group.
 pub fn trim_dac_args(s: &Sizes) -> String {
-    let mut ratio: Vec<String> = (0..s.bits).map(|bit| (1usize << bit).to_string()).collect();
+    let mut ratio: Vec<String> = (0..s.bits).map(|bit| s.bit_units(bit).to_string()).collect();
     ratio.push(s.replica_dac_units.to_string());
     format!(
         "mirror --dev {} --ratio {} --ref {} --unit-w {} --l {} --pattern auto",
@@ -93,7 +93,7 @@ pub fn schematic(s: &Sizes) -> Schematic {
     o.mos("XMDR", "DAC reference", s.dac_unit, ["dref", "dref", "vdd", "vdd"], s.dac_reference_units, s.reference_current);
     o.mos("XMDN", "DAC reference sink", s.dac_reference_sink, ["dref", "ibias", "vss", "vss"], 1, s.reference_current);
     for bit in (0..s.bits).rev() {
-        let units = 1usize << bit;
+        let units = s.bit_units(bit);
         let (drain, trim, inverse) = (format!("u{bit}"), format!("trim[{bit}]"), format!("trimb{bit}"));
         o.mos(&format!("XMU{bit}"), "DAC bit", s.dac_unit, [&drain, "dref", "vdd", "vdd"], units, units as f64 * iu);
         o.mos(&format!("XSP{bit}"), "DAC switch to xp", s.dac_switch, ["xp", &inverse, &drain, "vdd"], 1, 0.0);

@@ -19,4 +19,5 @@ pub mod rules;
 pub mod sizing;
 pub mod spice;
 pub mod tables;
+pub mod trimseeds;
 pub mod units;

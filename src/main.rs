@@ -11,7 +11,7 @@ use pattern_tiler::output::{self, Staged};
 use pattern_tiler::placement::Placement;
 use pattern_tiler::sizing::{self, Design};
 use pattern_tiler::tables::Tables;
-use pattern_tiler::{device, fdota, gdsout, lefout, mirror, pair, pattern, spice, units};
+use pattern_tiler::{device, fdota, gdsout, lefout, mirror, pair, pattern, spice, trimseeds, units};
 
 #[derive(Parser)]
 #[command(name = "pattern-tiler", version, about = "Tiles matched analog layout for IHP SG13G2 from the kit's PCells")]
@@ -74,6 +74,9 @@ struct SizeArgs {
     /// Folder of the gm/ID tables
     #[arg(long, default_value = "tables")]
     tables: PathBuf,
+    /// The trim bench's 40 seeds per corner, as make trim-seeds records them
+    #[arg(long, default_value = "doc/trim_seeds.csv")]
+    trim_seeds: PathBuf,
     /// Output folder
     #[arg(short = 'o', long)]
     out: PathBuf,
@@ -195,10 +198,14 @@ fn run_size(args: &SizeArgs, command: String) -> Result<()> {
     let sized = sizing::size(&design, &limits, &tables, &kit)?;
     let schematic = fdota::schematic(&sized.sizes);
 
-    let staged = Staged::new(&args.out)?;
     let title = format!("fdota written by pattern-tiler from its sizing ({command})");
-    staged.write("fdota.spice", schematic.circuit.spice(&title))?;
-    staged.write("sizing.md", sizing::report(&sized, &schematic, &tables, &command))?;
+    let spice = schematic.circuit.spice(&title);
+    let vos_max = corners.iter().map(|c| Ok((c.name.clone(), limits.param(c, "vos_max")? * 1e3))).collect::<Result<_>>()?;
+    let seeds = trimseeds::section(&args.trim_seeds, &spice, &sized.predictions, &vos_max)?;
+
+    let staged = Staged::new(&args.out)?;
+    staged.write("fdota.spice", spice)?;
+    staged.write("sizing.md", sizing::report(&sized, &schematic, &tables, &command, &seeds))?;
     staged.write("trim_dac.args", fdota::trim_dac_args(&sized.sizes) + "\n")?;
     staged.commit()
 }

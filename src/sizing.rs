@@ -195,6 +195,11 @@ pub struct Sizes {
 }
 
 impl Sizes {
+    /// Units of one DAC bit, in binary weights.
+    pub fn bit_units(&self, bit: u32) -> usize {
+        1 << bit
+    }
+
     pub fn dac_units(&self) -> usize {
         (1usize << self.bits) - 1
     }
@@ -663,7 +668,7 @@ fn trim_conditions(range_ff: f64, residual_ss: f64, range_limit: f64, residual_l
 
 // REPORT
 
-pub fn report(sizing: &Sizing, schematic: &crate::fdota::Schematic, tables: &Tables, command: &str) -> String {
+pub fn report(sizing: &Sizing, schematic: &crate::fdota::Schematic, tables: &Tables, command: &str, trim_seeds: &str) -> String {
     use crate::circuit::Element;
     let mut text = String::new();
     let mut line = |s: String| {
@@ -783,6 +788,7 @@ pub fn report(sizing: &Sizing, schematic: &crate::fdota::Schematic, tables: &Tab
         }
         line(String::new());
     }
+    line(trim_seeds.to_string());
     let verdict = match check_trim(sizing) {
         Ok(()) => "met".to_string(),
         Err(e) => format!("not met: {e}"),

@@ -46,6 +46,8 @@ impl Inputs {
             .arg(self.path("limits.toml"))
             .arg("--tables")
             .arg(self.path("tables"))
+            .arg("--trim-seeds")
+            .arg(self.path("trim_seeds.csv"))
             .arg("-o")
             .arg(self.path("fdota"))
             .output()
@@ -158,4 +160,93 @@ fn limits_without_a_needed_row_are_refused() {
 fn an_unknown_block_is_refused() {
     let inputs = Inputs::new();
     inputs.refused(&inputs.size("nokit"), "no block 'nokit'");
+}
+
+// TRIM SEEDS
+
+const SEEDS_HEADER: &str = "corner,seed,vos_before_mv,delta_mv,code,vos_after_mv,trim_ok";
+
+fn seeds(sha: &str, rows: &[&str]) -> String {
+    format!("# Generated for a test.\n# Schematic fdota.spice sha256 {sha}.\n{SEEDS_HEADER}\n{}\n", rows.join("\n"))
+}
+
+fn sha256(text: &str) -> String {
+    pattern_tiler::trimseeds::sha256_hex(text)
+}
+
+#[test]
+fn the_committed_report_holds_the_seeds_of_the_committed_schematic() {
+    let schematic = fs::read_to_string(root().join("views/fdota.spice")).unwrap();
+    let record = fs::read_to_string(root().join("doc/trim_seeds.csv")).unwrap();
+    assert!(record.contains(&format!(" sha256 {}.", sha256(&schematic))), "doc/trim_seeds.csv is of another schematic");
+    let report = fs::read_to_string(root().join("doc/fdota_sizing.md")).unwrap();
+    assert!(report.contains("| trim step, mean of the samples, mV |"), "{report}");
+    assert!(report.contains("| samples | 40 | 40 | 40 |"), "{report}");
+}
+
+#[test]
+fn without_seeds_the_report_says_so() {
+    let inputs = Inputs::new();
+    let output = inputs.size("fdota");
+    assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
+    let report = fs::read_to_string(inputs.path("fdota/sizing.md")).unwrap();
+    assert!(report.contains("No run is recorded in "), "{report}");
+}
+
+#[test]
+fn seeds_of_another_schematic_are_named_as_such() {
+    let inputs = Inputs::new();
+    let other = "b".repeat(64);
+    fs::write(inputs.path("trim_seeds.csv"), seeds(&other, &["tt,1,0.2,0.31,15,0.06,1"])).unwrap();
+    let output = inputs.size("fdota");
+    assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
+    let report = fs::read_to_string(inputs.path("fdota/sizing.md")).unwrap();
+    assert!(report.contains(&format!("is of another schematic (sha256 {other})")), "{report}");
+}
+
+#[test]
+fn seeds_of_this_schematic_fill_the_table() {
+    let inputs = Inputs::new();
+    assert!(inputs.size("fdota").status.success());
+    let sha = sha256(&fs::read_to_string(inputs.path("fdota/fdota.spice")).unwrap());
+    // per corner: offsets of 1, -1, 3 and -4.01 mV, with steps of 0.3 mV; ss has a failing sample
+    // mean -0.2525 and sample sigma 2.9903 by hand; 11.5 x 0.3 + 0.5 = 3.95 mV, so only -4.01 is beyond it
+    let mut rows = Vec::new();
+    for corner in ["tt", "ss", "ff"] {
+        for (seed, vos) in ["1", "-1", "3", "-4.01"].iter().enumerate() {
+            let ok = if corner == "ss" && seed == 3 { "0" } else { "1" };
+            rows.push(format!("{corner},{},{vos},0.3,15,0.05,{ok}", seed + 1));
+        }
+    }
+    let rows: Vec<&str> = rows.iter().map(String::as_str).collect();
+    fs::write(inputs.path("trim_seeds.csv"), seeds(&sha, &rows)).unwrap();
+    fs::remove_dir_all(inputs.path("fdota")).unwrap();
+    let output = inputs.size("fdota");
+    assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
+    let report = fs::read_to_string(inputs.path("fdota/sizing.md")).unwrap();
+    for row in [
+        "| samples | 4 | 4 | 4 |",
+        "| trim step, mean of the samples, mV | 0.300 | 0.300 | 0.300 |",
+        "| sigma of the untrimmed offset in the samples, mV | 2.99 | 2.99 | 2.99 |",
+        "| mean of the untrimmed offset in the samples, mV | -0.25 | -0.25 | -0.25 |",
+        "| yield (trim_ok = 1) | 1.000 | 0.750 | 1.000 |",
+        "| MSB at 8 units: 11.5 measured steps + vos_max, mV | 3.95 | 3.95 | 3.95 |",
+        "| samples beyond it | 1 | 1 | 1 |",
+    ] {
+        assert!(report.contains(row), "no '{row}' in:\n{report}");
+    }
+}
+
+#[test]
+fn garbled_or_partial_seeds_are_refused() {
+    let sha = "c".repeat(64);
+    for (rows, words) in [
+        (seeds(&sha, &["tt,1,0.2,0.31x,15,0.06,1"]), "is garbled"),
+        (seeds(&sha, &["tt,1,0.2,0.31,15,0.06"]), "is garbled"),
+        (format!("{SEEDS_HEADER}\ntt,1,0.2,0.31,15,0.06,1\n"), "is garbled"),
+    ] {
+        let inputs = Inputs::new();
+        fs::write(inputs.path("trim_seeds.csv"), rows).unwrap();
+        inputs.refused(&inputs.size("fdota"), words);
+    }
 }
