@@ -6,7 +6,7 @@ TILER := target/release/pattern-tiler
 CELL ?= fdota
 TIMED := scripts/timed
 
-.PHONY: all cells views check crosscheck test signoff tables clean
+.PHONY: all cells views check crosscheck test signoff tables trim-mc trim-seeds clean
 
 all: cells
 
@@ -27,8 +27,9 @@ build/trim_dac/trim_dac.gds: $(TILER) build/fdota/fdota.spice
 	$(TILER) $$(cat build/fdota/trim_dac.args) -o build/trim_dac
 
 # SIZING
-# The schematic and the sizing report come from the design inputs, the specification and the tables.
-build/fdota/fdota.spice: $(TILER) specs/fdota.toml signoff/fdota.limits.toml $(wildcard tables/*.csv)
+# The schematic and the sizing report come from the design inputs, the specification and the tables. The report
+# also sets the row's 40 trim seeds, doc/trim_seeds.csv, beside its predictions.
+build/fdota/fdota.spice: $(TILER) specs/fdota.toml signoff/fdota.limits.toml $(wildcard tables/*.csv) $(wildcard doc/trim_seeds.csv)
 	@mkdir -p build
 	$(TILER) size fdota --spec specs/fdota.toml -o build/fdota
 
@@ -62,8 +63,9 @@ antenna: $(ANTENNA_CELLS)
 
 # Figures compared a second way on the schematic at tt, through benches that may read devices by name:
 # gm and headroom against the sizing report, the UGF against gm1/(2 pi CL), the noise against a hand
-# estimate from the .op gm, and the phase margin and UGF of each loop against a small closed-loop step.
-CROSS_BENCHES := xcheck noise loop xstep cmloop xcmstep
+# estimate from the .op gm, the phase margin and UGF of each loop against a small closed-loop step, and the
+# trim step against 2 Iu/gm1. The trim bench then runs once per offset that trim-offsets derives from xtrim.
+CROSS_BENCHES := xcheck noise loop xstep cmloop xcmstep xtrim
 
 crosscheck: cells
 	@mkdir -p build/crosscheck
@@ -75,7 +77,26 @@ crosscheck: cells
 	  signoff/fdota.limits.toml || status=1; \
 	$(PYTHON) scripts/crosscheck.py overshoot build/crosscheck/loop.txt build/crosscheck/xstep.txt || status=1; \
 	$(PYTHON) scripts/crosscheck.py cmloop build/crosscheck/cmloop.txt build/crosscheck/xcmstep.txt || status=1; \
+	{ $(PYTHON) scripts/crosscheck.py trim-offsets build/crosscheck/xtrim.txt signoff/fdota.limits.toml \
+	  > build/crosscheck/trim_offsets.txt || { cat build/crosscheck/trim_offsets.txt; false; }; } && \
+	signoff sim signoff/fdota.toml trim --schematic --corner tt --samples 0 \
+	  --at vos_in=$$(cut -d' ' -f2 build/crosscheck/trim_offsets.txt | paste -sd,) > build/crosscheck/trim.txt && \
+	$(PYTHON) scripts/crosscheck.py trim build/crosscheck/xtrim.txt build/crosscheck/trim_offsets.txt \
+	  build/crosscheck/trim.txt signoff/fdota.limits.toml || status=1; \
 	exit $$status
+
+# TRIM OVER MISMATCH
+# trim-mc writes doc/trim_mc.md and its histograms; trim-seeds writes the row's 40 seeds, which the sizing
+# report compares with its predictions.
+SEEDS ?= 1000
+
+trim-mc: cells
+	@mkdir -p build/trim_mc
+	$(PYTHON) scripts/trim_mc.py run --seeds $(SEEDS) --out build/trim_mc/seeds_$(SEEDS).csv
+	$(PYTHON) scripts/trim_mc.py report build/trim_mc/seeds_$(SEEDS).csv --out doc
+
+trim-seeds: cells
+	$(PYTHON) scripts/trim_mc.py run --seeds 40 --out doc/trim_seeds.csv
 
 test: cells
 	$(TIMED) cargo-test $(CARGO) test --release --locked

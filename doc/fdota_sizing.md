@@ -135,6 +135,23 @@ Each side's devices at 10 kHz, from the tables at their operating points and 27 
 | M4 (folding source) | 152.0 | 3.4428e-14 | 0.990 | 400 |
 | M10 (CMFB sink) | 85.1 | 5.0965e-14 | 0.823 | 200 |
 
+## Trim over the row's 40 seeds
+
+The trim bench's successive-approximation search, run by `make trim-seeds` on this schematic with the seeds of the row trimmed_offset (doc/trim_seeds.csv). The step is the output step from code 15 to code 16. With the MSB group at 8 units the DAC covers 11.5 steps either way, so samples beyond 11.5 steps plus vos_max fail under that fault.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| samples | 40 | 40 | 40 |
+| trim step predicted, mV | 0.301 | 0.354 | 0.249 |
+| trim step, mean of the samples, mV | 0.320 | 0.364 | 0.278 |
+| sigma of the untrimmed offset predicted, mV | 0.72 | 0.72 | 0.71 |
+| sigma of the untrimmed offset in the samples, mV | 0.75 | 0.75 | 0.75 |
+| mean of the untrimmed offset in the samples, mV | +0.16 | +0.17 | +0.15 |
+| yield (trim_ok = 1) | 1.000 | 1.000 | 1.000 |
+| MSB at 8 units: samples expected beyond 11.5 predicted steps + vos_max | 1.36e-6 | 9.91e-9 | 8.69e-5 |
+| MSB at 8 units: 11.5 measured steps + vos_max, mV | 4.18 | 4.69 | 3.69 |
+| samples beyond it | 0 | 0 | 0 |
+
 Trim conditions (trim range at least 2.5 sigma at ff, residual at most 0.400 mV at ss): met.
 
 Limits read from the specification: ugf min, MHz 20, pm_diff min, deg 60, supply_current max, uA 400, noise_10k max, nV/rtHz 30, vos_max at ss, mV 0.5.
