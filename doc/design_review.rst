@@ -36,12 +36,12 @@ The document "Design review of the plan" lists nine failing cases that it found 
      - The trim step follows gm1, so at ff the trim range shrinks to about ±2σ, and the search as planned leaves a whole step.
      - high
      - Codes c and c+1 are both run and the better kept. The sizing records Δ at every corner and sizes σ to 1.5 mV or less.
-     - The sizing report doc/fdota_sizing.md gives the trim step and the untrimmed σ at tt, ss and ff from the kit's mismatch coefficients, and the trim range and residual conditions, which ``check_trim`` judges (unit test ``trim_conditions_hold_up_to_their_limits``). Not built yet: the trim bench and its 40-sample runs at three corners.
+     - The sizing report doc/fdota_sizing.md gives the trim step and the untrimmed σ at tt, ss and ff from the kit's mismatch coefficients, and the trim range and residual conditions, which ``check_trim`` judges (unit test ``trim_conditions_hold_up_to_their_limits``). The trim bench (benches/trim.sp) compares codes c and c + 1 at the end of its search, and signoff runs it for the row trimmed_offset at 40 fixed seeds at tt, ss and ff on the schematic: trim_ok is 1 in every seed. The same report sets those seeds beside the predictions: σ of 0.75 mV against 0.72 mV, and a step of 0.320, 0.364 and 0.278 mV against 0.301, 0.354 and 0.249 mV. ``make crosscheck`` compares the step with 2 Iu / gm1 from the .op and the codes found at ±2 mV with the hand calculation, and tests/trim.rs checks the search on a stand-in whose output at each code is known. The run after extraction comes with the layout.
    * - R6
      - The msb_half_units fault is caught only when three of 40 samples fall in its window.
      - medium
      - The design is not weakened to catch it. The sizing predicts the count, and an uncaught fault stays on the open list with its count.
-     - Not built yet: the schematic Monte Carlo with and without the fault.
+     - signoff's faults check runs the 120 samples with tests/faults/msb_half_units.patch applied (the MSB group at 8 units in the sizing, so in the schematic and in trim_dac's arguments). trim_ok stays 1 in every seed at every corner, because with 23 units the DAC still covers 11.5 steps either way (3.69 to 4.69 mV) and no seed lies beyond 1.99 mV. The fault therefore stays on signoff/pending as fdota:faults:msb_half_units with that count. The dac bench, which will catch it through the DNL of the 15 to 16 step, is not built yet.
    * - R7
      - Input noise at 10 kHz came to about 53 nV/√Hz against 30, with a 32 µm² pair.
      - medium

@@ -2,14 +2,14 @@
 
 pattern-tiler is a Rust program that tiles matched analog layout for the IHP SG13G2 process at 3.3 V. Each command writes a SPICE subcircuit, a GDS and a LEF for one cell, all from one placement description, which it also writes as placement.json. Leaf transistors come from the kit's own SG13_dev PCells, drawn once by KLayout and cached under build/cache.
 
-The first block built with it is fdota, a fully differential folded-cascode OTA with switched-capacitor common-mode feedback and a 5-bit offset trim DAC. It is the amplifier of the column integrator of a microbolometer readout. What is built so far is the OTA's input pair, pair_in, and the trim DAC's mirror array, trim_dac, with the centroid, dummies and antenna checks that every cell will pass, and fdota's schematic, sized from gm/ID tables and measured at tt, ss and ff by the op, loop, cmloop and noise benches. Everything that is not built or not met yet is listed in signoff/pending.
+The first block built with it is fdota, a fully differential folded-cascode OTA with switched-capacitor common-mode feedback and a 5-bit offset trim DAC. It is the amplifier of the column integrator of a microbolometer readout. What is built so far is the OTA's input pair, pair_in, and the trim DAC's mirror array, trim_dac, with the centroid, dummies and antenna checks that every cell will pass, and fdota's schematic, sized from gm/ID tables and measured at tt, ss and ff by the op, loop, cmloop, noise and trim benches. Everything that is not built or not met yet is listed in signoff/pending.
 
 ## Use
 
     make        # builds the tool and every cell into build/
     make test   # cargo tests, the layout checks, the cross-check, then signoff run signoff/fdota.toml
 
-`make check` runs the layout checks and the kit's antenna deck alone, `make signoff CELL=fdota` runs the sign-off alone, and `make clean` removes build/ and target/.
+`make check` runs the layout checks and the kit's antenna deck alone, `make signoff CELL=fdota` runs the sign-off alone, `make trim-mc SEEDS=1000` runs the trim calibration over mismatch (an hour on 8 cores, never in CI), and `make clean` removes build/ and target/.
 
 The input pair is made by
 
@@ -105,8 +105,10 @@ The tables in tables/ hold gm/ID, ID/W, gds/ID, Cgg/W, VDS,sat and the flicker a
 | benches/xcheck.sp | as loop, phi2 held | gm of M1, M2, M4 and M10, the gate capacitance of M1, the headroom of M4 and M10 and cmc minus vbn_ref from the .op, and the UGF |
 | benches/xstep.sp | as loop, with a 10 mV differential step in the feedback paths in place of the probes | the step's overshoot for each phase |
 | benches/xcmstep.sp | as loop without probes, with equal current steps of 0.5 µA into both outputs | the common-mode time constant, its UGF 1/(2π τ) and overshoot for each phase |
+| benches/trim.sp | unity-gain feedback, the successive-approximation search over the trim code | trim.vos_before_mv, trim.delta_mv, trim.code, trim.vos_after_mv, trim.trim_ok and trim.cm_error_mv |
+| benches/xtrim.sp | unity-gain feedback at codes 0, 15, 16, 17 and 31 | the output at each code, and gm1 and the unit current of the DAC from the .op |
 
-Every bench that holds cmc does it with a servo through 1 GH, and the run stops with an error when the output common mode is more than 10 mV from vcm. tests/benches.rs aims the servo of op, loop, cmloop and noise 9.7 mV and 10.3 mV above vcm and sees each bench run and stop. No bench that a row uses reads a device by name, because the extracted netlist renumbers its devices, and the cargo test `signoff_decks_read_no_device` holds every deck and bench script that a row uses to that.
+Every bench that holds cmc does it with a servo through 1 GH, and the run stops with an error when the output common mode is more than 10 mV from vcm. tests/benches.rs aims the servo of op, loop, cmloop, noise and trim 9.7 mV and 10.3 mV above vcm and sees each bench run and stop. No bench that a row uses reads a device by name, because the extracted netlist renumbers its devices, and the cargo test `signoff_decks_read_no_device` holds every deck and bench script that a row uses to that.
 
 cmloop is a command bench. benches/cmloop.py copies the netlist that signoff hands it, moves the gate of every MOS device on cmc or on a piece cmc__N to a new net cmc_gate, and brings cmc and cmc_gate out as two more ports of fdota. benches/cmloop.sp then puts the Tian probe between them and the servo on the capacitor side. The edit refuses a netlist unless the moved gates add up to the width of M10 plus M11 in views/fdota.spice within 0.1%, and it refuses anything else on cmc that it cannot read as a MOS device, a capacitor or a resistor. The bench exits non-zero when ngspice fails, reports an error or prints other than one number per phase for each figure. tests/cmloop.rs runs the edit on small netlists in tests/cases/cmloop: gates on split pieces, no cmc, a width one finger short and widths just inside and just past 0.1% on both sides, a garbled line, a garbled width, a device with three nodes and a subcircuit instance on cmc. It also runs the bench with a stand-in for ngspice that fails, reports an error, prints one phase only or prints nan.
 
@@ -120,6 +122,21 @@ xcheck reads devices by name, and xstep and xcmstep serve only comparisons. No r
 | cmloop | cmloop's UGF against 1/(2π τ) of the common-mode step, least with least; the step's overshoot against a two-pole loop with cmloop's phase margin, as above | 20%; 2 points plus a quarter |
 
 tests/crosscheck.rs runs each comparison on hand-made inputs in tests/cases/crosscheck: a case that matches the hand calculation, cases just inside and just past each tolerance on both sides, and missing or garbled inputs.
+
+### Trim calibration
+
+The trim bench is the calibration routine of the readout, run in ngspice. With the block in unity-gain feedback and its inputs at vcm, the differential output is the input-referred offset. Codes 15 and 16 lie one unit pair either side of zero injection, so their mean output is the untrimmed offset (vos_before_mv) and their difference is one trim step (delta_mv). The search then sets trim[4] down to trim[0] in turn, one .op each, and clears a bit whose trial leaves the output above zero, because raising the code raises v(outp) - v(outn). It ends on the last code below zero, so codes c and c + 1 are compared at the end and the one nearer zero is kept. The bench prints that code, its output (vos_after_mv), trim_ok (1 when |vos_after| is at most vos_max) and cmc - vbn_ref at that code (cm_error_mv). Each trial sets the trim sources with `alter` and no reset, so a mismatch sample keeps its devices through the search. An .op that fails, or a servo that misses, stops the run with an error and prints no trim_ok.
+
+signoff runs the bench for the row trimmed_offset at 40 fixed seeds at tt, ss and ff. tests/trim.rs runs the same deck with plain ngspice on a stand-in for fdota in tests/cases/trim, whose output at each code is set by parameters: codes and residuals against the nearest code worked by hand in both signs, the final choice of c and of c + 1, both range ends just inside and just past vos_max, a DAC with its MSB group at 8 units, an .op that cannot converge, a servo miss and a missing subcircuit.
+
+`make crosscheck` runs xtrim and then the trim bench at tt with an offset source vos_in in series with inp. scripts/crosscheck.py checks that:
+
+- the step from code 16 to 17 is within 20% of 2 Iu / gm1 from the .op (one step moves one unit from xn to xp);
+- offsets of +2.0 mV and -2.0 mV give the code nearest zero by hand from the printed vos_before and that step, with |vos_after| at most half a step plus 0.05 mV;
+- 16.5 steps give code 0 and a residual of one step, which passes because one step is below vos_max;
+- offsets that leave the end codes 0.05 mV inside and 0.05 mV past vos_max give trim_ok 1 and 0, at both ends.
+
+Over mismatch, `make trim-mc SEEDS=N` runs the bench for N seeds at each corner through `signoff sim signoff/fdota.toml trim --samples N --schematic` and writes doc/trim_mc.md with the yield, the spread of the offset before and after trim and histograms in doc/trim_mc_tt.svg, _ss.svg and _ff.svg. `make trim-seeds` records the row's own 40 seeds in doc/trim_seeds.csv, which the sizing report sets beside its predictions of the step and of σ. scripts/trim_mc.py checks its own σ against the one signoff prints and refuses a run log with a figure missing, garbled or printed twice; tests/trim_mc.rs runs it with a stand-in for signoff.
 
 ## Layout checks
 
@@ -152,7 +169,7 @@ checks/antenna.py runs the kit's run_drc.py with --antenna_only, prints one line
 | Path | Contents |
 |---|---|
 | src/ | the tool: command line, patterns, placement description, leaf cache, writers, sizing |
-| scripts/ | the KLayout script that draws one PCell, the stage timer and the cross-check |
+| scripts/ | the KLayout script that draws one PCell, the stage timer, the cross-check and the trim Monte Carlo report |
 | specs/ | fdota's design inputs |
 | tables/ | the gm/ID tables and their generator |
 | benches/ | the ngspice benches |
