@@ -12,12 +12,18 @@ bd d vss v = 1e5*(v(inp)-v(inn)+v(x))
 * cmc pulls the common mode down only while it is below 1 V, so a positive cmoffset is out of the servo's reach
 * and stays in full as the common-mode error.
 bcm cm vss v = v(vcm) + cmoffset + 0.01*max(1-v(cmc), 0)
-boutp outp vss v = v(cm) + v(d)/2
-boutn outn vss v = v(cm) - v(d)/2
+boutp drivep vss v = v(cm) + v(d)/2
+boutn driven vss v = v(cm) - v(d)/2
+* the bench's .nodeset needs outputs that no source drives directly
+routp drivep outp 1
+routn driven outn 1
 rcmc cmc vss 1g
+* ibias takes the bench's 10 uA at 0.8 V, as the block's diode does
+rbias ibias vss 80k
 bref vbn_ref vss v = v(cmc) - cmerr - cmslope*v(code)
 
 * NO SOLUTION AT CODE STUCK
-ba a vss v = v(b)*(abs(v(code)-{stuck}) < 0.5 ? 1 : 0.5) + 1
-bb b vss v = v(a)
+* the source divides by zero there, so every homotopy of the .op fails
+ba a vss v = (abs(v(code)-{stuck}) < 0.5 ? 1/0 : 0)
+ra a vss 1k
 .ends
