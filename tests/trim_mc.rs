@@ -36,7 +36,7 @@ fn run(signoff: &str, exit: i32, spoil: impl FnOnce(&Path)) -> (Output, TempDir)
         let sample = sample.unwrap().path();
         let copy = work.join("runs").join(sample.file_name().unwrap());
         fs::create_dir_all(&copy).unwrap();
-        fs::copy(sample.join("run.log"), copy.join("run.log")).unwrap();
+        fs::copy(sample.join("run_log.txt"), copy.join("run.log")).unwrap();
     }
     spoil(&work.join("runs"));
 
@@ -117,12 +117,12 @@ fn good_logs_pass_and_the_csv_holds_their_figures() {
 
 #[test]
 fn spoiled_or_missing_log_fails() {
-    assert_fails(&run("signoff_ok.txt", 0, replace_log("missing_figure.log")).0, "ff seed 2: no code");
-    assert_fails(&run("signoff_ok.txt", 0, replace_log("printed_twice.log")).0, "vos_after_mv is printed twice");
-    assert_fails(&run("signoff_ok.txt", 0, replace_log("garbled_number.log")).0, "is not a number");
-    assert_fails(&run("signoff_ok.txt", 0, replace_log("trim_ok_half.log")).0, "trim_ok is 0.5");
-    assert_fails(&run("signoff_ok.txt", 0, replace_log("code_half.log")).0, "code 12.5 is not a code");
-    assert_fails(&run("signoff_ok.txt", 0, replace_log("code_32.log")).0, "code 32.0 is not a code");
+    assert_fails(&run("signoff_ok.txt", 0, replace_log("missing_figure_log.txt")).0, "ff seed 2: no code");
+    assert_fails(&run("signoff_ok.txt", 0, replace_log("printed_twice_log.txt")).0, "vos_after_mv is printed twice");
+    assert_fails(&run("signoff_ok.txt", 0, replace_log("garbled_number_log.txt")).0, "is not a number");
+    assert_fails(&run("signoff_ok.txt", 0, replace_log("trim_ok_half_log.txt")).0, "trim_ok is 0.5");
+    assert_fails(&run("signoff_ok.txt", 0, replace_log("code_half_log.txt")).0, "code 12.5 is not a code");
+    assert_fails(&run("signoff_ok.txt", 0, replace_log("code_32_log.txt")).0, "code 32.0 is not a code");
     let absent = |runs: &Path| fs::remove_dir_all(runs.join("ff_sample_3")).unwrap();
     assert_fails(&run("signoff_ok.txt", 0, absent).0, "ff seed 3");
 }
