@@ -23,9 +23,9 @@ eservo servo 0 vol='{vdd}*(0.5+0.5*tanh(3000*((v(outp)+v(outn))/2-v(vcm))))'
 lservo servo xdut.cmc 1G
 * vos_max as a node voltage for the control script
 vlimit limit 0 {vos_max}
-* Without this start, eight of the 3000 samples of make trim-mc SEEDS=1000 found no .op at some code (seed 729
-* at tt and seven seeds at ff), while every other sample gives the same result with it.
-.nodeset v(outp)={vdd/2} v(outn)={vdd/2}
+* Without a start at the bias diode, 8 of the 3000 samples of make trim-mc SEEDS=1000 found no .op at some code
+* (seed 729 at tt and seven seeds at ff). Starting the outputs at vdd/2 instead moved the failures to nine others.
+.nodeset v(ibias)=0.8
 
 .control
 set num_threads = 1
