@@ -12,13 +12,11 @@ bd d vss v = 1e5*(v(inp)-v(inn)+v(x))
 * cmc pulls the common mode down only while it is below 1 V, so a positive cmoffset is out of the servo's reach
 * and stays in full as the common-mode error.
 bcm cm vss v = v(vcm) + cmoffset + 0.01*max(1-v(cmc), 0)
-boutp drivep vss v = v(cm) + v(d)/2
-boutn driven vss v = v(cm) - v(d)/2
-* the bench's .nodeset needs outputs that no source drives directly
-routp drivep outp 1
-routn driven outn 1
+boutp outp vss v = v(cm) + v(d)/2
+boutn outn vss v = v(cm) - v(d)/2
 rcmc cmc vss 1g
-* ibias takes the bench's 10 uA at 0.8 V, as the block's diode does
+* ibias takes the bench's 10 uA at 0.8 V, as the block's diode does; ngspice crashes on a .nodeset at a node that
+* only a current source reaches
 rbias ibias vss 80k
 bref vbn_ref vss v = v(cmc) - cmerr - cmslope*v(code)
 
