@@ -19,13 +19,13 @@ vfp inn outp 0
 vfn inp outn {vos_in}
 cloadp outp 0 {cload}
 cloadn outn 0 {cload}
-eservo servo 0 vol='{vdd}*(0.5+0.5*tanh(3000*((v(outp)+v(outn))/2-v(vcm))))'
+* The servo's gain is a tenth of the op bench's, which leaves about 1.6 mV of common-mode error. At the full gain 8
+* of the 3000 samples of make trim-mc SEEDS=1000 found no .op at some code, and a .nodeset at the outputs or at
+* ibias only moved the failures to other seeds.
+eservo servo 0 vol='{vdd}*(0.5+0.5*tanh(300*((v(outp)+v(outn))/2-v(vcm))))'
 lservo servo xdut.cmc 1G
 * vos_max as a node voltage for the control script
 vlimit limit 0 {vos_max}
-* Without a start at the bias diode, 8 of the 3000 samples of make trim-mc SEEDS=1000 found no .op at some code
-* (seed 729 at tt and seven seeds at ff). Starting the outputs at vdd/2 instead moved the failures to nine others.
-.nodeset v(ibias)=0.8
 
 .control
 set num_threads = 1
