@@ -15,7 +15,14 @@ fn run(bench: &str, offset: &str) -> (bool, String) {
     let kit = PathBuf::from(std::env::var("PDK_ROOT").expect("PDK_ROOT")).join("ihp-sg13g2/libs.tech/ngspice");
     fs::copy(kit.join(".spiceinit"), folder.path().join(".spiceinit")).unwrap();
     let deck = fs::read_to_string(root().join("benches").join(bench)).unwrap();
-    let aimed = deck.replace("-v(vcm))))'", &format!("-v(vcm)-{offset})))'"));
+    let aimed: String = deck
+        .lines()
+        .map(|line| match line.starts_with("eservo ") {
+            true => line.replacen("/2-v(vcm))", &format!("/2-v(vcm)-{offset})"), 1),
+            false => line.to_string(),
+        })
+        .map(|line| line + "\n")
+        .collect();
     assert_ne!(aimed, deck, "{bench} has no servo line to aim");
     let header = ".lib cornerMOShv.lib mos_tt\n.lib cornerCAP.lib cap_typ\n.param vdd = 3.3 cload = 2p vos_max = 0.5m\n";
     let wrapper = if bench == "cmloop.sp" {
