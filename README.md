@@ -9,7 +9,7 @@ The first block built with it is fdota, a fully differential folded-cascode OTA 
     make        # builds the tool and every cell into build/
     make test   # cargo tests, the layout checks, the cross-check, then signoff run signoff/fdota.toml
 
-`make check` runs the layout checks and the kit's antenna deck alone, `make signoff CELL=fdota` runs the sign-off alone, `make trim-mc SEEDS=1000` runs the trim calibration over mismatch (an hour on 8 cores, never in CI), and `make clean` removes build/ and target/.
+`make check` runs the layout checks and the kit's antenna deck alone, `make signoff CELL=fdota` runs the sign-off alone, `make trim-mc SEEDS=1000` runs the trim calibration over mismatch (35 minutes on 8 cores, never in CI), and `make clean` removes build/ and target/.
 
 The input pair is made by
 
@@ -125,7 +125,7 @@ tests/crosscheck.rs runs each comparison on hand-made inputs in tests/cases/cros
 
 ### Trim calibration
 
-The trim bench is the calibration routine of the readout, run in ngspice. With the block in unity-gain feedback and its inputs at vcm, the differential output is the input-referred offset. Codes 15 and 16 lie one unit pair either side of zero injection, so their mean output is the untrimmed offset (vos_before_mv) and their difference is one trim step (delta_mv). The search then sets trim[4] down to trim[0] in turn, one .op each, and clears a bit whose trial leaves the output above zero, because raising the code raises v(outp) - v(outn). It ends on the last code below zero, so codes c and c + 1 are compared at the end and the one nearer zero is kept. The bench prints that code, its output (vos_after_mv), trim_ok (1 when |vos_after| is at most vos_max) and cmc - vbn_ref at that code (cm_error_mv). Each trial sets the trim sources with `alter` and no reset, so a mismatch sample keeps its devices through the search. Every .op starts from both outputs at vdd/2 (a `.nodeset`), without which 8 of the 3000 samples of a 1000-seed run found no operating point at some code. An .op that fails, or a servo that misses, stops the run with an error and prints no trim_ok.
+The trim bench is the calibration routine of the readout, run in ngspice. With the block in unity-gain feedback and its inputs at vcm, the differential output is the input-referred offset. Codes 15 and 16 lie one unit pair either side of zero injection, so their mean output is the untrimmed offset (vos_before_mv) and their difference is one trim step (delta_mv). The search then sets trim[4] down to trim[0] in turn, one .op each, and clears a bit whose trial leaves the output above zero, because raising the code raises v(outp) - v(outn). It ends on the last code below zero, so codes c and c + 1 are compared at the end and the one nearer zero is kept. The bench prints that code, its output (vos_after_mv), trim_ok (1 when |vos_after| is at most vos_max) and cmc - vbn_ref at that code (cm_error_mv). Each trial sets the trim sources with `alter` and no reset, so a mismatch sample keeps its devices through the search. Its servo has a tenth of the op bench's gain and is centred at 1 V, near cmc at every corner, because at the full gain 8 of the 3000 samples of a 1000-seed run found no operating point at some code. An .op that fails, or a servo that misses, stops the run with an error and prints no trim_ok.
 
 signoff runs the bench for the row trimmed_offset at 40 fixed seeds at tt, ss and ff. tests/trim.rs runs the same deck with plain ngspice on a stand-in for fdota in tests/cases/trim, whose output at each code is set by parameters: codes and residuals against the nearest code worked by hand in both signs, the final choice of c and of c + 1, both range ends just inside and just past vos_max, a DAC with its MSB group at 8 units, an .op that cannot converge, a servo miss and a missing subcircuit.
 
