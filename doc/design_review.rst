@@ -36,7 +36,7 @@ The document "Design review of the plan" lists nine failing cases that it found 
      - The trim step follows gm1, so at ff the trim range shrinks to about ±2σ, and the search as planned leaves a whole step.
      - high
      - Codes c and c+1 are both run and the better kept. The sizing records Δ at every corner and sizes σ to 1.5 mV or less.
-     - The sizing report doc/fdota_sizing.md gives the trim step and the untrimmed σ at tt, ss and ff from the kit's mismatch coefficients, and the trim range and residual conditions, which ``check_trim`` judges (unit test ``trim_conditions_hold_up_to_their_limits``). The trim bench (benches/trim.sp) compares codes c and c + 1 at the end of its search, and signoff runs it for the row trimmed_offset at 40 fixed seeds at tt, ss and ff on the schematic: trim_ok is 1 in every seed. The same report sets those seeds beside the predictions: σ of 0.75 mV against 0.72 mV, and a step of 0.320, 0.364 and 0.278 mV against 0.301, 0.354 and 0.249 mV. ``make crosscheck`` compares the step with 2 Iu / gm1 from the .op and the codes found at ±2 mV with the hand calculation, and tests/trim.rs checks the search on a stand-in whose output at each code is known. The run after extraction comes with the layout.
+     - The sizing report doc/fdota_sizing.md gives the trim step and the untrimmed σ at tt, ss and ff from the kit's mismatch coefficients, and the trim range and residual conditions, which ``check_trim`` judges (unit test ``trim_conditions_hold_up_to_their_limits``). The trim bench (benches/trim.sp) compares codes c and c + 1 at the end of its search, and signoff runs it for the row trimmed_offset at 40 fixed seeds at tt, ss and ff on the schematic: trim_ok is 1 in every seed. The same report sets those seeds beside the predictions: σ of 0.75 mV against 0.72 mV, and a step of 0.320, 0.364 and 0.278 mV against 0.301, 0.354 and 0.249 mV. ``make crosscheck`` compares the step with 2 Iu / gm1 from the .op and the codes found at ±2 mV with the hand calculation, and tests/trim.rs checks the search on a stand-in whose output at each code is known. ``make trim-mc SEEDS=1000`` (doc/trim_mc.md) found trim_ok 1 in all 1000 seeds at each corner, with σ of 0.77 to 0.78 mV. The run after extraction comes with the layout.
    * - R6
      - The msb_half_units fault is caught only when three of 40 samples fall in its window.
      - medium
