@@ -4,7 +4,7 @@ use std::iter;
 use std::path::{Path, PathBuf};
 use std::process::{Command, Output};
 
-use sha2::{Digest, Sha256};
+use pattern_tiler::trimseeds::sha256_hex;
 use tempfile::TempDir;
 
 mod common;
@@ -82,10 +82,6 @@ fn assert_fails(output: &Output, says: &str) {
     );
 }
 
-fn sha256(text: &str) -> String {
-    Sha256::digest(text.as_bytes()).iter().map(|byte| format!("{byte:02x}")).collect()
-}
-
 // RUN
 
 #[test]
@@ -98,8 +94,8 @@ fn good_logs_pass_and_the_csv_holds_their_figures() {
         .has("trim_mc: 6 samples written to trim.csv");
 
     let csv = fs::read_to_string(folder.path().join("trim.csv")).unwrap();
-    assert!(csv.contains(&format!("# Schematic views/fdota.spice sha256 {}.\n", sha256(SCHEMATIC))), "{csv}");
-    assert!(csv.contains(&format!("# Bench benches/trim.sp sha256 {}.\n", sha256(BENCH))), "{csv}");
+    assert!(csv.contains(&format!("# Schematic views/fdota.spice sha256 {}.\n", sha256_hex(SCHEMATIC))), "{csv}");
+    assert!(csv.contains(&format!("# Bench benches/trim.sp sha256 {}.\n", sha256_hex(BENCH))), "{csv}");
     let table: Vec<&str> = csv.lines().filter(|line| !line.starts_with('#')).collect();
     assert_eq!(
         table,
