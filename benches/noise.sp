@@ -16,7 +16,9 @@ xdut outn inn outp outn vcm ibias phi1 phi2 t4 t3 t2 t1 t0 vdd 0 fdota
 vin inn outp dc 0 ac 1
 cloadp outp 0 {cload}
 cloadn outn 0 {cload}
-eservo servo 0 vol='{vdd}*(0.5+0.5*tanh(3000*((v(outp)+v(outn))/2-v(vcm))))'
+* The trim bench's servo: a tenth of the op bench's gain, centred at 1 V, near cmc at every corner. With the full
+* gain the .op found no solution at ff with phi2 held once the CMFB switches were made 0.3u/0.45u.
+eservo servo 0 vol='{vdd}*(0.5+0.5*tanh(300*((v(outp)+v(outn))/2-v(vcm))+atanh(2/{vdd}-1)))'
 lservo servo xdut.cmc 1G
 
 .control

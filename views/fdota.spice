@@ -52,26 +52,26 @@ XSP0 xp trimb0 u0 vdd sg13_hv_pmos w=1u l=0.5u ng=1 m=1
 XSN0 xn trim[0] u0 vdd sg13_hv_pmos w=1u l=0.5u ng=1 m=1
 XIN0 trimb0 trim[0] vss vss sg13_hv_nmos w=1u l=0.5u ng=1 m=1
 XIP0 trimb0 trim[0] vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 m=1
-XCCP cmc outp cap_cmim w=5.72u l=5.72u m=2
-XCCN cmc outn cap_cmim w=5.72u l=5.72u m=2
-XCSP csp_t csp_b cap_cmim w=5.72u l=5.72u m=2
-XCSN csn_t csn_b cap_cmim w=5.72u l=5.72u m=2
-XT1N csp_b phi1 vcm vss sg13_hv_nmos w=1u l=0.5u ng=1 m=1
-XT1P csp_b phi1b vcm vdd sg13_hv_pmos w=1u l=0.5u ng=1 m=1
-XT2N csp_t phi1 vbn_ref vss sg13_hv_nmos w=1u l=0.5u ng=1 m=1
-XT2P csp_t phi1b vbn_ref vdd sg13_hv_pmos w=1u l=0.5u ng=1 m=1
-XT3N csn_b phi1 vcm vss sg13_hv_nmos w=1u l=0.5u ng=1 m=1
-XT3P csn_b phi1b vcm vdd sg13_hv_pmos w=1u l=0.5u ng=1 m=1
-XT4N csn_t phi1 vbn_ref vss sg13_hv_nmos w=1u l=0.5u ng=1 m=1
-XT4P csn_t phi1b vbn_ref vdd sg13_hv_pmos w=1u l=0.5u ng=1 m=1
-XT5N csp_b phi2 outp vss sg13_hv_nmos w=1u l=0.5u ng=1 m=1
-XT5P csp_b phi2b outp vdd sg13_hv_pmos w=1u l=0.5u ng=1 m=1
-XT6N csp_t phi2 cmc vss sg13_hv_nmos w=1u l=0.5u ng=1 m=1
-XT6P csp_t phi2b cmc vdd sg13_hv_pmos w=1u l=0.5u ng=1 m=1
-XT7N csn_b phi2 outn vss sg13_hv_nmos w=1u l=0.5u ng=1 m=1
-XT7P csn_b phi2b outn vdd sg13_hv_pmos w=1u l=0.5u ng=1 m=1
-XT8N csn_t phi2 cmc vss sg13_hv_nmos w=1u l=0.5u ng=1 m=1
-XT8P csn_t phi2b cmc vdd sg13_hv_pmos w=1u l=0.5u ng=1 m=1
+XCCP cmc outp cap_cmim w=11.495u l=11.495u m=2
+XCCN cmc outn cap_cmim w=11.495u l=11.495u m=2
+XCSP csp_t csp_b cap_cmim w=11.495u l=11.495u m=2
+XCSN csn_t csn_b cap_cmim w=11.495u l=11.495u m=2
+XT1N csp_b phi1 vcm vss sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1
+XT1P csp_b phi1b vcm vdd sg13_hv_pmos w=0.3u l=0.45u ng=1 m=1
+XT2N csp_t phi1 vbn_ref vss sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1
+XT2P csp_t phi1b vbn_ref vdd sg13_hv_pmos w=0.3u l=0.45u ng=1 m=1
+XT3N csn_b phi1 vcm vss sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1
+XT3P csn_b phi1b vcm vdd sg13_hv_pmos w=0.3u l=0.45u ng=1 m=1
+XT4N csn_t phi1 vbn_ref vss sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1
+XT4P csn_t phi1b vbn_ref vdd sg13_hv_pmos w=0.3u l=0.45u ng=1 m=1
+XT5N csp_b phi2 outp vss sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1
+XT5P csp_b phi2b outp vdd sg13_hv_pmos w=0.3u l=0.45u ng=1 m=1
+XT6N csp_t phi2 cmc vss sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1
+XT6P csp_t phi2b cmc vdd sg13_hv_pmos w=0.3u l=0.45u ng=1 m=1
+XT7N csn_b phi2 outn vss sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1
+XT7P csn_b phi2b outn vdd sg13_hv_pmos w=0.3u l=0.45u ng=1 m=1
+XT8N csn_t phi2 cmc vss sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1
+XT8P csn_t phi2b cmc vdd sg13_hv_pmos w=0.3u l=0.45u ng=1 m=1
 XK1N phi1b phi1 vss vss sg13_hv_nmos w=1u l=0.5u ng=1 m=1
 XK1P phi1b phi1 vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 m=1
 XK2N phi2b phi2 vss vss sg13_hv_nmos w=1u l=0.5u ng=1 m=1
