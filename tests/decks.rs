@@ -11,9 +11,15 @@ fn root() -> &'static Path {
 #[test]
 fn signoff_decks_read_no_device() {
     let decks = signoff_decks(root(), Path::new("signoff/fdota.toml")).unwrap();
-    for bench in
-        ["benches/op.sp", "benches/loop.sp", "benches/noise.sp", "benches/cmloop.py", "benches/cmloop.sp", "benches/trim.sp"]
-    {
+    for bench in [
+        "benches/op.sp",
+        "benches/loop.sp",
+        "benches/noise.sp",
+        "benches/cmloop.py",
+        "benches/cmloop.sp",
+        "benches/trim.sp",
+        "benches/step.sp",
+    ] {
         assert!(decks.contains(&PathBuf::from(bench)), "{bench} is not among {decks:?}");
     }
     for bench in ["benches/xcheck.sp", "benches/xstep.sp", "benches/xcmstep.sp", "benches/xtrim.sp"] {

@@ -1,0 +1,98 @@
+//! benches/step.sp with plain ngspice on a stand-in for fdota (tests/cases/step/standin.spice), then benches/step.py
+//! on the ramp that the deck wrote. The stand-in's outputs sit cmerr from vcm, and each slews at imax into cload and
+//! Cint in series with Cs: 2 imax / 2.5 pF differential, 32 V/us at 40 uA and 24 V/us at 30 uA.
+
+use std::collections::HashMap;
+use std::fs;
+use std::process::Command;
+
+mod common;
+use common::root;
+
+/// Every value printed under each name, in order, and the whole text.
+fn step(parameters: &str) -> (HashMap<String, Vec<f64>>, String) {
+    let deck = fs::read_to_string(root().join("benches/step.sp")).unwrap();
+    let standin = root().join("tests/cases/step/standin.spice");
+    let mut lines = deck.lines();
+    let mut wrapper =
+        format!("{}\n.param vdd=3.3 cload=2p vos_max=0.5m\n.include {}\n", lines.next().unwrap(), standin.display());
+    let mut placed = false;
+    for line in lines {
+        if line.starts_with("xdut ") && line.ends_with(" fdota") {
+            wrapper += &format!("{line} {parameters}\n");
+            placed = true;
+        } else {
+            wrapper += &format!("{line}\n");
+        }
+    }
+    assert!(placed, "benches/step.sp has no xdut line ending in fdota");
+    let folder = tempfile::tempdir().unwrap();
+    fs::write(folder.path().join("step.sp"), wrapper).unwrap();
+    let output = Command::new("ngspice").args(["-b", "step.sp"]).current_dir(folder.path()).output().expect("ngspice runs");
+    let mut text = String::from_utf8_lossy(&output.stdout).into_owned() + &String::from_utf8_lossy(&output.stderr);
+    let post = Command::new("python3")
+        .arg(root().join("benches/step.py"))
+        .env("SIGNOFF_DIR", folder.path())
+        .output()
+        .expect("python3 runs");
+    text += &String::from_utf8_lossy(&post.stdout);
+    let mut figures: HashMap<String, Vec<f64>> = HashMap::new();
+    for line in text.lines() {
+        if let Some((name, value)) = line.split_once(" = ")
+            && let Ok(value) = value.trim().parse()
+        {
+            figures.entry(name.trim().to_string()).or_default().push(value);
+        }
+    }
+    (figures, text)
+}
+
+fn values<'a>(figures: &'a HashMap<String, Vec<f64>>, name: &str, text: &str) -> &'a [f64] {
+    figures.get(name).unwrap_or_else(|| panic!("no {name} in:\n{text}"))
+}
+
+#[test]
+fn common_mode_error_is_printed_at_both_phases_of_every_start_and_code() {
+    for (parameters, error) in [("cmerr=3m", 3.0), ("cmerr=-7m", 7.0)] {
+        let (figures, text) = step(parameters);
+        let printed = values(&figures, "cm_error_mv", &text);
+        assert_eq!(printed.len(), 8, "{parameters}: {printed:?}");
+        for value in printed {
+            assert!((value - error).abs() < 0.01, "{parameters}: {printed:?}");
+        }
+    }
+}
+
+#[test]
+fn both_edges_slew_at_twice_imax_over_the_load() {
+    for (parameters, slew) in [("imax=40u", 32.0), ("imax=30u", 24.0)] {
+        let (figures, text) = step(parameters);
+        let printed = values(&figures, "slew_v_us", &text);
+        assert_eq!(printed.len(), 2, "{parameters}: {printed:?}");
+        for value in printed {
+            assert!((value / slew - 1.0).abs() < 0.01, "{parameters}: {printed:?} against {slew}");
+        }
+        let steps = values(&figures, "step_v", &text);
+        assert!(steps.len() == 2 && (steps[0] - 2.0).abs() < 0.01 && (steps[1] + 2.0).abs() < 0.01, "{steps:?}");
+    }
+}
+
+#[test]
+fn swing_follows_the_clamp() {
+    // the conductance grows with the square of the distance past vclamp on each output, so the 1% edge lies a
+    // little beyond 2 vclamp of differential output on each side
+    for vclamp in [0.8, 1.2] {
+        let (figures, text) = step(&format!("vclamp={vclamp}"));
+        let swing = values(&figures, "swing_vpp", &text);
+        assert_eq!(swing.len(), 1, "{text}");
+        assert!(swing[0] > 4.0 * vclamp && swing[0] < 4.0 * vclamp + 0.4, "vclamp {vclamp}: {swing:?}");
+    }
+}
+
+#[test]
+fn a_ramp_that_never_leaves_the_band_prints_no_swing() {
+    // with the clamp beyond the ramp's reach the rise stays within 1% to the end
+    let (figures, text) = step("vclamp=5");
+    assert!(!figures.contains_key("swing_vpp"), "{text}");
+    assert!(text.contains("error: step.py: the ramp ends at its"), "{text}");
+}
