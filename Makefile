@@ -6,7 +6,7 @@ TILER := target/release/pattern-tiler
 CELL ?= fdota
 TIMED := scripts/timed
 
-.PHONY: all cells views check crosscheck test signoff tables trim-mc trim-seeds clean
+.PHONY: all cells views check crosscheck crosscheck-servo crosscheck-step test signoff tables trim-mc trim-seeds clean
 
 all: cells
 
@@ -65,9 +65,16 @@ antenna: $(ANTENNA_CELLS)
 # gm and headroom against the sizing report, the UGF against gm1/(2 pi CL), the noise against a hand
 # estimate from the .op gm, the phase margin and UGF of each loop against a small closed-loop step, and the
 # trim step against 2 Iu/gm1. The trim bench then runs once per offset that trim-offsets derives from xtrim.
+# crosscheck-step runs the clocked step bench with the block's vcm 20 mV below, at and above the bench's: the
+# slew against Itail/CL and the output common-mode error against the shift. Its shifted runs miss the cm_error
+# row, so signoff sim's status is not read there; crosscheck.py fails on any run that printed no figures.
 CROSS_BENCHES := xcheck noise loop xstep cmloop xcmstep xtrim
 
-crosscheck: cells
+crosscheck:
+	@status=0; $(MAKE) --no-print-directory crosscheck-servo || status=1; \
+	$(MAKE) --no-print-directory crosscheck-step || status=1; exit $$status
+
+crosscheck-servo: cells
 	@mkdir -p build/crosscheck
 	@for bench in $(CROSS_BENCHES); do \
 	  signoff sim signoff/fdota.toml $$bench --schematic --corner tt > build/crosscheck/$$bench.txt || exit 1; done
@@ -83,6 +90,16 @@ crosscheck: cells
 	  --at vos_in=$$(cut -d' ' -f2 build/crosscheck/trim_offsets.txt | paste -sd,) > build/crosscheck/trim.txt && \
 	$(PYTHON) scripts/crosscheck.py trim build/crosscheck/xtrim.txt build/crosscheck/trim_offsets.txt \
 	  build/crosscheck/trim.txt signoff/fdota.limits.toml || status=1; \
+	exit $$status
+
+crosscheck-step: cells
+	@mkdir -p build/crosscheck
+	@signoff sim signoff/fdota.toml xcheck --schematic --corner tt > build/crosscheck/xcheck_step.txt || exit 1
+	@signoff sim signoff/fdota.toml step --schematic --corner tt --at vcm_shift=-0.02,0,0.02 > build/crosscheck/step.txt; \
+	status=0; \
+	$(PYTHON) scripts/crosscheck.py slew build/fdota/sizing.md build/crosscheck/xcheck_step.txt build/crosscheck/step.txt \
+	  signoff/fdota.limits.toml || status=1; \
+	$(PYTHON) scripts/crosscheck.py cm-shift build/crosscheck/step.txt || status=1; \
 	exit $$status
 
 # TRIM OVER MISMATCH
@@ -102,7 +119,8 @@ test: cells
 	$(TIMED) cargo-test $(CARGO) test --release --locked
 	$(TIMED) check $(MAKE) --no-print-directory layout-checks
 	$(TIMED) antenna $(MAKE) --no-print-directory antenna
-	$(TIMED) crosscheck $(MAKE) --no-print-directory crosscheck
+	$(TIMED) crosscheck $(MAKE) --no-print-directory crosscheck-servo
+	$(TIMED) step $(MAKE) --no-print-directory crosscheck-step
 	$(TIMED) signoff signoff run signoff/fdota.toml
 
 signoff: cells

@@ -19,12 +19,19 @@ TRIM_RESIDUAL_MARGIN_MV = 0.05  # beyond half a step
 TRIM_EDGE_MV = 0.05  # the edge cases sit this far either side of vos_max
 TRIM_EDGE_TOLERANCE_MV = 0.01
 TRIM_FIXED_MV = {"plus_2mv": 2.0, "minus_2mv": -2.0}
+SLEW_TOLERANCE = 0.3
+STEP_CINT_FF = 1000.0  # Cint and Cs of benches/step.sp, per side
+STEP_CS_FF = 1000.0
+CM_SHIFT_MV = 20.0  # the crosscheck runs the step bench with vcm_shift at -20 mV, 0 and +20 mV
+CM_SHIFT_TOLERANCE_MV = 2.0
 USAGE = """usage: crosscheck.py ugf REPORT XCHECK LIMITS
        crosscheck.py noise REPORT XCHECK NOISE LIMITS
        crosscheck.py overshoot LOOP XSTEP
        crosscheck.py cmloop CMLOOP XCMSTEP
        crosscheck.py trim-offsets XTRIM LIMITS
-       crosscheck.py trim XTRIM OFFSETS TRIM LIMITS"""
+       crosscheck.py trim XTRIM OFFSETS TRIM LIMITS
+       crosscheck.py slew REPORT XCHECK STEP LIMITS
+       crosscheck.py cm-shift STEP"""
 
 
 class Unreadable(Exception):
@@ -290,6 +297,67 @@ def trim(xtrim, offsets, trim_output, limits):
     return results
 
 
+# STEP
+def step_runs(text):
+    """The figures of each 'step tt vcm_shift=V:' line, by V in mV; each figure is a (least, greatest) pair."""
+    runs = {}
+    names = ("cm_error_mv", "slew_v_us")
+    for line in text.splitlines():
+        match = re.match(r"^step tt vcm_shift=([^:]+):", line)
+        if not match:
+            continue
+        try:
+            millivolts = round(float(match.group(1)) * 1e3, 6)
+        except ValueError:
+            raise Unreadable(f"'{match.group(1)}' is not a shift")
+        runs[millivolts] = sim_figures(line.replace(match.group(0), "step tt:", 1), "step", names, ranges=names)
+    for millivolts in (-CM_SHIFT_MV, 0.0, CM_SHIFT_MV):
+        if millivolts not in runs:
+            raise Unreadable(f"no step run with vcm_shift of {millivolts:+.0f} mV")
+    return runs
+
+
+def slew(report, xcheck, step_output, limits):
+    """Both edges against Itail / CL. CL per side is cload, Cc and Cs of the CMFB in phi2, and Cint in series with
+    the bench's Cs and the input device's gate, since the summing node moves while the block slews."""
+    _, capacitors, _ = report_figures(report)
+    sim = sim_figures(xcheck, "xcheck", ("itail_ua", "cgg1_ff"))
+    if sim["itail_ua"] <= 0:
+        raise Unreadable(f"a tail current of {sim['itail_ua']} uA")
+    feedback = STEP_CINT_FF * (STEP_CS_FF + sim["cgg1_ff"]) / (STEP_CINT_FF + STEP_CS_FF + sim["cgg1_ff"])
+    load = corner_tt(limits)["params"]["cload"] * 1e15 + capacitors + feedback
+    hand = sim["itail_ua"] * 1e-6 / (load * 1e-15) / 1e6
+    print(f"load per output while slewing: {load:.0f} fF (cload, Cc and Cs, and Cint in series with Cs and the gate, {feedback:.0f} fF)")
+    edges = step_runs(step_output)[0.0]["slew_v_us"]
+    return [
+        compare(f"{which} slew of the two edges against Itail/CL, V/us", value, hand, SLEW_TOLERANCE)
+        for which, value in zip(("least", "greatest"), edges)
+    ]
+
+
+def cm_shift(step_output):
+    """With the block's vcm moved by +20 mV, each signed error e moves to e + 20 mV, so printed errors of one sign s
+    read |e| + 20 under the shift of sign s and 20 - |e| under the other. The check asks both ends of the printed
+    range to do so, for one sign."""
+    runs = step_runs(step_output)
+    zero, plus, minus = (runs[m]["cm_error_mv"] for m in (0.0, CM_SHIFT_MV, -CM_SHIFT_MV))
+    grown = (zero[0] + CM_SHIFT_MV, zero[1] + CM_SHIFT_MV)
+    shrunk = (CM_SHIFT_MV - zero[1], CM_SHIFT_MV - zero[0])
+    results = []
+    for sign, along, against in (("above", plus, minus), ("below", minus, plus)):
+        errors = [a - b for a, b in zip((*along, *against), (*grown, *shrunk))]
+        results.append((max(map(abs, errors)), sign, along, against))
+    worst, sign, along, against = min(results)
+    verdict = "ok" if worst <= CM_SHIFT_TOLERANCE_MV else "FAIL"
+    print(
+        f"cm_error with the block's vcm moved by {CM_SHIFT_MV:.0f} mV: {zero[0]:.3f}..{zero[1]:.3f} mV at 0, "
+        f"{along[0]:.3f}..{along[1]:.3f} mV with the shift on the outputs' side ({sign} vcm) against {grown[0]:.3f}..{grown[1]:.3f}, "
+        f"{against[0]:.3f}..{against[1]:.3f} mV the other way against {shrunk[0]:.3f}..{shrunk[1]:.3f}, "
+        f"within {CM_SHIFT_TOLERANCE_MV:.0f} mV: {verdict}"
+    )
+    return [verdict == "ok"]
+
+
 CHECKS = {
     "ugf": (ugf, 3),
     "noise": (noise, 4),
@@ -297,6 +365,8 @@ CHECKS = {
     "cmloop": (cmloop, 2),
     "trim-offsets": (trim_offsets, 2),
     "trim": (trim, 4),
+    "slew": (slew, 4),
+    "cm-shift": (cm_shift, 1),
 }
 
 

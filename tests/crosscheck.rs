@@ -350,3 +350,76 @@ fn missing_or_garbled_trim_input_fails() {
         ],
     );
 }
+
+// STEP
+// The slew cases load each output with 2000 fF, 200 fF of Cc and Cs, and 1000 fF in series with 1500 fF: 2800 fF,
+// so 80 uA gives 28.571 V/us, and 30% either way 20.000 and 37.143 V/us. The cm-shift cases print 0.5..2.9 mV
+// unshifted, so 20.5..22.9 mV with the shift on the outputs' side and 17.1..19.5 mV with the other.
+
+fn slew(step: &str) -> (bool, String) {
+    check("slew", &["report.md", "xcheck_slew.txt", step, "limits.toml"])
+}
+
+fn cm_shift(step: &str) -> (bool, String) {
+    check("cm-shift", &[step])
+}
+
+#[test]
+fn slew_matches_itail_over_cl() {
+    let (passed, text) = slew("step_ok.txt");
+    assert!(passed, "{text}");
+    assert!(text.contains("against 28.57"), "{text}");
+}
+
+#[test]
+fn slew_just_inside_passes_and_just_past_fails_on_both_sides() {
+    assert_band(
+        slew,
+        &["step_slew_just_inside_low.txt", "step_slew_just_inside_high.txt"],
+        &[
+            ("step_slew_just_past_low.txt", "least slew of the two edges"),
+            ("step_slew_just_past_high.txt", "greatest slew of the two edges"),
+        ],
+    );
+}
+
+#[test]
+fn cm_error_follows_a_shift_of_either_sign() {
+    for (case, side) in [("step_ok.txt", "(above vcm)"), ("step_below.txt", "(below vcm)")] {
+        let (passed, text) = cm_shift(case);
+        assert!(passed, "{case}: {text}");
+        assert!(text.contains(side), "{case}: {text}");
+    }
+}
+
+#[test]
+fn cm_shift_just_inside_passes_and_just_past_fails() {
+    assert_band(
+        cm_shift,
+        &["step_shift_just_inside.txt"],
+        &[
+            ("step_shift_just_past_high.txt", "cm_error with the block's vcm moved"),
+            ("step_shift_just_past_low.txt", "cm_error with the block's vcm moved"),
+            ("step_below_just_past.txt", "cm_error with the block's vcm moved"),
+            ("step_unshifted.txt", "cm_error with the block's vcm moved"),
+            ("step_halved.txt", "cm_error with the block's vcm moved"),
+        ],
+    );
+}
+
+#[test]
+fn missing_or_garbled_step_input_fails() {
+    assert_unreadable(
+        "cm-shift",
+        &[&["step_garbled.txt"], &["step_missing_run.txt"], &["step_failed_run.txt"], &["missing.txt"]],
+    );
+    assert_unreadable(
+        "slew",
+        &[
+            &["report.md", "xcheck_without_itail.txt", "step_ok.txt", "limits.toml"],
+            &["report_without_gm.md", "xcheck_slew.txt", "step_ok.txt", "limits.toml"],
+            &["report.md", "xcheck_slew.txt", "step_failed_run.txt", "limits.toml"],
+            &["report.md", "xcheck_slew.txt", "step_ok.txt", "trim_limits_without_tt.toml"],
+        ],
+    );
+}
