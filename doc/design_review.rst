@@ -26,7 +26,7 @@ The document "Design review of the plan" lists nine failing cases that it found 
      - cmloop had no operating point after the break, and with "rc" an edit keyed on cmc alone moves only some of the gates.
      - high
      - The servo feeds the capacitor side of the break. The edit moves every gate on cmc and cmc__* and fails unless the moved width is M10 plus M11.
-     - tests/cmloop.rs runs the edit on small netlists (``every_gate_on_the_pieces_moves_and_nothing_else`` with gates on cmc, cmc__1 and cmc__2, ``a_netlist_without_cmc_is_refused``, ``a_width_off_the_schematic_is_refused``, ``width_just_inside_passes_and_just_past_fails_on_both_sides`` and ``garbled_or_opaque_netlists_are_refused``), and ``a_failed_simulation_fails_the_bench`` shows the bench failing when ngspice does. cmloop ran on the schematic at tt, ss and ff with an operating point at each (87.8° at worst, at ss). The extracted runs come with the layout.
+     - tests/cmloop.rs runs the edit on small netlists (``every_gate_on_the_pieces_moves_and_nothing_else`` with gates on cmc, cmc__1 and cmc__2, ``a_netlist_without_cmc_is_refused``, ``a_width_off_the_schematic_is_refused``, ``width_just_inside_passes_and_just_past_fails_on_both_sides`` and ``garbled_or_opaque_netlists_are_refused``), and ``a_failed_simulation_fails_the_bench`` shows the bench failing when ngspice does. cmloop ran on the schematic at tt, ss and ff with an operating point at each (84.0° at worst, at ss, with the CMFB capacitors of 400 fF). The extracted runs come with the layout.
    * - R4
      - Device look-ups such as @m...[gm] inside a sign-off deck void the run once the netlist is extracted.
      - high
@@ -76,7 +76,7 @@ A second reading of the plan and the specification found the case below. Nothing
      - Only the step bench runs the real switched-capacitor CMFB, and its figures feed stretch rows only. A slip that charges Cs to the wrong reference shifts the output common mode by about 1 V, and every binding row still passes, because the ideal servo sets cmc in the other benches. A pair current below the one that vbn_ref assumes leaves a smaller shift unseen too.
      - high
      - The clocked bench prints the output common-mode error against vcm after 20 clock periods, from cmc at 0 V and at vdd, at trim codes 0 and 31. A project goal holds each printed value to at most 10 mV at every corner.
-     - Not built yet: the step bench. The rule stands in this row and under the open row stretch:slew until the bench exists.
+     - benches/step.sp runs the integrator on the real clocks with no servo and prints the error at the end of phi1 and of phi2 of the 21st period, from cmc at 0 V and at vdd, at codes 0 and 31. On the schematic the worst of the eight values is 2.93, 1.62 and 4.70 mV at tt, ss and ff (``signoff sim signoff/fdota.toml step --schematic``). The planted fault cs_to_vss charges Cs to vss; on a patched copy the same bench put the outputs 0.99 V to 1.07 V above vcm, and signoff's faults check runs it against cm_error on the schematic. ``make crosscheck-step`` moves the block's vcm by ±20 mV and finds the printed error moving by 20 mV within 2 mV. The run after extraction comes with the layout.
 
 Review of the block layout
 --------------------------
@@ -96,7 +96,7 @@ The section "Review of the block layout" of the same document was written after 
      - A trim DAC that dumps unused bits to vss moves each sink's current between codes 0 and 31, so no fixed vbn_ref holds the output common mode to 10 mV at both codes.
      - high
      - Each bit is steered between xp and xn. vbn_ref comes from a replica of the half output branch, with the replica M10 in sink_n's array.
-     - The schematic steers each bit (views/fdota.spice), and trim_dac brings each group's drain out as a whole Metal2 track centred on the cell's axis. The cm_error row is written in signoff/fdota.toml and stands open on signoff/pending. Not built yet: the step bench's cm_error at codes 0 and 31.
+     - The schematic steers each bit (views/fdota.spice), and trim_dac brings each group's drain out as a whole Metal2 track centred on the cell's axis. The step bench prints cm_error at codes 0 and 31 from both starts: the eight values at each corner of the schematic agree within 0.05 mV between the two codes (2.93 mV at worst at tt, 1.62 at ss, 4.70 at ff), so the steered DAC leaves the sink current alone. The op bench's supply current is 222.7 to 230.8 µA over both codes and the three corners. The row stays open on signoff/pending until the block is laid out.
    * - B2
      - Mirror-image routing could not be built with the CMFB capacitors beside the core, because outp or outn had to cross the axis.
      - high
@@ -112,3 +112,23 @@ The section "Review of the block layout" of the same document was written after 
      - medium
      - ``make check`` runs the kit's antenna deck on every cell, and ``make test`` times it as its own stage.
      - checks/antenna.py on pair_in and trim_dac in ``make test``. tests/antenna.rs plants a gate with a 300 µm Metal1 strap (ratio 333 against 200) and sees it fail, and sees a run cut short fail.
+
+Found by the step bench
+-----------------------
+
+The first runs of the clocked step bench found the case below. It is kept here with the runs that show it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - F1
+     - With Cc and Cs of 100 fF and CMFB transmission gates of 1u/0.5u, the switches on cmc leave part of their channel charge on Cc when phi2 ends. The loop holds cmc, so the charge moves the outputs instead: 51, 33 and 72 mV above vcm in phi1 at tt, ss and ff, and 17, 10 and 25 mV at the end of phi2, against 10 mV (this bench through ``signoff sim`` on the schematic of the commit before). cmc - vbn_ref itself stayed within 0.5 mV.
+     - high
+     - Cc and Cs grew to 400 fF each, two half units of cap_cmim, and every CMFB switch to the kit's smallest sg13_hv devices, 0.3u/0.45u, in specs/fdota.toml. The load per output rose from 3.0 pF to 3.6 pF in the sizing report, so the UGF fell to 35.7 MHz at ss and the slew to 22.4 V/µs at ss, both above their rows.
+     - The step bench on the schematic: 2.93, 1.62 and 4.70 mV at worst at tt, ss and ff, all at the end of phi1. The loop and cmloop benches at the three corners after the change: UGF 35.7 MHz, phase margin 78.8° and 84.0° at worst.

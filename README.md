@@ -2,7 +2,7 @@
 
 pattern-tiler is a Rust program that tiles matched analog layout for the IHP SG13G2 process at 3.3 V. Each command writes a SPICE subcircuit, a GDS and a LEF for one cell, all from one placement description, which it also writes as placement.json. Leaf transistors come from the kit's own SG13_dev PCells, drawn once by KLayout and cached under build/cache.
 
-The first block built with it is fdota, a fully differential folded-cascode OTA with switched-capacitor common-mode feedback and a 5-bit offset trim DAC. It is the amplifier of the column integrator of a microbolometer readout. What is built so far is the OTA's input pair, pair_in, and the trim DAC's mirror array, trim_dac, with the centroid, dummies and antenna checks that every cell will pass, and fdota's schematic, sized from gm/ID tables and measured at tt, ss and ff by the op, loop, cmloop, noise and trim benches. Everything that is not built or not met yet is listed in signoff/pending.
+The first block built with it is fdota, a fully differential folded-cascode OTA with switched-capacitor common-mode feedback and a 5-bit offset trim DAC. It is the amplifier of the column integrator of a microbolometer readout. What is built so far is the OTA's input pair, pair_in, and the trim DAC's mirror array, trim_dac, with the centroid, dummies and antenna checks that every cell will pass, and fdota's schematic, sized from gm/ID tables and measured at tt, ss and ff by the op, loop, cmloop, noise, trim and step benches. Everything that is not built or not met yet is listed in signoff/pending.
 
 ## Use
 
@@ -90,7 +90,7 @@ writes the schematic build/fdota/fdota.spice and the report build/fdota/sizing.m
 | trim[4:0] | trim code; each bit steers its DAC units to xp when set and to xn when clear |
 | vdd, vss | 3.3 V supply and ground |
 
-The gate of the CMFB sinks M10 and M11 is the internal net cmc, which a bench reaches as xdut.cmc. vbn_ref, the voltage that Cs samples in phi1, comes from a replica of half an output branch at one eighth of its current, with a replica input device at vcm so that its tail unit sees the tail's VDS.
+The gate of the CMFB sinks M10 and M11 is the internal net cmc, which a bench reaches as xdut.cmc. vbn_ref, the voltage that Cs samples in phi1, comes from a replica of half an output branch at one eighth of its current, with a replica input device at vcm so that its tail unit sees the tail's VDS. Cc and Cs are 400 fF each, two half units of cap_cmim, and each CMFB switch is a transmission gate of the kit's smallest sg13_hv devices, 0.3u/0.45u. The switches on cmc leave part of their channel charge on Cc when phi2 ends, and the output common mode moves by that charge over Cc (see Clocked step).
 
 The tables in tables/ hold gm/ID, ID/W, gds/ID, Cgg/W, VDS,sat and the flicker and white noise of sg13_hv_nmos and sg13_hv_pmos against VGS at L of 0.5, 1, 2 and 4 µm, at the supply and temperature of each corner. `make tables` regenerates them (tables/README.md).
 
@@ -107,12 +107,13 @@ The tables in tables/ hold gm/ID, ID/W, gds/ID, Cgg/W, VDS,sat and the flicker a
 | benches/xcmstep.sp | as loop without probes, with equal current steps of 0.5 µA into both outputs | the common-mode time constant, its UGF 1/(2π τ) and overshoot for each phase |
 | benches/trim.sp | unity-gain feedback, the successive-approximation search over the trim code | trim.vos_before_mv, trim.delta_mv, trim.code, trim.vos_after_mv, trim.trim_ok and trim.cm_error_mv |
 | benches/xtrim.sp | unity-gain feedback at codes 0, 15, 16, 17 and 31 | the output at each code, and gm1 and the unit current of the DAC from the .op |
+| benches/step.sp with benches/step.py | a switched-capacitor integrator on the real CMFB clocks at 1 MHz, no servo: cmc from 0 V and from vdd at codes 0 and 31, then 2 V charge-transfer steps and a current ramp at code 16 | step.cm_error_mv at the end of phi1 and of phi2 of the 21st period for each start and code, step.slew_v_us for each edge, step.swing_vpp |
 
-Every bench that holds cmc does it with a servo through 1 GH, and the run stops with an error when the output common mode is more than 10 mV from vcm. tests/benches.rs aims the servo of op, loop, cmloop, noise and trim 9.7 mV and 10.3 mV above vcm and sees each bench run and stop. No bench that a row uses reads a device by name, because the extracted netlist renumbers its devices, and the cargo test `signoff_decks_read_no_device` holds every deck and bench script that a row uses to that.
+Every bench that holds cmc, all but step, does it with a servo through 1 GH, and the run stops with an error when the output common mode is more than 10 mV from vcm. tests/benches.rs aims the servo of op, loop, cmloop, noise and trim 9.7 mV and 10.3 mV above vcm and sees each bench run and stop. No bench that a row uses reads a device by name, because the extracted netlist renumbers its devices, and the cargo test `signoff_decks_read_no_device` holds every deck and bench script that a row uses to that.
 
 cmloop is a command bench. benches/cmloop.py copies the netlist that signoff hands it, moves the gate of every MOS device on cmc or on a piece cmc__N to a new net cmc_gate, and brings cmc and cmc_gate out as two more ports of fdota. benches/cmloop.sp then puts the Tian probe between them and the servo on the capacitor side. The edit refuses a netlist unless the moved gates add up to the width of M10 plus M11 in views/fdota.spice within 0.1%, and it refuses anything else on cmc that it cannot read as a MOS device, a capacitor or a resistor. The bench exits non-zero when ngspice fails, reports an error or prints other than one number per phase for each figure. tests/cmloop.rs runs the edit on small netlists in tests/cases/cmloop: gates on split pieces, no cmc, a width one finger short and widths just inside and just past 0.1% on both sides, a garbled line, a garbled width, a device with three nodes and a subcircuit instance on cmc. It also runs the bench with a stand-in for ngspice that fails, reports an error, prints one phase only or prints nan.
 
-xcheck reads devices by name, and xstep and xcmstep serve only comparisons. No row uses them, so `signoff run` leaves them out, and `make crosscheck` runs them with noise, loop and cmloop on the schematic at tt through `signoff sim`. scripts/crosscheck.py then makes four comparisons:
+xcheck reads devices by name, and xstep and xcmstep serve only comparisons. No row uses them, so `signoff run` leaves them out, and `make crosscheck-servo` runs them with noise, loop and cmloop on the schematic at tt through `signoff sim`. scripts/crosscheck.py then makes four comparisons. `make crosscheck` runs crosscheck-servo and crosscheck-step, which makes two more on the step bench (see Clocked step), and `make test` times them as two stages.
 
 | Check | Compared | Within |
 |---|---|---|
@@ -123,20 +124,42 @@ xcheck reads devices by name, and xstep and xcmstep serve only comparisons. No r
 
 tests/crosscheck.rs runs each comparison on hand-made inputs in tests/cases/crosscheck: a case that matches the hand calculation, cases just inside and just past each tolerance on both sides, and missing or garbled inputs.
 
+### Clocked step
+
+benches/step.sp puts fdota in a fully differential switched-capacitor integrator, Cs = Cint = 1 pF per side and cload on each output, clocked by non-overlapping phi1 and phi2 at 1 MHz with 20 ns between them. There is no servo: the block's own CMFB holds the output common mode. The bench's switches (100 Ω on, 10 TΩ off) and capacitors are ideal. `.ic` starts cmc at 0 V or at vdd with the summing nodes at vcm, so the outputs start near a rail, and each phi2 halves the error. A shunt of 1 TΩ at every node (`.option rshunt`) lets those operating points converge; as a line of the netlist it outlasts each reset. After 20 periods the bench prints |(outp + outn)/2 - vcm| at the end of phi1 and at the end of phi2 of the 21st period, for each start and for trim codes 0 and 31: eight values of step.cm_error_mv, each held to 10 mV by the row cm_error. The phi1 value is the larger, because the switches on cmc leave part of their channel charge on Cc when phi2 ends, and the shift stays until the next phi2. With 100 fF capacitors and 1u/0.5u switches that put the outputs 51, 33 and 72 mV above vcm in phi1 at tt, ss and ff (this bench through `signoff sim` on the schematic of the commit before); with 400 fF and 0.3u/0.45u it is 2.9, 1.6 and 4.7 mV.
+
+At code 16 the same deck then applies +2 V and -2 V of differential input for one period each, and step.slew_v_us is 60% of each 2 V output step over its 20% to 80% time. From 26 µs a current of 100 nA out of one summing node and into the other ramps the differential output by 0.2 V a period, down for 15 periods and up for 32. The deck writes the output at the end of each period to ramp.txt in its run folder, and benches/step.py, the bench's post script, prints step.swing_vpp: the span around the mid-range period over which the rise per period stays within 1% of the mid-range rise, each edge placed between the last period inside and the first outside where the line between their deviations crosses 1%. A ramp that ends inside the band prints an error and no swing.
+
+| Figure, schematic | tt | ss | ff |
+|---|---|---|---|
+| step.cm_error_mv, end of phi1, mV | 2.90 to 2.93 | 1.61 to 1.62 | 4.65 to 4.70 |
+| step.cm_error_mv, end of phi2, mV | 0.49 to 0.51 | 0.008 to 0.012 | 1.31 to 1.32 |
+| step.slew_v_us, rising and falling edge | 23.1, 23.6 | 22.4, 23.7 | 23.9, 23.9 |
+| step.swing_vpp, from its lower to its upper edge, V | 4.21 (-2.13 to +2.08) | 3.42 (-1.73 to +1.69) | 5.06 (-2.55 to +2.52) |
+
+The figures are those of `signoff sim signoff/fdota.toml step --schematic`. tests/step.rs runs benches/step.py on ramps built in the test: edges worked by hand, the nearer edge on either side, a period just inside and just past 1% on both sides, ramps that end inside the band at either end, and garbled or missing input. tests/step_bench.rs runs the deck with plain ngspice on a stand-in transconductor in tests/cases/step, whose common-mode error, current limit and output clamp are parameters: the eight printed errors equal |cmerr| for both signs, both edges slew at 2 imax over cload plus Cint in series with Cs within 1%, the swing follows the clamp, and a ramp that never leaves the band prints no swing.
+
+`make crosscheck-step` runs the bench at tt with vcm_shift, a source between the bench's vcm and the block's, at -20 mV, 0 and +20 mV, and scripts/crosscheck.py checks that:
+
+- both edges at 0 mV are within 30% of Itail / CL, with Itail from the .op of xcheck and CL per side cload, Cc and Cs of the CMFB, and Cint in series with the bench's Cs and the input device's gate, since the summing node moves while the block slews;
+- the printed range moves by 20 mV within 2 mV: up by 20 mV with the shift on the side of vcm where the outputs sit, and to 20 mV less the unshifted values with the other.
+
+The planted fault cs_to_vss (tests/faults/cs_to_vss.patch) charges Cs to vss instead of vbn_ref in phi1, in the code that writes the schematic. Through the step bench it put the outputs 0.99 V to 1.07 V above vcm (`signoff sim` on a patched copy), and signoff's faults check requires it to fail cm_error on the schematic.
+
 ### Trim calibration
 
 The trim bench is the calibration routine of the readout, run in ngspice. With the block in unity-gain feedback and its inputs at vcm, the differential output is the input-referred offset. Codes 15 and 16 lie one unit pair either side of zero injection, so their mean output is the untrimmed offset (vos_before_mv) and their difference is one trim step (delta_mv). The search then sets trim[4] down to trim[0] in turn, one .op each, and clears a bit whose trial leaves the output above zero, because raising the code raises v(outp) - v(outn). It ends on the last code below zero, so codes c and c + 1 are compared at the end and the one nearer zero is kept. The bench prints that code, its output (vos_after_mv), trim_ok (1 when |vos_after| is at most vos_max) and cmc - vbn_ref at that code (cm_error_mv). Each trial sets the trim sources with `alter` and no reset, so a mismatch sample keeps its devices through the search. Its servo has a tenth of the op bench's gain and is centred at 1 V, near cmc at every corner, because at the full gain 8 of the 3000 samples of a 1000-seed run found no operating point at some code. An .op that fails, or a servo that misses, stops the run with an error and prints no trim_ok.
 
 signoff runs the bench for the row trimmed_offset at 40 fixed seeds at tt, ss and ff. tests/trim.rs runs the same deck with plain ngspice on a stand-in for fdota in tests/cases/trim, whose output at each code is set by parameters: codes and residuals against the nearest code worked by hand in both signs, the final choice of c and of c + 1, both range ends just inside and just past vos_max, a DAC with its MSB group at 8 units, an .op that cannot converge, a servo miss and a missing subcircuit.
 
-`make crosscheck` runs xtrim and then the trim bench at tt with an offset source vos_in in series with inp. scripts/crosscheck.py checks that:
+`make crosscheck-servo` runs xtrim and then the trim bench at tt with an offset source vos_in in series with inp. scripts/crosscheck.py checks that:
 
 - the step from code 16 to 17 is within 20% of 2 Iu / gm1 from the .op (one step moves one unit from xn to xp);
 - offsets of +2.0 mV and -2.0 mV give the code nearest zero by hand from the printed vos_before and that step, with |vos_after| at most half a step plus 0.05 mV;
 - 16.5 steps give code 0 and a residual of one step, which passes because one step is below vos_max;
 - offsets that leave the end codes 0.05 mV inside and 0.05 mV past vos_max give trim_ok 1 and 0, at both ends.
 
-Over mismatch, `make trim-mc SEEDS=N` runs the bench for N seeds at each corner through `signoff sim signoff/fdota.toml trim --samples N --schematic` and writes doc/trim_mc.md with the yield, the spread of the offset before and after trim and histograms in doc/trim_mc_tt.svg, _ss.svg and _ff.svg. `make trim-seeds` records the row's own 40 seeds in doc/trim_seeds.csv, which the sizing report sets beside its predictions of the step and of σ. scripts/trim_mc.py checks its own σ against the one signoff prints and refuses a run log with a figure missing, garbled or printed twice; tests/trim_mc.rs runs it with a stand-in for signoff.
+Over mismatch, `make trim-mc SEEDS=N` runs the bench for N seeds at each corner through `signoff sim signoff/fdota.toml trim --samples N --schematic` and writes doc/trim_mc.md with the yield, the spread of the offset before and after trim and histograms in doc/trim_mc_tt.svg, _ss.svg and _ff.svg. `make trim-seeds` records the row's own 40 seeds in doc/trim_seeds.csv, which the sizing report sets beside its predictions of the step and of σ. scripts/trim_mc.py checks its own σ against the one signoff prints and refuses a run log with a figure missing, garbled or printed twice; tests/trim_mc.rs runs it with a stand-in for signoff. doc/trim_mc.md was made on the schematic before the CMFB capacitors and switches changed, and names that schematic's sha256. They carry no DC current, and the row's 40 seeds run again on the new schematic (doc/trim_seeds.csv) gave every printed figure unchanged.
 
 ## Layout checks
 
