@@ -7,25 +7,13 @@ use std::fs;
 use std::process::Command;
 
 mod common;
-use common::root;
+use common::{deck_on_standin, root};
 
 /// Every value printed under each name, in order, and the whole text.
 fn step(parameters: &str) -> (HashMap<String, Vec<f64>>, String) {
-    let deck = fs::read_to_string(root().join("benches/step.sp")).unwrap();
     let standin = root().join("tests/cases/step/standin.spice");
-    let mut lines = deck.lines();
-    let mut wrapper =
-        format!("{}\n.param vdd=3.3 cload=2p vos_max=0.5m\n.include {}\n", lines.next().unwrap(), standin.display());
-    let mut placed = false;
-    for line in lines {
-        if line.starts_with("xdut ") && line.ends_with(" fdota") {
-            wrapper += &format!("{line} {parameters}\n");
-            placed = true;
-        } else {
-            wrapper += &format!("{line}\n");
-        }
-    }
-    assert!(placed, "benches/step.sp has no xdut line ending in fdota");
+    let header = format!(".param vdd=3.3 cload=2p vos_max=0.5m\n.include {}", standin.display());
+    let wrapper = deck_on_standin("benches/step.sp", &header, parameters);
     let folder = tempfile::tempdir().unwrap();
     fs::write(folder.path().join("step.sp"), wrapper).unwrap();
     let output = Command::new("ngspice").args(["-b", "step.sp"]).current_dir(folder.path()).output().expect("ngspice runs");

@@ -4,32 +4,19 @@ use std::process::Command;
 use std::thread;
 
 mod common;
-use common::root;
+use common::{deck_on_standin, root};
 
 type Figures = HashMap<String, f64>;
 
 /// Runs benches/trim.sp with plain ngspice on tests/cases/trim/standin.spice, with `parameters` on the xdut line.
 /// `header` replaces the corner's .param line and the include of the stand-in.
 fn trim(parameters: &str, header: Option<&str>) -> (bool, String, Figures) {
-    let deck = fs::read_to_string(root().join("benches/trim.sp")).unwrap();
     let standin = root().join("tests/cases/trim/standin.spice");
     let header = match header {
         Some(text) => text.to_string(),
         None => format!(".param vdd=3.3 cload=2p vos_max=0.5m\n.include {}", standin.display()),
     };
-
-    let mut lines = deck.lines();
-    let mut wrapper = format!("{}\n{header}\n", lines.next().unwrap());
-    let mut placed = false;
-    for line in lines {
-        if line.starts_with("xdut ") && line.ends_with(" fdota") {
-            wrapper += &format!("{line} {parameters}\n");
-            placed = true;
-        } else {
-            wrapper += &format!("{line}\n");
-        }
-    }
-    assert!(placed, "benches/trim.sp has no xdut line ending in fdota");
+    let wrapper = deck_on_standin("benches/trim.sp", &header, parameters);
 
     let folder = tempfile::tempdir().unwrap();
     fs::write(folder.path().join("trim.sp"), wrapper).unwrap();

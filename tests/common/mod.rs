@@ -45,3 +45,22 @@ impl Verdict {
         self
     }
 }
+
+/// A bench deck with `header` after its title line and `parameters` added to its `xdut ... fdota` line, for a run on
+/// a stand-in subcircuit.
+pub fn deck_on_standin(bench: &str, header: &str, parameters: &str) -> String {
+    let deck = std::fs::read_to_string(root().join(bench)).unwrap();
+    let mut lines = deck.lines();
+    let mut wrapper = format!("{}\n{header}\n", lines.next().unwrap());
+    let mut placed = false;
+    for line in lines {
+        if line.starts_with("xdut ") && line.ends_with(" fdota") {
+            wrapper += &format!("{line} {parameters}\n");
+            placed = true;
+        } else {
+            wrapper += &format!("{line}\n");
+        }
+    }
+    assert!(placed, "{bench} has no xdut line ending in fdota");
+    wrapper
+}
