@@ -1,20 +1,9 @@
-"""The step bench's swing: the differential span over which the integrator's rise per clock period stays within 1%
-of its rise at mid-range.
-
-benches/step.sp writes ramp.txt into its run folder: per period's end the time, v(outp) - v(outn), the time again
-and a flag that is 1 on the up ramp. The mid-range rise is that of the period whose middle lies nearest 0 V. From
-there the band is followed period by period in each direction, and each edge is placed between the last period
-inside 1% and the first outside, where the straight line between their deviations crosses 1%. The ramp must leave
-the band at both ends; a ramp that ends inside it gives no figure.
-
-usage: step.py [RAMP]   (default: $SIGNOFF_DIR/ramp.txt)
-"""
-
 import math
 import os
 import sys
 
 BAND = 0.01
+USAGE = "usage: step.py [RAMP]   (default: $SIGNOFF_DIR/ramp.txt, written by benches/step.sp)"
 
 
 class Unreadable(Exception):
@@ -22,7 +11,8 @@ class Unreadable(Exception):
 
 
 def ramp_levels(text):
-    """The flagged outputs, in time order."""
+    """The outputs flagged as the up ramp, in time order. Each line holds a time, v(outp) - v(outn), the time again
+    and the flag."""
     levels, flags = [], []
     for number, line in enumerate(text.splitlines(), 1):
         if not line.strip():
@@ -45,7 +35,9 @@ def ramp_levels(text):
 
 
 def swing(levels):
-    """The lower and upper edge of the band, in volts."""
+    """The lower and upper edge, in volts, of the span around mid-range where the rise per period stays within 1% of
+    the rise of the period whose middle lies nearest 0 V. Each edge lies between the last period inside and the first
+    outside, where the line between their deviations crosses 1%."""
     rises = [b - a for a, b in zip(levels, levels[1:])]
     middles = [(a + b) / 2 for a, b in zip(levels, levels[1:])]
     if not middles[0] < 0 < middles[-1]:
@@ -71,7 +63,7 @@ def swing(levels):
 
 def main(arguments):
     if len(arguments) > 1:
-        print(__doc__.strip().splitlines()[-1])
+        print(USAGE)
         return 2
     path = arguments[0] if arguments else os.path.join(os.environ.get("SIGNOFF_DIR", "."), "ramp.txt")
     try:

@@ -1,18 +1,6 @@
 fdota clocked step: a switched-capacitor integrator on the real CMFB clocks, with no servo
-* Cs = Cint = 1 pF per side, {cload} on each output, phi1 and phi2 at 1 MHz with 20 ns between them. In phi1 each
-* Cs samples its input against vcm; in phi2 it moves that charge onto Cint, so the differential output steps by
-* the differential input. The bench's switches and capacitors are ideal; only fdota is a circuit of the kit.
-*
-* Runs and figures:
-* - cmc starts at 0 V and at vdd (.ic), at trim codes 0 and 31. cm_error_mv is |(outp + outn)/2 - vcm| at the
-*   end of phi1 and at the end of phi2 of the 21st period, so each run prints it twice.
-* - At code 16, after the same 20 periods: a +2 V differential input in period 22 and -2 V in period 24 give a
-*   2 V charge-transfer step up and one down. slew_v_us is 60% of each step over its 20% to 80% time.
-* - From 26 us a current of iramp out of one summing node and into the other ramps the differential output by
-*   2 iramp x 1 us / Cint, 0.2 V, in each period: first down for 15 periods, then up for 32. The deck writes the
-*   output at the end of each period, with a flag on the up ramp, to ramp.txt, and benches/step.py prints
-*   swing_vpp from it.
-* vcm_shift, a source between the bench's vcm and the block's, is 0 V except in make crosscheck.
+* The bench's switches and capacitors are ideal. vcm_shift moves the block's vcm away from the bench's and is
+* 0 V except in make crosscheck-step.
 .param code=16 cmc0=0 vcm_shift=0 iramp=100n
 vdd vdd 0 {vdd}
 vcm vcm 0 {vdd/2}
@@ -35,6 +23,7 @@ cintp inn outp 1p
 cintn inp outn 1p
 csp ap bp 1p
 csn an bn 1p
+* charge-transfer steps of +2 V and -2 V in periods 22 and 24
 vd vd 0 pwl(0 0 22u 0 22.001u 2 23u 2 23.001u 0 24u 0 24.001u -2 25u -2 25.001u 0)
 evinp vinp vcm vd 0 0.5
 evinn vinn vcm vd 0 -0.5
@@ -48,9 +37,11 @@ s3n an vcm phi2 0 sw
 s4n bn inp phi2 0 sw
 * No hysteresis: with vh = 0.2 V the ramp at ff stopped at 61.5 us on "timestep too small".
 .model sw sw vt={vdd/2} ron=100 roff=1e13
+* ramp of 0.2 V a period, down from 26 us and up from 41 us
 irp inn 0 pwl(0 0 26u 0 26.001u {-iramp} 41u {-iramp} 41.001u {iramp} 73u {iramp})
 irn 0 inp pwl(0 0 26u 0 26.001u {-iramp} 41u {-iramp} 41.001u {iramp} 73u {iramp})
 
+* START
 * cmc starts at cmc0 x vdd and the summing nodes at vcm. The shunt of 1 Tohm at every node lets that operating
 * point converge with the sinks off or fully on; it discharges no capacitor of the bench or of the CMFB by more
 * than 3 ppm in a period. As a line of the netlist it outlasts each reset.
@@ -61,6 +52,7 @@ irn 0 inp pwl(0 0 26u 0 26.001u {-iramp} 41u {-iramp} 41.001u {iramp} 73u {iramp
 set num_threads = 1
 
 * OUTPUT COMMON MODE
+* At the end of phi1 and of phi2 of the 21st period, from cmc at 0 V and at vdd, at codes 0 and 31
 foreach start 0 1
   foreach code 0 31
     alterparam cmc0 = $start
@@ -88,7 +80,7 @@ meas tran rise_from find vdiff at = 22.5u
 meas tran rise_to find vdiff at = 22.98u
 meas tran fall_from find vdiff at = 24.5u
 meas tran fall_to find vdiff at = 24.98u
-* Each edge normalised to run from 0 to 1, so both are found rising.
+* each edge normalised to run from 0 to 1, so both are found rising
 let rise_n = (vdiff-rise_from)/(rise_to-rise_from)
 let fall_n = (vdiff-fall_from)/(fall_to-fall_from)
 meas tran rise_20 when rise_n = 0.2 rise = 1 from = 22.5u to = 22.98u
@@ -101,7 +93,7 @@ print step_v slew_v_us
 let step_v = fall_to-fall_from
 let slew_v_us = 0.6*abs(step_v)/(fall_80-fall_20)/1e6
 print step_v slew_v_us
-* The tran step of 1 us puts one sample at the end of each period.
+* The tran step of 1 us puts one sample at the end of each period; benches/step.py reads the up ramp.
 linearize vdiff
 let up = (time ge 40.5u) and (time le 73.5u)
 wrdata ramp.txt vdiff up

@@ -195,9 +195,9 @@ checks/antenna.py runs the kit's run_drc.py with --antenna_only, prints one line
 | scripts/ | the KLayout script that draws one PCell, the stage timer, the cross-check and the trim Monte Carlo report |
 | specs/ | fdota's design inputs |
 | tables/ | the gm/ID tables and their generator |
-| benches/ | the ngspice benches |
+| benches/ | the ngspice benches, the cmloop edit and the step bench's post script |
 | checks/ | the layout checks (centroid, dummies, KLayout Python) and the antenna stage (antenna.py) |
 | views/ | committed SPICE and LEF views, and fdota's schematic |
 | signoff/ | fdota.toml, the copied specification and the open list |
 | doc/ | the project's design review, fdota's sizing report, and a report for each step in doc/reports |
-| tests/ | cargo tests of the command line and of the layout checks; check cases in tests/cases, planted faults in tests/faults |
+| tests/ | cargo tests of the command line, the layout checks, the benches and the cross-checks; cases in tests/cases, planted faults in tests/faults |
