@@ -232,20 +232,23 @@ def trim_offsets(xtrim, limits):
     return []
 
 
-def trim_runs(text):
-    """Figures of each 'trim tt vos_in=V:' line, by V in mV."""
+def swept_runs(text, bench, parameter, names, ranges=()):
+    """The figures of each 'BENCH tt PARAMETER=V:' line that signoff sim --at prints, by V in mV."""
     runs = {}
     for line in text.splitlines():
-        match = re.match(r"^trim tt vos_in=([^:]+):", line)
+        match = re.match(rf"^{bench} tt {parameter}=([^:]+):", line)
         if not match:
             continue
         try:
             volts = float(match.group(1))
         except ValueError:
-            raise Unreadable(f"'{match.group(1)}' is not an offset")
-        names = ("vos_before_mv", "code", "vos_after_mv", "trim_ok")
-        runs[round(volts * 1e3, 6)] = sim_figures(line.replace(match.group(0), "trim tt:", 1), "trim", names)
+            raise Unreadable(f"'{match.group(1)}' is not a value of {parameter}")
+        runs[round(volts * 1e3, 6)] = sim_figures(line.replace(match.group(0), f"{bench} tt:", 1), bench, names, ranges)
     return runs
+
+
+def trim_runs(text):
+    return swept_runs(text, "trim", "vos_in", ("vos_before_mv", "code", "vos_after_mv", "trim_ok"))
 
 
 def trim(xtrim, offsets, trim_output, limits):
@@ -299,18 +302,9 @@ def trim(xtrim, offsets, trim_output, limits):
 
 # STEP
 def step_runs(text):
-    """The figures of each 'step tt vcm_shift=V:' line, by V in mV; each figure is a (least, greatest) pair."""
-    runs = {}
+    """The step runs by vcm_shift in mV; each figure is a (least, greatest) pair."""
     names = ("cm_error_mv", "slew_v_us")
-    for line in text.splitlines():
-        match = re.match(r"^step tt vcm_shift=([^:]+):", line)
-        if not match:
-            continue
-        try:
-            millivolts = round(float(match.group(1)) * 1e3, 6)
-        except ValueError:
-            raise Unreadable(f"'{match.group(1)}' is not a shift")
-        runs[millivolts] = sim_figures(line.replace(match.group(0), "step tt:", 1), "step", names, ranges=names)
+    runs = swept_runs(text, "step", "vcm_shift", names, ranges=names)
     for millivolts in (-CM_SHIFT_MV, 0.0, CM_SHIFT_MV):
         if millivolts not in runs:
             raise Unreadable(f"no step run with vcm_shift of {millivolts:+.0f} mV")

@@ -45,6 +45,13 @@ fn run(path: &Path) -> (i32, String) {
     (output.status.code().unwrap_or(-1), String::from_utf8_lossy(&output.stdout).into_owned())
 }
 
+/// What step.py printed for this ramp, which must pass.
+fn swing_of(rises: &[f64], mid: usize, before: usize) -> String {
+    let (code, text) = run_text(&ramp(rises, mid, before));
+    assert_eq!(code, 0, "{text}");
+    text
+}
+
 fn figure(text: &str, name: &str) -> f64 {
     let line = text.lines().find(|line| line.starts_with(&format!("{name} = "))).unwrap_or_else(|| panic!("{text}"));
     line.split(" = ").nth(1).unwrap().parse().unwrap()
@@ -60,20 +67,17 @@ fn assert_edges(text: &str, low: f64, high: f64) {
 fn edges_lie_half_way_to_a_period_2_percent_low() {
     // 10 periods below and 8 above, then one 2% low and one saturating at each end
     let (all, mid) = rises(&[0.196, 0.1], 10, 8, &[0.196, 0.1]);
-    let (code, text) = run_text(&ramp(&all, mid, 3));
-    assert_eq!(code, 0, "{text}");
+    let text = swing_of(&all, mid, 3);
     assert_edges(&text, -(2.0 + 0.099), 1.6 + 0.099);
 }
 
 #[test]
 fn the_nearer_edge_is_found_on_either_side() {
     let (all, mid) = rises(&[0.196, 0.1], 4, 12, &[0.196, 0.1]);
-    let (code, text) = run_text(&ramp(&all, mid, 0));
-    assert_eq!(code, 0, "{text}");
+    let text = swing_of(&all, mid, 0);
     assert_edges(&text, -(0.8 + 0.099), 2.4 + 0.099);
     let (all, mid) = rises(&[0.196, 0.1], 12, 4, &[0.196, 0.1]);
-    let (code, text) = run_text(&ramp(&all, mid, 0));
-    assert_eq!(code, 0, "{text}");
+    let text = swing_of(&all, mid, 0);
     assert_edges(&text, -(2.4 + 0.099), 0.8 + 0.099);
 }
 
@@ -81,21 +85,18 @@ fn the_nearer_edge_is_found_on_either_side() {
 fn a_period_just_past_1_percent_ends_the_band() {
     // 1.01% low: the band ends at the period before it, 0.99 of the way to its middle
     let (all, mid) = rises(&[0.196], 6, 5, &[RISE * (1.0 - 0.0101), 0.196]);
-    let (code, text) = run_text(&ramp(&all, mid, 0));
-    assert_eq!(code, 0, "{text}");
+    let text = swing_of(&all, mid, 0);
     let middle = 1.0 + (RISE + RISE * (1.0 - 0.0101)) / 2.0;
     assert_edges(&text, -(1.2 + 0.099), 1.0 + (0.01 / 0.0101) * (middle - 1.0));
     // 0.99% low, and 1.01% high: inside and past alike on the high side
     let (all, mid) = rises(&[0.196], 6, 5, &[RISE * (1.0 - 0.0099), 0.196]);
-    let (code, text) = run_text(&ramp(&all, mid, 0));
-    assert_eq!(code, 0, "{text}");
+    let text = swing_of(&all, mid, 0);
     let inside = 1.0 + (RISE + RISE * (1.0 - 0.0099)) / 2.0;
     let next = inside + (RISE * (1.0 - 0.0099) + 0.196) / 2.0;
     let share = (0.01 - 0.0099) / (0.02 - 0.0099);
     assert_edges(&text, -(1.2 + 0.099), inside + share * (next - inside));
     let (all, mid) = rises(&[RISE * (1.0 + 0.0101)], 6, 5, &[0.196]);
-    let (code, text) = run_text(&ramp(&all, mid, 0));
-    assert_eq!(code, 0, "{text}");
+    let text = swing_of(&all, mid, 0);
     let middle = -1.2 - (RISE + RISE * (1.0 + 0.0101)) / 2.0;
     assert_edges(&text, -1.2 + (0.01 / 0.0101) * (middle + 1.2), 1.0 + 0.099);
 }
