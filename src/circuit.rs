@@ -6,6 +6,7 @@ use crate::units::format_length;
 pub enum Element {
     Mos { model: String, d: String, g: String, s: String, b: String, w: i32, l: i32, m: usize },
     Cap { model: String, plus: String, minus: String, w: i32, l: i32, m: usize },
+    Cell { cell: String, nets: Vec<String> },
 }
 
 #[derive(Clone, Debug, PartialEq)]
@@ -33,6 +34,10 @@ impl Circuit {
         self.instances.push(Instance { name: name.into(), element });
     }
 
+    pub fn cell(&mut self, name: &str, cell: &str, nets: Vec<String>) {
+        self.instances.push(Instance { name: name.into(), element: Element::Cell { cell: cell.into(), nets } });
+    }
+
     pub fn spice(&self, title: &str) -> String {
         let mut text = format!("* {title}\n.subckt {} {}\n", self.name, self.ports.join(" "));
         for instance in &self.instances {
@@ -43,6 +48,7 @@ impl Circuit {
                 Element::Cap { model, plus, minus, w, l, m } => {
                     format!("{plus} {minus} {model} w={} l={} m={m}", format_length(*w), format_length(*l))
                 }
+                Element::Cell { cell, nets } => format!("{} {cell}", nets.join(" ")),
             };
             text.push_str(&format!("{} {line}\n", instance.name));
         }

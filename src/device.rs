@@ -33,6 +33,14 @@ pub fn lookup(model: &str) -> Result<Device> {
 }
 
 impl Device {
+    /// The net that bodies, ties and dummies share.
+    pub fn rail(&self) -> &'static str {
+        match self.polarity {
+            Polarity::P => "vdd",
+            Polarity::N => "vss",
+        }
+    }
+
     pub fn check_size(&self, w: i32, l: i32) -> Result<()> {
         if w < self.min_w {
             bail!("{} needs w of at least {} nm, got {w} nm", self.model, self.min_w);

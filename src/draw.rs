@@ -1,7 +1,7 @@
 use crate::geom::{Rect, snap};
 use crate::layers::{self, Layer};
 use crate::leaf::Leaf;
-use crate::placement::Shape;
+use crate::placement::{Port, PortUse, Shape};
 use crate::rules::*;
 use crate::units::GRID;
 
@@ -47,6 +47,39 @@ impl Drawing {
 impl Default for Drawing {
     fn default() -> Drawing {
         Drawing::new()
+    }
+}
+
+/// Metal2 straps along tracks, each from the leftmost to the rightmost via that its net drops on its track.
+#[derive(Default)]
+pub struct Straps {
+    spans: Vec<(String, i32, i32, Rect)>, // net, leftmost via x, rightmost via x, track
+}
+
+impl Straps {
+    pub fn new() -> Straps {
+        Straps::default()
+    }
+
+    pub fn note(&mut self, net: &str, x: i32, track: Rect) {
+        match self.spans.iter_mut().find(|t| t.0 == net) {
+            Some(span) => {
+                span.1 = span.1.min(x);
+                span.2 = span.2.max(x);
+            }
+            None => self.spans.push((net.to_string(), x, x, track)),
+        }
+    }
+
+    /// Draws every strap and gives each as a signal port, in the order that the nets were first noted.
+    pub fn draw(&self, drawing: &mut Drawing) -> Vec<Port> {
+        let mut ports = Vec::new();
+        for (net, left, right, track) in &self.spans {
+            let strap = Rect::new(left - VIA_PAD / 2 - METAL_EXTEND, track.y0, right + VIA_PAD / 2 + METAL_EXTEND, track.y1);
+            drawing.add(layers::METAL2, strap, Some(net));
+            ports.push(Port { name: net.clone(), layer: layers::METAL2.name.to_string(), rect: strap, usage: PortUse::Signal });
+        }
+        ports
     }
 }
 

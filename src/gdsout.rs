@@ -3,7 +3,7 @@
 use std::collections::BTreeMap;
 
 use anyhow::Result;
-use gds21::{GdsBoundary, GdsElement, GdsLibrary, GdsPoint, GdsStruct, GdsStructRef, GdsTextElem};
+use gds21::{GdsBoundary, GdsDateTimes, GdsElement, GdsLibrary, GdsPoint, GdsStruct, GdsStructRef, GdsTextElem};
 
 use crate::geom::Rect;
 use crate::layers::{self, Layer};
@@ -29,11 +29,26 @@ fn label(layer: Layer, text: &str, x: i32, y: i32) -> GdsElement {
     })
 }
 
-pub fn library(placement: &Placement, leaves: &[&Leaf]) -> Result<GdsLibrary> {
+/// Every library and structure carries the same date, the Unix epoch, so that a cell built twice is the same file.
+fn fixed_dates() -> GdsDateTimes {
+    let epoch = chrono::DateTime::UNIX_EPOCH.naive_utc();
+    GdsDateTimes { modified: epoch, accessed: epoch }
+}
+
+/// The cell's library: its leaves, the built cells that it places (`cells`, with everything below them), and its
+/// own structure with the drawn shapes and a labelled pin for every port.
+pub fn library(placement: &Placement, leaves: &[&Leaf], cells: &[GdsStruct]) -> Result<GdsLibrary> {
     let mut library = GdsLibrary::new("pattern_tiler");
     let by_name: BTreeMap<String, &Leaf> = leaves.iter().map(|l| (l.key.cell_name(), *l)).collect();
     for leaf in by_name.values() {
         library.structs.push(leaf.cell.clone());
+    }
+    for cell in cells {
+        anyhow::ensure!(library.structs.iter().all(|s| s.name != cell.name), "two cells are named {}", cell.name);
+        library.structs.push(cell.clone());
+    }
+    for instance in &placement.instances {
+        anyhow::ensure!(library.structs.iter().any(|s| s.name == instance.cell), "no cell {} for {}", instance.cell, instance.name);
     }
 
     let mut top = GdsStruct::new(placement.cell.clone());
@@ -42,6 +57,13 @@ pub fn library(placement: &Placement, leaves: &[&Leaf]) -> Result<GdsLibrary> {
         top.elems.push(GdsElement::GdsStructRef(GdsStructRef {
             name: unit.leaf.clone(),
             xy: GdsPoint::new(unit.x, unit.y),
+            ..Default::default()
+        }));
+    }
+    for instance in &placement.instances {
+        top.elems.push(GdsElement::GdsStructRef(GdsStructRef {
+            name: instance.cell.clone(),
+            xy: GdsPoint::new(instance.x, instance.y),
             ..Default::default()
         }));
     }
@@ -54,5 +76,9 @@ pub fn library(placement: &Placement, leaves: &[&Leaf]) -> Result<GdsLibrary> {
         top.elems.push(label(pin, &port.name, port.rect.center_x(), port.rect.center_y()));
     }
     library.structs.push(top);
+    library.dates = fixed_dates();
+    for cell in &mut library.structs {
+        cell.dates = fixed_dates();
+    }
     Ok(library)
 }

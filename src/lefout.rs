@@ -10,7 +10,7 @@ use lef21::{
 
 use crate::geom::{Rect, bounding};
 use crate::layers;
-use crate::placement::{Placement, PortUse};
+use crate::placement::{Placement, Port, PortUse};
 
 fn um(nm: i32) -> LefDecimal {
     LefDecimal::new(nm as i64, 3).normalize()
@@ -30,16 +30,26 @@ pub fn abstract_text(placement: &Placement) -> Result<String> {
     cell.origin = Some(LefPoint::new(um(0), um(0)));
     cell.size = Some((um(placement.bbox.width()), um(placement.bbox.height())));
 
-    for port in &placement.ports {
-        let layer = layers::by_name(&port.layer)?.lef.ok_or_else(|| anyhow!("port {} is not on a metal", port.name))?;
-        let mut pin = LefPin { name: port.name.clone(), ..Default::default() };
+    // One pin per port name, with every piece of it
+    for name in placement.port_names() {
+        let pieces: Vec<&Port> = placement.ports.iter().filter(|p| p.name == name).collect();
+        let mut by_layer: Vec<(&str, Vec<Rect>)> = Vec::new();
+        for piece in &pieces {
+            let layer = layers::by_name(&piece.layer)?.lef.ok_or_else(|| anyhow!("port {name} is not on a metal"))?;
+            match by_layer.iter_mut().find(|(l, _)| *l == layer) {
+                Some((_, rects)) => rects.push(piece.rect),
+                None => by_layer.push((layer, vec![piece.rect])),
+            }
+        }
+        let mut pin = LefPin { name: name.clone(), ..Default::default() };
         pin.direction = Some(LefPinDirection::Inout);
-        pin.use_ = Some(match port.usage {
+        pin.use_ = Some(match pieces[0].usage {
             PortUse::Signal => LefPinUse::Signal,
             PortUse::Ground => LefPinUse::Ground,
             PortUse::Power => LefPinUse::Power,
         });
-        pin.ports = vec![LefPort { layers: vec![on_layer(layer, &[port.rect])], ..Default::default() }];
+        let geometries = by_layer.iter().map(|(layer, rects)| on_layer(layer, rects)).collect();
+        pin.ports = vec![LefPort { layers: geometries, ..Default::default() }];
         cell.pins.push(pin);
     }
 

@@ -15,6 +15,8 @@ pub mod output;
 pub mod pair;
 pub mod pattern;
 pub mod placement;
+pub mod ring;
+pub mod ringcell;
 pub mod rules;
 pub mod sizing;
 pub mod spice;

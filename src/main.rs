@@ -11,7 +11,7 @@ use pattern_tiler::output::{self, Staged};
 use pattern_tiler::placement::Placement;
 use pattern_tiler::sizing::{self, Design};
 use pattern_tiler::tables::Tables;
-use pattern_tiler::{device, fdota, gdsout, lefout, mirror, pair, pattern, spice, trimseeds, units};
+use pattern_tiler::{device, fdota, gdsout, lefout, mirror, pair, pattern, ring, ringcell, spice, trimseeds, units};
 
 #[derive(Parser)]
 #[command(name = "pattern-tiler", version, about = "Tiles matched analog layout for IHP SG13G2 from the kit's PCells")]
@@ -29,6 +29,8 @@ enum Command {
     Pair(PairArgs),
     /// Current mirror groups in a two-dimensional common-centroid array with end dummies and body ties
     Mirror(MirrorArgs),
+    /// A closed guard ring around a built cell: p+ on vss (psub) or n+ in an NWell on vdd (nwell)
+    Ring(RingArgs),
     /// Sizes a block from gm/ID tables and writes its schematic and a sizing report
     Size(SizeArgs),
 }
@@ -56,6 +58,22 @@ struct MirrorArgs {
     /// Dummy units at each end of every row
     #[arg(long, default_value_t = 1)]
     dummies: usize,
+    /// Output folder; its name is the cell's name
+    #[arg(short = 'o', long)]
+    out: PathBuf,
+}
+
+#[derive(Args)]
+struct RingArgs {
+    /// psub or nwell
+    #[arg(long)]
+    kind: String,
+    /// Folder of the built cell to surround
+    #[arg(long)]
+    around: PathBuf,
+    /// From the cell's extent to the ring, such as 1u; the kind's default is clean against any cell
+    #[arg(long)]
+    gap: Option<String>,
     /// Output folder; its name is the cell's name
     #[arg(short = 'o', long)]
     out: PathBuf,
@@ -120,7 +138,6 @@ fn run_pair(cache: &Path, args: &PairArgs, command: String) -> Result<()> {
     let w = units::parse_length(&args.w).context("--w")?;
     let l = units::parse_length(&args.l).context("--l")?;
     device.check_size(w, l)?;
-    pair::check_device(&device)?;
     pattern::pair_row(&args.pattern, args.m)?;
     let cell = cell_name(&args.out)?;
 
@@ -141,6 +158,25 @@ fn run_pair(cache: &Path, args: &PairArgs, command: String) -> Result<()> {
     };
     let placement = pair::build(&spec, &leaf)?;
     write_cell(&args.out, &placement, &leaf)
+}
+
+fn run_ring(args: &RingArgs, command: String) -> Result<()> {
+    let kind = ring::Kind::parse(&args.kind)?;
+    let gap = match &args.gap {
+        Some(text) => units::parse_length(text).context("--gap")?,
+        None => kind.default_gap(),
+    };
+    let cell = cell_name(&args.out)?;
+    let same = |a: &Path, b: &Path| a.canonicalize().ok().is_some_and(|a| b.canonicalize().ok() == Some(a));
+    anyhow::ensure!(!same(&args.out, &args.around), "-o names the --around folder; the ring cell needs a folder of its own");
+    let inner = ringcell::read_built(&args.around)?;
+    let spec = ringcell::RingSpec { cell, kind, gap, command };
+    let placement = ringcell::build(&spec, &inner)?;
+
+    let spice = format!("{}{}", inner.spice, spice::subcircuit(&placement));
+    let lef = lefout::abstract_text(&ringcell::flattened(&placement, &inner))?;
+    let gds = gdsout::library(&placement, &[], &inner.structs)?;
+    write_views(&args.out, &placement, spice, lef, gds)
 }
 
 fn run_mirror(cache: &Path, args: &MirrorArgs, command: String) -> Result<()> {
@@ -174,14 +210,20 @@ fn run_mirror(cache: &Path, args: &MirrorArgs, command: String) -> Result<()> {
     Ok(())
 }
 
-/// The views of one cell, written together or not at all.
 fn write_cell(out: &Path, placement: &Placement, leaf: &Leaf) -> Result<()> {
+    let spice = spice::subcircuit(placement);
+    let lef = lefout::abstract_text(placement)?;
+    let gds = gdsout::library(placement, &[leaf], &[])?;
+    write_views(out, placement, spice, lef, gds)
+}
+
+/// The views of one cell, written together or not at all.
+fn write_views(out: &Path, placement: &Placement, spice: String, lef: String, gds: gds21::GdsLibrary) -> Result<()> {
     let cell = &placement.cell;
     let staged = Staged::new(out)?;
     staged.write("placement.json", serde_json::to_string_pretty(placement)? + "\n")?;
-    staged.write(&format!("{cell}.spice"), spice::subcircuit(placement))?;
-    staged.write(&format!("{cell}.lef"), lefout::abstract_text(placement)?)?;
-    let gds = gdsout::library(placement, &[leaf])?;
+    staged.write(&format!("{cell}.spice"), spice)?;
+    staged.write(&format!("{cell}.lef"), lef)?;
     let gds_path = staged.dir.join(format!("{cell}.gds"));
     gds.save(&gds_path).map_err(|e| anyhow::anyhow!("writing {}: {e:?}", gds_path.display()))?;
     staged.commit()
@@ -216,6 +258,7 @@ fn main() -> ExitCode {
     let result = match &cli.command {
         Command::Pair(args) => run_pair(&cli.cache, args, format!("pattern-tiler {}", words.join(" "))),
         Command::Mirror(args) => run_mirror(&cli.cache, args, format!("pattern-tiler {}", words.join(" "))),
+        Command::Ring(args) => run_ring(args, format!("pattern-tiler {}", words.join(" "))),
         Command::Size(args) => run_size(args, format!("pattern-tiler {}", words.join(" "))),
     };
     match result {

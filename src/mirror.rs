@@ -9,6 +9,7 @@ use crate::layers;
 use crate::leaf::Leaf;
 use crate::pattern;
 use crate::placement::{Placement, Port, PortUse, Terminals, Unit};
+use crate::ring;
 use crate::rules::*;
 
 pub struct MirrorSpec {
@@ -30,14 +31,6 @@ pub struct Group {
 }
 
 pub const GATE: &str = "g";
-
-/// The net that sources, bodies, ties and dummies share.
-pub fn rail(device: &Device) -> &'static str {
-    match device.polarity {
-        Polarity::P => "vdd",
-        Polarity::N => "vss",
-    }
-}
 
 /// The reference group first, when there is one, then the ratio's groups d0, d1, ... in its order.
 pub fn groups(spec: &MirrorSpec) -> Vec<Group> {
@@ -66,7 +59,7 @@ pub fn check(spec: &MirrorSpec) -> Result<()> {
 pub fn build(spec: &MirrorSpec, leaf: &Leaf) -> Result<Placement> {
     check(spec)?;
     let groups = groups(spec);
-    let rail = rail(&spec.device);
+    let rail = spec.device.rail();
     let psd_ties = spec.device.polarity == Polarity::N;
 
     // NETS: the rail's track lies next to the row, the drains below it, and the gate above the row
@@ -195,14 +188,14 @@ pub fn build(spec: &MirrorSpec, leaf: &Leaf) -> Result<Placement> {
         }
     }
 
-    // TIE LADDER: two sides and a rung between every two rows
+    // TIE LADDER: a closed ring with a rung between every two rows
     let bottom = row_bottom - RING_WIDTH;
     let top = (grid.rows as i32 - 1) * pitch_y + row_top + RING_WIDTH;
     let left = Rect::new(left_side.x0, bottom, left_side.x1, top);
     let right = Rect::new(mirror(left.x1), bottom, mirror(left.x0), top);
-    drawing.tie(left, CONT_SPACE, psd_ties, rail);
-    drawing.tie(right, CONT_SPACE, psd_ties, rail);
-    for rung in 0..=grid.rows {
+    let loop_inner = Rect::new(left.x1, row_bottom, right.x0, top - RING_WIDTH);
+    ring::draw(&mut drawing, loop_inner, RING_WIDTH, ring::Kind::body_of(spec.device.polarity), rail);
+    for rung in 1..grid.rows {
         let y = rung as i32 * pitch_y + row_bottom;
         drawing.tie(Rect::new(left.x1, y - RING_WIDTH, right.x0, y), CONT_SPACE, psd_ties, rail);
     }
@@ -243,6 +236,7 @@ pub fn build(spec: &MirrorSpec, leaf: &Leaf) -> Result<Placement> {
         unit_pitch: pitch_x,
         units,
         shapes: drawing.shapes,
+        instances: Vec::new(),
         ports,
         bbox: ladder,
     };

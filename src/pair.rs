@@ -1,17 +1,19 @@
 //! A matched pair in one row: units in ABBA order, end dummies, straps on Metal2 and a body tie ring.
 
-use anyhow::{Result, bail};
+use anyhow::Result;
 
 use crate::device::{Device, Polarity};
-use crate::draw::{Drawing, gate_contacts, track_above, track_below};
+use crate::draw::{Drawing, Straps, gate_contacts, track_above, track_below};
 use crate::geom::{Rect, bounding};
 use crate::layers;
 use crate::leaf::Leaf;
 use crate::pattern::pair_row;
 use crate::placement::{Placement, Port, PortUse, Terminals, Unit};
+use crate::ring;
 use crate::rules::*;
 
-pub const PORTS: [&str; 6] = ["da", "db", "ga", "gb", "s", "vss"];
+/// The signal ports in order; the rail that carries the body ring follows them.
+pub const SIGNAL_PORTS: [&str; 5] = ["da", "db", "ga", "gb", "s"];
 
 pub struct PairSpec {
     pub cell: String,
@@ -25,34 +27,80 @@ pub struct PairSpec {
     pub kit_version: String,
 }
 
-/// The row sits in a p+ tie ring, which suits NMOS units only.
-pub fn check_device(device: &Device) -> Result<()> {
-    if device.polarity != Polarity::N {
-        bail!("pair draws NMOS rows in a p+ tie ring only, and {} would need an NWell and n+ ties", device.model);
-    }
-    Ok(())
+/// Where a unit's terminals go: the gate tracks above the row, the source and drain tracks below it, and the body
+/// ring for the terminals of the dummies.
+struct Wiring {
+    contacts: Vec<Rect>,
+    poly: Rect,
+    pad: Rect,
+    gate_tracks: [(&'static str, Rect); 2],
+    source_drain_tracks: [(&'static str, Rect); 3],
+    ring_inner: Rect,
+    rail: &'static str,
 }
 
-pub fn build(spec: &PairSpec, leaf: &Leaf) -> Result<Placement> {
-    let row = pair_row(&spec.pattern, spec.m)?;
-    let pitch = leaf.activ.width() + UNIT_GAP;
-    let mut drawing = Drawing::new();
+impl Wiring {
+    fn new(leaf: &Leaf, rail: &'static str, units: &[Unit]) -> Wiring {
+        let (contacts, poly, pad) = gate_contacts(leaf);
+        let gate_tracks = [("ga", track_above(pad.y1 + TRACK_SPACE, 0)), ("gb", track_above(pad.y1 + TRACK_SPACE, 1))];
+        let below = leaf.activ.y0 - FIRST_TRACK_GAP;
+        let source_drain_tracks = [("s", track_below(below, 0)), ("da", track_below(below, 1)), ("db", track_below(below, 2))];
+        let placed: Vec<Rect> = units.iter().map(|u| leaf.bbox.shifted(u.x, u.y)).collect();
+        let row = bounding(&placed).expect("a pair has units");
+        let content = Rect::new(row.x0, source_drain_tracks[2].1.y0.min(row.y0), row.x1, gate_tracks[1].1.y1.max(row.y1));
+        let ring_inner = content.enlarged(RING_GAP, RING_GAP);
+        Wiring { contacts, poly, pad, gate_tracks, source_drain_tracks, ring_inner, rail }
+    }
 
-    // UNITS
+    fn draw_unit(&self, drawing: &mut Drawing, straps: &mut Straps, unit: &Unit, leaf: &Leaf) {
+        let (dx, dy) = (unit.x, unit.y);
+        let ring_middle = |edge: i32, outward: i32| edge + outward * RING_WIDTH / 2;
+        drawing.add(layers::GATPOLY, self.poly.shifted(dx, dy), Some(&unit.nets.g));
+        for contact in &self.contacts {
+            drawing.add(layers::CONT, contact.shifted(dx, dy), Some(&unit.nets.g));
+        }
+        let pad = self.pad.shifted(dx, dy);
+        match self.gate_tracks.iter().find(|t| t.0 == unit.nets.g).map(|t| t.1) {
+            Some(t) => {
+                drawing.add(layers::METAL1, Rect::new(pad.x0, pad.y0, pad.x1, t.y1), Some(&unit.nets.g));
+                drawing.via1(pad.center_x(), t.center_y(), &unit.nets.g);
+                straps.note(&unit.nets.g, pad.center_x(), t);
+            }
+            None => {
+                let top = ring_middle(self.ring_inner.y1, 1);
+                drawing.add(layers::METAL1, Rect::new(pad.x0, pad.y0, pad.x1, top), Some(self.rail));
+            }
+        }
+
+        for (stripe, net) in [(leaf.source, &unit.nets.s), (leaf.drain, &unit.nets.d)] {
+            let stripe = stripe.shifted(dx, dy);
+            match self.source_drain_tracks.iter().find(|t| t.0 == net.as_str()).map(|t| t.1) {
+                Some(t) => {
+                    let via_y = t.center_y();
+                    drawing.add(layers::METAL1, Rect::new(stripe.x0, via_y - VIA_PAD / 2, stripe.x1, stripe.y0), Some(net));
+                    drawing.via1(stripe.center_x(), via_y, net);
+                    straps.note(net, stripe.center_x(), t);
+                }
+                None => {
+                    let bottom = ring_middle(self.ring_inner.y0, -1);
+                    drawing.add(layers::METAL1, Rect::new(stripe.x0, bottom, stripe.x1, stripe.y0), Some(self.rail));
+                }
+            }
+        }
+    }
+}
+
+fn units(spec: &PairSpec, row: &[char], leaf: &Leaf, pitch: i32) -> Vec<Unit> {
+    let rail = spec.device.rail();
     let mut roles: Vec<Option<char>> = vec![None; spec.dummies];
     roles.extend(row.iter().map(|c| Some(*c)));
     roles.extend(vec![None; spec.dummies]);
-    let mut units = Vec::new();
-    for (column, role) in roles.iter().enumerate() {
-        let nets = match role {
-            Some('A') => Terminals::new("da", "ga", "s", "vss"),
-            Some(_) => Terminals::new("db", "gb", "s", "vss"),
-            None => Terminals::new("vss", "vss", "vss", "vss"),
-        };
-        let group = role.map_or("dummy".to_string(), |c| c.to_string());
-        units.push(Unit {
+    roles
+        .iter()
+        .enumerate()
+        .map(|(column, role)| Unit {
             name: format!("u{column}"),
-            group,
+            group: role.map_or("dummy".to_string(), |c| c.to_string()),
             model: spec.device.model.to_string(),
             leaf: leaf.key.cell_name(),
             w: spec.w,
@@ -61,93 +109,49 @@ pub fn build(spec: &PairSpec, leaf: &Leaf) -> Result<Placement> {
             row: 0,
             x: column as i32 * pitch,
             y: 0,
-            nets,
-        });
-    }
+            nets: match role {
+                Some('A') => Terminals::new("da", "ga", "s", rail),
+                Some(_) => Terminals::new("db", "gb", "s", rail),
+                None => Terminals::new(rail, rail, rail, rail),
+            },
+        })
+        .collect()
+}
 
-    // THICK OXIDE OVER THE WHOLE ROW
-    let placed_oxide: Vec<Rect> = units.iter().filter_map(|u| leaf.thick_oxide.map(|t| t.shifted(u.x, u.y))).collect();
-    if let Some(oxide) = bounding(&placed_oxide) {
-        drawing.add(layers::THICKGATEOX, oxide, None);
-    }
+/// The row with its tracks, straps and body ring: p+ on vss for NMOS units, n+ in an NWell on vdd for PMOS units.
+pub fn build(spec: &PairSpec, leaf: &Leaf) -> Result<Placement> {
+    let row = pair_row(&spec.pattern, spec.m)?;
+    let rail = spec.device.rail();
+    let pitch = leaf.activ.width() + UNIT_GAP;
+    let units = units(spec, &row, leaf, pitch);
+    let mut drawing = Drawing::new();
 
-    // GATE CONTACTS AND GATE TRACKS ABOVE THE ROW
-    let (contacts, poly, pad) = gate_contacts(leaf);
-    let gate_tracks = [("ga", track_above(pad.y1 + TRACK_SPACE, 0)), ("gb", track_above(pad.y1 + TRACK_SPACE, 1))];
-    let below = leaf.activ.y0 - FIRST_TRACK_GAP;
-    let source_drain_tracks = [("s", track_below(below, 0)), ("da", track_below(below, 1)), ("db", track_below(below, 2))];
-    let mut track_spans: Vec<(String, i32, i32, Rect)> = Vec::new(); // net, leftmost via x, rightmost via x, track
-    let mut note_via = |net: &str, x: i32, rect: Rect| match track_spans.iter_mut().find(|t| t.0 == net) {
-        Some(t) => {
-            t.1 = t.1.min(x);
-            t.2 = t.2.max(x);
+    // OXIDE AND IMPLANT OVER THE WHOLE ROW
+    for (layer, shape) in [(layers::THICKGATEOX, leaf.thick_oxide), (layers::PSD, leaf.psd)] {
+        let placed: Vec<Rect> = units.iter().filter_map(|u| shape.map(|s| s.shifted(u.x, u.y))).collect();
+        if let Some(extent) = bounding(&placed) {
+            drawing.add(layer, extent, None);
         }
-        None => track_spans.push((net.to_string(), x, x, rect)),
-    };
+    }
 
-    let content_top = gate_tracks[1].1.y1;
-    let content_bottom = source_drain_tracks[2].1.y0;
-    let unit_extent = bounding(&units.iter().map(|u| leaf.bbox.shifted(u.x, u.y)).collect::<Vec<_>>()).expect("a pair has units");
-    let content = Rect::new(unit_extent.x0, content_bottom.min(unit_extent.y0), unit_extent.x1, content_top.max(unit_extent.y1));
-    let inner = content.enlarged(RING_GAP, RING_GAP);
-    let outer = inner.enlarged(RING_WIDTH, RING_WIDTH);
-
+    // UNITS AND THEIR TRACKS
+    let wiring = Wiring::new(leaf, rail, &units);
+    let mut straps = Straps::new();
     for unit in &units {
-        let (dx, dy) = (unit.x, unit.y);
-        drawing.add(layers::GATPOLY, poly.shifted(dx, dy), Some(&unit.nets.g));
-        for contact in &contacts {
-            drawing.add(layers::CONT, contact.shifted(dx, dy), Some(&unit.nets.g));
-        }
-        let pad = pad.shifted(dx, dy);
-        let gate_track = gate_tracks.iter().find(|t| t.0 == unit.nets.g).map(|t| t.1);
-        match gate_track {
-            Some(t) => {
-                drawing.add(layers::METAL1, Rect::new(pad.x0, pad.y0, pad.x1, t.y1), Some(&unit.nets.g));
-                drawing.via1(pad.center_x(), t.center_y(), &unit.nets.g);
-                note_via(&unit.nets.g, pad.center_x(), t);
-            }
-            None => drawing.add(layers::METAL1, Rect::new(pad.x0, pad.y0, pad.x1, inner.y1 + RING_WIDTH / 2), Some("vss")),
-        }
-
-        for (stripe, net) in [(leaf.source, &unit.nets.s), (leaf.drain, &unit.nets.d)] {
-            let stripe = stripe.shifted(dx, dy);
-            match source_drain_tracks.iter().find(|t| t.0 == net.as_str()).map(|t| t.1) {
-                Some(t) => {
-                    let via_y = t.center_y();
-                    drawing.add(layers::METAL1, Rect::new(stripe.x0, via_y - VIA_PAD / 2, stripe.x1, stripe.y0), Some(net));
-                    drawing.via1(stripe.center_x(), via_y, net);
-                    note_via(net, stripe.center_x(), t);
-                }
-                None => drawing.add(
-                    layers::METAL1,
-                    Rect::new(stripe.x0, inner.y0 - RING_WIDTH / 2, stripe.x1, stripe.y0),
-                    Some("vss"),
-                ),
-            }
-        }
+        wiring.draw_unit(&mut drawing, &mut straps, unit, leaf);
     }
+    let mut ports = straps.draw(&mut drawing);
 
-    // STRAPS AND THEIR PORTS
-    let mut ports = Vec::new();
-    for (net, left, right, t) in &track_spans {
-        let strap = Rect::new(left - VIA_PAD / 2 - METAL_EXTEND, t.y0, right + VIA_PAD / 2 + METAL_EXTEND, t.y1);
-        drawing.add(layers::METAL2, strap, Some(net));
-        ports.push(Port { name: net.to_string(), layer: layers::METAL2.name.to_string(), rect: strap, usage: PortUse::Signal });
+    // BODY RING
+    let kind = ring::Kind::body_of(spec.device.polarity);
+    let outer = ring::draw(&mut drawing, wiring.ring_inner, RING_WIDTH, kind, rail);
+    if spec.device.polarity == Polarity::P {
+        drawing.add(layers::NWELL, outer.enlarged(NWELL_OVER_TIE, NWELL_OVER_TIE), None);
     }
-
-    // BODY TIE RING
-    let sides = [
-        Rect::new(outer.x0, outer.y0, outer.x1, inner.y0),
-        Rect::new(outer.x0, inner.y1, outer.x1, outer.y1),
-        Rect::new(outer.x0, inner.y0, inner.x0, inner.y1),
-        Rect::new(inner.x1, inner.y0, outer.x1, inner.y1),
-    ];
-    for (index, side) in sides.iter().enumerate() {
-        let margin = if index < 2 { 0 } else { CONT_SPACE };
-        drawing.tie(*side, margin, true, "vss");
-    }
-    ports.push(Port { name: "vss".into(), layer: layers::METAL1.name.to_string(), rect: sides[0], usage: PortUse::Ground });
-    ports.sort_by_key(|p| PORTS.iter().position(|n| *n == p.name));
+    let usage = if kind == ring::Kind::Psub { PortUse::Ground } else { PortUse::Power };
+    let bottom = ring::sides(wiring.ring_inner, RING_WIDTH)[0];
+    ports.push(Port { name: rail.into(), layer: layers::METAL1.name.to_string(), rect: bottom, usage });
+    ports.sort_by_key(|p| SIGNAL_PORTS.iter().position(|n| *n == p.name).unwrap_or(SIGNAL_PORTS.len()));
 
     let mut placement = Placement {
         cell: spec.cell.clone(),
@@ -155,6 +159,7 @@ pub fn build(spec: &PairSpec, leaf: &Leaf) -> Result<Placement> {
         kit_version: spec.kit_version.clone(),
         unit_pitch: pitch,
         units,
+        instances: Vec::new(),
         shapes: drawing.shapes,
         ports,
         bbox: outer,
@@ -235,7 +240,7 @@ mod tests {
     fn ports_in_order_and_inside_the_cell() {
         let placement = build(&spec("ABBA", 4, 1), &leaf()).unwrap();
         let names: Vec<&str> = placement.ports.iter().map(|p| p.name.as_str()).collect();
-        assert_eq!(names, PORTS);
+        assert_eq!(names, ["da", "db", "ga", "gb", "s", "vss"]);
         assert_eq!((placement.bbox.x0, placement.bbox.y0), (0, 0));
         for shape in &placement.shapes {
             assert!(placement.bbox.contains(&shape.rect), "{shape:?} sticks out");

@@ -60,6 +60,22 @@ pub struct Port {
     pub usage: PortUse,
 }
 
+#[derive(Clone, Debug, PartialEq, Eq, Serialize, Deserialize)]
+pub struct Connection {
+    pub port: String,
+    pub net: String,
+}
+
+/// A built cell placed inside this one, its origin at (x, y), with the net on each of its ports in the cell's order.
+#[derive(Clone, Debug, Serialize, Deserialize)]
+pub struct Instance {
+    pub name: String,
+    pub cell: String,
+    pub x: i32,
+    pub y: i32,
+    pub nets: Vec<Connection>,
+}
+
 #[derive(Clone, Debug, Serialize, Deserialize)]
 pub struct Placement {
     pub cell: String,
@@ -67,6 +83,8 @@ pub struct Placement {
     pub kit_version: String,
     pub unit_pitch: i32,
     pub units: Vec<Unit>,
+    #[serde(skip_serializing_if = "Vec::is_empty", default)]
+    pub instances: Vec<Instance>,
     pub shapes: Vec<Shape>,
     pub ports: Vec<Port>,
     pub bbox: Rect,
@@ -83,6 +101,10 @@ impl Placement {
             unit.x += dx;
             unit.y += dy;
         }
+        for instance in &mut self.instances {
+            instance.x += dx;
+            instance.y += dy;
+        }
         for shape in &mut self.shapes {
             shape.rect = shape.rect.shifted(dx, dy);
         }
@@ -90,6 +112,17 @@ impl Placement {
             port.rect = port.rect.shifted(dx, dy);
         }
         self.bbox = extent.shifted(dx, dy);
+    }
+
+    /// Port names in order, each once; a port may be drawn in several places.
+    pub fn port_names(&self) -> Vec<String> {
+        let mut names: Vec<String> = Vec::new();
+        for port in &self.ports {
+            if !names.contains(&port.name) {
+                names.push(port.name.clone());
+            }
+        }
+        names
     }
 
     /// Units that share model, size and nets, in the order of their first unit, dummies last.

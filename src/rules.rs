@@ -23,3 +23,11 @@ pub const VIA2_PAD: i32 = VIA2 + 2 * 50; // Metal2 and Metal3 around a Via2
 pub const SPINE_WIDTH: i32 = 400; // Metal3 columns that join a net's tracks across rows
 pub const SPINE_PITCH: i32 = 800;
 pub const NWELL_OVER_TIE: i32 = 620; // as the kit's PMOS PCells draw NWell around Activ
+
+// Guard rings, from the inner cell's extent to the ring's Activ
+pub const GUARD_GAP_PSUB: i32 = 1000;
+pub const GUARD_GAP_NWELL: i32 = 2500; // NWell band 1.88 um from the cell, NW.b1 is 1.8
+pub const GUARD_LEAST_GAP: i32 = 300; // TGO.b is 0.27, Act.b 0.21
+pub const NW_TO_PTAP: i32 = 240; // NW.f
+pub const NW_TO_NACTIV: i32 = 620; // NW.d1, N+ Activ under ThickGateOx
+pub const NW_TO_OTHER_NW: i32 = 1800; // NW.b1

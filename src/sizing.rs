@@ -715,6 +715,7 @@ pub fn report(sizing: &Sizing, schematic: &crate::fdota::Schematic, tables: &Tab
                     format_length(*l)
                 ));
             }
+            Element::Cell { .. } => {}
         }
     }
     line(String::new());

@@ -4,7 +4,7 @@ use crate::circuit::Circuit;
 use crate::placement::Placement;
 
 pub fn subcircuit(placement: &Placement) -> String {
-    let ports = placement.ports.iter().map(|p| p.name.clone()).collect();
+    let ports = placement.port_names();
     let mut circuit = Circuit { name: placement.cell.clone(), ports, instances: Vec::new() };
     let mut used = std::collections::BTreeMap::<String, usize>::new();
     for (unit, count) in placement.device_groups() {
@@ -14,6 +14,10 @@ pub fn subcircuit(placement: &Placement) -> String {
         let name = if *seen == 1 { base } else { format!("{base}{seen}") };
         let n = &unit.nets;
         circuit.mos(&name, &unit.model, [&n.d, &n.g, &n.s, &n.b], unit.w, unit.l, count);
+    }
+    for instance in &placement.instances {
+        let nets = instance.nets.iter().map(|c| c.net.clone()).collect();
+        circuit.cell(&format!("X{}", instance.name), &instance.cell, nets);
     }
     circuit.spice(&format!("{} written by pattern-tiler from its placement description", placement.cell))
 }

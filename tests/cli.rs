@@ -73,9 +73,19 @@ fn unknown_device() {
 }
 
 #[test]
-fn pmos_pair_is_refused() {
+fn pmos_pair_ties_its_body_to_vdd() {
     let run = Run::new();
-    run.refused(&run.pair_with("--dev", "sg13_hv_pmos"), "NMOS rows");
+    let output = run.pair_with("--dev", "sg13_hv_pmos");
+    assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
+    let target = run.out().join("pair_in");
+    let spice = fs::read_to_string(target.join("pair_in.spice")).unwrap();
+    assert!(spice.contains(".subckt pair_in da db ga gb s vdd\n"), "{spice}");
+    assert!(spice.contains("XMA da ga s vdd sg13_hv_pmos w=8u l=1u ng=1 m=4\n"), "{spice}");
+    assert!(spice.contains("XMDUMMY vdd vdd vdd vdd sg13_hv_pmos w=8u l=1u ng=1 m=2\n"), "{spice}");
+    assert!(labels(&target.join("pair_in.gds"), "pair_in").contains(&("vdd".to_string(), 8, 2)));
+    let lef = lef21::LefLibrary::open(target.join("pair_in.lef")).unwrap();
+    let vdd = lef.macros[0].pins.iter().find(|p| p.name == "vdd").expect("a vdd pin");
+    assert_eq!(vdd.use_, Some(lef21::LefPinUse::Power));
 }
 
 #[test]

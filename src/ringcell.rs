@@ -1,0 +1,166 @@
+//! The ring command: a built cell placed whole inside a closed guard ring.
+
+use std::fs;
+use std::path::Path;
+
+use anyhow::{Context, Result, anyhow, bail};
+use gds21::{GdsElement, GdsLibrary, GdsStruct};
+
+use crate::draw::Drawing;
+use crate::geom::{Rect, bounding};
+use crate::layers;
+use crate::placement::{Connection, Instance, Placement, Port, PortUse};
+use crate::ring::{self, Kind, Surroundings};
+use crate::rules::*;
+
+/// A cell as its command built it: the placement description, every structure of its GDS and its SPICE text.
+pub struct Built {
+    pub placement: Placement,
+    pub structs: Vec<GdsStruct>,
+    pub spice: String,
+    pub extent: Rect, // of everything its GDS draws
+    pub nwell: Vec<Rect>,
+}
+
+fn one_line(text: String) -> String {
+    text.split_whitespace().collect::<Vec<_>>().join(" ")
+}
+
+pub fn read_built(folder: &Path) -> Result<Built> {
+    let json = folder.join("placement.json");
+    if !json.is_file() {
+        bail!("--around {} holds no built cell: there is no placement.json", folder.display());
+    }
+    let text = fs::read_to_string(&json).with_context(|| format!("reading {}", json.display()))?;
+    let placement: Placement =
+        serde_json::from_str(&text).map_err(|e| anyhow!("{} is garbled: {}", json.display(), one_line(e.to_string())))?;
+    let cell = placement.cell.clone();
+
+    let gds = folder.join(format!("{cell}.gds"));
+    if !gds.is_file() {
+        bail!("--around {} holds no {cell}.gds beside its placement.json", folder.display());
+    }
+    let library = GdsLibrary::load(&gds).map_err(|e| anyhow!("cannot read {}: {}", gds.display(), one_line(format!("{e:?}"))))?;
+    let mut extent = Vec::new();
+    let mut nwell = Vec::new();
+    flatten(&library, &cell, (0, 0), 0, &mut |layer, datatype, rect| {
+        extent.push(rect);
+        if (layer, datatype) == (layers::NWELL.number, layers::NWELL.datatype) {
+            nwell.push(rect);
+        }
+    })?;
+    let extent = bounding(&extent).ok_or_else(|| anyhow!("{} draws nothing in {cell}", gds.display()))?;
+
+    let netlist = folder.join(format!("{cell}.spice"));
+    let spice = fs::read_to_string(&netlist).map_err(|_| anyhow!("--around {} holds no {cell}.spice", folder.display()))?;
+    if !spice.lines().any(|l| l.split_whitespace().take(2).eq([".subckt", cell.as_str()])) {
+        bail!("{} has no subcircuit {cell}", netlist.display());
+    }
+    Ok(Built { placement, structs: library.structs, spice, extent, nwell })
+}
+
+/// Calls `visit` with the layer, datatype and extent of every shape under the structure `name`, moved by `offset`.
+fn flatten(
+    library: &GdsLibrary,
+    name: &str,
+    offset: (i32, i32),
+    depth: usize,
+    visit: &mut dyn FnMut(i16, i16, Rect),
+) -> Result<()> {
+    if depth > 16 {
+        bail!("the GDS nests deeper than 16 levels below {name}");
+    }
+    let cell = library.structs.iter().find(|s| s.name == name).ok_or_else(|| anyhow!("the GDS has no cell {name}"))?;
+    let points_extent = |points: &[gds21::GdsPoint], grow: i32| -> Option<Rect> {
+        let xs = points.iter().map(|p| p.x);
+        let ys = points.iter().map(|p| p.y);
+        let r = Rect::new(xs.clone().min()?, ys.clone().min()?, xs.max()?, ys.max()?);
+        Some(r.enlarged(grow, grow).shifted(offset.0, offset.1))
+    };
+    for element in &cell.elems {
+        match element {
+            GdsElement::GdsBoundary(b) => {
+                if let Some(r) = points_extent(&b.xy, 0) {
+                    visit(b.layer, b.datatype, r);
+                }
+            }
+            GdsElement::GdsPath(p) => {
+                if let Some(r) = points_extent(&p.xy, (p.width.unwrap_or(0).abs() + 1) / 2) {
+                    visit(p.layer, p.datatype, r);
+                }
+            }
+            GdsElement::GdsStructRef(r) => {
+                if r.strans.is_some() {
+                    bail!("{name} places {} turned or mirrored, which the ring cannot measure", r.name);
+                }
+                flatten(library, &r.name, (offset.0 + r.xy.x, offset.1 + r.xy.y), depth + 1, visit)?;
+            }
+            GdsElement::GdsTextElem(_) => {}
+            _ => bail!("{name} holds an array, node or box element, which the ring cannot measure"),
+        }
+    }
+    Ok(())
+}
+
+pub struct RingSpec {
+    pub cell: String,
+    pub kind: Kind,
+    pub gap: i32, // from the inner cell's extent to the ring's Activ
+    pub command: String,
+}
+
+/// The ring cell: the inner cell at its own origin, the ring around its extent, and every port of the inner cell
+/// with the ring's net added. Where the inner cell already has a port of that net, the ring becomes a second
+/// piece of it.
+pub fn build(spec: &RingSpec, inner: &Built) -> Result<Placement> {
+    let name = &inner.placement.cell;
+    if *name == spec.cell {
+        bail!("the ring cell needs a name of its own; {name} is the cell inside it");
+    }
+    let extent = inner.extent.union(&inner.placement.bbox);
+    let nearest_nwell =
+        inner.nwell.iter().map(|r| (r.x0 - extent.x0).min(extent.x1 - r.x1).min(r.y0 - extent.y0).min(extent.y1 - r.y1)).min();
+    let around = Surroundings { cell: name.clone(), nwell_gap: nearest_nwell.map(|d| d + spec.gap) };
+    ring::check_gap(spec.kind, spec.gap, &around)?;
+
+    let mut drawing = Drawing::new();
+    let inner_edge = extent.enlarged(spec.gap, spec.gap);
+    let outer = ring::draw(&mut drawing, inner_edge, RING_WIDTH, spec.kind, spec.kind.net());
+    if spec.kind == Kind::Nwell {
+        ring::nwell_band(&mut drawing, inner_edge, RING_WIDTH);
+    }
+
+    let mut ports = inner.placement.ports.clone();
+    let usage = if spec.kind == Kind::Psub { PortUse::Ground } else { PortUse::Power };
+    let bottom = ring::sides(inner_edge, RING_WIDTH)[0];
+    ports.push(Port { name: spec.kind.net().into(), layer: layers::METAL1.name.into(), rect: bottom, usage });
+    let nets = inner.placement.port_names().into_iter().map(|p| Connection { port: p.clone(), net: p }).collect();
+    let instance = Instance { name: name.clone(), cell: name.clone(), x: 0, y: 0, nets };
+
+    let mut placement = Placement {
+        cell: spec.cell.clone(),
+        command: spec.command.clone(),
+        kit_version: inner.placement.kit_version.clone(),
+        unit_pitch: inner.placement.unit_pitch,
+        units: Vec::new(),
+        instances: vec![instance],
+        shapes: drawing.shapes,
+        ports,
+        bbox: outer,
+    };
+    placement.normalise();
+    Ok(placement)
+}
+
+/// The ring cell with the inner cell's shapes drawn in place, for the LEF's obstructions.
+pub fn flattened(placement: &Placement, inner: &Built) -> Placement {
+    let mut view = placement.clone();
+    for instance in &placement.instances {
+        for shape in &inner.placement.shapes {
+            let mut moved = shape.clone();
+            moved.rect = shape.rect.shifted(instance.x, instance.y);
+            view.shapes.push(moved);
+        }
+    }
+    view
+}
