@@ -21,7 +21,7 @@ class CheckFailed(Exception):
 
 
 class Device:
-    def __init__(self, model, x, y, top, bottom, area, gate, source, drain):
+    def __init__(self, model, x, y, top, bottom, area, gate, source, drain, channel):
         self.model = model
         self.x = x  # centre of the channel, in um
         self.y = y
@@ -31,6 +31,7 @@ class Device:
         self.gate = gate
         self.source = source
         self.drain = drain
+        self.channel = channel  # region of the channel, in database units
 
     def is_dummy(self):
         return self.gate == self.source == self.drain
@@ -70,8 +71,8 @@ def read_top(path, cell_name=None):
     return layout, top
 
 
-def extract(path, cell_name=None):
-    """The cell's name and its MOS devices, each with the labelled nets on its gate, source and drain."""
+def netlist(path, cell_name=None):
+    """The flattened top cell and its LayoutToNetlist, with the MOS devices and the nets extracted."""
     layout, top = read_top(path, cell_name)
     top.flatten(True)
     l2n = pya.LayoutToNetlist(pya.RecursiveShapeIterator(layout, top, []))
@@ -127,14 +128,18 @@ def extract(path, cell_name=None):
         l2n.connect(metals[index], via)
         l2n.connect(via, metals[index + 1])
     l2n.extract_netlist()
+    return layout, top, l2n
 
+
+def mos_devices(layout, top, l2n, labelled=True):
+    """The MOS devices of the extracted cell. With labelled, each terminal net must carry exactly one label."""
     circuit = l2n.netlist().circuit_by_name(top.name)
     devices = []
     problems = []
     dbu = layout.dbu
     for device in circuit.each_device() if circuit else []:
         nets = {}
-        channel_box = None
+        channel = pya.Region()
         for terminal in device.device_class().terminal_definitions():
             net = device.net_for_terminal(terminal.id())
             nets[terminal.name] = net.name if net and net.name else None
@@ -142,24 +147,35 @@ def extract(path, cell_name=None):
                 for reference in net.each_terminal():
                     if reference.device().id() == device.id() and reference.terminal_id() == terminal.id():
                         for region in l2n.shapes_of_terminal(reference, pya.ICplxTrans()).values():
-                            channel_box = region.bbox() if channel_box is None else channel_box + region.bbox()
+                            channel += region
         model = device.device_class().name
-        if channel_box is None:
+        if channel.is_empty():
             raise CheckFailed(f"{model} device {device.expanded_name()} has no channel shape")
+        channel_box = channel.bbox()
         x, y = channel_box.center().x * dbu, channel_box.center().y * dbu
         area = device.parameter("W") * device.parameter("L")
-        found = Device(model, x, y, channel_box.top * dbu, channel_box.bottom * dbu, area, nets["G"], nets["S"], nets["D"])
-        for terminal, net in [("gate", found.gate), ("source", found.source), ("drain", found.drain)]:
-            if net is None:
-                problems.append(f"{found.where()} has an unlabelled {terminal} net")
-            elif "," in net:
-                problems.append(f"{found.where()} has a {terminal} net with several labels ({net})")
+        found = Device(
+            model, x, y, channel_box.top * dbu, channel_box.bottom * dbu, area, nets["G"], nets["S"], nets["D"], channel
+        )
+        if labelled:
+            for terminal, net in [("gate", found.gate), ("source", found.source), ("drain", found.drain)]:
+                if net is None:
+                    problems.append(f"{found.where()} has an unlabelled {terminal} net")
+                elif "," in net:
+                    problems.append(f"{found.where()} has a {terminal} net with several labels ({net})")
         devices.append(found)
     if problems:
         raise CheckFailed("; ".join(problems))
+    devices.sort(key=lambda d: (d.y, d.x))
+    return devices
+
+
+def extract(path, cell_name=None):
+    """The cell's name and its MOS devices, each with the labelled nets on its gate, source and drain."""
+    layout, top, l2n = netlist(path, cell_name)
+    devices = mos_devices(layout, top, l2n)
     if not devices:
         raise CheckFailed(f"cell {top.name} holds no MOS device")
-    devices.sort(key=lambda d: (d.y, d.x))
     return top.name, devices
 
 
@@ -185,14 +201,15 @@ def most_common(values):
     return min(counts, key=lambda v: (-counts[v], v))
 
 
-def run(check, label, body, variables):
+def run(check, label, body, variables, reader=extract):
     """Runs one check on the GDS named by -rd gds=FILE (and -rd cell=NAME where it has several top cells).
 
-    body(devices) returns the finding lines and whether the cell passed.
+    reader(path, cell_name) gives the cell's name and what body judges, by default its labelled devices.
+    body returns the finding lines and whether the cell passed.
     """
     try:
-        cell, devices = extract(variables.get("gds"), variables.get("cell"))
-        lines, passed = body(devices)
+        cell, subject = reader(variables.get("gds"), variables.get("cell"))
+        lines, passed = body(subject)
     except CheckFailed as error:
         print(f"{check}: FAIL {error}")
         sys.exit(1)

@@ -1,40 +1,17 @@
 //! The centroid and dummies checks on cases drawn from tests/cases, and on pair and mirror cells as the tiler builds them.
 
 use std::fs;
-use std::path::{Path, PathBuf};
-use std::process::{Command, Output};
+use std::path::PathBuf;
+use std::process::Command;
 use std::sync::OnceLock;
 
 mod common;
-use common::{Verdict, root};
+use common::{Verdict, check, draw_cases, root};
 
-/// klayout -zz -r SCRIPT with one -rd for each variable.
-fn klayout(script: &Path, variables: &[(&str, &Path)]) -> Output {
-    let mut command = Command::new("klayout");
-    command.args(["-zz", "-r"]).arg(script);
-    for (name, value) in variables {
-        command.arg("-rd").arg(format!("{name}={}", value.display()));
-    }
-    command.output().expect("klayout runs")
-}
-
-fn check(name: &str, gds: &Path) -> Verdict {
-    let output = klayout(&root().join("checks").join(format!("{name}.py")), &[("gds", gds)]);
-    Verdict::of(&output)
-}
-
-/// Every case of tests/cases, drawn once for the whole test run, as one KLayout start costs seconds.
+/// Every case of tests/cases, drawn once for the whole test run.
 fn drawn(name: &str) -> PathBuf {
     static FOLDER: OnceLock<PathBuf> = OnceLock::new();
-    let folder = FOLDER.get_or_init(|| {
-        let folder = Path::new(env!("CARGO_TARGET_TMPDIR")).join("check-cases");
-        let _ = fs::remove_dir_all(&folder);
-        fs::create_dir_all(&folder).unwrap();
-        let output = klayout(&root().join("tests/draw_case.py"), &[("cases", &root().join("tests/cases")), ("out", &folder)]);
-        assert!(output.status.success(), "drawing the cases: {}", String::from_utf8_lossy(&output.stderr));
-        folder
-    });
-    let gds = folder.join(format!("{name}.gds"));
+    let gds = FOLDER.get_or_init(|| draw_cases("check-cases")).join(format!("{name}.gds"));
     assert!(gds.is_file(), "no case {name}");
     gds
 }

@@ -1,10 +1,38 @@
 #![allow(dead_code)] // each test crate uses a part
 
-use std::path::PathBuf;
-use std::process::Output;
+use std::fs;
+use std::path::{Path, PathBuf};
+use std::process::{Command, Output};
 
 pub fn root() -> PathBuf {
     PathBuf::from(env!("CARGO_MANIFEST_DIR"))
+}
+
+/// klayout -zz -r SCRIPT with one -rd for each variable.
+pub fn klayout(script: &Path, variables: &[(&str, &Path)]) -> Output {
+    let mut command = Command::new("klayout");
+    command.args(["-zz", "-r"]).arg(script);
+    for (name, value) in variables {
+        command.arg("-rd").arg(format!("{name}={}", value.display()));
+    }
+    command.output().expect("klayout runs")
+}
+
+/// The layout check checks/NAME.py on a GDS.
+pub fn check(name: &str, gds: &Path) -> Verdict {
+    let output = klayout(&root().join("checks").join(format!("{name}.py")), &[("gds", gds)]);
+    Verdict::of(&output)
+}
+
+/// Draws every case of tests/cases into the emptied folder `name` of the test binary's temporary folder. One KLayout
+/// start costs seconds, so each test binary calls this once.
+pub fn draw_cases(name: &str) -> PathBuf {
+    let folder = Path::new(env!("CARGO_TARGET_TMPDIR")).join(name);
+    let _ = fs::remove_dir_all(&folder);
+    fs::create_dir_all(&folder).unwrap();
+    let output = klayout(&root().join("tests/draw_case.py"), &[("cases", &root().join("tests/cases")), ("out", &folder)]);
+    assert!(output.status.success(), "drawing the cases: {}", String::from_utf8_lossy(&output.stderr));
+    folder
 }
 
 /// What a check script printed, and whether it passed.

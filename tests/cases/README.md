@@ -1,6 +1,6 @@
 # Layout check cases
 
-Each .case file describes a small layout for the centroid and dummies checks. tests/draw_case.py draws every case of this folder into a GDS of its own, and tests/checks.rs runs the checks on them. The units are sg13_hv_nmos devices drawn from Activ, GatPoly, Cont, Metal1 and ThickGateOx, with a Metal1 label on each terminal.
+Each .case file describes a small layout for the centroid, dummies and ring checks. tests/draw_case.py draws every case of this folder into a GDS of its own. tests/checks.rs runs the centroid and dummies checks on them, and tests/ring_check.rs runs the ring check on the ring_*.case files and on abba. The units are sg13_hv_nmos devices drawn from Activ, GatPoly, Cont, Metal1 and ThickGateOx, with a Metal1 label on each terminal.
 
 | Line | Meaning |
 |---|---|
@@ -9,5 +9,15 @@ Each .case file describes a small layout for the centroid and dummies checks. te
 | `row D A B@-0.4 D` | a unit moved along its row by a share of the pitch |
 | `unlabelled da` | the net da is drawn without its labels |
 | `also da db` | each piece of the net da carries the label db as well, as a short between the two nets would |
+| `ring p` | a closed p+ tie ring 1 µm around everything drawn before it, of 0.5 µm strips of Activ, pSD and Metal1 with a row of 0.16 µm contacts at 0.36 µm pitch along each strip, labelled vss |
+| `ring n` | an n+ ring drawn the same way in an NWell 0.31 µm wider, labelled vdd, with the units turned into PMOS by pSD over their Activ |
+| `ring p open right` | the ring without its right side (bottom, top, left or right) |
+| `ring p gap activ left` | the ring with a gap of 0.36 µm in Activ only, in the middle of its left side (`gap metal1 left` for Metal1 only) |
+| `ring p nocont left` | the ring without contacts on its left side |
+| `ring p unlabelled` | the ring without its label |
+| `stray inside` | one more unit on gx, s and dx whose channel begins 0.1 µm above the inner edge of the last ring's bottom side |
+| `stray outside` | the same unit with its channel 0.1 µm above the outer edge of the last ring's top side |
+
+Options of a ring line may be combined. A second ring line draws a second ring around the first, as a ring cell does around its pair. A stray unit has nothing below its channel, so that it can come that close to the ring without touching it.
 
 A unit of group X has its gate on gX, its drain on dX and its source on s. A dummy (D) has every terminal on vss. Text after # is a comment. Each case says in its first lines what it is and, where a test compares a printed offset, the hand calculation of that offset.
