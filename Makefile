@@ -14,13 +14,24 @@ $(TILER): Cargo.toml Cargo.lock $(wildcard src/*.rs) scripts/draw_pcell.py
 	$(CARGO) build --release --locked
 
 # CELLS
-MATCHED := build/pair_in/pair_in.gds build/trim_dac/trim_dac.gds
+MATCHED := build/pair_in/pair_in.gds build/pair_p/pair_p.gds build/trim_dac/trim_dac.gds
+RINGED := build/pair_in_ring/pair_in_ring.gds build/pair_p_ring/pair_p_ring.gds
 
-cells: $(MATCHED) build/fdota/fdota.spice
+cells: $(MATCHED) $(RINGED) build/fdota/fdota.spice
 
 build/pair_in/pair_in.gds: $(TILER)
 	@mkdir -p build
 	$(TILER) pair --dev sg13_hv_nmos --w 8u --l 1u --m 4 --pattern ABBA --dummies 1 -o build/pair_in
+
+build/pair_p/pair_p.gds: $(TILER)
+	@mkdir -p build
+	$(TILER) pair --dev sg13_hv_pmos --w 9.5u --l 2u --m 4 --pattern ABBA --dummies 1 -o build/pair_p
+
+build/pair_in_ring/pair_in_ring.gds: build/pair_in/pair_in.gds
+	$(TILER) ring --kind psub --around build/pair_in -o build/pair_in_ring
+
+build/pair_p_ring/pair_p_ring.gds: build/pair_p/pair_p.gds
+	$(TILER) ring --kind nwell --around build/pair_p -o build/pair_p_ring
 
 # The DAC's unit size and group counts are the sizing run's.
 build/trim_dac/trim_dac.gds: $(TILER) build/fdota/fdota.spice
@@ -36,6 +47,9 @@ build/fdota/fdota.spice: $(TILER) specs/fdota.toml signoff/fdota.limits.toml $(w
 # Copies the generated views over the committed ones; signoff's rebuilt check compares them.
 views: cells
 	cp build/pair_in/pair_in.spice build/pair_in/pair_in.lef views/
+	cp build/pair_p/pair_p.spice build/pair_p/pair_p.lef views/
+	cp build/pair_in_ring/pair_in_ring.spice build/pair_in_ring/pair_in_ring.lef views/
+	cp build/pair_p_ring/pair_p_ring.spice build/pair_p_ring/pair_p_ring.lef views/
 	cp build/trim_dac/trim_dac.spice build/trim_dac/trim_dac.lef views/
 	cp build/fdota/fdota.spice views/fdota.spice
 	cp build/fdota/sizing.md doc/fdota_sizing.md
@@ -43,7 +57,8 @@ views: cells
 # CHECKS
 # Every check runs on every matched cell before the verdict, so that one failure does not hide another.
 LAYOUT_CHECKS := centroid dummies
-ANTENNA_CELLS := $(MATCHED)
+RING_CHECKED := $(MATCHED) $(RINGED)
+ANTENNA_CELLS := $(MATCHED) $(RINGED)
 
 .PHONY: layout-checks antenna
 
@@ -54,7 +69,8 @@ check:
 
 layout-checks: cells
 	@status=0; for gds in $(MATCHED); do for name in $(LAYOUT_CHECKS); do \
-	  $(KLAYOUT) -zz -r checks/$$name.py -rd gds=$$gds || status=1; done; done; exit $$status
+	  $(KLAYOUT) -zz -r checks/$$name.py -rd gds=$$gds || status=1; done; done; \
+	for gds in $(RING_CHECKED); do $(KLAYOUT) -zz -r checks/ring.py -rd gds=$$gds || status=1; done; exit $$status
 
 # The kit's antenna deck, which signoff's drc leaves out. Reports go to build/antenna/CELL.
 antenna: $(ANTENNA_CELLS)

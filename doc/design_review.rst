@@ -15,8 +15,8 @@ The document "Design review of the plan" lists nine failing cases that it found 
    * - R1
      - The pair and the trim DAC had no body ties. The kit's DRC flags n+ Activ more than 20 µm from a pSD tie (LU.b) and LVS sees floating bulks, so CI would fail from the first landing.
      - high
-     - Every command draws the ties of its own devices. ``pair`` surrounds its row with a closed p+ tie ring on Metal1, which is also the vss port and the rail of the dummies. ``mirror`` runs a tie strip between every two rows and joins them to two side strips, n+ inside one NWell for PMOS and p+ for NMOS.
-     - ``signoff run signoff/fdota.toml`` in CI, where drc and lvs pass on pair_in and on trim_dac by themselves. The cargo tests ``no_nmos_activ_is_far_from_the_ring`` (pair, m = 16) and ``every_unit_lies_within_20_um_of_a_tie`` (an NMOS mirror of 127 units) bound the distance.
+     - Every command draws the ties of its own devices, and one module (src/ring.rs) draws every closed tie ring. ``pair`` surrounds its row with a closed tie ring on Metal1, which is also the rail port and the rail of the dummies: p+ on vss for NMOS, n+ on vdd inside one NWell for PMOS. ``mirror`` closes a ring around its array and runs a tie strip between every two rows, n+ inside one NWell for PMOS and p+ for NMOS. ``ring`` adds a closed guard ring around a built cell.
+     - ``signoff run signoff/fdota.toml`` in CI, where drc and lvs pass on pair_in, pair_p, trim_dac, pair_in_ring and pair_p_ring by themselves. The ring check of ``make check`` holds each of those rings closed in Activ and Metal1 around every device, and the fault ring_cut shows it failing when a side is left out. The cargo tests ``no_nmos_activ_is_far_from_the_ring`` (pair, m = 16) and ``every_unit_lies_within_20_um_of_a_tie`` (an NMOS mirror of 127 units) bound the distance.
    * - R2
      - CI was budgeted on 8 cores. On 2 cores the simulations alone would pass the 60-minute limit once fdota is laid out.
      - high

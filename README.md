@@ -2,7 +2,7 @@
 
 pattern-tiler is a Rust program that tiles matched analog layout for the IHP SG13G2 process at 3.3 V. Each command writes a SPICE subcircuit, a GDS and a LEF for one cell, all from one placement description, which it also writes as placement.json. Leaf transistors come from the kit's own SG13_dev PCells, drawn once by KLayout and cached under build/cache.
 
-The first block built with it is fdota, a fully differential folded-cascode OTA with switched-capacitor common-mode feedback and a 5-bit offset trim DAC. It is the amplifier of the column integrator of a microbolometer readout. What is built so far is the OTA's input pair, pair_in, and the trim DAC's mirror array, trim_dac, with the centroid, dummies and antenna checks that every cell will pass, and fdota's schematic, sized from gm/ID tables and measured at tt, ss and ff by the op, loop, cmloop, noise, trim and step benches. Everything that is not built or not met yet is listed in signoff/pending.
+The first block built with it is fdota, a fully differential folded-cascode OTA with switched-capacitor common-mode feedback and a 5-bit offset trim DAC. It is the amplifier of the column integrator of a microbolometer readout. What is built so far is the OTA's input pair, pair_in, a PMOS pair in its NWell, pair_p, the trim DAC's mirror array, trim_dac, and the guard ring cells pair_in_ring and pair_p_ring, with the centroid, dummies, ring and antenna checks that every cell will pass, and fdota's schematic, sized from gm/ID tables and measured at tt, ss and ff by the op, loop, cmloop, noise, trim and step benches. Everything that is not built or not met yet is listed in signoff/pending.
 
 ## Use
 
@@ -43,7 +43,33 @@ signoff judges what the project built. Its last line is the verdict, and only `S
 
 The units sit in one row in ABBA order with one dummy at each end. Gate contacts sit on the poly above the row and reach the gate straps through Metal1 and Via1. Source and drain stripes reach their straps below the row. A closed p+ tie ring (Activ and pSD, contacted to Metal1) surrounds the row. The cargo test `no_nmos_activ_is_far_from_the_ring` holds every unit of a 16-unit-per-side row within 20 µm of the ring, the distance that LU.b allows.
 
-The views views/pair_in.spice and views/pair_in.lef are committed. signoff compares them with the ones just built.
+With `--dev sg13_hv_pmos` the same row sits in one NWell inside an n+ tie ring, and the dummies, the bodies and the last port are vdd in place of vss. pair_p is such a pair at the unit size of the folding sources M4 and M5:
+
+    pattern-tiler pair --dev sg13_hv_pmos --w 9.5u --l 2u --m 4 --pattern ABBA --dummies 1 -o build/pair_p
+
+The views views/pair_in.spice, views/pair_in.lef, views/pair_p.spice and views/pair_p.lef are committed. signoff compares them with the ones just built.
+
+## Rings
+
+    pattern-tiler ring --kind psub --around build/pair_in -o build/pair_in_ring
+
+places the cell built in the folder given by `--around` whole, as its own GDS holds it, and surrounds it with a closed guard ring. It writes the same four files as every other command. `--kind psub` draws p+ Activ under pSD tied to vss, and `--kind nwell` draws n+ Activ on an NWell band tied to vdd. The ring is 0.5 µm of Activ and Metal1 with one row of contacts at 0.36 µm along every side. The same code in src/ring.rs draws the body ring of every pair and the outer loop of every mirror's tie ladder.
+
+The ring keeps a gap from the extent of everything that the inner cell draws, NWell and ThickGateOx included. The defaults are clean against any cell the tiler draws. A p+ ring lies 1 µm away. An n+ ring lies 2.5 µm away, which leaves 1.88 µm between its NWell band and the cell, more than the 1.8 µm that NW.b1 asks between NWells of different nets. `--gap` sets another distance. The command refuses a gap that brings a p+ ring within 0.24 µm of the inner cell's NWell (NW.f), a p+ ring nearer than 0.3 µm (TGO.b), and an n+ ring nearer than 2.42 µm to a cell with an NWell or 1.24 µm to one without (NW.b1 and NW.d1 beyond the band's 0.62 µm).
+
+The ring cell keeps every port of the inner cell and adds the ring's net. Where the inner cell already has a port of that net, the ring is a second piece of it, and the LEF pin holds both. The schematic is the inner cell's subcircuit followed by the ring cell's, which instances it; the ring itself holds no device.
+
+| Cell | Command | Ports | Size, µm |
+|---|---|---|---|
+| pair_p | `pair --dev sg13_hv_pmos --w 9.5u --l 2u --m 4 --pattern ABBA` | da, db, ga, gb, s, vdd | 36.88 by 17.55 |
+| pair_in_ring | `ring --kind psub --around build/pair_in` | da, db, ga, gb, s, vss | 28.06 by 17.93 |
+| pair_p_ring | `ring --kind nwell --around build/pair_p` | da, db, ga, gb, s, vdd | 44.12 by 24.79 |
+
+In pair_in_ring the two pieces of vss meet in the substrate. In pair_p_ring the guard ring's NWell is apart from the pair's, so its vdd is joined to the pair's only by the level above, as the block's vdd straps will do, and signoff/fdota.toml lists the port as joined. The sizes are those of signoff's lef check, and every cell passes its drc, lvs, pex and lef there.
+
+A folder without placement.json, a garbled placement.json, a missing or unreadable GDS or SPICE view, an unknown kind, a gap that the rules refuse, an output folder that is the `--around` folder and a ring cell named as the cell inside it each stop the command with one line and no output (tests/ring.rs).
+
+Every GDS that the tiler writes carries the Unix epoch as the date of its library and of each structure, including the leaves that KLayout drew and the inner cell of a ring. A cell built twice is therefore the same file byte for byte: tests/ring.rs builds pair_in and its ring twice, each time from a leaf drawn afresh into an empty cache, and compares every view.
 
 ## trim_dac
 
@@ -163,10 +189,11 @@ Over mismatch, `make trim-mc SEEDS=N` runs the bench for N seeds at each corner 
 
 ## Layout checks
 
-Extraction cannot tell whether the groups of a matched cell share a centroid or whether its rows end in dummies, so `make check` runs two checks of our own on every matched cell, today pair_in and trim_dac. Both are KLayout Python scripts that read the built GDS, never placement.json, so a fault in the tiler's placement or in its GDS writer is seen either way:
+Extraction cannot tell whether the groups of a matched cell share a centroid, whether its rows end in dummies or whether its tie ring is closed, so `make check` runs three checks of our own: centroid and dummies on every matched cell (pair_in, pair_p and trim_dac), and ring on those and on the ring cells. Both are KLayout Python scripts that read the built GDS, never placement.json, so a fault in the tiler's placement or in its GDS writer is seen either way:
 
     klayout -zz -r checks/centroid.py -rd gds=build/pair_in/pair_in.gds
     klayout -zz -r checks/dummies.py -rd gds=build/pair_in/pair_in.gds
+    klayout -zz -r checks/ring.py -rd gds=build/pair_in_ring/pair_in_ring.gds
 
 The cell is flattened and its MOS devices are extracted by klayout.db with the kit's layer numbers (sg13_lv and sg13_hv, nmos and pmos, told apart by pSD, NWell and ThickGateOx). Nets take their names from the labels on the pin and text datatypes of Metal1 to TopMetal2. A device whose gate, source and drain sit on one net is a dummy. The other devices fall into groups by model, gate net and the pair of source and drain nets, so the A and B units of pair_in form two groups. A row is a run of devices whose channels overlap in y.
 
@@ -174,10 +201,15 @@ The cell is flattened and its MOS devices are extracted by klayout.db with the k
 |---|---|---|
 | centroid | Each group's centroid lies within 0.1 unit pitch of the common centre in x and in y. A one-unit group therefore has to sit on the centre position. | each group's offset in unit pitches, the worst group, and the largest distance between two group centroids |
 | dummies | Every row begins and ends with a dummy. | each row's first and last device |
+| ring | The outermost tie ring's Activ and the Metal1 on it each form one closed loop, every device lies inside it, each of its four sides has contacts under Metal1, and its Metal1 carries one label. | the ring's kind, size and box, the devices inside, the contacts on each side, its net |
 
 The common centre is the centroid of all matched devices, weighted by channel area. The unit pitch in x is the most common step between neighbouring devices of a row, and in y the most common step between rows (the x pitch where there is one row). Each check prints one line per finding and a last line with PASS or FAIL, and exits non-zero on FAIL. A missing or unreadable GDS, a cell with no MOS device, a terminal on an unlabelled net and a net with two labels are failures of both checks, and a cell with fewer than two groups fails the centroid check.
 
-The checks are tested by `cargo test` (tests/checks.rs) on small layouts that tests/draw_case.py draws from the descriptions in tests/cases, and on pair cells that the tiler builds. For the four-unit AABB row the centroid check prints each group 1.000 unit pitch from the centre and the two centroids 2.000 unit pitches apart, as the hand calculation in tests/cases/aabb.case gives. The planted fault tests/faults/pair_aabb.patch makes the pair command place AABB where ABBA is asked, and signoff's faults check shows that `make check` then fails on pair_in.
+The ring check takes as the ring the tie Activ (Activ that touches no GatPoly, p+ outside NWell or n+ inside it) whose bounding box is the largest, so in a ring cell it judges the guard ring. A loop is closed when the polygon has a hole, and a device lies inside when its channel lies in the holes. A cell with no tie Activ fails, and the check does not ask for labels on device terminals. tests/ring_check.rs runs it on cases drawn from tests/cases: closed p+ and n+ rings pass; a ring without one side, with a gap of one contact pitch in Activ only or in Metal1 only, without contacts on one side, without a label or without a device fails; a device 0.1 µm outside the ring fails and one 0.1 µm inside passes; an open outer ring around a closed inner ring fails, and an open inner ring inside a closed outer ring passes, because only the outer ring is judged. tests/ring.rs runs it on the ring cells that the tiler builds.
+
+The planted fault tests/faults/ring_cut.patch leaves the right side out of the ring drawing, so every pair, mirror and ring cell loses one side. signoff's faults check shows that `make check` then fails with the ring check's finding on pair_in_ring.
+
+The centroid and dummies checks are tested by `cargo test` (tests/checks.rs) on small layouts that tests/draw_case.py draws from the descriptions in tests/cases, and on pair cells that the tiler builds. For the four-unit AABB row the centroid check prints each group 1.000 unit pitch from the centre and the two centroids 2.000 unit pitches apart, as the hand calculation in tests/cases/aabb.case gives. The planted fault tests/faults/pair_aabb.patch makes the pair command place AABB where ABBA is asked, and signoff's faults check shows that `make check` then fails on pair_in.
 
 ### Antenna stage
 
@@ -191,12 +223,12 @@ checks/antenna.py runs the kit's run_drc.py with --antenna_only, prints one line
 
 | Path | Contents |
 |---|---|
-| src/ | the tool: command line, patterns, placement description, leaf cache, writers, sizing |
+| src/ | the tool: command line, patterns, placement description, leaf cache, rings, writers, sizing |
 | scripts/ | the KLayout script that draws one PCell, the stage timer, the cross-check and the trim Monte Carlo report |
 | specs/ | fdota's design inputs |
 | tables/ | the gm/ID tables and their generator |
 | benches/ | the ngspice benches, the cmloop edit and the step bench's post script |
-| checks/ | the layout checks (centroid, dummies, KLayout Python) and the antenna stage (antenna.py) |
+| checks/ | the layout checks (centroid, dummies, ring, KLayout Python) and the antenna stage (antenna.py) |
 | views/ | committed SPICE and LEF views, and fdota's schematic |
 | signoff/ | fdota.toml, the copied specification and the open list |
 | doc/ | the project's design review, fdota's sizing report, and a report for each step in doc/reports |
