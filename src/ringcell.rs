@@ -102,6 +102,11 @@ fn flatten(
     Ok(())
 }
 
+/// The least distance from a shape inside `extent` to its edge, None without shapes.
+pub fn nearest_to_edge(extent: &Rect, shapes: &[Rect]) -> Option<i32> {
+    shapes.iter().map(|r| (r.x0 - extent.x0).min(extent.x1 - r.x1).min(r.y0 - extent.y0).min(extent.y1 - r.y1)).min()
+}
+
 pub struct RingSpec {
     pub cell: String,
     pub kind: Kind,
@@ -118,9 +123,7 @@ pub fn build(spec: &RingSpec, inner: &Built) -> Result<Placement> {
         bail!("the ring cell needs a name of its own; {name} is the cell inside it");
     }
     let extent = inner.extent.union(&inner.placement.bbox);
-    let nearest_nwell =
-        inner.nwell.iter().map(|r| (r.x0 - extent.x0).min(extent.x1 - r.x1).min(r.y0 - extent.y0).min(extent.y1 - r.y1)).min();
-    let around = Surroundings { cell: name.clone(), nwell_gap: nearest_nwell.map(|d| d + spec.gap) };
+    let around = Surroundings { cell: name.clone(), nwell_gap: nearest_to_edge(&extent, &inner.nwell).map(|d| d + spec.gap) };
     ring::check_gap(spec.kind, spec.gap, &around)?;
 
     let mut drawing = Drawing::new();
@@ -163,4 +166,20 @@ pub fn flattened(placement: &Placement, inner: &Built) -> Placement {
         }
     }
     view
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn nearest_shape_in_either_order() {
+        let extent = Rect::new(0, 0, 10_000, 5_000);
+        let near = Rect::new(2_000, 300, 4_000, 4_000); // 300 from the bottom
+        let far = Rect::new(1_000, 1_000, 9_500, 4_000); // 500 from the right
+        assert_eq!(nearest_to_edge(&extent, &[near, far]), Some(300));
+        assert_eq!(nearest_to_edge(&extent, &[far, near]), Some(300));
+        assert_eq!(nearest_to_edge(&extent, &[Rect::new(0, 2_000, 1_000, 3_000)]), Some(0));
+        assert_eq!(nearest_to_edge(&extent, &[]), None);
+    }
 }
