@@ -167,8 +167,6 @@ fn run_ring(args: &RingArgs, command: String) -> Result<()> {
         None => kind.default_gap(),
     };
     let cell = cell_name(&args.out)?;
-    let same = |a: &Path, b: &Path| a.canonicalize().ok().is_some_and(|a| b.canonicalize().ok() == Some(a));
-    anyhow::ensure!(!same(&args.out, &args.around), "-o names the --around folder; the ring cell needs a folder of its own");
     let inner = ringcell::read_built(&args.around)?;
     let spec = ringcell::RingSpec { cell, kind, gap, command };
     let placement = ringcell::build(&spec, &inner)?;

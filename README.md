@@ -67,7 +67,7 @@ The ring cell keeps every port of the inner cell and adds the ring's net. Where 
 
 In pair_in_ring the two pieces of vss meet in the substrate. In pair_p_ring the guard ring's NWell is apart from the pair's, so its vdd is joined to the pair's only by the level above, as the block's vdd straps will do, and signoff/fdota.toml lists the port as joined. The sizes are those of signoff's lef check, and every cell passes its drc, lvs, pex and lef there.
 
-A folder without placement.json, a garbled placement.json, a missing or unreadable GDS or SPICE view, an unknown kind, a gap that the rules refuse, an output folder that is the `--around` folder and a ring cell named as the cell inside it each stop the command with one line and no output (tests/ring.rs).
+A folder without placement.json, a garbled placement.json, a missing or unreadable GDS or SPICE view, an unknown kind, a gap that the rules refuse and a ring cell named as the cell inside it each stop the command with one line and no output (tests/ring.rs).
 
 Every GDS that the tiler writes carries the Unix epoch as the date of its library and of each structure, including the leaves that KLayout drew and the inner cell of a ring. A cell built twice is therefore the same file byte for byte: tests/ring.rs builds pair_in and its ring twice, each time from a leaf drawn afresh into an empty cache, and compares every view.
 
