@@ -57,8 +57,7 @@ views: cells
 # CHECKS
 # Every check runs on every matched cell before the verdict, so that one failure does not hide another.
 LAYOUT_CHECKS := centroid dummies
-RING_CHECKED := $(MATCHED) $(RINGED)
-ANTENNA_CELLS := $(MATCHED) $(RINGED)
+BUILT := $(MATCHED) $(RINGED)
 
 .PHONY: layout-checks antenna
 
@@ -70,11 +69,11 @@ check:
 layout-checks: cells
 	@status=0; for gds in $(MATCHED); do for name in $(LAYOUT_CHECKS); do \
 	  $(KLAYOUT) -zz -r checks/$$name.py -rd gds=$$gds || status=1; done; done; \
-	for gds in $(RING_CHECKED); do $(KLAYOUT) -zz -r checks/ring.py -rd gds=$$gds || status=1; done; exit $$status
+	for gds in $(BUILT); do $(KLAYOUT) -zz -r checks/ring.py -rd gds=$$gds || status=1; done; exit $$status
 
 # The kit's antenna deck, which signoff's drc leaves out. Reports go to build/antenna/CELL.
-antenna: $(ANTENNA_CELLS)
-	@status=0; for gds in $(ANTENNA_CELLS); do \
+antenna: $(BUILT)
+	@status=0; for gds in $(BUILT); do \
 	  $(PYTHON) checks/antenna.py $$gds --run-dir build/antenna/$$(basename $$gds .gds) || status=1; done; exit $$status
 
 # Figures compared a second way on the schematic at tt, through benches that may read devices by name:

@@ -189,7 +189,8 @@ fn is_executable(path: &Path) -> bool {
     fs::metadata(path).map(|m| m.is_file() && m.permissions().mode() & 0o111 != 0).unwrap_or(false)
 }
 
-fn extent(points: &[gds21::GdsPoint]) -> Option<Rect> {
+/// The bounding box of a boundary's or a path's points.
+pub fn extent(points: &[gds21::GdsPoint]) -> Option<Rect> {
     let xs = points.iter().map(|p| p.x);
     let ys = points.iter().map(|p| p.y);
     Some(Rect::new(xs.clone().min()?, ys.clone().min()?, xs.max()?, ys.max()?))

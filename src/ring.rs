@@ -38,13 +38,6 @@ impl Kind {
         }
     }
 
-    pub fn name(&self) -> &'static str {
-        match self {
-            Kind::Psub => "psub",
-            Kind::Nwell => "nwell",
-        }
-    }
-
     pub fn default_gap(&self) -> i32 {
         match self {
             Kind::Psub => GUARD_GAP_PSUB,

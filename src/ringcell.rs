@@ -9,6 +9,7 @@ use gds21::{GdsElement, GdsLibrary, GdsStruct};
 use crate::draw::Drawing;
 use crate::geom::{Rect, bounding};
 use crate::layers;
+use crate::leaf;
 use crate::placement::{Connection, Instance, Placement, Port, PortUse};
 use crate::ring::{self, Kind, Surroundings};
 use crate::rules::*;
@@ -71,11 +72,8 @@ fn flatten(
         bail!("the GDS nests deeper than 16 levels below {name}");
     }
     let cell = library.structs.iter().find(|s| s.name == name).ok_or_else(|| anyhow!("the GDS has no cell {name}"))?;
-    let points_extent = |points: &[gds21::GdsPoint], grow: i32| -> Option<Rect> {
-        let xs = points.iter().map(|p| p.x);
-        let ys = points.iter().map(|p| p.y);
-        let r = Rect::new(xs.clone().min()?, ys.clone().min()?, xs.max()?, ys.max()?);
-        Some(r.enlarged(grow, grow).shifted(offset.0, offset.1))
+    let points_extent = |points: &[gds21::GdsPoint], grow: i32| {
+        leaf::extent(points).map(|r| r.enlarged(grow, grow).shifted(offset.0, offset.1))
     };
     for element in &cell.elems {
         match element {
