@@ -79,11 +79,12 @@ antenna: $(BUILT)
 # Figures compared a second way on the schematic at tt, through benches that may read devices by name:
 # gm and headroom against the sizing report, the UGF against gm1/(2 pi CL), the noise against a hand
 # estimate from the .op gm, the phase margin and UGF of each loop against a small closed-loop step, and the
-# trim step against 2 Iu/gm1. The trim bench then runs once per offset that trim-offsets derives from xtrim.
-# crosscheck-step runs the clocked step bench with the block's vcm 20 mV below, at and above the bench's: the
-# slew against Itail/CL and the output common-mode error against the shift. Its shifted runs miss the cm_error
-# row, so signoff sim's status is not read there; crosscheck.py fails on any run that printed no figures.
-CROSS_BENCHES := xcheck noise loop xstep cmloop xcmstep xtrim
+# trim step and the dac bench's mean step against 2 Iu/gm1. The trim bench then runs once per offset that
+# trim-offsets derives from xtrim. crosscheck-step runs the clocked step bench with the block's vcm 20 mV below, at
+# and above the bench's: the slew against Itail/CL, the output common-mode error against the shift, and the error
+# at the end of phi2 against cmc - vbn_ref of the nominal trim bench. Its shifted runs miss the cm_error row, so
+# signoff sim's status is not read there; crosscheck.py fails on any run that printed no figures.
+CROSS_BENCHES := xcheck noise loop xstep cmloop xcmstep xtrim dac
 
 crosscheck:
 	@status=0; $(MAKE) --no-print-directory crosscheck-servo || status=1; \
@@ -99,6 +100,7 @@ crosscheck-servo: cells
 	  signoff/fdota.limits.toml || status=1; \
 	$(PYTHON) scripts/crosscheck.py overshoot build/crosscheck/loop.txt build/crosscheck/xstep.txt || status=1; \
 	$(PYTHON) scripts/crosscheck.py cmloop build/crosscheck/cmloop.txt build/crosscheck/xcmstep.txt || status=1; \
+	$(PYTHON) scripts/crosscheck.py dac build/crosscheck/xtrim.txt build/crosscheck/dac.txt || status=1; \
 	{ $(PYTHON) scripts/crosscheck.py trim-offsets build/crosscheck/xtrim.txt signoff/fdota.limits.toml \
 	  > build/crosscheck/trim_offsets.txt || { cat build/crosscheck/trim_offsets.txt; false; }; } && \
 	signoff sim signoff/fdota.toml trim --schematic --corner tt --samples 0 \
@@ -110,11 +112,13 @@ crosscheck-servo: cells
 crosscheck-step: cells
 	@mkdir -p build/crosscheck
 	@signoff sim signoff/fdota.toml xcheck --schematic --corner tt > build/crosscheck/xcheck_step.txt || exit 1
+	@signoff sim signoff/fdota.toml trim --schematic --corner tt --samples 0 > build/crosscheck/trim_nominal.txt || exit 1
 	@signoff sim signoff/fdota.toml step --schematic --corner tt --at vcm_shift=-0.02,0,0.02 > build/crosscheck/step.txt; \
 	status=0; \
 	$(PYTHON) scripts/crosscheck.py slew build/fdota/sizing.md build/crosscheck/xcheck_step.txt build/crosscheck/step.txt \
 	  signoff/fdota.limits.toml || status=1; \
 	$(PYTHON) scripts/crosscheck.py cm-shift build/crosscheck/step.txt || status=1; \
+	$(PYTHON) scripts/crosscheck.py cm-trim build/crosscheck/trim_nominal.txt build/crosscheck/step.txt || status=1; \
 	exit $$status
 
 # TRIM OVER MISMATCH

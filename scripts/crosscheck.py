@@ -19,6 +19,8 @@ TRIM_RESIDUAL_MARGIN_MV = 0.05  # beyond half a step
 TRIM_EDGE_MV = 0.05  # the edge cases sit this far either side of vos_max
 TRIM_EDGE_TOLERANCE_MV = 0.01
 TRIM_FIXED_MV = {"plus_2mv": 2.0, "minus_2mv": -2.0}
+DAC_STEP_TOLERANCE = 0.2
+CM_TRIM_TOLERANCE_MV = 3.0
 SLEW_TOLERANCE = 0.3
 STEP_CINT_FF = 1000.0  # Cint and Cs of benches/step.sp, per side
 STEP_CS_FF = 1000.0
@@ -30,8 +32,10 @@ USAGE = """usage: crosscheck.py ugf REPORT XCHECK LIMITS
        crosscheck.py cmloop CMLOOP XCMSTEP
        crosscheck.py trim-offsets XTRIM LIMITS
        crosscheck.py trim XTRIM OFFSETS TRIM LIMITS
+       crosscheck.py dac XTRIM DAC
        crosscheck.py slew REPORT XCHECK STEP LIMITS
-       crosscheck.py cm-shift STEP"""
+       crosscheck.py cm-shift STEP
+       crosscheck.py cm-trim TRIM STEP"""
 
 
 class Unreadable(Exception):
@@ -300,6 +304,13 @@ def trim(xtrim, offsets, trim_output, limits):
     return results
 
 
+def dac(xtrim, dac_output):
+    sim, _ = trim_step(xtrim)
+    step = sim_figures(dac_output, "dac", ("step_mv",))["step_mv"]
+    hand = 2 * sim["iu_ua"] / sim["gm1_us"] * 1e3
+    return [compare("mean step of the dac bench against 2 Iu/gm1, mV", step, hand, DAC_STEP_TOLERANCE)]
+
+
 # STEP
 def step_runs(text):
     """The step runs by vcm_shift in mV; each figure is a (least, greatest) pair."""
@@ -352,6 +363,24 @@ def cm_shift(step_output):
     return [verdict == "ok"]
 
 
+def cm_trim(trim_output, step_output):
+    """cmc - vbn_ref at the nominal trim bench's .op against the output common-mode error at the end of phi2 in the
+    step bench, where Cs and Cc share their charge, so that in steady state the two are equal."""
+    reference = sim_figures(trim_output, "trim", ("cm_error_mv",))["cm_error_mv"]
+    runs = swept_runs(step_output, "step", "vcm_shift", ("cm_phi2",), ranges=("cm_phi2",))
+    if 0.0 not in runs:
+        raise Unreadable("no step run with vcm_shift of 0 mV")
+    results = []
+    for which, value in zip(("least", "greatest"), runs[0.0]["cm_phi2"]):
+        verdict = "ok" if abs(value - reference) <= CM_TRIM_TOLERANCE_MV else "FAIL"
+        print(
+            f"{which} output common-mode error at the end of phi2 in the step bench: {value:+.3f} mV against "
+            f"cmc - vbn_ref of the trim bench, {reference:+.3f} mV (within {CM_TRIM_TOLERANCE_MV:.0f} mV): {verdict}"
+        )
+        results.append(verdict == "ok")
+    return results
+
+
 CHECKS = {
     "ugf": (ugf, 3),
     "noise": (noise, 4),
@@ -359,8 +388,10 @@ CHECKS = {
     "cmloop": (cmloop, 2),
     "trim-offsets": (trim_offsets, 2),
     "trim": (trim, 4),
+    "dac": (dac, 2),
     "slew": (slew, 4),
     "cm-shift": (cm_shift, 1),
+    "cm-trim": (cm_trim, 2),
 }
 
 

@@ -423,3 +423,81 @@ fn missing_or_garbled_step_input_fails() {
         ],
     );
 }
+
+// DAC
+// xtrim_ok holds Iu = 0.12 uA and gm1 = 800 uS, so 2 Iu/gm1 is 0.3 mV by hand; 0.359 and 0.241 mV lie 19.7% off it,
+// 0.361 and 0.239 mV 20.3%.
+
+fn dac(printed: &str) -> (bool, String) {
+    check("dac", &["xtrim_ok.txt", printed])
+}
+
+#[test]
+fn dac_step_matches_2_iu_over_gm1() {
+    let (passed, text) = dac("dac_ok.txt");
+    assert!(passed, "{text}");
+    assert!(text.contains("mean step of the dac bench against 2 Iu/gm1, mV: 0.3 against 0.3, +0.0%"), "{text}");
+}
+
+#[test]
+fn dac_step_just_inside_passes_and_just_past_fails_on_both_sides() {
+    assert_band(
+        dac,
+        &["dac_just_inside_high.txt", "dac_just_inside_low.txt"],
+        &[("dac_just_past_high.txt", "mean step of the dac bench"), ("dac_just_past_low.txt", "mean step of the dac bench")],
+    );
+}
+
+#[test]
+fn missing_or_garbled_dac_input_fails() {
+    assert_unreadable(
+        "dac",
+        &[
+            &["xtrim_ok.txt", "dac_garbled.txt"],
+            &["xtrim_ok.txt", "dac_other_corner.txt"],
+            &["xtrim_ok.txt", "missing.txt"],
+            &["xtrim_missing.txt", "dac_ok.txt"],
+        ],
+    );
+}
+
+// CM-TRIM
+// step_phi2 prints 1.0..2.0 mV at the end of phi2 unshifted. A trim figure of -0.99 mV lies 2.99 mV from its
+// greatest end and -1.01 mV 3.01 mV; +3.99 mV lies 2.99 mV from its least end and +4.01 mV 3.01 mV.
+
+fn cm_trim(trim: &str) -> (bool, String) {
+    check("cm-trim", &[trim, "step_phi2.txt"])
+}
+
+#[test]
+fn trim_cm_error_matches_the_end_of_phi2() {
+    let (passed, text) = cm_trim("trim_nominal_ok.txt");
+    assert!(passed, "{text}");
+    assert!(text.contains("greatest output common-mode error at the end of phi2 in the step bench: +2.000 mV"), "{text}");
+}
+
+#[test]
+fn cm_trim_just_inside_passes_and_just_past_fails_at_both_ends() {
+    assert_band(
+        cm_trim,
+        &["trim_nominal_just_inside_low.txt", "trim_nominal_just_inside_high.txt"],
+        &[
+            ("trim_nominal_just_past_low.txt", "greatest output common-mode error"),
+            ("trim_nominal_just_past_high.txt", "least output common-mode error"),
+        ],
+    );
+}
+
+#[test]
+fn missing_or_garbled_cm_trim_input_fails() {
+    assert_unreadable(
+        "cm-trim",
+        &[
+            &["trim_nominal_garbled.txt", "step_phi2.txt"],
+            &["trim_ok.txt", "step_phi2.txt"],
+            &["trim_nominal_ok.txt", "step_phi2_missing_run.txt"],
+            &["trim_nominal_ok.txt", "step_without_phi2.txt"],
+            &["trim_nominal_ok.txt", "missing.txt"],
+        ],
+    );
+}

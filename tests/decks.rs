@@ -18,6 +18,7 @@ fn signoff_decks_read_no_device() {
         "benches/cmloop.py",
         "benches/cmloop.sp",
         "benches/trim.sp",
+        "benches/dac.sp",
         "benches/step.sp",
     ] {
         assert!(decks.contains(&PathBuf::from(bench)), "{bench} is not among {decks:?}");

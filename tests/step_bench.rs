@@ -3,35 +3,23 @@
 //! Cint in series with Cs: 2 imax / 2.5 pF differential, 32 V/us at 40 uA and 24 V/us at 30 uA.
 
 use std::collections::HashMap;
-use std::fs;
 use std::process::Command;
 
 mod common;
-use common::{deck_on_standin, root};
+use common::{ngspice_on_standin, printed, root};
 
 /// Every value printed under each name, in order, and the whole text.
 fn step(parameters: &str) -> (HashMap<String, Vec<f64>>, String) {
     let standin = root().join("tests/cases/step/standin.spice");
     let header = format!(".param vdd=3.3 cload=2p vos_max=0.5m\n.include {}", standin.display());
-    let wrapper = deck_on_standin("benches/step.sp", &header, parameters);
-    let folder = tempfile::tempdir().unwrap();
-    fs::write(folder.path().join("step.sp"), wrapper).unwrap();
-    let output = Command::new("ngspice").args(["-b", "step.sp"]).current_dir(folder.path()).output().expect("ngspice runs");
-    let mut text = String::from_utf8_lossy(&output.stdout).into_owned() + &String::from_utf8_lossy(&output.stderr);
+    let (_, mut text, folder) = ngspice_on_standin("benches/step.sp", &header, parameters);
     let post = Command::new("python3")
         .arg(root().join("benches/step.py"))
         .env("SIGNOFF_DIR", folder.path())
         .output()
         .expect("python3 runs");
     text += &String::from_utf8_lossy(&post.stdout);
-    let mut figures: HashMap<String, Vec<f64>> = HashMap::new();
-    for line in text.lines() {
-        if let Some((name, value)) = line.split_once(" = ")
-            && let Ok(value) = value.trim().parse()
-        {
-            figures.entry(name.trim().to_string()).or_default().push(value);
-        }
-    }
+    let figures = printed(&text);
     (figures, text)
 }
 

@@ -1,35 +1,22 @@
 use std::collections::HashMap;
-use std::fs;
-use std::process::Command;
 use std::thread;
 
 mod common;
-use common::{deck_on_standin, root};
+use common::{ngspice_on_standin, printed, root};
 
 type Figures = HashMap<String, f64>;
 
-/// Runs benches/trim.sp with plain ngspice on tests/cases/trim/standin.spice, with `parameters` on the xdut line.
+/// Runs benches/trim.sp with plain ngspice on tests/cases/fdota_standin.spice, with `parameters` on the xdut line.
 /// `header` replaces the corner's .param line and the include of the stand-in.
 fn trim(parameters: &str, header: Option<&str>) -> (bool, String, Figures) {
-    let standin = root().join("tests/cases/trim/standin.spice");
+    let standin = root().join("tests/cases/fdota_standin.spice");
     let header = match header {
         Some(text) => text.to_string(),
         None => format!(".param vdd=3.3 cload=2p vos_max=0.5m\n.include {}", standin.display()),
     };
-    let wrapper = deck_on_standin("benches/trim.sp", &header, parameters);
-
-    let folder = tempfile::tempdir().unwrap();
-    fs::write(folder.path().join("trim.sp"), wrapper).unwrap();
-    let output = Command::new("ngspice").args(["-b", "trim.sp"]).current_dir(folder.path()).output().expect("ngspice runs");
-    let text = String::from_utf8_lossy(&output.stdout).into_owned() + &String::from_utf8_lossy(&output.stderr);
-    let figures = text
-        .lines()
-        .filter_map(|line| {
-            let (name, value) = line.split_once(" = ")?;
-            Some((name.trim().to_string(), value.trim().parse().ok()?))
-        })
-        .collect();
-    (output.status.success(), text, figures)
+    let (passed, text, _folder) = ngspice_on_standin("benches/trim.sp", &header, parameters);
+    let figures = printed(&text).into_iter().filter_map(|(name, values)| Some((name, *values.last()?))).collect();
+    (passed, text, figures)
 }
 
 /// Figures in mV, or a plain number for code and trim_ok, each within 1 uV.
@@ -187,7 +174,7 @@ fn missing_subcircuit_fails_without_a_result() {
 
 #[test]
 fn missing_vos_max_fails_without_a_result() {
-    let standin = root().join("tests/cases/trim/standin.spice");
+    let standin = root().join("tests/cases/fdota_standin.spice");
     let header = format!(".param vdd=3.3 cload=2p\n.include {}", standin.display());
     let (passed, text, figures) = trim("vos=2m", Some(&header));
     assert!(!passed, "{text}");

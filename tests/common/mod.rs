@@ -1,5 +1,6 @@
 #![allow(dead_code)] // each test crate uses a part
 
+use std::collections::HashMap;
 use std::fs;
 use std::path::{Path, PathBuf};
 use std::process::{Command, Output};
@@ -91,4 +92,27 @@ pub fn deck_on_standin(bench: &str, header: &str, parameters: &str) -> String {
     }
     assert!(placed, "{bench} has no xdut line ending in fdota");
     wrapper
+}
+
+/// Runs a bench with plain ngspice in a new folder, on the stand-in that `header` includes. Returns whether ngspice
+/// passed, what it printed, and the folder, which holds any file that the deck wrote.
+pub fn ngspice_on_standin(bench: &str, header: &str, parameters: &str) -> (bool, String, tempfile::TempDir) {
+    let folder = tempfile::tempdir().unwrap();
+    fs::write(folder.path().join("bench.sp"), deck_on_standin(bench, header, parameters)).unwrap();
+    let output = Command::new("ngspice").args(["-b", "bench.sp"]).current_dir(folder.path()).output().expect("ngspice runs");
+    let text = String::from_utf8_lossy(&output.stdout).into_owned() + &String::from_utf8_lossy(&output.stderr);
+    (output.status.success(), text, folder)
+}
+
+/// Every value printed as "name = value", by name and in order.
+pub fn printed(text: &str) -> HashMap<String, Vec<f64>> {
+    let mut figures: HashMap<String, Vec<f64>> = HashMap::new();
+    for line in text.lines() {
+        if let Some((name, value)) = line.split_once(" = ")
+            && let Ok(value) = value.trim().parse()
+        {
+            figures.entry(name.trim().to_string()).or_default().push(value);
+        }
+    }
+    figures
 }

@@ -1,11 +1,13 @@
-* Stand-in for fdota in tests of the trim bench. In unity-gain feedback its differential output is
-* vos + delta/2 * (2 * (units steered to xp) - all units), with bit weights msb 8 4 2 1.
+* Stand-in for fdota in tests of the trim and dac benches. In unity-gain feedback its differential output is
+* vos + delta/2 * (2 * (units steered to xp) - all units), with bit weights msb 8 4 2 1, plus bump at every code
+* from at up.
 * stuck is a code at which the .op cannot converge (-1 for none). cmoffset moves the output common mode.
 * cmc - vbn_ref is cmerr + cmslope * code.
 .subckt fdota inp inn outp outn vcm ibias phi1 phi2 t4 t3 t2 t1 t0 vdd vss vos=0 delta=0.3m msb=16 stuck=-1 cmoffset=0
-+ cmerr=-0.5m cmslope=0
++ cmerr=-0.5m cmslope=0 bump=0 at=32
 bcode code vss v = (16*v(t4)+8*v(t3)+4*v(t2)+2*v(t1)+v(t0))/v(vdd)
 bx x vss v = vos + delta/2*(2*({msb}*v(t4)+8*v(t3)+4*v(t2)+2*v(t1)+v(t0))/v(vdd) - ({msb}+15))
++ + (v(code) > {at}-0.5 ? bump : 0)
 bd d vss v = 1e5*(v(inp)-v(inn)+v(x))
 
 * OUTPUTS
