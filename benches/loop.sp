@@ -17,6 +17,9 @@ cloadp outp 0 {cload}
 cloadn outn 0 {cload}
 eservo servo 0 vol='{vdd}*(0.5+0.5*tanh(3000*((v(outp)+v(outn))/2-v(vcm))))'
 lservo servo xdut.cmc 1G
+* A shunt of 1 Tohm at every node lets the .op converge at ff with phi2 held, where gmin and source stepping
+* failed once the vbn_ref replica grew to four units. It moves dc_gain by 0.0004 dB at ss.
+.option rshunt = 1e12
 
 * PROBES
 * The voltage source's + side faces the amplifier input and the current enters the output side.

@@ -20,6 +20,9 @@ cloadn outn 0 {cload}
 * gain the .op found no solution at ff with phi2 held once the CMFB switches were made 0.3u/0.45u.
 eservo servo 0 vol='{vdd}*(0.5+0.5*tanh(300*((v(outp)+v(outn))/2-v(vcm))+atanh(2/{vdd}-1)))'
 lservo servo xdut.cmc 1G
+* A shunt of 1 Tohm at every node lets the .op converge at ff with phi2 held, where gmin and source stepping
+* failed once the vbn_ref replica grew to four units. It moves the noise by less than 0.01 nV/rtHz.
+.option rshunt = 1e12
 
 .control
 set num_threads = 1

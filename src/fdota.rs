@@ -75,17 +75,19 @@ pub fn schematic(s: &Sizes) -> Schematic {
     o.mos("XMB6", "vcn diode", s.vcn_diode, ["vcn", "vcn", "vss", "vss"], 1, source_unit);
 
     // VBN_REF REPLICA
-    // A half output branch at 1/k: M4, less the pair's share, plus the DAC's share, through M6 and M8 into M10.
-    // The pair's share flows through a replica input device at vcm, so that its tail unit sees the tail's VDS.
+    // A half output branch at r/k: M4, less the pair's share, plus the DAC's share, through M6 and M8 into M10.
+    // The pair's share flows through a replica input device at vcm, so that its tail units see the tail's VDS.
+    let r = s.replica_units;
     let dac_share = s.replica_dac_units as f64 * s.dac_unit_current;
-    let share = s.pair_current / k as f64;
-    o.mos("XMR4", "replica M4", s.source_unit, ["xr", "vbp", "vdd", "vdd"], 1, source_unit);
+    let share = r as f64 * s.pair_current / k as f64;
+    let replica = r as f64 * branch + dac_share;
+    o.mos("XMR4", "replica M4", s.source_unit, ["xr", "vbp", "vdd", "vdd"], r, r as f64 * source_unit);
     o.mos("XMR2", "replica input device", s.pair, ["xr", "vcm", "tr", "vss"], s.replica_pair_units, share);
     o.mos("XMR3", "replica tail", s.bias_unit, ["tr", "ibias", "vss", "vss"], s.replica_tail_units, share);
     o.mos("XMRD", "replica DAC share", s.dac_unit, ["xr", "dref", "vdd", "vdd"], s.replica_dac_units, dac_share);
-    o.mos("XMR6", "replica M6", s.cascode_p, ["vbn_ref", "vcp", "xr", "vdd"], 1, branch + dac_share);
-    o.mos("XMR8", "replica M8", s.cascode_n, ["vbn_ref", "vcn", "zr", "vss"], 1, branch + dac_share);
-    o.mos("XMR10", "replica M10", s.sink_unit, ["zr", "vbn_ref", "vss", "vss"], 1, branch + dac_share);
+    o.mos("XMR6", "replica M6", s.cascode_p, ["vbn_ref", "vcp", "xr", "vdd"], r, replica);
+    o.mos("XMR8", "replica M8", s.cascode_n, ["vbn_ref", "vcn", "zr", "vss"], r, replica);
+    o.mos("XMR10", "replica M10", s.sink_unit, ["zr", "vbn_ref", "vss", "vss"], r, replica);
 
     // TRIM DAC
     // Each bit steers its units to xp when set and to xn when clear.

@@ -30,6 +30,7 @@ pub struct Design {
     pub cascode_bias: CascodeBiasInput,
     pub trim: TrimInput,
     pub cmfb: CmfbInput,
+    pub replica: ReplicaInput,
     pub logic: LogicInput,
     pub estimates: Estimates,
 }
@@ -105,6 +106,12 @@ pub struct CmfbInput {
 
 #[derive(Debug, Deserialize)]
 #[serde(deny_unknown_fields)]
+pub struct ReplicaInput {
+    pub units: usize,
+}
+
+#[derive(Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
 pub struct LogicInput {
     pub n: SizeInput,
     pub p: SizeInput,
@@ -168,6 +175,7 @@ pub struct Sizes {
     pub cascode_p: Mos,
     pub cascode_n: Mos,
     pub reference_pull_units: usize, // bias units that carry one source unit's current
+    pub replica_units: usize,        // of M4, M6, M8 and M10 in the vbn_ref replica
     pub replica_tail_units: usize,
     pub replica_pair_units: usize,
     pub vcp_diode: Mos,
@@ -210,7 +218,7 @@ impl Sizes {
 
     /// Static current from vdd and ibias at any trim code.
     pub fn supply_current(&self) -> f64 {
-        let references = 4.0 * self.source_unit_current(); // vbp, vcp, vcn and the vbn_ref replica
+        let references = (3 + self.replica_units) as f64 * self.source_unit_current(); // vbp, vcp, vcn and the replica
         2.0 * self.source_current
             + references
             + self.reference_current
@@ -241,6 +249,7 @@ pub struct Prediction {
     pub sigma_dac_mv: f64,
     pub range_sigmas: f64,
     pub residual_mv: f64,
+    pub sigma_cm_mv: f64,
     pub noise_nv: f64,
     pub noise_parts: Vec<NoisePart>,
     pub margins: Vec<(&'static str, f64)>,
@@ -337,15 +346,19 @@ pub fn size(design: &Design, limits: &Limits, tables: &Tables, kit: &KitModels) 
     let tail_units = whole(2.0 * pair_current / design.bias.unit_ua, "the tail (2 x pair.current_ua / bias.unit_ua)")?;
     let ibias_units = whole(design.bias.ibias_ua / design.bias.unit_ua, "bias.ibias_ua / bias.unit_ua")?;
     let reference_pull_units = whole(design.sources.unit_ua / design.bias.unit_ua, "sources.unit_ua / bias.unit_ua")?;
+    let replica_units = design.replica.units;
+    ensure!((1..=source_units).contains(&replica_units), "replica.units must lie between 1 and the {source_units} units of M4");
+    let replica_scale = replica_units as f64 / source_units as f64;
     let replica_tail_units = whole(
-        pair_current / source_units as f64 / design.bias.unit_ua,
-        "the replica's tail share (pair.current_ua / M4 units / bias.unit_ua)",
+        replica_scale * pair_current / design.bias.unit_ua,
+        "the replica's tail share (replica.units / M4 units x pair.current_ua / bias.unit_ua)",
     )?;
 
     // PAIR
     let pair_m = design.pair.m;
     ensure!(pair_m >= 1, "pair.m must be at least 1");
-    let replica_pair_units = whole(pair_m as f64 / source_units as f64, "the replica input device (pair.m / M4 units)")?;
+    let replica_pair_units =
+        whole(replica_scale * pair_m as f64, "the replica input device (replica.units / M4 units x pair.m)")?;
     let pair = Mos { model: NMOS, w: length(&design.pair.w, "pair.w")?, l: length(&design.pair.l, "pair.l")? };
     device::lookup(NMOS)?.check_size(pair.w, pair.l).context("pair")?;
     let pair_point = tt(NMOS).at_density(pair.l, density(pair_current, pair, pair_m)).context("the input pair")?;
@@ -398,7 +411,7 @@ pub fn size(design: &Design, limits: &Limits, tables: &Tables, kit: &KitModels) 
     let unit_l = length(&design.trim.unit_l, "trim.unit_l")?;
     let unit_point = tt(PMOS).at_gm_id(unit_l, design.trim.unit_gm_id).context("trim.unit_gm_id")?;
     let dac_unit = width(PMOS, dac_unit_current, unit_point.id_w, unit_l, "the DAC unit")?;
-    let replica_dac_units = ((dac_units as f64 / 2.0 / source_units as f64).round() as usize).max(1);
+    let replica_dac_units = ((replica_scale * dac_units as f64 / 2.0).round() as usize).max(1);
 
     // SQUARE-LAW FIRST CUT
     let k_n = square_law_k(tt(NMOS))?;
@@ -445,6 +458,7 @@ pub fn size(design: &Design, limits: &Limits, tables: &Tables, kit: &KitModels) 
         cascode_p,
         cascode_n,
         reference_pull_units,
+        replica_units,
         replica_tail_units,
         replica_pair_units,
         vcp_diode,
@@ -597,6 +611,27 @@ fn predict(
     let sigma_dac = 2.0 * (s.dac_units() as f64).sqrt() * unit_sigma * s.dac_unit_current / gm1 * 1e3;
     let half_range = s.dac_units() as f64 / 2.0 * delta;
 
+    // CMC - VBN_REF
+    // The replica's current error and its M10's threshold against those of both output branches. Each current
+    // term is a unit group's relative error times its share of the branch current, referred to M10's gate.
+    let one = |mismatch, mos, m, gm_id| mismatch_vos(mismatch, mos, m, gm_id) / 2f64.sqrt();
+    let iu = s.dac_unit_current;
+    let r = s.replica_units;
+    let replica_source = r as f64 * s.source_unit_current();
+    let replica_share = r as f64 * s.pair_current / units as f64;
+    let replica_current = replica_source - replica_share + s.replica_dac_units as f64 * iu;
+    let main_current = branch + s.dac_units() as f64 / 2.0 * iu;
+    let current_terms = [
+        (replica_source / replica_current, p4.gm_id * one(kit.pmos, s.source_unit, r, p4.gm_id)),
+        (replica_share / replica_current, p3.gm_id * one(kit.nmos, s.bias_unit, s.replica_tail_units, p3.gm_id)),
+        (s.source_current / main_current, p4.gm_id * one(kit.pmos, s.source_unit, 2 * units, p4.gm_id)),
+        (s.pair_current / main_current, p3.gm_id * one(kit.nmos, s.bias_unit, s.tail_units, p3.gm_id)),
+    ];
+    let current_part: f64 = current_terms.iter().map(|(share, error)| (share * error / p10.gm_id).powi(2)).sum();
+    let threshold_part =
+        one(kit.nmos, s.sink_unit, r, p10.gm_id).powi(2) + one(kit.nmos, s.sink_unit, 2 * units, p10.gm_id).powi(2);
+    let sigma_cm = (current_part + threshold_part).sqrt();
+
     // NOISE
     let part = |device, p: &Point, mos: Mos, m: usize, gm_us| NoisePart {
         device,
@@ -642,6 +677,7 @@ fn predict(
         sigma_dac_mv: sigma_dac,
         range_sigmas: half_range / sigma,
         residual_mv: delta / 2.0 + 3.0 * sigma_dac,
+        sigma_cm_mv: sigma_cm,
         noise_nv: noise,
         noise_parts,
         margins,
@@ -762,8 +798,10 @@ pub fn report(sizing: &Sizing, schematic: &crate::fdota::Schematic, tables: &Tab
     line(row("trim step, mV", &|p| p.delta_mv, 3));
     line(row("sigma of the untrimmed offset, mV", &|p| p.sigma_mv, 2));
     line(row("sigma of the DAC's MSB step, mV", &|p| p.sigma_dac_mv, 3));
+    line(row("sigma of the DAC's MSB step, LSB", &|p| p.sigma_dac_mv / p.delta_mv, 3));
     line(row("trim range, sigma of the offset", &|p| p.range_sigmas, 2));
     line(row("trimmed residual (step/2 + 3 sigma of the DAC), mV", &|p| p.residual_mv, 3));
+    line(row("sigma of cmc - vbn_ref, mV", &|p| p.sigma_cm_mv, 2));
     line(row("input noise at 10 kHz, nV/rtHz", &|p| p.noise_nv, 1));
     if let Some(first) = sizing.predictions.first() {
         for (index, (name, _)) in first.margins.iter().enumerate() {

@@ -8,7 +8,7 @@ use sha2::{Digest, Sha256};
 
 use crate::sizing::Prediction;
 
-const FIGURES: [&str; 5] = ["vos_before_mv", "delta_mv", "code", "vos_after_mv", "trim_ok"];
+const FIGURES: [&str; 6] = ["vos_before_mv", "delta_mv", "code", "vos_after_mv", "trim_ok", "cm_error_mv"];
 const FAULT_UNITS: f64 = 23.0; // the DAC's units with its MSB group at 8
 
 #[derive(Debug, Clone, PartialEq)]
@@ -17,6 +17,7 @@ pub struct Sample {
     pub vos_before_mv: f64,
     pub delta_mv: f64,
     pub trim_ok: f64,
+    pub cm_error_mv: f64,
 }
 
 #[derive(Debug)]
@@ -34,6 +35,8 @@ pub struct CornerFigures {
     pub yield_share: f64,
     pub window_mv: f64,
     pub in_window: usize,
+    pub cm_mean_mv: f64,
+    pub cm_sigma_mv: f64,
 }
 
 pub fn sha256_hex(text: &str) -> String {
@@ -80,6 +83,7 @@ pub fn parse(text: &str) -> Result<Record> {
             vos_before_mv: value(at[0])?,
             delta_mv: value(at[1])?,
             trim_ok,
+            cm_error_mv: value(at[5])?,
         });
     }
     ensure!(!samples.is_empty(), "no samples");
@@ -93,17 +97,24 @@ pub fn corner_figures(samples: &[Sample], vos_max_mv: f64) -> Result<CornerFigur
     let count = samples.len() as f64;
     let delta_mv = samples.iter().map(|s| s.delta_mv).sum::<f64>() / count;
     ensure!(delta_mv > 0.0, "the mean step from code 15 to 16 is {delta_mv:.4} mV; a sound DAC raises the output");
-    let mean_mv = samples.iter().map(|s| s.vos_before_mv).sum::<f64>() / count;
-    let variance = samples.iter().map(|s| (s.vos_before_mv - mean_mv).powi(2)).sum::<f64>() / (count - 1.0);
+    let spread = |value: fn(&Sample) -> f64| {
+        let mean = samples.iter().map(value).sum::<f64>() / count;
+        let variance = samples.iter().map(|s| (value(s) - mean).powi(2)).sum::<f64>() / (count - 1.0);
+        (mean, variance.sqrt())
+    };
+    let (mean_mv, sigma_mv) = spread(|s| s.vos_before_mv);
+    let (cm_mean_mv, cm_sigma_mv) = spread(|s| s.cm_error_mv);
     let window_mv = FAULT_UNITS / 2.0 * delta_mv + vos_max_mv;
     Ok(CornerFigures {
         samples: samples.len(),
         delta_mv,
-        sigma_mv: variance.sqrt(),
+        sigma_mv,
         mean_mv,
         yield_share: samples.iter().map(|s| s.trim_ok).sum::<f64>() / count,
         window_mv,
         in_window: samples.iter().filter(|s| s.vos_before_mv.abs() > window_mv).count(),
+        cm_mean_mv,
+        cm_sigma_mv,
     })
 }
 
@@ -175,6 +186,9 @@ pub fn section(path: &Path, schematic: &str, predictions: &[Prediction], vos_max
     lines.push(row("MSB at 8 units: samples expected beyond 11.5 predicted steps + vos_max", &|f| format!("{:.2e}", f.2)));
     lines.push(row("MSB at 8 units: 11.5 measured steps + vos_max, mV", &|f| format!("{:.2}", f.1.window_mv)));
     lines.push(row("samples beyond it", &|f| f.1.in_window.to_string()));
+    lines.push(row("sigma of cmc - vbn_ref predicted, mV", &|f| format!("{:.2}", f.0.sigma_cm_mv)));
+    lines.push(row("sigma of cmc - vbn_ref in the samples, mV", &|f| format!("{:.2}", f.1.cm_sigma_mv)));
+    lines.push(row("mean of cmc - vbn_ref in the samples, mV", &|f| format!("{:+.2}", f.1.cm_mean_mv)));
     Ok(lines.join("\n") + "\n")
 }
 
@@ -183,7 +197,7 @@ mod tests {
     use super::*;
 
     fn sample(vos: f64, delta: f64) -> Sample {
-        Sample { corner: "tt".into(), vos_before_mv: vos, delta_mv: delta, trim_ok: 1.0 }
+        Sample { corner: "tt".into(), vos_before_mv: vos, delta_mv: delta, trim_ok: 1.0, cm_error_mv: -vos }
     }
 
     #[test]
@@ -208,6 +222,8 @@ mod tests {
         let figures = corner_figures(&[sample(1.0, 0.3), sample(-1.0, 0.3), sample(3.0, 0.3)], 0.5).unwrap();
         assert!((figures.mean_mv - 1.0).abs() < 1e-12);
         assert!((figures.sigma_mv - 2.0).abs() < 1e-12);
+        assert!((figures.cm_mean_mv + 1.0).abs() < 1e-12);
+        assert!((figures.cm_sigma_mv - 2.0).abs() < 1e-12);
     }
 
     #[test]
@@ -220,18 +236,23 @@ mod tests {
     fn garbled_records_are_refused() {
         let sha = "a".repeat(64);
         let good = format!(
-            "# Schematic views/fdota.spice sha256 {sha}.\ncorner,seed,vos_before_mv,delta_mv,code,vos_after_mv,trim_ok\ntt,1,0.2,0.31,15,0.06,1\n"
+            "# Schematic views/fdota.spice sha256 {sha}.\ncorner,seed,vos_before_mv,delta_mv,code,vos_after_mv,trim_ok,cm_error_mv\ntt,1,0.2,0.31,15,0.06,1,-4.5\n"
         );
         let record = parse(&good).unwrap();
         assert_eq!(record.schematic_sha, sha);
-        assert_eq!(record.samples, vec![Sample { corner: "tt".into(), vos_before_mv: 0.2, delta_mv: 0.31, trim_ok: 1.0 }]);
+        assert_eq!(
+            record.samples,
+            vec![Sample { corner: "tt".into(), vos_before_mv: 0.2, delta_mv: 0.31, trim_ok: 1.0, cm_error_mv: -4.5 }]
+        );
         for (bad, says) in [
             (good.replace("# Schematic", "# Drawing"), "no line"),
             (good.replace(&sha, "xyz"), "garbled sha256"),
             (good.replace(",0.31,", ",0.3x,"), "not a number"),
             (good.replace(",0.31,", ",inf,"), "not finite"),
-            (good.replace(",0.06,1", ",0.06,0.5"), "trim_ok"),
-            (good.replace(",0.06,1", ",0.06"), "cells"),
+            (good.replace(",0.06,1,", ",0.06,0.5,"), "trim_ok"),
+            (good.replace(",1,-4.5", ",1"), "cells"),
+            (good.replace(",-4.5", ",-4.5mV"), "not a number"),
+            (good.replace(",cm_error_mv", ",cm_mv"), "no column cm_error_mv"),
             (good.replace("delta_mv,", "step_mv,"), "no column delta_mv"),
             (good.lines().take(2).collect::<Vec<_>>().join("\n"), "no samples"),
         ] {

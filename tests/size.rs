@@ -162,9 +162,38 @@ fn an_unknown_block_is_refused() {
     inputs.refused(&inputs.size("nokit"), "no block 'nokit'");
 }
 
+#[test]
+fn the_replica_scales_with_its_units() {
+    // M4 has 8 units of 10 uA, the pair 32 units at 40 uA a side and the tail 16 units of 5 uA
+    for (units, pair, dac) in [(1, 4, 2), (2, 8, 4), (4, 16, 8)] {
+        let inputs = Inputs::new();
+        inputs.edit("design.toml", "\nunits = 4", &format!("\nunits = {units}"));
+        let output = inputs.size("fdota");
+        assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
+        let spice = fs::read_to_string(inputs.path("fdota/fdota.spice")).unwrap();
+        for device in ["XMR4", "XMR3", "XMR6", "XMR8", "XMR10"] {
+            assert!(spice_line(&spice, device).ends_with(&format!(" m={units}")), "{units}: {}", spice_line(&spice, device));
+        }
+        assert!(spice_line(&spice, "XMR2").ends_with(&format!(" m={pair}")), "{units}");
+        assert!(spice_line(&spice, "XMRD").ends_with(&format!(" m={dac}")), "{units}");
+    }
+}
+
+#[test]
+fn a_replica_of_no_units_or_past_m4_is_refused() {
+    for units in ["0", "9"] {
+        refused_after_edit(
+            "design.toml",
+            "\nunits = 4",
+            &format!("\nunits = {units}"),
+            "replica.units must lie between 1 and the 8 units of M4",
+        );
+    }
+}
+
 // TRIM SEEDS
 
-const SEEDS_HEADER: &str = "corner,seed,vos_before_mv,delta_mv,code,vos_after_mv,trim_ok";
+const SEEDS_HEADER: &str = "corner,seed,vos_before_mv,delta_mv,code,vos_after_mv,trim_ok,cm_error_mv";
 
 fn seeds(sha: &str, rows: &[&str]) -> String {
     format!("# Generated for a test.\n# Schematic fdota.spice sha256 {sha}.\n{SEEDS_HEADER}\n{}\n", rows.join("\n"))
@@ -197,7 +226,7 @@ fn without_seeds_the_report_says_so() {
 fn seeds_of_another_schematic_are_named_as_such() {
     let inputs = Inputs::new();
     let other = "b".repeat(64);
-    fs::write(inputs.path("trim_seeds.csv"), seeds(&other, &["tt,1,0.2,0.31,15,0.06,1"])).unwrap();
+    fs::write(inputs.path("trim_seeds.csv"), seeds(&other, &["tt,1,0.2,0.31,15,0.06,1,-4.5"])).unwrap();
     let output = inputs.size("fdota");
     assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
     let report = fs::read_to_string(inputs.path("fdota/sizing.md")).unwrap();
@@ -210,12 +239,13 @@ fn seeds_of_this_schematic_fill_the_table() {
     assert!(inputs.size("fdota").status.success());
     let sha = sha256(&fs::read_to_string(inputs.path("fdota/fdota.spice")).unwrap());
     // per corner: offsets of 1, -1, 3 and -4.01 mV, with steps of 0.3 mV; ss has a failing sample
-    // mean -0.2525 and sample sigma 2.9903 by hand; 11.5 x 0.3 + 0.5 = 3.95 mV, so only -4.01 is beyond it
+    // mean -0.2525 and sample sigma 2.9903 by hand; 11.5 x 0.3 + 0.5 = 3.95 mV, so only -4.01 is beyond it.
+    // cmc - vbn_ref is the offset's negative: mean +0.2525, the same sigma.
     let mut rows = Vec::new();
     for corner in ["tt", "ss", "ff"] {
         for (seed, vos) in ["1", "-1", "3", "-4.01"].iter().enumerate() {
             let ok = if corner == "ss" && seed == 3 { "0" } else { "1" };
-            rows.push(format!("{corner},{},{vos},0.3,15,0.05,{ok}", seed + 1));
+            rows.push(format!("{corner},{},{vos},0.3,15,0.05,{ok},{}", seed + 1, -vos.parse::<f64>().unwrap()));
         }
     }
     let rows: Vec<&str> = rows.iter().map(String::as_str).collect();
@@ -232,6 +262,8 @@ fn seeds_of_this_schematic_fill_the_table() {
         "| yield (trim_ok = 1) | 1.000 | 0.750 | 1.000 |",
         "| MSB at 8 units: 11.5 measured steps + vos_max, mV | 3.95 | 3.95 | 3.95 |",
         "| samples beyond it | 1 | 1 | 1 |",
+        "| sigma of cmc - vbn_ref in the samples, mV | 2.99 | 2.99 | 2.99 |",
+        "| mean of cmc - vbn_ref in the samples, mV | +0.25 | +0.25 | +0.25 |",
     ] {
         assert!(report.contains(row), "no '{row}' in:\n{report}");
     }
@@ -241,9 +273,9 @@ fn seeds_of_this_schematic_fill_the_table() {
 fn garbled_or_partial_seeds_are_refused() {
     let sha = "c".repeat(64);
     for (rows, words) in [
-        (seeds(&sha, &["tt,1,0.2,0.31x,15,0.06,1"]), "is garbled"),
-        (seeds(&sha, &["tt,1,0.2,0.31,15,0.06"]), "is garbled"),
-        (format!("{SEEDS_HEADER}\ntt,1,0.2,0.31,15,0.06,1\n"), "is garbled"),
+        (seeds(&sha, &["tt,1,0.2,0.31x,15,0.06,1,-4.5"]), "is garbled"),
+        (seeds(&sha, &["tt,1,0.2,0.31,15,0.06,1"]), "is garbled"),
+        (format!("{SEEDS_HEADER}\ntt,1,0.2,0.31,15,0.06,1,-4.5\n"), "is garbled"),
     ] {
         let inputs = Inputs::new();
         fs::write(inputs.path("trim_seeds.csv"), rows).unwrap();

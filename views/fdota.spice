@@ -18,13 +18,13 @@ XMB3 vcp ibias vss vss sg13_hv_nmos w=4.09u l=2u ng=1 m=2
 XMB4 vcp vcp vdd vdd sg13_hv_pmos w=2.42u l=2u ng=1 m=1
 XMB5 vcn vbp vdd vdd sg13_hv_pmos w=9.5u l=2u ng=1 m=1
 XMB6 vcn vcn vss vss sg13_hv_nmos w=0.65u l=2u ng=1 m=1
-XMR4 xr vbp vdd vdd sg13_hv_pmos w=9.5u l=2u ng=1 m=1
-XMR2 xr vcm tr vss sg13_hv_nmos w=8u l=1u ng=1 m=4
-XMR3 tr ibias vss vss sg13_hv_nmos w=4.09u l=2u ng=1 m=1
-XMRD xr dref vdd vdd sg13_hv_pmos w=2.05u l=4u ng=1 m=2
-XMR6 vbn_ref vcp xr vdd sg13_hv_pmos w=5.44u l=0.5u ng=1 m=1
-XMR8 vbn_ref vcn zr vss sg13_hv_nmos w=3.2u l=0.5u ng=1 m=1
-XMR10 zr vbn_ref vss vss sg13_hv_nmos w=2.66u l=4u ng=1 m=1
+XMR4 xr vbp vdd vdd sg13_hv_pmos w=9.5u l=2u ng=1 m=4
+XMR2 xr vcm tr vss sg13_hv_nmos w=8u l=1u ng=1 m=16
+XMR3 tr ibias vss vss sg13_hv_nmos w=4.09u l=2u ng=1 m=4
+XMRD xr dref vdd vdd sg13_hv_pmos w=2.05u l=4u ng=1 m=8
+XMR6 vbn_ref vcp xr vdd sg13_hv_pmos w=5.44u l=0.5u ng=1 m=4
+XMR8 vbn_ref vcn zr vss sg13_hv_nmos w=3.2u l=0.5u ng=1 m=4
+XMR10 zr vbn_ref vss vss sg13_hv_nmos w=2.66u l=4u ng=1 m=4
 XMDR dref dref vdd vdd sg13_hv_pmos w=2.05u l=4u ng=1 m=16
 XMDN dref ibias vss vss sg13_hv_nmos w=1.64u l=2u ng=1 m=1
 XMU4 u4 dref vdd vdd sg13_hv_pmos w=2.05u l=4u ng=1 m=16

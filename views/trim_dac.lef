@@ -24,7 +24,7 @@ MACRO trim_dac
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 4.92 16.48 79.4 16.88 ;
+                RECT 4.92 4.92 79.4 5.32 ;
         END
     END d1
     PIN d2
@@ -32,7 +32,7 @@ MACRO trim_dac
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 4.12 27.24 80.2 27.64 ;
+                RECT 4.12 15.68 80.2 16.08 ;
         END
     END d2
     PIN d3
@@ -56,7 +56,7 @@ MACRO trim_dac
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 1.72 1.72 82.6 2.12 ;
+                RECT 1.72 24.84 82.6 25.24 ;
         END
     END d5
     PIN vdd
@@ -71,7 +71,7 @@ MACRO trim_dac
         LAYER Metal1 ;
             RECT 0.62 0.62 83.7 58.92 ;
         LAYER Metal2 ;
-            RECT 0.725 2.52 83.595 57.82 ;
+            RECT 0.725 1.72 83.595 57.82 ;
         LAYER Metal3 ;
             RECT 1.72 1.72 82.6 57.82 ;
     END
