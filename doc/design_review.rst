@@ -41,7 +41,7 @@ The document "Design review of the plan" lists nine failing cases that it found 
      - The msb_half_units fault is caught only when three of 40 samples fall in its window.
      - medium
      - The design is not weakened to catch it. The sizing predicts the count, and an uncaught fault stays on the open list with its count.
-     - signoff's faults check runs the 120 samples with tests/faults/msb_half_units.patch applied (the MSB group at 8 units in the sizing, so in the schematic and in trim_dac's arguments). trim_ok stays 1 in every seed at every corner, because with 23 units the DAC still covers 11.5 steps either way (3.69 to 4.69 mV) and no seed lies beyond 1.99 mV. The fault therefore stays on signoff/pending as fdota:faults:msb_half_units with that count. The dac bench, which will catch it through the DNL of the 15 to 16 step, is not built yet.
+     - signoff's faults check runs the 120 samples with tests/faults/msb_half_units.patch applied (the MSB group at 8 units in the sizing, so in the schematic and in trim_dac's arguments). trim_ok stays 1 in every seed at every corner, because with 23 units the DAC still covers 11.5 steps either way (3.69 to 4.69 mV) and no seed lies beyond 1.99 mV. The fault therefore stays on signoff/pending as fdota:faults:msb_half_units with that count. The dac bench (benches/dac.sp) catches the same patch on nominal devices as the fault msb_half_units_dnl (see C3).
    * - R7
      - Input noise at 10 kHz came to about 53 nV/√Hz against 30, with a 32 µm² pair.
      - medium
@@ -76,7 +76,7 @@ A second reading of the plan and the specification found the case below. Nothing
      - Only the step bench runs the real switched-capacitor CMFB, and its figures feed stretch rows only. A slip that charges Cs to the wrong reference shifts the output common mode by about 1 V, and every binding row still passes, because the ideal servo sets cmc in the other benches. A pair current below the one that vbn_ref assumes leaves a smaller shift unseen too.
      - high
      - The clocked bench prints the output common-mode error against vcm after 20 clock periods, from cmc at 0 V and at vdd, at trim codes 0 and 31. A project goal holds each printed value to at most 10 mV at every corner.
-     - benches/step.sp runs the integrator on the real clocks with no servo and prints the error at the end of phi1 and of phi2 of the 21st period, from cmc at 0 V and at vdd, at codes 0 and 31. On the schematic the worst of the eight values is 2.93, 1.62 and 4.70 mV at tt, ss and ff (``signoff sim signoff/fdota.toml step --schematic``). The planted fault cs_to_vss charges Cs to vss; on a patched copy the same bench put the outputs 0.99 V to 1.07 V above vcm, and signoff's faults check runs it against cm_error on the schematic. ``make crosscheck-step`` moves the block's vcm by ±20 mV and finds the printed error moving by 20 mV within 2 mV. The run after extraction comes with the layout.
+     - benches/step.sp runs the integrator on the real clocks with no servo and prints the error at the end of phi1 and of phi2 of the 21st period, from cmc at 0 V and at vdd, at codes 0 and 31. On the schematic the worst of the eight values is 2.30, 1.30 and 3.63 mV at tt, ss and ff with the vbn_ref replica at four units (``signoff run signoff/fdota.toml``). The planted fault cs_to_vss charges Cs to vss; on a patched copy the same bench put the outputs 0.99 V to 1.07 V above vcm, and signoff's faults check runs it against cm_error on the schematic. ``make crosscheck-step`` moves the block's vcm by ±20 mV and finds the printed error moving by 20 mV within 2 mV. The run after extraction comes with the layout.
 
 Review of the block layout
 --------------------------
@@ -96,7 +96,7 @@ The section "Review of the block layout" of the same document was written after 
      - A trim DAC that dumps unused bits to vss moves each sink's current between codes 0 and 31, so no fixed vbn_ref holds the output common mode to 10 mV at both codes.
      - high
      - Each bit is steered between xp and xn. vbn_ref comes from a replica of the half output branch, with the replica M10 in sink_n's array.
-     - The schematic steers each bit (views/fdota.spice), and trim_dac brings each group's drain out as a whole Metal2 track centred on the cell's axis. The step bench prints cm_error at codes 0 and 31 from both starts: the eight values at each corner of the schematic agree within 0.05 mV between the two codes (2.93 mV at worst at tt, 1.62 at ss, 4.70 at ff), so the steered DAC leaves the sink current alone. The op bench's supply current is 222.7 to 230.8 µA over both codes and the three corners. The row stays open on signoff/pending until the block is laid out.
+     - The schematic steers each bit (views/fdota.spice), and trim_dac brings each group's drain out as a whole Metal2 track centred on the cell's axis. The step bench prints cm_error at codes 0 and 31 from both starts: the values at each corner of the schematic agree within 0.001 mV between the two codes (2.30 mV at worst at tt, 1.30 at ss, 3.63 at ff), so the steered DAC leaves the sink current alone. The op bench's supply current is 254.4 to 263.7 µA over both codes and the three corners. The row stays open on signoff/pending until the block is laid out.
    * - B2
      - Mirror-image routing could not be built with the CMFB capacitors beside the core, because outp or outn had to cross the axis.
      - high
@@ -112,6 +112,51 @@ The section "Review of the block layout" of the same document was written after 
      - medium
      - ``make check`` runs the kit's antenna deck on every cell, and ``make test`` times it as its own stage.
      - checks/antenna.py on pair_in and trim_dac in ``make test``. tests/antenna.rs plants a gate with a 300 µm Metal1 strap (ratio 333 against 200) and sees it fail, and sees a run cut short fail.
+
+Review of the core cells and the DAC transfer
+---------------------------------------------
+
+The section "Review of the core cells and the DAC transfer" of the same document was written after the sizing landed. It lists six more cases, of which C3, C5 and C6 are met here and C1, C2 and C4 wait for the core cells and the block's placement.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - C1
+     - A schematic written as one subcircuit per cell hides M10 and M11 inside sink_n, so the cmloop edit refuses the netlist and the cross-check's device paths no longer exist.
+     - high
+     - The cmloop edit descends into subcircuit instances, and the cross-check takes its device paths from the netlister, before the schematic becomes hierarchical.
+     - Not built yet. Today the schematic is flat, and tests/cmloop.rs holds that the edit refuses a subcircuit instance on cmc.
+   * - C2
+     - In a two-row pair whose second row is a letter swap of the first, AABB over BBAA shares one centroid, so pair_aabb is not caught.
+     - medium
+     - The second row is the pattern's complement from the same pattern code.
+     - Not built yet. pair_in is still one row (ABBA, m = 4), on which pair_aabb is caught.
+   * - C3
+     - With the MSB group at 8 units the trimmed-offset row does not fail, so nothing would fail under the fault until the layout.
+     - medium
+     - The dac bench, the row dac_dnl and the fault msb_half_units_dnl come before the layout, on the schematic.
+     - benches/dac.sp runs every code from 0 to 31 and prints the DNL of each of the 31 steps. On the schematic the DNL lies within ±0.002 LSB at tt, ss and ff. With tests/faults/msb_half_units.patch applied the 15 to 16 step reads -10.43 LSB and every other step +0.347 to +0.349 LSB at each corner, against -10.43 and +0.348 by hand (``signoff sim`` on a patched copy), and signoff's faults check holds msb_half_units_dnl failing dac_dnl on the schematic.
+   * - C4
+     - Each fault copy rebuilds the block, so five faults and their builds pass the 45-minute aim on two cores once fdota is laid out.
+     - medium
+     - The two-core time of each step that adds to the block decides, and a run past 45 minutes is mended before more is added.
+     - The two-core CI time in each step's report (doc/reports/). Today no fault copy extracts the block.
+   * - C5
+     - The vbn_ref replica ran single units at 10 - 5 + 0.25 µA, so its current and threshold errors put σ of the output common-mode error near 5 mV, while cm_error sees nominal devices only.
+     - low
+     - The trim bench prints cmc - vbn_ref for each sample, and the row cm_error_mc holds its mean ± 3σ within ±10 mV at every corner. The replica was scaled to four units per device at half the branch current (``[replica] units`` in specs/fdota.toml), which adds about 30 µA of supply.
+     - The row cm_error_mc at 40 seeds on the schematic: -15.98 mV at ss with one unit per device, -12.06 mV with two and -9.46 mV with four (``signoff sim signoff/fdota.toml trim --samples 40 --schematic``). The sizing report predicts σ of 2.65 to 2.69 mV for four units against 2.86 to 3.01 mV in the samples. The run after extraction comes with the layout.
+   * - C6
+     - The dac bench had no servo on cmc and printed one worst DNL that it picked itself.
+     - low
+     - The dac bench uses the trim bench's servo and prints the DNL of each of the 31 steps, which signoff judges one by one.
+     - tests/dac.rs runs the deck on a stand-in whose output at each code is set by parameters: equal steps, a largest step of 0.49 and 0.51 LSB by hand, a step backwards at either end of the range, the MSB group at 8 units, an .op that cannot converge, a servo miss and a flat transfer.
 
 Found by the step bench
 -----------------------
@@ -131,4 +176,4 @@ The first runs of the clocked step bench found the case below. It is kept here w
      - With Cc and Cs of 100 fF and CMFB transmission gates of 1u/0.5u, the switches on cmc leave part of their channel charge on Cc when phi2 ends. The loop holds cmc, so the charge moves the outputs instead: 51, 33 and 72 mV above vcm in phi1 at tt, ss and ff, and 17, 10 and 25 mV at the end of phi2, against 10 mV (this bench through ``signoff sim`` on the schematic of the commit before). cmc - vbn_ref itself stayed within 0.5 mV.
      - high
      - Cc and Cs grew to 400 fF each, two half units of cap_cmim, and every CMFB switch to the kit's smallest sg13_hv devices, 0.3u/0.45u, in specs/fdota.toml. The load per output rose from 3.0 pF to 3.6 pF in the sizing report, so the UGF fell to 35.7 MHz at ss and the slew to 22.4 V/µs at ss, both above their rows.
-     - The step bench on the schematic: 2.93, 1.62 and 4.70 mV at worst at tt, ss and ff, all at the end of phi1. The loop and cmloop benches at the three corners after the change: UGF 35.7 MHz, phase margin 78.8° and 84.0° at worst.
+     - The step bench on the schematic: 2.93, 1.62 and 4.70 mV at worst at tt, ss and ff, all at the end of phi1, and 2.30, 1.30 and 3.63 mV once the vbn_ref replica grew to four units (C5). The loop and cmloop benches at the three corners after the change: UGF 35.7 MHz, phase margin 78.8° and 84.0° at worst (84.2° with the larger replica).

@@ -2,7 +2,7 @@
 
 pattern-tiler is a Rust program that tiles matched analog layout for the IHP SG13G2 process at 3.3 V. Each command writes a SPICE subcircuit, a GDS and a LEF for one cell, all from one placement description, which it also writes as placement.json. Leaf transistors come from the kit's own SG13_dev PCells, drawn once by KLayout and cached under build/cache.
 
-The first block built with it is fdota, a fully differential folded-cascode OTA with switched-capacitor common-mode feedback and a 5-bit offset trim DAC. It is the amplifier of the column integrator of a microbolometer readout. What is built so far is the OTA's input pair, pair_in, a PMOS pair in its NWell, pair_p, the trim DAC's mirror array, trim_dac, and the guard ring cells pair_in_ring and pair_p_ring, with the centroid, dummies, ring and antenna checks that every cell will pass, and fdota's schematic, sized from gm/ID tables and measured at tt, ss and ff by the op, loop, cmloop, noise, trim and step benches. Everything that is not built or not met yet is listed in signoff/pending.
+The first block built with it is fdota, a fully differential folded-cascode OTA with switched-capacitor common-mode feedback and a 5-bit offset trim DAC. It is the amplifier of the column integrator of a microbolometer readout. What is built so far is the OTA's input pair, pair_in, a PMOS pair in its NWell, pair_p, the trim DAC's mirror array, trim_dac, and the guard ring cells pair_in_ring and pair_p_ring, with the centroid, dummies, ring and antenna checks that every cell will pass, and fdota's schematic, sized from gm/ID tables and measured at tt, ss and ff by the op, loop, cmloop, noise, trim, dac and step benches. Everything that is not built or not met yet is listed in signoff/pending.
 
 ## Use
 
@@ -75,24 +75,24 @@ Every GDS that the tiler writes carries the Unix epoch as the date of its librar
 
 The trim DAC's current sources are one PMOS mirror array:
 
-    pattern-tiler mirror --dev sg13_hv_pmos --ratio 1:2:4:8:16:2 --ref 16 --unit-w 2.05u --l 4u --pattern auto -o build/trim_dac
+    pattern-tiler mirror --dev sg13_hv_pmos --ratio 1:2:4:8:16:8 --ref 16 --unit-w 2.05u --l 4u --pattern auto -o build/trim_dac
 
-`--ratio` gives the unit count of each output group, here the five bits from the LSB up and the two units of the vbn_ref replica's DAC share. `--ref 16` adds a diode-connected reference group on the gate net. The unit size and the counts are the sizing run's, which writes these arguments to build/fdota/trim_dac.args, and the Makefile reads them from there. The command also takes sg13_hv_nmos, for the bias and sink mirrors of the block, and any ratio that gives at least two groups, at most one group of one unit and at most 1024 units. Anything else is refused with one line and no output.
+`--ratio` gives the unit count of each output group, here the five bits from the LSB up and the eight units of the vbn_ref replica's DAC share. `--ref 16` adds a diode-connected reference group on the gate net. The unit size and the counts are the sizing run's, which writes these arguments to build/fdota/trim_dac.args, and the Makefile reads them from there. The command also takes sg13_hv_nmos, for the bias and sink mirrors of the block, and any ratio that gives at least two groups, at most one group of one unit and at most 1024 units. Anything else is refused with one line and no output.
 
 | Port | Layer | Net |
 |---|---|---|
 | g | Metal2 | common gate, and the drains of the reference group |
 | d0 to d4 | Metal2 | drains of the bits, 1, 2, 4, 8 and 16 units |
-| d5 | Metal2 | drains of the replica's share, 2 units |
+| d5 | Metal2 | drains of the replica's share, 8 units |
 | vdd | Metal2 | sources, bodies, n+ ties and every terminal of the dummies (vss in an NMOS mirror) |
 
-`--pattern auto` chooses the rows and columns with the least area, with a penalty for an elongated array, and places the groups so that each group's centroid falls exactly on the array centre. The one-unit group takes the centre position, and with it the grid has an odd number of rows and columns. The other groups fill mirrored pairs of positions from the centre outwards, each group spread over every radius in proportion to its size. A group with an odd count takes a triple of positions that sums to the centre, and the mirror image of that triple goes to the next odd group. Left-over positions are dummies, and every row ends in a dummy on both sides. The 49 units of trim_dac come out in 5 rows of 11 (from `make cells`, top row first, `--` a dummy):
+`--pattern auto` chooses the rows and columns with the least area, with a penalty for an elongated array, and places the groups so that each group's centroid falls exactly on the array centre. The one-unit group takes the centre position, and with it the grid has an odd number of rows and columns. The other groups fill mirrored pairs of positions from the centre outwards, each group spread over every radius in proportion to its size. A group with an odd count takes a triple of positions that sums to the centre, and the mirror image of that triple goes to the next odd group. Left-over positions are dummies, and every row ends in a dummy on both sides. The 55 units of trim_dac come out in 5 rows of 11 (from `make cells`, top row first, `--` a dummy):
 
-    --  --  d4  ref ref d5  d4  ref d4  d4  --  --  --
-    --  d3  d4  d3  d2  ref d3  d4  ref d1  d3  ref --
-    --  d2  ref d4  d4  ref d0  ref d4  d4  ref d2  --
-    --  ref d3  d1  ref d4  d3  ref d2  d3  d4  d3  --
-    --  --  --  d4  d4  ref d4  d5  ref ref d4  --  --
+    --  ref d3  d4  d3  d4  ref d1  d5  d2  d5  d4  --
+    --  ref ref d4  d4  d5  d3  ref d2  d3  d4  d4  --
+    --  ref d5  ref d4  ref d0  ref d4  ref d5  ref --
+    --  d4  d4  d3  d2  ref d3  d5  d4  d4  ref ref --
+    --  d4  d5  d2  d5  d1  ref d4  d3  d4  d3  ref --
 
 Each row has its gate track above it and its vdd and drain tracks below it on Metal2. Metal3 columns on both sides of the array join each net's tracks across the rows. The two sides are mirror images about the array's vertical axis, and every port is a whole track, so the block can pick each drain up at either end and route the xp and xn steering symmetrically. n+ tie strips run between the rows and join two side strips, all inside one NWell, which keeps every unit within 20 µm of a tie. The cell is 84.3 µm by 59.5 µm (5020 µm², signoff's lef check in `make test`). The cargo tests `every_unit_lies_within_20_um_of_a_tie` and `nmos_rows_get_psd_ties_and_no_nwell` hold the tie distance and the p+ ties of an NMOS mirror.
 
@@ -104,7 +104,7 @@ The block is sized before it is laid out:
 
     pattern-tiler size fdota --spec specs/fdota.toml -o build/fdota
 
-writes the schematic build/fdota/fdota.spice and the report build/fdota/sizing.md. specs/fdota.toml holds the design choices (currents, unit sizes, gm/ID targets, the cascode margin, the trim step and the capacitor value). Corners, load and vos_max come from the specification, signoff/fdota.limits.toml, and the kit's mismatch coefficients and MIM capacitance come from its ngspice model files. Every current is a whole number of mirror units of the 10 µA bias input. W follows from the gm/ID tables at tt, and the two cascode gate diodes are sized so that M4 and M10 keep 0.2 V above VDS,sat. The report lists every device and predicts gm1, the UGF, both non-dominant poles, the phase margin, the supply current, the trim step, the untrimmed offset, the trim range and the input noise at 10 kHz at each corner. The committed copies are views/fdota.spice and doc/fdota_sizing.md, and signoff compares them with the ones just built.
+writes the schematic build/fdota/fdota.spice and the report build/fdota/sizing.md. specs/fdota.toml holds the design choices (currents, unit sizes, gm/ID targets, the cascode margin, the trim step, the capacitor value and the units of the vbn_ref replica). Corners, load and vos_max come from the specification, signoff/fdota.limits.toml, and the kit's mismatch coefficients and MIM capacitance come from its ngspice model files. Every current is a whole number of mirror units of the 10 µA bias input. W follows from the gm/ID tables at tt, and the two cascode gate diodes are sized so that M4 and M10 keep 0.2 V above VDS,sat. The report lists every device and predicts gm1, the UGF, both non-dominant poles, the phase margin, the supply current, the trim step, the untrimmed offset, σ of the DAC's MSB step, the trim range, σ of cmc - vbn_ref and the input noise at 10 kHz at each corner. The committed copies are views/fdota.spice and doc/fdota_sizing.md, and signoff compares them with the ones just built.
 
 | Port | Function |
 |---|---|
@@ -116,7 +116,7 @@ writes the schematic build/fdota/fdota.spice and the report build/fdota/sizing.m
 | trim[4:0] | trim code; each bit steers its DAC units to xp when set and to xn when clear |
 | vdd, vss | 3.3 V supply and ground |
 
-The gate of the CMFB sinks M10 and M11 is the internal net cmc, which a bench reaches as xdut.cmc. vbn_ref, the voltage that Cs samples in phi1, comes from a replica of half an output branch at one eighth of its current, with a replica input device at vcm so that its tail unit sees the tail's VDS. Cc and Cs are 400 fF each, two half units of cap_cmim, and each CMFB switch is a transmission gate of the kit's smallest sg13_hv devices, 0.3u/0.45u. The switches on cmc leave part of their channel charge on Cc when phi2 ends, and the output common mode moves by that charge over Cc (see Clocked step).
+The gate of the CMFB sinks M10 and M11 is the internal net cmc, which a bench reaches as xdut.cmc. vbn_ref, the voltage that Cs samples in phi1, comes from a replica of half an output branch at half its current, four units of M4, M6, M8 and M10 (`[replica] units` in specs/fdota.toml), with a replica input device at vcm so that its tail units see the tail's VDS. The replica started at one unit per device; the row cm_error_mc then missed (see Trim calibration), and four units bring σ of cmc - vbn_ref from about 5 mV to about 3 mV for 30 µA more supply. Cc and Cs are 400 fF each, two half units of cap_cmim, and each CMFB switch is a transmission gate of the kit's smallest sg13_hv devices, 0.3u/0.45u. The switches on cmc leave part of their channel charge on Cc when phi2 ends, and the output common mode moves by that charge over Cc (see Clocked step).
 
 The tables in tables/ hold gm/ID, ID/W, gds/ID, Cgg/W, VDS,sat and the flicker and white noise of sg13_hv_nmos and sg13_hv_pmos against VGS at L of 0.5, 1, 2 and 4 µm, at the supply and temperature of each corner. `make tables` regenerates them (tables/README.md).
 
@@ -132,6 +132,7 @@ The tables in tables/ hold gm/ID, ID/W, gds/ID, Cgg/W, VDS,sat and the flicker a
 | benches/xstep.sp | as loop, with a 10 mV differential step in the feedback paths in place of the probes | the step's overshoot for each phase |
 | benches/xcmstep.sp | as loop without probes, with equal current steps of 0.5 µA into both outputs | the common-mode time constant, its UGF 1/(2π τ) and overshoot for each phase |
 | benches/trim.sp | unity-gain feedback, the successive-approximation search over the trim code | trim.vos_before_mv, trim.delta_mv, trim.code, trim.vos_after_mv, trim.trim_ok and trim.cm_error_mv |
+| benches/dac.sp | unity-gain feedback, every trim code from 0 to 31, one .op each | dac.step_mv, the mean step, and dac.dnl_lsb for each of the 31 steps |
 | benches/xtrim.sp | unity-gain feedback at codes 0, 15, 16, 17 and 31 | the output at each code, and gm1 and the unit current of the DAC from the .op |
 | benches/step.sp with benches/step.py | a switched-capacitor integrator on the real CMFB clocks at 1 MHz, no servo: cmc from 0 V and from vdd at codes 0 and 31, then 2 V charge-transfer steps and a current ramp at code 16 | step.cm_error_mv at the end of phi1 and of phi2 of the 21st period for each start and code, step.slew_v_us for each edge, step.swing_vpp |
 
@@ -139,7 +140,7 @@ Every bench that holds cmc, all but step, does it with a servo through 1 GH, and
 
 cmloop is a command bench. benches/cmloop.py copies the netlist that signoff hands it, moves the gate of every MOS device on cmc or on a piece cmc__N to a new net cmc_gate, and brings cmc and cmc_gate out as two more ports of fdota. benches/cmloop.sp then puts the Tian probe between them and the servo on the capacitor side. The edit refuses a netlist unless the moved gates add up to the width of M10 plus M11 in views/fdota.spice within 0.1%, and it refuses anything else on cmc that it cannot read as a MOS device, a capacitor or a resistor. The bench exits non-zero when ngspice fails, reports an error or prints other than one number per phase for each figure. tests/cmloop.rs runs the edit on small netlists in tests/cases/cmloop: gates on split pieces, no cmc, a width one finger short and widths just inside and just past 0.1% on both sides, a garbled line, a garbled width, a device with three nodes and a subcircuit instance on cmc. It also runs the bench with a stand-in for ngspice that fails, reports an error, prints one phase only or prints nan.
 
-xcheck reads devices by name, and xstep and xcmstep serve only comparisons. No row uses them, so `signoff run` leaves them out, and `make crosscheck-servo` runs them with noise, loop and cmloop on the schematic at tt through `signoff sim`. scripts/crosscheck.py then makes four comparisons. `make crosscheck` runs crosscheck-servo and crosscheck-step, which makes two more on the step bench (see Clocked step), and `make test` times them as two stages.
+xcheck reads devices by name, and xstep and xcmstep serve only comparisons. No row uses them, so `signoff run` leaves them out, and `make crosscheck-servo` runs them with noise, loop, cmloop and dac on the schematic at tt through `signoff sim`. scripts/crosscheck.py then makes five comparisons. `make crosscheck` runs crosscheck-servo and crosscheck-step, which makes two more on the step bench (see Clocked step), and `make test` times them as two stages.
 
 | Check | Compared | Within |
 |---|---|---|
@@ -147,28 +148,30 @@ xcheck reads devices by name, and xstep and xcmstep serve only comparisons. No r
 | noise | both printed values of noise.vn_10k_nv against twice the sum of the gate PSD of M1, M4 and M10, each weighted by (gm/gm1)², with gm from the .op and flicker × WL and the white-noise gamma from the sizing report's noise table | 20% |
 | overshoot | the step's overshoot against a two-pole loop with the loop bench's phase margin, the least overshoot with the greatest margin | 2 points plus a quarter of the predicted overshoot |
 | cmloop | cmloop's UGF against 1/(2π τ) of the common-mode step, least with least; the step's overshoot against a two-pole loop with cmloop's phase margin, as above | 20%; 2 points plus a quarter |
+| dac | dac.step_mv against 2 Iu / gm1, with the unit current and gm1 from the .op of xtrim | 20% |
 
 tests/crosscheck.rs runs each comparison on hand-made inputs in tests/cases/crosscheck: a case that matches the hand calculation, cases just inside and just past each tolerance on both sides, and missing or garbled inputs.
 
 ### Clocked step
 
-benches/step.sp puts fdota in a fully differential switched-capacitor integrator, Cs = Cint = 1 pF per side and cload on each output, clocked by non-overlapping phi1 and phi2 at 1 MHz with 20 ns between them. There is no servo: the block's own CMFB holds the output common mode. The bench's switches (100 Ω on, 10 TΩ off) and capacitors are ideal. `.ic` starts cmc at 0 V or at vdd with the summing nodes at vcm, so the outputs start near a rail, and each phi2 halves the error. A shunt of 1 TΩ at every node (`.option rshunt`) lets those operating points converge; as a line of the netlist it outlasts each reset. After 20 periods the bench prints |(outp + outn)/2 - vcm| at the end of phi1 and at the end of phi2 of the 21st period, for each start and for trim codes 0 and 31: eight values of step.cm_error_mv, each held to 10 mV by the row cm_error. The phi1 value is the larger, because the switches on cmc leave part of their channel charge on Cc when phi2 ends, and the shift stays until the next phi2. With 100 fF capacitors and 1u/0.5u switches that put the outputs 51, 33 and 72 mV above vcm in phi1 at tt, ss and ff (this bench through `signoff sim` on the schematic of the commit before); with 400 fF and 0.3u/0.45u it is 2.9, 1.6 and 4.7 mV.
+benches/step.sp puts fdota in a fully differential switched-capacitor integrator, Cs = Cint = 1 pF per side and cload on each output, clocked by non-overlapping phi1 and phi2 at 1 MHz with 20 ns between them. There is no servo: the block's own CMFB holds the output common mode. The bench's switches (100 Ω on, 10 TΩ off) and capacitors are ideal. `.ic` starts cmc at 0 V or at vdd with the summing nodes at vcm, so the outputs start near a rail, and each phi2 halves the error. A shunt of 1 TΩ at every node (`.option rshunt`) lets those operating points converge; as a line of the netlist it outlasts each reset. After 20 periods the bench prints |(outp + outn)/2 - vcm| at the end of phi1 and at the end of phi2 of the 21st period, for each start and for trim codes 0 and 31: eight values of step.cm_error_mv, each held to 10 mV by the row cm_error. The phi1 value is the larger, because the switches on cmc leave part of their channel charge on Cc when phi2 ends, and the shift stays until the next phi2. With 100 fF capacitors and 1u/0.5u switches that put the outputs 51, 33 and 72 mV above vcm in phi1 at tt, ss and ff (this bench through `signoff sim` on the schematic of the commit before); with 400 fF and 0.3u/0.45u it is 2.9, 1.6 and 4.7 mV, and 2.3, 1.3 and 3.6 mV once the vbn_ref replica grew to four units.
 
 At code 16 the same deck then applies +2 V and -2 V of differential input for one period each, and step.slew_v_us is 60% of each 2 V output step over its 20% to 80% time. From 26 µs a current of 100 nA out of one summing node and into the other ramps the differential output by 0.2 V a period, down for 15 periods and up for 32. The deck writes the output at the end of each period to ramp.txt in its run folder, and benches/step.py, the bench's post script, prints step.swing_vpp: the span around the mid-range period over which the rise per period stays within 1% of the mid-range rise, each edge placed between the last period inside and the first outside where the line between their deviations crosses 1%. A ramp that ends inside the band prints an error and no swing.
 
 | Figure, schematic | tt | ss | ff |
 |---|---|---|---|
-| step.cm_error_mv, end of phi1, mV | 2.90 to 2.93 | 1.61 to 1.62 | 4.65 to 4.70 |
-| step.cm_error_mv, end of phi2, mV | 0.49 to 0.51 | 0.008 to 0.012 | 1.31 to 1.32 |
-| step.slew_v_us, rising and falling edge | 23.1, 23.6 | 22.4, 23.7 | 23.9, 23.9 |
-| step.swing_vpp, from its lower to its upper edge, V | 4.21 (-2.13 to +2.08) | 3.42 (-1.73 to +1.69) | 5.06 (-2.55 to +2.52) |
+| step.cm_error_mv, end of phi1, mV | 2.26 to 2.30 | 1.29 to 1.30 | 3.57 to 3.63 |
+| step.cm_error_mv, end of phi2, mV | 0.13 to 0.14 | 0.33 | 0.23 to 0.24 |
+| step.slew_v_us, rising and falling edge | 23.1, 23.6 | 22.5, 23.8 | 23.9, 23.9 |
+| step.swing_vpp, from its lower to its upper edge, V | 4.21 (-2.13 to +2.09) | 3.42 (-1.73 to +1.69) | 5.07 (-2.55 to +2.52) |
 
-The figures are those of `signoff sim signoff/fdota.toml step --schematic`. tests/step.rs runs benches/step.py on ramps built in the test: edges worked by hand, the nearer edge on either side, a period just inside and just past 1% on both sides, ramps that end inside the band at either end, and garbled or missing input. tests/step_bench.rs runs the deck with plain ngspice on a stand-in transconductor in tests/cases/step, whose common-mode error, current limit and output clamp are parameters: the eight printed errors equal |cmerr| for both signs, both edges slew at 2 imax over cload plus Cint in series with Cs within 1%, the swing follows the clamp, and a ramp that never leaves the band prints no swing.
+The figures are those of `signoff run signoff/fdota.toml --only spec` on the schematic with the vbn_ref replica at four units. tests/step.rs runs benches/step.py on ramps built in the test: edges worked by hand, the nearer edge on either side, a period just inside and just past 1% on both sides, ramps that end inside the band at either end, and garbled or missing input. tests/step_bench.rs runs the deck with plain ngspice on a stand-in transconductor in tests/cases/step, whose common-mode error, current limit and output clamp are parameters: the eight printed errors equal |cmerr| for both signs, both edges slew at 2 imax over cload plus Cint in series with Cs within 1%, the swing follows the clamp, and a ramp that never leaves the band prints no swing.
 
 `make crosscheck-step` runs the bench at tt with vcm_shift, a source between the bench's vcm and the block's, at -20 mV, 0 and +20 mV, and scripts/crosscheck.py checks that:
 
 - both edges at 0 mV are within 30% of Itail / CL, with Itail from the .op of xcheck and CL per side cload, Cc and Cs of the CMFB, and Cint in series with the bench's Cs and the input device's gate, since the summing node moves while the block slews;
-- the printed range moves by 20 mV within 2 mV: up by 20 mV with the shift on the side of vcm where the outputs sit, and to 20 mV less the unshifted values with the other.
+- the printed range moves by 20 mV within 2 mV: up by 20 mV with the shift on the side of vcm where the outputs sit, and to 20 mV less the unshifted values with the other;
+- the signed error at the end of phi2 of the unshifted run, at both ends of its range, lies within 3 mV of trim.cm_error_mv from the trim bench on nominal devices at tt. At the end of phi2 Cs shares its charge with Cc, so in steady state the output common-mode error equals cmc - vbn_ref; the end of phi1 adds the charge that the phi2 switches leave on Cc.
 
 The planted fault cs_to_vss (tests/faults/cs_to_vss.patch) charges Cs to vss instead of vbn_ref in phi1, in the code that writes the schematic. Through the step bench it put the outputs 0.99 V to 1.07 V above vcm (`signoff sim` on a patched copy), and signoff's faults check requires it to fail cm_error on the schematic.
 
@@ -176,7 +179,17 @@ The planted fault cs_to_vss (tests/faults/cs_to_vss.patch) charges Cs to vss ins
 
 The trim bench is the calibration routine of the readout, run in ngspice. With the block in unity-gain feedback and its inputs at vcm, the differential output is the input-referred offset. Codes 15 and 16 lie one unit pair either side of zero injection, so their mean output is the untrimmed offset (vos_before_mv) and their difference is one trim step (delta_mv). The search then sets trim[4] down to trim[0] in turn, one .op each, and clears a bit whose trial leaves the output above zero, because raising the code raises v(outp) - v(outn). It ends on the last code below zero, so codes c and c + 1 are compared at the end and the one nearer zero is kept. The bench prints that code, its output (vos_after_mv), trim_ok (1 when |vos_after| is at most vos_max) and cmc - vbn_ref at that code (cm_error_mv). Each trial sets the trim sources with `alter` and no reset, so a mismatch sample keeps its devices through the search. Its servo has a tenth of the op bench's gain and is centred at 1 V, near cmc at every corner, because at the full gain 8 of the 3000 samples of a 1000-seed run found no operating point at some code. An .op that fails, or a servo that misses, stops the run with an error and prints no trim_ok.
 
-signoff runs the bench for the row trimmed_offset at 40 fixed seeds at tt, ss and ff. tests/trim.rs runs the same deck with plain ngspice on a stand-in for fdota in tests/cases/trim, whose output at each code is set by parameters: codes and residuals against the nearest code worked by hand in both signs, the final choice of c and of c + 1, both range ends just inside and just past vos_max, a DAC with its MSB group at 8 units, an .op that cannot converge, a servo miss and a missing subcircuit.
+signoff runs the bench for the row trimmed_offset at 40 fixed seeds at tt, ss and ff. The same seeds hold the row cm_error_mc. In steady state the switched-capacitor loop makes the output common-mode error equal to cmc - vbn_ref, which the step bench sees for nominal devices only, so the row holds the mean ± 3σ of trim.cm_error_mv within ±10 mV at every corner. The replica's current and threshold errors set it, and the replica grew until the row was met:
+
+| vbn_ref replica, units per device | mean ± 3σ at worst, mV | σ at tt, ss and ff, mV | σ predicted, mV | supply predicted at tt, µA |
+|---|---|---|---|---|
+| 1 | -15.98 (ss) | 5.11, 5.21, 5.01 | 4.91, 4.96, 4.88 | 216.1 |
+| 2 | -12.06 (ss) | 3.80, 3.89, 3.72 | 3.57, 3.61, 3.55 | 226.4 |
+| 4 | -9.46 (ss) | 2.93, 3.01, 2.86 | 2.66, 2.69, 2.65 | 246.9 |
+
+Each line is `signoff sim signoff/fdota.toml trim --samples 40 --schematic` on the schematic of that replica, and the prediction is the sizing report's, from the kit's mismatch coefficients. The mean is -0.31 to -0.43 mV. By hand at one unit, the largest term is the replica tail's share of the current, 3.7 mV of the 4.9 mV, from a bias unit at gm/ID 8; the next are the replica M10's threshold and the replica M4's current, about 2 mV each.
+
+tests/trim.rs runs the same deck with plain ngspice on a stand-in for fdota (tests/cases/fdota_standin.spice), whose output at each code is set by parameters: codes and residuals against the nearest code worked by hand in both signs, the final choice of c and of c + 1, both range ends just inside and just past vos_max, a DAC with its MSB group at 8 units, an .op that cannot converge, a servo miss and a missing subcircuit.
 
 `make crosscheck-servo` runs xtrim and then the trim bench at tt with an offset source vos_in in series with inp. scripts/crosscheck.py checks that:
 
@@ -186,6 +199,27 @@ signoff runs the bench for the row trimmed_offset at 40 fixed seeds at tt, ss an
 - offsets that leave the end codes 0.05 mV inside and 0.05 mV past vos_max give trim_ok 1 and 0, at both ends.
 
 Over mismatch, `make trim-mc SEEDS=N` runs the bench for N seeds at each corner through `signoff sim signoff/fdota.toml trim --samples N --schematic` and writes doc/trim_mc.md with the yield, the spread of the offset before and after trim and histograms in doc/trim_mc_tt.svg, _ss.svg and _ff.svg. `make trim-seeds` records the row's own 40 seeds in doc/trim_seeds.csv, which the sizing report sets beside its predictions of the step and of σ. scripts/trim_mc.py checks its own σ against the one signoff prints and refuses a run log with a figure missing, garbled or printed twice; tests/trim_mc.rs runs it with a stand-in for signoff. doc/trim_mc.md was made on the schematic before the CMFB capacitors and switches changed, and names that schematic's sha256. They carry no DC current, and the row's 40 seeds run again on the new schematic (doc/trim_seeds.csv) gave every printed figure unchanged.
+
+### DAC transfer
+
+benches/dac.sp holds the block in unity-gain feedback with its inputs at vcm and the trim bench's servo on cmc, and runs one .op at each code from 0 to 31 on nominal devices. It prints dac.step_mv, the output at code 31 less that at code 0 over 31, which is the mean step referred to the input, and dac.dnl_lsb for each of the 31 steps, the step over the mean step less one. signoff judges every printed value against ±0.5 LSB (row dac_dnl), so the bench picks no worst. An .op that fails, a servo miss or equal outputs at codes 0 and 31 stop the run with an error.
+
+| Figure, schematic | tt | ss | ff |
+|---|---|---|---|
+| dac.step_mv, mV | 0.311 | 0.356 | 0.269 |
+| dac.dnl_lsb, least to greatest | -0.0018 to +0.0013 | -0.0022 to +0.0013 | -0.0015 to +0.0012 |
+
+These are the figures of `signoff run signoff/fdota.toml --only spec`. Over mismatch the sizing report predicts σ of the MSB step (code 15 to 16) of 0.090 to 0.127 LSB, which this bench does not see.
+
+The planted fault msb_half_units (tests/faults/msb_half_units.patch) halves the MSB group in the sizing. The DAC then has 23 units, so the mean step is 46/31 of the two-unit step and the step from 15 to 16 is -14 units: by hand -10.43 LSB there and +0.348 LSB at every other step. On a patched copy the bench printed -10.43 LSB and +0.347 to +0.349 LSB at each corner (`signoff sim signoff/fdota.toml dac --schematic`), and signoff's faults check holds the fault msb_half_units_dnl failing dac_dnl on the schematic. The same patch does not fail trimmed_offset, because the faulty DAC still covers ±11.5 steps, beyond every seed, so that fault stays on signoff/pending as fdota:faults:msb_half_units.
+
+`make crosscheck-servo` compares dac.step_mv at tt with 2 Iu / gm1 from the .op of xtrim, within 20%. tests/dac.rs runs the deck with plain ngspice on the stand-in of the trim tests:
+
+- equal steps print 0 LSB for every step;
+- single steps worked by hand to 0.49 and 0.51 LSB print so within 0.005, and every other step -0.016 and -0.017;
+- a step backwards at the first and at the last step prints -2.069 LSB there;
+- the MSB group at 8 units prints -10.435 and +0.348;
+- an .op that cannot converge at code 0, 17 or 31, a servo 10.3 mV off and a flat transfer stop the run with no figure.
 
 ## Layout checks
 
