@@ -151,7 +151,7 @@ The section "Review of the core cells and the DAC transfer" of the same document
      - The vbn_ref replica ran single units at 10 - 5 + 0.25 µA, so its current and threshold errors put σ of the output common-mode error near 5 mV, while cm_error sees nominal devices only.
      - low
      - The trim bench prints cmc - vbn_ref for each sample, and the row cm_error_mc holds its mean ± 3σ within ±10 mV at every corner. The replica was scaled to four units per device at half the branch current (``[replica] units`` in specs/fdota.toml), which adds about 30 µA of supply.
-     - The row cm_error_mc at 40 seeds on the schematic: -15.98 mV at ss with one unit per device, -12.06 mV with two and -9.46 mV with four (``signoff sim signoff/fdota.toml trim --samples 40 --schematic``). The sizing report predicts σ of 2.65 to 2.69 mV for four units against 2.86 to 3.01 mV in the samples. The run after extraction comes with the layout.
+     - The row cm_error_mc at 40 seeds on the schematic: -15.98 mV at ss with one unit per device, -12.06 mV with two and -9.46 mV with four (``signoff sim signoff/fdota.toml trim --samples 40 --schematic``). The sizing report predicts σ of 2.65 to 2.69 mV for four units against 2.86 to 3.01 mV in the samples, and ``make trim-mc SEEDS=1000`` gives 2.81 to 2.99 mV with a mean of -0.56 to -0.58 mV (doc/trim_mc.md). The run after extraction comes with the layout.
    * - C6
      - The dac bench had no servo on cmc and printed one worst DNL that it picked itself.
      - low

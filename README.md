@@ -198,7 +198,7 @@ tests/trim.rs runs the same deck with plain ngspice on a stand-in for fdota (tes
 - 16.5 steps give code 0 and a residual of one step, which passes because one step is below vos_max;
 - offsets that leave the end codes 0.05 mV inside and 0.05 mV past vos_max give trim_ok 1 and 0, at both ends.
 
-Over mismatch, `make trim-mc SEEDS=N` runs the bench for N seeds at each corner through `signoff sim signoff/fdota.toml trim --samples N --schematic` and writes doc/trim_mc.md with the yield, the spread of the offset before and after trim and histograms in doc/trim_mc_tt.svg, _ss.svg and _ff.svg. `make trim-seeds` records the row's own 40 seeds in doc/trim_seeds.csv, which the sizing report sets beside its predictions of the step and of σ. scripts/trim_mc.py checks its own σ against the one signoff prints and refuses a run log with a figure missing, garbled or printed twice; tests/trim_mc.rs runs it with a stand-in for signoff. doc/trim_mc.md was made on the schematic before the CMFB capacitors and switches changed, and names that schematic's sha256. They carry no DC current, and the row's 40 seeds run again on the new schematic (doc/trim_seeds.csv) gave every printed figure unchanged.
+Over mismatch, `make trim-mc SEEDS=N` runs the bench for N seeds at each corner through `signoff sim signoff/fdota.toml trim --samples N --schematic` and writes doc/trim_mc.md with the yield, the spread of the offset before and after trim and histograms in doc/trim_mc_tt.svg, _ss.svg and _ff.svg. `make trim-seeds` records the row's own 40 seeds in doc/trim_seeds.csv, which the sizing report sets beside its predictions of the step and of σ. scripts/trim_mc.py checks its own σ against the one signoff prints and refuses a run log with a figure missing, garbled or printed twice; tests/trim_mc.rs runs it with a stand-in for signoff. doc/trim_mc.md names the sha256 of the schematic that it was made on, which is today's, with four units per replica device. Over its 1000 seeds σ of cmc - vbn_ref is 2.90, 2.99 and 2.81 mV at tt, ss and ff, and the mean -0.57, -0.58 and -0.56 mV, where one unit per device gave 5.04, 5.15 and 4.93 mV.
 
 ### DAC transfer
 
