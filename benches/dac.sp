@@ -55,11 +55,11 @@ end
 
 * STEPS
 let step_mv = ($outputs[32]-$outputs[1])/31000
-print step_mv
 if step_mv = 0
   echo "error: the outputs at codes 0 and 31 are equal, so the DAC has no mean step"
   quit 1
 end
+print step_mv
 foreach code 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
   let above = $code+1
   let dnl_lsb = ($outputs[$&above]-$outputs[$code])/(1000*step_mv)-1

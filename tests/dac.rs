@@ -78,13 +78,18 @@ fn short_msb_group_jumps_back_at_code_16() {
 
 // RUNS THAT MUST STOP
 
+/// A run that must stop with `says` and print neither figure.
+fn stops(parameters: &str, says: &str) {
+    let (passed, text, figures) = dac(parameters);
+    assert!(!passed, "{parameters}:\n{text}");
+    assert!(text.contains(says), "{parameters}:\n{text}");
+    assert!(!figures.contains_key("dnl_lsb") && !figures.contains_key("step_mv"), "{parameters}:\n{text}");
+}
+
 #[test]
 fn a_code_that_does_not_converge_stops_the_run() {
     for code in [0, 17, 31] {
-        let (passed, text, figures) = dac(&format!("stuck={code}"));
-        assert!(!passed, "{text}");
-        assert!(text.contains(&format!("error: the .op at code {code} gave no output")), "{text}");
-        assert!(!figures.contains_key("dnl_lsb") && !figures.contains_key("step_mv"), "{text}");
+        stops(&format!("stuck={code}"), &format!("error: the .op at code {code} gave no output"));
     }
 }
 
@@ -92,19 +97,12 @@ fn a_code_that_does_not_converge_stops_the_run() {
 fn servo_miss_past_10_mv_stops_the_run() {
     let (_, dnl, text) = transfer("cmoffset=9.7m");
     expect(&dnl, 0, 0.0, 0.0, &text);
-
-    let (passed, text, figures) = dac("cmoffset=10.3m");
-    assert!(!passed, "{text}");
-    assert!(text.contains("error: the servo leaves the output common mode 10.3 mV from vcm at code 0"), "{text}");
-    assert!(!figures.contains_key("dnl_lsb"), "{text}");
+    stops("cmoffset=10.3m", "error: the servo leaves the output common mode 10.3 mV from vcm at code 0");
 }
 
 #[test]
 fn a_flat_transfer_has_no_mean_step() {
-    let (passed, text, figures) = dac("delta=0");
-    assert!(!passed, "{text}");
-    assert!(text.contains("error: the outputs at codes 0 and 31 are equal"), "{text}");
-    assert!(!figures.contains_key("dnl_lsb"), "{text}");
+    stops("delta=0", "error: the outputs at codes 0 and 31 are equal");
 }
 
 #[test]
