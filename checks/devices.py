@@ -1,4 +1,4 @@
-# Finds the MOS devices of a built GDS and the labelled nets on their terminals, for the layout checks.
+# Finds the MOS devices and MIM capacitors of a built GDS and the labelled nets on them, for the layout checks.
 import os
 import sys
 
@@ -11,9 +11,12 @@ CONT = (6, 0)
 PSD = (14, 0)
 NWELL = (31, 0)
 THICKGATEOX = (44, 0)
+MIM = (36, 0)
+VMIM = (129, 0)
 METALS = [(8, "Metal1"), (10, "Metal2"), (30, "Metal3"), (50, "Metal4"), (67, "Metal5"), (126, "TopMetal1"), (134, "TopMetal2")]
 VIAS = [19, 29, 49, 66, 125, 133]  # Via1 to TopVia2, each between METALS[i] and METALS[i + 1]
 LABEL_TYPES = (2, 25)  # pin and text datatypes, both carry net names here
+CAPACITORS = {"cap_cmim": 1.5e-15}  # model and F/um2
 
 
 class CheckFailed(Exception):
@@ -44,9 +47,34 @@ class Device:
         return f"{self.model} at ({self.x:.3f}, {self.y:.3f}) um"
 
 
+class Capacitor:
+    def __init__(self, model, x, y, top, bottom, area, top_plate, bottom_plate, mim):
+        self.model = model
+        self.x = x  # centre of the MIM, in um
+        self.y = y
+        self.top = top
+        self.bottom = bottom
+        self.area = area  # MIM area, um2
+        self.top_plate = top_plate
+        self.bottom_plate = bottom_plate
+        self.mim = mim  # region of the MIM, in database units
+
+    def is_dummy(self):
+        return self.top_plate == self.bottom_plate
+
+    def group(self):
+        """Capacitors of one group share model, top plate net and bottom plate net."""
+        return (self.model, self.top_plate, self.bottom_plate)
+
+    def where(self):
+        return f"{self.model} at ({self.x:.3f}, {self.y:.3f}) um"
+
+
 def group_name(key):
-    model, gate, channel = key
-    return f"{model} g={gate} sd={'/'.join(channel)}"
+    model, first, second = key
+    if model in CAPACITORS:
+        return f"{model} top={first} bottom={second}"
+    return f"{model} g={first} sd={'/'.join(second)}"
 
 
 def read_top(path, cell_name=None):
@@ -72,7 +100,7 @@ def read_top(path, cell_name=None):
 
 
 def netlist(path, cell_name=None):
-    """The flattened top cell and its LayoutToNetlist, with the MOS devices and the nets extracted."""
+    """The flattened top cell and its LayoutToNetlist, with the MOS devices, the capacitors and the nets extracted."""
     layout, top = read_top(path, cell_name)
     top.flatten(True)
     l2n = pya.LayoutToNetlist(pya.RecursiveShapeIterator(layout, top, []))
@@ -86,6 +114,9 @@ def netlist(path, cell_name=None):
     psd = polygons(PSD, "psd")
     nwell = polygons(NWELL, "nwell")
     oxide = polygons(THICKGATEOX, "oxide")
+    mim = polygons(MIM, "mim")
+    vmim = polygons(VMIM, "vmim")
+    metals = [polygons((number, 0), name) for number, name in METALS]
 
     # DERIVED LAYERS
     gate = activ & poly
@@ -101,24 +132,25 @@ def netlist(path, cell_name=None):
     psd_fet = (pactiv - poly) & nwell
     ptap = (pactiv - poly) - nwell
     ntap = (nactiv - poly) & nwell
+    bottom_plate = metals[4] & mim
     for name, region in [("nsd", nsd), ("psd_fet", psd_fet), ("ptap", ptap), ("ntap", ntap)]:
         l2n.register(region, name)
     for name, region in channels.items():
         l2n.register(region, name)
+    l2n.register(bottom_plate, "bottom_plate")
 
     # DEVICES
     for model, channel in channels.items():
         diffusion = nsd if "nmos" in model else psd_fet
         l2n.extract_devices(pya.DeviceExtractorMOS3Transistor(model), {"SD": diffusion, "G": channel, "P": poly})
+    for model, area_cap in CAPACITORS.items():
+        l2n.extract_devices(pya.DeviceExtractorCapacitor(model, area_cap), {"P1": mim, "P2": bottom_plate})
 
     # CONNECTIVITY
-    metals = []
-    for number, name in METALS:
-        metal = polygons((number, 0), name)
+    for (number, name), metal in zip(METALS, metals):
         l2n.connect(metal)
         for datatype in LABEL_TYPES:
             l2n.connect(metal, l2n.make_text_layer(layout.layer(number, datatype), f"{name}_label{datatype}"))
-        metals.append(metal)
     for conductor in [nsd, psd_fet, ptap, ntap, poly]:
         l2n.connect(conductor)
         l2n.connect(conductor, cont)
@@ -127,42 +159,79 @@ def netlist(path, cell_name=None):
         via = polygons((number, 0), f"via{index + 1}")
         l2n.connect(metals[index], via)
         l2n.connect(via, metals[index + 1])
+
+    # Vmim joins the MIM to the top plate. Metal5 under the MIM is the bottom plate's terminal, because the MIM
+    # itself connected to Metal5 would short the two plates.
+    l2n.connect(mim, vmim)
+    l2n.connect(vmim, metals[5])
+    l2n.connect(bottom_plate, metals[4])
     l2n.extract_netlist()
     return layout, top, l2n
 
 
-def mos_devices(layout, top, l2n, labelled=True):
-    """The MOS devices of the extracted cell. With labelled, each terminal net must carry exactly one label."""
+def net_name(device, terminal):
+    net = device.net_for_terminal(device.device_class().terminal_id(terminal))
+    return net.name if net and net.name else None
+
+
+def terminal_shapes(l2n, device, terminal):
+    """The shapes of one terminal of a device, in database units."""
+    terminal_id = device.device_class().terminal_id(terminal)
+    net = device.net_for_terminal(terminal_id)
+    shapes = pya.Region()
+    for reference in net.each_terminal() if net else []:
+        if reference.device().id() == device.id() and reference.terminal_id() == terminal_id:
+            for region in l2n.shapes_of_terminal(reference, pya.ICplxTrans()).values():
+                shapes += region
+    return shapes
+
+
+def label_problems(found, terminals):
+    problems = []
+    for terminal, net in terminals:
+        if net is None:
+            problems.append(f"{found.where()} has an unlabelled {terminal} net")
+        elif "," in net:
+            problems.append(f"{found.where()} has a {terminal} net with several labels ({net})")
+    return problems
+
+
+def read_mos(device, l2n, dbu):
+    model = device.device_class().name
+    channel = terminal_shapes(l2n, device, "G")
+    if channel.is_empty():
+        raise CheckFailed(f"{model} device {device.expanded_name()} has no channel shape")
+    gate, source, drain = (net_name(device, terminal) for terminal in ("G", "S", "D"))
+    box = channel.bbox()
+    area = device.parameter("W") * device.parameter("L")
+    x, y = box.center().x * dbu, box.center().y * dbu
+    found = Device(model, x, y, box.top * dbu, box.bottom * dbu, area, gate, source, drain, channel)
+    return found, [("gate", found.gate), ("source", found.source), ("drain", found.drain)]
+
+
+def read_capacitor(device, l2n, dbu):
+    model = device.device_class().name
+    mim = terminal_shapes(l2n, device, "A")
+    if mim.is_empty():
+        raise CheckFailed(f"{model} device {device.expanded_name()} has no MIM shape")
+    top_plate, bottom_plate = net_name(device, "A"), net_name(device, "B")
+    box = mim.bbox()
+    area = mim.area() * dbu * dbu
+    x, y = box.center().x * dbu, box.center().y * dbu
+    found = Capacitor(model, x, y, box.top * dbu, box.bottom * dbu, area, top_plate, bottom_plate, mim)
+    return found, [("top plate", found.top_plate), ("bottom plate", found.bottom_plate)]
+
+
+def every_device(layout, top, l2n, labelled=True):
+    """MOS devices and capacitors of the extracted cell. With labelled, each terminal net must carry one label."""
     circuit = l2n.netlist().circuit_by_name(top.name)
     devices = []
     problems = []
-    dbu = layout.dbu
     for device in circuit.each_device() if circuit else []:
-        nets = {}
-        channel = pya.Region()
-        for terminal in device.device_class().terminal_definitions():
-            net = device.net_for_terminal(terminal.id())
-            nets[terminal.name] = net.name if net and net.name else None
-            if terminal.name == "G" and net:
-                for reference in net.each_terminal():
-                    if reference.device().id() == device.id() and reference.terminal_id() == terminal.id():
-                        for region in l2n.shapes_of_terminal(reference, pya.ICplxTrans()).values():
-                            channel += region
-        model = device.device_class().name
-        if channel.is_empty():
-            raise CheckFailed(f"{model} device {device.expanded_name()} has no channel shape")
-        channel_box = channel.bbox()
-        x, y = channel_box.center().x * dbu, channel_box.center().y * dbu
-        area = device.parameter("W") * device.parameter("L")
-        found = Device(
-            model, x, y, channel_box.top * dbu, channel_box.bottom * dbu, area, nets["G"], nets["S"], nets["D"], channel
-        )
+        reader = read_capacitor if device.device_class().name in CAPACITORS else read_mos
+        found, terminals = reader(device, l2n, layout.dbu)
         if labelled:
-            for terminal, net in [("gate", found.gate), ("source", found.source), ("drain", found.drain)]:
-                if net is None:
-                    problems.append(f"{found.where()} has an unlabelled {terminal} net")
-                elif "," in net:
-                    problems.append(f"{found.where()} has a {terminal} net with several labels ({net})")
+            problems += label_problems(found, terminals)
         devices.append(found)
     if problems:
         raise CheckFailed("; ".join(problems))
@@ -170,12 +239,17 @@ def mos_devices(layout, top, l2n, labelled=True):
     return devices
 
 
+def mos_devices(layout, top, l2n, labelled=True):
+    """The MOS devices of the extracted cell, as every_device gives them."""
+    return [d for d in every_device(layout, top, l2n, labelled) if isinstance(d, Device)]
+
+
 def extract(path, cell_name=None):
-    """The cell's name and its MOS devices, each with the labelled nets on its gate, source and drain."""
+    """The cell's name and its MOS devices and capacitors, each with the labelled nets on its terminals."""
     layout, top, l2n = netlist(path, cell_name)
-    devices = mos_devices(layout, top, l2n)
+    devices = every_device(layout, top, l2n)
     if not devices:
-        raise CheckFailed(f"cell {top.name} holds no MOS device")
+        raise CheckFailed(f"cell {top.name} holds no MOS device or capacitor")
     return top.name, devices
 
 

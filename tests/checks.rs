@@ -146,6 +146,74 @@ fn net_with_two_labels_fails() {
     dummies.fails().has("several labels");
 }
 
+// CAPACITORS
+
+#[test]
+fn split_capacitor_block_passes() {
+    let (centroid, dummies) = both("caps_split");
+    centroid
+        .passes()
+        .has("unit pitch 14.000 um in x and 14.000 um in y, 4 rows, 4 groups")
+        .has("pass group cap_cmim top=ca_top bottom=ca_bot (2 units) lies +0.000 unit pitch from the common centre in x")
+        .has("pass group cap_cmim top=ce_top bottom=ce_bot (2 units) lies +0.000");
+    dummies.passes().has("pass row 1 of 4").has("pass row 4 of 4");
+}
+
+#[test]
+fn one_unit_capacitor_groups_fail_by_the_hand_calculation() {
+    // Centre (1.5, 1.5) pitches, A at (1, 2) and E at (2, 1).
+    let (centroid, dummies) = both("caps_one_unit");
+    centroid
+        .fails()
+        .has(
+            "FAIL group cap_cmim top=ca_top bottom=ca_bot (one unit, which must sit on the centre position) lies -0.500 \
+             unit pitch from the common centre in x and +0.500 in y",
+        )
+        .has("FAIL group cap_cmim top=ce_top bottom=ce_bot (one unit, which must sit on the centre position) lies +0.500")
+        .lacks("holds no");
+    dummies.passes();
+}
+
+#[test]
+fn worst_capacitor_group_is_found_in_either_order() {
+    let (a, _) = both("caps_a_worst");
+    a.fails().has("worst group cap_cmim top=ca_top bottom=ca_bot: 0.167 unit pitch");
+    let (b, _) = both("caps_b_worst");
+    b.fails().has("worst group cap_cmim top=cb_top bottom=cb_bot: 0.167 unit pitch");
+}
+
+#[test]
+fn plates_without_a_mim_fail() {
+    let (centroid, dummies) = both("caps_empty");
+    centroid.fails().has("holds no MOS device or capacitor");
+    dummies.fails().has("holds no MOS device or capacitor");
+}
+
+#[test]
+fn unlabelled_plate_fails() {
+    let (centroid, dummies) = both("caps_unlabelled_plate");
+    centroid.fails().has("cap_cmim at (42.000, 14.000) um has an unlabelled bottom plate net");
+    dummies.fails().has("has an unlabelled bottom plate net");
+}
+
+#[test]
+fn plate_with_two_labels_fails() {
+    let (centroid, dummies) = both("caps_two_labels");
+    centroid.fails().has("has a top plate net with several labels (ca_top,cb_top)");
+    dummies.fails().has("several labels");
+}
+
+#[test]
+fn truncated_capacitor_array_fails() {
+    let dir = tempfile::tempdir().unwrap();
+    let gds = dir.path().join("truncated.gds");
+    let whole = fs::read(drawn("caps_split")).unwrap();
+    fs::write(&gds, &whole[..whole.len() / 2]).unwrap();
+    for name in ["centroid", "dummies"] {
+        check(name, &gds).fails().has("cannot read");
+    }
+}
+
 // CELLS FROM THE TILER
 
 /// Runs the tiler with ARGS into a temporary folder CELL, with the project's leaf cache, and gives the GDS.

@@ -14,6 +14,12 @@ LAYERS = {
     "oxide": (44, 0),
     "metal1": (8, 0),
     "label": (8, 25),
+    "mim": (36, 0),
+    "vmim": (129, 0),
+    "metal5": (67, 0),
+    "metal5_label": (67, 25),
+    "topmetal1": (126, 0),
+    "topmetal1_label": (126, 25),
 }
 SIDES = ("bottom", "top", "left", "right")
 
@@ -26,6 +32,13 @@ CONTACT_PITCH = 0.36
 CONTACT_MARGIN = 0.1
 NWELL_MARGIN = 0.31
 STRAY_DISTANCE = 0.1
+
+# CAPACITORS
+CAP_PITCH = 14.0  # in x and between rows
+MIM_SIZE = 2.0
+BOTTOM_PLATE_MARGIN = 0.6
+TOP_PLATE_INSET = 0.3
+VMIM_SIZE = 0.42
 
 
 def fail(message):
@@ -54,7 +67,7 @@ def parse_ring(words, where):
 
 
 def parse(path):
-    pitch, rows, unlabelled, extra, rings, stray = 3.0, [], set(), {}, [], None
+    pitch, rows, unlabelled, extra, rings, stray, caps = None, [], set(), {}, [], None, None
     with open(path) as text:
         for number, line in enumerate(text, 1):
             words = line.split("#")[0].split()
@@ -78,11 +91,15 @@ def parse(path):
                 rings.append(parse_ring(words[1:], f"{path}:{number}"))
             elif words[0] == "stray" and len(words) == 2 and words[1] in ("inside", "outside"):
                 stray = words[1]
+            elif words[0] == "caps" and set(words[1:]) <= {"nomim"}:
+                caps = set(words[1:])
             else:
                 fail(f"{path}:{number}: cannot read '{line.strip()}'")
     if stray and not rings:
         fail(f"{path}: a stray device needs a ring")
-    return pitch, rows, unlabelled, extra, rings, stray
+    if pitch is None:
+        pitch = 3.0 if caps is None else CAP_PITCH
+    return pitch, rows, unlabelled, extra, rings, stray, caps
 
 
 def box(cell, layer, x0, y0, x1, y1):
@@ -106,6 +123,27 @@ def draw_unit(layout, cell, x, y, nets, unlabelled, extra, pmos=False, flat_bott
             cell.shapes(layer["label"]).insert(pya.DText(nets[terminal], cx, cy))
         if nets[terminal] in extra:
             cell.shapes(layer["label"]).insert(pya.DText(extra[nets[terminal]], cx, cy + 0.1))
+
+
+def draw_capacitor(layout, cell, x, y, nets, unlabelled, extra, mim=True):
+    """One MIM capacitor unit centred on (x, y), with a text label on each plate."""
+    layer = {name: layout.layer(*number) for name, number in LAYERS.items()}
+    half = MIM_SIZE / 2
+    if mim:
+        box(cell, layer["mim"], x - half, y - half, x + half, y + half)
+    bottom = half + BOTTOM_PLATE_MARGIN
+    box(cell, layer["metal5"], x - bottom, y - bottom, x + bottom, y + bottom)
+    top = half - TOP_PLATE_INSET
+    box(cell, layer["topmetal1"], x - top, y - top, x + top, y + top)
+    box(cell, layer["vmim"], x - VMIM_SIZE / 2, y - VMIM_SIZE / 2, x + VMIM_SIZE / 2, y + VMIM_SIZE / 2)
+
+    # LABELS
+    plates = [("top", "topmetal1_label", x, y), ("bottom", "metal5_label", x - half - BOTTOM_PLATE_MARGIN / 2, y)]
+    for plate, label, cx, cy in plates:
+        if nets[plate] not in unlabelled:
+            cell.shapes(layer[label]).insert(pya.DText(nets[plate], cx, cy))
+        if nets[plate] in extra:
+            cell.shapes(layer[label]).insert(pya.DText(extra[nets[plate]], cx, cy + 0.1))
 
 
 def snapped(value):
@@ -179,7 +217,7 @@ def draw_ring(layout, cell, ring):
 
 
 def draw(source, target):
-    pitch, rows, unlabelled, extra, rings, stray = parse(source)
+    pitch, rows, unlabelled, extra, rings, stray, caps = parse(source)
     pmos = any(ring["kind"] == "n" for ring in rings)
     layout = pya.Layout()
     layout.dbu = 0.001
@@ -188,12 +226,20 @@ def draw(source, target):
     top.shapes(layout.layer(*LAYERS["label"])).insert(pya.DText("vss", 0.0, -3.5))
     for row_index, units in enumerate(rows):
         for column, (role, shift) in enumerate(units):
-            if role == "D":
-                nets = {"gate": "vss", "source": "vss", "drain": "vss"}
+            letter = role.lower()
+            x = (column + shift) * pitch
+            if caps is not None:
+                if role == "D":
+                    nets = {"top": "vss", "bottom": "vss"}
+                else:
+                    nets = {"top": f"c{letter}_top", "bottom": f"c{letter}_bot"}
+                draw_capacitor(layout, top, x, row_index * CAP_PITCH, nets, unlabelled, extra, "nomim" not in caps)
             else:
-                letter = role.lower()
-                nets = {"gate": f"g{letter}", "source": "s", "drain": f"d{letter}"}
-            draw_unit(layout, top, (column + shift) * pitch, row_index * ROW_PITCH, nets, unlabelled, extra, pmos)
+                if role == "D":
+                    nets = {"gate": "vss", "source": "vss", "drain": "vss"}
+                else:
+                    nets = {"gate": f"g{letter}", "source": "s", "drain": f"d{letter}"}
+                draw_unit(layout, top, x, row_index * ROW_PITCH, nets, unlabelled, extra, pmos)
 
     # RINGS
     for ring in rings:
