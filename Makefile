@@ -14,7 +14,8 @@ $(TILER): Cargo.toml Cargo.lock $(wildcard src/*.rs) scripts/draw_pcell.py
 	$(CARGO) build --release --locked
 
 # CELLS
-MATCHED := build/pair_in/pair_in.gds build/pair_p/pair_p.gds build/trim_dac/trim_dac.gds
+CAPS := build/fdota/cmfb_caps/cmfb_caps.gds
+MATCHED := build/pair_in/pair_in.gds build/pair_p/pair_p.gds build/trim_dac/trim_dac.gds $(CAPS)
 RINGED := build/pair_in_ring/pair_in_ring.gds build/pair_p_ring/pair_p_ring.gds
 
 cells: $(MATCHED) $(RINGED) build/fdota/fdota.spice
@@ -37,6 +38,11 @@ build/pair_p_ring/pair_p_ring.gds: build/pair_p/pair_p.gds
 build/trim_dac/trim_dac.gds: $(TILER) build/fdota/fdota.spice
 	$(TILER) $$(cat build/fdota/trim_dac.args) -o build/trim_dac
 
+# The CMFB capacitors are the sizing's too. They live in the block's own folder, which the sizing replaces whole,
+# so they are rebuilt after every sizing run.
+$(CAPS): $(TILER) build/fdota/fdota.spice
+	$(TILER) $$(cat build/fdota/cmfb_caps.args) -o build/fdota/cmfb_caps > /dev/null
+
 # SIZING
 # The schematic and the sizing report come from the design inputs, the specification and the tables. The report
 # also sets the row's 40 trim seeds, doc/trim_seeds.csv, beside its predictions.
@@ -51,6 +57,7 @@ views: cells
 	cp build/pair_in_ring/pair_in_ring.spice build/pair_in_ring/pair_in_ring.lef views/
 	cp build/pair_p_ring/pair_p_ring.spice build/pair_p_ring/pair_p_ring.lef views/
 	cp build/trim_dac/trim_dac.spice build/trim_dac/trim_dac.lef views/
+	cp build/fdota/cmfb_caps/cmfb_caps.spice build/fdota/cmfb_caps/cmfb_caps.lef views/
 	cp build/fdota/fdota.spice views/fdota.spice
 	cp build/fdota/sizing.md doc/fdota_sizing.md
 
@@ -69,7 +76,8 @@ check:
 layout-checks: cells
 	@status=0; for gds in $(MATCHED); do for name in $(LAYOUT_CHECKS); do \
 	  $(KLAYOUT) -zz -r checks/$$name.py -rd gds=$$gds || status=1; done; done; \
-	for gds in $(BUILT); do $(KLAYOUT) -zz -r checks/ring.py -rd gds=$$gds || status=1; done; exit $$status
+	for gds in $(filter-out $(CAPS),$(BUILT)); do $(KLAYOUT) -zz -r checks/ring.py -rd gds=$$gds || status=1; done; \
+	exit $$status
 
 # The kit's antenna deck, which signoff's drc leaves out. Reports go to build/antenna/CELL.
 antenna: $(BUILT)
@@ -79,7 +87,8 @@ antenna: $(BUILT)
 # Figures compared a second way on the schematic at tt, through benches that may read devices by name:
 # gm and headroom against the sizing report, the UGF against gm1/(2 pi CL), the noise against a hand
 # estimate from the .op gm, the phase margin and UGF of each loop against a small closed-loop step, and the
-# trim step and the dac bench's mean step against 2 Iu/gm1. The trim bench then runs once per offset that
+# trim step and the dac bench's mean step against 2 Iu/gm1, and each CMFB capacitor of the cell's report against
+# a hand calculation from its extracted MIM and against an AC run on signoff's extraction of cmfb_caps. The trim bench then runs once per offset that
 # trim-offsets derives from xtrim. crosscheck-step runs the clocked step bench with the block's vcm 20 mV below, at
 # and above the bench's: the slew against Itail/CL, the output common-mode error against the shift, and the error
 # at the end of phi2 against cmc - vbn_ref of the nominal trim bench. Its shifted runs miss the cm_error row, so
@@ -94,7 +103,9 @@ crosscheck-servo: cells
 	@mkdir -p build/crosscheck
 	@for bench in $(CROSS_BENCHES); do \
 	  signoff sim signoff/fdota.toml $$bench --schematic --corner tt > build/crosscheck/$$bench.txt || exit 1; done
+	@signoff sim signoff/fdota.toml xcapa --corner tt > build/crosscheck/xcapa.txt || exit 1
 	@status=0; \
+	$(PYTHON) scripts/crosscheck.py capa build/fdota/cmfb_caps/report.md build/crosscheck/xcapa.txt || status=1; \
 	$(PYTHON) scripts/crosscheck.py ugf build/fdota/sizing.md build/crosscheck/xcheck.txt signoff/fdota.limits.toml || status=1; \
 	$(PYTHON) scripts/crosscheck.py noise build/fdota/sizing.md build/crosscheck/xcheck.txt build/crosscheck/noise.txt \
 	  signoff/fdota.limits.toml || status=1; \

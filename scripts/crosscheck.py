@@ -26,6 +26,10 @@ STEP_CINT_FF = 1000.0  # Cint and Cs of benches/step.sp, per side
 STEP_CS_FF = 1000.0
 CM_SHIFT_MV = 20.0  # the crosscheck runs the step bench with vcm_shift at -20 mV, 0 and +20 mV
 CM_SHIFT_TOLERANCE_MV = 2.0
+CMIM_AREA_FF_UM2 = 1.5  # the kit's cmim_caspec and cmim_cpspec
+CMIM_PERIMETER_FF_UM = 0.04
+CAPA_HAND_TOLERANCE = 0.02
+CAPA_EXTRACTED_TOLERANCE = 0.1
 USAGE = """usage: crosscheck.py ugf REPORT XCHECK LIMITS
        crosscheck.py noise REPORT XCHECK NOISE LIMITS
        crosscheck.py overshoot LOOP XSTEP
@@ -35,7 +39,8 @@ USAGE = """usage: crosscheck.py ugf REPORT XCHECK LIMITS
        crosscheck.py dac XTRIM DAC
        crosscheck.py slew REPORT XCHECK STEP LIMITS
        crosscheck.py cm-shift STEP
-       crosscheck.py cm-trim TRIM STEP"""
+       crosscheck.py cm-trim TRIM STEP
+       crosscheck.py capa REPORT XCAPA"""
 
 
 class Unreadable(Exception):
@@ -381,6 +386,82 @@ def cm_trim(trim_output, step_output):
     return results
 
 
+# CAPA
+def capa_report(text):
+    """cap_typ in fF of each capacitor in the table of a capa report, by name."""
+    lines = text.splitlines()
+    headers = [i for i, line in enumerate(lines) if line.startswith("| Capacitor |")]
+    if len(headers) != 1:
+        raise Unreadable("the capa report has no single table of capacitors")
+    columns = [cell.strip() for cell in lines[headers[0]].strip().strip("|").split("|")]
+    if columns[:3] != ["Capacitor", "Top plate", "Bottom plate"] or "cap_typ, fF" not in columns:
+        raise Unreadable("the capa report's table has no capacitor, plates and cap_typ columns")
+    typical = columns.index("cap_typ, fF")
+    values = {}
+    for line in lines[headers[0] + 2 :]:
+        if not line.startswith("|"):
+            break
+        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        if len(cells) != len(columns):
+            raise Unreadable(f"the row '{line}' has {len(cells)} columns, not {len(columns)}")
+        name = cells[0]
+        if cells[1:3] != [f"{name}_top", f"{name}_bot"]:
+            raise Unreadable(f"the row '{line}' does not lie between {name}_top and {name}_bot")
+        try:
+            value = float(cells[typical])
+        except ValueError:
+            raise Unreadable(f"the row '{line}' has no number for cap_typ")
+        if name in values or not math.isfinite(value) or value <= 0:
+            raise Unreadable(f"the row '{line}' repeats a capacitor or has no positive cap_typ")
+        values[name] = value
+    if not values:
+        raise Unreadable("the capa report's table has no rows")
+    return values
+
+
+def capa(report, xcapa):
+    """Each capacitor's cap_typ in the report against the kit's coefficients times the MIM that xcapa found in the
+    extracted netlist, and against the capacitance that xcapa measured there with the wiring."""
+    typical = capa_report(report)
+    names = [f"{capacitor}_{figure}" for capacitor in typical for figure in ("ff", "area_um2", "perimeter_um")]
+    sim = sim_figures(xcapa, "xcapa", names)
+    line = next(line for line in xcapa.splitlines() if line.startswith("xcapa tt:"))
+    extra = sorted(set(re.findall(r"[:,]\s*(\w+)_ff=", line)) - set(typical))
+    if extra:
+        raise Unreadable(f"xcapa measured {', '.join(extra)}, which the report does not hold")
+    for name in names:
+        if sim[name] <= 0:
+            raise Unreadable(f"xcapa printed {name} = {sim[name]}")
+
+    def verdict(says, value, expected, tolerance):
+        error = value / expected - 1.0
+        ok = abs(error) <= tolerance
+        print(f"{says}, fF: {value:.2f} against {expected:.2f}, {100 * error:+.2f}% (within {100 * tolerance:.0f}%): {'ok' if ok else 'FAIL'}")
+        return ok
+
+    results = []
+    for capacitor, expected in typical.items():
+        area, perimeter = sim[f"{capacitor}_area_um2"], sim[f"{capacitor}_perimeter_um"]
+        hand = CMIM_AREA_FF_UM2 * area + CMIM_PERIMETER_FF_UM * perimeter
+        results.append(
+            verdict(
+                f"{capacitor} by hand from {area:.2f} um2 and {perimeter:.2f} um of extracted MIM against the report's cap_typ",
+                hand,
+                expected,
+                CAPA_HAND_TOLERANCE,
+            )
+        )
+        results.append(
+            verdict(
+                f"{capacitor} from the AC current of the extracted cell against the report's cap_typ",
+                sim[f"{capacitor}_ff"],
+                expected,
+                CAPA_EXTRACTED_TOLERANCE,
+            )
+        )
+    return results
+
+
 CHECKS = {
     "ugf": (ugf, 3),
     "noise": (noise, 4),
@@ -392,6 +473,7 @@ CHECKS = {
     "slew": (slew, 4),
     "cm-shift": (cm_shift, 1),
     "cm-trim": (cm_trim, 2),
+    "capa": (capa, 2),
 }
 
 

@@ -30,6 +30,22 @@ impl Drawing {
         self.add(layers::METAL3, Rect::around(x, y, VIA2_PAD, VIA2_PAD), Some(net));
     }
 
+    /// Via2, Via3 and Via4 stacked at (x, y) with their pads, from Metal2 up to Metal5.
+    pub fn stack_to_metal5(&mut self, x: i32, y: i32, net: &str) {
+        for (via, metal) in [(layers::VIA2, layers::METAL2), (layers::VIA3, layers::METAL3), (layers::VIA4, layers::METAL4)] {
+            self.add(via, Rect::around(x, y, VIA_N, VIA_N), Some(net));
+            self.add(metal, Rect::around(x, y, VIA_N_PAD, VIA_N_PAD), Some(net));
+        }
+        self.add(layers::METAL5, Rect::around(x, y, VIA_N_PAD, VIA_N_PAD), Some(net));
+    }
+
+    /// A TopVia1 at (x, y) on a Metal5 island, under a TopMetal1 pad.
+    pub fn topvia1(&mut self, x: i32, y: i32, net: &str) {
+        self.add(layers::TOPVIA1, Rect::around(x, y, TOPVIA1, TOPVIA1), Some(net));
+        self.add(layers::METAL5, Rect::around(x, y, TOPVIA1_PAD, TOPVIA1_PAD), Some(net));
+        self.add(layers::TOPMETAL1, Rect::around(x, y, TOPMETAL1_WIDTH, TOPMETAL1_WIDTH), Some(net));
+    }
+
     /// A body tie strip: Activ and Metal1 with one row of contacts along its length, `margin` kept clear at both
     /// ends. NMOS arrays take pSD over their ties, and the ties of PMOS arrays are n+ by leaving pSD out.
     pub fn tie(&mut self, strip: Rect, margin: i32, psd: bool, net: &str) {

@@ -4,7 +4,7 @@ use std::collections::BTreeMap;
 
 use crate::circuit::Circuit;
 use crate::sizing::{Mos, Sizes};
-use crate::units::format_length;
+use crate::units::{format_capacitance, format_length};
 
 /// The plan's port order, with one trim bit per DAC bit from the MSB down.
 pub fn ports(bits: u32) -> Vec<String> {
@@ -27,6 +27,12 @@ pub fn trim_dac_args(s: &Sizes) -> String {
         format_length(s.dac_unit.w),
         format_length(s.dac_unit.l)
     )
+}
+
+/// The arguments of the capa command that draws the CMFB capacitors.
+pub fn cmfb_caps_args(s: &Sizes) -> String {
+    let ratio: Vec<String> = crate::sizing::CMFB_RATIO.iter().map(|n| n.to_string()).collect();
+    format!("capa --dev {} --unit {} --ratio {}", crate::capa::MODEL, format_capacitance(s.cap_unit_ff), ratio.join(":"))
 }
 
 /// The schematic and the design current of every transistor, in uA.

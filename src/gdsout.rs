@@ -7,7 +7,6 @@ use gds21::{GdsBoundary, GdsDateTimes, GdsElement, GdsLibrary, GdsPoint, GdsStru
 
 use crate::geom::Rect;
 use crate::layers::{self, Layer};
-use crate::leaf::Leaf;
 use crate::placement::Placement;
 
 fn boundary(layer: Layer, r: &Rect) -> GdsElement {
@@ -37,11 +36,11 @@ fn fixed_dates() -> GdsDateTimes {
 
 /// The cell's library: its leaves, the built cells that it places (`cells`, with everything below them), and its
 /// own structure with the drawn shapes and a labelled pin for every port.
-pub fn library(placement: &Placement, leaves: &[&Leaf], cells: &[GdsStruct]) -> Result<GdsLibrary> {
+pub fn library(placement: &Placement, leaves: &[&GdsStruct], cells: &[GdsStruct]) -> Result<GdsLibrary> {
     let mut library = GdsLibrary::new("pattern_tiler");
-    let by_name: BTreeMap<String, &Leaf> = leaves.iter().map(|l| (l.key.cell_name(), *l)).collect();
+    let by_name: BTreeMap<String, &GdsStruct> = leaves.iter().map(|l| (l.name.clone(), *l)).collect();
     for leaf in by_name.values() {
-        library.structs.push(leaf.cell.clone());
+        library.structs.push((*leaf).clone());
     }
     for cell in cells {
         anyhow::ensure!(library.structs.iter().all(|s| s.name != cell.name), "two cells are named {}", cell.name);
@@ -57,6 +56,14 @@ pub fn library(placement: &Placement, leaves: &[&Leaf], cells: &[GdsStruct]) -> 
         top.elems.push(GdsElement::GdsStructRef(GdsStructRef {
             name: unit.leaf.clone(),
             xy: GdsPoint::new(unit.x, unit.y),
+            ..Default::default()
+        }));
+    }
+    for cap in &placement.caps {
+        anyhow::ensure!(by_name.contains_key(&cap.leaf), "no leaf {} for unit {}", cap.leaf, cap.name);
+        top.elems.push(GdsElement::GdsStructRef(GdsStructRef {
+            name: cap.leaf.clone(),
+            xy: GdsPoint::new(cap.x, cap.y),
             ..Default::default()
         }));
     }

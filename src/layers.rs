@@ -29,8 +29,19 @@ pub const METAL2_PIN: Layer = layer("Metal2.pin", 10, 2, None);
 pub const VIA2: Layer = layer("Via2", 29, 0, None);
 pub const METAL3: Layer = layer("Metal3", 30, 0, Some("Metal3"));
 pub const METAL3_PIN: Layer = layer("Metal3.pin", 30, 2, None);
+pub const VIA3: Layer = layer("Via3", 49, 0, None);
+pub const METAL4: Layer = layer("Metal4", 50, 0, Some("Metal4"));
+pub const METAL4_PIN: Layer = layer("Metal4.pin", 50, 2, None);
+pub const VIA4: Layer = layer("Via4", 66, 0, None);
+pub const METAL5: Layer = layer("Metal5", 67, 0, Some("Metal5"));
+pub const METAL5_PIN: Layer = layer("Metal5.pin", 67, 2, None);
+pub const MIM: Layer = layer("MIM", 36, 0, None);
+pub const VMIM: Layer = layer("Vmim", 129, 0, None);
+pub const TOPVIA1: Layer = layer("TopVia1", 125, 0, None);
+pub const TOPMETAL1: Layer = layer("TopMetal1", 126, 0, Some("TopMetal1"));
+pub const TOPMETAL1_PIN: Layer = layer("TopMetal1.pin", 126, 2, None);
 
-pub const ALL: [Layer; 15] = [
+pub const ALL: [Layer; 26] = [
     ACTIV,
     GATPOLY,
     GATPOLY_PIN,
@@ -46,6 +57,17 @@ pub const ALL: [Layer; 15] = [
     VIA2,
     METAL3,
     METAL3_PIN,
+    VIA3,
+    METAL4,
+    METAL4_PIN,
+    VIA4,
+    METAL5,
+    METAL5_PIN,
+    MIM,
+    VMIM,
+    TOPVIA1,
+    TOPMETAL1,
+    TOPMETAL1_PIN,
 ];
 
 pub fn by_name(name: &str) -> Result<Layer> {
@@ -61,6 +83,9 @@ pub fn pin_of(metal: Layer) -> Result<Layer> {
         "Metal1" => Ok(METAL1_PIN),
         "Metal2" => Ok(METAL2_PIN),
         "Metal3" => Ok(METAL3_PIN),
+        "Metal4" => Ok(METAL4_PIN),
+        "Metal5" => Ok(METAL5_PIN),
+        "TopMetal1" => Ok(TOPMETAL1_PIN),
         _ => bail!("{} has no pin layer here", metal.name),
     }
 }

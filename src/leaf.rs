@@ -81,6 +81,14 @@ impl LeafKey {
         LeafKey { pcell: device.pcell, params }
     }
 
+    /// One cap_cmim of w by l.
+    pub fn cmim(w: i32, l: i32) -> LeafKey {
+        let mut params = BTreeMap::new();
+        params.insert("w", format_length(w));
+        params.insert("l", format_length(l));
+        LeafKey { pcell: "cmim", params }
+    }
+
     /// Cell name of the leaf in every GDS that places it.
     pub fn cell_name(&self) -> String {
         let mut name = self.pcell.to_string();
@@ -109,6 +117,17 @@ pub struct Leaf {
     pub psd: Option<Rect>,
 }
 
+/// A cached cap_cmim: the MIM, the Metal5 bottom plate and the TopMetal1 top plate. The PCell draws no pin shapes
+/// for it, so the plates are read from the drawing layers.
+#[derive(Clone, Debug)]
+pub struct CapLeaf {
+    pub key: LeafKey,
+    pub cell: GdsStruct,
+    pub mim: Rect,
+    pub bottom: Rect,
+    pub top: Rect,
+}
+
 /// Cache folder and kit, shared by every leaf that a command draws.
 pub struct LeafCache {
     pub folder: PathBuf,
@@ -132,15 +151,23 @@ impl LeafCache {
 
     /// The leaf, drawn by KLayout unless the cache already holds it.
     pub fn get(&self, key: &LeafKey) -> Result<Leaf> {
+        self.fetch(key, read_leaf)
+    }
+
+    pub fn get_cap(&self, key: &LeafKey) -> Result<CapLeaf> {
+        self.fetch(key, read_cap_leaf)
+    }
+
+    fn fetch<T>(&self, key: &LeafKey, read: fn(&LeafKey, &Path) -> Result<T>) -> Result<T> {
         let path = self.path_of(key);
         if path.is_file() {
-            return read_leaf(key, &path);
+            return read(key, &path);
         }
-        self.draw(key, &path)
+        self.draw(key, &path, read)
     }
 
     /// Draws the leaf into the cache. A drawing that does not read as a leaf is not kept.
-    fn draw(&self, key: &LeafKey, path: &Path) -> Result<Leaf> {
+    fn draw<T>(&self, key: &LeafKey, path: &Path, read: fn(&LeafKey, &Path) -> Result<T>) -> Result<T> {
         let klayout = find_on_path("klayout").ok_or_else(|| anyhow!("klayout is not on PATH; it draws the kit's PCells"))?;
         fs::create_dir_all(&self.folder).with_context(|| format!("creating the leaf cache {}", self.folder.display()))?;
         let stem = format!(".drawing-{}-{}", std::process::id(), key.cell_name());
@@ -169,7 +196,7 @@ impl LeafCache {
             }
             bail!("klayout failed to draw {}: {said}", key.cell_name());
         }
-        let leaf = read_leaf(key, &partial);
+        let leaf = read(key, &partial);
         if leaf.is_ok() {
             fs::rename(&partial, path).with_context(|| format!("moving the leaf to {}", path.display()))?;
         } else {
@@ -213,14 +240,39 @@ fn shapes_on(cell: &GdsStruct, layer: Layer) -> Vec<Rect> {
         .collect()
 }
 
-pub fn read_leaf(key: &LeafKey, path: &Path) -> Result<Leaf> {
+fn leaf_cell(key: &LeafKey, path: &Path) -> Result<GdsStruct> {
     let name = key.cell_name();
     let library = GdsLibrary::load(path).map_err(|e| anyhow!("cannot read the leaf {}: {e:?}", path.display()))?;
-    let cell = library
+    library
         .structs
         .into_iter()
         .find(|s| s.name == name)
-        .ok_or_else(|| anyhow!("the leaf {} holds no cell {name}", path.display()))?;
+        .ok_or_else(|| anyhow!("the leaf {} holds no cell {name}", path.display()))
+}
+
+pub fn read_cap_leaf(key: &LeafKey, path: &Path) -> Result<CapLeaf> {
+    let cell = leaf_cell(key, path)?;
+    let one = |layer: Layer| -> Result<Rect> {
+        match shapes_on(&cell, layer).as_slice() {
+            [rect] => Ok(*rect),
+            found => bail!(
+                "the PCell {} for {} draws {} rectangles on {}; one was expected",
+                key.pcell,
+                key.params_text(),
+                found.len(),
+                layer.name
+            ),
+        }
+    };
+    let (mim, bottom, top) = (one(layers::MIM)?, one(layers::METAL5)?, one(layers::TOPMETAL1)?);
+    if !bottom.contains(&mim) || !bottom.contains(&top) {
+        bail!("the PCell {} for {} does not draw the MIM and TopMetal1 inside its Metal5", key.pcell, key.params_text());
+    }
+    Ok(CapLeaf { key: key.clone(), cell, mim, bottom, top })
+}
+
+pub fn read_leaf(key: &LeafKey, path: &Path) -> Result<Leaf> {
+    let cell = leaf_cell(key, path)?;
     let everything: Vec<Rect> = cell
         .elems
         .iter()

@@ -10,7 +10,7 @@ use lef21::{
 
 use crate::geom::{Rect, bounding};
 use crate::layers;
-use crate::placement::{Placement, Port, PortUse};
+use crate::placement::{Placement, Port, PortUse, Shape};
 
 fn um(nm: i32) -> LefDecimal {
     LefDecimal::new(nm as i64, 3).normalize()
@@ -25,6 +25,12 @@ fn on_layer(name: &str, rects: &[Rect]) -> LefLayerGeometries {
 }
 
 pub fn abstract_text(placement: &Placement) -> Result<String> {
+    abstract_with(placement, &[])
+}
+
+/// The abstract, with `hidden` metal that the placement does not draw itself (the leaves' plates) among the
+/// obstructions.
+pub fn abstract_with(placement: &Placement, hidden: &[Shape]) -> Result<String> {
     let mut cell = LefMacro::new(placement.cell.clone());
     cell.class = Some(LefMacroClass::Block { tp: None });
     cell.origin = Some(LefPoint::new(um(0), um(0)));
@@ -55,7 +61,7 @@ pub fn abstract_text(placement: &Placement) -> Result<String> {
 
     // One obstruction per metal over the extent of its shapes that are not pins
     let mut inner: BTreeMap<&str, Vec<Rect>> = BTreeMap::new();
-    for shape in &placement.shapes {
+    for shape in placement.shapes.iter().chain(hidden) {
         let layer = layers::by_name(&shape.layer)?;
         let Some(metal) = layer.lef else { continue };
         if !placement.ports.iter().any(|p| p.layer == shape.layer && p.rect.contains(&shape.rect)) {

@@ -11,7 +11,7 @@ use pattern_tiler::output::{self, Staged};
 use pattern_tiler::placement::Placement;
 use pattern_tiler::sizing::{self, Design};
 use pattern_tiler::tables::Tables;
-use pattern_tiler::{device, fdota, gdsout, lefout, mirror, pair, pattern, ring, ringcell, spice, trimseeds, units};
+use pattern_tiler::{capa, device, fdota, gdsout, lefout, mirror, pair, pattern, ring, ringcell, spice, trimseeds, units};
 
 #[derive(Parser)]
 #[command(name = "pattern-tiler", version, about = "Tiles matched analog layout for IHP SG13G2 from the kit's PCells")]
@@ -29,6 +29,8 @@ enum Command {
     Pair(PairArgs),
     /// Current mirror groups in a two-dimensional common-centroid array with end dummies and body ties
     Mirror(MirrorArgs),
+    /// Matched cap_cmim capacitors in a two-row common-centroid array inside a ring of dummies on vss
+    Capa(CapaArgs),
     /// A closed guard ring around a built cell: p+ on vss (psub) or n+ in an NWell on vdd (nwell)
     Ring(RingArgs),
     /// Sizes a block from gm/ID tables and writes its schematic and a sizing report
@@ -58,6 +60,22 @@ struct MirrorArgs {
     /// Dummy units at each end of every row
     #[arg(long, default_value_t = 1)]
     dummies: usize,
+    /// Output folder; its name is the cell's name
+    #[arg(short = 'o', long)]
+    out: PathBuf,
+}
+
+#[derive(Args)]
+struct CapaArgs {
+    /// Device model, cap_cmim
+    #[arg(long)]
+    dev: String,
+    /// Capacitance of one unit, such as 400f; a one-unit capacitor is drawn as two half units
+    #[arg(long)]
+    unit: String,
+    /// Units of each capacitor, such as 1:1:1:1
+    #[arg(long)]
+    ratio: String,
     /// Output folder; its name is the cell's name
     #[arg(short = 'o', long)]
     out: PathBuf,
@@ -174,7 +192,7 @@ fn run_ring(args: &RingArgs, command: String) -> Result<()> {
     let spice = format!("{}{}", inner.spice, spice::subcircuit(&placement));
     let lef = lefout::abstract_text(&ringcell::flattened(&placement, &inner))?;
     let gds = gdsout::library(&placement, &[], &inner.structs)?;
-    write_views(&args.out, &placement, spice, lef, gds)
+    write_views(&args.out, &placement, spice, lef, gds, &[])
 }
 
 fn run_mirror(cache: &Path, args: &MirrorArgs, command: String) -> Result<()> {
@@ -208,17 +226,54 @@ fn run_mirror(cache: &Path, args: &MirrorArgs, command: String) -> Result<()> {
     Ok(())
 }
 
+fn run_capa(cache: &Path, args: &CapaArgs, command: String) -> Result<()> {
+    anyhow::ensure!(args.dev == capa::MODEL, "unknown device '{}'; capa draws {}", args.dev, capa::MODEL);
+    let unit_ff = units::parse_capacitance(&args.unit).context("--unit")?;
+    let ratio = pattern::parse_ratio(&args.ratio)?;
+    let cell = cell_name(&args.out)?;
+    let models = KitModels::from_env()?;
+    let groups = capa::groups(&models, unit_ff, &ratio)?;
+
+    let kit = Kit::from_env()?;
+    let spec = capa::CapaSpec { cell, unit_ff, ratio, command, kit_version: kit.version.clone() };
+    let cache = LeafCache::new(cache, kit);
+    let mut leaves = std::collections::BTreeMap::new();
+    for side in groups.iter().map(|g| g.side) {
+        leaves.insert(side, cache.get_cap(&LeafKey::cmim(side, side))?);
+    }
+    let built = capa::build(&spec, &groups, &leaves)?;
+    let placement = &built.placement;
+    let spice = spice::subcircuit(placement);
+    let lef = lefout::abstract_with(placement, &built.plates)?;
+    let cells: Vec<&gds21::GdsStruct> = leaves.values().map(|l| &l.cell).collect();
+    let gds = gdsout::library(placement, &cells, &[])?;
+    let report = capa::report(&spec, &groups, &models, placement);
+    write_views(&args.out, placement, spice, lef, gds, &[("report.md", report.clone())])?;
+    print!("{report}");
+    Ok(())
+}
+
 fn write_cell(out: &Path, placement: &Placement, leaf: &Leaf) -> Result<()> {
     let spice = spice::subcircuit(placement);
     let lef = lefout::abstract_text(placement)?;
-    let gds = gdsout::library(placement, &[leaf], &[])?;
-    write_views(out, placement, spice, lef, gds)
+    let gds = gdsout::library(placement, &[&leaf.cell], &[])?;
+    write_views(out, placement, spice, lef, gds, &[])
 }
 
 /// The views of one cell, written together or not at all.
-fn write_views(out: &Path, placement: &Placement, spice: String, lef: String, gds: gds21::GdsLibrary) -> Result<()> {
+fn write_views(
+    out: &Path,
+    placement: &Placement,
+    spice: String,
+    lef: String,
+    gds: gds21::GdsLibrary,
+    more: &[(&str, String)],
+) -> Result<()> {
     let cell = &placement.cell;
     let staged = Staged::new(out)?;
+    for (file, text) in more {
+        staged.write(file, text)?;
+    }
     staged.write("placement.json", serde_json::to_string_pretty(placement)? + "\n")?;
     staged.write(&format!("{cell}.spice"), spice)?;
     staged.write(&format!("{cell}.lef"), lef)?;
@@ -247,6 +302,7 @@ fn run_size(args: &SizeArgs, command: String) -> Result<()> {
     staged.write("fdota.spice", spice)?;
     staged.write("sizing.md", sizing::report(&sized, &schematic, &tables, &command, &seeds))?;
     staged.write("trim_dac.args", fdota::trim_dac_args(&sized.sizes) + "\n")?;
+    staged.write("cmfb_caps.args", fdota::cmfb_caps_args(&sized.sizes) + "\n")?;
     staged.commit()
 }
 
@@ -255,6 +311,7 @@ fn main() -> ExitCode {
     let words: Vec<String> = std::env::args().skip(1).collect();
     let result = match &cli.command {
         Command::Pair(args) => run_pair(&cli.cache, args, format!("pattern-tiler {}", words.join(" "))),
+        Command::Capa(args) => run_capa(&cli.cache, args, format!("pattern-tiler {}", words.join(" "))),
         Command::Mirror(args) => run_mirror(&cli.cache, args, format!("pattern-tiler {}", words.join(" "))),
         Command::Ring(args) => run_ring(args, format!("pattern-tiler {}", words.join(" "))),
         Command::Size(args) => run_size(args, format!("pattern-tiler {}", words.join(" "))),

@@ -236,6 +236,7 @@ pub fn build(spec: &MirrorSpec, leaf: &Leaf) -> Result<Placement> {
         unit_pitch: pitch_x,
         units,
         shapes: drawing.shapes,
+        caps: Vec::new(),
         instances: Vec::new(),
         ports,
         bbox: ladder,

@@ -159,6 +159,7 @@ pub fn build(spec: &PairSpec, leaf: &Leaf) -> Result<Placement> {
         kit_version: spec.kit_version.clone(),
         unit_pitch: pitch,
         units,
+        caps: Vec::new(),
         instances: Vec::new(),
         shapes: drawing.shapes,
         ports,

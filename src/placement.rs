@@ -35,6 +35,24 @@ pub struct Unit {
     pub nets: Terminals,
 }
 
+/// A capacitor unit: the leaf's origin at (x, y), its Metal5 plate at `plate` in the cell.
+#[derive(Clone, Debug, Serialize, Deserialize)]
+pub struct CapUnit {
+    pub name: String,
+    pub group: String, // "c0", "c1", ... or "dummy"
+    pub model: String,
+    pub leaf: String,
+    pub w: i32,
+    pub l: i32,
+    pub column: usize,
+    pub row: usize,
+    pub x: i32,
+    pub y: i32,
+    pub plate: Rect,
+    pub top: String,
+    pub bottom: String,
+}
+
 #[derive(Clone, Debug, Serialize, Deserialize)]
 pub struct Shape {
     pub layer: String,
@@ -84,6 +102,8 @@ pub struct Placement {
     pub unit_pitch: i32,
     pub units: Vec<Unit>,
     #[serde(skip_serializing_if = "Vec::is_empty", default)]
+    pub caps: Vec<CapUnit>,
+    #[serde(skip_serializing_if = "Vec::is_empty", default)]
     pub instances: Vec<Instance>,
     pub shapes: Vec<Shape>,
     pub ports: Vec<Port>,
@@ -93,13 +113,18 @@ pub struct Placement {
 impl Placement {
     /// Moves everything so that the cell's lower left corner is the origin.
     pub fn normalise(&mut self) {
-        let Some(extent) = bounding(self.shapes.iter().map(|s| &s.rect)) else {
+        let Some(extent) = bounding(self.shapes.iter().map(|s| &s.rect).chain(self.caps.iter().map(|c| &c.plate))) else {
             return;
         };
         let (dx, dy) = (-extent.x0, -extent.y0);
         for unit in &mut self.units {
             unit.x += dx;
             unit.y += dy;
+        }
+        for cap in &mut self.caps {
+            cap.x += dx;
+            cap.y += dy;
+            cap.plate = cap.plate.shifted(dx, dy);
         }
         for instance in &mut self.instances {
             instance.x += dx;
@@ -145,6 +170,22 @@ impl Placement {
                     index.insert(key, order.len());
                     order.push((unit, 1));
                 }
+            }
+        }
+        order.sort_by(|a, b| (a.0.group == "dummy", &a.0.group).cmp(&(b.0.group == "dummy", &b.0.group)));
+        order
+    }
+
+    /// Capacitor units that share model, size and plates, in group order, dummies last.
+    pub fn cap_groups(&self) -> Vec<(&CapUnit, usize)> {
+        let mut order: Vec<(&CapUnit, usize)> = Vec::new();
+        for cap in &self.caps {
+            let same = |other: &&CapUnit| {
+                (&other.model, other.w, other.l, &other.top, &other.bottom) == (&cap.model, cap.w, cap.l, &cap.top, &cap.bottom)
+            };
+            match order.iter_mut().find(|(first, _)| same(first)) {
+                Some(entry) => entry.1 += 1,
+                None => order.push((cap, 1)),
             }
         }
         order.sort_by(|a, b| (a.0.group == "dummy", &a.0.group).cmp(&(b.0.group == "dummy", &b.0.group)));

@@ -144,6 +144,7 @@ pub fn build(spec: &RingSpec, inner: &Built) -> Result<Placement> {
         kit_version: inner.placement.kit_version.clone(),
         unit_pitch: inner.placement.unit_pitch,
         units: Vec::new(),
+        caps: Vec::new(),
         instances: vec![instance],
         shapes: drawing.shapes,
         ports,

@@ -31,3 +31,12 @@ pub const GUARD_LEAST_GAP: i32 = 300; // TGO.b is 0.27, Act.b 0.21
 pub const NW_TO_PTAP: i32 = 240; // NW.f
 pub const NW_TO_NACTIV: i32 = 620; // NW.d1, N+ Activ under ThickGateOx
 pub const NW_TO_OTHER_NW: i32 = 1800; // NW.b1
+
+// Upper metals and the MIM, for the capacitor arrays
+pub const VIA_N: i32 = 190; // Vn.a, Via2 to Via4
+pub const VIA_N_PAD: i32 = 400; // Metal3 and Metal4 around a Via3, clear of Mn.d's 0.144 um2
+pub const TOPVIA1: i32 = 420; // TV1.a
+pub const TOPVIA1_PAD: i32 = 800; // Metal5 under a TopVia1, TV1.c is 0.1
+pub const TOPMETAL1_WIDTH: i32 = 1640; // TM1.a, and TM1.b between tabs
+pub const MIM_PLATE: i32 = 600; // MIM.c, Metal5 around the MIM as the PCell draws it
+pub const PLATE_GAP: i32 = 1000; // Metal5 to Metal5 between units

@@ -6,11 +6,15 @@ use std::path::Path;
 use anyhow::{Context, Result, bail, ensure};
 use serde::Deserialize;
 
+use crate::capa;
 use crate::device;
 use crate::kitmodels::{KitModels, Mismatch};
 use crate::limits::Limits;
 use crate::tables::{Point, Tables};
 use crate::units::{format_length, parse_length};
+
+/// Cc+, Cs+, Cs- and Cc-, one unit each.
+pub const CMFB_RATIO: [usize; 4] = [1, 1, 1, 1];
 
 pub const NMOS: &str = "sg13_hv_nmos";
 pub const PMOS: &str = "sg13_hv_pmos";
@@ -99,7 +103,6 @@ pub struct TrimInput {
 #[serde(deny_unknown_fields)]
 pub struct CmfbInput {
     pub cap_ff: f64,
-    pub half_units: usize,
     pub switch_n: SizeInput,
     pub switch_p: SizeInput,
 }
@@ -192,6 +195,7 @@ pub struct Sizes {
     pub logic_p: Mos,
     pub cap_half: (i32, i32),
     pub cap_halves: usize,
+    pub cap_unit_ff: f64, // one CMFB capacitor, the capa command's unit
     // currents in uA
     pub ibias: f64,
     pub bias_unit_current: f64,
@@ -335,7 +339,6 @@ pub fn size(design: &Design, limits: &Limits, tables: &Tables, kit: &KitModels) 
         ensure!(value > 0.0 && value.is_finite(), "{name} must be above zero");
     }
     ensure!(design.trim.bits >= 1 && design.trim.bits <= 8, "trim.bits must lie between 1 and 8");
-    ensure!(design.cmfb.half_units >= 1, "cmfb.half_units must be at least 1");
 
     // CURRENTS AND RATIOS
     let pair_current = design.pair.current_ua;
@@ -436,14 +439,12 @@ pub fn size(design: &Design, limits: &Limits, tables: &Tables, kit: &KitModels) 
 
     // CMFB CAPACITORS
     let typical = kit.mim_area("cap_typ");
-    let half = design.cmfb.cap_ff / design.cmfb.half_units as f64;
-    let side = (-4.0 * kit.mim_perimeter_ff_um + ((4.0 * kit.mim_perimeter_ff_um).powi(2) + 4.0 * typical * half).sqrt())
-        / (2.0 * typical);
-    let side_nm = ((side * 200.0).round() as i32) * 5;
-    ensure!(side_nm >= 1140, "a half unit of {half} fF comes out below cap_cmim's minimum of 1.14u");
+    // The capa command draws the four capacitors from the same groups, as two half units each.
+    let caps = capa::groups(kit, design.cmfb.cap_ff, &CMFB_RATIO)?;
+    let (side_nm, halves) = (caps[0].side, caps[0].drawn);
     let cap_ff = ["cap_typ", "cap_wcs", "cap_bcs"]
         .iter()
-        .map(|section| (section.to_string(), mim_ff(kit.mim_area(section), kit.mim_perimeter_ff_um, side_nm)))
+        .map(|section| (section.to_string(), capa::capacitance(kit, section, side_nm, side_nm)))
         .collect();
 
     let sizes = Sizes {
@@ -474,7 +475,8 @@ pub fn size(design: &Design, limits: &Limits, tables: &Tables, kit: &KitModels) 
         logic_n: size_input(&design.logic.n, NMOS, "logic.n")?,
         logic_p: size_input(&design.logic.p, PMOS, "logic.p")?,
         cap_half: (side_nm, side_nm),
-        cap_halves: design.cmfb.half_units,
+        cap_halves: halves,
+        cap_unit_ff: design.cmfb.cap_ff,
         ibias: design.bias.ibias_ua,
         bias_unit_current: design.bias.unit_ua,
         pair_current,
@@ -536,11 +538,6 @@ fn square_law_w(k: f64, current_ua: f64, l: i32, gm_id: f64) -> f64 {
 
 fn density(current_ua: f64, mos: Mos, m: usize) -> f64 {
     current_ua / (mos.w as f64 * 1e-3 * m as f64)
-}
-
-fn mim_ff(area_ff_um2: f64, perimeter_ff_um: f64, side_nm: i32) -> f64 {
-    let side = side_nm as f64 * 1e-3;
-    area_ff_um2 * side * side + perimeter_ff_um * 4.0 * side
 }
 
 fn mismatch_vos(mismatch: Mismatch, mos: Mos, m: usize, gm_id: f64) -> f64 {
@@ -858,12 +855,6 @@ mod tests {
     fn square_law_width_by_hand() {
         // gm/ID 5 gives Vov 0.4 V; 10 uA at L = 2 um with k' = 100 uA/V^2 needs W = 2 x 10 x 2 / (100 x 0.16) = 2.5 um
         assert!((square_law_w(100.0, 10.0, 2000, 5.0) - 2.5).abs() < 1e-9);
-    }
-
-    #[test]
-    fn a_half_unit_of_50_ff_comes_from_the_kit_formula() {
-        // 1.5 fF/um2 and 0.04 fF/um: 5.775u square gives 1.5 x 33.35 + 0.16 x 5.775 = 50.95 fF
-        assert!((mim_ff(1.5, 0.04, 5775) - 50.95).abs() < 0.01);
     }
 
     #[test]

@@ -15,6 +15,9 @@ pub fn subcircuit(placement: &Placement) -> String {
         let n = &unit.nets;
         circuit.mos(&name, &unit.model, [&n.d, &n.g, &n.s, &n.b], unit.w, unit.l, count);
     }
+    for (cap, count) in placement.cap_groups() {
+        circuit.cap(&format!("X{}", cap.group.to_uppercase()), &cap.model, [&cap.top, &cap.bottom], cap.w, cap.l, count);
+    }
     for instance in &placement.instances {
         let nets = instance.nets.iter().map(|c| c.net.clone()).collect();
         circuit.cell(&format!("X{}", instance.name), &instance.cell, nets);

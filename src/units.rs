@@ -27,6 +27,25 @@ pub fn parse_length(text: &str) -> Result<i32> {
     Ok(rounded as i32)
 }
 
+/// A capacitance in fF, from a number with the suffix f or p.
+pub fn parse_capacitance(text: &str) -> Result<f64> {
+    let trimmed = text.trim();
+    let (number, scale) = match trimmed.chars().last() {
+        Some('f') => (&trimmed[..trimmed.len() - 1], 1.0),
+        Some('p') => (&trimmed[..trimmed.len() - 1], 1000.0),
+        _ => bail!("capacitance '{text}' needs a unit, f or p (as in 400f)"),
+    };
+    match number.parse::<f64>() {
+        Ok(value) if number.chars().all(|c| c.is_ascii_digit() || c == '.') && value > 0.0 => Ok(value * scale),
+        _ => bail!("capacitance '{text}' is not a positive number with a unit (as in 400f)"),
+    }
+}
+
+/// A capacitance as the command line takes it: "400f", "12.5f".
+pub fn format_capacitance(ff: f64) -> String {
+    format!("{ff}f")
+}
+
 /// A length as the kit's PCells and SPICE take it: "8u", "0.45u".
 pub fn format_length(nm: i32) -> String {
     let whole = nm / 1000;
@@ -55,6 +74,17 @@ mod tests {
         for bad in ["8q", "8", "u", "-1u", "1e3u", "0u", "0.4512u", "x8u", ""] {
             assert!(parse_length(bad).is_err(), "{bad} was taken");
         }
+    }
+
+    #[test]
+    fn capacitances_parse() {
+        assert_eq!(parse_capacitance("400f").unwrap(), 400.0);
+        assert_eq!(parse_capacitance("1.5p").unwrap(), 1500.0);
+        for bad in ["400", "f", "-4f", "0f", "4e2f", "400F", "x4f", ""] {
+            assert!(parse_capacitance(bad).is_err(), "{bad} was taken");
+        }
+        assert_eq!(format_capacitance(400.0), "400f");
+        assert_eq!(format_capacitance(12.5), "12.5f");
     }
 
     #[test]

@@ -501,3 +501,79 @@ fn missing_or_garbled_cm_trim_input_fails() {
         ],
     );
 }
+
+// CAPA
+// capa_report gives every capacitor a cap_typ of 400 fF, so the hand value must lie within 392..408 fF and the AC
+// value within 360..440 fF. By hand, 1.5 fF/um2 x area + 0.04 fF/um x perimeter:
+//   264 um2, 92 um        396 + 3.68 = 399.68 fF (-0.08%), with 403.2 fF by AC (+0.8%) in xcapa_ok
+//   269.52 um2, 92 um     404.28 + 3.68 = 407.96 fF (+1.99%)
+//   258.9 um2, 92.25 um   388.35 + 3.69 = 392.04 fF (-1.99%)
+//   269.56 um2, 92.5 um   404.34 + 3.70 = 408.04 fF (+2.01%)
+//   258.84 um2, 92.5 um   388.26 + 3.70 = 391.96 fF (-2.01%)
+// By AC, 439.96 and 360.04 fF are 9.99% off, 440.04 and 359.96 fF 10.01%. Each check is per capacitor, so the
+// misses are put on c0 and on c3 in turn.
+
+fn capa(xcapa: &str) -> (bool, String) {
+    check("capa", &["capa_report.md", xcapa])
+}
+
+#[test]
+fn capacitors_match_the_hand_value_and_the_ac_current() {
+    let (passed, text) = capa("xcapa_ok.txt");
+    assert!(passed, "{text}");
+    assert!(
+        text.contains("c0 by hand from 264.00 um2 and 92.00 um of extracted MIM against the report's cap_typ, fF: 399.68 against 400.00, -0.08%"),
+        "{text}"
+    );
+    assert!(
+        text.contains(
+            "c3 from the AC current of the extracted cell against the report's cap_typ, fF: 403.20 against 400.00, +0.80%"
+        ),
+        "{text}"
+    );
+}
+
+#[test]
+fn capa_hand_value_just_inside_passes_and_just_past_fails_on_both_sides() {
+    assert_band(
+        capa,
+        &["xcapa_hand_just_inside.txt"],
+        &[
+            ("xcapa_hand_just_past_high.txt", "c0 by hand from 269.56 um2"),
+            ("xcapa_hand_just_past_low.txt", "c3 by hand from 258.84 um2"),
+            ("xcapa_hand_past_high_last.txt", "c3 by hand from 269.56 um2"),
+            ("xcapa_hand_past_low_first.txt", "c0 by hand from 258.84 um2"),
+        ],
+    );
+}
+
+#[test]
+fn capa_ac_value_just_inside_passes_and_just_past_fails_on_both_sides() {
+    assert_band(
+        capa,
+        &["xcapa_ac_just_inside.txt"],
+        &[
+            ("xcapa_ac_just_past_high.txt", "c0 from the AC current"),
+            ("xcapa_ac_just_past_low.txt", "c3 from the AC current"),
+            ("xcapa_ac_past_high_last.txt", "c3 from the AC current"),
+            ("xcapa_ac_past_low_first.txt", "c0 from the AC current"),
+        ],
+    );
+}
+
+#[test]
+fn missing_or_garbled_capa_input_fails() {
+    assert_unreadable(
+        "capa",
+        &[
+            &["capa_report.md", "xcapa_failed.txt"],
+            &["capa_report.md", "xcapa_without_c3.txt"],
+            &["capa_report_without_c3.md", "xcapa_ok.txt"],
+            &["capa_report.md", "xcapa_garbled.txt"],
+            &["capa_report_garbled.md", "xcapa_ok.txt"],
+            &["report.md", "xcapa_ok.txt"],
+            &["capa_report.md", "missing.txt"],
+            &["missing.txt", "xcapa_ok.txt"],
+        ],
+    );
+}

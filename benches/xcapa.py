@@ -1,0 +1,164 @@
+import math
+import os
+import re
+import subprocess
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from cmloop import Refused, logical_lines, number  # noqa: E402
+
+CELL = "cmfb_caps"
+MODEL = "cap_cmim"
+FREQUENCY = 1e6
+OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
+
+
+# NETLIST
+def element(line):
+    """Name, nodes, model and parameters of a C, R or X line."""
+    tokens = re.sub(r"\s*=\s*", "=", line.strip()).split()
+    params, positional = {}, []
+    for token in tokens[1:]:
+        key, equals, value = token.partition("=")
+        if equals:
+            if not key or not value:
+                raise Refused(f"garbled parameter '{token}' in: {line.strip()}")
+            params[key.lower()] = value
+        elif params:
+            raise Refused(f"a node after the parameters in: {line.strip()}")
+        else:
+            positional.append(token.lower())
+    kind = tokens[0][0].lower()
+    if kind == "x" and len(positional) >= 2:
+        return tokens[0], positional[:-1], positional[-1], params
+    if kind in "cr" and len(positional) == 3:
+        number(positional[2])
+        return tokens[0], positional[:2], None, params
+    raise Refused(f"not a capacitor, resistor or instance with its nodes: {line.strip()}")
+
+
+def cell(text):
+    """The cell's ports and elements."""
+    lines = logical_lines(text)
+    starts = [i for i, line in enumerate(lines) if line.lower().split()[:2] == [".subckt", CELL]]
+    if len(starts) != 1:
+        raise Refused(f"the netlist holds {len(starts)} definitions of {CELL}, not one")
+    ports = [port.lower() for port in lines[starts[0]].split()[2:] if "=" not in port]
+    elements = []
+    for line in lines[starts[0] + 1 :]:
+        word = line.split()[0].lower() if line.split() else ""
+        if word == ".ends":
+            return ports, elements
+        if word and word[0] not in "*.;":
+            elements.append(element(line))
+    raise Refused(f"{CELL} has no .ends")
+
+
+def pairs(ports):
+    names = [port.removesuffix("_top") for port in ports if port.endswith("_top")]
+    bottoms = [port.removesuffix("_bot") for port in ports if port.endswith("_bot")]
+    unpaired = sorted(set(names) ^ set(bottoms))
+    if unpaired:
+        raise Refused(f"{CELL} has no pair of ports NAME_top and NAME_bot for {', '.join(unpaired)}")
+    if not names:
+        raise Refused(f"{CELL} has no ports NAME_top and NAME_bot")
+    return names
+
+
+def drawn(elements, name):
+    """MIM area in um2 and perimeter in um of the devices between the two plates."""
+    area = perimeter = 0.0
+    found = 0
+    for label, nodes, model, params in elements:
+        if model != MODEL:
+            continue
+        if len(nodes) != 2 or "w" not in params or "l" not in params:
+            raise Refused(f"{label} is a {MODEL} without two nodes, w and l")
+        if set(nodes) != {f"{name}_top", f"{name}_bot"}:
+            continue
+        width, length = number(params["w"]) * 1e6, number(params["l"]) * 1e6
+        count = number(params.get("m", "1"))
+        area += count * width * length
+        perimeter += count * 2 * (width + length)
+        found += 1
+    if not found:
+        raise Refused(f"no {MODEL} lies between {name}_top and {name}_bot")
+    return area, perimeter
+
+
+# SIMULATION
+def deck(name, ports, header, netlist):
+    sources = [f"v{port} {port} 0 dc 0" + (" ac 1" if port == f"{name}_top" else "") for port in ports]
+    return "\n".join(
+        [
+            f"xcapa {name}: 1 V AC on {name}_top, current into {name}_bot",
+            f".include {header}",
+            f".include {netlist}",
+            *sources,
+            f"xdut {' '.join(ports)} {CELL}",
+            ".control",
+            "set num_threads = 1",
+            f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}",
+            f"let cap_ff = 1e15 * mag(i(v{name}_bot)) / (2 * pi * {FREQUENCY:g})",
+            "print cap_ff",
+            ".endc",
+            ".end",
+            "",
+        ]
+    )
+
+
+def measure(name, ports, header, netlist, folder):
+    with open(os.path.join(folder, f"xcapa_{name}.sp"), "w") as file:
+        file.write(deck(name, ports, header, netlist))
+    ngspice = os.environ.get("NGSPICE", "ngspice")
+    result = subprocess.run([ngspice, "-b", f"xcapa_{name}.sp"], cwd=folder, capture_output=True, text=True)
+    output = result.stdout + result.stderr
+    log = os.path.join(folder, f"xcapa_{name}.out")
+    with open(log, "w") as file:
+        file.write(output)
+    if result.returncode != 0:
+        raise Refused(f"ngspice exited with {result.returncode}; see {log}")
+    if re.search(r"^\s*error", output, re.M | re.I):
+        raise Refused(f"ngspice reported an error; see {log}")
+    printed = re.findall(r"^cap_ff\s*=\s*(\S+)\s*$", result.stdout, re.M)
+    if len(printed) != 1:
+        raise Refused(f"ngspice printed {len(printed)} values of cap_ff, not one; see {log}")
+    value = float(printed[0])
+    if not math.isfinite(value) or value <= 0:
+        raise Refused(f"ngspice printed cap_ff = {printed[0]}; see {log}")
+    return value
+
+
+def main():
+    try:
+        netlist, header, folder = (os.environ[name] for name in ("SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_DIR"))
+        pdk_root = os.environ["PDK_ROOT"]
+    except KeyError as missing:
+        print(f"xcapa: error: {missing.args[0]} is not set; signoff runs this bench", file=sys.stderr)
+        return 1
+    try:
+        with open(netlist) as file:
+            ports, elements = cell(file.read())
+        names = pairs(ports)
+        sizes = {name: drawn(elements, name) for name in names}
+
+        # The header's MOS models need the kit's OSDI modules even though the cell has none.
+        osdi = os.path.join(pdk_root, "ihp-sg13g2", "libs.tech", "ngspice", "osdi")
+        with open(os.path.join(folder, ".spiceinit"), "w") as file:
+            file.write("set num_threads=1\nset ng_nomodcheck\n" + "".join(f"osdi {os.path.join(osdi, m)}\n" for m in OSDI))
+        values = {name: measure(name, ports, os.path.abspath(header), os.path.abspath(netlist), folder) for name in names}
+    except (Refused, OSError, ValueError) as error:
+        print(f"xcapa: error: {error}", file=sys.stderr)
+        return 1
+
+    for name in names:
+        area, perimeter = sizes[name]
+        print(f"{name}_ff = {values[name]:.6g}")
+        print(f"{name}_area_um2 = {area:.6g}")
+        print(f"{name}_perimeter_um = {perimeter:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
