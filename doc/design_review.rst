@@ -50,8 +50,8 @@ The document "Design review of the plan" lists nine failing cases that it found 
    * - R8
      - Four one-unit groups cannot share a centroid, and cap_cmim's terminals were out of the router's reach.
      - high
-     - ``capa`` splits each capacitor into two half units. Terminals come from each PCell's own pin layers. Via stacks reach from Cont to TopVia1.
-     - The centroid check (checks/centroid.py) fails a row of two one-unit groups in the cargo test ``one_unit_groups_fail`` (case tests/cases/ab.case) and passes a one-unit group on the centre position in ``one_unit_group_on_the_centre_passes``. Not built yet: cmfb_caps, its drc and lvs, and the centroid check on it.
+     - ``capa`` splits each capacitor into two half units. The kit's cmim PCell draws no pin shapes, so the plates are read from its Metal5 and TopMetal1, and via stacks take each plate down to a Metal2 port (TopVia1, Via4, Via3 and Via2).
+     - ``signoff run signoff/fdota.toml`` passes cmfb_caps in drc, lvs, pex and lef, with each 400 fF capacitor drawn as two cap_cmim half units of 11.495u and every port on Metal2 through via stacks from Metal5 and TopMetal1. ``make check`` passes the centroid and dummies checks on it (every group +0.000 unit pitch from the centre), and the unsplit case tests/cases/caps_one_unit.case fails the centroid check with each group 0.500 unit pitch off (``one_unit_capacitor_groups_fail_by_the_hand_calculation``).
    * - R9
      - The crossing study read only supply current, which the mirrors hold even when a device leaves saturation.
      - medium
@@ -101,7 +101,7 @@ The section "Review of the block layout" of the same document was written after 
      - Mirror-image routing could not be built with the CMFB capacitors beside the core, because outp or outn had to cross the axis.
      - high
      - The capacitor array and its switches sit on the axis, with p-side ports on the left and n-side ports on the right. The match is proven on the extracted netlist.
-     - Not built yet: the match check and fdota's drc and lvs.
+     - cmfb_caps puts the ports of c0 and c1 (Cc+ and Cs+) on its left edge and their partners' ports, as exact mirror images, on its right edge (tests/capa.rs). Not built yet: the match check and fdota's drc and lvs.
    * - B3
      - The block's own cells had no drc, lvs or centroid check, so an AABB order in src_p would pass.
      - medium
@@ -157,6 +157,61 @@ The section "Review of the core cells and the DAC transfer" of the same document
      - low
      - The dac bench uses the trim bench's servo and prints the DNL of each of the 31 steps, which signoff judges one by one.
      - tests/dac.rs runs the deck on a stand-in whose output at each code is set by parameters: equal steps, a largest step of 0.49 and 0.51 LSB by hand, a step backwards at either end of the range, the MSB group at 8 units, an .op that cannot converge, a servo miss and a flat transfer.
+
+Review of the block placement plan
+----------------------------------
+
+The fourth review read the floorplan, the routing rules, the CMFB array at 400 fF and the three steps of placing the block, and found the cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - D1
+     - Every port of a common-centroid row was a Metal2 strap across the axis, so a mirrored route onto xn landed on xp.
+     - high
+     - Each n-side pin is the exact mirror image of its p-side pin, and straps of a differential pair cross over at the axis.
+     - cmfb_caps: ``every_n_side_pin_mirrors_its_p_side_pin`` in tests/capa.rs on the built LEF and on views/cmfb_caps.lef, and ``a_pin_moved_by_one_grid_step_is_no_mirror_image``. The tracks of c0 and c3 cross the axis at different heights. Not built yet: the pins of pair_in and the block's other cells, the match check and the symmetry check.
+   * - D2
+     - On the flattened block the centroid check would judge every group against the block's centre, and same-named labels of different subcells could join nets.
+     - high
+     - The own checks run on each matched subcell by name, placed subcells are compared with their signed-off GDS, and the block places label-free copies.
+     - Not built yet: the placed block.
+   * - D3
+     - A clock edge coupled onto cmc moves the output common mode by the coupled charge over 800 fF.
+     - medium
+     - cmc and the array's inner nets are shielded by vss tracks, and each clock runs beside its complement.
+     - Not built yet: the shield check.
+   * - D4
+     - The 0.1% agreement of flat and hierarchical figures is below what the step bench resolves on cm_error at ss.
+     - medium
+     - Each figure is compared within 0.1% or three times the difference of the flat schematic with its device lines reordered.
+     - Not built yet: the hierarchical schematic.
+   * - D5
+     - Setting fdota's layout before it is routed would drop the schematic items that cs_to_vss and msb_half_units are judged on.
+     - medium
+     - The layout enters through a variable that stays empty until lvs passes, and a stage of ``make test`` runs drc and lef on the placed block.
+     - Not built yet: the placed block.
+   * - D6
+     - ``mirror`` ties every source to the rail and every group to one gate, which is wrong for casc_p, casc_n and sink_n.
+     - high
+     - These cells are drawn by a matched array in which each group names its own nets.
+     - Not built yet: the matched arrays.
+   * - D7
+     - The centroid and dummies checks found MOS devices only, so on cmfb_caps they would fail for want of devices.
+     - medium
+     - checks/devices.py also extracts cap_cmim: the MIM, with its top plate through Vmim on TopMetal1 and its bottom plate on the Metal5 under it. A capacitor groups by its two plate nets and is a dummy when both are one net.
+     - ``make check`` passes cmfb_caps in both checks. tests/checks.rs passes the split order (tests/cases/caps_split.case), fails the unsplit 1:1:1:1 case with a centroid finding, finds the worst capacitor group in both orders, and fails plates without a MIM and a plate net without a label or with two.
+   * - D8
+     - The plan's order Cc+ Cc- Cs+ Cs- over Cs- Cs+ Cc- Cc+ shares one centroid, but its mirror image puts Cs- where Cc+ was.
+     - medium
+     - ``capa`` draws Cc+ Cs+ Cs- Cc- over Cc- Cs- Cs+ Cc+ (c0 c1 c2 c3 over c3 c2 c1 c0), its own mirror image with each group swapped for its partner.
+     - The cargo test ``the_block_s_order_shares_its_centroid_and_is_its_own_mirror`` in src/capa.rs, and the pin test of D1. Not built yet: the match check on the array's two sides.
 
 Found by the step bench
 -----------------------

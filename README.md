@@ -1,8 +1,8 @@
 # pattern-tiler
 
-pattern-tiler is a Rust program that tiles matched analog layout for the IHP SG13G2 process at 3.3 V. Each command writes a SPICE subcircuit, a GDS and a LEF for one cell, all from one placement description, which it also writes as placement.json. Leaf transistors come from the kit's own SG13_dev PCells, drawn once by KLayout and cached under build/cache.
+pattern-tiler is a Rust program that tiles matched analog layout for the IHP SG13G2 process at 3.3 V. Each command writes a SPICE subcircuit, a GDS and a LEF for one cell, all from one placement description, which it also writes as placement.json. Leaf transistors and MIM capacitors come from the kit's own SG13_dev PCells, drawn once by KLayout and cached under build/cache.
 
-The first block built with it is fdota, a fully differential folded-cascode OTA with switched-capacitor common-mode feedback and a 5-bit offset trim DAC. It is the amplifier of the column integrator of a microbolometer readout. What is built so far is the OTA's input pair, pair_in, a PMOS pair in its NWell, pair_p, the trim DAC's mirror array, trim_dac, and the guard ring cells pair_in_ring and pair_p_ring, with the centroid, dummies, ring and antenna checks that every cell will pass, and fdota's schematic, sized from gm/ID tables and measured at tt, ss and ff by the op, loop, cmloop, noise, trim, dac and step benches. Everything that is not built or not met yet is listed in signoff/pending.
+The first block built with it is fdota, a fully differential folded-cascode OTA with switched-capacitor common-mode feedback and a 5-bit offset trim DAC. It is the amplifier of the column integrator of a microbolometer readout. What is built so far is the OTA's input pair, pair_in, a PMOS pair in its NWell, pair_p, the trim DAC's mirror array, trim_dac, the CMFB capacitor array, cmfb_caps, and the guard ring cells pair_in_ring and pair_p_ring, with the centroid, dummies, ring and antenna checks that every cell will pass, and fdota's schematic, sized from gm/ID tables and measured at tt, ss and ff by the op, loop, cmloop, noise, trim, dac and step benches. Everything that is not built or not met yet is listed in signoff/pending.
 
 ## Use
 
@@ -98,6 +98,38 @@ Each row has its gate track above it and its vdd and drain tracks below it on Me
 
 The pattern code carries its own test of the centroid rule over every multiset of group counts up to 64 units with at most seven groups, and every one up to 24 units (`every_accepted_ratio_up_to_64_units_shares_one_centroid`). The views views/trim_dac.spice and views/trim_dac.lef are committed and compared by signoff.
 
+## cmfb_caps
+
+The four capacitors of the switched-capacitor CMFB are one array:
+
+    pattern-tiler capa --dev cap_cmim --unit 100f --ratio 1:1:1:1 -o build/cmfb_caps
+
+`--ratio` gives the units of each capacitor, and `--unit` the capacitance of one unit. A capacitor of one unit is drawn as two half units, because four one-unit groups cannot share a centroid; a capacitor of two or more units is drawn as that many whole units, an even number. Each drawn unit is a square cap_cmim from the kit's PCell, sized by the kit's area and perimeter coefficients (1.5 fF/µm² and 0.04 fF/µm at cap_typ, from its model files) to within 1% of its share. The block's array uses the sizing's unit of 400 fF, which the sizing writes to build/fdota/cmfb_caps.args as `capa --dev cap_cmim --unit 400f --ratio 1:1:1:1`. The Makefile builds it into build/fdota/cmfb_caps, and the half unit in fdota's schematic comes from the same code.
+
+The drawn units sit in two rows, the lower row the reverse of the upper, inside a ring of dummy units whose plates are both on vss. With four capacitors c0 to c3 the order is (from `make cells`, top row first, `--` a dummy):
+
+    -- -- -- -- -- --
+    -- c0 c1 c2 c3 --
+    -- c3 c2 c1 c0 --
+    -- -- -- -- -- --
+
+so every capacitor shares the centroid, and the array is its own mirror image with c0 swapped for c3 and c1 for c2. The block takes c0 as Cc+, c1 as Cs+, c2 as Cs- and c3 as Cc-. Ratios such as 1:2, 1:1:2, 2:2 and 2:4:2 are placed by the same code. A capacitor with an odd number of units above one cannot share the centroid in two rows and is refused, as are a unit whose half falls below the PCell's 1.14u, a unit too narrow for the plate tabs, a ratio with a zero or a fraction, fewer than two capacitors, more than 64 units and any device but cap_cmim, each with one line and no output (tests/capa.rs).
+
+| Port | Layer | Net |
+|---|---|---|
+| c0_top to c3_top | Metal2 | top plate (TopMetal1) of each capacitor |
+| c0_bot to c3_bot | Metal2 | bottom plate (Metal5) of each capacitor |
+| vss | Metal2 | both plates of every dummy |
+
+Each unit drops a TopMetal1 tab and a Metal5 tab into a channel between the two rows, and a via stack takes each tab down to a Metal2 track of its plate, which joins the capacitor's units. The upper row's tabs sit left of each unit's centre and the lower row's right of it, mirrored in the right half, so no two tabs share an x. The capacitors of the left half (c0, c1) have their ports on the left edge and those of the right half on the right edge. Every n-side port is the exact mirror image of its p-side port, at the same height, and a Metal3 jog beside the first active column takes each net from its port to its own track, so a pair's two tracks run at different heights where they cross the axis. With an odd number of capacitors the middle one's tracks are its ports, centred on the axis. The dummies are joined by Metal5 across every gap of the ring and their top plates reach Metal5 through a TopVia1 between each two of them. vss comes down to a Metal2 pin centred on the axis under the lower dummy row.
+
+| Cell | Units | Drawn | Size, µm |
+|---|---|---|---|
+| build/cmfb_caps | 100 fF | 8 of 5.72u, 49.99 fF each, and 16 dummies | 46.52 by 42.48 |
+| cmfb_caps of the block | 400 fF | 8 of 11.495u, 200.04 fF each, and 16 dummies | 81.20 by 65.59 |
+
+The command prints, and writes to report.md beside the views, each capacitor's ports, units, drawn size and capacitance at cap_typ, cap_wcs and cap_bcs. The block's cell passes signoff's drc, lvs, pex and lef, and its views views/cmfb_caps.spice and views/cmfb_caps.lef are committed and compared by signoff. tests/capa.rs builds the command above into a folder of its own and runs the centroid and dummies checks on it and on arrays of 1:2, 1:1:2 and 2:2, and holds every n-side LEF pin of the array and of the committed view as the mirror image of its p-side pin, with a pin moved by one grid step as a case that must fail.
+
 ## fdota schematic
 
 The block is sized before it is laid out:
@@ -140,7 +172,7 @@ Every bench that holds cmc, all but step, does it with a servo through 1 GH, and
 
 cmloop is a command bench. benches/cmloop.py copies the netlist that signoff hands it, moves the gate of every MOS device on cmc or on a piece cmc__N to a new net cmc_gate, and brings cmc and cmc_gate out as two more ports of fdota. benches/cmloop.sp then puts the Tian probe between them and the servo on the capacitor side. The edit refuses a netlist unless the moved gates add up to the width of M10 plus M11 in views/fdota.spice within 0.1%, and it refuses anything else on cmc that it cannot read as a MOS device, a capacitor or a resistor. The bench exits non-zero when ngspice fails, reports an error or prints other than one number per phase for each figure. tests/cmloop.rs runs the edit on small netlists in tests/cases/cmloop: gates on split pieces, no cmc, a width one finger short and widths just inside and just past 0.1% on both sides, a garbled line, a garbled width, a device with three nodes and a subcircuit instance on cmc. It also runs the bench with a stand-in for ngspice that fails, reports an error, prints one phase only or prints nan.
 
-xcheck reads devices by name, and xstep and xcmstep serve only comparisons. No row uses them, so `signoff run` leaves them out, and `make crosscheck-servo` runs them with noise, loop, cmloop and dac on the schematic at tt through `signoff sim`. scripts/crosscheck.py then makes five comparisons. `make crosscheck` runs crosscheck-servo and crosscheck-step, which makes two more on the step bench (see Clocked step), and `make test` times them as two stages.
+xcheck reads devices by name, and xstep and xcmstep serve only comparisons. No row uses them, so `signoff run` leaves them out, and `make crosscheck-servo` runs them with noise, loop, cmloop and dac on the schematic at tt through `signoff sim`, and xcapa on signoff's extraction of cmfb_caps. scripts/crosscheck.py then makes six comparisons. `make crosscheck` runs crosscheck-servo and crosscheck-step, which makes two more on the step bench (see Clocked step), and `make test` times them as two stages.
 
 | Check | Compared | Within |
 |---|---|---|
@@ -149,6 +181,7 @@ xcheck reads devices by name, and xstep and xcmstep serve only comparisons. No r
 | overshoot | the step's overshoot against a two-pole loop with the loop bench's phase margin, the least overshoot with the greatest margin | 2 points plus a quarter of the predicted overshoot |
 | cmloop | cmloop's UGF against 1/(2π τ) of the common-mode step, least with least; the step's overshoot against a two-pole loop with cmloop's phase margin, as above | 20%; 2 points plus a quarter |
 | dac | dac.step_mv against 2 Iu / gm1, with the unit current and gm1 from the .op of xtrim | 20% |
+| capa | each capacitor of cmfb_caps's report at cap_typ against 1.5 fF/µm² times the area and 0.04 fF/µm times the perimeter of its extracted cap_cmim devices (the kit's cmim_caspec and cmim_cpspec); and against the capacitance between its two ports in an AC run at 1 MHz on the extracted netlist, every other port held at 0 V (benches/xcapa.py) | 2%; 10% |
 
 tests/crosscheck.rs runs each comparison on hand-made inputs in tests/cases/crosscheck: a case that matches the hand calculation, cases just inside and just past each tolerance on both sides, and missing or garbled inputs.
 
@@ -223,13 +256,13 @@ The planted fault msb_half_units (tests/faults/msb_half_units.patch) halves the 
 
 ## Layout checks
 
-Extraction cannot tell whether the groups of a matched cell share a centroid, whether its rows end in dummies or whether its tie ring is closed, so `make check` runs three checks of our own: centroid and dummies on every matched cell (pair_in, pair_p and trim_dac), and ring on those and on the ring cells. Both are KLayout Python scripts that read the built GDS, never placement.json, so a fault in the tiler's placement or in its GDS writer is seen either way:
+Extraction cannot tell whether the groups of a matched cell share a centroid, whether its rows end in dummies or whether its tie ring is closed, so `make check` runs three checks of our own: centroid and dummies on every matched cell (pair_in, pair_p, trim_dac and cmfb_caps), and ring on the transistor cells and the ring cells. Both are KLayout Python scripts that read the built GDS, never placement.json, so a fault in the tiler's placement or in its GDS writer is seen either way:
 
     klayout -zz -r checks/centroid.py -rd gds=build/pair_in/pair_in.gds
     klayout -zz -r checks/dummies.py -rd gds=build/pair_in/pair_in.gds
     klayout -zz -r checks/ring.py -rd gds=build/pair_in_ring/pair_in_ring.gds
 
-The cell is flattened and its MOS devices are extracted by klayout.db with the kit's layer numbers (sg13_lv and sg13_hv, nmos and pmos, told apart by pSD, NWell and ThickGateOx). Nets take their names from the labels on the pin and text datatypes of Metal1 to TopMetal2. A device whose gate, source and drain sit on one net is a dummy. The other devices fall into groups by model, gate net and the pair of source and drain nets, so the A and B units of pair_in form two groups. A row is a run of devices whose channels overlap in y.
+The cell is flattened and its MOS devices are extracted by klayout.db with the kit's layer numbers (sg13_lv and sg13_hv, nmos and pmos, told apart by pSD, NWell and ThickGateOx), and so are its cap_cmim capacitors: the MIM, with its top plate reached through Vmim on TopMetal1 and its bottom plate on the Metal5 under it. Nets take their names from the labels on the pin and text datatypes of Metal1 to TopMetal2. A device whose gate, source and drain sit on one net is a dummy, and so is a capacitor with both plates on one net. The other devices fall into groups by model, gate net and the pair of source and drain nets, so the A and B units of pair_in form two groups; capacitors group by their top and bottom nets, and a capacitor's position and area are its MIM's. A row is a run of devices whose channels overlap in y.
 
 | Check | Rule | Figure printed |
 |---|---|---|
@@ -237,13 +270,13 @@ The cell is flattened and its MOS devices are extracted by klayout.db with the k
 | dummies | Every row begins and ends with a dummy. | each row's first and last device |
 | ring | The outermost tie ring's Activ and the Metal1 on it each form one closed loop, every device lies inside it, each of its four sides has contacts under Metal1, and its Metal1 carries one label. | the ring's kind, size and box, the devices inside, the contacts on each side, its net |
 
-The common centre is the centroid of all matched devices, weighted by channel area. The unit pitch in x is the most common step between neighbouring devices of a row, and in y the most common step between rows (the x pitch where there is one row). Each check prints one line per finding and a last line with PASS or FAIL, and exits non-zero on FAIL. A missing or unreadable GDS, a cell with no MOS device, a terminal on an unlabelled net and a net with two labels are failures of both checks, and a cell with fewer than two groups fails the centroid check.
+The common centre is the centroid of all matched devices, weighted by channel area. The unit pitch in x is the most common step between neighbouring devices of a row, and in y the most common step between rows (the x pitch where there is one row). Each check prints one line per finding and a last line with PASS or FAIL, and exits non-zero on FAIL. A missing or unreadable GDS, a cell with neither a MOS device nor a capacitor, a terminal or plate on an unlabelled net and a net with two labels are failures of both checks, and a cell with fewer than two groups fails the centroid check.
 
 The ring check takes as the ring the tie Activ (Activ that touches no GatPoly, p+ outside NWell or n+ inside it) whose bounding box is the largest, so in a ring cell it judges the guard ring. A loop is closed when the polygon has a hole, and a device lies inside when its channel lies in the holes. A cell with no tie Activ fails, and the check does not ask for labels on device terminals. tests/ring_check.rs runs it on cases drawn from tests/cases: closed p+ and n+ rings pass; a ring without one side, with a gap of one contact pitch in Activ only or in Metal1 only, without contacts on one side, without a label or without a device fails; a device 0.1 µm outside the ring fails and one 0.1 µm inside passes; an open outer ring around a closed inner ring fails, and an open inner ring inside a closed outer ring passes, because only the outer ring is judged. tests/ring.rs runs it on the ring cells that the tiler builds.
 
 The planted fault tests/faults/ring_cut.patch leaves the right side out of the ring drawing, so every pair, mirror and ring cell loses one side. signoff's faults check shows that `make check` then fails with the ring check's finding on pair_in_ring.
 
-The centroid and dummies checks are tested by `cargo test` (tests/checks.rs) on small layouts that tests/draw_case.py draws from the descriptions in tests/cases, and on pair cells that the tiler builds. For the four-unit AABB row the centroid check prints each group 1.000 unit pitch from the centre and the two centroids 2.000 unit pitches apart, as the hand calculation in tests/cases/aabb.case gives. The planted fault tests/faults/pair_aabb.patch makes the pair command place AABB where ABBA is asked, and signoff's faults check shows that `make check` then fails on pair_in.
+The centroid and dummies checks are tested by `cargo test` (tests/checks.rs) on small layouts that tests/draw_case.py draws from the descriptions in tests/cases, and on pair cells that the tiler builds. For the four-unit AABB row the centroid check prints each group 1.000 unit pitch from the centre and the two centroids 2.000 unit pitches apart, as the hand calculation in tests/cases/aabb.case gives. The capacitor cases draw the block's split order, which passes, and the same array without the split, four one-unit capacitors in a 2 by 2 block, which fails with each group 0.500 unit pitch off in x and in y, as tests/cases/caps_one_unit.case works out by hand; plates without a MIM and a plate net without a label or with two fail as well. The planted fault tests/faults/pair_aabb.patch makes the pair command place AABB where ABBA is asked, and signoff's faults check shows that `make check` then fails on pair_in.
 
 ### Antenna stage
 
@@ -262,7 +295,7 @@ checks/antenna.py runs the kit's run_drc.py with --antenna_only, prints one line
 | specs/ | fdota's design inputs |
 | tables/ | the gm/ID tables and their generator |
 | benches/ | the ngspice benches, the cmloop edit and the step bench's post script |
-| checks/ | the layout checks (centroid, dummies, ring, KLayout Python) and the antenna stage (antenna.py) |
+| checks/ | the layout checks (centroid, dummies, ring, KLayout Python), their device extraction (devices.py) and the antenna stage (antenna.py) |
 | views/ | committed SPICE and LEF views, and fdota's schematic |
 | signoff/ | fdota.toml, the copied specification and the open list |
 | doc/ | the project's design review, fdota's sizing report, and a report for each step in doc/reports |
