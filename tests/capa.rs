@@ -198,6 +198,7 @@ fn an_unknown_device() {
 
 #[test]
 fn more_than_64_units() {
+    refused(&["--dev", "cap_cmim", "--unit", "100f", "--ratio", "1:64"], "65 units is more than the 64");
     refused(&["--dev", "cap_cmim", "--unit", "100f", "--ratio", "32:34"], "66 units is more than the 64");
     refused(&["--dev", "cap_cmim", "--unit", "100f", "--ratio", "32:32:2"], "66 units");
 }
