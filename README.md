@@ -126,9 +126,9 @@ Each unit drops a TopMetal1 tab and a Metal5 tab into a channel between the two 
 | Cell | Units | Drawn | Size, µm |
 |---|---|---|---|
 | build/cmfb_caps | 100 fF | 8 of 5.72u, 49.99 fF each, and 16 dummies | 46.52 by 42.48 |
-| cmfb_caps of the block | 400 fF | 8 of 11.495u, 200.04 fF each, and 16 dummies | 81.20 by 65.59 |
+| cmfb_caps of the block | 400 fF | 8 of 11.495u, 200.04 fF each, and 16 dummies | 81.195 by 65.59 |
 
-The command prints, and writes to report.md beside the views, each capacitor's ports, units, drawn size and capacitance at cap_typ, cap_wcs and cap_bcs. The block's cell passes signoff's drc, lvs, pex and lef, and its views views/cmfb_caps.spice and views/cmfb_caps.lef are committed and compared by signoff. tests/capa.rs builds the command above into a folder of its own and runs the centroid and dummies checks on it and on arrays of 1:2, 1:1:2 and 2:2, and holds every n-side LEF pin of the array and of the committed view as the mirror image of its p-side pin, with a pin moved by one grid step as a case that must fail.
+The command prints, and writes to report.md beside the views, each capacitor's ports, units, drawn size and capacitance at cap_typ, cap_wcs and cap_bcs, and the cell's size; the sizes in the table are those reports', and the block's cell is 81.195 µm by 65.59 µm in signoff's lef check as well. The block's cell passes signoff's drc, lvs, pex and lef, and its views views/cmfb_caps.spice and views/cmfb_caps.lef are committed and compared by signoff. tests/capa.rs builds the command above into a folder of its own and runs the centroid and dummies checks on it and on arrays of 1:2, 1:1:2 and 2:2, and holds every n-side LEF pin of the array and of the committed view as the mirror image of its p-side pin, with a pin moved by one grid step as a case that must fail.
 
 ## fdota schematic
 
