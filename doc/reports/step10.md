@@ -37,9 +37,9 @@ The hand figure is 1.5 fF/µm² times 264.27 µm² plus 0.04 fF/µm times 91.96 
 
 ## Checks
 
-checks/devices.py now extracts cap_cmim devices as well as MOS devices, so the centroid and dummies checks pass on cmfb_caps (every group +0.000 unit pitch from the centre). The same array without the split, four one-unit capacitors in a 2 by 2 block (tests/cases/caps_one_unit.case), fails the centroid check with every group 0.500 unit pitch off in x and in y, as worked by hand in the case. The antenna stage passes on the cell.
+checks/devices.py now extracts cap_cmim devices as well as MOS devices, so the centroid and dummies checks pass on cmfb_caps (every group +0.000 unit pitch from the centre). The same array without the split, four one-unit capacitors in a 2 by 2 block (tests/cases/caps_one_unit.case), fails the centroid check with every group 0.500 unit pitch off in x and in y, as the case's hand calculation gives. The antenna stage passes on the cell.
 
-Arrays of 100 fF units at 1:1:1:1, 1:2, 1:1:2, 2:2 and 2:4:2 were built by the same command and run through the kit's main DRC deck and its maximal deck by hand here, with no violation. tests/capa.rs runs the centroid and dummies checks on the first four in `cargo test`; DRC on them is not in CI.
+Arrays of 100 fF units at 1:1:1:1, 1:2, 1:1:2, 2:2 and 2:4:2 were built by the same command and run once through the kit's main DRC deck and its maximal deck outside CI, with no violation. tests/capa.rs runs the centroid and dummies checks on the first four in `cargo test`; DRC on them is not in CI.
 
 ## CI
 
