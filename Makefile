@@ -14,8 +14,9 @@ $(TILER): Cargo.toml Cargo.lock $(wildcard src/*.rs) scripts/draw_pcell.py
 	$(CARGO) build --release --locked
 
 # CELLS
+TRANSISTORS := build/pair_in/pair_in.gds build/pair_p/pair_p.gds build/trim_dac/trim_dac.gds
 CAPS := build/fdota/cmfb_caps/cmfb_caps.gds
-MATCHED := build/pair_in/pair_in.gds build/pair_p/pair_p.gds build/trim_dac/trim_dac.gds $(CAPS)
+MATCHED := $(TRANSISTORS) $(CAPS)
 RINGED := build/pair_in_ring/pair_in_ring.gds build/pair_p_ring/pair_p_ring.gds
 
 cells: $(MATCHED) $(RINGED) build/fdota/fdota.spice
@@ -65,6 +66,8 @@ views: cells
 # Every check runs on every matched cell before the verdict, so that one failure does not hide another.
 LAYOUT_CHECKS := centroid dummies
 BUILT := $(MATCHED) $(RINGED)
+# The ring check judges every cell with a tie ring.
+TIED := $(TRANSISTORS) $(RINGED)
 
 .PHONY: layout-checks antenna
 
@@ -76,8 +79,7 @@ check:
 layout-checks: cells
 	@status=0; for gds in $(MATCHED); do for name in $(LAYOUT_CHECKS); do \
 	  $(KLAYOUT) -zz -r checks/$$name.py -rd gds=$$gds || status=1; done; done; \
-	for gds in $(filter-out $(CAPS),$(BUILT)); do $(KLAYOUT) -zz -r checks/ring.py -rd gds=$$gds || status=1; done; \
-	exit $$status
+	for gds in $(TIED); do $(KLAYOUT) -zz -r checks/ring.py -rd gds=$$gds || status=1; done; exit $$status
 
 # The kit's antenna deck, which signoff's drc leaves out. Reports go to build/antenna/CELL.
 antenna: $(BUILT)
@@ -87,9 +89,9 @@ antenna: $(BUILT)
 # Figures compared a second way on the schematic at tt, through benches that may read devices by name:
 # gm and headroom against the sizing report, the UGF against gm1/(2 pi CL), the noise against a hand
 # estimate from the .op gm, the phase margin and UGF of each loop against a small closed-loop step, and the
-# trim step and the dac bench's mean step against 2 Iu/gm1, and each CMFB capacitor of the cell's report against
-# a hand calculation from its extracted MIM and against an AC run on signoff's extraction of cmfb_caps. The trim bench then runs once per offset that
-# trim-offsets derives from xtrim. crosscheck-step runs the clocked step bench with the block's vcm 20 mV below, at
+# trim step and the dac bench's mean step against 2 Iu/gm1. Each CMFB capacitor of the cell's report is compared
+# with a hand calculation from its extracted MIM and with an AC run on signoff's extraction of cmfb_caps. The trim
+# bench then runs once per offset that trim-offsets derives from xtrim. crosscheck-step runs the clocked step bench with the block's vcm 20 mV below, at
 # and above the bench's: the slew against Itail/CL, the output common-mode error against the shift, and the error
 # at the end of phi2 against cmc - vbn_ref of the nominal trim bench. Its shifted runs miss the cm_error row, so
 # signoff sim's status is not read there; crosscheck.py fails on any run that printed no figures.

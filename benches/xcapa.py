@@ -5,7 +5,7 @@ import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from cmloop import Refused, logical_lines, number  # noqa: E402
+from cmloop import Element, Refused, cell_body, is_element, logical_lines, number  # noqa: E402
 
 CELL = "cmfb_caps"
 MODEL = "cap_cmim"
@@ -14,44 +14,18 @@ OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 
 
 # NETLIST
-def element(line):
-    """Name, nodes, model and parameters of a C, R or X line."""
-    tokens = re.sub(r"\s*=\s*", "=", line.strip()).split()
-    params, positional = {}, []
-    for token in tokens[1:]:
-        key, equals, value = token.partition("=")
-        if equals:
-            if not key or not value:
-                raise Refused(f"garbled parameter '{token}' in: {line.strip()}")
-            params[key.lower()] = value
-        elif params:
-            raise Refused(f"a node after the parameters in: {line.strip()}")
-        else:
-            positional.append(token.lower())
-    kind = tokens[0][0].lower()
-    if kind == "x" and len(positional) >= 2:
-        return tokens[0], positional[:-1], positional[-1], params
-    if kind in "cr" and len(positional) == 3:
-        number(positional[2])
-        return tokens[0], positional[:2], None, params
-    raise Refused(f"not a capacitor, resistor or instance with its nodes: {line.strip()}")
-
-
 def cell(text):
-    """The cell's ports and elements."""
+    """The cell's ports and elements; anything but a capacitor, a resistor or an instance is refused."""
     lines = logical_lines(text)
-    starts = [i for i, line in enumerate(lines) if line.lower().split()[:2] == [".subckt", CELL]]
-    if len(starts) != 1:
-        raise Refused(f"the netlist holds {len(starts)} definitions of {CELL}, not one")
-    ports = [port.lower() for port in lines[starts[0]].split()[2:] if "=" not in port]
+    start, end = cell_body(lines, CELL)
+    ports = [port.lower() for port in lines[start].split()[2:] if "=" not in port]
     elements = []
-    for line in lines[starts[0] + 1 :]:
-        word = line.split()[0].lower() if line.split() else ""
-        if word == ".ends":
-            return ports, elements
-        if word and word[0] not in "*.;":
-            elements.append(element(line))
-    raise Refused(f"{CELL} has no .ends")
+    for line in filter(is_element, lines[start + 1 : end]):
+        element = Element(line)
+        if element.name[0].lower() not in "xcr":
+            raise Refused(f"not a capacitor, resistor or instance: {line.strip()}")
+        elements.append(element)
+    return ports, elements
 
 
 def pairs(ports):
@@ -69,15 +43,15 @@ def drawn(elements, name):
     """MIM area in um2 and perimeter in um of the devices between the two plates."""
     area = perimeter = 0.0
     found = 0
-    for label, nodes, model, params in elements:
-        if model != MODEL:
+    for element in elements:
+        if element.model != MODEL:
             continue
-        if len(nodes) != 2 or "w" not in params or "l" not in params:
-            raise Refused(f"{label} is a {MODEL} without two nodes, w and l")
-        if set(nodes) != {f"{name}_top", f"{name}_bot"}:
+        if "w" not in element.params or "l" not in element.params:
+            raise Refused(f"{element.name} is a {MODEL} without w and l")
+        if {node.lower() for node in element.nodes} != {f"{name}_top", f"{name}_bot"}:
             continue
-        width, length = number(params["w"]) * 1e6, number(params["l"]) * 1e6
-        count = number(params.get("m", "1"))
+        width, length = number(element.params["w"]) * 1e6, number(element.params["l"]) * 1e6
+        count = number(element.params.get("m", "1"))
         area += count * width * length
         perimeter += count * 2 * (width + length)
         found += 1

@@ -119,10 +119,15 @@ def compare_volts(name, measured, expected, tolerance):
     return verdict == "ok"
 
 
-def compare(name, measured, expected, tolerance):
+def compare(name, measured, expected, tolerance, places=None):
+    """With places, values and the error are printed to that many decimals, for bounds that four digits blur."""
     error = measured / expected - 1.0
     verdict = "ok" if abs(error) <= tolerance else "FAIL"
-    print(f"{name}: {measured:.4g} against {expected:.4g}, {100 * error:+.1f}% (within {100 * tolerance:.0f}%): {verdict}")
+    value, percent = (".4g", "+.1f") if places is None else (f".{places}f", f"+.{places}f")
+    print(
+        f"{name}: {measured:{value}} against {expected:{value}}, {100 * error:{percent}}% (within {100 * tolerance:.0f}%): "
+        f"{verdict}"
+    )
     return verdict == "ok"
 
 
@@ -433,32 +438,14 @@ def capa(report, xcapa):
         if sim[name] <= 0:
             raise Unreadable(f"xcapa printed {name} = {sim[name]}")
 
-    def verdict(says, value, expected, tolerance):
-        error = value / expected - 1.0
-        ok = abs(error) <= tolerance
-        print(f"{says}, fF: {value:.2f} against {expected:.2f}, {100 * error:+.2f}% (within {100 * tolerance:.0f}%): {'ok' if ok else 'FAIL'}")
-        return ok
-
     results = []
     for capacitor, expected in typical.items():
         area, perimeter = sim[f"{capacitor}_area_um2"], sim[f"{capacitor}_perimeter_um"]
         hand = CMIM_AREA_FF_UM2 * area + CMIM_PERIMETER_FF_UM * perimeter
-        results.append(
-            verdict(
-                f"{capacitor} by hand from {area:.2f} um2 and {perimeter:.2f} um of extracted MIM against the report's cap_typ",
-                hand,
-                expected,
-                CAPA_HAND_TOLERANCE,
-            )
-        )
-        results.append(
-            verdict(
-                f"{capacitor} from the AC current of the extracted cell against the report's cap_typ",
-                sim[f"{capacitor}_ff"],
-                expected,
-                CAPA_EXTRACTED_TOLERANCE,
-            )
-        )
+        says = f"{capacitor} by hand from {area:.2f} um2 and {perimeter:.2f} um of extracted MIM against the report's cap_typ, fF"
+        results.append(compare(says, hand, expected, CAPA_HAND_TOLERANCE, places=2))
+        says = f"{capacitor} from the AC current of the extracted cell against the report's cap_typ, fF"
+        results.append(compare(says, sim[f"{capacitor}_ff"], expected, CAPA_EXTRACTED_TOLERANCE, places=2))
     return results
 
 

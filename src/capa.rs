@@ -122,7 +122,8 @@ pub fn top_row(groups: &[Group]) -> Vec<usize> {
     groups.iter().enumerate().flat_map(|(index, group)| std::iter::repeat_n(index, group.drawn / 2)).collect()
 }
 
-/// Where a group's ports lie: left of the axis, right of it, or on it for the middle group of an odd count.
+/// Where a position among `count` lies: left of the axis, right of it, or on it. A group's ports take its place
+/// among the groups, and a unit's tabs its column.
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub enum Side {
     Left,
@@ -130,8 +131,8 @@ pub enum Side {
     Right,
 }
 
-pub fn side_of(group: usize, count: usize) -> Side {
-    match (2 * group + 1).cmp(&count) {
+pub fn side_of(index: usize, count: usize) -> Side {
+    match (2 * index + 1).cmp(&count) {
         std::cmp::Ordering::Less => Side::Left,
         std::cmp::Ordering::Equal => Side::Axis,
         std::cmp::Ordering::Greater => Side::Right,
@@ -178,11 +179,7 @@ pub fn build(spec: &CapaSpec, groups: &[Group], leaves: &BTreeMap<i32, CapLeaf>)
     let columns = top.len() + 2;
     let axis_twice = (columns as i32 - 1) * pitch + widest; // x + mirror(x), in MIM coordinates
     let mirror = |x: i32| axis_twice - x;
-    let side_of_column = |column: usize| match (2 * column + 1).cmp(&columns) {
-        std::cmp::Ordering::Less => Side::Left,
-        std::cmp::Ordering::Equal => Side::Axis,
-        std::cmp::Ordering::Greater => Side::Right,
-    };
+    let side_of_column = |column: usize| side_of(column, columns);
     let origin_x = |column: usize, side: i32| -> i32 {
         let centred = |c: usize| c as i32 * pitch + snap((widest - side) / 2, GRID);
         match side_of_column(column) {
@@ -384,14 +381,11 @@ pub fn build(spec: &CapaSpec, groups: &[Group], leaves: &BTreeMap<i32, CapLeaf>)
     for x in [stack_x, mirror(stack_x)] {
         drawing.stack_to_metal5(x, stack_y, RAIL);
     }
-    for layer in [layers::METAL3, layers::METAL4] {
-        let bar =
-            Rect::new(stack_x - VIA_N_PAD / 2, stack_y - VIA_N_PAD / 2, mirror(stack_x) + VIA_N_PAD / 2, stack_y + VIA_N_PAD / 2);
-        drawing.add(layer, bar, Some(RAIL));
-    }
     let rail =
         Rect::new(stack_x - VIA_N_PAD / 2, stack_y - VIA_N_PAD / 2, mirror(stack_x) + VIA_N_PAD / 2, stack_y + VIA_N_PAD / 2);
-    drawing.add(layers::METAL2, rail, Some(RAIL));
+    for layer in [layers::METAL3, layers::METAL4, layers::METAL2] {
+        drawing.add(layer, rail, Some(RAIL));
+    }
     ports.push(Port { name: RAIL.into(), layer: layers::METAL2.name.into(), rect: rail, usage: PortUse::Ground });
 
     let mut placement = Placement {

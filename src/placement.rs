@@ -152,43 +152,30 @@ impl Placement {
 
     /// Units that share model, size and nets, in the order of their first unit, dummies last.
     pub fn device_groups(&self) -> Vec<(&Unit, usize)> {
-        let mut order: Vec<(&Unit, usize)> = Vec::new();
-        let mut index: BTreeMap<(String, i32, i32, String, String, String, String), usize> = BTreeMap::new();
-        for unit in &self.units {
-            let key = (
-                unit.model.clone(),
-                unit.w,
-                unit.l,
-                unit.nets.d.clone(),
-                unit.nets.g.clone(),
-                unit.nets.s.clone(),
-                unit.nets.b.clone(),
-            );
-            match index.get(&key) {
-                Some(&i) => order[i].1 += 1,
-                None => {
-                    index.insert(key, order.len());
-                    order.push((unit, 1));
-                }
-            }
-        }
-        order.sort_by(|a, b| (a.0.group == "dummy", &a.0.group).cmp(&(b.0.group == "dummy", &b.0.group)));
-        order
+        let key = |u: &Unit| (u.model.clone(), u.w, u.l, u.nets.d.clone(), u.nets.g.clone(), u.nets.s.clone(), u.nets.b.clone());
+        counted(&self.units, key, |u| &u.group)
     }
 
-    /// Capacitor units that share model, size and plates, in group order, dummies last.
+    /// Capacitor units that share model, size and plates, in the same order.
     pub fn cap_groups(&self) -> Vec<(&CapUnit, usize)> {
-        let mut order: Vec<(&CapUnit, usize)> = Vec::new();
-        for cap in &self.caps {
-            let same = |other: &&CapUnit| {
-                (&other.model, other.w, other.l, &other.top, &other.bottom) == (&cap.model, cap.w, cap.l, &cap.top, &cap.bottom)
-            };
-            match order.iter_mut().find(|(first, _)| same(first)) {
-                Some(entry) => entry.1 += 1,
-                None => order.push((cap, 1)),
+        let key = |c: &CapUnit| (c.model.clone(), c.w, c.l, c.top.clone(), c.bottom.clone());
+        counted(&self.caps, key, |c| &c.group)
+    }
+}
+
+/// Items with equal keys counted on their first item, in the order of first items, then by group with dummies last.
+fn counted<'a, T, K: Ord>(items: &'a [T], key: impl Fn(&T) -> K, group: impl Fn(&T) -> &str) -> Vec<(&'a T, usize)> {
+    let mut order: Vec<(&T, usize)> = Vec::new();
+    let mut index: BTreeMap<K, usize> = BTreeMap::new();
+    for item in items {
+        match index.get(&key(item)) {
+            Some(&i) => order[i].1 += 1,
+            None => {
+                index.insert(key(item), order.len());
+                order.push((item, 1));
             }
         }
-        order.sort_by(|a, b| (a.0.group == "dummy", &a.0.group).cmp(&(b.0.group == "dummy", &b.0.group)));
-        order
     }
+    order.sort_by(|a, b| (group(a.0) == "dummy", group(a.0)).cmp(&(group(b.0) == "dummy", group(b.0))));
+    order
 }

@@ -183,7 +183,7 @@ xcheck reads devices by name, and xstep and xcmstep serve only comparisons. No r
 | dac | dac.step_mv against 2 Iu / gm1, with the unit current and gm1 from the .op of xtrim | 20% |
 | capa | each capacitor of cmfb_caps's report at cap_typ against 1.5 fF/µm² times the area and 0.04 fF/µm times the perimeter of its extracted cap_cmim devices (the kit's cmim_caspec and cmim_cpspec); and against the capacitance between its two ports in an AC run at 1 MHz on the extracted netlist, every other port held at 0 V (benches/xcapa.py) | 2%; 10% |
 
-tests/crosscheck.rs runs each comparison on hand-made inputs in tests/cases/crosscheck: a case that matches the hand calculation, cases just inside and just past each tolerance on both sides, and missing or garbled inputs.
+tests/crosscheck.rs runs each comparison on hand-made inputs in tests/cases/crosscheck: a case that matches the hand calculation, cases just inside and just past each tolerance on both sides, and missing or garbled inputs. tests/xcapa.rs runs benches/xcapa.py with a stand-in for ngspice on small netlists in tests/cases/xcapa: the drawn MIM of each capacitor by hand, and an unpaired port, a line that is no capacitor, resistor or instance, a pair without a cap_cmim, a netlist without .ends or without a file, and an ngspice that fails, reports an error, prints nothing or prints nan, each of which stops the bench.
 
 ### Clocked step
 
