@@ -91,10 +91,12 @@ antenna: $(BUILT)
 # estimate from the .op gm, the phase margin and UGF of each loop against a small closed-loop step, and the
 # trim step and the dac bench's mean step against 2 Iu/gm1. Each CMFB capacitor of the cell's report is compared
 # with a hand calculation from its extracted MIM and with an AC run on signoff's extraction of cmfb_caps. The trim
-# bench then runs once per offset that trim-offsets derives from xtrim. crosscheck-step runs the clocked step bench with the block's vcm 20 mV below, at
-# and above the bench's: the slew against Itail/CL, the output common-mode error against the shift, and the error
-# at the end of phi2 against cmc - vbn_ref of the nominal trim bench. Its shifted runs miss the cm_error row, so
-# signoff sim's status is not read there; crosscheck.py fails on any run that printed no figures.
+# bench then runs once per offset that trim-offsets derives from xtrim. Each device's share of sigma(cmc - vbn_ref)
+# in the sizing report is compared at tt, ss and ff with xbudget, which moves one mismatch parameter at a time by
+# one sigma. crosscheck-step runs the clocked step bench with the block's vcm 20 mV below, at and above the
+# bench's: the slew against Itail/CL, the output common-mode error against the shift, and the error at the end of
+# phi2 against cmc - vbn_ref of the nominal trim bench. Its shifted runs miss the cm_error row, so signoff sim's
+# status is not read there; crosscheck.py fails on any run that printed no figures.
 CROSS_BENCHES := xcheck noise loop xstep cmloop xcmstep xtrim dac
 
 crosscheck:
@@ -106,8 +108,13 @@ crosscheck-servo: cells
 	@for bench in $(CROSS_BENCHES); do \
 	  signoff sim signoff/fdota.toml $$bench --schematic --corner tt > build/crosscheck/$$bench.txt || exit 1; done
 	@signoff sim signoff/fdota.toml xcapa --corner tt > build/crosscheck/xcapa.txt || exit 1
+	@signoff sim signoff/fdota.toml xbudget --schematic > build/crosscheck/xbudget.txt || exit 1
+	@for corner in tt ss ff; do \
+	  cp build/signoff/fdota.sim.xbudget/spec/xbudget/$$corner/command.log build/crosscheck/xbudget_$$corner.log || exit 1; done
 	@status=0; \
 	$(PYTHON) scripts/crosscheck.py capa build/fdota/cmfb_caps/report.md build/crosscheck/xcapa.txt || status=1; \
+	$(PYTHON) scripts/crosscheck.py budget build/fdota/sizing.md build/crosscheck/xbudget_tt.log build/crosscheck/xbudget_ss.log \
+	  build/crosscheck/xbudget_ff.log || status=1; \
 	$(PYTHON) scripts/crosscheck.py ugf build/fdota/sizing.md build/crosscheck/xcheck.txt signoff/fdota.limits.toml || status=1; \
 	$(PYTHON) scripts/crosscheck.py noise build/fdota/sizing.md build/crosscheck/xcheck.txt build/crosscheck/noise.txt \
 	  signoff/fdota.limits.toml || status=1; \

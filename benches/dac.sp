@@ -18,7 +18,7 @@ vfn inp outn 0
 cloadp outp 0 {cload}
 cloadn outn 0 {cload}
 * the trim bench's servo
-eservo servo 0 vol='{vdd}*(0.5+0.5*tanh(300*((v(outp)+v(outn))/2-v(vcm))+atanh(2/{vdd}-1)))'
+eservo servo 0 vol='{vdd}*(0.5+0.5*tanh(300*((v(outp)+v(outn))/2-v(vcm))+atanh(1.6/{vdd}-1)))'
 lservo servo xdut.cmc 1G
 
 .control

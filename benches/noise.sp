@@ -16,9 +16,9 @@ xdut outn inn outp outn vcm ibias phi1 phi2 t4 t3 t2 t1 t0 vdd 0 fdota
 vin inn outp dc 0 ac 1
 cloadp outp 0 {cload}
 cloadn outn 0 {cload}
-* The trim bench's servo: a tenth of the op bench's gain, centred at 1 V, near cmc at every corner. With the full
+* The trim bench's servo: a tenth of the op bench's gain, centred at 0.8 V, near cmc at every corner. With the full
 * gain the .op found no solution at ff with phi2 held once the CMFB switches were made 0.3u/0.45u.
-eservo servo 0 vol='{vdd}*(0.5+0.5*tanh(300*((v(outp)+v(outn))/2-v(vcm))+atanh(2/{vdd}-1)))'
+eservo servo 0 vol='{vdd}*(0.5+0.5*tanh(300*((v(outp)+v(outn))/2-v(vcm))+atanh(1.6/{vdd}-1)))'
 lservo servo xdut.cmc 1G
 * A shunt of 1 Tohm at every node lets the .op converge at ff with phi2 held, where gmin and source stepping
 * failed once the vbn_ref replica grew to four units. It moves the noise by less than 0.01 nV/rtHz.

@@ -19,10 +19,10 @@ vfp inn outp 0
 vfn inp outn {vos_in}
 cloadp outp 0 {cload}
 cloadn outn 0 {cload}
-* The servo has a tenth of the op bench's gain, and its output is centred at 1 V, near cmc at every corner. At the
+* The servo has a tenth of the op bench's gain, and its output is centred at 0.8 V, near cmc at every corner. At the
 * full gain 8 of the 3000 samples of make trim-mc SEEDS=1000 found no .op at some code, and a .nodeset at the
 * outputs or at ibias only moved the failures to other seeds.
-eservo servo 0 vol='{vdd}*(0.5+0.5*tanh(300*((v(outp)+v(outn))/2-v(vcm))+atanh(2/{vdd}-1)))'
+eservo servo 0 vol='{vdd}*(0.5+0.5*tanh(300*((v(outp)+v(outn))/2-v(vcm))+atanh(1.6/{vdd}-1)))'
 lservo servo xdut.cmc 1G
 * vos_max as a node voltage for the control script
 vlimit limit 0 {vos_max}

@@ -33,8 +33,12 @@ let itail_ua = 1e6*@n.xdut.xm3.nsg13_hv_nmos[ids]
 let cgg1_ff = 1e15*(@n.xdut.xm1.nsg13_hv_nmos[cgg]+@n.xdut.xm1.nsg13_hv_nmos[cgsol]+@n.xdut.xm1.nsg13_hv_nmos[cgdol]+@n.xdut.xm1.nsg13_hv_nmos[lp_cgbov])
 let m4_margin_v = @n.xdut.xm4.nsg13_hv_pmos[vds]-@n.xdut.xm4.nsg13_hv_pmos[vdss]
 let m10_margin_v = @n.xdut.xm10.nsg13_hv_nmos[vds]-@n.xdut.xm10.nsg13_hv_nmos[vdss]
+let mr10_margin_v = @n.xdut.xmr10.nsg13_hv_nmos[vds]-@n.xdut.xmr10.nsg13_hv_nmos[vdss]
+let m3_margin_v = @n.xdut.xm3.nsg13_hv_nmos[vds]-@n.xdut.xm3.nsg13_hv_nmos[vdss]
+let mr3_margin_v = @n.xdut.xmr3.nsg13_hv_nmos[vds]-@n.xdut.xmr3.nsg13_hv_nmos[vdss]
 let vbn_ref_error_mv = 1000*(v(xdut.cmc)-v(xdut.vbn_ref))
 print gm1_us gm2_us gm4_us gm10_us id1_ua itail_ua cgg1_ff m4_margin_v m10_margin_v vbn_ref_error_mv
+print mr10_margin_v m3_margin_v mr3_margin_v
 
 alter vprobep acmag = 1
 alter vproben acmag = -1

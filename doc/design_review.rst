@@ -151,7 +151,7 @@ The section "Review of the core cells and the DAC transfer" of the same document
      - The vbn_ref replica ran single units at 10 - 5 + 0.25 µA, so its current and threshold errors put σ of the output common-mode error near 5 mV, while cm_error sees nominal devices only.
      - low
      - The trim bench prints cmc - vbn_ref for each sample, and the row cm_error_mc holds its mean ± 3σ within ±10 mV at every corner. The replica was scaled to four units per device at half the branch current (``[replica] units`` in specs/fdota.toml), which adds about 30 µA of supply.
-     - The row cm_error_mc at 40 seeds on the schematic: -15.98 mV at ss with one unit per device, -12.06 mV with two and -9.46 mV with four (``signoff sim signoff/fdota.toml trim --samples 40 --schematic``). The sizing report predicts σ of 2.65 to 2.69 mV for four units against 2.86 to 3.01 mV in the samples, and ``make trim-mc SEEDS=1000`` gives 2.81 to 2.99 mV with a mean of -0.56 to -0.58 mV (doc/trim_mc.md). The run after extraction comes with the layout.
+     - The row cm_error_mc at 40 seeds on the schematic: -15.98 mV at ss with one unit per device, -12.06 mV with two and -9.46 mV with four (``signoff sim signoff/fdota.toml trim --samples 40 --schematic``). The sizing report predicts σ of 2.65 to 2.69 mV for four units against 2.86 to 3.01 mV in the samples, and ``make trim-mc SEEDS=1000`` gave 2.81 to 2.99 mV with a mean of -0.56 to -0.58 mV on that design. The margin that this left was found too thin for a redraw; see E1.
    * - C6
      - The dac bench had no servo on cmc and printed one worst DNL that it picked itself.
      - low
@@ -212,6 +212,46 @@ The fourth review read the floorplan, the routing rules, the CMFB array at 400 f
      - medium
      - ``capa`` draws Cc+ Cs+ Cs- Cc- over Cc- Cs- Cs+ Cc+ (c0 c1 c2 c3 over c3 c2 c1 c0), its own mirror image with each group swapped for its partner.
      - The cargo test ``the_block_s_order_shares_its_centroid_and_is_its_own_mirror`` in src/capa.rs, and the pin test of D1. Not built yet: the match check on the array's two sides.
+
+Review of the routing and extraction plan
+-----------------------------------------
+
+The fifth review read the plan for the router and the extracted figures, worked the routed block, its faults and the CI budget by hand, and checked its findings against the project's measured figures. E5 comes from a run of the schematic at one corner crossing made at the same review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - E1
+     - cm_error_mc is 3σ of 40 samples, known to about 11%. With σ near 3 mV at ss, a true 3σ of 9.55 mV, any netlist that draws the devices afresh (the hierarchical schematic, the extracted block) would miss ±10 mV about one time in three.
+     - high
+     - At the same currents, the NMOS bias units (the tail, the replica tail, the ibias diode, the vbp and vcp pulls and the DAC's reference sink) went from L = 2 µm to 4 µm and the sinks M10, M11 and the replica M10 from gm/ID 5 to 8 in specs/fdota.toml. The sizing report lists each instance's share of σ(cmc - vbn_ref), now with the one W and one L that the kit draws per instance, and the headroom of every resized device. The limit and the 40 CI seeds stay.
+     - ``make trim-mc SEEDS=400`` (doc/trim_mc.md): σ of 1.28, 1.31 and 1.27 mV at tt, ss and ff, mean - 3σ down to -4.31 mV at ss, against 1.27, 1.30 and 1.26 mV predicted. The row's 40 seeds: -4.44 mV at worst (ss). ``make crosscheck`` compares each instance's share with benches/xbudget.py at the three corners. The supply current at ff fell from 263.7 µA to 254.2 µA (``signoff run signoff/fdota.toml --only spec``). The run after extraction comes with the layout.
+   * - E2
+     - A choice of "rc" over "c" on any figure that moves by 1% at tt picks "rc" on solver noise alone, the CI budget had no line for the block's drc, lvs and pex, and a check that reads one net name misses the NET__* pieces of "rc".
+     - high
+     - "rc" is chosen when a figure moves by more than a tenth of its margin and more than three times the reordering difference; the budget holds measured two-core stage times; the match and shield checks add up every piece of a net.
+     - Not built yet: the extracted block, its "rc" against "c" table at tt and the router step's two-core timing.
+   * - E3
+     - The plates of Cs+ and Cs- float between the phases, so a plate route beside phi1 carries clock charge onto Cs and moves the output common mode by several mV, while a shield check on cmc alone passes.
+     - medium
+     - The shield check sums the coupled imbalance of cmc, the four plates of Cs+ and Cs- and vbn_ref, each over the capacitor that holds its charge, against 1 mV; their vss shields are routed in the mirrored pass.
+     - Not built yet: the shield check and its cases just inside and just past 1 mV.
+   * - E4
+     - trim[k] and its complement, routed as shared nets after the mirrored pass, put their jogs beside one of xp and xn only, and the match check's 1 fF floor fails a correct block.
+     - medium
+     - Each trim bit with its complement, and each clock with its complement, are routed in the mirrored pass as pairs from where they leave the axis.
+     - Not built yet: the router and the match check on xp and xn of the routed block.
+   * - E5
+     - At ss, -40 °C and 3.0 V two of ten trim samples (seed 8086) found no operating point at their first code, so the trimmed-offset row would be unmeasured at that crossing.
+     - medium
+     - The crossing study runs on the schematic before the cells are placed and again after extraction, and the trim bench finds the operating point at every crossing without easing a tolerance.
+     - Not built yet: the crossing study (signoff/pending, unbuilt:study:crossings).
 
 Found by the step bench
 -----------------------

@@ -12,6 +12,9 @@ OVERSHOOT_TOLERANCE_PCT = 2.0  # plus a quarter of the predicted overshoot
 MARGINS = {
     "m4_margin_v": "M4 and the DAC units: VSD - VDS,sat of M4, V",
     "m10_margin_v": "M10: VDS - VDS,sat, V",
+    "mr10_margin_v": "XMR10 (replica M10): VDS - VDS,sat, V",
+    "m3_margin_v": "M3: VDS - VDS,sat at vcm, V",
+    "mr3_margin_v": "XMR3 (replica tail): VDS - VDS,sat at vcm, V",
 }
 NOISE_DEVICES = {"M1 (input pair)": "gm1_us", "M4 (folding source)": "gm4_us", "M10 (CMFB sink)": "gm10_us"}
 TRIM_STEP_TOLERANCE = 0.2
@@ -30,6 +33,10 @@ CMIM_AREA_FF_UM2 = 1.5  # the kit's cmim_caspec and cmim_cpspec
 CMIM_PERIMETER_FF_UM = 0.04
 CAPA_HAND_TOLERANCE = 0.02
 CAPA_EXTRACTED_TOLERANCE = 0.1
+BUDGET_DEVICE_TOLERANCE = 0.2
+BUDGET_TOTAL_TOLERANCE = 0.1
+BUDGET_FLOOR_MV = 0.002  # twice the last digit of the report's shares, for a share that it rounds to zero
+BUDGET_CORNERS = ("tt", "ss", "ff")
 USAGE = """usage: crosscheck.py ugf REPORT XCHECK LIMITS
        crosscheck.py noise REPORT XCHECK NOISE LIMITS
        crosscheck.py overshoot LOOP XSTEP
@@ -40,7 +47,8 @@ USAGE = """usage: crosscheck.py ugf REPORT XCHECK LIMITS
        crosscheck.py slew REPORT XCHECK STEP LIMITS
        crosscheck.py cm-shift STEP
        crosscheck.py cm-trim TRIM STEP
-       crosscheck.py capa REPORT XCAPA"""
+       crosscheck.py capa REPORT XCAPA
+       crosscheck.py budget REPORT XBUDGET_TT XBUDGET_SS XBUDGET_FF"""
 
 
 class Unreadable(Exception):
@@ -449,6 +457,91 @@ def capa(report, xcapa):
     return results
 
 
+def budget_report(text):
+    """The sizing report's share of each instance in sigma(cmc - vbn_ref) and their root sum of squares, by corner."""
+    section = re.search(r"^## Spread of cmc - vbn_ref\n(.*?)(?=^## |\Z)", text, re.M | re.S)
+    if not section:
+        raise Unreadable("the sizing report has no section 'Spread of cmc - vbn_ref'")
+    rows = [line for line in section.group(1).splitlines() if line.startswith("|")]
+    if len(rows) < 3 or [cell.strip() for cell in rows[0].strip("|").split("|")][:2] != ["Instance", "Role"]:
+        raise Unreadable("the spread of cmc - vbn_ref has no table of instances")
+    corners = [cell.strip() for cell in rows[0].strip("|").split("|")][2:]
+    if sorted(corners) != sorted(BUDGET_CORNERS):
+        raise Unreadable(f"the spread of cmc - vbn_ref is given at {', '.join(corners)}, not at {', '.join(BUDGET_CORNERS)}")
+    parts = {corner: {} for corner in corners}
+    totals = {}
+    for row in rows[2:]:
+        cells = [cell.strip() for cell in row.strip("|").split("|")]
+        if len(cells) != 2 + len(corners):
+            raise Unreadable(f"'{row}' is not a row of the spread table")
+        try:
+            values = [float(cell) for cell in cells[2:]]
+        except ValueError:
+            raise Unreadable(f"'{row}' is not a row of numbers")
+        if not all(math.isfinite(value) and value >= 0 for value in values):
+            raise Unreadable(f"'{row}' is not a row of sigmas")
+        for corner, value in zip(corners, values):
+            if cells[0].startswith("root sum of squares"):
+                totals[corner] = value
+            elif cells[0].lower() in parts[corner]:
+                raise Unreadable(f"the spread of cmc - vbn_ref lists {cells[0]} twice")
+            else:
+                parts[corner][cells[0].lower()] = value
+    if not totals or not parts[corners[0]]:
+        raise Unreadable("the spread of cmc - vbn_ref has no instances or no root sum of squares")
+    return parts, totals
+
+
+def budget_log(text):
+    """The corner and the figures of one run of benches/xbudget.py."""
+    corner = re.findall(r"^xbudget: \d+ devices at (\w+)$", text, re.M)
+    if len(corner) != 1:
+        raise Unreadable("the xbudget log does not name its corner once")
+    figures = {}
+    for name, value in re.findall(r"^(\w+) = (\S+)$", text, re.M):
+        if name in figures:
+            raise Unreadable(f"the xbudget log at {corner[0]} prints {name} twice")
+        try:
+            figures[name] = float(value)
+        except ValueError:
+            raise Unreadable(f"the xbudget log at {corner[0]} prints {name} = {value}")
+        if not math.isfinite(figures[name]):
+            raise Unreadable(f"the xbudget log at {corner[0]} prints {name} = {value}")
+    if "sigma_mv" not in figures:
+        raise Unreadable(f"the xbudget log at {corner[0]} has no sigma_mv")
+    return corner[0], figures
+
+
+def compare_share(name, measured, expected, tolerance):
+    if expected > 0:
+        return compare(name, measured, expected, tolerance, places=3)
+    verdict = "ok" if abs(measured) <= BUDGET_FLOOR_MV else "FAIL"
+    print(f"{name}: {measured:.3f} against a share that the report rounds to zero (within {BUDGET_FLOOR_MV} mV): {verdict}")
+    return verdict == "ok"
+
+
+def budget(report, *logs):
+    parts, totals = budget_report(report)
+    runs = {}
+    for text in logs:
+        corner, figures = budget_log(text)
+        if corner in runs:
+            raise Unreadable(f"two xbudget logs are at {corner}")
+        runs[corner] = figures
+    results = []
+    for corner in BUDGET_CORNERS:
+        if corner not in runs:
+            raise Unreadable(f"no xbudget log is at {corner}")
+        for device, predicted in parts[corner].items():
+            if f"{device}_mv" not in runs[corner]:
+                raise Unreadable(f"the xbudget run at {corner} printed no {device}_mv")
+            says = f"{device} at {corner}: its share of sigma(cmc - vbn_ref) in xbudget against the sizing report, mV"
+            results.append(compare_share(says, runs[corner][f"{device}_mv"], predicted, BUDGET_DEVICE_TOLERANCE))
+        says = f"sigma(cmc - vbn_ref) at {corner}: every device in xbudget against the sizing report's sum, mV"
+        results.append(compare_share(says, runs[corner]["sigma_mv"], totals[corner], BUDGET_TOTAL_TOLERANCE))
+    return results
+
+
 CHECKS = {
     "ugf": (ugf, 3),
     "noise": (noise, 4),
@@ -461,6 +554,7 @@ CHECKS = {
     "cm-shift": (cm_shift, 1),
     "cm-trim": (cm_trim, 2),
     "capa": (capa, 2),
+    "budget": (budget, 4),
 }
 
 

@@ -87,6 +87,30 @@ def sha256(path):
         return hashlib.sha256(file.read()).hexdigest()
 
 
+def predicted_sigmas(text):
+    """sigma(cmc - vbn_ref) at each corner from the sizing report's table of predictions."""
+    section = re.search(r"^## Predictions\n(.*?)(?=^## |\Z)", text, re.M | re.S)
+    section = section.group(1) if section else ""
+    header = re.search(r"^\| Figure \|(.*)\|\s*$", section, re.M)
+    row = re.search(r"^\| sigma of cmc - vbn_ref, mV \|(.*)\|\s*$", section, re.M)
+    if not header or not row:
+        raise Unreadable("the sizing report has no prediction of sigma of cmc - vbn_ref")
+    corners = [cell.strip() for cell in header.group(1).split("|")]
+    cells = [cell.strip() for cell in row.group(1).split("|")]
+    if len(cells) != len(corners):
+        raise Unreadable(f"the sizing report's sigma of cmc - vbn_ref has {len(cells)} values for {len(corners)} corners")
+    sigmas = {}
+    for corner, cell in zip(corners, cells):
+        try:
+            value = float(cell)
+        except ValueError:
+            raise Unreadable(f"the sizing report's sigma of cmc - vbn_ref at {corner} is '{cell}'")
+        if not math.isfinite(value) or value <= 0:
+            raise Unreadable(f"the sizing report's sigma of cmc - vbn_ref at {corner} is '{cell}'")
+        sigmas[corner] = value
+    return sigmas
+
+
 # STATISTICS
 def mean(values):
     return sum(values) / len(values)
@@ -206,14 +230,19 @@ def svg(corner, summary, before, after):
     return "\n".join(parts) + "\n"
 
 
-def report(header, rows, limits, out_folder, csv_name):
+def report(header, rows, limits, predicted, out_folder, csv_name):
     corners = list(dict.fromkeys(row["corner"] for row in rows))
+    for corner in corners:
+        if corner not in predicted:
+            raise Unreadable(f"the sizing report predicts no sigma of cmc - vbn_ref at {corner}")
     vos_max = {corner["name"]: corner["params"]["vos_max"] * 1e3 for corner in limits["corner"]}
     summaries = {}
     for corner in corners:
         if corner not in vos_max:
             raise Unreadable(f"the limits have no corner {corner}")
         summaries[corner] = corner_summary([row for row in rows if row["corner"] == corner], vos_max[corner])
+        if summaries[corner]["cm_sigma"] <= 0:
+            raise Unreadable(f"every sample at {corner} has the same cmc - vbn_ref, which mismatch cannot give")
 
     seeds = max(summary["samples"] for summary in summaries.values())
     lines = [
@@ -248,6 +277,20 @@ def report(header, rows, limits, out_folder, csv_name):
     row("codes found", lambda s: f"{s['codes'][0]} to {s['codes'][1]}")
     row("cmc - vbn_ref at the code found: mean, mV", lambda s: f"{s['cm_mean']:+.2f}")
     row("cmc - vbn_ref at the code found: sigma, mV", lambda s: f"{s['cm_sigma']:.2f}")
+    row(
+        "cmc - vbn_ref at the code found: mean - 3 sigma and mean + 3 sigma, mV",
+        lambda s: f"{s['cm_mean'] - 3 * s['cm_sigma']:+.2f} and {s['cm_mean'] + 3 * s['cm_sigma']:+.2f}",
+    )
+    lines.append(
+        "| sigma of cmc - vbn_ref predicted by the sizing, mV | "
+        + " | ".join(f"{predicted[corner]:.2f}" for corner in corners)
+        + " |"
+    )
+    lines.append(
+        "| prediction against the samples' sigma | "
+        + " | ".join(f"{100 * (predicted[corner] / summaries[corner]['cm_sigma'] - 1):+.1f}%" for corner in corners)
+        + " |"
+    )
     row("untrimmable offset: beyond 15.5 steps + vos_max, mV", lambda s: f"{s['range_edge']:.2f}")
     row("samples beyond it", lambda s: str(s["beyond_range"]))
     row("with the MSB at 8 units: beyond 11.5 steps + vos_max, mV", lambda s: f"{s['window_edge']:.2f}")
@@ -307,7 +350,9 @@ def write_report(arguments):
     header, rows = read_csv(arguments.csv)
     with open(arguments.limits, "rb") as file:
         limits = tomllib.load(file)
-    summaries = report(header, rows, limits, arguments.out, os.path.basename(arguments.csv))
+    with open(arguments.sizing) as file:
+        predicted = predicted_sigmas(file.read())
+    summaries = report(header, rows, limits, predicted, arguments.out, os.path.basename(arguments.csv))
     for corner, summary in summaries.items():
         print(
             f"trim_mc {corner}: yield {summary['yield']:.4f} of {summary['samples']}, sigma before "
@@ -329,6 +374,7 @@ def main(argv):
     writer = commands.add_parser("report", help="writes trim_mc.md and one SVG histogram per corner")
     writer.add_argument("csv")
     writer.add_argument("--limits", default="signoff/fdota.limits.toml")
+    writer.add_argument("--sizing", default="doc/fdota_sizing.md")
     writer.add_argument("--out", default="doc")
     arguments = parser.parse_args(argv)
     try:

@@ -468,8 +468,8 @@ mod tests {
             area.insert(section.to_string(), value);
         }
         KitModels {
-            nmos: crate::kitmodels::Mismatch { vt_mv_um: 7.0, beta_pct_um: 0.5 },
-            pmos: crate::kitmodels::Mismatch { vt_mv_um: 4.5, beta_pct_um: 0.4 },
+            nmos: crate::kitmodels::Mismatch { vt_mv_um: 7.0, beta_pct_um: 0.5, dw_nm: 3.0, dl_nm: 3.0 },
+            pmos: crate::kitmodels::Mismatch { vt_mv_um: 4.5, beta_pct_um: 0.4, dw_nm: 3.0, dl_nm: 3.0 },
             mim_area_ff_um2: area,
             mim_perimeter_ff_um: 0.04,
         }

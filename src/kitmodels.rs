@@ -9,6 +9,8 @@ use anyhow::{Context, Result, bail};
 pub struct Mismatch {
     pub vt_mv_um: f64,    // sigma of one device's threshold times sqrt(W L)
     pub beta_pct_um: f64, // sigma of one device's current factor times sqrt(W L)
+    pub dw_nm: f64,       // sigma of an instance's W, one draw whatever its m
+    pub dl_nm: f64,       // sigma of an instance's L, likewise
 }
 
 #[derive(Clone, Debug)]
@@ -35,6 +37,8 @@ impl KitModels {
             Ok(Mismatch {
                 vt_mv_um: 1000.0 * param(&mismatch, &format!("sg13g2_hv_{kind}_delvto_mm"))?,
                 beta_pct_um: 100.0 * param(&mismatch, &format!("sg13g2_hv_{kind}_factuo_mm"))?,
+                dw_nm: 1e9 * param(&mismatch, &format!("sg13g2_hv_{kind}_dw_mm"))?,
+                dl_nm: 1e9 * param(&mismatch, &format!("sg13g2_hv_{kind}_dl_mm"))?,
             })
         };
         let corners = read("cornerCAP.lib")?;
@@ -114,15 +118,18 @@ mod tests {
     #[test]
     fn the_kit_s_constants_are_read_in_their_units() {
         // cornerCAP.lib: cap_carea 1.5E-15, 1.1 and 0.9 of it at wcs and bcs; capacitors_mod.lib: CJSW=40E-18;
-        // sg13g2_moshv_mismatch.lib: delvto 0.007 and 0.0045, factuo 0.005 and 0.004
+        // sg13g2_moshv_mismatch.lib: delvto 0.007 and 0.0045, factuo 0.005 and 0.004, dw and dl 3e-9 for both
         let kit = KitModels::from_env().unwrap();
         let close = |a: f64, b: f64| (a - b).abs() < 1e-9 * b.abs().max(1.0);
         assert!(
             close(kit.mim_area("cap_typ"), 1.5) && close(kit.mim_area("cap_wcs"), 1.65) && close(kit.mim_area("cap_bcs"), 1.35)
         );
         assert!(close(kit.mim_perimeter_ff_um, 0.04), "{}", kit.mim_perimeter_ff_um);
-        assert_eq!(kit.nmos, Mismatch { vt_mv_um: 7.0, beta_pct_um: 0.5 });
+        assert!(close(kit.nmos.vt_mv_um, 7.0) && close(kit.nmos.beta_pct_um, 0.5));
         assert!(close(kit.pmos.vt_mv_um, 4.5) && close(kit.pmos.beta_pct_um, 0.4));
+        for device in [kit.nmos, kit.pmos] {
+            assert!(close(device.dw_nm, 3.0) && close(device.dl_nm, 3.0), "{device:?}");
+        }
     }
 
     #[test]

@@ -20,6 +20,7 @@ pub const NMOS: &str = "sg13_hv_nmos";
 pub const PMOS: &str = "sg13_hv_pmos";
 pub const CORNERS: [&str; 3] = ["tt", "ss", "ff"];
 const BOLTZMANN: f64 = 1.380649e-23;
+pub const HEADROOM_MIN_V: f64 = 0.1;
 
 // DESIGN INPUTS
 
@@ -132,6 +133,7 @@ pub struct SizeInput {
 pub struct Estimates {
     pub body_p_v: f64,
     pub body_n_v: f64,
+    pub body_pair_v: f64,
     pub wiring_ff: f64,
     pub drain_share: f64,
     pub residual_share: f64,
@@ -254,9 +256,26 @@ pub struct Prediction {
     pub range_sigmas: f64,
     pub residual_mv: f64,
     pub sigma_cm_mv: f64,
+    pub cm_parts: Vec<CmPart>,
     pub noise_nv: f64,
     pub noise_parts: Vec<NoisePart>,
-    pub margins: Vec<(&'static str, f64)>,
+    pub margins: Vec<Margin>,
+}
+
+/// One row of the headroom table, in V. A device row must keep HEADROOM_MIN_V at every corner.
+#[derive(Clone, Debug)]
+pub struct Margin {
+    pub name: &'static str,
+    pub value: f64,
+    pub device: bool,
+}
+
+/// One instance's share of sigma(cmc - vbn_ref), in mV.
+#[derive(Clone, Debug)]
+pub struct CmPart {
+    pub device: &'static str,
+    pub role: &'static str,
+    pub sigma_mv: f64,
 }
 
 /// One device's share of the input noise at 10 kHz, from the tables at its operating point.
@@ -548,6 +567,19 @@ fn mismatch_vos(mismatch: Mismatch, mos: Mos, m: usize, gm_id: f64) -> f64 {
     2f64.sqrt() * (vt * vt + beta * beta).sqrt()
 }
 
+/// sigma in mV of an instance's gate voltage at a fixed current: its threshold, and its current factor, W and L
+/// through its gm/ID. The kit draws one W and one L for the whole instance whatever its m, so those two terms do
+/// not shrink with m. `l_slope` is d ln(ID) / d ln(L) at the instance's bias.
+fn instance_gate_error_mv(mismatch: Mismatch, mos: Mos, m: usize, gm_id: f64, l_slope: f64) -> f64 {
+    let area = mos.area_um2() * m as f64;
+    let vt = mismatch.vt_mv_um / area.sqrt();
+    let beta = mismatch.beta_pct_um / 100.0 / area.sqrt();
+    let width = mismatch.dw_nm / mos.w as f64;
+    let length = l_slope * mismatch.dl_nm / mos.l as f64;
+    let current = (beta * beta + width * width + length * length).sqrt();
+    (vt * vt + (current / gm_id * 1e3).powi(2)).sqrt()
+}
+
 #[allow(clippy::too_many_arguments)]
 fn predict(
     sizes: &Sizes,
@@ -609,25 +641,47 @@ fn predict(
     let half_range = s.dac_units() as f64 / 2.0 * delta;
 
     // CMC - VBN_REF
-    // The replica's current error and its M10's threshold against those of both output branches. Each current
-    // term is a unit group's relative error times its share of the branch current, referred to M10's gate.
-    let one = |mismatch, mos, m, gm_id| mismatch_vos(mismatch, mos, m, gm_id) / 2f64.sqrt();
+    // The replica's current and its M10's gate voltage against those of both output branches. A current error is
+    // the group's share of its branch current times its relative error, referred to the sinks' gate through their
+    // gm/ID. M4 and M5, and M10 and M11, are separate instances, so each carries half of its branch's term.
+    let slope = |mos: Mos, p: &Point| tables.get(mos.model, corner).length_slope(mos.l, p.vgs);
+    let gate = |mismatch, mos: Mos, m: usize, p: &Point| -> Result<f64> {
+        Ok(instance_gate_error_mv(mismatch, mos, m, p.gm_id, slope(mos, p)?))
+    };
     let iu = s.dac_unit_current;
     let r = s.replica_units;
+    let dac_share = s.replica_dac_units as f64 * iu;
     let replica_source = r as f64 * s.source_unit_current();
     let replica_share = r as f64 * s.pair_current / units as f64;
-    let replica_current = replica_source - replica_share + s.replica_dac_units as f64 * iu;
+    let replica_current = replica_source - replica_share + dac_share;
     let main_current = branch + s.dac_units() as f64 / 2.0 * iu;
-    let current_terms = [
-        (replica_source / replica_current, p4.gm_id * one(kit.pmos, s.source_unit, r, p4.gm_id)),
-        (replica_share / replica_current, p3.gm_id * one(kit.nmos, s.bias_unit, s.replica_tail_units, p3.gm_id)),
-        (s.source_current / main_current, p4.gm_id * one(kit.pmos, s.source_unit, 2 * units, p4.gm_id)),
-        (s.pair_current / main_current, p3.gm_id * one(kit.nmos, s.bias_unit, s.tail_units, p3.gm_id)),
-    ];
-    let current_part: f64 = current_terms.iter().map(|(share, error)| (share * error / p10.gm_id).powi(2)).sum();
-    let threshold_part =
-        one(kit.nmos, s.sink_unit, r, p10.gm_id).powi(2) + one(kit.nmos, s.sink_unit, 2 * units, p10.gm_id).powi(2);
-    let sigma_cm = (current_part + threshold_part).sqrt();
+    let referred = |share: f64, gate_mv: f64, p: &Point| share * gate_mv * p.gm_id / p10.gm_id;
+    let mut cm_parts = Vec::new();
+    let mut part = |device, role, sigma_mv| cm_parts.push(CmPart { device, role, sigma_mv });
+    part("XMR4", "replica M4", referred(replica_source / replica_current, gate(kit.pmos, s.source_unit, r, &p4)?, &p4));
+    part(
+        "XMR3",
+        "replica tail",
+        referred(replica_share / replica_current, gate(kit.nmos, s.bias_unit, s.replica_tail_units, &p3)?, &p3),
+    );
+    part(
+        "XMRD",
+        "replica DAC share",
+        referred(dac_share / replica_current, gate(kit.pmos, s.dac_unit, s.replica_dac_units, &pu)?, &pu),
+    );
+    part("XMR10", "replica M10", gate(kit.nmos, s.sink_unit, r, &p10)?);
+    part("XM3", "tail", referred(s.pair_current / main_current, gate(kit.nmos, s.bias_unit, s.tail_units, &p3)?, &p3));
+    for device in ["XM4", "XM5"] {
+        part(
+            device,
+            "folding source",
+            referred(s.source_current / main_current / 2.0, gate(kit.pmos, s.source_unit, units, &p4)?, &p4),
+        );
+    }
+    for device in ["XM10", "XM11"] {
+        part(device, "CMFB sink", gate(kit.nmos, s.sink_unit, units, &p10)? / 2.0);
+    }
+    let sigma_cm = cm_parts.iter().map(|part| part.sigma_mv.powi(2)).sum::<f64>().sqrt();
 
     // NOISE
     let part = |device, p: &Point, mos: Mos, m: usize, gm_us| NoisePart {
@@ -646,16 +700,26 @@ fn predict(
     let noise = (2.0 * input).sqrt() * 1e9;
 
     // HEADROOM
+    // Every device row holds VDS above VDS,sat, or VGS for a diode; the two output rows give the swing's headroom.
     let vsd4 = pcp.vgs - p6.vgs - design.estimates.body_p_v;
     let vds10 = pcn.vgs - p8.vgs - design.estimates.body_n_v;
-    let vds3 = vdd / 2.0 - p1.vgs;
+    let vds3 = vdd / 2.0 - p1.vgs - design.estimates.body_pair_v;
+    let pdn = at(s.dac_reference_sink, s.reference_current, 1, "the DAC reference sink")?;
+    let device = |name, value| Margin { name, value, device: true };
     let margins = vec![
-        ("M4 and the DAC units: VSD - VDS,sat of M4", vsd4 - p4.vdsat),
-        ("DAC unit: VSD - VDS,sat", vsd4 - pu.vdsat),
-        ("M10: VDS - VDS,sat", vds10 - p10.vdsat),
-        ("M3: VDS - VDS,sat at vcm", vds3 - p3.vdsat),
-        ("output top: vdd - VSD(M4) - VDS,sat(M6) - vcm", vdd - vsd4 - p6.vdsat - vdd / 2.0),
-        ("output bottom: vcm - VDS(M10) - VDS,sat(M8)", vdd / 2.0 - vds10 - p8.vdsat),
+        device("M4 and the DAC units: VSD - VDS,sat of M4", vsd4 - p4.vdsat),
+        device("DAC unit: VSD - VDS,sat", vsd4 - pu.vdsat),
+        device("M10: VDS - VDS,sat", vds10 - p10.vdsat),
+        device("XMR10 (replica M10): VDS - VDS,sat", vds10 - p10.vdsat),
+        device("M3: VDS - VDS,sat at vcm", vds3 - p3.vdsat),
+        device("XMR3 (replica tail): VDS - VDS,sat at vcm", vds3 - p3.vdsat),
+        device("XMB0 (ibias diode): VGS - VDS,sat", p3.vgs - p3.vdsat),
+        device("XMB1 (vbp pull): VDS - VDS,sat", vdd - p4.vgs - p3.vdsat),
+        device("XMB3 (vcp pull): VDS - VDS,sat", vdd - pcp.vgs - p3.vdsat),
+        device("XMB6 (vcn diode): VGS - VDS,sat", pcn.vgs - pcn.vdsat),
+        device("XMDN (DAC reference sink): VDS - VDS,sat", vdd - pu.vgs - pdn.vdsat),
+        Margin { name: "output top: vdd - VSD(M4) - VDS,sat(M6) - vcm", value: vdd - vsd4 - p6.vdsat - vdd / 2.0, device: false },
+        Margin { name: "output bottom: vcm - VDS(M10) - VDS,sat(M8)", value: vdd / 2.0 - vds10 - p8.vdsat, device: false },
     ];
 
     Ok(Prediction {
@@ -675,6 +739,7 @@ fn predict(
         range_sigmas: half_range / sigma,
         residual_mv: delta / 2.0 + 3.0 * sigma_dac,
         sigma_cm_mv: sigma_cm,
+        cm_parts,
         noise_nv: noise,
         noise_parts,
         margins,
@@ -687,6 +752,26 @@ pub fn check_trim(sizing: &Sizing) -> Result<()> {
         sizing.predictions.iter().find(|p| p.corner == corner).with_context(|| format!("no prediction at {corner}"))
     };
     trim_conditions(find("ff")?.range_sigmas, find("ss")?.residual_mv, sizing.range_limit_sigmas, sizing.residual_limit_mv)
+}
+
+/// Fails on the device row with the least headroom at any corner, when that is below `least`.
+pub fn check_headroom(predictions: &[Prediction], least: f64) -> Result<()> {
+    let mut worst: Option<(&str, &str, f64)> = None;
+    for prediction in predictions {
+        for margin in prediction.margins.iter().filter(|margin| margin.device) {
+            if margin.value.is_nan() {
+                bail!("{} at {} is not a number", margin.name, prediction.corner);
+            }
+            if worst.is_none_or(|(_, _, value)| margin.value < value) {
+                worst = Some((margin.name, &prediction.corner, margin.value));
+            }
+        }
+    }
+    let (name, corner, value) = worst.context("no device headroom to check")?;
+    if value < least {
+        bail!("{name} is {value:.4} V at {corner}, below {least} V");
+    }
+    Ok(())
 }
 
 fn trim_conditions(range_ff: f64, residual_ss: f64, range_limit: f64, residual_limit: f64) -> Result<()> {
@@ -801,11 +886,26 @@ pub fn report(sizing: &Sizing, schematic: &crate::fdota::Schematic, tables: &Tab
     line(row("sigma of cmc - vbn_ref, mV", &|p| p.sigma_cm_mv, 2));
     line(row("input noise at 10 kHz, nV/rtHz", &|p| p.noise_nv, 1));
     if let Some(first) = sizing.predictions.first() {
-        for (index, (name, _)) in first.margins.iter().enumerate() {
-            line(row(&format!("{name}, V"), &|p| p.margins[index].1, 3));
+        for (index, margin) in first.margins.iter().enumerate() {
+            line(row(&format!("{}, V", margin.name), &|p| p.margins[index].value, 3));
         }
     }
     line(String::new());
+    if let Some(first) = sizing.predictions.first() {
+        line("## Spread of cmc - vbn_ref".into());
+        line(String::new());
+        line("Each instance's share of sigma(cmc - vbn_ref) at each corner's operating point, from the kit's mismatch coefficients: the threshold and current factor over the instance's gate area, and the one W and one L that the kit's models draw for a whole instance whatever its m, with the slope of the current against L from the tables. A current error is the group's share of its branch current times its relative error, referred to the sinks' gate through their gm/ID. The bias diodes and cascode gates that both branches share cancel; the replica's cascodes, the replica input device and the DAC bits are left out.".into());
+        line(String::new());
+        line("| Instance | Role | tt | ss | ff |".into());
+        line("|---|---|---|---|---|".into());
+        for (index, part) in first.cm_parts.iter().enumerate() {
+            let cells: Vec<String> = sizing.predictions.iter().map(|p| format!("{:.3}", p.cm_parts[index].sigma_mv)).collect();
+            line(format!("| {} | {} | {} |", part.device, part.role, cells.join(" | ")));
+        }
+        let total: Vec<String> = sizing.predictions.iter().map(|p| format!("{:.3}", p.sigma_cm_mv)).collect();
+        line(format!("| root sum of squares, mV | | {} |", total.join(" | ")));
+        line(String::new());
+    }
     if let Some(tt) = sizing.predictions.iter().find(|p| p.corner == "tt") {
         line("## Noise at tt".into());
         line(String::new());
@@ -833,6 +933,13 @@ pub fn report(sizing: &Sizing, schematic: &crate::fdota::Schematic, tables: &Tab
         "Trim conditions (trim range at least {} sigma at ff, residual at most {:.3} mV at ss): {verdict}.",
         sizing.range_limit_sigmas, sizing.residual_limit_mv
     ));
+    let headroom = match check_headroom(&sizing.predictions, HEADROOM_MIN_V) {
+        Ok(()) => "met".to_string(),
+        Err(e) => format!("not met: {e}"),
+    };
+    line(format!(
+        "Headroom condition (every device row of the predictions at least {HEADROOM_MIN_V} V at tt, ss and ff): {headroom}."
+    ));
     line(String::new());
     let limits: Vec<String> = sizing.limits_used.iter().map(|(name, value)| format!("{name} {value}")).collect();
     line(format!("Limits read from the specification: {}.", limits.join(", ")));
@@ -852,6 +959,81 @@ mod tests {
     }
 
     #[test]
+    fn an_instance_s_gate_error_by_hand() {
+        // 4u/4u: 7 mV um over 4 um is 1.75 mV; current factor 0.125 %, W and L 3 nm over 4 um each 0.075 %, together
+        // 0.1639 % over gm/ID 10, so 0.1639 mV; in all sqrt(1.75^2 + 0.1639^2)
+        let nmos = Mismatch { vt_mv_um: 7.0, beta_pct_um: 0.5, dw_nm: 3.0, dl_nm: 3.0 };
+        let unit = Mos { model: NMOS, w: 4000, l: 4000 };
+        let one = instance_gate_error_mv(nmos, unit, 1, 10.0, -1.0);
+        assert!((one - 1.75f64.hypot(0.16394)).abs() < 1e-4, "{one}");
+        // four units: threshold and current factor halve, the one W and L drawn for the instance do not
+        let four = instance_gate_error_mv(nmos, unit, 4, 10.0, -1.0);
+        let current = (0.000625f64.powi(2) + 2.0 * 0.00075f64.powi(2)).sqrt();
+        assert!((four - 0.875f64.hypot(current / 10.0 * 1e3)).abs() < 1e-6, "{four}");
+        // a steeper slope against L weighs the L term by it
+        let steep =
+            instance_gate_error_mv(Mismatch { vt_mv_um: 0.0, beta_pct_um: 0.0, dw_nm: 0.0, dl_nm: 3.0 }, unit, 1, 10.0, -1.2);
+        assert!((steep - 0.09).abs() < 1e-9, "{steep}");
+    }
+
+    fn headroom(corner: &str, rows: &[(&'static str, f64, bool)]) -> Prediction {
+        let mut prediction = predicted(corner);
+        prediction.margins = rows.iter().map(|&(name, value, device)| Margin { name, value, device }).collect();
+        prediction
+    }
+
+    fn predicted(corner: &str) -> Prediction {
+        let point =
+            Point { vgs: 1.0, id_w: 1.0, gm_id: 10.0, gds_id: 0.01, cgg_w: 1.0, vdsat: 0.1, svg_flicker_wl: 0.0, gamma: 0.8 };
+        Prediction {
+            corner: corner.to_string(),
+            temp_c: 27.0,
+            pair: point,
+            gm1_us: 0.0,
+            load_pf: 0.0,
+            ugf_mhz: 0.0,
+            fold_pole_mhz: 0.0,
+            cascode_pole_mhz: 0.0,
+            pm_deg: 0.0,
+            supply_ua: 0.0,
+            delta_mv: 0.0,
+            sigma_mv: 0.0,
+            sigma_dac_mv: 0.0,
+            range_sigmas: 0.0,
+            residual_mv: 0.0,
+            sigma_cm_mv: 0.0,
+            cm_parts: Vec::new(),
+            noise_nv: 0.0,
+            noise_parts: Vec::new(),
+            margins: Vec::new(),
+        }
+    }
+
+    #[test]
+    fn headroom_holds_down_to_its_limit_and_names_the_worst_device() {
+        let at = |tt: f64, ss: f64| {
+            vec![headroom("tt", &[("M10", tt, true), ("M3", 0.8, true)]), headroom("ss", &[("M10", 0.5, true), ("M3", ss, true)])]
+        };
+        assert!(check_headroom(&at(0.1, 0.2), 0.1).is_ok());
+        let error = check_headroom(&at(0.0999, 0.2), 0.1).unwrap_err().to_string();
+        assert!(error.contains("M10 is 0.0999 V at tt"), "{error}");
+        // the least of two failing rows is named, whichever comes first
+        let error = check_headroom(&at(0.09, 0.05), 0.1).unwrap_err().to_string();
+        assert!(error.contains("M3 is 0.0500 V at ss"), "{error}");
+        let error = check_headroom(&at(0.05, 0.09), 0.1).unwrap_err().to_string();
+        assert!(error.contains("M10 is 0.0500 V at tt"), "{error}");
+        assert!(check_headroom(&at(f64::NAN, 0.2), 0.1).unwrap_err().to_string().contains("not a number"));
+    }
+
+    #[test]
+    fn swing_rows_do_not_count_as_headroom_and_none_at_all_fails() {
+        let swing = vec![headroom("tt", &[("M10", 0.3, true), ("output top", 0.05, false)])];
+        assert!(check_headroom(&swing, 0.1).is_ok());
+        let none = vec![headroom("tt", &[("output top", 0.5, false)])];
+        assert!(check_headroom(&none, 0.1).unwrap_err().to_string().contains("no device headroom"));
+    }
+
+    #[test]
     fn square_law_width_by_hand() {
         // gm/ID 5 gives Vov 0.4 V; 10 uA at L = 2 um with k' = 100 uA/V^2 needs W = 2 x 10 x 2 / (100 x 0.16) = 2.5 um
         assert!((square_law_w(100.0, 10.0, 2000, 5.0) - 2.5).abs() < 1e-9);
@@ -861,9 +1043,9 @@ mod tests {
     fn offset_of_a_pair_follows_pelgrom() {
         // 7 mV um over sqrt(128 um2), times sqrt(2): 0.875 mV, plus 0.5 % um of beta at gm/ID 17
         let pair = Mos { model: NMOS, w: 8000, l: 1000 };
-        let sigma = mismatch_vos(Mismatch { vt_mv_um: 7.0, beta_pct_um: 0.0 }, pair, 16, 17.0);
+        let sigma = mismatch_vos(Mismatch { vt_mv_um: 7.0, beta_pct_um: 0.0, dw_nm: 0.0, dl_nm: 0.0 }, pair, 16, 17.0);
         assert!((sigma - 0.875).abs() < 0.001, "{sigma}");
-        let with_beta = mismatch_vos(Mismatch { vt_mv_um: 7.0, beta_pct_um: 0.5 }, pair, 16, 17.0);
+        let with_beta = mismatch_vos(Mismatch { vt_mv_um: 7.0, beta_pct_um: 0.5, dw_nm: 0.0, dl_nm: 0.0 }, pair, 16, 17.0);
         assert!(with_beta > sigma && with_beta < sigma * 1.01, "{with_beta}");
     }
 }

@@ -148,6 +148,23 @@ impl Table {
         Ok(Point::blend(a, b, (vgs - a.vgs) / (b.vgs - a.vgs)))
     }
 
+    /// d ln(ID) / d ln(L) at a fixed |VGS|, between the lengths either side of l, or between l and its one
+    /// neighbour at either end of the table.
+    pub fn length_slope(&self, l: i32, vgs: f64) -> Result<f64> {
+        self.sweep(l)?;
+        let lengths = self.lengths();
+        let index = lengths.iter().position(|&x| x == l).unwrap_or(0);
+        if lengths.len() < 2 {
+            bail!("the slope against L needs two lengths in the table");
+        }
+        let below = lengths[index.saturating_sub(1)];
+        let above = lengths[(index + 1).min(lengths.len() - 1)];
+        let current = |length: i32| -> Result<f64> {
+            self.at_vgs(length, vgs).map(|point| point.id_w).with_context(|| "the slope of ID against L")
+        };
+        Ok((current(above)?.ln() - current(below)?.ln()) / ((above as f64).ln() - (below as f64).ln()))
+    }
+
     /// The strong-inversion bias point where gm/ID has fallen to the value asked.
     pub fn at_gm_id(&self, l: i32, gm_id: f64) -> Result<Point> {
         let sweep = self.sweep(l)?;
@@ -243,6 +260,29 @@ mod tests {
         assert!(table.at_gm_id(1000, 30.0).is_err());
         assert!(table.at_vgs(1000, 1.2).is_err());
         assert!(table.at_density(2000, 1.0).unwrap_err().to_string().contains("not in the table"));
+    }
+
+    #[test]
+    fn the_slope_against_l_is_central_inside_and_one_sided_at_the_ends() {
+        // ID/W at 0.6 V: 1 at L = 1u, 0.5 at 2u, 0.2 at 4u
+        let rows = |l: f64, scale: f64| {
+            format!("{l},0.5,{},20,0.1,2,0.1,1e-9,0.7\n{l},0.7,{},10,0.1,2,0.1,1e-9,0.7\n", 0.5 * scale, 1.5 * scale)
+        };
+        let text = format!(
+            "{}{}{}{}",
+            SMALL.lines().take(3).collect::<Vec<_>>().join("\n") + "\n",
+            rows(1.0, 1.0),
+            rows(2.0, 0.5),
+            rows(4.0, 0.2)
+        );
+        let table = Table::parse(&text).unwrap();
+        let close = |a: f64, b: f64| (a - b).abs() < 1e-9;
+        assert!(close(table.length_slope(2000, 0.6).unwrap(), 0.2f64.ln() / 4f64.ln()));
+        assert!(close(table.length_slope(1000, 0.6).unwrap(), 0.5f64.ln() / 2f64.ln()));
+        assert!(close(table.length_slope(4000, 0.6).unwrap(), 0.4f64.ln() / 2f64.ln()));
+        assert!(table.length_slope(3000, 0.6).is_err());
+        assert!(table.length_slope(2000, 0.9).is_err());
+        assert!(Table::parse(SMALL).unwrap().length_slope(1000, 0.6).is_err());
     }
 
     #[test]

@@ -62,6 +62,12 @@ fn matching_figures_pass() {
     assert!(passed, "{text}");
     assert!(text.contains("load per output: 2500 fF"), "{text}");
     assert!(text.contains("44.56 against 44.56"), "{text}");
+    assert!(
+        text.contains("XMR10 (replica M10): VDS - VDS,sat from the .op against the sizing report, V: 0.200 against 0.200"),
+        "{text}"
+    );
+    assert!(text.contains("M3: VDS - VDS,sat at vcm from the .op against the sizing report, V: 0.600 against 0.600"), "{text}");
+    assert!(text.contains("XMR3 (replica tail): VDS - VDS,sat at vcm from the .op"), "{text}");
 }
 
 #[test]
@@ -89,6 +95,28 @@ fn margins_within_50_mv_pass_and_past_it_fail() {
         let (passed, text) = run(case, "report.md");
         assert!(!passed, "{case}: {text}");
         assert!(text.contains("(within 50 mV): FAIL"), "{text}");
+    }
+}
+
+#[test]
+fn replica_m10_margin_within_50_mv_passes_and_past_it_fails() {
+    // the report holds 0.200 V, so 0.249 V is 49 mV off and 0.251 V 51 mV
+    assert_band(
+        |case| run(case, "report.md"),
+        &["mr10_margin_just_inside.txt"],
+        &[("mr10_margin_just_past_high.txt", "XMR10 (replica M10): VDS - VDS,sat from the .op")],
+    );
+}
+
+#[test]
+fn a_tail_margin_missing_from_the_report_or_the_op_fails() {
+    for (report, sim, says) in [
+        ("report_without_mr3.md", "ok.txt", "the sizing report has no row 'XMR3 (replica tail): VDS - VDS,sat at vcm, V'"),
+        ("report.md", "xcheck_without_m3.txt", "the simulation printed no m3_margin_v"),
+    ] {
+        let (passed, text) = run(sim, report);
+        assert!(!passed, "{report}, {sim}: {text}");
+        assert!(text.contains(&format!("unreadable input: {says}")), "{report}, {sim}: {text}");
     }
 }
 
@@ -576,4 +604,100 @@ fn missing_or_garbled_capa_input_fails() {
             &["missing.txt", "xcapa_ok.txt"],
         ],
     );
+}
+
+// BUDGET
+// budget_report gives XMR4, XM3 and XM10 0.600, 0.300 and 0.200 mV at tt, 0.800, 0.400 and 0.100 mV at ss, and
+// 0.400, 0.400 and 0.200 mV at ff, whose root sums of squares are 0.700, 0.900 and 0.600 mV. The good logs print
+//   tt   0.63, 0.27, 0.2 mV     +5%, -10%, 0      sigma_mv 0.735 mV, +5%
+//   ss   0.84, 0.36, 0.11 mV    +5%, -10%, +10%   sigma_mv 0.936 mV, +4%
+//   ff   0.38, 0.42, 0.2 mV     -5%, +5%, 0       sigma_mv 0.618 mV, +3%
+// and xmr3 besides, which the report leaves out and which makes up each sigma_mv. At tt, 0.2396 and 0.1604 mV of
+// xm10 lie 19.8% off its 0.200 mV, 0.2404 and 0.1596 mV 20.2%. At ff, a sigma_mv of 0.6594 or 0.5406 mV lies 9.9%
+// off 0.600 mV and 0.6606 or 0.5394 mV 10.1%; the low ones print every share at 0.85 times the report's.
+
+const BUDGET_LOGS: [&str; 3] = ["xbudget_tt.txt", "xbudget_ss.txt", "xbudget_ff.txt"];
+
+fn budget(report: &str, logs: [&str; 3]) -> (bool, String) {
+    check("budget", &[report, logs[0], logs[1], logs[2]])
+}
+
+#[test]
+fn budget_matches_the_hand_calculation() {
+    let (passed, text) = budget("budget_report.md", BUDGET_LOGS);
+    assert!(passed, "{text}");
+    let share = "its share of sigma(cmc - vbn_ref) in xbudget against the sizing report, mV";
+    let total = "every device in xbudget against the sizing report's sum, mV";
+    for line in [
+        format!("xmr4 at tt: {share}: 0.630 against 0.600, +5.000% (within 20%): ok"),
+        format!("xm3 at tt: {share}: 0.270 against 0.300, -10.000% (within 20%): ok"),
+        format!("xm10 at ss: {share}: 0.110 against 0.100, +10.000% (within 20%): ok"),
+        format!("xmr4 at ff: {share}: 0.380 against 0.400, -5.000% (within 20%): ok"),
+        format!("sigma(cmc - vbn_ref) at tt: {total}: 0.735 against 0.700, +5.000% (within 10%): ok"),
+        format!("sigma(cmc - vbn_ref) at ss: {total}: 0.936 against 0.900, +4.000% (within 10%): ok"),
+        format!("sigma(cmc - vbn_ref) at ff: {total}: 0.618 against 0.600, +3.000% (within 10%): ok"),
+    ] {
+        assert!(text.lines().any(|printed| printed == line), "no '{line}' in:\n{text}");
+    }
+    assert_eq!(text.lines().filter(|line| line.ends_with(": ok")).count(), 12, "{text}");
+    assert!(!text.contains("xmr3"), "{text}");
+}
+
+#[test]
+fn budget_share_just_inside_passes_and_just_past_fails_on_both_sides() {
+    assert_band(
+        |case| budget("budget_report.md", [case, BUDGET_LOGS[1], BUDGET_LOGS[2]]),
+        &["xbudget_tt_xm10_just_inside_high.txt", "xbudget_tt_xm10_just_inside_low.txt"],
+        &[("xbudget_tt_xm10_just_past_high.txt", "xm10 at tt:"), ("xbudget_tt_xm10_just_past_low.txt", "xm10 at tt:")],
+    );
+}
+
+#[test]
+fn budget_total_just_inside_passes_and_just_past_fails_on_both_sides() {
+    assert_band(
+        |case| budget("budget_report.md", [BUDGET_LOGS[0], BUDGET_LOGS[1], case]),
+        &["xbudget_ff_sigma_just_inside_high.txt", "xbudget_ff_sigma_just_inside_low.txt"],
+        &[
+            ("xbudget_ff_sigma_just_past_high.txt", "sigma(cmc - vbn_ref) at ff:"),
+            ("xbudget_ff_sigma_just_past_low.txt", "sigma(cmc - vbn_ref) at ff:"),
+        ],
+    );
+}
+
+#[test]
+fn missing_or_garbled_budget_input_fails() {
+    let [tt, ss, ff] = BUDGET_LOGS;
+    let good = "budget_report.md";
+    for (report, logs, says) in [
+        ("budget_report_without_section.md", BUDGET_LOGS, "the sizing report has no section 'Spread of cmc - vbn_ref'"),
+        ("report.md", BUDGET_LOGS, "the sizing report has no section 'Spread of cmc - vbn_ref'"),
+        ("budget_report_garbled.md", BUDGET_LOGS, "'| XM3 | tail | 0.300 | 0.4O0 | 0.400 |' is not a row of numbers"),
+        ("budget_report_other_corners.md", BUDGET_LOGS, "is given at tt, sf, fs, not at tt, ss, ff"),
+        ("budget_report_twice.md", BUDGET_LOGS, "the spread of cmc - vbn_ref lists XM3 twice"),
+        (good, ["xbudget_tt_without_corner.txt", ss, ff], "the xbudget log does not name its corner once"),
+        (good, [tt, tt, ff], "two xbudget logs are at tt"),
+        (good, [tt, "xbudget_sf.txt", ff], "no xbudget log is at ss"),
+        (good, [tt, ss, "xbudget_ff_without_sigma.txt"], "the xbudget log at ff has no sigma_mv"),
+        (good, [tt, "xbudget_ss_without_xm10.txt", ff], "the xbudget run at ss printed no xm10_mv"),
+        (good, ["xbudget_tt_printed_twice.txt", ss, ff], "the xbudget log at tt prints xm3_mv twice"),
+        (good, [tt, ss, "xbudget_ff_nan.txt"], "the xbudget log at ff prints xm10_mv = nan"),
+        (good, [tt, ss, "missing.txt"], "missing.txt"),
+    ] {
+        let (passed, text) = budget(report, logs);
+        assert!(!passed, "{report}, {logs:?}: {text}");
+        let failed = text.lines().find(|line| line.starts_with("crosscheck budget: FAIL")).unwrap_or("");
+        assert!(failed.starts_with("crosscheck budget: FAIL, unreadable input: "), "{report}, {logs:?}: {text}");
+        assert!(failed.contains(says), "{report}, {logs:?}: {text}");
+    }
+
+    let output = script().args(["budget", good, tt, ss]).output().unwrap();
+    assert_eq!(output.status.code(), Some(2));
+}
+
+#[test]
+fn a_share_of_zero_in_the_report_still_gives_a_verdict() {
+    let (passed, text) = budget("budget_report_zero_share.md", BUDGET_LOGS);
+    assert!(!passed, "{text}");
+    assert!(text.contains("xm10 at ss: its share of sigma(cmc - vbn_ref) in xbudget against the sizing report, mV: 0.110 against a share that the report rounds to zero (within 0.002 mV): FAIL"), "{text}");
+    assert!(text.lines().any(|line| line.starts_with("crosscheck budget: FAIL")), "{text}");
 }

@@ -23,7 +23,7 @@ fn signoff_decks_read_no_device() {
     ] {
         assert!(decks.contains(&PathBuf::from(bench)), "{bench} is not among {decks:?}");
     }
-    for bench in ["benches/xcheck.sp", "benches/xstep.sp", "benches/xcmstep.sp", "benches/xtrim.sp"] {
+    for bench in ["benches/xcheck.sp", "benches/xstep.sp", "benches/xcmstep.sp", "benches/xtrim.sp", "benches/xbudget.py"] {
         assert!(!decks.contains(&PathBuf::from(bench)), "no row uses {bench}, but it is among {decks:?}");
     }
     for deck in decks {

@@ -141,7 +141,7 @@ fn sizes_outside_the_tables_are_refused() {
     // gm/ID of 0.3 lies below the table's lowest, 0.5 at 3.3 V
     refused_after_edit(
         "design.toml",
-        "gm_id = 5\n\n[cascodes]",
+        "gm_id = 8\n\n[cascodes]",
         "gm_id = 0.3\n\n[cascodes]",
         "gm/ID of 0.3 at L 4u is outside the table",
     );

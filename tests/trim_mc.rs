@@ -53,12 +53,18 @@ fn run(signoff: &str, exit: i32, spoil: impl FnOnce(&Path)) -> (Output, TempDir)
 }
 
 fn report(csv: &str, limits: &str) -> (Output, TempDir) {
+    report_with(csv, limits, "sizing.md")
+}
+
+fn report_with(csv: &str, limits: &str, sizing: &str) -> (Output, TempDir) {
     let out = tempfile::tempdir().unwrap();
     let output = python(out.path())
         .arg("report")
         .arg(cases().join(csv))
         .arg("--limits")
         .arg(cases().join(limits))
+        .arg("--sizing")
+        .arg(cases().join(sizing))
         .arg("--out")
         .arg(out.path())
         .output()
@@ -205,9 +211,48 @@ fn window_counts_samples_just_past_each_edge_at_both_signs() {
 fn step_of_zero_or_below_or_an_unknown_corner_fails() {
     assert_fails(&report("delta_zero.csv", "limits.toml").0, "the mean step from code 15 to 16 is 0.0000 mV");
     assert_fails(&report("delta_negative.csv", "limits.toml").0, "the mean step from code 15 to 16 is -0.0001 mV");
-    assert_fails(&report("unknown_corner.csv", "limits.toml").0, "the limits have no corner sf");
+    assert_fails(&report_with("unknown_corner.csv", "limits.toml", "sizing_with_sf.md").0, "the limits have no corner sf");
     assert_fails(&report("report.csv", "limits_without_vos_max.toml").0, "vos_max");
     assert_fails(&report("report.csv", "missing.toml").0, "missing.toml");
+}
+
+// tt of report.csv has cmc - vbn_ref at -1.5, +0.9, -0.3, +0.9 and -1.5 mV: a mean of -0.3 mV and, with four
+// deviations of 1.2 mV and one of 0, a sigma of sqrt(5.76 / 4) = 1.2 mV. Three sigma either side gives -3.90 and
+// +3.30 mV, and the sizing's 1.26 mV is 1.26 / 1.2 - 1 = +5.0% off. ff's -1.7, +0.7, -1.7 and +0.7 mV give -0.5 mV
+// and sqrt(5.76 / 3) = 1.386 mV, so -4.66 and +3.66 mV and -9.1%.
+#[test]
+fn report_sets_the_predicted_sigma_of_cmc_against_the_samples() {
+    let (output, out) = report("report.csv", "limits.toml");
+    Verdict::of(&output).passes();
+    let markdown = Verdict { passed: true, text: fs::read_to_string(out.path().join("trim_mc.md")).unwrap() };
+    markdown
+        .has("| cmc - vbn_ref at the code found: mean, mV | -0.30 | -0.50 |\n")
+        .has("| cmc - vbn_ref at the code found: sigma, mV | 1.20 | 1.39 |\n")
+        .has("| cmc - vbn_ref at the code found: mean - 3 sigma and mean + 3 sigma, mV | -3.90 and +3.30 | -4.66 and +3.66 |\n")
+        .has("| sigma of cmc - vbn_ref predicted by the sizing, mV | 1.26 | 1.26 |\n")
+        .has("| prediction against the samples' sigma | +5.0% | -9.1% |\n");
+}
+
+#[test]
+fn a_sizing_report_without_a_usable_prediction_fails() {
+    for (sizing, says) in [
+        ("sizing_without_row.md", "the sizing report has no prediction of sigma of cmc - vbn_ref"),
+        ("sizing_garbled.md", "the sizing report's sigma of cmc - vbn_ref at ss is '1.3O'"),
+        ("sizing_zero.md", "the sizing report's sigma of cmc - vbn_ref at ff is '0.00'"),
+        ("sizing_short_row.md", "the sizing report's sigma of cmc - vbn_ref has 2 values for 3 corners"),
+        ("sizing_without_ff.md", "the sizing report predicts no sigma of cmc - vbn_ref at ff"),
+        ("missing.md", "missing.md"),
+    ] {
+        let (output, out) = report_with("report.csv", "limits.toml", sizing);
+        assert_fails(&output, says);
+        assert!(!out.path().join("trim_mc.md").exists(), "{sizing}");
+    }
+    assert_fails(&report("unknown_corner.csv", "limits.toml").0, "the sizing report predicts no sigma of cmc - vbn_ref at sf");
+}
+
+#[test]
+fn samples_of_one_cm_error_fail_with_a_message() {
+    assert_fails(&report("cm_flat.csv", "limits.toml").0, "has the same cmc - vbn_ref, which mismatch cannot give");
 }
 
 #[test]

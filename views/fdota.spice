@@ -2,52 +2,52 @@
 .subckt fdota inp inn outp outn vcm ibias phi1 phi2 trim[4] trim[3] trim[2] trim[1] trim[0] vdd vss
 XM1 xn inp tail vss sg13_hv_nmos w=8u l=1u ng=1 m=32
 XM2 xp inn tail vss sg13_hv_nmos w=8u l=1u ng=1 m=32
-XM3 tail ibias vss vss sg13_hv_nmos w=4.09u l=2u ng=1 m=16
+XM3 tail ibias vss vss sg13_hv_nmos w=8.66u l=4u ng=1 m=16
 XM4 xp vbp vdd vdd sg13_hv_pmos w=9.5u l=2u ng=1 m=8
 XM5 xn vbp vdd vdd sg13_hv_pmos w=9.5u l=2u ng=1 m=8
 XM6 outp vcp xp vdd sg13_hv_pmos w=5.44u l=0.5u ng=1 m=8
 XM7 outn vcp xn vdd sg13_hv_pmos w=5.44u l=0.5u ng=1 m=8
 XM8 outp vcn sp vss sg13_hv_nmos w=3.2u l=0.5u ng=1 m=8
 XM9 outn vcn sn vss sg13_hv_nmos w=3.2u l=0.5u ng=1 m=8
-XM10 sp cmc vss vss sg13_hv_nmos w=2.66u l=4u ng=1 m=8
-XM11 sn cmc vss vss sg13_hv_nmos w=2.66u l=4u ng=1 m=8
-XMB0 ibias ibias vss vss sg13_hv_nmos w=4.09u l=2u ng=1 m=2
-XMB1 vbp ibias vss vss sg13_hv_nmos w=4.09u l=2u ng=1 m=2
+XM10 sp cmc vss vss sg13_hv_nmos w=8.66u l=4u ng=1 m=8
+XM11 sn cmc vss vss sg13_hv_nmos w=8.66u l=4u ng=1 m=8
+XMB0 ibias ibias vss vss sg13_hv_nmos w=8.66u l=4u ng=1 m=2
+XMB1 vbp ibias vss vss sg13_hv_nmos w=8.66u l=4u ng=1 m=2
 XMB2 vbp vbp vdd vdd sg13_hv_pmos w=9.5u l=2u ng=1 m=1
-XMB3 vcp ibias vss vss sg13_hv_nmos w=4.09u l=2u ng=1 m=2
+XMB3 vcp ibias vss vss sg13_hv_nmos w=8.66u l=4u ng=1 m=2
 XMB4 vcp vcp vdd vdd sg13_hv_pmos w=2.42u l=2u ng=1 m=1
 XMB5 vcn vbp vdd vdd sg13_hv_pmos w=9.5u l=2u ng=1 m=1
-XMB6 vcn vcn vss vss sg13_hv_nmos w=0.65u l=2u ng=1 m=1
+XMB6 vcn vcn vss vss sg13_hv_nmos w=0.89u l=2u ng=1 m=1
 XMR4 xr vbp vdd vdd sg13_hv_pmos w=9.5u l=2u ng=1 m=4
 XMR2 xr vcm tr vss sg13_hv_nmos w=8u l=1u ng=1 m=16
-XMR3 tr ibias vss vss sg13_hv_nmos w=4.09u l=2u ng=1 m=4
-XMRD xr dref vdd vdd sg13_hv_pmos w=2.05u l=4u ng=1 m=8
+XMR3 tr ibias vss vss sg13_hv_nmos w=8.66u l=4u ng=1 m=4
+XMRD xr dref vdd vdd sg13_hv_pmos w=2.04u l=4u ng=1 m=8
 XMR6 vbn_ref vcp xr vdd sg13_hv_pmos w=5.44u l=0.5u ng=1 m=4
 XMR8 vbn_ref vcn zr vss sg13_hv_nmos w=3.2u l=0.5u ng=1 m=4
-XMR10 zr vbn_ref vss vss sg13_hv_nmos w=2.66u l=4u ng=1 m=4
-XMDR dref dref vdd vdd sg13_hv_pmos w=2.05u l=4u ng=1 m=16
-XMDN dref ibias vss vss sg13_hv_nmos w=1.64u l=2u ng=1 m=1
-XMU4 u4 dref vdd vdd sg13_hv_pmos w=2.05u l=4u ng=1 m=16
+XMR10 zr vbn_ref vss vss sg13_hv_nmos w=8.66u l=4u ng=1 m=4
+XMDR dref dref vdd vdd sg13_hv_pmos w=2.04u l=4u ng=1 m=16
+XMDN dref ibias vss vss sg13_hv_nmos w=3.46u l=4u ng=1 m=1
+XMU4 u4 dref vdd vdd sg13_hv_pmos w=2.04u l=4u ng=1 m=16
 XSP4 xp trimb4 u4 vdd sg13_hv_pmos w=1u l=0.5u ng=1 m=1
 XSN4 xn trim[4] u4 vdd sg13_hv_pmos w=1u l=0.5u ng=1 m=1
 XIN4 trimb4 trim[4] vss vss sg13_hv_nmos w=1u l=0.5u ng=1 m=1
 XIP4 trimb4 trim[4] vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 m=1
-XMU3 u3 dref vdd vdd sg13_hv_pmos w=2.05u l=4u ng=1 m=8
+XMU3 u3 dref vdd vdd sg13_hv_pmos w=2.04u l=4u ng=1 m=8
 XSP3 xp trimb3 u3 vdd sg13_hv_pmos w=1u l=0.5u ng=1 m=1
 XSN3 xn trim[3] u3 vdd sg13_hv_pmos w=1u l=0.5u ng=1 m=1
 XIN3 trimb3 trim[3] vss vss sg13_hv_nmos w=1u l=0.5u ng=1 m=1
 XIP3 trimb3 trim[3] vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 m=1
-XMU2 u2 dref vdd vdd sg13_hv_pmos w=2.05u l=4u ng=1 m=4
+XMU2 u2 dref vdd vdd sg13_hv_pmos w=2.04u l=4u ng=1 m=4
 XSP2 xp trimb2 u2 vdd sg13_hv_pmos w=1u l=0.5u ng=1 m=1
 XSN2 xn trim[2] u2 vdd sg13_hv_pmos w=1u l=0.5u ng=1 m=1
 XIN2 trimb2 trim[2] vss vss sg13_hv_nmos w=1u l=0.5u ng=1 m=1
 XIP2 trimb2 trim[2] vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 m=1
-XMU1 u1 dref vdd vdd sg13_hv_pmos w=2.05u l=4u ng=1 m=2
+XMU1 u1 dref vdd vdd sg13_hv_pmos w=2.04u l=4u ng=1 m=2
 XSP1 xp trimb1 u1 vdd sg13_hv_pmos w=1u l=0.5u ng=1 m=1
 XSN1 xn trim[1] u1 vdd sg13_hv_pmos w=1u l=0.5u ng=1 m=1
 XIN1 trimb1 trim[1] vss vss sg13_hv_nmos w=1u l=0.5u ng=1 m=1
 XIP1 trimb1 trim[1] vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 m=1
-XMU0 u0 dref vdd vdd sg13_hv_pmos w=2.05u l=4u ng=1 m=1
+XMU0 u0 dref vdd vdd sg13_hv_pmos w=2.04u l=4u ng=1 m=1
 XSP0 xp trimb0 u0 vdd sg13_hv_pmos w=1u l=0.5u ng=1 m=1
 XSN0 xn trim[0] u0 vdd sg13_hv_pmos w=1u l=0.5u ng=1 m=1
 XIN0 trimb0 trim[0] vss vss sg13_hv_nmos w=1u l=0.5u ng=1 m=1

@@ -2,13 +2,13 @@ VERSION 5.8 ;
 MACRO trim_dac
     CLASS BLOCK  ;
     ORIGIN 0 0 ;
-    SIZE 84.32 BY 59.54 ;
+    SIZE 84.32 BY 59.49 ;
     PIN g
         DIRECTION INOUT ;
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 6.52 34.3 77.8 34.7 ;
+                RECT 6.52 34.27 77.8 34.67 ;
         END
     END g
     PIN d0
@@ -16,7 +16,7 @@ MACRO trim_dac
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 5.72 28.84 78.6 29.24 ;
+                RECT 5.72 28.82 78.6 29.22 ;
         END
     END d0
     PIN d1
@@ -32,7 +32,7 @@ MACRO trim_dac
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 4.12 15.68 80.2 16.08 ;
+                RECT 4.12 15.67 80.2 16.07 ;
         END
     END d2
     PIN d3
@@ -40,7 +40,7 @@ MACRO trim_dac
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 3.32 14.88 81 15.28 ;
+                RECT 3.32 14.87 81 15.27 ;
         END
     END d3
     PIN d4
@@ -48,7 +48,7 @@ MACRO trim_dac
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 2.52 25.64 81.8 26.04 ;
+                RECT 2.52 25.62 81.8 26.02 ;
         END
     END d4
     PIN d5
@@ -56,7 +56,7 @@ MACRO trim_dac
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 1.72 24.84 82.6 25.24 ;
+                RECT 1.72 24.82 82.6 25.22 ;
         END
     END d5
     PIN vdd
@@ -64,16 +64,16 @@ MACRO trim_dac
         USE POWER ;
         PORT
             LAYER Metal2 ;
-                RECT 0.87 30.44 83.45 30.84 ;
+                RECT 0.87 30.42 83.45 30.82 ;
         END
     END vdd
     OBS
         LAYER Metal1 ;
-            RECT 0.62 0.62 83.7 58.92 ;
+            RECT 0.62 0.62 83.7 58.87 ;
         LAYER Metal2 ;
-            RECT 0.725 1.72 83.595 57.82 ;
+            RECT 0.725 1.72 83.595 57.77 ;
         LAYER Metal3 ;
-            RECT 1.72 1.72 82.6 57.82 ;
+            RECT 1.72 1.72 82.6 57.77 ;
     END
 END trim_dac
 END LIBRARY

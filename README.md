@@ -9,7 +9,7 @@ The first block built with it is fdota, a fully differential folded-cascode OTA 
     make        # builds the tool and every cell into build/
     make test   # cargo tests, the layout checks, the cross-check, then signoff run signoff/fdota.toml
 
-`make check` runs the layout checks and the kit's antenna deck alone, `make signoff CELL=fdota` runs the sign-off alone, `make trim-mc SEEDS=1000` runs the trim calibration over mismatch (35 minutes on 8 cores, never in CI), and `make clean` removes build/ and target/.
+`make check` runs the layout checks and the kit's antenna deck alone, `make signoff CELL=fdota` runs the sign-off alone, `make trim-mc SEEDS=400` runs the trim calibration over mismatch (10 minutes on 8 cores, never in CI), and `make clean` removes build/ and target/.
 
 The input pair is made by
 
@@ -75,7 +75,7 @@ Every GDS that the tiler writes carries the Unix epoch as the date of its librar
 
 The trim DAC's current sources are one PMOS mirror array:
 
-    pattern-tiler mirror --dev sg13_hv_pmos --ratio 1:2:4:8:16:8 --ref 16 --unit-w 2.05u --l 4u --pattern auto -o build/trim_dac
+    pattern-tiler mirror --dev sg13_hv_pmos --ratio 1:2:4:8:16:8 --ref 16 --unit-w 2.04u --l 4u --pattern auto -o build/trim_dac
 
 `--ratio` gives the unit count of each output group, here the five bits from the LSB up and the eight units of the vbn_ref replica's DAC share. `--ref 16` adds a diode-connected reference group on the gate net. The unit size and the counts are the sizing run's, which writes these arguments to build/fdota/trim_dac.args, and the Makefile reads them from there. The command also takes sg13_hv_nmos, for the bias and sink mirrors of the block, and any ratio that gives at least two groups, at most one group of one unit and at most 1024 units. Anything else is refused with one line and no output.
 
@@ -94,7 +94,7 @@ The trim DAC's current sources are one PMOS mirror array:
     --  d4  d4  d3  d2  ref d3  d5  d4  d4  ref ref --
     --  d4  d5  d2  d5  d1  ref d4  d3  d4  d3  ref --
 
-Each row has its gate track above it and its vdd and drain tracks below it on Metal2. Metal3 columns on both sides of the array join each net's tracks across the rows. The two sides are mirror images about the array's vertical axis, and every port is a whole track, so the block can pick each drain up at either end and route the xp and xn steering symmetrically. n+ tie strips run between the rows and join two side strips, all inside one NWell, which keeps every unit within 20 µm of a tie. The cell is 84.3 µm by 59.5 µm (5020 µm², signoff's lef check in `make test`). The cargo tests `every_unit_lies_within_20_um_of_a_tie` and `nmos_rows_get_psd_ties_and_no_nwell` hold the tie distance and the p+ ties of an NMOS mirror.
+Each row has its gate track above it and its vdd and drain tracks below it on Metal2. Metal3 columns on both sides of the array join each net's tracks across the rows. The two sides are mirror images about the array's vertical axis, and every port is a whole track, so the block can pick each drain up at either end and route the xp and xn steering symmetrically. n+ tie strips run between the rows and join two side strips, all inside one NWell, which keeps every unit within 20 µm of a tie. The cell is 84.32 µm by 59.49 µm (5016 µm², signoff's lef check in `make test`). The cargo tests `every_unit_lies_within_20_um_of_a_tie` and `nmos_rows_get_psd_ties_and_no_nwell` hold the tie distance and the p+ ties of an NMOS mirror.
 
 The pattern code carries its own test of the centroid rule over every multiset of group counts up to 64 units with at most seven groups, and every one up to 24 units (`every_accepted_ratio_up_to_64_units_shares_one_centroid`). The views views/trim_dac.spice and views/trim_dac.lef are committed and compared by signoff.
 
@@ -136,7 +136,7 @@ The block is sized before it is laid out:
 
     pattern-tiler size fdota --spec specs/fdota.toml -o build/fdota
 
-writes the schematic build/fdota/fdota.spice and the report build/fdota/sizing.md. specs/fdota.toml holds the design choices (currents, unit sizes, gm/ID targets, the cascode margin, the trim step, the capacitor value and the units of the vbn_ref replica). Corners, load and vos_max come from the specification, signoff/fdota.limits.toml, and the kit's mismatch coefficients and MIM capacitance come from its ngspice model files. Every current is a whole number of mirror units of the 10 µA bias input. W follows from the gm/ID tables at tt, and the two cascode gate diodes are sized so that M4 and M10 keep 0.2 V above VDS,sat. The report lists every device and predicts gm1, the UGF, both non-dominant poles, the phase margin, the supply current, the trim step, the untrimmed offset, σ of the DAC's MSB step, the trim range, σ of cmc - vbn_ref and the input noise at 10 kHz at each corner. The committed copies are views/fdota.spice and doc/fdota_sizing.md, and signoff compares them with the ones just built.
+writes the schematic build/fdota/fdota.spice and the report build/fdota/sizing.md. specs/fdota.toml holds the design choices (currents, unit sizes, gm/ID targets, the cascode margin, the trim step, the capacitor value and the units of the vbn_ref replica). Corners, load and vos_max come from the specification, signoff/fdota.limits.toml, and the kit's mismatch coefficients and MIM capacitance come from its ngspice model files. Every current is a whole number of mirror units of the 10 µA bias input. W follows from the gm/ID tables at tt, and the two cascode gate diodes are sized so that M4 and M10 keep 0.2 V above VDS,sat. The report lists every device and predicts gm1, the UGF, both non-dominant poles, the phase margin, the supply current, the trim step, the untrimmed offset, σ of the DAC's MSB step, the trim range, σ of cmc - vbn_ref and the input noise at 10 kHz at each corner. It gives VDS - VDS,sat (VGS - VDS,sat for a diode) of M4, the DAC units, M10, the tail and the NMOS bias units with their replicas at each corner, and says whether each stays 0.1 V or more above VDS,sat. The tail's VDS takes the input pair's threshold rise over its source-bulk voltage from the design inputs, as the cascode rows do. A table lists each instance's share of σ(cmc - vbn_ref) at each corner (see Trim calibration). The committed copies are views/fdota.spice and doc/fdota_sizing.md, and signoff compares them with the ones just built.
 
 | Port | Function |
 |---|---|
@@ -148,7 +148,7 @@ writes the schematic build/fdota/fdota.spice and the report build/fdota/sizing.m
 | trim[4:0] | trim code; each bit steers its DAC units to xp when set and to xn when clear |
 | vdd, vss | 3.3 V supply and ground |
 
-The gate of the CMFB sinks M10 and M11 is the internal net cmc, which a bench reaches as xdut.cmc. vbn_ref, the voltage that Cs samples in phi1, comes from a replica of half an output branch at half its current, four units of M4, M6, M8 and M10 (`[replica] units` in specs/fdota.toml), with a replica input device at vcm so that its tail units see the tail's VDS. The replica started at one unit per device; the row cm_error_mc then missed (see Trim calibration), and four units bring σ of cmc - vbn_ref from about 5 mV to about 3 mV for 30 µA more supply. Cc and Cs are 400 fF each, two half units of cap_cmim, and each CMFB switch is a transmission gate of the kit's smallest sg13_hv devices, 0.3u/0.45u. The switches on cmc leave part of their channel charge on Cc when phi2 ends, and the output common mode moves by that charge over Cc (see Clocked step).
+The gate of the CMFB sinks M10 and M11 is the internal net cmc, which a bench reaches as xdut.cmc. vbn_ref, the voltage that Cs samples in phi1, comes from a replica of half an output branch at half its current, four units of M4, M6, M8 and M10 (`[replica] units` in specs/fdota.toml), with a replica input device at vcm so that its tail units see the tail's VDS. The replica started at one unit per device; the row cm_error_mc then missed (see Trim calibration), and four units brought σ of cmc - vbn_ref from about 5 mV to about 3 mV for 30 µA more supply. To give the row margin at the same currents, the NMOS bias units (the tail, the replica tail, the ibias diode, the vbp and vcp pulls and the DAC's reference sink) went from L = 2 µm to 4 µm, and the sinks M10, M11 and the replica M10 from gm/ID 5 to 8, which divides every current error by 1.6 where it reaches their gate. Both are now the same unit, 8.66u/4u at 5 µA, and σ of cmc - vbn_ref is about 1.3 mV. Cc and Cs are 400 fF each, two half units of cap_cmim, and each CMFB switch is a transmission gate of the kit's smallest sg13_hv devices, 0.3u/0.45u. The switches on cmc leave part of their channel charge on Cc when phi2 ends, and the output common mode moves by that charge over Cc (see Clocked step).
 
 The tables in tables/ hold gm/ID, ID/W, gds/ID, Cgg/W, VDS,sat and the flicker and white noise of sg13_hv_nmos and sg13_hv_pmos against VGS at L of 0.5, 1, 2 and 4 µm, at the supply and temperature of each corner. `make tables` regenerates them (tables/README.md).
 
@@ -160,7 +160,8 @@ The tables in tables/ hold gm/ID, ID/W, gds/ID, Cgg/W, VDS,sat and the flicker a
 | benches/loop.sp | unity-gain feedback with a Tian probe in each feedback path, driven in antiphase, phi1 held and then phi2 held | loop.dc_gain_db, loop.ugf_mhz and loop.pm_deg for each phase |
 | benches/cmloop.py with benches/cmloop.sp | the common-mode loop broken at the gates of M10 and M11 with a Tian probe, in unity-gain feedback, phi1 held and then phi2 held | cmloop.ugf_mhz and cmloop.pm_deg for each phase |
 | benches/noise.sp | unity-gain feedback, .noise on v(outp,outn) from a source in the inn feedback path, phi1 held and then phi2 held | noise.vn_10k_nv for each phase |
-| benches/xcheck.sp | as loop, phi2 held | gm of M1, M2, M4 and M10, the gate capacitance of M1, the headroom of M4 and M10 and cmc minus vbn_ref from the .op, and the UGF |
+| benches/xcheck.sp | as loop, phi2 held | gm of M1, M2, M4 and M10, the gate capacitance of M1, the headroom of M4, M10, XMR10, M3 and XMR3 and cmc minus vbn_ref from the .op, and the UGF |
+| benches/xbudget.py | as trim at code 16 on nominal models, with one mismatch parameter of one device moved by one σ at a time | the nominal cmc - vbn_ref, each device's share of σ(cmc - vbn_ref) and their root sum of squares |
 | benches/xstep.sp | as loop, with a 10 mV differential step in the feedback paths in place of the probes | the step's overshoot for each phase |
 | benches/xcmstep.sp | as loop without probes, with equal current steps of 0.5 µA into both outputs | the common-mode time constant, its UGF 1/(2π τ) and overshoot for each phase |
 | benches/trim.sp | unity-gain feedback, the successive-approximation search over the trim code | trim.vos_before_mv, trim.delta_mv, trim.code, trim.vos_after_mv, trim.trim_ok and trim.cm_error_mv |
@@ -172,33 +173,34 @@ Every bench that holds cmc, all but step, does it with a servo through 1 GH, and
 
 cmloop is a command bench. benches/cmloop.py copies the netlist that signoff hands it, moves the gate of every MOS device on cmc or on a piece cmc__N to a new net cmc_gate, and brings cmc and cmc_gate out as two more ports of fdota. benches/cmloop.sp then puts the Tian probe between them and the servo on the capacitor side. The edit refuses a netlist unless the moved gates add up to the width of M10 plus M11 in views/fdota.spice within 0.1%, and it refuses anything else on cmc that it cannot read as a MOS device, a capacitor or a resistor. The bench exits non-zero when ngspice fails, reports an error or prints other than one number per phase for each figure. tests/cmloop.rs runs the edit on small netlists in tests/cases/cmloop: gates on split pieces, no cmc, a width one finger short and widths just inside and just past 0.1% on both sides, a garbled line, a garbled width, a device with three nodes and a subcircuit instance on cmc. It also runs the bench with a stand-in for ngspice that fails, reports an error, prints one phase only or prints nan.
 
-xcheck reads devices by name, and xstep and xcmstep serve only comparisons. No row uses them, so `signoff run` leaves them out, and `make crosscheck-servo` runs them with noise, loop, cmloop and dac on the schematic at tt through `signoff sim`, and xcapa on signoff's extraction of cmfb_caps. scripts/crosscheck.py then makes six comparisons. `make crosscheck` runs crosscheck-servo and crosscheck-step, which makes two more on the step bench (see Clocked step), and `make test` times them as two stages.
+xcheck and xbudget read devices by name, and xstep and xcmstep serve only comparisons. No row uses them, so `signoff run` leaves them out, and `make crosscheck-servo` runs them with noise, loop, cmloop and dac on the schematic at tt through `signoff sim` (xbudget at tt, ss and ff), and xcapa on signoff's extraction of cmfb_caps. scripts/crosscheck.py then makes seven comparisons. `make crosscheck` runs crosscheck-servo and crosscheck-step, which makes two more on the step bench (see Clocked step), and `make test` times them as two stages.
 
 | Check | Compared | Within |
 |---|---|---|
-| ugf | gm of M1 and M2 against the sizing report; the UGF against gm1 / (2π CL), where CL is cload, Cc, Cs and the input device's gate; the headroom of M4 and M10 (VDS above VDS,sat) against the report | 20%, 20%, 50 mV |
+| ugf | gm of M1 and M2 against the sizing report; the UGF against gm1 / (2π CL), where CL is cload, Cc, Cs and the input device's gate; the headroom of M4, M10, XMR10, M3 and XMR3 (VDS above VDS,sat) against the report | 20%, 20%, 50 mV |
 | noise | both printed values of noise.vn_10k_nv against twice the sum of the gate PSD of M1, M4 and M10, each weighted by (gm/gm1)², with gm from the .op and flicker × WL and the white-noise gamma from the sizing report's noise table | 20% |
 | overshoot | the step's overshoot against a two-pole loop with the loop bench's phase margin, the least overshoot with the greatest margin | 2 points plus a quarter of the predicted overshoot |
 | cmloop | cmloop's UGF against 1/(2π τ) of the common-mode step, least with least; the step's overshoot against a two-pole loop with cmloop's phase margin, as above | 20%; 2 points plus a quarter |
 | dac | dac.step_mv against 2 Iu / gm1, with the unit current and gm1 from the .op of xtrim | 20% |
+| budget | each instance's share of σ(cmc - vbn_ref) in the sizing report against xbudget's figure for that device, and the report's root sum of squares against xbudget's sigma_mv over every device, at tt, ss and ff | 20%; 10% |
 | capa | each capacitor of cmfb_caps's report at cap_typ against 1.5 fF/µm² times the area and 0.04 fF/µm times the perimeter of its extracted cap_cmim devices (the kit's cmim_caspec and cmim_cpspec); and against the capacitance between its two ports in an AC run at 1 MHz on the extracted netlist, every other port held at 0 V (benches/xcapa.py) | 2%; 10% |
 
-tests/crosscheck.rs runs each comparison on hand-made inputs in tests/cases/crosscheck: a case that matches the hand calculation, cases just inside and just past each tolerance on both sides, and missing or garbled inputs. tests/xcapa.rs runs benches/xcapa.py with a stand-in for ngspice on small netlists in tests/cases/xcapa: the drawn MIM of each capacitor by hand, and an unpaired port, a line that is no capacitor, resistor or instance, a pair without a cap_cmim, a netlist without .ends or without a file, and an ngspice that fails, reports an error, prints nothing or prints nan, each of which stops the bench.
+tests/crosscheck.rs runs each comparison on hand-made inputs in tests/cases/crosscheck: a case that matches the hand calculation, cases just inside and just past each tolerance on both sides, and missing or garbled inputs. tests/xbudget.rs runs benches/xbudget.py with a stand-in for ngspice on small netlists in tests/cases/xbudget, with a stand-in of the kit's mismatch library: shares and their sum by hand, the one-σ steps that the deck writes from the coefficients, the replica M10's threshold moving cmc - vbn_ref just inside and just past -1.1 and -0.9 times itself (an alter that missed its device moves nothing), and failed runs and unreadable inputs. tests/xcapa.rs runs benches/xcapa.py with a stand-in for ngspice on small netlists in tests/cases/xcapa: the drawn MIM of each capacitor by hand, and an unpaired port, a line that is no capacitor, resistor or instance, a pair without a cap_cmim, a netlist without .ends or without a file, and an ngspice that fails, reports an error, prints nothing or prints nan, each of which stops the bench.
 
 ### Clocked step
 
-benches/step.sp puts fdota in a fully differential switched-capacitor integrator, Cs = Cint = 1 pF per side and cload on each output, clocked by non-overlapping phi1 and phi2 at 1 MHz with 20 ns between them. There is no servo: the block's own CMFB holds the output common mode. The bench's switches (100 Ω on, 10 TΩ off) and capacitors are ideal. `.ic` starts cmc at 0 V or at vdd with the summing nodes at vcm, so the outputs start near a rail, and each phi2 halves the error. A shunt of 1 TΩ at every node (`.option rshunt`) lets those operating points converge; as a line of the netlist it outlasts each reset. After 20 periods the bench prints |(outp + outn)/2 - vcm| at the end of phi1 and at the end of phi2 of the 21st period, for each start and for trim codes 0 and 31: eight values of step.cm_error_mv, each held to 10 mV by the row cm_error. The phi1 value is the larger, because the switches on cmc leave part of their channel charge on Cc when phi2 ends, and the shift stays until the next phi2. With 100 fF capacitors and 1u/0.5u switches that put the outputs 51, 33 and 72 mV above vcm in phi1 at tt, ss and ff (this bench through `signoff sim` on the schematic of the commit before); with 400 fF and 0.3u/0.45u it is 2.9, 1.6 and 4.7 mV, and 2.3, 1.3 and 3.6 mV once the vbn_ref replica grew to four units.
+benches/step.sp puts fdota in a fully differential switched-capacitor integrator, Cs = Cint = 1 pF per side and cload on each output, clocked by non-overlapping phi1 and phi2 at 1 MHz with 20 ns between them. There is no servo: the block's own CMFB holds the output common mode. The bench's switches (100 Ω on, 10 TΩ off) and capacitors are ideal. `.ic` starts cmc at 0 V or at vdd with the summing nodes at vcm, so the outputs start near a rail, and each phi2 halves the error. A shunt of 1 TΩ at every node (`.option rshunt`) lets those operating points converge; as a line of the netlist it outlasts each reset. After 20 periods the bench prints |(outp + outn)/2 - vcm| at the end of phi1 and at the end of phi2 of the 21st period, for each start and for trim codes 0 and 31: eight values of step.cm_error_mv, each held to 10 mV by the row cm_error. The phi1 value is the larger, because the switches on cmc leave part of their channel charge on Cc when phi2 ends, and the shift stays until the next phi2. With 100 fF capacitors and 1u/0.5u switches that put the outputs 51, 33 and 72 mV above vcm in phi1 at tt, ss and ff (this bench through `signoff sim` on the schematic of the commit before); with 400 fF and 0.3u/0.45u it is 2.9, 1.6 and 4.7 mV, 2.3, 1.3 and 3.6 mV once the vbn_ref replica grew to four units, and 2.7, 1.8 and 3.9 mV once the sinks went to gm/ID 8, whose gates put about three times the capacitance on cmc.
 
 At code 16 the same deck then applies +2 V and -2 V of differential input for one period each, and step.slew_v_us is 60% of each 2 V output step over its 20% to 80% time. From 26 µs a current of 100 nA out of one summing node and into the other ramps the differential output by 0.2 V a period, down for 15 periods and up for 32. The deck writes the output at the end of each period to ramp.txt in its run folder, and benches/step.py, the bench's post script, prints step.swing_vpp: the span around the mid-range period over which the rise per period stays within 1% of the mid-range rise, each edge placed between the last period inside and the first outside where the line between their deviations crosses 1%. A ramp that ends inside the band prints an error and no swing.
 
 | Figure, schematic | tt | ss | ff |
 |---|---|---|---|
-| step.cm_error_mv, end of phi1, mV | 2.26 to 2.30 | 1.29 to 1.30 | 3.57 to 3.63 |
-| step.cm_error_mv, end of phi2, mV | 0.13 to 0.14 | 0.33 | 0.23 to 0.24 |
-| step.slew_v_us, rising and falling edge | 23.1, 23.6 | 22.5, 23.8 | 23.9, 23.9 |
-| step.swing_vpp, from its lower to its upper edge, V | 4.21 (-2.13 to +2.09) | 3.42 (-1.73 to +1.69) | 5.07 (-2.55 to +2.52) |
+| step.cm_error_mv, end of phi1, mV | 2.68 to 2.72 | 1.79 to 1.82 | 3.75 to 3.86 |
+| step.cm_error_mv, end of phi2, mV | 0.10 to 0.11 | 0.21 to 0.22 | 0.14 to 0.16 |
+| step.slew_v_us, rising and falling edge | 23.2, 23.7 | 22.6, 23.8 | 23.8, 24.0 |
+| step.swing_vpp, from its lower to its upper edge, V | 4.27 (-2.14 to +2.13) | 3.44 (-1.75 to +1.69) | 5.09 (-2.56 to +2.53) |
 
-The figures are those of `signoff run signoff/fdota.toml --only spec` on the schematic with the vbn_ref replica at four units. tests/step.rs runs benches/step.py on ramps built in the test: edges worked by hand, the nearer edge on either side, a period just inside and just past 1% on both sides, ramps that end inside the band at either end, and garbled or missing input. tests/step_bench.rs runs the deck with plain ngspice on a stand-in transconductor in tests/cases/step, whose common-mode error, current limit and output clamp are parameters: the eight printed errors equal |cmerr| for both signs, both edges slew at 2 imax over cload plus Cint in series with Cs within 1%, the swing follows the clamp, and a ramp that never leaves the band prints no swing.
+The figures are those of `signoff run signoff/fdota.toml --only spec` on the schematic with the bias units at L = 4 µm and the sinks at gm/ID 8. tests/step.rs runs benches/step.py on ramps built in the test: edges worked by hand, the nearer edge on either side, a period just inside and just past 1% on both sides, ramps that end inside the band at either end, and garbled or missing input. tests/step_bench.rs runs the deck with plain ngspice on a stand-in transconductor in tests/cases/step, whose common-mode error, current limit and output clamp are parameters: the eight printed errors equal |cmerr| for both signs, both edges slew at 2 imax over cload plus Cint in series with Cs within 1%, the swing follows the clamp, and a ramp that never leaves the band prints no swing.
 
 `make crosscheck-step` runs the bench at tt with vcm_shift, a source between the bench's vcm and the block's, at -20 mV, 0 and +20 mV, and scripts/crosscheck.py checks that:
 
@@ -210,17 +212,33 @@ The planted fault cs_to_vss (tests/faults/cs_to_vss.patch) charges Cs to vss ins
 
 ### Trim calibration
 
-The trim bench is the calibration routine of the readout, run in ngspice. With the block in unity-gain feedback and its inputs at vcm, the differential output is the input-referred offset. Codes 15 and 16 lie one unit pair either side of zero injection, so their mean output is the untrimmed offset (vos_before_mv) and their difference is one trim step (delta_mv). The search then sets trim[4] down to trim[0] in turn, one .op each, and clears a bit whose trial leaves the output above zero, because raising the code raises v(outp) - v(outn). It ends on the last code below zero, so codes c and c + 1 are compared at the end and the one nearer zero is kept. The bench prints that code, its output (vos_after_mv), trim_ok (1 when |vos_after| is at most vos_max) and cmc - vbn_ref at that code (cm_error_mv). Each trial sets the trim sources with `alter` and no reset, so a mismatch sample keeps its devices through the search. Its servo has a tenth of the op bench's gain and is centred at 1 V, near cmc at every corner, because at the full gain 8 of the 3000 samples of a 1000-seed run found no operating point at some code. An .op that fails, or a servo that misses, stops the run with an error and prints no trim_ok.
+The trim bench is the calibration routine of the readout, run in ngspice. With the block in unity-gain feedback and its inputs at vcm, the differential output is the input-referred offset. Codes 15 and 16 lie one unit pair either side of zero injection, so their mean output is the untrimmed offset (vos_before_mv) and their difference is one trim step (delta_mv). The search then sets trim[4] down to trim[0] in turn, one .op each, and clears a bit whose trial leaves the output above zero, because raising the code raises v(outp) - v(outn). It ends on the last code below zero, so codes c and c + 1 are compared at the end and the one nearer zero is kept. The bench prints that code, its output (vos_after_mv), trim_ok (1 when |vos_after| is at most vos_max) and cmc - vbn_ref at that code (cm_error_mv). Each trial sets the trim sources with `alter` and no reset, so a mismatch sample keeps its devices through the search. Its servo has a tenth of the op bench's gain, because at the full gain 8 of the 3000 samples of a 1000-seed run found no operating point at some code, and is centred at 0.8 V, near cmc at every corner. It was centred at 1 V until the sinks went to gm/ID 8 and cmc fell from about 1.0 V to 0.8 V, where its own error of 0.48 mV would have let an output common mode 10.3 mV from vcm pass the 10 mV guard. An .op that fails, or a servo that misses, stops the run with an error and prints no trim_ok.
 
-signoff runs the bench for the row trimmed_offset at 40 fixed seeds at tt, ss and ff. The same seeds hold the row cm_error_mc. In steady state the switched-capacitor loop makes the output common-mode error equal to cmc - vbn_ref, which the step bench sees for nominal devices only, so the row holds the mean ± 3σ of trim.cm_error_mv within ±10 mV at every corner. The replica's current and threshold errors set it, and the replica grew until the row was met:
+signoff runs the bench for the row trimmed_offset at 40 fixed seeds at tt, ss and ff. The same seeds hold the row cm_error_mc. In steady state the switched-capacitor loop makes the output common-mode error equal to cmc - vbn_ref, which the step bench sees for nominal devices only, so the row holds the mean ± 3σ of trim.cm_error_mv within ±10 mV at every corner. The replica's current and threshold errors set it. The replica grew until the row was met, and then the units that set its current and the sinks were resized for margin at the same currents:
 
-| vbn_ref replica, units per device | mean ± 3σ at worst, mV | σ at tt, ss and ff, mV | σ predicted, mV | supply predicted at tt, µA |
+| Design | mean ± 3σ at worst, mV | σ at tt, ss and ff, mV | σ predicted then, mV | supply predicted at tt, µA |
 |---|---|---|---|---|
-| 1 | -15.98 (ss) | 5.11, 5.21, 5.01 | 4.91, 4.96, 4.88 | 216.1 |
-| 2 | -12.06 (ss) | 3.80, 3.89, 3.72 | 3.57, 3.61, 3.55 | 226.4 |
-| 4 | -9.46 (ss) | 2.93, 3.01, 2.86 | 2.66, 2.69, 2.65 | 246.9 |
+| replica at 1 unit per device | -15.98 (ss) | 5.11, 5.21, 5.01 | 4.91, 4.96, 4.88 | 216.1 |
+| 2 units | -12.06 (ss) | 3.80, 3.89, 3.72 | 3.57, 3.61, 3.55 | 226.4 |
+| 4 units | -9.46 (ss) | 2.93, 3.01, 2.86 | 2.66, 2.69, 2.65 | 246.9 |
+| 4 units, bias units at L = 4 µm, sinks at gm/ID 8 | -4.44 (ss) | 1.37, 1.40, 1.37 | 1.27, 1.30, 1.26 | 246.9 |
 
-Each line is `signoff sim signoff/fdota.toml trim --samples 40 --schematic` on the schematic of that replica, and the prediction is the sizing report's, from the kit's mismatch coefficients. The mean is -0.31 to -0.43 mV. By hand at one unit, the largest term is the replica tail's share of the current, 3.7 mV of the 4.9 mV, from a bias unit at gm/ID 8; the next are the replica M10's threshold and the replica M4's current, about 2 mV each.
+Each line is `signoff sim signoff/fdota.toml trim --samples 40 --schematic` on the schematic of that design, and the prediction is the sizing report's of the time, from the kit's mismatch coefficients. The mean is -0.23 to -0.43 mV.
+
+The sizing report lists each instance's share of σ(cmc - vbn_ref). A current error is the instance's share of its branch current times its relative error, referred to the sinks' gate through their gm/ID, and a sink's share is its gate-voltage error. The predictions up to four units held the threshold and current-factor terms only and lay 8% to 11% under the samples. The kit's mismatch models also draw one W and one L for each instance whatever its m (sg13g2_moshv_mod_mismatch.lib, dw and dl of 3 nm), so those terms do not shrink with the unit count. With them, the report now weighs the L term by the slope of the current against L from the tables, and at four units it gives 2.83, 2.90 and 2.78 mV against the 1000-seed σ of 2.90, 2.99 and 2.81 mV. At four units the replica tail took 1.9 mV of the 2.9 mV at ss, the replica M4 1.25 mV (0.75 mV of it from its one L), the replica M10 1.13 mV and the tail 1.0 mV. The bias units then went to L = 4 µm, which halves the tail terms, and the sinks to gm/ID 8, which divides every current term by 1.6 and gives the replica M10 three times the area:
+
+| Instance, share of σ(cmc - vbn_ref) at ss | before, mV | after, mV |
+|---|---|---|
+| XMR4, replica M4 | 1.249 | 0.772 |
+| XMR3, replica tail | 1.920 | 0.578 |
+| XMR10, replica M10 | 1.130 | 0.607 |
+| XM3, tail | 1.001 | 0.303 |
+| XM4 and XM5, folding sources, each | 0.514 | 0.318 |
+| XM10 and XM11, sinks, each | 0.414 | 0.218 |
+| XMRD, replica DAC share | 0.066 | 0.041 |
+| root sum of squares | 2.899 | 1.300 |
+
+Both columns are the sizing report of today's code, the first on the design with four replica units and bias units at L = 2 µm. benches/xbudget.py checks these shares a second way (see the cross-check table): on nominal models it moves each mismatch parameter of each device by one σ in turn, as the kit's models would draw it, and takes the root sum of squares of the shifts of cmc - vbn_ref. In `make crosscheck` every other device of the block adds less than 0.02 mV there at each corner. The larger units add gate area (XMR3 from 33 to 139 µm², XMR10 from 43 to 139 µm², and 966 µm² more in the tail, the sinks, the ibias diode and the two pulls that must match them), and, drawn by the mirror command as a stand-in for the cells to come, the sink array's groups 8:8:4 grow from 1675 to 2570 µm² and the bias array's 16:2:2:2:4 from 1765 to 3533 µm².
 
 tests/trim.rs runs the same deck with plain ngspice on a stand-in for fdota (tests/cases/fdota_standin.spice), whose output at each code is set by parameters: codes and residuals against the nearest code worked by hand in both signs, the final choice of c and of c + 1, both range ends just inside and just past vos_max, a DAC with its MSB group at 8 units, an .op that cannot converge, a servo miss and a missing subcircuit.
 
@@ -231,7 +249,7 @@ tests/trim.rs runs the same deck with plain ngspice on a stand-in for fdota (tes
 - 16.5 steps give code 0 and a residual of one step, which passes because one step is below vos_max;
 - offsets that leave the end codes 0.05 mV inside and 0.05 mV past vos_max give trim_ok 1 and 0, at both ends.
 
-Over mismatch, `make trim-mc SEEDS=N` runs the bench for N seeds at each corner through `signoff sim signoff/fdota.toml trim --samples N --schematic` and writes doc/trim_mc.md with the yield, the spread of the offset before and after trim and histograms in doc/trim_mc_tt.svg, _ss.svg and _ff.svg. `make trim-seeds` records the row's own 40 seeds in doc/trim_seeds.csv, which the sizing report sets beside its predictions of the step and of σ. scripts/trim_mc.py checks its own σ against the one signoff prints and refuses a run log with a figure missing, garbled or printed twice; tests/trim_mc.rs runs it with a stand-in for signoff. doc/trim_mc.md names the sha256 of the schematic that it was made on, which is today's, with four units per replica device. Over its 1000 seeds σ of cmc - vbn_ref is 2.90, 2.99 and 2.81 mV at tt, ss and ff, and the mean -0.57, -0.58 and -0.56 mV, where one unit per device gave 5.04, 5.15 and 4.93 mV.
+Over mismatch, `make trim-mc SEEDS=N` runs the bench for N seeds at each corner through `signoff sim signoff/fdota.toml trim --samples N --schematic` and writes doc/trim_mc.md with the yield, the spread of the offset before and after trim and histograms in doc/trim_mc_tt.svg, _ss.svg and _ff.svg. `make trim-seeds` records the row's own 40 seeds in doc/trim_seeds.csv, which the sizing report sets beside its predictions of the step and of σ. scripts/trim_mc.py checks its own σ against the one signoff prints and refuses a run log with a figure missing, garbled or printed twice; tests/trim_mc.rs runs it with a stand-in for signoff. It also sets the mean, σ and mean ± 3σ of cmc - vbn_ref beside the sizing report's σ. doc/trim_mc.md names the sha256 of the schematic that it was made on, which is today's. Over its 400 seeds σ of cmc - vbn_ref is 1.28, 1.31 and 1.27 mV at tt, ss and ff, the mean -0.38 to -0.39 mV, and mean - 3σ -4.22, -4.31 and -4.19 mV; the sizing predicts 1.27, 1.30 and 1.26 mV. Earlier runs of 1000 seeds gave σ of 5.04, 5.15 and 4.93 mV with one unit per replica device and 2.90, 2.99 and 2.81 mV with four.
 
 ### DAC transfer
 
@@ -239,10 +257,10 @@ benches/dac.sp holds the block in unity-gain feedback with its inputs at vcm and
 
 | Figure, schematic | tt | ss | ff |
 |---|---|---|---|
-| dac.step_mv, mV | 0.311 | 0.356 | 0.269 |
-| dac.dnl_lsb, least to greatest | -0.0018 to +0.0013 | -0.0022 to +0.0013 | -0.0015 to +0.0012 |
+| dac.step_mv, mV | 0.285 | 0.333 | 0.238 |
+| dac.dnl_lsb, least to greatest | -0.0016 to +0.0011 | -0.0020 to +0.0011 | -0.0013 to +0.0010 |
 
-These are the figures of `signoff run signoff/fdota.toml --only spec`. Over mismatch the sizing report predicts σ of the MSB step (code 15 to 16) of 0.090 to 0.127 LSB, which this bench does not see.
+These are the figures of `signoff run signoff/fdota.toml --only spec`. The step was 0.311, 0.356 and 0.269 mV while the bias units had L = 2 µm: the DAC's reference sink, at about 2.3 V of VDS against the ibias diode's 0.8 V, then carried 2.30 µA for its 2 µA at ff, and at 4 µm it carries 2.02 µA (an .op on nominal devices). Over mismatch the sizing report predicts σ of the MSB step (code 15 to 16) of 0.091 to 0.127 LSB, which this bench does not see.
 
 The planted fault msb_half_units (tests/faults/msb_half_units.patch) halves the MSB group in the sizing. The DAC then has 23 units, so the mean step is 46/31 of the two-unit step and the step from 15 to 16 is -14 units: by hand -10.43 LSB there and +0.348 LSB at every other step. On a patched copy the bench printed -10.43 LSB and +0.347 to +0.349 LSB at each corner (`signoff sim signoff/fdota.toml dac --schematic`), and signoff's faults check holds the fault msb_half_units_dnl failing dac_dnl on the schematic. The same patch does not fail trimmed_offset, because the faulty DAC still covers ±11.5 steps, beyond every seed, so that fault stays on signoff/pending as fdota:faults:msb_half_units.
 

@@ -7,3 +7,6 @@ One half unit of cap_cmim is 5.775u x 5.775u, 50.00 fF at cap_typ, 55.00 fF at c
 |---|---|---|---|
 | M4 and the DAC units: VSD - VDS,sat of M4, V | 0.200 | 0.238 | 0.164 |
 | M10: VDS - VDS,sat, V | 0.200 | 0.236 | 0.174 |
+| XMR10 (replica M10): VDS - VDS,sat, V | 0.200 | 0.231 | 0.178 |
+| M3: VDS - VDS,sat at vcm, V | 0.600 | 0.452 | 0.793 |
+| XMR3 (replica tail): VDS - VDS,sat at vcm, V | 0.600 | 0.452 | 0.793 |
