@@ -98,7 +98,21 @@ The drawn areas are `pattern-tiler mirror --dev sg13_hv_nmos --ratio 8:8:4` and 
 
 ## CI
 
-CI_TIME_PLACEHOLDER
+A clean clone of 6cc01a7 with an empty HOME passed .ci/run with SIGNOFF OPEN on two cores (`taskset -c 0,1`) in 2144 s, with nothing else running on the machine.
+
+| Stage | Two cores, s | Step 10, two cores, s |
+|---|---|---|
+| install | 1 | 2 |
+| cells | 134 | 162 |
+| cargo-test | 303 | 368 |
+| check | 43 | 55 |
+| antenna | 31 | 35 |
+| crosscheck | 101 | 94 |
+| step | 183 | 184 |
+| signoff | 1348 (spec 504, faults 842) | 1042 |
+| total | 2144 | 1943 |
+
+xbudget adds about 21 s to the cross-check, three corners of 7 s each. The signoff stage grew by 306 s against step 10's run, whose split into spec and faults was not recorded. At step 9 they were 431 s and 689 s, so since then spec grew by about 70 s and faults by about 150 s. This step added no bench or fault to either, and we have not looked for the cause. The run stays under the 45 minutes that the plan allows on two cores.
 
 ## Still open
 
