@@ -24,24 +24,8 @@ PARAMETERS = ("delvto", "factuo", "w", "l")
 REFERENCE = "vbn_ref"
 SLOPE_RANGE = (-1.1, -0.9)  # cmc - vbn_ref against the threshold of a device gated by vbn_ref
 
-# The trim bench's configuration at code 16 on nominal models, with its servo on cmc.
-BENCH = """vdd vdd 0 {vdd}
-vcm vcm 0 {vdd/2}
-iib vdd ibias 10u
-vphi1 phi1 0 {vdd}
-vphi2 phi2 0 0
-vt4 t4 0 {vdd}
-vt3 t3 0 0
-vt2 t2 0 0
-vt1 t1 0 0
-vt0 t0 0 0
-xdut inp inn outp outn vcm ibias phi1 phi2 t4 t3 t2 t1 t0 vdd 0 fdota
-vfp inn outp 0
-vfn inp outn 0
-cloadp outp 0 {cload}
-cloadn outn 0 {cload}
-eservo servo 0 vol='{vdd}*(0.5+0.5*tanh(300*((v(outp)+v(outn))/2-v(vcm))+atanh(1.6/{vdd}-1)))'
-lservo servo xdut.cmc 1G"""
+TRIM_DECK = os.path.join(os.path.dirname(os.path.abspath(__file__)), "trim.sp")
+CODE = ("e16", 1)  # code 16: the trim bench's first trial, one unit pair from zero injection
 
 
 class Device:
@@ -109,25 +93,38 @@ def devices(text):
     return found
 
 
+def trim_circuit(text):
+    """The trim bench's circuit: every line after its title and before its control section."""
+    lines = text.splitlines()
+    starts = [index for index, line in enumerate(lines) if line.strip().lower() == ".control"]
+    if len(lines) < 2 or len(starts) != 1:
+        raise Refused("the trim bench has no title line or no single .control section")
+    circuit = lines[1 : starts[0]]
+    if not any(line.startswith("xdut ") for line in circuit) or not any(line.startswith(f"{CODE[0]} ") for line in circuit):
+        raise Refused(f"the trim bench has no xdut or no trim source {CODE[0]}")
+    return "\n".join(circuit)
+
+
 # SIMULATION
-def opening(title, header, netlist, nodes=None):
-    """The deck up to its first .op, with a .nodeset for each node given."""
+def opening(title, header, netlist, circuit, nodes=None):
+    """The deck up to its first .op at code 16, with a .nodeset for each node given."""
     nodesets = [f".nodeset v({name})={voltage!r}" for name, voltage in sorted((nodes or {}).items())]
     return [
         f"fdota mismatch budget of cmc - vbn_ref: {title}",
         f".include {header}",
         f".include {netlist}",
-        BENCH,
+        circuit,
         *nodesets,
         ".control",
         "set num_threads = 1",
         "option reltol = 1e-6 vntol = 1e-10",
+        f"alter {CODE[0]} gain = {CODE[1]}",
         "op",
     ]
 
 
-def nominal_deck(header, netlist):
-    return "\n".join([*opening("the nominal operating point", header, netlist), "print all", ".endc", ".end", ""])
+def nominal_deck(header, netlist, circuit):
+    return "\n".join([*opening("the nominal operating point", header, netlist, circuit), "print all", ".endc", ".end", ""])
 
 
 def finite(text, says):
@@ -152,10 +149,10 @@ def node_voltages(output):
     return nodes
 
 
-def deck(header, netlist, found, kit, nodes):
+def deck(header, netlist, circuit, found, kit, nodes):
     # Each .op starts from the nominal solution, which saves the gmin stepping that a cold start needs.
     lines = [
-        *opening("one sigma of each parameter of each device in turn", header, netlist, nodes),
+        *opening("one sigma of each parameter of each device in turn", header, netlist, circuit, nodes),
         "let cm = 1000*(v(xdut.cmc)-v(xdut.vbn_ref))",
         "print cm",
         'set nominal = "$&cm"',
@@ -248,9 +245,11 @@ def main():
             found = devices(file.read())
         with open(os.path.join(folder, ".spiceinit"), "w") as file:
             file.write(spiceinit(pdk_root))
+        with open(TRIM_DECK) as file:
+            circuit = trim_circuit(file.read())
         header, netlist = os.path.abspath(header), os.path.abspath(netlist)
-        nodes = node_voltages(simulate(folder, "xbudget_op", nominal_deck(header, netlist)))
-        nominal, values = shifts(simulate(folder, "xbudget", deck(header, netlist, found, kit, nodes)), found)
+        nodes = node_voltages(simulate(folder, "xbudget_op", nominal_deck(header, netlist, circuit)))
+        nominal, values = shifts(simulate(folder, "xbudget", deck(header, netlist, circuit, found, kit, nodes)), found)
         check_reference(found, values, kit)
     except (Refused, OSError, ValueError) as error:
         print(f"xbudget: error: {error}", file=sys.stderr)

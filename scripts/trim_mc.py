@@ -243,6 +243,7 @@ def report(header, rows, limits, predicted, out_folder, csv_name):
         summaries[corner] = corner_summary([row for row in rows if row["corner"] == corner], vos_max[corner])
         if summaries[corner]["cm_sigma"] <= 0:
             raise Unreadable(f"every sample at {corner} has the same cmc - vbn_ref, which mismatch cannot give")
+        summaries[corner]["cm_predicted"] = predicted[corner]
 
     seeds = max(summary["samples"] for summary in summaries.values())
     lines = [
@@ -281,16 +282,8 @@ def report(header, rows, limits, predicted, out_folder, csv_name):
         "cmc - vbn_ref at the code found: mean - 3 sigma and mean + 3 sigma, mV",
         lambda s: f"{s['cm_mean'] - 3 * s['cm_sigma']:+.2f} and {s['cm_mean'] + 3 * s['cm_sigma']:+.2f}",
     )
-    lines.append(
-        "| sigma of cmc - vbn_ref predicted by the sizing, mV | "
-        + " | ".join(f"{predicted[corner]:.2f}" for corner in corners)
-        + " |"
-    )
-    lines.append(
-        "| prediction against the samples' sigma | "
-        + " | ".join(f"{100 * (predicted[corner] / summaries[corner]['cm_sigma'] - 1):+.1f}%" for corner in corners)
-        + " |"
-    )
+    row("sigma of cmc - vbn_ref predicted by the sizing, mV", lambda s: f"{s['cm_predicted']:.2f}")
+    row("prediction against the samples' sigma", lambda s: f"{100 * (s['cm_predicted'] / s['cm_sigma'] - 1):+.1f}%")
     row("untrimmable offset: beyond 15.5 steps + vos_max, mV", lambda s: f"{s['range_edge']:.2f}")
     row("samples beyond it", lambda s: str(s["beyond_range"]))
     row("with the MSB at 8 units: beyond 11.5 steps + vos_max, mV", lambda s: f"{s['window_edge']:.2f}")

@@ -559,14 +559,6 @@ fn density(current_ua: f64, mos: Mos, m: usize) -> f64 {
     current_ua / (mos.w as f64 * 1e-3 * m as f64)
 }
 
-fn mismatch_vos(mismatch: Mismatch, mos: Mos, m: usize, gm_id: f64) -> f64 {
-    // one side against the other: sqrt(2) times one device's sigma, referred to its own gate
-    let area = mos.area_um2() * m as f64;
-    let vt = mismatch.vt_mv_um / area.sqrt();
-    let beta = mismatch.beta_pct_um / 100.0 / area.sqrt() / gm_id * 1e3;
-    2f64.sqrt() * (vt * vt + beta * beta).sqrt()
-}
-
 /// sigma in mV of an instance's gate voltage at a fixed current: its threshold, and its current factor, W and L
 /// through its gm/ID. The kit draws one W and one L for the whole instance whatever its m, so those two terms do
 /// not shrink with m. `l_slope` is d ln(ID) / d ln(L) at the instance's bias.
@@ -631,12 +623,20 @@ fn predict(
     let pm = 90.0 - (ugf / fold).atan().to_degrees() - (ugf / cascode).atan().to_degrees();
 
     // OFFSET AND TRIM
-    let vos4 = mismatch_vos(kit.pmos, s.source_unit, units, p4.gm_id) * gm4 / gm1;
-    let vos10 = mismatch_vos(kit.nmos, s.sink_unit, units, p10.gm_id) * gm10 / gm1;
-    let vos1 = mismatch_vos(kit.nmos, s.pair, s.pair_m, p1.gm_id);
+    // Each side's device is an instance of its own, so a pair differs by sqrt(2) times one instance's error.
+    let slope = |mos: Mos, p: &Point| tables.get(mos.model, corner).length_slope(mos.l, p.vgs);
+    let gate = |mismatch, mos: Mos, m: usize, p: &Point| -> Result<f64> {
+        Ok(instance_gate_error_mv(mismatch, mos, m, p.gm_id, slope(mos, p)?))
+    };
+    let vos4 = 2f64.sqrt() * gate(kit.pmos, s.source_unit, units, &p4)? * gm4 / gm1;
+    let vos10 = 2f64.sqrt() * gate(kit.nmos, s.sink_unit, units, &p10)? * gm10 / gm1;
+    let vos1 = 2f64.sqrt() * gate(kit.nmos, s.pair, s.pair_m, &p1)?;
     let sigma = (vos1 * vos1 + vos4 * vos4 + vos10 * vos10).sqrt();
     let delta = 2.0 * s.dac_unit_current / gm1 * 1e3;
-    let unit_sigma = mismatch_vos(kit.pmos, s.dac_unit, 1, pu.gm_id) / 2f64.sqrt() * pu.gm_id * 1e-3; // relative
+    // The DAC's spread is summed unit by unit, so it takes each unit's threshold and current factor only; the one
+    // W and L drawn for each bit are left out.
+    let per_unit = Mismatch { dw_nm: 0.0, dl_nm: 0.0, ..kit.pmos };
+    let unit_sigma = instance_gate_error_mv(per_unit, s.dac_unit, 1, pu.gm_id, 0.0) * pu.gm_id * 1e-3; // relative
     let sigma_dac = 2.0 * (s.dac_units() as f64).sqrt() * unit_sigma * s.dac_unit_current / gm1 * 1e3;
     let half_range = s.dac_units() as f64 / 2.0 * delta;
 
@@ -644,10 +644,6 @@ fn predict(
     // The replica's current and its M10's gate voltage against those of both output branches. A current error is
     // the group's share of its branch current times its relative error, referred to the sinks' gate through their
     // gm/ID. M4 and M5, and M10 and M11, are separate instances, so each carries half of its branch's term.
-    let slope = |mos: Mos, p: &Point| tables.get(mos.model, corner).length_slope(mos.l, p.vgs);
-    let gate = |mismatch, mos: Mos, m: usize, p: &Point| -> Result<f64> {
-        Ok(instance_gate_error_mv(mismatch, mos, m, p.gm_id, slope(mos, p)?))
-    };
     let iu = s.dac_unit_current;
     let r = s.replica_units;
     let dac_share = s.replica_dac_units as f64 * iu;
@@ -755,15 +751,15 @@ pub fn check_trim(sizing: &Sizing) -> Result<()> {
 }
 
 /// Fails on the device row with the least headroom at any corner, when that is below `least`.
-pub fn check_headroom(predictions: &[Prediction], least: f64) -> Result<()> {
+pub fn check_headroom<'a>(corners: impl IntoIterator<Item = (&'a str, &'a [Margin])>, least: f64) -> Result<()> {
     let mut worst: Option<(&str, &str, f64)> = None;
-    for prediction in predictions {
-        for margin in prediction.margins.iter().filter(|margin| margin.device) {
+    for (corner, margins) in corners {
+        for margin in margins.iter().filter(|margin| margin.device) {
             if margin.value.is_nan() {
-                bail!("{} at {} is not a number", margin.name, prediction.corner);
+                bail!("{} at {corner} is not a number", margin.name);
             }
             if worst.is_none_or(|(_, _, value)| margin.value < value) {
-                worst = Some((margin.name, &prediction.corner, margin.value));
+                worst = Some((margin.name, corner, margin.value));
             }
         }
     }
@@ -933,7 +929,8 @@ pub fn report(sizing: &Sizing, schematic: &crate::fdota::Schematic, tables: &Tab
         "Trim conditions (trim range at least {} sigma at ff, residual at most {:.3} mV at ss): {verdict}.",
         sizing.range_limit_sigmas, sizing.residual_limit_mv
     ));
-    let headroom = match check_headroom(&sizing.predictions, HEADROOM_MIN_V) {
+    let margins = sizing.predictions.iter().map(|p| (p.corner.as_str(), p.margins.as_slice()));
+    let headroom = match check_headroom(margins, HEADROOM_MIN_V) {
         Ok(()) => "met".to_string(),
         Err(e) => format!("not met: {e}"),
     };
@@ -976,61 +973,31 @@ mod tests {
         assert!((steep - 0.09).abs() < 1e-9, "{steep}");
     }
 
-    fn headroom(corner: &str, rows: &[(&'static str, f64, bool)]) -> Prediction {
-        let mut prediction = predicted(corner);
-        prediction.margins = rows.iter().map(|&(name, value, device)| Margin { name, value, device }).collect();
-        prediction
-    }
-
-    fn predicted(corner: &str) -> Prediction {
-        let point =
-            Point { vgs: 1.0, id_w: 1.0, gm_id: 10.0, gds_id: 0.01, cgg_w: 1.0, vdsat: 0.1, svg_flicker_wl: 0.0, gamma: 0.8 };
-        Prediction {
-            corner: corner.to_string(),
-            temp_c: 27.0,
-            pair: point,
-            gm1_us: 0.0,
-            load_pf: 0.0,
-            ugf_mhz: 0.0,
-            fold_pole_mhz: 0.0,
-            cascode_pole_mhz: 0.0,
-            pm_deg: 0.0,
-            supply_ua: 0.0,
-            delta_mv: 0.0,
-            sigma_mv: 0.0,
-            sigma_dac_mv: 0.0,
-            range_sigmas: 0.0,
-            residual_mv: 0.0,
-            sigma_cm_mv: 0.0,
-            cm_parts: Vec::new(),
-            noise_nv: 0.0,
-            noise_parts: Vec::new(),
-            margins: Vec::new(),
-        }
+    fn rows(rows: &[(&'static str, f64, bool)]) -> Vec<Margin> {
+        rows.iter().map(|&(name, value, device)| Margin { name, value, device }).collect()
     }
 
     #[test]
     fn headroom_holds_down_to_its_limit_and_names_the_worst_device() {
-        let at = |tt: f64, ss: f64| {
-            vec![headroom("tt", &[("M10", tt, true), ("M3", 0.8, true)]), headroom("ss", &[("M10", 0.5, true), ("M3", ss, true)])]
+        let check = |tt: f64, ss: f64| {
+            let tt = rows(&[("M10", tt, true), ("M3", 0.8, true)]);
+            let ss = rows(&[("M10", 0.5, true), ("M3", ss, true)]);
+            check_headroom([("tt", tt.as_slice()), ("ss", ss.as_slice())], 0.1).map_err(|e| e.to_string())
         };
-        assert!(check_headroom(&at(0.1, 0.2), 0.1).is_ok());
-        let error = check_headroom(&at(0.0999, 0.2), 0.1).unwrap_err().to_string();
-        assert!(error.contains("M10 is 0.0999 V at tt"), "{error}");
+        assert!(check(0.1, 0.2).is_ok());
+        assert!(check(0.0999, 0.2).unwrap_err().contains("M10 is 0.0999 V at tt"));
         // the least of two failing rows is named, whichever comes first
-        let error = check_headroom(&at(0.09, 0.05), 0.1).unwrap_err().to_string();
-        assert!(error.contains("M3 is 0.0500 V at ss"), "{error}");
-        let error = check_headroom(&at(0.05, 0.09), 0.1).unwrap_err().to_string();
-        assert!(error.contains("M10 is 0.0500 V at tt"), "{error}");
-        assert!(check_headroom(&at(f64::NAN, 0.2), 0.1).unwrap_err().to_string().contains("not a number"));
+        assert!(check(0.09, 0.05).unwrap_err().contains("M3 is 0.0500 V at ss"));
+        assert!(check(0.05, 0.09).unwrap_err().contains("M10 is 0.0500 V at tt"));
+        assert!(check(f64::NAN, 0.2).unwrap_err().contains("not a number"));
     }
 
     #[test]
     fn swing_rows_do_not_count_as_headroom_and_none_at_all_fails() {
-        let swing = vec![headroom("tt", &[("M10", 0.3, true), ("output top", 0.05, false)])];
-        assert!(check_headroom(&swing, 0.1).is_ok());
-        let none = vec![headroom("tt", &[("output top", 0.5, false)])];
-        assert!(check_headroom(&none, 0.1).unwrap_err().to_string().contains("no device headroom"));
+        let swing = rows(&[("M10", 0.3, true), ("output top", 0.05, false)]);
+        assert!(check_headroom([("tt", swing.as_slice())], 0.1).is_ok());
+        let none = rows(&[("output top", 0.5, false)]);
+        assert!(check_headroom([("tt", none.as_slice())], 0.1).unwrap_err().to_string().contains("no device headroom"));
     }
 
     #[test]
@@ -1043,9 +1010,10 @@ mod tests {
     fn offset_of_a_pair_follows_pelgrom() {
         // 7 mV um over sqrt(128 um2), times sqrt(2): 0.875 mV, plus 0.5 % um of beta at gm/ID 17
         let pair = Mos { model: NMOS, w: 8000, l: 1000 };
-        let sigma = mismatch_vos(Mismatch { vt_mv_um: 7.0, beta_pct_um: 0.0, dw_nm: 0.0, dl_nm: 0.0 }, pair, 16, 17.0);
+        let threshold = Mismatch { vt_mv_um: 7.0, beta_pct_um: 0.0, dw_nm: 0.0, dl_nm: 0.0 };
+        let sigma = 2f64.sqrt() * instance_gate_error_mv(threshold, pair, 16, 17.0, -1.0);
         assert!((sigma - 0.875).abs() < 0.001, "{sigma}");
-        let with_beta = mismatch_vos(Mismatch { vt_mv_um: 7.0, beta_pct_um: 0.5, dw_nm: 0.0, dl_nm: 0.0 }, pair, 16, 17.0);
+        let with_beta = 2f64.sqrt() * instance_gate_error_mv(Mismatch { beta_pct_um: 0.5, ..threshold }, pair, 16, 17.0, -1.0);
         assert!(with_beta > sigma && with_beta < sigma * 1.01, "{with_beta}");
     }
 }

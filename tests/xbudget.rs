@@ -26,6 +26,7 @@ struct Bench {
     op: (&'static str, i32),
     budget: (&'static str, i32),
     unset: Option<&'static str>,
+    trim: Option<&'static str>, // a case in place of benches/trim.sp, beside a copy of the bench
 }
 
 const GOOD: Bench = Bench {
@@ -34,6 +35,7 @@ const GOOD: Bench = Bench {
     op: ("op_ok.out", 0),
     budget: ("budget_ok.out", 0),
     unset: None,
+    trim: None,
 };
 
 struct Run {
@@ -78,9 +80,23 @@ impl Bench {
         let header = folder.path().join("header.spice");
         fs::write(&header, "* tt\n").unwrap();
 
+        let script = match self.trim {
+            None => root().join("benches/xbudget.py"),
+            Some(trim) => {
+                let benches = folder.path().join("benches");
+                fs::create_dir(&benches).unwrap();
+                for name in ["xbudget.py", "cmloop.py"] {
+                    fs::copy(root().join("benches").join(name), benches.join(name)).unwrap();
+                }
+                if case(trim).exists() {
+                    fs::copy(case(trim), benches.join("trim.sp")).unwrap();
+                }
+                benches.join("xbudget.py")
+            }
+        };
         let mut command = Command::new("python3");
         command
-            .arg(root().join("benches/xbudget.py"))
+            .arg(script)
             .env("SIGNOFF_NETLIST", case(self.netlist))
             .env("SIGNOFF_HEADER", &header)
             .env("SIGNOFF_DIR", &run)
@@ -168,9 +184,15 @@ fn the_deck_steps_each_parameter_by_the_kits_sigma_from_the_nominal_point() {
         "{deck}"
     );
 
+    // both decks hold the trim bench's circuit at code 16, and the nominal one moves no device
     let nominal = fs::read_to_string(run.written("xbudget_op.sp")).unwrap();
     assert!(nominal.lines().any(|line| line == "print all"), "{nominal}");
-    assert!(!nominal.contains("alter") && !nominal.contains(".nodeset"), "{nominal}");
+    assert!(!nominal.lines().any(|line| line.starts_with("alter @") || line.starts_with(".nodeset")), "{nominal}");
+    let trim = fs::read_to_string(root().join("benches/trim.sp")).unwrap();
+    let servo = trim.lines().find(|line| line.starts_with("eservo ")).unwrap();
+    for text in [&nominal, &deck] {
+        assert!(text.lines().any(|line| line == servo) && text.lines().any(|line| line == "alter e16 gain = 1"), "{text}");
+    }
 }
 
 #[test]
@@ -246,6 +268,16 @@ fn a_missing_or_garbled_kit_fails() {
         let run = fails(Bench { library: Some(library), ..GOOD }, &[says]);
         assert!(!run.written("xbudget_op.sp").exists(), "{library}: {}", run.text);
     }
+}
+
+#[test]
+fn a_trim_bench_it_cannot_read_fails() {
+    fails(
+        Bench { trim: Some("trim_no_control.sp"), ..GOOD },
+        &["the trim bench has no title line or no single .control section"],
+    );
+    fails(Bench { trim: Some("trim_no_code_source.sp"), ..GOOD }, &["the trim bench has no xdut or no trim source e16"]);
+    fails(Bench { trim: Some("missing.sp"), ..GOOD }, &["No such file"]);
 }
 
 #[test]

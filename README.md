@@ -225,7 +225,7 @@ signoff runs the bench for the row trimmed_offset at 40 fixed seeds at tt, ss an
 
 Each line is `signoff sim signoff/fdota.toml trim --samples 40 --schematic` on the schematic of that design, and the prediction is the sizing report's of the time, from the kit's mismatch coefficients. The mean is -0.23 to -0.43 mV.
 
-The sizing report lists each instance's share of σ(cmc - vbn_ref). A current error is the instance's share of its branch current times its relative error, referred to the sinks' gate through their gm/ID, and a sink's share is its gate-voltage error. The predictions up to four units held the threshold and current-factor terms only and lay 8% to 11% under the samples. The kit's mismatch models also draw one W and one L for each instance whatever its m (sg13g2_moshv_mod_mismatch.lib, dw and dl of 3 nm), so those terms do not shrink with the unit count. With them, the report now weighs the L term by the slope of the current against L from the tables, and at four units it gives 2.83, 2.90 and 2.78 mV against the 1000-seed σ of 2.90, 2.99 and 2.81 mV. At four units the replica tail took 1.9 mV of the 2.9 mV at ss, the replica M4 1.25 mV (0.75 mV of it from its one L), the replica M10 1.13 mV and the tail 1.0 mV. The bias units then went to L = 4 µm, which halves the tail terms, and the sinks to gm/ID 8, which divides every current term by 1.6 and gives the replica M10 three times the area:
+The sizing report lists each instance's share of σ(cmc - vbn_ref). A current error is the instance's share of its branch current times its relative error, referred to the sinks' gate through their gm/ID, and a sink's share is its gate-voltage error. The predictions up to four units held the threshold and current-factor terms only and lay 8% to 11% under the samples. The kit's mismatch models also draw one W and one L for each instance whatever its m (sg13g2_moshv_mod_mismatch.lib, dw and dl of 3 nm), so those terms do not shrink with the unit count. With them, the report now weighs the L term by the slope of the current against L from the tables, and at four units it gives 2.83, 2.90 and 2.78 mV against the 1000-seed σ of 2.90, 2.99 and 2.81 mV. The untrimmed offset takes the same instance error, so its prediction rose from 0.71, 0.71 and 0.70 mV to 0.76, 0.77 and 0.75 mV, against 0.78, 0.78 and 0.79 mV over the 400 seeds of doc/trim_mc.md. σ of the DAC's MSB step is summed unit by unit and still leaves out the one W and L of each bit. At four units the replica tail took 1.9 mV of the 2.9 mV at ss, the replica M4 1.25 mV (0.75 mV of it from its one L), the replica M10 1.13 mV and the tail 1.0 mV. The bias units then went to L = 4 µm, which halves the tail terms, and the sinks to gm/ID 8, which divides every current term by 1.6 and gives the replica M10 three times the area:
 
 | Instance, share of σ(cmc - vbn_ref) at ss | before, mV | after, mV |
 |---|---|---|

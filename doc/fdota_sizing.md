@@ -113,10 +113,10 @@ From the tables at each corner's supply and temperature, with 2.0 pF of load per
 | phase margin, deg | 71.9 | 73.4 | 69.9 |
 | supply current, uA | 246.9 | 246.9 | 246.9 |
 | trim step, mV | 0.300 | 0.353 | 0.248 |
-| sigma of the untrimmed offset, mV | 0.71 | 0.71 | 0.70 |
+| sigma of the untrimmed offset, mV | 0.76 | 0.77 | 0.75 |
 | sigma of the DAC's MSB step, mV | 0.032 | 0.032 | 0.032 |
 | sigma of the DAC's MSB step, LSB | 0.106 | 0.091 | 0.127 |
-| trim range, sigma of the offset | 6.57 | 7.68 | 5.50 |
+| trim range, sigma of the offset | 6.13 | 7.13 | 5.11 |
 | trimmed residual (step/2 + 3 sigma of the DAC), mV | 0.245 | 0.272 | 0.219 |
 | sigma of cmc - vbn_ref, mV | 1.27 | 1.30 | 1.26 |
 | input noise at 10 kHz, nV/rtHz | 22.6 | 26.7 | 18.3 |
@@ -170,11 +170,11 @@ The trim bench's successive-approximation search, run by `make trim-seeds` on th
 | samples | 40 | 40 | 40 |
 | trim step predicted, mV | 0.300 | 0.353 | 0.248 |
 | trim step, mean of the samples, mV | 0.293 | 0.342 | 0.247 |
-| sigma of the untrimmed offset predicted, mV | 0.71 | 0.71 | 0.70 |
+| sigma of the untrimmed offset predicted, mV | 0.76 | 0.77 | 0.75 |
 | sigma of the untrimmed offset in the samples, mV | 0.73 | 0.74 | 0.74 |
 | mean of the untrimmed offset in the samples, mV | +0.16 | +0.16 | +0.15 |
 | yield (trim_ok = 1) | 1.000 | 1.000 | 1.000 |
-| MSB at 8 units: samples expected beyond 11.5 predicted steps + vos_max | 9.38e-7 | 6.22e-9 | 6.50e-5 |
+| MSB at 8 units: samples expected beyond 11.5 predicted steps + vos_max | 7.68e-6 | 1.11e-7 | 3.41e-4 |
 | MSB at 8 units: 11.5 measured steps + vos_max, mV | 3.87 | 4.43 | 3.34 |
 | samples beyond it | 0 | 0 | 0 |
 | sigma of cmc - vbn_ref predicted, mV | 1.27 | 1.30 | 1.26 |

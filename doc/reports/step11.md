@@ -6,7 +6,7 @@ The row cm_error_mc holds the mean ± 3σ of cmc - vbn_ref over the trim bench's
 
 The kit's mismatch models (sg13g2_moshv_mod_mismatch.lib) draw a threshold and a current factor scaled by 1/sqrt(m W L), and also one W and one L for the whole instance, 3 nm each, whatever its m. The prediction held the first two only. To see each device's share directly, benches/xbudget.py moves each of the four parameters of each device by one σ on nominal models, as the kit's models would draw it, and records the shift of cmc - vbn_ref at the trim bench's operating point. On the design of the commit before, the root sum of squares of those shifts was 2.835, 2.927 and 2.746 mV at tt, ss and ff, against σ of 2.90, 2.99 and 2.81 mV over 1000 seeds, and the W and L draws alone gave 0.40 and 0.90 mV at tt. The replica M4's one L gave 0.75 mV at ss, more than half of its 1.29 mV.
 
-The sizing report now lists each instance's share. A current error is the instance's share of its branch current times its relative error, referred to the sinks' gate through their gm/ID, and a sink's share is its gate-voltage error. The L term is weighed by d ln(ID) / d ln(L) at the device's VGS from the tables (1.10 to 1.12 for the 2 µm PMOS, 0.96 for the 4 µm NMOS). On the design of the commit before it gives 2.83, 2.90 and 2.78 mV, 2.4%, 3.0% and 1.2% under the 1000-seed σ, where the old prediction (2.66, 2.69 and 2.65 mV) was 8% to 10% under.
+The sizing report now lists each instance's share. A current error is the instance's share of its branch current times its relative error, referred to the sinks' gate through their gm/ID, and a sink's share is its gate-voltage error. The L term is weighed by d ln(ID) / d ln(L) at the device's VGS from the tables (1.10 to 1.12 for the 2 µm PMOS, 0.96 for the 4 µm NMOS). On the design of the commit before it gives 2.83, 2.90 and 2.78 mV, 2.4%, 3.0% and 1.2% under the 1000-seed σ, where the old prediction (2.66, 2.69 and 2.65 mV) was 8% to 10% under. The prediction of the untrimmed offset now takes the same instance error: 0.76, 0.77 and 0.75 mV at tt, ss and ff against 0.78, 0.78 and 0.79 mV over 400 seeds, where it gave 0.71, 0.71 and 0.70 mV. σ of the DAC's MSB step is summed unit by unit and still holds each unit's threshold and current factor only.
 
 ## The resizing
 
