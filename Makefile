@@ -6,7 +6,7 @@ TILER := target/release/pattern-tiler
 CELL ?= fdota
 TIMED := scripts/timed
 
-.PHONY: all cells views check crosscheck crosscheck-servo crosscheck-step test signoff tables trim-mc trim-seeds clean
+.PHONY: all cells views check crosscheck crosscheck-servo crosscheck-step crossings test signoff tables trim-mc trim-seeds clean
 
 all: cells
 
@@ -153,6 +153,29 @@ trim-mc: cells
 
 trim-seeds: cells
 	$(PYTHON) scripts/trim_mc.py run --seeds 40 --out doc/trim_seeds.csv
+
+# CORNER CROSSINGS
+# The schematic at each crossing of signoff/crossings.toml, beyond the specification's corners. The crossings run
+# side by side, each in run folders of its own on CROSSING_CORES cores, and doc/crossings.md is written from them.
+# signoff sim exits 1 on a missed row, which the table shows, so its status is not read. CI never runs this target.
+CROSSINGS := ss_cold_3v0 ff_hot_3v0 ss_hot_bcs ff_cold_wcs
+CROSSING_BENCHES := op loop cmloop noise step dac
+CROSSING_SAMPLES := 10
+CROSSING_SEED := 8086
+CROSSING_CORES ?= 2
+
+crossings: cells
+	@for corner in $(CROSSINGS); do mkdir -p build/crossings/$$corner; \
+	  { signoff sim signoff/crossings.toml $(CROSSING_BENCHES) --schematic --corner $$corner -j $(CROSSING_CORES) \
+	      --out build/crossings/$$corner/benches > build/crossings/$$corner/benches.txt; \
+	    signoff sim signoff/crossings.toml trim --schematic --corner $$corner --samples $(CROSSING_SAMPLES) \
+	      --seed $(CROSSING_SEED) -j $(CROSSING_CORES) --out build/crossings/$$corner/trim \
+	      > build/crossings/$$corner/trim.txt; } & \
+	done; wait
+	$(PYTHON) scripts/crossings.py build/crossings $(CROSSINGS) --config signoff/crossings.toml \
+	  --benches $$(echo $(CROSSING_BENCHES) | tr ' ' ,) --samples $(CROSSING_SAMPLES) --seed $(CROSSING_SEED) \
+	  --made-by "\`make crossings\` at $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ' with changes')" \
+	  --out doc/crossings.md
 
 test: cells
 	$(TIMED) cargo-test $(CARGO) test --release --locked

@@ -60,8 +60,10 @@ foreach phase 1 0
   let loop_gain = (tv*ti-1)/(tv+ti+2)
   let gain_db = db(loop_gain)
   let phase_deg = 180/pi*cph(loop_gain)
-  meas ac crossing when gain_db = 0
-  meas ac crossing_phase find phase_deg when gain_db = 0
+  * The last downward crossing is the loop's unity crossing. Below 1 kHz the servo's path and the capacitors' cancel
+  * in a notch, which at ss, 85 C with bcs passives dips under 0 dB near 300 Hz; the first crossing was there.
+  meas ac crossing when gain_db = 0 fall=last
+  meas ac crossing_phase find phase_deg when gain_db = 0 fall=last
   let ugf_mhz = crossing/1e6
   * Below 1 kHz the servo's path through 1 GH turns the phase by a full circle, so the crossing phase is wrapped.
   let pm_deg = 180+crossing_phase-360*floor((crossing_phase+180)/360)

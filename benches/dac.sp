@@ -17,9 +17,10 @@ vfp inn outp 0
 vfn inp outn 0
 cloadp outp 0 {cload}
 cloadn outn 0 {cload}
-* the trim bench's servo
-eservo servo 0 vol='{vdd}*(0.5+0.5*tanh(300*((v(outp)+v(outn))/2-v(vcm))+atanh(1.6/{vdd}-1)))'
+* The trim bench's servo, with its gain k swept from 0 to 1 for each code's .op as there.
+eservo servo 0 vol='{vdd}*(0.5+0.5*tanh(300*v(k)*((v(outp)+v(outn))/2-v(vcm))+atanh(1.6/{vdd}-1)))'
 lservo servo xdut.cmc 1G
+vk k 0 1
 
 .control
 set num_threads = 1
@@ -36,13 +37,18 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
     let rest = rest-bit*$weight
     alter e$weight gain = $&bit
   end
-  op
-  let servo_miss_mv = 1000*abs((v(outp)+v(outn))/2-v(vcm))
+  dc vk 0 1 0.0625
+  let top = length(v(k))-1
+  if v(k)[top] < 1
+    echo "error: the sweep of the servo's gain stopped short of k = 1"
+    quit 1
+  end
+  let servo_miss_mv = 1000*abs((v(outp)[top]+v(outn)[top])/2-v(vcm)[top])
   if servo_miss_mv > 10
     echo "error: the servo leaves the output common mode $&servo_miss_mv mV from vcm at code $code"
     quit 1
   end
-  let vo = 1e6*(v(outp)-v(outn))
+  let vo = 1e6*(v(outp)[top]-v(outn)[top])
   set vo = "$&vo"
   strcmp empty "x$vo" x
   if $empty = 0

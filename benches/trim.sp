@@ -22,8 +22,12 @@ cloadn outn 0 {cload}
 * The servo has a tenth of the op bench's gain, and its output is centred at 0.8 V, near cmc at every corner. At the
 * full gain 8 of the 3000 samples of make trim-mc SEEDS=1000 found no .op at some code, and a .nodeset at the
 * outputs or at ibias only moved the failures to other seeds.
-eservo servo 0 vol='{vdd}*(0.5+0.5*tanh(300*((v(outp)+v(outn))/2-v(vcm))+atanh(1.6/{vdd}-1)))'
+eservo servo 0 vol='{vdd}*(0.5+0.5*tanh(300*v(k)*((v(outp)+v(outn))/2-v(vcm))+atanh(1.6/{vdd}-1)))'
 lservo servo xdut.cmc 1G
+* k scales the servo's gain. Each code's .op is the last point of a DC sweep of k from 0, where the servo is open and
+* holds cmc at 0.8 V, to 1. Without it two samples of seed 8086 found no .op at ss, -40 C and 3.0 V, where gmin
+* stepping, source stepping and ngspice's transient start all failed.
+vk k 0 1
 * vos_max as a node voltage for the control script
 vlimit limit 0 {vos_max}
 
@@ -43,15 +47,20 @@ foreach code 15 16
     let rest = rest-bit*$weight
     alter e$weight gain = $&bit
   end
-  op
-  let servo_miss_mv = 1000*abs((v(outp)+v(outn))/2-v(vcm))
+  dc vk 0 1 0.0625
+  let top = length(v(k))-1
+  if v(k)[top] < 1
+    echo "error: the sweep of the servo's gain stopped short of k = 1"
+    quit 1
+  end
+  let servo_miss_mv = 1000*abs((v(outp)[top]+v(outn)[top])/2-v(vcm)[top])
   if servo_miss_mv > 10
     echo "error: the servo leaves the output common mode $&servo_miss_mv mV from vcm"
     quit 1
   end
-  let vo = 1e6*(v(outp)-v(outn))
-  let cm = 1000*(v(xdut.cmc)-v(xdut.vbn_ref))
-  let limit = 1e6*v(limit)
+  let vo = 1e6*(v(outp)[top]-v(outn)[top])
+  let cm = 1000*(v(xdut.cmc)[top]-v(xdut.vbn_ref)[top])
+  let limit = 1e6*v(limit)[top]
   set vo = "$&vo"
   set cm = "$&cm"
   set limit = "$&limit"
@@ -93,14 +102,19 @@ foreach weight 8 4 2 1
     let rest = rest-bit*$w
     alter e$w gain = $&bit
   end
-  op
-  let servo_miss_mv = 1000*abs((v(outp)+v(outn))/2-v(vcm))
+  dc vk 0 1 0.0625
+  let top = length(v(k))-1
+  if v(k)[top] < 1
+    echo "error: the sweep of the servo's gain stopped short of k = 1"
+    quit 1
+  end
+  let servo_miss_mv = 1000*abs((v(outp)[top]+v(outn)[top])/2-v(vcm)[top])
   if servo_miss_mv > 10
     echo "error: the servo leaves the output common mode $&servo_miss_mv mV from vcm"
     quit 1
   end
-  let vo = 1e6*(v(outp)-v(outn))
-  let cm = 1000*(v(xdut.cmc)-v(xdut.vbn_ref))
+  let vo = 1e6*(v(outp)[top]-v(outn)[top])
+  let cm = 1000*(v(xdut.cmc)[top]-v(xdut.vbn_ref)[top])
   set vo = "$&vo"
   set cm = "$&cm"
   set trial = "$&trial"
@@ -142,14 +156,19 @@ if other >= 0
     let rest = rest-bit*$w
     alter e$w gain = $&bit
   end
-  op
-  let servo_miss_mv = 1000*abs((v(outp)+v(outn))/2-v(vcm))
+  dc vk 0 1 0.0625
+  let top = length(v(k))-1
+  if v(k)[top] < 1
+    echo "error: the sweep of the servo's gain stopped short of k = 1"
+    quit 1
+  end
+  let servo_miss_mv = 1000*abs((v(outp)[top]+v(outn)[top])/2-v(vcm)[top])
   if servo_miss_mv > 10
     echo "error: the servo leaves the output common mode $&servo_miss_mv mV from vcm"
     quit 1
   end
-  let vo = 1e6*(v(outp)-v(outn))
-  let cm = 1000*(v(xdut.cmc)-v(xdut.vbn_ref))
+  let vo = 1e6*(v(outp)[top]-v(outn)[top])
+  let cm = 1000*(v(xdut.cmc)[top]-v(xdut.vbn_ref)[top])
   set vo = "$&vo"
   set cm = "$&cm"
   strcmp empty "x$vo" x

@@ -56,7 +56,7 @@ The document "Design review of the plan" lists nine failing cases that it found 
      - The crossing study read only supply current, which the mirrors hold even when a device leaves saturation.
      - medium
      - op also prints the DC gain from two .op points. The study runs op, loop and a 10-seed trim at each crossing.
-     - benches/op.sp prints op.dc_gain_db from two operating points with ±10 mV in the feedback paths. Not built yet: the crossing study.
+     - benches/op.sp prints op.dc_gain_db from two operating points with ±10 mV in the feedback paths. ``make crossings`` runs op, loop, cmloop, noise, step, dac and a 10-seed trim at four crossings on the schematic, and doc/crossings.md sets the op bench's DC gain beside the loop bench's (within 0.01 dB at each). The run on the extracted block waits for the layout.
 
 Second review
 -------------
@@ -250,8 +250,8 @@ The fifth review read the plan for the router and the extracted figures, worked 
    * - E5
      - At ss, -40 °C and 3.0 V two of ten trim samples (seed 8086) found no operating point at their first code, so the trimmed-offset row would be unmeasured at that crossing.
      - medium
-     - The crossing study runs on the schematic before the cells are placed and again after extraction, and the trim bench finds the operating point at every crossing without easing a tolerance.
-     - Not built yet: the crossing study (signoff/pending, unbuilt:study:crossings).
+     - The trim and dac benches take each code's operating point as the last point of a DC sweep of the servo's gain from 0, where the servo is open, to its full gain. No tolerance and no guard changed, and the row's 120 samples kept their codes. The study also found the cmloop bench taking a notch of the servo's path near 300 Hz for the unity crossing at ss, 85 °C with bcs passives, and the bench now takes the last downward crossing.
+     - ``make crossings`` on the schematic (doc/crossings.md): 10 of 10 samples trimmed at each of the four crossings, and every row met. tests/benches.rs runs seed 8086 at ss, -40 °C and 3.0 V (``trim_finds_an_op_in_every_sample_of_seed_8086_at_ss_cold_3v0``) and cmloop at ss, 85 °C with bcs passives (``cmloop_takes_the_unity_crossing_above_the_notch_at_ss_hot_bcs``). The run on the extracted block waits for the layout (signoff/pending, unbuilt:study:crossings).
 
 Found by the step bench
 -----------------------

@@ -21,6 +21,16 @@ class Unreadable(Exception):
 
 
 # RUN LOGS
+def finite(text, where, shown):
+    try:
+        value = float(text)
+    except ValueError:
+        raise Unreadable(f"{where}: '{shown}' is not a number")
+    if not math.isfinite(value):
+        raise Unreadable(f"{where}: '{shown}' is not a finite number")
+    return value
+
+
 def parse_log(text, where):
     """The trim bench's figures from one run log; each must be printed exactly once."""
     found = {}
@@ -31,13 +41,7 @@ def parse_log(text, where):
         name, value = match.groups()
         if name in found:
             raise Unreadable(f"{where}: {name} is printed twice")
-        try:
-            number = float(value)
-        except ValueError:
-            raise Unreadable(f"{where}: '{line.strip()}' is not a number")
-        if not math.isfinite(number):
-            raise Unreadable(f"{where}: '{line.strip()}' is not a finite number")
-        found[name] = number
+        found[name] = finite(value, where, line.strip())
     missing = [name for name in FIGURES if name not in found]
     if missing:
         raise Unreadable(f"{where}: no {', '.join(missing)}")

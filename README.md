@@ -9,7 +9,7 @@ The first block built with it is fdota, a fully differential folded-cascode OTA 
     make        # builds the tool and every cell into build/
     make test   # cargo tests, the layout checks, the cross-check, then signoff run signoff/fdota.toml
 
-`make check` runs the layout checks and the kit's antenna deck alone, `make signoff CELL=fdota` runs the sign-off alone, `make trim-mc SEEDS=400` runs the trim calibration over mismatch (10 minutes on 8 cores, never in CI), and `make clean` removes build/ and target/.
+`make check` runs the layout checks and the kit's antenna deck alone, `make signoff CELL=fdota` runs the sign-off alone, `make trim-mc SEEDS=400` runs the trim calibration over mismatch (10 minutes on 8 cores, never in CI), `make crossings` runs the corner crossing study (doc/crossings.md, never in CI), and `make clean` removes build/ and target/.
 
 The input pair is made by
 
@@ -171,7 +171,7 @@ The tables in tables/ hold gm/ID, ID/W, gds/ID, Cgg/W, VDS,sat and the flicker a
 
 Every bench that holds cmc, all but step, does it with a servo through 1 GH, and the run stops with an error when the output common mode is more than 10 mV from vcm. tests/benches.rs aims the servo of op, loop, cmloop, noise and trim 9.7 mV and 10.3 mV above vcm and sees each bench run and stop. No bench that a row uses reads a device by name, because the extracted netlist renumbers its devices, and the cargo test `signoff_decks_read_no_device` holds every deck and bench script that a row uses to that.
 
-cmloop is a command bench. benches/cmloop.py copies the netlist that signoff hands it, moves the gate of every MOS device on cmc or on a piece cmc__N to a new net cmc_gate, and brings cmc and cmc_gate out as two more ports of fdota. benches/cmloop.sp then puts the Tian probe between them and the servo on the capacitor side. The edit refuses a netlist unless the moved gates add up to the width of M10 plus M11 in views/fdota.spice within 0.1%, and it refuses anything else on cmc that it cannot read as a MOS device, a capacitor or a resistor. The bench exits non-zero when ngspice fails, reports an error or prints other than one number per phase for each figure. tests/cmloop.rs runs the edit on small netlists in tests/cases/cmloop: gates on split pieces, no cmc, a width one finger short and widths just inside and just past 0.1% on both sides, a garbled line, a garbled width, a device with three nodes and a subcircuit instance on cmc. It also runs the bench with a stand-in for ngspice that fails, reports an error, prints one phase only or prints nan.
+cmloop is a command bench. benches/cmloop.py copies the netlist that signoff hands it, moves the gate of every MOS device on cmc or on a piece cmc__N to a new net cmc_gate, and brings cmc and cmc_gate out as two more ports of fdota. benches/cmloop.sp then puts the Tian probe between them and the servo on the capacitor side. The edit refuses a netlist unless the moved gates add up to the width of M10 plus M11 in views/fdota.spice within 0.1%, and it refuses anything else on cmc that it cannot read as a MOS device, a capacitor or a resistor. The bench takes the last downward 0 dB crossing of the loop gain as its unity crossing. Below 1 kHz the servo's path through 1 GH and the capacitors' path cancel in a notch, which at ss, 85 °C with bcs passives dips under 0 dB near 300 Hz, and the first crossing there gave 92.8° and 359.7° at 238 Hz and 341 Hz where the loop crosses at 7.5 and 5.3 MHz (the corner crossing study). The bench exits non-zero when ngspice fails, reports an error or prints other than one number per phase for each figure. tests/cmloop.rs runs the edit on small netlists in tests/cases/cmloop: gates on split pieces, no cmc, a width one finger short and widths just inside and just past 0.1% on both sides, a garbled line, a garbled width, a device with three nodes and a subcircuit instance on cmc. It also runs the bench with a stand-in for ngspice that fails, reports an error, prints one phase only or prints nan.
 
 xcheck and xbudget read devices by name, and xstep and xcmstep serve only comparisons. No row uses them, so `signoff run` leaves them out, and `make crosscheck-servo` runs them with noise, loop, cmloop and dac on the schematic at tt through `signoff sim` (xbudget at tt, ss and ff), and xcapa on signoff's extraction of cmfb_caps. scripts/crosscheck.py then makes seven comparisons. `make crosscheck` runs crosscheck-servo and crosscheck-step, which makes two more on the step bench (see Clocked step), and `make test` times them as two stages.
 
@@ -213,6 +213,8 @@ The planted fault cs_to_vss (tests/faults/cs_to_vss.patch) charges Cs to vss ins
 ### Trim calibration
 
 The trim bench is the calibration routine of the readout, run in ngspice. With the block in unity-gain feedback and its inputs at vcm, the differential output is the input-referred offset. Codes 15 and 16 lie one unit pair either side of zero injection, so their mean output is the untrimmed offset (vos_before_mv) and their difference is one trim step (delta_mv). The search then sets trim[4] down to trim[0] in turn, one .op each, and clears a bit whose trial leaves the output above zero, because raising the code raises v(outp) - v(outn). It ends on the last code below zero, so codes c and c + 1 are compared at the end and the one nearer zero is kept. The bench prints that code, its output (vos_after_mv), trim_ok (1 when |vos_after| is at most vos_max) and cmc - vbn_ref at that code (cm_error_mv). Each trial sets the trim sources with `alter` and no reset, so a mismatch sample keeps its devices through the search. Its servo has a tenth of the op bench's gain, because at the full gain 8 of the 3000 samples of a 1000-seed run found no operating point at some code, and is centred at 0.8 V, near cmc at every corner. It was centred at 1 V until the sinks went to gm/ID 8 and cmc fell from about 1.0 V to 0.8 V, where its own error of 0.48 mV would have let an output common mode 10.3 mV from vcm pass the 10 mV guard. An .op that fails, or a servo that misses, stops the run with an error and prints no trim_ok.
+
+Each code's operating point is the last point of a DC sweep of the servo's gain, a factor k from 0 to 1 in steps of 1/16. At k = 0 the servo is open and holds cmc at 0.8 V, and each later point starts from the one before. At k = 1 the circuit is the one that a plain .op solves, and over the row's 120 samples the codes were the same as with a plain .op and the printed figures moved by at most 1e-5 mV. The corner crossing study found why: at ss, -40 °C and 3.0 V samples 2 and 5 of seed 8086 found no .op at code 15, because gmin stepping, source stepping and ngspice's transient start all failed. The transient start failed on its default 10 µs, and run for 100 µs it ended with the outputs 444 mV above vcm, because through 1 GH the servo is far from settled there and ngspice keeps that state as the operating point. The dac bench sweeps in the same way. A sweep that stops short of k = 1 stops the run with an error. Both are tests in tests/benches.rs, with seed 8086 at that crossing from tests/cases/crossing_benches.
 
 signoff runs the bench for the row trimmed_offset at 40 fixed seeds at tt, ss and ff. The same seeds hold the row cm_error_mc. In steady state the switched-capacitor loop makes the output common-mode error equal to cmc - vbn_ref, which the step bench sees for nominal devices only, so the row holds the mean ± 3σ of trim.cm_error_mv within ±10 mV at every corner. The replica's current and threshold errors set it. The replica grew until the row was met, and then the units that set its current and the sinks were resized for margin at the same currents:
 
@@ -271,6 +273,14 @@ The planted fault msb_half_units (tests/faults/msb_half_units.patch) halves the 
 - a step backwards at the first and at the last step prints -2.069 LSB there;
 - the MSB group at 8 units prints -10.435 and +0.348;
 - an .op that cannot converge at code 0, 17 or 31, a servo 10.3 mV off and a flat transfer stop the run with no figure.
+
+### Corner crossings
+
+signoff/crossings.toml includes signoff/fdota.toml and adds four crossings that the operating range allows beyond the specification's corners: ss at -40 °C and 3.0 V, ff at 85 °C and 3.0 V (passives typical at both), ss at 85 °C and 3.0 V with bcs resistors and capacitors, and ff at -40 °C and 3.6 V with wcs ones. `make crossings` runs op, loop, cmloop, noise, step and dac on the schematic at each crossing and the trim bench on 10 samples of seed 8086, each crossing in run folders of its own under build/crossings, and scripts/crossings.py writes doc/crossings.md. For each row it takes the value with the least margin to its limits at each crossing and names the worst crossing. It also sets the op bench's DC gain from two .op points beside the loop bench's, and gives the spread of the trim samples.
+
+On the schematic every row is met at every crossing and every trim sample finds its operating point (doc/crossings.md). The least margins are the swing's 0.44 Vpp, the noise's 3.8 nV/√Hz and the loop gain's 21.0 dB, all at ss, 85 °C with bcs passives, and cm_error's 6.9 mV at ff, -40 °C with wcs passives. The op bench's DC gain lies within 0.01 dB of the loop bench's at every crossing. Before the mends above, the trim bench lost 2 of 10 samples at ss, -40 °C and 3.0 V, and the cmloop bench read 92.8° from a crossing at 238 Hz at ss, 85 °C with bcs passives.
+
+tests/crossings.rs runs scripts/crossings.py on two made-up crossings (tests/cases/crossings): worst values and worst crossings with unequal values in both orders, values on each limit and just past it, a yield just under 0.95, a row with no value and a trim sample stopped by an error (both written and failing), and missing or garbled values, sample logs and op logs, which fail with no table. The study runs on the schematic only. The run on the extracted block waits for the layout (signoff/pending, unbuilt:study:crossings), and the area row has no bench to run.
 
 ## Layout checks
 
