@@ -173,9 +173,15 @@ impl LeafCache {
         let stem = format!(".drawing-{}-{}", std::process::id(), key.cell_name());
         let script = self.folder.join(format!("{stem}.py"));
         let partial = self.folder.join(format!("{stem}.gds"));
+        // The kit's PCell library writes each preprocessed module under one fixed name in the temporary folder and
+        // deletes it once loaded, so KLayouts started together delete each other's file and leave SG13_dev
+        // unregistered. Each drawing therefore gets a temporary folder of its own.
+        let scratch = self.folder.join(format!("{stem}.tmp"));
+        fs::create_dir_all(&scratch).with_context(|| format!("creating {}", scratch.display()))?;
         fs::write(&script, DRAW_SCRIPT)?;
         let output = Command::new(klayout)
             .env("KLAYOUT_PATH", &self.kit.klayout_path)
+            .env("TMPDIR", &scratch)
             .arg("-zz")
             .arg("-r")
             .arg(&script)
@@ -184,9 +190,10 @@ impl LeafCache {
             .args(["-rd", &format!("cell={}", key.cell_name())])
             .arg("-rd")
             .arg(format!("out={}", partial.display()))
-            .output()
-            .context("starting klayout")?;
+            .output();
         let _ = fs::remove_file(&script);
+        let _ = fs::remove_dir_all(&scratch);
+        let output = output.context("starting klayout")?;
         let said = String::from_utf8_lossy(&output.stderr);
         let said = said.lines().find(|l| l.starts_with("draw_pcell:")).unwrap_or("").trim_start_matches("draw_pcell: ");
         if !output.status.success() || !partial.is_file() {

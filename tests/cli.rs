@@ -154,6 +154,27 @@ fn empty_drawing_klayout(run: &Run) -> PathBuf {
     bin
 }
 
+// The kit's PCell library shares one file name in the temporary folder between KLayouts started together, and one
+// KLayout's cleanup then left SG13_dev unregistered in another (1 run in 4 of this binary on two cores).
+#[test]
+fn each_drawing_has_a_temporary_folder_of_its_own() {
+    let run = Run::new();
+    let bin = empty_drawing_klayout(&run);
+    let seen = bin.join("tmpdir");
+    let script = bin.join("klayout");
+    let text = fs::read_to_string(&script).unwrap();
+    let probe =
+        format!("#!/bin/sh\n[ -d \"$TMPDIR\" ] && [ -z \"$(ls -A \"$TMPDIR\")\" ] && echo \"$TMPDIR\" > '{}'\n", seen.display());
+    fs::write(&script, text.replacen("#!/bin/sh\n", &probe, 1)).unwrap();
+    let args = Run::good_into(&run.out().join("pair_in"));
+    let path = format!("{}:/usr/bin:/bin", bin.display());
+    run.refused(&run.pair(&args, Some(&path)), "drew nothing");
+
+    let folder = PathBuf::from(fs::read_to_string(&seen).expect("klayout saw an empty TMPDIR").trim());
+    assert!(folder.starts_with(run.cache()), "TMPDIR {} is outside the leaf cache", folder.display());
+    assert!(!folder.exists(), "{} was left behind", folder.display());
+}
+
 #[test]
 fn pcell_that_draws_nothing() {
     let run = Run::new();
