@@ -47,7 +47,12 @@ pub fn library(placement: &Placement, leaves: &[&GdsStruct], cells: &[GdsStruct]
         library.structs.push(cell.clone());
     }
     for instance in &placement.instances {
-        anyhow::ensure!(library.structs.iter().any(|s| s.name == instance.cell), "no cell {} for {}", instance.cell, instance.name);
+        anyhow::ensure!(
+            library.structs.iter().any(|s| s.name == instance.cell),
+            "no cell {} for {}",
+            instance.cell,
+            instance.name
+        );
     }
 
     let mut top = GdsStruct::new(placement.cell.clone());

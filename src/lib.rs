@@ -19,7 +19,6 @@ pub mod placement;
 pub mod ring;
 pub mod ringcell;
 pub mod rules;
-pub mod sizing;
 pub mod spice;
 pub mod tables;
 pub mod trimseeds;

@@ -4,14 +4,15 @@ use std::process::ExitCode;
 use anyhow::{Context, Result};
 use clap::{Args, Parser, Subcommand};
 
+use pattern_tiler::fdota::design::Design;
+use pattern_tiler::fdota::{predict, report, schematic, sizing};
 use pattern_tiler::kitmodels::KitModels;
 use pattern_tiler::leaf::{Kit, Leaf, LeafCache, LeafKey};
 use pattern_tiler::limits::Limits;
 use pattern_tiler::output::{self, Staged};
 use pattern_tiler::placement::Placement;
-use pattern_tiler::sizing::{self, Design};
 use pattern_tiler::tables::Tables;
-use pattern_tiler::{capa, device, fdota, gdsout, lefout, mirror, pair, pattern, ring, ringcell, spice, trimseeds, units};
+use pattern_tiler::{capa, device, gdsout, lefout, mirror, pair, pattern, ring, ringcell, spice, trimseeds, units};
 
 #[derive(Parser)]
 #[command(name = "pattern-tiler", version, about = "Tiles matched analog layout for IHP SG13G2 from the kit's PCells")]
@@ -290,19 +291,20 @@ fn run_size(args: &SizeArgs, command: String) -> Result<()> {
     let corners = sizing::CORNERS.iter().map(|name| limits.corner(name)).collect::<Result<Vec<_>>>()?;
     let tables = Tables::load(&args.tables, &[sizing::NMOS, sizing::PMOS], &corners)?;
     let kit = KitModels::from_env()?;
-    let sized = sizing::size(&design, &limits, &tables, &kit)?;
-    let schematic = fdota::schematic(&sized.sizes);
+    let sized = sizing::size(&design, &tables, &kit)?;
+    let predictions = predict::predictions(&sized.sizes, &design, &limits, &tables, &kit)?;
+    let schematic = schematic::schematic(&sized.sizes);
 
     let title = format!("fdota written by pattern-tiler from its sizing ({command})");
     let spice = schematic.circuit.spice(&title);
     let vos_max = corners.iter().map(|c| Ok((c.name.clone(), limits.param(c, "vos_max")? * 1e3))).collect::<Result<_>>()?;
-    let seeds = trimseeds::section(&args.trim_seeds, &spice, &sized.predictions, &vos_max)?;
+    let seeds = trimseeds::section(&args.trim_seeds, &spice, &predictions.corners, &vos_max)?;
 
     let staged = Staged::new(&args.out)?;
     staged.write("fdota.spice", spice)?;
-    staged.write("sizing.md", sizing::report(&sized, &schematic, &tables, &command, &seeds))?;
-    staged.write("trim_dac.args", fdota::trim_dac_args(&sized.sizes) + "\n")?;
-    staged.write("cmfb_caps.args", fdota::cmfb_caps_args(&sized.sizes) + "\n")?;
+    staged.write("sizing.md", report::report(&sized, &predictions, &schematic, &tables, &command, &seeds))?;
+    staged.write("trim_dac.args", schematic::trim_dac_args(&sized.sizes) + "\n")?;
+    staged.write("cmfb_caps.args", schematic::cmfb_caps_args(&sized.sizes) + "\n")?;
     staged.commit()
 }
 

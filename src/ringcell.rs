@@ -72,9 +72,8 @@ fn flatten(
         bail!("the GDS nests deeper than 16 levels below {name}");
     }
     let cell = library.structs.iter().find(|s| s.name == name).ok_or_else(|| anyhow!("the GDS has no cell {name}"))?;
-    let points_extent = |points: &[gds21::GdsPoint], grow: i32| {
-        leaf::extent(points).map(|r| r.enlarged(grow, grow).shifted(offset.0, offset.1))
-    };
+    let points_extent =
+        |points: &[gds21::GdsPoint], grow: i32| leaf::extent(points).map(|r| r.enlarged(grow, grow).shifted(offset.0, offset.1));
     for element in &cell.elems {
         match element {
             GdsElement::GdsBoundary(b) => {

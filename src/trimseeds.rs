@@ -6,7 +6,7 @@ use std::path::Path;
 use anyhow::{Context, Result, bail, ensure};
 use sha2::{Digest, Sha256};
 
-use crate::sizing::Prediction;
+use crate::fdota::predict::Prediction;
 
 const FIGURES: [&str; 6] = ["vos_before_mv", "delta_mv", "code", "vos_after_mv", "trim_ok", "cm_error_mv"];
 const FAULT_UNITS: f64 = 23.0; // the DAC's units with its MSB group at 8

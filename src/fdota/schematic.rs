@@ -2,8 +2,8 @@
 
 use std::collections::BTreeMap;
 
+use super::sizing::{CMFB_RATIO, Mos, Sizes};
 use crate::circuit::Circuit;
-use crate::sizing::{Mos, Sizes};
 use crate::units::{format_capacitance, format_length};
 
 /// The plan's port order, with one trim bit per DAC bit from the MSB down.
@@ -31,7 +31,7 @@ pub fn trim_dac_args(s: &Sizes) -> String {
 
 /// The arguments of the capa command that draws the CMFB capacitors.
 pub fn cmfb_caps_args(s: &Sizes) -> String {
-    let ratio: Vec<String> = crate::sizing::CMFB_RATIO.iter().map(|n| n.to_string()).collect();
+    let ratio: Vec<String> = CMFB_RATIO.iter().map(|n| n.to_string()).collect();
     format!("capa --dev {} --unit {} --ratio {}", crate::capa::MODEL, format_capacitance(s.cap_unit_ff), ratio.join(":"))
 }
 

@@ -1,0 +1,7 @@
+//! fdota: its design inputs, sizing, predictions, report, schematic and core cells.
+
+pub mod design;
+pub mod predict;
+pub mod report;
+pub mod schematic;
+pub mod sizing;
