@@ -14,26 +14,24 @@ $(TILER): Cargo.toml Cargo.lock $(wildcard src/*.rs) scripts/draw_pcell.py
 	$(CARGO) build --release --locked
 
 # CELLS
-TRANSISTORS := build/pair_in/pair_in.gds build/pair_p/pair_p.gds build/trim_dac/trim_dac.gds
+CORE := build/fdota/cells/pair_in/pair_in.gds build/fdota/cells/src_p/src_p.gds
+TRANSISTORS := $(CORE) build/trim_dac/trim_dac.gds
 CAPS := build/fdota/cmfb_caps/cmfb_caps.gds
 MATCHED := $(TRANSISTORS) $(CAPS)
-RINGED := build/pair_in_ring/pair_in_ring.gds build/pair_p_ring/pair_p_ring.gds
+RINGED := build/pair_in_ring/pair_in_ring.gds build/src_p_ring/src_p_ring.gds
 
 cells: $(MATCHED) $(RINGED) build/fdota/fdota.spice
 
-build/pair_in/pair_in.gds: $(TILER)
-	@mkdir -p build
-	$(TILER) pair --dev sg13_hv_nmos --w 8u --l 1u --m 4 --pattern ABBA --dummies 1 -o build/pair_in
+# The core cells take every unit size, count and net from the sizing. They live in the block's own folder, which
+# the sizing replaces whole, so they are rebuilt after every sizing run.
+$(CORE) &: $(TILER) build/fdota/fdota.spice
+	$(TILER) cells fdota --spec specs/fdota.toml -o build/fdota
 
-build/pair_p/pair_p.gds: $(TILER)
-	@mkdir -p build
-	$(TILER) pair --dev sg13_hv_pmos --w 9.5u --l 2u --m 4 --pattern ABBA --dummies 1 -o build/pair_p
+build/pair_in_ring/pair_in_ring.gds: build/fdota/cells/pair_in/pair_in.gds
+	$(TILER) ring --kind psub --around build/fdota/cells/pair_in -o build/pair_in_ring
 
-build/pair_in_ring/pair_in_ring.gds: build/pair_in/pair_in.gds
-	$(TILER) ring --kind psub --around build/pair_in -o build/pair_in_ring
-
-build/pair_p_ring/pair_p_ring.gds: build/pair_p/pair_p.gds
-	$(TILER) ring --kind nwell --around build/pair_p -o build/pair_p_ring
+build/src_p_ring/src_p_ring.gds: build/fdota/cells/src_p/src_p.gds
+	$(TILER) ring --kind nwell --around build/fdota/cells/src_p -o build/src_p_ring
 
 # The DAC's unit size and group counts are the sizing run's.
 build/trim_dac/trim_dac.gds: $(TILER) build/fdota/fdota.spice
@@ -53,10 +51,10 @@ build/fdota/fdota.spice: $(TILER) specs/fdota.toml signoff/fdota.limits.toml $(w
 
 # Copies the generated views over the committed ones; signoff's rebuilt check compares them.
 views: cells
-	cp build/pair_in/pair_in.spice build/pair_in/pair_in.lef views/
-	cp build/pair_p/pair_p.spice build/pair_p/pair_p.lef views/
+	cp build/fdota/cells/pair_in/pair_in.spice build/fdota/cells/pair_in/pair_in.lef views/
+	cp build/fdota/cells/src_p/src_p.spice build/fdota/cells/src_p/src_p.lef views/
 	cp build/pair_in_ring/pair_in_ring.spice build/pair_in_ring/pair_in_ring.lef views/
-	cp build/pair_p_ring/pair_p_ring.spice build/pair_p_ring/pair_p_ring.lef views/
+	cp build/src_p_ring/src_p_ring.spice build/src_p_ring/src_p_ring.lef views/
 	cp build/trim_dac/trim_dac.spice build/trim_dac/trim_dac.lef views/
 	cp build/fdota/cmfb_caps/cmfb_caps.spice build/fdota/cmfb_caps/cmfb_caps.lef views/
 	cp build/fdota/fdota.spice views/fdota.spice
@@ -69,17 +67,28 @@ BUILT := $(MATCHED) $(RINGED)
 # The ring check judges every cell with a tie ring.
 TIED := $(TRANSISTORS) $(RINGED)
 
-.PHONY: layout-checks antenna
+.PHONY: layout-checks antenna match
 
-# The two stages are sub-makes, not prerequisites, so a failing first stage does not stop the second.
+# The stages are sub-makes, not prerequisites, so a failing stage does not stop the next.
 check:
 	@status=0; $(MAKE) --no-print-directory layout-checks || status=1; \
-	$(MAKE) --no-print-directory antenna || status=1; exit $$status
+	$(MAKE) --no-print-directory antenna || status=1; \
+	$(MAKE) --no-print-directory match || status=1; exit $$status
 
 layout-checks: cells
 	@status=0; for gds in $(MATCHED); do for name in $(LAYOUT_CHECKS); do \
 	  $(KLAYOUT) -zz -r checks/$$name.py -rd gds=$$gds || status=1; done; done; \
 	for gds in $(TIED); do $(KLAYOUT) -zz -r checks/ring.py -rd gds=$$gds || status=1; done; exit $$status
+
+# The extracted capacitance of each differential pair of a cell, from signoff's extraction of the cell alone. The
+# pairs are the cell's placement description's.
+PAIRED := $(CORE) $(RINGED)
+
+match: cells
+	@status=0; for gds in $(PAIRED); do cell=$$(basename $$gds .gds); \
+	  signoff extract signoff/fdota.toml $$cell > /dev/null || { echo "match $$cell: FAIL signoff extract stopped"; status=1; continue; }; \
+	  $(PYTHON) checks/match.py build/extracted/$$cell.spice --placement $$(dirname $$gds)/placement.json || status=1; \
+	done; exit $$status
 
 # The kit's antenna deck, which signoff's drc leaves out. Reports go to build/antenna/CELL.
 antenna: $(BUILT)
@@ -181,6 +190,7 @@ test: cells
 	$(TIMED) cargo-test $(CARGO) test --release --locked
 	$(TIMED) check $(MAKE) --no-print-directory layout-checks
 	$(TIMED) antenna $(MAKE) --no-print-directory antenna
+	$(TIMED) match $(MAKE) --no-print-directory match
 	$(TIMED) crosscheck $(MAKE) --no-print-directory crosscheck-servo
 	$(TIMED) step $(MAKE) --no-print-directory crosscheck-step
 	$(TIMED) signoff signoff run signoff/fdota.toml

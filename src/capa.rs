@@ -399,6 +399,7 @@ pub fn build(spec: &CapaSpec, groups: &[Group], leaves: &BTreeMap<i32, CapLeaf>)
         shapes: drawing.shapes,
         ports,
         bbox: Rect::new(0, 0, 0, 0),
+        pairs: Vec::new(),
     };
     let before = placement.caps[0].plate;
     placement.normalise();

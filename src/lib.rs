@@ -15,6 +15,7 @@ pub mod mirror;
 pub mod output;
 pub mod pair;
 pub mod pattern;
+pub mod pins;
 pub mod placement;
 pub mod ring;
 pub mod ringcell;

@@ -5,7 +5,7 @@ use anyhow::{Context, Result};
 use clap::{Args, Parser, Subcommand};
 
 use pattern_tiler::fdota::design::Design;
-use pattern_tiler::fdota::{predict, report, schematic, sizing};
+use pattern_tiler::fdota::{cells, predict, report, schematic, sizing};
 use pattern_tiler::kitmodels::KitModels;
 use pattern_tiler::leaf::{Kit, Leaf, LeafCache, LeafKey};
 use pattern_tiler::limits::Limits;
@@ -26,7 +26,7 @@ struct Cli {
 
 #[derive(Subcommand)]
 enum Command {
-    /// A matched pair in one row with end dummies and a body tie ring
+    /// A matched pair in rows of ABBA over BAAB with end dummies and a body tie ring
     Pair(PairArgs),
     /// Current mirror groups in a two-dimensional common-centroid array with end dummies and body ties
     Mirror(MirrorArgs),
@@ -36,6 +36,8 @@ enum Command {
     Ring(RingArgs),
     /// Sizes a block from gm/ID tables and writes its schematic and a sizing report
     Size(SizeArgs),
+    /// Sizes a block and builds its core cells under OUT/cells, one folder per cell
+    Cells(CellsArgs),
 }
 
 #[derive(Args)]
@@ -120,6 +122,24 @@ struct SizeArgs {
 }
 
 #[derive(Args)]
+struct CellsArgs {
+    /// The block, fdota
+    block: String,
+    /// Design inputs
+    #[arg(long)]
+    spec: PathBuf,
+    /// The specification's limits
+    #[arg(long, default_value = "signoff/fdota.limits.toml")]
+    limits: PathBuf,
+    /// Folder of the gm/ID tables
+    #[arg(long, default_value = "tables")]
+    tables: PathBuf,
+    /// The block's output folder; the cells go to its folder cells
+    #[arg(short = 'o', long)]
+    out: PathBuf,
+}
+
+#[derive(Args)]
 struct PairArgs {
     /// Device model, such as sg13_hv_nmos
     #[arg(long)]
@@ -133,10 +153,13 @@ struct PairArgs {
     /// Units per side
     #[arg(long)]
     m: usize,
-    /// Unit order, ABBA or BAAB
+    /// Rows of units; each row above the first is the complement of the row below it (ABBA over BAAB)
+    #[arg(long, default_value_t = 1)]
+    rows: usize,
+    /// Unit order of the first row, ABBA or BAAB
     #[arg(long)]
     pattern: String,
-    /// Dummy units at each end of the row
+    /// Dummy units at each end of every row
     #[arg(long, default_value_t = 1)]
     dummies: usize,
     /// Output folder; its name is the cell's name
@@ -157,7 +180,7 @@ fn run_pair(cache: &Path, args: &PairArgs, command: String) -> Result<()> {
     let w = units::parse_length(&args.w).context("--w")?;
     let l = units::parse_length(&args.l).context("--l")?;
     device.check_size(w, l)?;
-    pattern::pair_row(&args.pattern, args.m)?;
+    pattern::pair_rows(&args.pattern, args.m, args.rows)?;
     let cell = cell_name(&args.out)?;
 
     let kit = Kit::from_env()?;
@@ -170,8 +193,10 @@ fn run_pair(cache: &Path, args: &PairArgs, command: String) -> Result<()> {
         w,
         l,
         m: args.m,
+        rows: args.rows,
         pattern: args.pattern.clone(),
         dummies: args.dummies,
+        nets: pair::PairNets::generic(),
         command,
         kit_version,
     };
@@ -261,6 +286,21 @@ fn write_cell(out: &Path, placement: &Placement, leaf: &Leaf) -> Result<()> {
     write_views(out, placement, spice, lef, gds, &[])
 }
 
+/// The views of one cell into a folder that a staged output holds.
+fn write_files(folder: &Path, placement: &Placement, leaf: &Leaf) -> Result<()> {
+    let cell = &placement.cell;
+    let write = |file: &str, text: String| -> Result<()> {
+        let path = folder.join(file);
+        std::fs::write(&path, text).with_context(|| format!("writing {}", path.display()))
+    };
+    write("placement.json", serde_json::to_string_pretty(placement)? + "\n")?;
+    write(&format!("{cell}.spice"), spice::subcircuit(placement))?;
+    write(&format!("{cell}.lef"), lefout::abstract_text(placement)?)?;
+    let gds_path = folder.join(format!("{cell}.gds"));
+    let gds = gdsout::library(placement, &[&leaf.cell], &[])?;
+    gds.save(&gds_path).map_err(|e| anyhow::anyhow!("writing {}: {e:?}", gds_path.display()))
+}
+
 /// The views of one cell, written together or not at all.
 fn write_views(
     out: &Path,
@@ -308,6 +348,25 @@ fn run_size(args: &SizeArgs, command: String) -> Result<()> {
     staged.commit()
 }
 
+fn run_cells(cache: &Path, args: &CellsArgs, command: String) -> Result<()> {
+    anyhow::ensure!(args.block == "fdota", "no block '{}'; the tiler builds the cells of fdota", args.block);
+    let schematic = cells::sized_schematic(&args.spec, &args.limits, &args.tables)?;
+    std::fs::create_dir_all(&args.out).with_context(|| format!("creating {}", args.out.display()))?;
+    let kit = Kit::from_env()?;
+    let plans = cells::plan(&schematic, &command, &kit.version)?;
+    let cache = LeafCache::new(cache, kit);
+    let staged = Staged::new(&args.out.join("cells"))?;
+    for plan in &plans {
+        let leaf = cache.get(&LeafKey::mos(&plan.spec.device, plan.spec.w, plan.spec.l))?;
+        let placement = pair::build(&plan.spec, &leaf).with_context(|| format!("cell {}", plan.name))?;
+        let folder = staged.dir.join(&plan.name);
+        std::fs::create_dir(&folder).with_context(|| format!("creating {}", folder.display()))?;
+        write_files(&folder, &placement, &leaf)?;
+        println!("{}: {} x {} um", plan.name, placement.bbox.width() as f64 / 1e3, placement.bbox.height() as f64 / 1e3);
+    }
+    staged.commit()
+}
+
 fn main() -> ExitCode {
     let cli = Cli::parse();
     let words: Vec<String> = std::env::args().skip(1).collect();
@@ -317,6 +376,7 @@ fn main() -> ExitCode {
         Command::Mirror(args) => run_mirror(&cli.cache, args, format!("pattern-tiler {}", words.join(" "))),
         Command::Ring(args) => run_ring(args, format!("pattern-tiler {}", words.join(" "))),
         Command::Size(args) => run_size(args, format!("pattern-tiler {}", words.join(" "))),
+        Command::Cells(args) => run_cells(&cli.cache, args, format!("pattern-tiler {}", words.join(" "))),
     };
     match result {
         Ok(()) => ExitCode::SUCCESS,

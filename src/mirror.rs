@@ -240,6 +240,7 @@ pub fn build(spec: &MirrorSpec, leaf: &Leaf) -> Result<Placement> {
         instances: Vec::new(),
         ports,
         bbox: ladder,
+        pairs: Vec::new(),
     };
     placement.normalise();
     Ok(placement)

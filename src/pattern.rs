@@ -18,6 +18,40 @@ pub fn pair_row(pattern: &str, m: usize) -> Result<Vec<char>> {
     Ok(order.iter().cycle().take(2 * m).copied().collect())
 }
 
+/// The rows of a pair, bottom first: `m` units per side split evenly over `rows` rows. Each row above the first is
+/// written from the complement of the row below it (BAAB over ABBA), so a row that misses the centre is never
+/// mended by a mirrored row above it.
+pub fn pair_rows(pattern: &str, m: usize, rows: usize) -> Result<Vec<Vec<char>>> {
+    if rows == 0 {
+        bail!("--rows 0 places no unit");
+    }
+    if !m.is_multiple_of(rows) {
+        bail!("--m {m} units per side do not split evenly into {rows} rows");
+    }
+    let per_row = m / rows;
+    if rows > 1 && !per_row.is_multiple_of(2) {
+        bail!("--m {m} in {rows} rows puts {per_row} units per side in each row, an odd number, so no row shares a centroid");
+    }
+    let complement = match pattern {
+        "ABBA" => "BAAB",
+        "BAAB" => "ABBA",
+        other => other,
+    };
+    (0..rows).map(|row| pair_row(if row % 2 == 0 { pattern } else { complement }, per_row)).collect()
+}
+
+/// Centroid of a group over the rows, in unit pitches (column, row), None when the group is absent.
+pub fn centroid_2d(rows: &[Vec<char>], group: char) -> Option<(f64, f64)> {
+    let cells: Vec<(usize, usize)> = rows
+        .iter()
+        .enumerate()
+        .flat_map(|(r, row)| row.iter().enumerate().filter(|(_, c)| **c == group).map(move |(column, _)| (column, r)))
+        .collect();
+    let n = cells.len() as f64;
+    (!cells.is_empty())
+        .then(|| (cells.iter().map(|c| c.0).sum::<usize>() as f64 / n, cells.iter().map(|c| c.1).sum::<usize>() as f64 / n))
+}
+
 /// Centroid of a group in unit positions, None when the group is absent.
 pub fn centroid(row: &[char], group: char) -> Option<f64> {
     let positions: Vec<usize> = row.iter().enumerate().filter(|(_, c)| **c == group).map(|(i, _)| i).collect();
@@ -262,6 +296,50 @@ mod tests {
     fn zero_and_odd_counts_are_refused() {
         assert!(pair_row("ABBA", 0).is_err());
         assert!(pair_row("ABBA", 3).is_err());
+    }
+
+    #[test]
+    fn second_row_is_the_complement() {
+        let rows = pair_rows("ABBA", 4, 2).unwrap();
+        let text: Vec<String> = rows.iter().map(|r| r.iter().collect()).collect();
+        assert_eq!(text, ["ABBA", "BAAB"]);
+        let rows = pair_rows("BAAB", 6, 3).unwrap();
+        let text: Vec<String> = rows.iter().map(|r| r.iter().collect()).collect();
+        assert_eq!(text, ["BAAB", "ABBA", "BAAB"]);
+    }
+
+    #[test]
+    fn every_accepted_row_count_shares_the_centroid_and_every_refused_one_would_not() {
+        for m in 1..=64 {
+            for rows in 1..=8 {
+                match pair_rows("ABBA", m, rows) {
+                    Ok(placed) => {
+                        assert_eq!(placed.len(), rows);
+                        let a = centroid_2d(&placed, 'A').unwrap();
+                        let b = centroid_2d(&placed, 'B').unwrap();
+                        assert_eq!(a, b, "m={m} rows={rows}");
+                        assert_eq!(placed.iter().flatten().filter(|c| **c == 'A').count(), m);
+                    }
+                    Err(_) if m % rows == 0 => {
+                        // The same split written anyway: each row of m/rows units per side repeats ABBA to an odd
+                        // count, which puts A off the row's centre.
+                        let per_row = m / rows;
+                        let row: Vec<char> = "ABBA".chars().cycle().take(2 * per_row).collect();
+                        assert_ne!(centroid(&row, 'A'), centroid(&row, 'B'), "m={m} rows={rows} was refused");
+                    }
+                    Err(_) => {}
+                }
+            }
+        }
+    }
+
+    #[test]
+    fn row_counts_that_miss_the_centre_are_refused() {
+        assert!(pair_rows("ABBA", 6, 2).unwrap_err().to_string().contains("odd number"));
+        assert!(pair_rows("ABBA", 32, 3).unwrap_err().to_string().contains("do not split evenly"));
+        assert!(pair_rows("ABBA", 32, 0).is_err());
+        assert!(pair_rows("ABAB", 32, 2).is_err());
+        assert_eq!(pair_rows("ABBA", 32, 2).unwrap()[1].len(), 32);
     }
     // AUTO PATTERN
     const PITCH_X: i64 = 5280;

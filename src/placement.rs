@@ -108,6 +108,8 @@ pub struct Placement {
     pub shapes: Vec<Shape>,
     pub ports: Vec<Port>,
     pub bbox: Rect,
+    #[serde(skip_serializing_if = "Vec::is_empty", default)]
+    pub pairs: Vec<[String; 2]>, // differential nets, p side first
 }
 
 impl Placement {

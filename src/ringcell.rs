@@ -148,6 +148,7 @@ pub fn build(spec: &RingSpec, inner: &Built) -> Result<Placement> {
         shapes: drawing.shapes,
         ports,
         bbox: outer,
+        pairs: inner.placement.pairs.clone(),
     };
     placement.normalise();
     Ok(placement)

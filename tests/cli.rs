@@ -79,7 +79,7 @@ fn pmos_pair_ties_its_body_to_vdd() {
     assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
     let target = run.out().join("pair_in");
     let spice = fs::read_to_string(target.join("pair_in.spice")).unwrap();
-    assert!(spice.contains(".subckt pair_in da db ga gb s vdd\n"), "{spice}");
+    assert!(spice.contains(".subckt pair_in ga gb da db s vdd\n"), "{spice}");
     assert!(spice.contains("XMA da ga s vdd sg13_hv_pmos w=8u l=1u ng=1 m=4\n"), "{spice}");
     assert!(spice.contains("XMDUMMY vdd vdd vdd vdd sg13_hv_pmos w=8u l=1u ng=1 m=2\n"), "{spice}");
     assert!(labels(&target.join("pair_in.gds"), "pair_in").contains(&("vdd".to_string(), 8, 2)));
@@ -209,7 +209,7 @@ fn builds_pair_in_and_reuses_its_leaf() {
     }
 
     let spice = fs::read_to_string(target.join("pair_in.spice")).unwrap();
-    assert!(spice.contains(".subckt pair_in da db ga gb s vss\n"), "{spice}");
+    assert!(spice.contains(".subckt pair_in ga gb da db s vss\n"), "{spice}");
     assert!(spice.contains("XMA da ga s vss sg13_hv_nmos w=8u l=1u ng=1 m=4\n"), "{spice}");
     assert!(spice.contains("XMB db gb s vss sg13_hv_nmos w=8u l=1u ng=1 m=4\n"), "{spice}");
 
@@ -223,7 +223,7 @@ fn builds_pair_in_and_reuses_its_leaf() {
     assert_eq!(placement["units"].as_array().unwrap().len(), 10);
     let lef = lef21::LefLibrary::open(target.join("pair_in.lef")).unwrap();
     let pins: Vec<&str> = lef.macros[0].pins.iter().map(|p| p.name.as_str()).collect();
-    assert_eq!(pins, ["da", "db", "ga", "gb", "s", "vss"]);
+    assert_eq!(pins, ["ga", "gb", "da", "db", "s", "vss"]);
 
     let leaves = || fs::read_dir(run.cache()).unwrap().count();
     assert_eq!(leaves(), 1);

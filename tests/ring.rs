@@ -56,7 +56,10 @@ impl Built {
         assert_eq!(said.trim().lines().count(), 1, "not one line: {said}");
         assert!(said.contains(words), "'{words}' is not in: {said}");
         assert!(!self.path(out).exists(), "{out} was written");
-        let partial = fs::read_dir(self.dir.path()).unwrap().filter_map(|e| e.ok()).any(|e| e.file_name().to_string_lossy().starts_with('.'));
+        let partial = fs::read_dir(self.dir.path())
+            .unwrap()
+            .filter_map(|e| e.ok())
+            .any(|e| e.file_name().to_string_lossy().starts_with('.'));
         assert!(!partial, "a partial folder was left behind");
     }
 }
@@ -83,13 +86,13 @@ fn psub_ring_keeps_the_ports_of_pair_in() {
     succeeded(&built.ring("psub", "pair_in", "pair_in_ring", &[]));
     let folder = built.path("pair_in_ring");
     let spice = fs::read_to_string(folder.join("pair_in_ring.spice")).unwrap();
-    assert!(spice.contains(".subckt pair_in da db ga gb s vss\n"), "{spice}");
-    assert!(spice.contains(".subckt pair_in_ring da db ga gb s vss\nXpair_in da db ga gb s vss pair_in\n.ends pair_in_ring\n"));
+    assert!(spice.contains(".subckt pair_in ga gb da db s vss\n"), "{spice}");
+    assert!(spice.contains(".subckt pair_in_ring ga gb da db s vss\nXpair_in ga gb da db s vss pair_in\n.ends pair_in_ring\n"));
 
     // vss is the pair's own ring and the guard ring
     let found = pins(&folder.join("pair_in_ring.lef"));
     let names: Vec<&str> = found.iter().map(|(n, _)| n.as_str()).collect();
-    assert_eq!(names, ["da", "db", "ga", "gb", "s", "vss"]);
+    assert_eq!(names, ["ga", "gb", "da", "db", "s", "vss"]);
     assert_eq!(found.last().unwrap().1, 2);
 
     // The ring's Activ lies 1 um outside the pair on every side
@@ -99,7 +102,8 @@ fn psub_ring_keeps_the_ports_of_pair_in() {
     assert_eq!(instance["cell"], "pair_in");
     let (x, y) = (instance["x"].as_i64().unwrap(), instance["y"].as_i64().unwrap());
     let pair = rect(&inner["bbox"]);
-    let activ: Vec<[i64; 4]> = ring["shapes"].as_array().unwrap().iter().filter(|s| s["layer"] == "Activ").map(|s| rect(&s["rect"])).collect();
+    let activ: Vec<[i64; 4]> =
+        ring["shapes"].as_array().unwrap().iter().filter(|s| s["layer"] == "Activ").map(|s| rect(&s["rect"])).collect();
     assert_eq!(activ.len(), 4);
     assert_eq!(activ.iter().map(|r| r[0]).min().unwrap(), x + pair[0] - 1500);
     assert_eq!(activ.iter().map(|r| r[1]).min().unwrap(), y + pair[1] - 1500);
@@ -129,7 +133,7 @@ fn nwell_ring_adds_vdd_and_its_own_well() {
     succeeded(&built.ring("nwell", "pair_in", "pair_in_nring", &[]));
     let folder = built.path("pair_in_nring");
     let spice = fs::read_to_string(folder.join("pair_in_nring.spice")).unwrap();
-    assert!(spice.contains(".subckt pair_in_nring da db ga gb s vss vdd\nXpair_in da db ga gb s vss pair_in\n"), "{spice}");
+    assert!(spice.contains(".subckt pair_in_nring ga gb da db s vss vdd\nXpair_in ga gb da db s vss pair_in\n"), "{spice}");
     let ring = placement(&folder);
     let shapes = ring["shapes"].as_array().unwrap();
     let on = |layer: &str| shapes.iter().filter(|s| s["layer"] == layer).map(|s| rect(&s["rect"])).collect::<Vec<_>>();
@@ -137,7 +141,11 @@ fn nwell_ring_adds_vdd_and_its_own_well() {
     let wells = on("NWell");
     assert_eq!(wells.len(), 4, "an NWell band under each side, none over the pair");
     for activ in on("Activ") {
-        assert!(wells.iter().any(|w| w[0] + 620 <= activ[0] && w[2] - 620 >= activ[2] && w[1] + 620 <= activ[1] && w[3] - 620 >= activ[3]));
+        assert!(
+            wells
+                .iter()
+                .any(|w| w[0] + 620 <= activ[0] && w[2] - 620 >= activ[2] && w[1] + 620 <= activ[1] && w[3] - 620 >= activ[3])
+        );
     }
 }
 
@@ -164,8 +172,9 @@ fn ring_check_passes_on_tiled_cells() {
     succeeded(&built.ring("psub", "pair_in", "pair_in_ring", &[]));
     succeeded(&built.ring("nwell", "pair_p", "pair_p_ring", &[]));
     let gds = |name: &str| built.path(name).join(format!("{name}.gds"));
-    check("ring", &gds("pair_in_ring")).passes().has("a p+ ring of 28.000 by 17.870 um").has("pass the ring lies on net vss");
-    check("ring", &gds("pair_p_ring")).passes().has("an n+ ring of 42.880 by 23.550 um").has("pass the ring lies on net vdd");
+    // The centre gap adds 1.2 um to the width of each ring and the rail's own track 0.8 um to its height
+    check("ring", &gds("pair_in_ring")).passes().has("a p+ ring of 29.200 by 18.670 um").has("pass the ring lies on net vss");
+    check("ring", &gds("pair_p_ring")).passes().has("an n+ ring of 44.080 by 24.350 um").has("pass the ring lies on net vdd");
     check("ring", &gds("pair_p")).passes().has("an n+ ring").has("pass all 10 devices lie inside the ring");
 }
 
@@ -249,7 +258,11 @@ fn unknown_kind() {
 fn nwell_that_would_touch_the_p_ring() {
     // The pair's NWell reaches the edge of its extent, so a gap of 0.2 um leaves 0.2 um where NW.f asks 0.24 um.
     let built = Built::new();
-    built.refused(&built.ring("psub", "pair_p", "ring_cell", &["--gap", "0.2u"]), "ring_cell", "NWell of pair_p would touch the p+ ring");
+    built.refused(
+        &built.ring("psub", "pair_p", "ring_cell", &["--gap", "0.2u"]),
+        "ring_cell",
+        "NWell of pair_p would touch the p+ ring",
+    );
     built.refused(&built.ring("psub", "pair_in", "ring_cell", &["--gap", "0.2u"]), "ring_cell", "TGO.b");
     built.refused(&built.ring("nwell", "pair_p", "ring_cell", &["--gap", "2u"]), "ring_cell", "NW.b1");
     succeeded(&built.ring("psub", "pair_p", "ring_cell", &["--gap", "0.3u"]));

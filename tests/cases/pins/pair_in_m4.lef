@@ -1,14 +1,14 @@
 VERSION 5.8 ;
-MACRO pair_p_ring
+MACRO pair_in
     CLASS BLOCK  ;
     ORIGIN 0 0 ;
-    SIZE 44.12 BY 24.79 ;
+    SIZE 25 BY 14.87 ;
     PIN da
         DIRECTION INOUT ;
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 11.525 6.14 34.975 6.54 ;
+                RECT 4.965 1.93 21.415 2.33 ;
         END
     END da
     PIN db
@@ -16,7 +16,7 @@ MACRO pair_p_ring
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 14.805 5.34 31.695 5.74 ;
+                RECT 7.245 1.13 19.135 1.53 ;
         END
     END db
     PIN ga
@@ -24,7 +24,7 @@ MACRO pair_p_ring
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 10.335 18.25 33.785 18.65 ;
+                RECT 4.275 12.54 20.725 12.94 ;
         END
     END ga
     PIN gb
@@ -32,7 +32,7 @@ MACRO pair_p_ring
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 13.615 19.05 30.505 19.45 ;
+                RECT 6.555 13.34 18.445 13.74 ;
         END
     END gb
     PIN s
@@ -40,22 +40,21 @@ MACRO pair_p_ring
         USE SIGNAL ;
         PORT
             LAYER Metal2 ;
-                RECT 9.145 6.94 32.595 7.34 ;
+                RECT 3.585 2.73 20.035 3.13 ;
         END
     END s
-    PIN vdd
+    PIN vss
         DIRECTION INOUT ;
-        USE POWER ;
+        USE GROUND ;
         PORT
             LAYER Metal1 ;
-                RECT 4.24 4.24 39.88 4.74 ;
-                RECT 0.62 0.62 43.5 1.12 ;
+                RECT 0.03 0.03 24.97 0.53 ;
         END
-    END vdd
+    END vss
     OBS
         LAYER Metal1 ;
-            RECT 0.62 1.12 43.5 24.17 ;
+            RECT 0.03 0.28 24.97 14.84 ;
     END
-END pair_p_ring
+END pair_in
 END LIBRARY
 

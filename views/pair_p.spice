@@ -1,6 +1,0 @@
-* pair_p written by pattern-tiler from its placement description
-.subckt pair_p da db ga gb s vdd
-XMA da ga s vdd sg13_hv_pmos w=9.5u l=2u ng=1 m=4
-XMB db gb s vdd sg13_hv_pmos w=9.5u l=2u ng=1 m=4
-XMDUMMY vdd vdd vdd vdd sg13_hv_pmos w=9.5u l=2u ng=1 m=2
-.ends pair_p
