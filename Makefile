@@ -81,13 +81,20 @@ layout-checks: cells
 	for gds in $(TIED); do $(KLAYOUT) -zz -r checks/ring.py -rd gds=$$gds || status=1; done; exit $$status
 
 # The extracted capacitance of each differential pair of a cell, from signoff's extraction of the cell alone. The
-# pairs are the cell's placement description's.
+# pairs are the cell's placement description's. The pairs of cmfb_caps miss today (signoff/pending), so its run is
+# printed and does not fail the stage, while a run that cannot judge it does.
 PAIRED := $(CORE) $(RINGED)
+MATCH_MISSES := $(CAPS)
 
 match: cells
-	@status=0; for gds in $(PAIRED); do cell=$$(basename $$gds .gds); \
+	@status=0; for gds in $(PAIRED) $(MATCH_MISSES); do cell=$$(basename $$gds .gds); \
 	  signoff extract signoff/fdota.toml $$cell > /dev/null || { echo "match $$cell: FAIL signoff extract stopped"; status=1; continue; }; \
-	  $(PYTHON) checks/match.py build/extracted/$$cell.spice --placement $$(dirname $$gds)/placement.json || status=1; \
+	  $(PYTHON) checks/match.py build/extracted/$$cell.spice --placement $$(dirname $$gds)/placement.json; verdict=$$?; \
+	  case "$$verdict $(MATCH_MISSES)" in \
+	    "0 "*) ;; \
+	    "1 "*$$gds*) echo "match $$cell: a listed miss (signoff/pending)";; \
+	    *) status=1;; \
+	  esac; \
 	done; exit $$status
 
 # The kit's antenna deck, which signoff's drc leaves out. Reports go to build/antenna/CELL.

@@ -116,7 +116,7 @@ The section "Review of the block layout" of the same document was written after 
 Review of the core cells and the DAC transfer
 ---------------------------------------------
 
-The section "Review of the core cells and the DAC transfer" of the same document was written after the sizing landed. It lists six more cases, of which C3, C5 and C6 are met here and C1, C2 and C4 wait for the core cells and the block's placement.
+The section "Review of the core cells and the DAC transfer" of the same document was written after the sizing landed. It lists six more cases, of which C2, C3, C5 and C6 are met here and C1 and C4 wait for the block's placement.
 
 .. list-table::
    :header-rows: 1
@@ -136,7 +136,7 @@ The section "Review of the core cells and the DAC transfer" of the same document
      - In a two-row pair whose second row is a letter swap of the first, AABB over BBAA shares one centroid, so pair_aabb is not caught.
      - medium
      - The second row is the pattern's complement from the same pattern code.
-     - Not built yet. pair_in is still one row (ABBA, m = 4), on which pair_aabb is caught.
+     - ``the_planted_aabb_order_leaves_the_two_row_pair_half_a_pitch_off`` in tests/cells.rs applies tests/faults/pair_aabb.patch to a copy of the pattern code and gets AABB over BAAB, 0.5 pitch off the centre. signoff's faults check holds pair_aabb failing ``make check`` with pair_in's g=inp group at -0.500 unit pitch.
    * - C3
      - With the MSB group at 8 units the trimmed-offset row does not fail, so nothing would fail under the fault until the layout.
      - medium
@@ -176,7 +176,7 @@ The fourth review read the floorplan, the routing rules, the CMFB array at 400 f
      - Every port of a common-centroid row was a Metal2 strap across the axis, so a mirrored route onto xn landed on xp.
      - high
      - Each n-side pin is the exact mirror image of its p-side pin, and straps of a differential pair cross over at the axis.
-     - cmfb_caps: ``every_n_side_pin_mirrors_its_p_side_pin`` in tests/capa.rs on the built LEF and on views/cmfb_caps.lef, and ``a_pin_moved_by_one_grid_step_is_no_mirror_image``. The tracks of c0 and c3 cross the axis at different heights. Not built yet: the pins of pair_in and the block's other cells, the match check and the symmetry check.
+     - pair_in, src_p and their rings: ``core_cells_and_their_rings_have_mirror_image_pins`` in tests/cells.rs reads each committed LEF with src/pins.rs, and tests/pins.rs fails the one-row pair_in of the commit before, whose da and db straps crossed the axis on tracks of their own. ``every_differential_strap_crosses_over_at_the_axis`` in src/pair.rs holds the crossovers. ``make match`` finds inp/inn 0.051 fF and xp/xn 0.082 fF apart in pair_in and xp/xn 0.009 fF apart in src_p. cmfb_caps: ``every_n_side_pin_mirrors_its_p_side_pin`` in tests/capa.rs and ``the_capacitor_array_has_mirror_image_pins`` in tests/cells.rs, which lists its TopMetal1 5 nm off the axis as a miss. Not built yet: casc_p, casc_n, sink_n and bias_n, the match of cmfb_caps (its pairs miss by 1.09 to 2.76 fF) and the symmetry check.
    * - D2
      - On the flattened block the centroid check would judge every group against the block's centre, and same-named labels of different subcells could join nets.
      - high

@@ -399,7 +399,13 @@ pub fn build(spec: &CapaSpec, groups: &[Group], leaves: &BTreeMap<i32, CapLeaf>)
         shapes: drawing.shapes,
         ports,
         bbox: Rect::new(0, 0, 0, 0),
-        pairs: Vec::new(),
+        pairs: left_nets
+            .iter()
+            .map(|&(group, is_top)| {
+                let net = |g: usize| if is_top { groups[g].top() } else { groups[g].bottom() };
+                [net(group), net(count - 1 - group)]
+            })
+            .collect(),
     };
     let before = placement.caps[0].plate;
     placement.normalise();

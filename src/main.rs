@@ -351,18 +351,23 @@ fn run_size(args: &SizeArgs, command: String) -> Result<()> {
 fn run_cells(cache: &Path, args: &CellsArgs, command: String) -> Result<()> {
     anyhow::ensure!(args.block == "fdota", "no block '{}'; the tiler builds the cells of fdota", args.block);
     let schematic = cells::sized_schematic(&args.spec, &args.limits, &args.tables)?;
-    std::fs::create_dir_all(&args.out).with_context(|| format!("creating {}", args.out.display()))?;
     let kit = Kit::from_env()?;
     let plans = cells::plan(&schematic, &command, &kit.version)?;
     let cache = LeafCache::new(cache, kit);
-    let staged = Staged::new(&args.out.join("cells"))?;
+    let mut built = Vec::new();
     for plan in &plans {
         let leaf = cache.get(&LeafKey::mos(&plan.spec.device, plan.spec.w, plan.spec.l))?;
         let placement = pair::build(&plan.spec, &leaf).with_context(|| format!("cell {}", plan.name))?;
-        let folder = staged.dir.join(&plan.name);
+        built.push((placement, leaf));
+    }
+
+    std::fs::create_dir_all(&args.out).with_context(|| format!("creating {}", args.out.display()))?;
+    let staged = Staged::new(&args.out.join("cells"))?;
+    for (placement, leaf) in &built {
+        let folder = staged.dir.join(&placement.cell);
         std::fs::create_dir(&folder).with_context(|| format!("creating {}", folder.display()))?;
-        write_files(&folder, &placement, &leaf)?;
-        println!("{}: {} x {} um", plan.name, placement.bbox.width() as f64 / 1e3, placement.bbox.height() as f64 / 1e3);
+        write_files(&folder, placement, leaf)?;
+        println!("{}: {} x {} um", placement.cell, placement.bbox.width() as f64 / 1e3, placement.bbox.height() as f64 / 1e3);
     }
     staged.commit()
 }

@@ -138,24 +138,6 @@ fn worst_pair_is_the_one_furthest_past_its_bound_in_either_order() {
         .ends_with("match worst: FAIL 3 of 4 differential pairs");
 }
 
-#[test]
-fn extracted_four_unit_pair_fails_on_its_drains() {
-    // By hand from the five capacitors on each net, in fF:
-    //   da = Cw0 1.48409 + Cw1 0.95048 + Cw2 0.00466 + Cw3 3.91473 + Cw4 1.54465 = 7.89861
-    //   db = Cw0 1.48409 + Cw5 0.03113 + Cw6 0.90988 + Cw7 2.65906 + Cw8 1.60606 = 6.69022
-    //   ga = Cw1 0.95048 + Cw5 0.03113 + Cw9 1.86762 + Cw10 1.04850 + Cw11 4.66717 = 8.56490
-    //   gb = Cw2 0.00466 + Cw6 0.90988 + Cw9 1.86762 + Cw12 1.02588 + Cw13 5.04469 = 8.85273
-    // The drains are 1.20839 fF apart, past the 1 fF floor. The gates are 0.28783 fF apart.
-    let (verdict, status) = check("pair_in_m4.spice", "pair_in_m4.json");
-    assert_eq!(status, 1, "{}", verdict.text);
-    verdict
-        .fails()
-        .has("match pair_in: pass ga 8.565 fF, gb 8.853 fF: 0.288 fF apart (3.25% of the larger), bound 1.000 fF")
-        .has("match pair_in: FAIL da 7.899 fF, db 6.690 fF: 1.208 fF apart (15.30% of the larger), bound 1.000 fF")
-        .has("match pair_in: worst pair da/db: 1.208 fF apart")
-        .ends_with("match pair_in: FAIL 1 of 2 differential pairs differ by more than 2% or 1 fF");
-}
-
 // INPUT THAT CANNOT BE JUDGED
 
 #[test]

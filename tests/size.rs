@@ -67,6 +67,24 @@ impl Inputs {
     }
 }
 
+impl Inputs {
+    fn cells(&self, block: &str) -> Output {
+        std::process::Command::new(env!("CARGO_BIN_EXE_pattern-tiler"))
+            .arg("--cache")
+            .arg(root().join("build/cache"))
+            .args(["cells", block, "--spec"])
+            .arg(self.path("design.toml"))
+            .arg("--limits")
+            .arg(self.path("limits.toml"))
+            .arg("--tables")
+            .arg(self.path("tables"))
+            .arg("-o")
+            .arg(self.path("fdota"))
+            .output()
+            .unwrap()
+    }
+}
+
 /// Fresh inputs with one edit, sized into fdota: the run must stop with the words and write nothing.
 fn refused_after_edit(file: &str, from: &str, to: &str, words: &str) {
     let inputs = Inputs::new();
@@ -281,4 +299,38 @@ fn garbled_or_partial_seeds_are_refused() {
         fs::write(inputs.path("trim_seeds.csv"), rows).unwrap();
         inputs.refused(&inputs.size("fdota"), words);
     }
+}
+
+// CORE CELLS
+
+#[test]
+fn core_cells_follow_the_sizing() {
+    let inputs = Inputs::new();
+    inputs.edit("design.toml", "\nm = 32", "\nm = 16");
+    inputs.edit("design.toml", "\nunit_ua = 10", "\nunit_ua = 20");
+    inputs.edit("design.toml", "\nunits = 4", "\nunits = 2");
+    let output = inputs.cells("fdota");
+    assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
+    let cell = |name: &str| fs::read_to_string(inputs.path(&format!("fdota/cells/{name}/{name}.spice"))).unwrap();
+    assert!(spice_line(&cell("pair_in"), "XMA").ends_with(" m=16"), "{}", cell("pair_in"));
+    // 80 uA in units of 20 uA gives four units a side
+    assert!(spice_line(&cell("src_p"), "XMB").starts_with("XMB xn vbp vdd vdd sg13_hv_pmos "), "{}", cell("src_p"));
+    assert!(spice_line(&cell("src_p"), "XMB").ends_with(" m=4"), "{}", cell("src_p"));
+    for file in ["src_p.gds", "src_p.lef", "placement.json"] {
+        assert!(inputs.path("fdota/cells/src_p").join(file).is_file(), "no {file}");
+    }
+}
+
+#[test]
+fn a_pair_that_leaves_an_odd_count_in_a_row_is_refused() {
+    // 30 units a side in two rows is 15 a row, which puts A off the row's centre
+    let inputs = Inputs::new();
+    inputs.edit("design.toml", "\nm = 32", "\nm = 30");
+    inputs.refused(&inputs.cells("fdota"), "cell pair_in: --m 30 in 2 rows puts 15 units per side in each row");
+}
+
+#[test]
+fn cells_of_an_unknown_block_are_refused() {
+    let inputs = Inputs::new();
+    inputs.refused(&inputs.cells("nokit"), "no block 'nokit'");
 }
