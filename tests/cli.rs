@@ -108,6 +108,29 @@ fn odd_unit_count() {
 }
 
 #[test]
+fn rows_that_leave_the_groups_off_the_centre() {
+    // Six units a side in two rows puts ABBAAB in each, with A 0.17 pitch left of the row's centre
+    let run = Run::new();
+    let mut args = Run::good_into(&run.out().join("pair_in"));
+    args[7] = "6".into();
+    args.extend(["--rows".into(), "2".into()]);
+    run.refused(&run.pair(&args, None), "--m 6 in 2 rows puts 3 units per side in each row");
+    run.refused(&run.pair_with("--rows", "3"), "--m 4 units per side do not split evenly into 3 rows");
+    run.refused(&run.pair_with("--rows", "0"), "--rows 0");
+}
+
+#[test]
+fn two_rows_build() {
+    let run = Run::new();
+    let output = run.pair_with("--rows", "2");
+    assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
+    let placement: serde_json::Value =
+        serde_json::from_str(&fs::read_to_string(run.out().join("pair_in/placement.json")).unwrap()).unwrap();
+    let rows: Vec<u64> = placement["units"].as_array().unwrap().iter().map(|u| u["row"].as_u64().unwrap()).collect();
+    assert_eq!(rows.iter().filter(|r| **r == 1).count(), 6, "two units a side and two dummies in the second row");
+}
+
+#[test]
 fn interdigitated_pattern() {
     let run = Run::new();
     run.refused(&run.pair_with("--pattern", "ABAB"), "no common centroid");
