@@ -10,7 +10,7 @@ TIMED := scripts/timed
 
 all: cells
 
-$(TILER): Cargo.toml Cargo.lock $(wildcard src/*.rs) scripts/draw_pcell.py
+$(TILER): Cargo.toml Cargo.lock $(wildcard src/*.rs src/*/*.rs) scripts/draw_pcell.py
 	$(CARGO) build --release --locked
 
 # CELLS
