@@ -46,4 +46,6 @@ fdota's code moved to src/fdota/: design.rs (inputs), sizing.rs, predict.rs, rep
 
 ## CI time
 
-CI_TIME
+`taskset -c 0,1 bash .ci/run` on a clean clone of 74ddad9 with an empty HOME was green (SIGNOFF OPEN) in 2135 s, against 2303 s before this step. The stages took: cells 114 s, cargo-test 342 s, check 35 s, antenna 29 s, match 11 s, crosscheck 98 s, step 184 s and signoff 1320 s (spec 524 s, faults 795 s, drc 30 s, lvs and pex 20 s each).
+
+The run before it, on 4b2886b, failed in signoff's faults check. The Makefile rebuilt the tool only for sources directly under src/, so the fault copies of cs_to_vss and msb_half_units, whose patches now touch src/fdota/, kept their old views. The prerequisites now take src/fdota/ too, and tests/makefile.rs holds that a change to any source file rebuilds the tool.
