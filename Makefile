@@ -14,7 +14,8 @@ $(TILER): Cargo.toml Cargo.lock $(wildcard src/*.rs src/*/*.rs) scripts/draw_pce
 	$(CARGO) build --release --locked
 
 # CELLS
-CORE := build/fdota/cells/pair_in/pair_in.gds build/fdota/cells/src_p/src_p.gds
+CORE_CELLS := pair_in src_p casc_p casc_n sink_n bias_n
+CORE := $(foreach cell,$(CORE_CELLS),build/fdota/cells/$(cell)/$(cell).gds)
 TRANSISTORS := $(CORE) build/trim_dac/trim_dac.gds
 CAPS := build/fdota/cmfb_caps/cmfb_caps.gds
 MATCHED := $(TRANSISTORS) $(CAPS)
@@ -51,8 +52,7 @@ build/fdota/fdota.spice: $(TILER) specs/fdota.toml signoff/fdota.limits.toml $(w
 
 # Copies the generated views over the committed ones; signoff's rebuilt check compares them.
 views: cells
-	cp build/fdota/cells/pair_in/pair_in.spice build/fdota/cells/pair_in/pair_in.lef views/
-	cp build/fdota/cells/src_p/src_p.spice build/fdota/cells/src_p/src_p.lef views/
+	for cell in $(CORE_CELLS); do cp build/fdota/cells/$$cell/$$cell.spice build/fdota/cells/$$cell/$$cell.lef views/; done
 	cp build/pair_in_ring/pair_in_ring.spice build/pair_in_ring/pair_in_ring.lef views/
 	cp build/src_p_ring/src_p_ring.spice build/src_p_ring/src_p_ring.lef views/
 	cp build/trim_dac/trim_dac.spice build/trim_dac/trim_dac.lef views/
@@ -81,9 +81,9 @@ layout-checks: cells
 	for gds in $(TIED); do $(KLAYOUT) -zz -r checks/ring.py -rd gds=$$gds || status=1; done; exit $$status
 
 # The extracted capacitance of each differential pair of a cell, from signoff's extraction of the cell alone. The
-# pairs are the cell's placement description's. The pairs of cmfb_caps miss today (signoff/pending), so its run is
+# pairs are the cell's placement description's, and bias_n has none. The pairs of cmfb_caps miss today (signoff/pending), so its run is
 # printed and does not fail the stage, while a run that cannot judge it does.
-PAIRED := $(CORE) $(RINGED)
+PAIRED := $(filter-out %/bias_n.gds,$(CORE)) $(RINGED)
 MATCH_MISSES := $(CAPS)
 
 match: cells

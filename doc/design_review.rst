@@ -106,7 +106,7 @@ The section "Review of the block layout" of the same document was written after 
      - The block's own cells had no drc, lvs or centroid check, so an AABB order in src_p would pass.
      - medium
      - Every cell of the block is listed in signoff/fdota.toml and passes drc, lvs, pex, lef and the own checks by itself.
-     - ``make check`` runs the centroid and dummies checks on every matched cell that is built, today pair_in and trim_dac, and both are listed in signoff/fdota.toml. ``mirror`` takes sg13_hv_nmos as well as sg13_hv_pmos. The planted fault pair_aabb shows the centroid check failing on an AABB pair. Not built yet: src_p, casc_p, casc_n, sink_n and bias_n.
+     - The six core cells (pair_in, src_p, casc_p, casc_n, sink_n and bias_n), trim_dac and cmfb_caps are listed in signoff/fdota.toml and pass drc, lvs, pex and lef there. ``make check`` runs centroid, dummies, ring, antenna and match on each, and every group of the core cells lies 0.000 unit pitch from its common centre. The planted fault pair_aabb shows the centroid check failing on pair_in at 0.500 pitch.
    * - B4
      - signoff's drc leaves the kit's antenna rules out, while the specification asks for zero errors on the full deck.
      - medium
@@ -176,7 +176,7 @@ The fourth review read the floorplan, the routing rules, the CMFB array at 400 f
      - Every port of a common-centroid row was a Metal2 strap across the axis, so a mirrored route onto xn landed on xp.
      - high
      - Each n-side pin is the exact mirror image of its p-side pin, and straps of a differential pair cross over at the axis.
-     - pair_in, src_p and their rings: ``core_cells_and_their_rings_have_mirror_image_pins`` in tests/cells.rs reads each committed LEF with src/pins.rs, and tests/pins.rs fails the one-row pair_in of the commit before, whose da and db straps crossed the axis on tracks of their own. ``every_differential_strap_crosses_over_at_the_axis`` in src/pair.rs holds the crossovers. ``make match`` finds inp/inn 0.051 fF and xp/xn 0.082 fF apart in pair_in and xp/xn 0.009 fF apart in src_p. cmfb_caps: ``every_n_side_pin_mirrors_its_p_side_pin`` in tests/capa.rs and ``the_capacitor_array_has_mirror_image_pins`` in tests/cells.rs, which lists its TopMetal1 5 nm off the axis as a miss. Not built yet: casc_p, casc_n, sink_n and bias_n, the match of cmfb_caps (its pairs miss by 1.09 to 2.76 fF) and the symmetry check.
+     - The six core cells and the two ring cells: ``core_cells_and_the_ring_cells_have_mirror_image_pins`` in tests/cells.rs reads each committed LEF with src/pins.rs, and tests/pins.rs fails the earlier one-row, four-unit pair_in, whose da and db straps crossed the axis on tracks of their own. ``every_differential_strap_crosses_over_at_the_axis`` in src/pair.rs holds the crossovers. ``make match`` finds inp/inn 0.051 fF and xp/xn 0.082 fF apart in pair_in, xp/xn 0.009 fF apart in src_p, and every pair of casc_p, casc_n and sink_n 0.019 to 0.047 fF apart. cmfb_caps: ``every_n_side_pin_mirrors_its_p_side_pin`` in tests/capa.rs and ``the_capacitor_array_has_mirror_image_pins`` in tests/cells.rs, which lists its TopMetal1 5 nm off the axis as a miss. Not built yet: the match of cmfb_caps (its pairs miss by 1.09 to 2.76 fF) and the symmetry check.
    * - D2
      - On the flattened block the centroid check would judge every group against the block's centre, and same-named labels of different subcells could join nets.
      - high
@@ -201,7 +201,7 @@ The fourth review read the floorplan, the routing rules, the CMFB array at 400 f
      - ``mirror`` ties every source to the rail and every group to one gate, which is wrong for casc_p, casc_n and sink_n.
      - high
      - These cells are drawn by a matched array in which each group names its own nets.
-     - Not built yet: the matched arrays.
+     - ``pattern-tiler array`` and ``cells fdota`` draw casc_p, casc_n, sink_n and bias_n with each group on its own nets. ``every_device_of_every_core_cell_matches_its_role`` in tests/cells.rs compares each cell's devices with the flat schematic's, and ``a_group_s_source_moved_to_the_rail_is_found`` fails when XM8's source moves from sp to vss.
    * - D7
      - The centroid and dummies checks found MOS devices only, so on cmfb_caps they would fail for want of devices.
      - medium

@@ -1,3 +1,4 @@
+pub mod array;
 pub mod capa;
 pub mod circuit;
 pub mod decks;

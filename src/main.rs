@@ -12,7 +12,7 @@ use pattern_tiler::limits::Limits;
 use pattern_tiler::output::{self, Staged};
 use pattern_tiler::placement::Placement;
 use pattern_tiler::tables::Tables;
-use pattern_tiler::{capa, device, gdsout, lefout, mirror, pair, pattern, ring, ringcell, spice, trimseeds, units};
+use pattern_tiler::{array, capa, device, gdsout, lefout, mirror, pair, pattern, ring, ringcell, spice, trimseeds, units};
 
 #[derive(Parser)]
 #[command(name = "pattern-tiler", version, about = "Tiles matched analog layout for IHP SG13G2 from the kit's PCells")]
@@ -30,6 +30,8 @@ enum Command {
     Pair(PairArgs),
     /// Current mirror groups in a two-dimensional common-centroid array with end dummies and body ties
     Mirror(MirrorArgs),
+    /// Matched groups, each on its own drain, gate and source, in a common-centroid array with end dummies and ties
+    Array(ArrayArgs),
     /// Matched cap_cmim capacitors in a two-row common-centroid array inside a ring of dummies on vss
     Capa(CapaArgs),
     /// A closed guard ring around a built cell: p+ on vss (psub) or n+ in an NWell on vdd (nwell)
@@ -55,6 +57,34 @@ struct MirrorArgs {
     #[arg(long)]
     unit_w: String,
     /// Gate length, such as 2u
+    #[arg(long)]
+    l: String,
+    /// Unit order; auto is the only one
+    #[arg(long)]
+    pattern: String,
+    /// Dummy units at each end of every row
+    #[arg(long, default_value_t = 1)]
+    dummies: usize,
+    /// Output folder; its name is the cell's name
+    #[arg(short = 'o', long)]
+    out: PathBuf,
+}
+
+#[derive(Args)]
+struct ArrayArgs {
+    /// Device model, sg13_hv_pmos or sg13_hv_nmos
+    #[arg(long)]
+    dev: String,
+    /// One group as NAME:DRAIN:GATE:SOURCE:UNITS, such as m8:outp:vcn:sp:8; repeat for each group
+    #[arg(long = "group", required = true)]
+    groups: Vec<String>,
+    /// A differential pair of drain or source nets as P:N, such as outp:outn; repeat for each pair
+    #[arg(long = "pair")]
+    pairs: Vec<String>,
+    /// Width of one unit, such as 3.2u
+    #[arg(long)]
+    unit_w: String,
+    /// Gate length, such as 0.5u
     #[arg(long)]
     l: String,
     /// Unit order; auto is the only one
@@ -252,6 +282,29 @@ fn run_mirror(cache: &Path, args: &MirrorArgs, command: String) -> Result<()> {
     Ok(())
 }
 
+fn run_array(cache: &Path, args: &ArrayArgs, command: String) -> Result<()> {
+    let device = device::lookup(&args.dev)?;
+    let w = units::parse_length(&args.unit_w).context("--unit-w")?;
+    let l = units::parse_length(&args.l).context("--l")?;
+    device.check_size(w, l)?;
+    anyhow::ensure!(args.pattern == "auto", "unknown pattern '{}'; array places its groups with --pattern auto", args.pattern);
+    let groups = args.groups.iter().map(|text| array::parse_group(text)).collect::<Result<Vec<_>>>()?;
+    let pairs = args.pairs.iter().map(|text| array::parse_pair(text)).collect::<Result<Vec<_>>>()?;
+    let cell = cell_name(&args.out)?;
+    let mut spec =
+        array::ArraySpec { cell, device, w, l, groups, pairs, dummies: args.dummies, command, kit_version: String::new() };
+    array::check(&spec)?;
+
+    let kit = Kit::from_env()?;
+    spec.kit_version = kit.version.clone();
+    let cache = LeafCache::new(cache, kit);
+    let leaf = cache.get(&LeafKey::mos(&device, w, l))?;
+    let placement = array::build(&spec, &leaf)?;
+    write_cell(&args.out, &placement, &leaf)?;
+    print!("{}", mirror::order_text(&placement));
+    Ok(())
+}
+
 fn run_capa(cache: &Path, args: &CapaArgs, command: String) -> Result<()> {
     anyhow::ensure!(args.dev == capa::MODEL, "unknown device '{}'; capa draws {}", args.dev, capa::MODEL);
     let unit_ff = units::parse_capacitance(&args.unit).context("--unit")?;
@@ -356,8 +409,13 @@ fn run_cells(cache: &Path, args: &CellsArgs, command: String) -> Result<()> {
     let cache = LeafCache::new(cache, kit);
     let mut built = Vec::new();
     for plan in &plans {
-        let leaf = cache.get(&LeafKey::mos(&plan.spec.device, plan.spec.w, plan.spec.l))?;
-        let placement = pair::build(&plan.spec, &leaf).with_context(|| format!("cell {}", plan.name))?;
+        let (device, w, l) = plan.unit();
+        let leaf = cache.get(&LeafKey::mos(&device, w, l))?;
+        let placement = match &plan.spec {
+            cells::CellSpec::Pair(spec) => pair::build(spec, &leaf),
+            cells::CellSpec::Array(spec) => array::build(spec, &leaf),
+        }
+        .with_context(|| format!("cell {}", plan.name))?;
         built.push((placement, leaf));
     }
 
@@ -379,6 +437,7 @@ fn main() -> ExitCode {
         Command::Pair(args) => run_pair(&cli.cache, args, format!("pattern-tiler {}", words.join(" "))),
         Command::Capa(args) => run_capa(&cli.cache, args, format!("pattern-tiler {}", words.join(" "))),
         Command::Mirror(args) => run_mirror(&cli.cache, args, format!("pattern-tiler {}", words.join(" "))),
+        Command::Array(args) => run_array(&cli.cache, args, format!("pattern-tiler {}", words.join(" "))),
         Command::Ring(args) => run_ring(args, format!("pattern-tiler {}", words.join(" "))),
         Command::Size(args) => run_size(args, format!("pattern-tiler {}", words.join(" "))),
         Command::Cells(args) => run_cells(&cli.cache, args, format!("pattern-tiler {}", words.join(" "))),

@@ -1,16 +1,10 @@
-use std::collections::BTreeMap;
-
 use anyhow::{Result, bail};
 
-use crate::device::{Device, Polarity};
-use crate::draw::{Drawing, gate_contacts, track_above, track_below};
-use crate::geom::{Rect, bounding};
-use crate::layers;
+use crate::array::{self, ArrayGroup, ArraySpec};
+use crate::device::Device;
 use crate::leaf::Leaf;
 use crate::pattern;
-use crate::placement::{Placement, Port, PortUse, Terminals, Unit};
-use crate::ring;
-use crate::rules::*;
+use crate::placement::{Placement, Unit};
 
 pub struct MirrorSpec {
     pub cell: String,
@@ -53,197 +47,31 @@ pub fn check(spec: &MirrorSpec) -> Result<()> {
     Ok(())
 }
 
-/// Rows of units in the auto pattern. Each row has its gate track above it and its rail and drain tracks below,
-/// on Metal2. Metal3 columns on both sides join each net's tracks across rows, mirrored about the array's axis, so
-/// every port spans the cell symmetrically. Tie strips run between the rows and join the two side strips.
-pub fn build(spec: &MirrorSpec, leaf: &Leaf) -> Result<Placement> {
-    check(spec)?;
-    let groups = groups(spec);
+/// The mirror as a matched array: every group on the one gate net with its source on the rail.
+pub fn array_spec(spec: &MirrorSpec) -> ArraySpec {
     let rail = spec.device.rail();
-    let psd_ties = spec.device.polarity == Polarity::N;
-
-    // NETS: the rail's track lies next to the row, the drains below it, and the gate above the row
-    let mut drains: Vec<&str> = Vec::new();
-    for group in &groups {
-        if !drains.contains(&group.drain.as_str()) {
-            drains.push(&group.drain);
-        }
-    }
-    let mut spine_nets: Vec<&str> = vec![GATE];
-    spine_nets.extend(drains.iter().filter(|n| **n != GATE));
-
-    // ROW GEOMETRY, in a unit's coordinates
-    let (contacts, poly, pad) = gate_contacts(leaf);
-    let gate_track = track_above(pad.y1 + TRACK_SPACE, 0);
-    let below = leaf.activ.y0 - FIRST_TRACK_GAP;
-    let track_index = |net: &str| -> i32 {
-        if net == rail { 0 } else { 1 + drains.iter().position(|n| *n == net).expect("a drain net") as i32 }
-    };
-    let lowest = track_below(below, drains.len() as i32);
-    let row_top = gate_track.y1.max(leaf.bbox.y1) + RING_GAP;
-    let row_bottom = lowest.y0.min(leaf.bbox.y0) - RING_GAP;
-    let pitch_x = leaf.activ.width() + UNIT_GAP;
-    let pitch_y = row_top - row_bottom + RING_WIDTH;
-
-    let counts: Vec<usize> = groups.iter().map(|g| g.count).collect();
-    let grid = pattern::auto_grid(&counts, pitch_x as i64, pitch_y as i64, spec.dummies)?;
-    let columns = grid.columns + 2 * spec.dummies;
-
-    // UNITS
-    let mut units = Vec::new();
-    for row in 0..grid.rows {
-        for column in 0..columns {
-            let inside = column >= spec.dummies && column < spec.dummies + grid.columns;
-            let role = if inside { grid.at(row, column - spec.dummies) } else { None };
-            let (group, nets) = match role {
-                Some(g) => (groups[g].name.clone(), Terminals::new(&groups[g].drain, GATE, rail, rail)),
-                None => ("dummy".to_string(), Terminals::new(rail, rail, rail, rail)),
-            };
-            units.push(Unit {
-                name: format!("u{row}_{column}"),
-                group,
-                model: spec.device.model.to_string(),
-                leaf: leaf.key.cell_name(),
-                w: spec.w,
-                l: spec.l,
-                column,
-                row,
-                x: column as i32 * pitch_x,
-                y: row as i32 * pitch_y,
-                nets,
-            });
-        }
-    }
-
-    // SPINES AND SIDES, mirrored about the axis of the unit columns
-    let units_x0 = leaf.bbox.x0;
-    let units_x1 = (columns as i32 - 1) * pitch_x + leaf.bbox.x1;
-    let mirror = |x: i32| units_x0 + units_x1 - x;
-    let spine_x = |net: &str| -> i32 {
-        let k = spine_nets.iter().position(|n| *n == net).expect("a spine net") as i32;
-        units_x0 - RING_GAP - SPINE_WIDTH / 2 - k * SPINE_PITCH
-    };
-    let outermost = units_x0 - RING_GAP - SPINE_WIDTH - (spine_nets.len() as i32 - 1) * SPINE_PITCH;
-    let left_side = Rect::new(outermost - RING_GAP - RING_WIDTH, 0, outermost - RING_GAP, 0);
-    let rail_span = (left_side.center_x(), mirror(left_side.center_x()));
-    let span_of = |net: &str| -> (i32, i32) {
-        if net == rail { rail_span } else { (spine_x(net) - SPINE_WIDTH / 2, mirror(spine_x(net)) + SPINE_WIDTH / 2) }
-    };
-
-    let mut drawing = Drawing::new();
-    let mut tracks: BTreeMap<(usize, i32), (String, Rect)> = BTreeMap::new(); // (row, slot), slot -1 above the row
-    let mut use_track = |row: usize, slot: i32, net: &str| -> Rect {
-        let local = if slot < 0 { gate_track } else { track_below(below, slot) };
-        let (x0, x1) = span_of(net);
-        let y = row as i32 * pitch_y;
-        tracks.entry((row, slot)).or_insert((net.to_string(), Rect::new(x0, local.y0 + y, x1, local.y1 + y))).1
-    };
-
-    for unit in &units {
-        let (dx, dy) = (unit.x, unit.y);
-        drawing.add(layers::GATPOLY, poly.shifted(dx, dy), Some(&unit.nets.g));
-        for contact in &contacts {
-            drawing.add(layers::CONT, contact.shifted(dx, dy), Some(&unit.nets.g));
-        }
-        let pad = pad.shifted(dx, dy);
-        let source = leaf.source.shifted(dx, dy);
-        let drain = leaf.drain.shifted(dx, dy);
-        if unit.group == "dummy" {
-            drawing.add(layers::METAL1, Rect::new(source.x0, source.y0, drain.x1, pad.y1), Some(rail));
-        } else {
-            let track = use_track(unit.row, -1, GATE);
-            drawing.add(layers::METAL1, Rect::new(pad.x0, pad.y0, pad.x1, track.y1), Some(GATE));
-            drawing.via1(pad.center_x(), track.center_y(), GATE);
-        }
-        for (stripe, net) in [(source, &unit.nets.s), (drain, &unit.nets.d)] {
-            let track = use_track(unit.row, track_index(net), net);
-            drawing.add(layers::METAL1, Rect::new(stripe.x0, track.center_y() - VIA_PAD / 2, stripe.x1, stripe.y0), Some(net));
-            drawing.via1(stripe.center_x(), track.center_y(), net);
-        }
-    }
-
-    // OXIDE AND IMPLANT OVER EACH ROW
-    for row in 0..grid.rows {
-        let placed: Vec<&Unit> = units.iter().filter(|u| u.row == row).collect();
-        for (layer, shape) in [(layers::THICKGATEOX, leaf.thick_oxide), (layers::PSD, leaf.psd)] {
-            if let Some(extent) = bounding(&placed.iter().filter_map(|u| shape.map(|s| s.shifted(u.x, u.y))).collect::<Vec<_>>())
-            {
-                drawing.add(layer, extent, None);
-            }
-        }
-    }
-
-    // TRACKS, SPINES AND VIAS
-    for (net, track) in tracks.values() {
-        drawing.add(layers::METAL2, *track, Some(net));
-    }
-    for net in &spine_nets {
-        let mine: Vec<&Rect> = tracks.values().filter(|(n, _)| n == net).map(|(_, t)| t).collect();
-        let Some(extent) = bounding(mine.iter().copied()) else { continue };
-        for x in [spine_x(net), mirror(spine_x(net))] {
-            drawing.add(layers::METAL3, Rect::new(x - SPINE_WIDTH / 2, extent.y0, x + SPINE_WIDTH / 2, extent.y1), Some(net));
-            for track in &mine {
-                drawing.via2(x, track.center_y(), net);
-            }
-        }
-    }
-
-    // TIE LADDER: a closed ring with a rung between every two rows
-    let bottom = row_bottom - RING_WIDTH;
-    let top = (grid.rows as i32 - 1) * pitch_y + row_top + RING_WIDTH;
-    let left = Rect::new(left_side.x0, bottom, left_side.x1, top);
-    let right = Rect::new(mirror(left.x1), bottom, mirror(left.x0), top);
-    let loop_inner = Rect::new(left.x1, row_bottom, right.x0, top - RING_WIDTH);
-    ring::draw(&mut drawing, loop_inner, RING_WIDTH, ring::Kind::body_of(spec.device.polarity), rail);
-    for rung in 1..grid.rows {
-        let y = rung as i32 * pitch_y + row_bottom;
-        drawing.tie(Rect::new(left.x1, y - RING_WIDTH, right.x0, y), CONT_SPACE, psd_ties, rail);
-    }
-    for (net, track) in tracks.values() {
-        if net == rail {
-            drawing.via1(left.center_x(), track.center_y(), rail);
-            drawing.via1(right.center_x(), track.center_y(), rail);
-        }
-    }
-    let ladder = Rect::new(left.x0, bottom, right.x1, top);
-    if !psd_ties {
-        drawing.add(layers::NWELL, ladder.enlarged(NWELL_OVER_TIE, NWELL_OVER_TIE), None);
-    }
-
-    // PORTS on the tracks of the row nearest the centre
-    let mut by_centre: Vec<usize> = (0..grid.rows).collect();
-    by_centre.sort_by_key(|r| ((2 * *r as i64 - (grid.rows as i64 - 1)).abs(), *r));
-    let mut ports = Vec::new();
-    let mut names: Vec<(&str, i32)> = vec![(GATE, -1)];
-    names.extend(drains.iter().filter(|n| **n != GATE).map(|n| (*n, track_index(n))));
-    names.push((rail, 0));
-    for (name, slot) in names {
-        let Some((_, track)) = by_centre.iter().find_map(|r| tracks.get(&(*r, slot))) else {
-            bail!("net {name} has no track");
-        };
-        let usage = match (name == rail, psd_ties) {
-            (false, _) => PortUse::Signal,
-            (true, true) => PortUse::Ground,
-            (true, false) => PortUse::Power,
-        };
-        ports.push(Port { name: name.to_string(), layer: layers::METAL2.name.to_string(), rect: *track, usage });
-    }
-
-    let mut placement = Placement {
+    let groups = groups(spec)
+        .into_iter()
+        .map(|g| ArrayGroup { name: g.name, drain: g.drain, gate: GATE.into(), source: rail.into(), count: g.count })
+        .collect();
+    ArraySpec {
         cell: spec.cell.clone(),
+        device: spec.device,
+        w: spec.w,
+        l: spec.l,
+        groups,
+        pairs: Vec::new(),
+        dummies: spec.dummies,
         command: spec.command.clone(),
         kit_version: spec.kit_version.clone(),
-        unit_pitch: pitch_x,
-        units,
-        shapes: drawing.shapes,
-        caps: Vec::new(),
-        instances: Vec::new(),
-        ports,
-        bbox: ladder,
-        pairs: Vec::new(),
-    };
-    placement.normalise();
-    Ok(placement)
+    }
+}
+
+/// Rows of units in the auto pattern, drawn by the matched array: one gate track above each row, the rail and drain
+/// tracks below, Metal3 columns on both sides and a tie ladder.
+pub fn build(spec: &MirrorSpec, leaf: &Leaf) -> Result<Placement> {
+    check(spec)?;
+    array::build(&array_spec(spec), leaf)
 }
 
 /// The array's order as rows of group names, top row first, with -- for a dummy.
@@ -265,8 +93,11 @@ pub fn order_text(placement: &Placement) -> String {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::device;
+    use crate::device::{self, Polarity};
+    use crate::geom::Rect;
     use crate::leaf::LeafKey;
+    use crate::placement::{PortUse, Terminals};
+    use crate::rules::*;
 
     /// The shapes that the kit's pmosHV PCell draws at 2.05u/4u, as read from build/cache. The NMOS leaf takes the
     /// same geometry without pSD.

@@ -207,7 +207,7 @@ fn column_x(column: usize, columns: usize, pitch_x: i32) -> i32 {
 /// and `left_n` that of the n side; right of the axis they swap. The p side changes tracks through Via2 and Metal3,
 /// and the n side jogs on Metal2 across the axis.
 #[allow(clippy::too_many_arguments)]
-fn crossover(drawing: &mut Drawing, axis: i32, p: &str, n: &str, left_p: Rect, left_n: Rect, x0: i32, x1: i32) {
+pub fn crossover(drawing: &mut Drawing, axis: i32, p: &str, n: &str, left_p: Rect, left_n: Rect, x0: i32, x1: i32) {
     let half_pad = VIA2_PAD / 2;
     let jog = TRACK_WIDTH / 2;
     let (low, high) = (left_p.y0.min(left_n.y0), left_p.y1.max(left_n.y1));
@@ -228,7 +228,7 @@ fn crossover(drawing: &mut Drawing, axis: i32, p: &str, n: &str, left_p: Rect, l
 
 /// The pin of a differential net on a track: the part of the p side's strap left of its crossover, or the mirror
 /// image of that part for the n side.
-fn pin_piece(axis: i32, band: Rect, x0: i32, x1: i32, right: bool) -> Rect {
+pub fn pin_piece(axis: i32, band: Rect, x0: i32, x1: i32, right: bool) -> Rect {
     let inner = CROSS_OFFSET - VIA2_PAD / 2;
     if right { Rect::new(axis + inner, band.y0, x1, band.y1) } else { Rect::new(x0, band.y0, axis - inner, band.y1) }
 }

@@ -167,6 +167,122 @@ pub fn auto_grid(counts: &[usize], pitch_x: i64, pitch_y: i64, end_columns: usiz
         .ok_or_else(|| anyhow::anyhow!("no common-centroid array holds the ratio {counts:?}"))
 }
 
+/// A common-centroid order that is also its own mirror image about the vertical axis, with every group that has a
+/// partner swapped for it. Groups come in 4-orbits ((x, y), (-x, y), (x, -y), (-x, -y)): a group with a partner
+/// takes two opposite corners of each of its orbits and the partner the other two, and a group of its own takes
+/// whole orbits, or pairs (x, 0) and (-x, 0) where the row count is odd. The column count is even, so no unit
+/// sits on the axis. Groups of their own take the innermost orbits in their order.
+pub fn mirrored_grid(
+    counts: &[usize],
+    partner: &[Option<usize>],
+    pitch_x: i64,
+    pitch_y: i64,
+    end_columns: usize,
+) -> Result<Grid> {
+    let total = check_counts(counts)?;
+    if partner.len() != counts.len() {
+        bail!("{} partners for {} groups", partner.len(), counts.len());
+    }
+    for (group, other) in partner.iter().enumerate() {
+        match other {
+            Some(o) if partner.get(*o).copied().flatten() != Some(group) || *o == group => {
+                bail!("group {group} and group {o} are not each other's partner")
+            }
+            Some(o) if counts[*o] != counts[group] => {
+                bail!("group {group} has {} units and its partner {}", counts[group], counts[*o])
+            }
+            _ => {}
+        }
+        if !counts[group].is_multiple_of(2) {
+            bail!("group {group} has {} units, an odd count, which has no place in a mirrored array", counts[group]);
+        }
+    }
+
+    let mut shapes: Vec<(f64, usize, usize)> = Vec::new();
+    for rows in 1..=total {
+        let columns = total.div_ceil(rows).next_multiple_of(2);
+        for extra in 0..3 {
+            let columns = columns + 2 * extra;
+            let width = ((columns + 2 * end_columns) as i64 * pitch_x) as f64;
+            let height = (rows as i64 * pitch_y) as f64;
+            let (long, short) = (width.max(height), width.min(height));
+            shapes.push((width * height * (1.0 + (long - short) / (2.0 * short)), rows, columns));
+        }
+    }
+    shapes.sort_by(|a, b| a.0.total_cmp(&b.0).then(a.1.cmp(&b.1)));
+    shapes
+        .iter()
+        .find_map(|(_, rows, columns)| assign_mirrored(counts, partner, *rows, *columns, pitch_x, pitch_y))
+        .ok_or_else(|| anyhow::anyhow!("no mirrored common-centroid array holds the counts {counts:?}"))
+}
+
+fn assign_mirrored(counts: &[usize], partner: &[Option<usize>], rows: usize, columns: usize, px: i64, py: i64) -> Option<Grid> {
+    // ORBITS, innermost first, each given by its corner with x > 0 and y >= 0 in doubled offsets
+    let mut orbits: Vec<(i64, i64)> = Vec::new();
+    for column in columns / 2..columns {
+        for row in 0..rows {
+            let (x, y) = (2 * column as i64 - (columns as i64 - 1), 2 * row as i64 - (rows as i64 - 1));
+            if y >= 0 {
+                orbits.push((x, y));
+            }
+        }
+    }
+    orbits.sort_by_key(|&(x, y)| ((x * px).pow(2) + (y * py).pow(2), y, x));
+    let size = |&(_, y): &(i64, i64)| if y == 0 { 2 } else { 4 };
+    let mut free = vec![true; orbits.len()];
+    let mut cells: Vec<Option<usize>> = vec![None; rows * columns];
+    let mut put = |x: i64, y: i64, group: usize| {
+        let column = ((x + columns as i64 - 1) / 2) as usize;
+        let row = ((y + rows as i64 - 1) / 2) as usize;
+        cells[row * columns + column] = Some(group);
+    };
+
+    // GROUPS OF THEIR OWN
+    for group in (0..counts.len()).filter(|g| partner[*g].is_none()) {
+        let mut need = counts[group];
+        for (index, orbit) in orbits.iter().enumerate() {
+            if need == 0 {
+                break;
+            }
+            if free[index] && size(orbit) <= need && (need - size(orbit)) % 2 == 0 {
+                free[index] = false;
+                need -= size(orbit);
+                let (x, y) = *orbit;
+                for (sx, sy) in [(1, 1), (-1, 1), (1, -1), (-1, -1)] {
+                    if y != 0 || sy == 1 {
+                        put(sx * x, sy * y, group);
+                    }
+                }
+            }
+        }
+        if need > 0 {
+            return None;
+        }
+    }
+
+    // PARTNERS, on whole orbits, each pair spread over every radius and turned at every other orbit
+    let pairs: Vec<(usize, usize)> = (0..counts.len()).filter_map(|g| partner[g].filter(|o| g < *o).map(|o| (g, o))).collect();
+    let open: Vec<usize> = (0..orbits.len()).filter(|i| free[*i] && size(&orbits[*i]) == 4).collect();
+    let wanted: Vec<usize> = pairs.iter().map(|(p, _)| counts[*p] / 2).collect();
+    let sum: usize = wanted.iter().sum();
+    if sum > open.len() {
+        return None;
+    }
+    let mut given = vec![0usize; pairs.len()];
+    for (step, index) in open.iter().take(sum).enumerate() {
+        let due = |k: usize| wanted[k] as i64 * (step as i64 + 1) - given[k] as i64 * sum as i64;
+        let k = (0..pairs.len()).filter(|k| given[*k] < wanted[*k]).max_by_key(|k| (due(*k), std::cmp::Reverse(*k)))?;
+        let (p, n) = if given[k] % 2 == 0 { pairs[k] } else { (pairs[k].1, pairs[k].0) };
+        given[k] += 1;
+        let (x, y) = orbits[*index];
+        put(x, y, p);
+        put(-x, -y, p);
+        put(-x, y, n);
+        put(x, -y, n);
+    }
+    Some(Grid { rows, columns, cells })
+}
+
 type Point = (i64, i64); // doubled offsets from the centre
 
 fn assign(counts: &[usize], rows: usize, columns: usize, pitch_x: i64, pitch_y: i64) -> Option<Grid> {
@@ -459,6 +575,51 @@ mod tests {
         let renamed: Vec<Option<usize>> = forward.cells.iter().map(|c| c.map(|g| 4 - g)).collect();
         assert_eq!((forward.rows, forward.columns), (backward.rows, backward.columns));
         assert_eq!(renamed, backward.cells);
+    }
+
+    /// The group at each cell's mirror image about the vertical axis, with partners swapped.
+    fn mirrored_about_the_axis(grid: &Grid, partner: &[Option<usize>]) -> bool {
+        (0..grid.rows).all(|row| {
+            (0..grid.columns).all(|column| {
+                let here = grid.at(row, column).map(|g| partner[g].unwrap_or(g));
+                here == grid.at(row, grid.columns - 1 - column)
+            })
+        })
+    }
+
+    #[test]
+    fn cascodes_with_their_replica_mirror_their_partners() {
+        let partner = [Some(1), Some(0), None];
+        let grid = mirrored_grid(&[8, 8, 4], &partner, 1800, 12000, 1).unwrap();
+        common_centroid(&[8, 8, 4], &grid).unwrap();
+        assert!(mirrored_about_the_axis(&grid, &partner));
+        assert_eq!(grid.columns % 2, 0);
+        // The replica takes the four units around the centre
+        let (middle_row, middle_column) = ((grid.rows - 1) / 2, grid.columns / 2);
+        for (row, column) in [(middle_row, middle_column - 1), (middle_row, middle_column)] {
+            assert_eq!(grid.at(row, column), Some(2), "{grid:?}");
+        }
+    }
+
+    #[test]
+    fn mirrored_grids_hold_every_even_sizing() {
+        for pair in [2, 4, 6, 8, 12, 16] {
+            for own in [2, 4, 6, 8] {
+                let partner = [Some(1), Some(0), None];
+                let counts = [pair, pair, own];
+                let grid = mirrored_grid(&counts, &partner, 1800, 12000, 1).unwrap_or_else(|e| panic!("{counts:?}: {e}"));
+                common_centroid(&counts, &grid).unwrap_or_else(|e| panic!("{counts:?}: {e}"));
+                assert!(mirrored_about_the_axis(&grid, &partner), "{counts:?}");
+            }
+        }
+    }
+
+    #[test]
+    fn odd_or_unequal_partners_are_refused() {
+        let partner = [Some(1), Some(0), None];
+        assert!(mirrored_grid(&[8, 8, 3], &partner, 1800, 12000, 1).unwrap_err().to_string().contains("odd count"));
+        assert!(mirrored_grid(&[8, 6, 4], &partner, 1800, 12000, 1).unwrap_err().to_string().contains("its partner"));
+        assert!(mirrored_grid(&[8, 8, 4], &[Some(1), None, None], 1800, 12000, 1).is_err());
     }
 
     #[test]

@@ -27,7 +27,8 @@ fn view(name: &str) -> String {
 fn every_device_of_every_core_cell_matches_its_role() {
     let flat = view("fdota.spice");
     let plans = plans();
-    assert_eq!(plans.iter().map(|p| p.name.as_str()).collect::<Vec<_>>(), ["pair_in", "src_p"]);
+    let names: Vec<&str> = plans.iter().map(|p| p.name.as_str()).collect();
+    assert_eq!(names, ["pair_in", "src_p", "casc_p", "casc_n", "sink_n", "bias_n"]);
     for plan in &plans {
         let findings = role_findings(plan, &view(&format!("{}.spice", plan.name)), &flat).unwrap();
         assert!(findings.is_empty(), "{}", findings.join("\n"));
@@ -44,6 +45,18 @@ fn a_source_moved_to_another_net_is_found() {
     assert_ne!(moved, cell, "the case no longer edits the netlist");
     let findings = role_findings(pair_in, &moved, &flat).unwrap();
     assert_eq!(findings, ["pair_in: XMA (XM1) has source vss, and XM1 of the schematic has tail"]);
+}
+
+#[test]
+fn a_group_s_source_moved_to_the_rail_is_found() {
+    let flat = view("fdota.spice");
+    let plans = plans();
+    let casc_n = plans.iter().find(|p| p.name == "casc_n").unwrap();
+    let cell = view("casc_n.spice");
+    let moved = cell.replace("XM8 outp vcn sp vss ", "XM8 outp vcn vss vss ");
+    assert_ne!(moved, cell, "the case no longer edits the netlist");
+    let findings = role_findings(casc_n, &moved, &flat).unwrap();
+    assert_eq!(findings, ["casc_n: XM8 (XM8) has source vss, and XM8 of the schematic has sp"]);
 }
 
 #[test]
@@ -97,11 +110,15 @@ fn pin_findings(name: &str, pairs: &[(&str, &str)]) -> Vec<String> {
 }
 
 #[test]
-fn core_cells_and_their_rings_have_mirror_image_pins() {
+fn core_cells_and_the_ring_cells_have_mirror_image_pins() {
     for plan in plans() {
-        let pairs = plan.spec.nets.pairs();
+        let pairs = plan.pairs();
         let pairs: Vec<(&str, &str)> = pairs.iter().map(|(p, n)| (p.as_str(), n.as_str())).collect();
-        for name in [plan.name.clone(), format!("{}_ring", plan.name)] {
+        let mut names = vec![plan.name.clone()];
+        if ["pair_in", "src_p"].contains(&plan.name.as_str()) {
+            names.push(format!("{}_ring", plan.name));
+        }
+        for name in names {
             let findings = pin_findings(&name, &pairs);
             assert!(findings.is_empty(), "{name}:\n{}", findings.join("\n"));
         }

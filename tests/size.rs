@@ -334,3 +334,11 @@ fn cells_of_an_unknown_block_are_refused() {
     let inputs = Inputs::new();
     inputs.refused(&inputs.cells("nokit"), "no block 'nokit'");
 }
+
+#[test]
+fn a_sizing_with_two_one_unit_groups_in_a_cell_is_refused() {
+    // Bias units of 10 uA make the ibias diode and both pulls one unit each, all three in bias_n
+    let inputs = Inputs::new();
+    inputs.edit("design.toml", "\nunit_ua = 5\n", "\nunit_ua = 10\n");
+    inputs.refused(&inputs.cells("fdota"), "cell bias_n would hold 3 one-unit groups (XMB0, XMB1, XMB3)");
+}

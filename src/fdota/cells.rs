@@ -7,6 +7,7 @@ use anyhow::{Context, Result, bail};
 use super::design::Design;
 use super::schematic::{Schematic, schematic};
 use super::sizing::{self, CORNERS, NMOS, PMOS};
+use crate::array::{ArrayGroup, ArraySpec};
 use crate::circuit::{Circuit, Element};
 use crate::device;
 use crate::kitmodels::KitModels;
@@ -22,14 +23,36 @@ pub const N_SIDE: [&str; 4] = ["inn", "xn", "sn", "outn"];
 /// net than the group between them, which BAAB in the second row makes up for.
 const PAIR_ROWS: usize = 2;
 
+/// How a core cell is drawn: a pair in rows, or a matched array.
+pub enum CellSpec {
+    Pair(PairSpec),
+    Array(ArraySpec),
+}
+
 /// One core cell: how it is drawn, and which schematic instance each of its groups stands for.
 pub struct CellPlan {
     pub name: String,
-    pub spec: PairSpec,
+    pub spec: CellSpec,
     pub roles: Vec<(String, String)>, // (group, instance of the flat schematic)
 }
 
 impl CellPlan {
+    /// The device, W and L of the cell's unit.
+    pub fn unit(&self) -> (device::Device, i32, i32) {
+        match &self.spec {
+            CellSpec::Pair(s) => (s.device, s.w, s.l),
+            CellSpec::Array(s) => (s.device, s.w, s.l),
+        }
+    }
+
+    /// The differential pairs, p side first.
+    pub fn pairs(&self) -> Vec<(String, String)> {
+        match &self.spec {
+            CellSpec::Pair(s) => s.nets.pairs(),
+            CellSpec::Array(s) => s.pairs.clone(),
+        }
+    }
+
     /// The block's net on each of the cell's ports. The core cells name their ports by the block's nets.
     pub fn net_of<'a>(&self, port: &'a str) -> &'a str {
         port
@@ -87,9 +110,69 @@ pub fn plan(schematic: &Schematic, command: &str, kit_version: &str) -> Result<V
             command: command.to_string(),
             kit_version: kit_version.to_string(),
         };
-        Ok(CellPlan { name: name.to_string(), spec, roles: vec![("A".into(), a.into()), ("B".into(), b.into())] })
+        Ok(CellPlan {
+            name: name.to_string(),
+            spec: CellSpec::Pair(spec),
+            roles: vec![("A".into(), a.into()), ("B".into(), b.into())],
+        })
     };
-    Ok(vec![pair("pair_in", "XM1", "XM2", PAIR_ROWS)?, pair("src_p", "XM4", "XM5", PAIR_ROWS)?])
+    let array = |name: &str, instances: &[&str]| -> Result<CellPlan> {
+        let lines = instances.iter().map(|i| mos_of(&schematic.circuit, i)).collect::<Result<Vec<_>>>()?;
+        let first = &lines[0];
+        let device = device::lookup(&first.model)?;
+        for (instance, line) in instances.iter().zip(&lines) {
+            if (&line.model, line.w, line.l) != (&first.model, first.w, first.l) {
+                bail!("{instance} of cell {name} is not of the cell's unit {} w={} l={}", first.model, first.w, first.l);
+            }
+            if line.b != device.rail() {
+                bail!("{instance} has its body on {}, and cell {name} ties bodies to {}", line.b, device.rail());
+            }
+        }
+        let ones: Vec<&str> = instances.iter().zip(&lines).filter(|(_, l)| l.m == 1).map(|(i, _)| *i).collect();
+        if ones.len() > 1 {
+            bail!(
+                "cell {name} would hold {} one-unit groups ({}), and only one can sit on the centre",
+                ones.len(),
+                ones.join(", ")
+            );
+        }
+        // Groups take the schematic's names without XM, so the cell's devices carry the schematic's names
+        let group = |instance: &str| instance.trim_start_matches("XM").to_lowercase();
+        let groups: Vec<ArrayGroup> = instances
+            .iter()
+            .zip(&lines)
+            .map(|(i, l)| ArrayGroup { name: group(i), drain: l.d.clone(), gate: l.g.clone(), source: l.s.clone(), count: l.m })
+            .collect();
+        let on_terminal = |net: &str| groups.iter().any(|g| g.drain == net || g.source == net);
+        let pairs = P_SIDE
+            .iter()
+            .zip(N_SIDE)
+            .filter(|(p, n)| on_terminal(p) && on_terminal(n))
+            .map(|(p, n)| (p.to_string(), n.to_string()))
+            .collect();
+        let spec = ArraySpec {
+            cell: name.to_string(),
+            device,
+            w: first.w,
+            l: first.l,
+            groups,
+            pairs,
+            dummies: 1,
+            command: command.to_string(),
+            kit_version: kit_version.to_string(),
+        };
+        crate::array::check(&spec).with_context(|| format!("cell {name}"))?;
+        let roles = instances.iter().map(|i| (group(i), i.to_string())).collect();
+        Ok(CellPlan { name: name.to_string(), spec: CellSpec::Array(spec), roles })
+    };
+    Ok(vec![
+        pair("pair_in", "XM1", "XM2", PAIR_ROWS)?,
+        pair("src_p", "XM4", "XM5", PAIR_ROWS)?,
+        array("casc_p", &["XM6", "XM7", "XMR6"])?,
+        array("casc_n", &["XM8", "XM9", "XMR8"])?,
+        array("sink_n", &["XM10", "XM11", "XMR10"])?,
+        array("bias_n", &["XM3", "XMB0", "XMB1", "XMB3", "XMR3"])?,
+    ])
 }
 
 /// A MOS instance of a circuit by name, with its terminals.

@@ -1,0 +1,424 @@
+//! A matched array: groups of unit devices, each on its own gate, source and drain nets, in a two-dimensional
+//! common-centroid order with end dummies, Metal2 tracks, Metal3 spines and a tie ladder.
+
+use std::collections::BTreeMap;
+
+use anyhow::{Result, bail};
+
+use crate::device::{Device, Polarity};
+use crate::draw::{Drawing, gate_contacts, track_above, track_below};
+use crate::geom::{Rect, bounding};
+use crate::layers;
+use crate::leaf::Leaf;
+use crate::pair::{CENTRE_GAP, crossover, pin_piece};
+use crate::pattern::{self, Grid};
+use crate::placement::{Placement, Port, PortUse, Terminals, Unit};
+use crate::ring;
+use crate::rules::*;
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct ArrayGroup {
+    pub name: String,
+    pub drain: String,
+    pub gate: String,
+    pub source: String,
+    pub count: usize,
+}
+
+pub struct ArraySpec {
+    pub cell: String,
+    pub device: Device,
+    pub w: i32,
+    pub l: i32,
+    pub groups: Vec<ArrayGroup>,
+    pub pairs: Vec<(String, String)>, // differential nets, p side first
+    pub dummies: usize,
+    pub command: String,
+    pub kit_version: String,
+}
+
+impl ArraySpec {
+    /// The partner of a net under the pairs, or the net itself.
+    fn swapped<'a>(&'a self, net: &'a str) -> &'a str {
+        for (p, n) in &self.pairs {
+            if net == p {
+                return n;
+            }
+            if net == n {
+                return p;
+            }
+        }
+        net
+    }
+
+    /// Each group's mirror partner: the group whose nets are its own with every pair swapped.
+    pub fn partners(&self) -> Result<Vec<Option<usize>>> {
+        let mut partners = Vec::new();
+        for group in &self.groups {
+            let twin = (self.swapped(&group.drain), self.swapped(&group.gate), self.swapped(&group.source));
+            if twin == (group.drain.as_str(), group.gate.as_str(), group.source.as_str()) {
+                partners.push(None);
+                continue;
+            }
+            let found: Vec<usize> = (0..self.groups.len())
+                .filter(|i| {
+                    let other = &self.groups[*i];
+                    (other.drain.as_str(), other.gate.as_str(), other.source.as_str()) == twin
+                })
+                .collect();
+            match found.as_slice() {
+                [one] if self.groups[*one].count == group.count => partners.push(Some(*one)),
+                [one] => bail!(
+                    "group {} has {} units and its mirror partner {} {}",
+                    group.name,
+                    group.count,
+                    self.groups[*one].name,
+                    self.groups[*one].count
+                ),
+                _ => bail!("group {} has no mirror partner on {} {} {}", group.name, twin.0, twin.1, twin.2),
+            }
+        }
+        Ok(partners)
+    }
+}
+
+/// A group from the command line, NAME:DRAIN:GATE:SOURCE:UNITS.
+pub fn parse_group(text: &str) -> Result<ArrayGroup> {
+    let fields: Vec<&str> = text.split(':').collect();
+    let [name, drain, gate, source, count] = fields.as_slice() else {
+        bail!("group '{text}' is not NAME:DRAIN:GATE:SOURCE:UNITS");
+    };
+    let count = match count.parse::<usize>() {
+        Ok(n) if !count.starts_with('+') => n,
+        _ => bail!("group '{text}' has '{count}', which is not a whole number of units"),
+    };
+    Ok(ArrayGroup { name: name.to_string(), drain: drain.to_string(), gate: gate.to_string(), source: source.to_string(), count })
+}
+
+/// A differential pair from the command line, P:N.
+pub fn parse_pair(text: &str) -> Result<(String, String)> {
+    match text.split(':').collect::<Vec<_>>().as_slice() {
+        [p, n] => Ok((p.to_string(), n.to_string())),
+        _ => bail!("pair '{text}' is not P:N"),
+    }
+}
+
+/// Refuses groups and pairs that no array can draw, before anything is drawn.
+pub fn check(spec: &ArraySpec) -> Result<()> {
+    let rail = spec.device.rail();
+    let mut names: Vec<&str> = Vec::new();
+    for group in &spec.groups {
+        if group.name.is_empty() || names.contains(&group.name.as_str()) {
+            bail!("a group name is empty or given twice: '{}'", group.name);
+        }
+        names.push(&group.name);
+        for (terminal, net) in [("drain", &group.drain), ("gate", &group.gate), ("source", &group.source)] {
+            if net.is_empty() {
+                bail!("group {} has no {terminal} net", group.name);
+            }
+        }
+        if group.count == 0 {
+            bail!("group {} has no units", group.name);
+        }
+        if group.drain == group.source || group.gate == group.source {
+            bail!("group {} has a net twice among its terminals ({} {} {})", group.name, group.drain, group.gate, group.source);
+        }
+        if group.drain == rail || group.gate == rail {
+            bail!("group {} has its drain or gate on the rail {rail}", group.name);
+        }
+    }
+    let mut paired: Vec<&str> = Vec::new();
+    for (p, n) in &spec.pairs {
+        for net in [p, n] {
+            if net.is_empty() || net == rail || paired.contains(&net.as_str()) {
+                bail!("the pair {p}/{n} names an empty net, the rail or a net of another pair");
+            }
+            if !spec.groups.iter().any(|g| &g.drain == net || &g.source == net) {
+                bail!("the pair {p}/{n} names {net}, which is no group's drain or source");
+            }
+            paired.push(net);
+        }
+        if p == n {
+            bail!("the pair {p}/{n} names one net twice");
+        }
+    }
+    let counts: Vec<usize> = spec.groups.iter().map(|g| g.count).collect();
+    pattern::check_counts(&counts)?;
+    spec.partners()?;
+    Ok(())
+}
+
+/// Rows of units in a common-centroid order. Each row has its gate tracks above it and its rail, drain and source
+/// tracks below, on Metal2. Metal3 spines on both sides join each net's tracks across rows, mirrored about the
+/// array's axis, so every port of a shared net spans the cell symmetrically. Where the array has differential
+/// pairs, the order is its own mirror image with partners swapped, each unit right of the axis swaps its source and
+/// drain stripes, the units leave the centre gap free, and each pair's straps cross over there: the p side's spine
+/// is on the left and the n side's at the mirrored x. Tie strips run between the rows and join the two side strips.
+pub fn build(spec: &ArraySpec, leaf: &Leaf) -> Result<Placement> {
+    check(spec)?;
+    let rail = spec.device.rail();
+    let psd_ties = spec.device.polarity == Polarity::N;
+    let symmetric = !spec.pairs.is_empty();
+    let groups = &spec.groups;
+
+    // NETS: the gates above the row; below it the rail next to the row, then drains and sources with each pair's
+    // nets side by side
+    let mut gates: Vec<&str> = Vec::new();
+    for group in groups {
+        if !gates.contains(&group.gate.as_str()) {
+            gates.push(&group.gate);
+        }
+    }
+    let mut signals: Vec<&str> = Vec::new();
+    for group in groups {
+        for net in [&group.drain, &group.source] {
+            if net != rail && !signals.contains(&net.as_str()) {
+                let partner = spec.swapped(net);
+                let (first, second) =
+                    if spec.pairs.iter().any(|(_, n)| n == net) { (partner, net.as_str()) } else { (net.as_str(), partner) };
+                signals.push(first);
+                if second != first {
+                    signals.push(second);
+                }
+            }
+        }
+    }
+    // Each spine carries one net on the left and its mirror-side net on the right
+    let mut spines: Vec<(&str, &str)> = gates.iter().map(|g| (*g, *g)).collect();
+    for net in &signals {
+        if !gates.contains(net) && !spec.pairs.iter().any(|(_, n)| n == net) {
+            spines.push((net, spec.swapped(net)));
+        }
+    }
+
+    // ROW GEOMETRY, in a unit's coordinates
+    let (contacts, poly, pad) = gate_contacts(leaf);
+    let gate_slot = |net: &str| -> i32 { -1 - gates.iter().position(|g| *g == net).expect("a gate net") as i32 };
+    let below = leaf.activ.y0 - FIRST_TRACK_GAP;
+    let signal_slot = |net: &str| -> i32 {
+        if net == rail { 0 } else { 1 + signals.iter().position(|n| *n == net).expect("a signal net") as i32 }
+    };
+    let band = |slot: i32| if slot < 0 { track_above(pad.y1 + TRACK_SPACE, -1 - slot) } else { track_below(below, slot) };
+    let lowest = track_below(below, signals.len() as i32);
+    let highest = band(-(gates.len() as i32));
+    let row_top = highest.y1.max(leaf.bbox.y1) + RING_GAP;
+    let row_bottom = lowest.y0.min(leaf.bbox.y0) - RING_GAP;
+    let pitch_x = leaf.activ.width() + UNIT_GAP;
+    let pitch_y = row_top - row_bottom + RING_WIDTH;
+
+    let counts: Vec<usize> = groups.iter().map(|g| g.count).collect();
+    let grid: Grid = if symmetric {
+        pattern::mirrored_grid(&counts, &spec.partners()?, pitch_x as i64, pitch_y as i64, spec.dummies)?
+    } else {
+        pattern::auto_grid(&counts, pitch_x as i64, pitch_y as i64, spec.dummies)?
+    };
+    let columns = grid.columns + 2 * spec.dummies;
+    let column_x = |column: usize| -> i32 {
+        let shift = if symmetric && column >= columns / 2 { CENTRE_GAP - UNIT_GAP } else { 0 };
+        column as i32 * pitch_x + shift
+    };
+
+    // UNITS
+    let mut units = Vec::new();
+    for row in 0..grid.rows {
+        for column in 0..columns {
+            let inside = column >= spec.dummies && column < spec.dummies + grid.columns;
+            let role = if inside { grid.at(row, column - spec.dummies) } else { None };
+            let (group, nets) = match role {
+                Some(g) => (groups[g].name.clone(), Terminals::new(&groups[g].drain, &groups[g].gate, &groups[g].source, rail)),
+                None => ("dummy".to_string(), Terminals::new(rail, rail, rail, rail)),
+            };
+            units.push(Unit {
+                name: format!("u{row}_{column}"),
+                group,
+                model: spec.device.model.to_string(),
+                leaf: leaf.key.cell_name(),
+                w: spec.w,
+                l: spec.l,
+                column,
+                row,
+                x: column_x(column),
+                y: row as i32 * pitch_y,
+                nets,
+            });
+        }
+    }
+
+    // SPINES AND SIDES, mirrored about the axis of the unit columns
+    let units_x0 = leaf.bbox.x0;
+    let units_x1 = column_x(columns - 1) + leaf.bbox.x1;
+    let mirror = |x: i32| units_x0 + units_x1 - x;
+    let axis2 = units_x0 + units_x1;
+    if symmetric && axis2 % 2 != 0 {
+        bail!("the array's axis falls on a half nm; its units are not on the grid");
+    }
+    let axis = axis2 / 2;
+    let spine_index =
+        |net: &str| -> usize { spines.iter().position(|(left, right)| *left == net || *right == net).expect("a spine net") };
+    let spine_x = |net: &str| -> i32 { units_x0 - RING_GAP - SPINE_WIDTH / 2 - spine_index(net) as i32 * SPINE_PITCH };
+    let outermost = units_x0 - RING_GAP - SPINE_WIDTH - (spines.len() as i32 - 1) * SPINE_PITCH;
+    let left_side = Rect::new(outermost - RING_GAP - RING_WIDTH, 0, outermost - RING_GAP, 0);
+    let rail_span = (left_side.center_x(), mirror(left_side.center_x()));
+    let span_of = |net: &str| -> (i32, i32) {
+        if net == rail { rail_span } else { (spine_x(net) - SPINE_WIDTH / 2, mirror(spine_x(net)) + SPINE_WIDTH / 2) }
+    };
+    let is_paired = |net: &str| spec.pairs.iter().any(|(p, n)| p == net || n == net);
+    // The slot of a net on one side: right of the axis the two slots of a pair swap
+    let slot_on = |net: &str, right: bool| -> i32 {
+        if is_paired(net) && right { signal_slot(spec.swapped(net)) } else { signal_slot(net) }
+    };
+
+    let mut drawing = Drawing::new();
+    let mut tracks: BTreeMap<(usize, i32), (String, Rect)> = BTreeMap::new(); // (row, slot), slots below 0 above the row
+    let mut crossings: BTreeMap<(usize, usize), ()> = BTreeMap::new(); // (row, pair)
+    let mut use_track = |row: usize, slot: i32, net: &str| -> Rect {
+        let local = band(slot);
+        let y = row as i32 * pitch_y;
+        if is_paired(net) {
+            let pair = spec.pairs.iter().position(|(p, n)| p == net || n == net).expect("a pair");
+            crossings.insert((row, pair), ());
+            return local.shifted(0, y);
+        }
+        let (x0, x1) = span_of(net);
+        tracks.entry((row, slot)).or_insert((net.to_string(), Rect::new(x0, local.y0 + y, x1, local.y1 + y))).1
+    };
+
+    for unit in &units {
+        let (dx, dy) = (unit.x, unit.y);
+        let right = symmetric && dx > axis;
+        drawing.add(layers::GATPOLY, poly.shifted(dx, dy), Some(&unit.nets.g));
+        for contact in &contacts {
+            drawing.add(layers::CONT, contact.shifted(dx, dy), Some(&unit.nets.g));
+        }
+        let pad = pad.shifted(dx, dy);
+        let (source, drain) = if right { (leaf.drain, leaf.source) } else { (leaf.source, leaf.drain) };
+        let (source, drain) = (source.shifted(dx, dy), drain.shifted(dx, dy));
+        if unit.group == "dummy" {
+            drawing.add(
+                layers::METAL1,
+                Rect::new(source.x0.min(drain.x0), source.y0, source.x1.max(drain.x1), pad.y1),
+                Some(rail),
+            );
+        } else {
+            let track = use_track(unit.row, gate_slot(&unit.nets.g), &unit.nets.g);
+            drawing.add(layers::METAL1, Rect::new(pad.x0, pad.y0, pad.x1, track.y1), Some(&unit.nets.g));
+            drawing.via1(pad.center_x(), track.center_y(), &unit.nets.g);
+        }
+        for (stripe, net) in [(source, &unit.nets.s), (drain, &unit.nets.d)] {
+            let track = use_track(unit.row, slot_on(net, right), net);
+            drawing.add(layers::METAL1, Rect::new(stripe.x0, track.center_y() - VIA_PAD / 2, stripe.x1, stripe.y0), Some(net));
+            drawing.via1(stripe.center_x(), track.center_y(), net);
+        }
+    }
+
+    // OXIDE AND IMPLANT OVER EACH ROW
+    for row in 0..grid.rows {
+        let placed: Vec<&Unit> = units.iter().filter(|u| u.row == row).collect();
+        for (layer, shape) in [(layers::THICKGATEOX, leaf.thick_oxide), (layers::PSD, leaf.psd)] {
+            if let Some(extent) = bounding(&placed.iter().filter_map(|u| shape.map(|s| s.shifted(u.x, u.y))).collect::<Vec<_>>())
+            {
+                drawing.add(layer, extent, None);
+            }
+        }
+    }
+
+    // TRACKS, CROSSOVERS, SPINES AND VIAS
+    for (net, track) in tracks.values() {
+        drawing.add(layers::METAL2, *track, Some(net));
+    }
+    let mut pair_bands: Vec<(usize, usize, Rect, Rect)> = Vec::new(); // row, pair, p's left band, n's left band
+    for &(row, pair) in crossings.keys() {
+        let (p, n) = &spec.pairs[pair];
+        let y = row as i32 * pitch_y;
+        let (left_p, left_n) = (band(signal_slot(p)).shifted(0, y), band(signal_slot(n)).shifted(0, y));
+        let (x0, x1) = span_of(p);
+        crossover(&mut drawing, axis, p, n, left_p, left_n, x0, x1);
+        pair_bands.push((row, pair, left_p, left_n));
+    }
+    for (left, right) in &spines {
+        for (net, x, on_right) in [(*left, spine_x(left), false), (*right, mirror(spine_x(left)), true)] {
+            let mine: Vec<Rect> = if is_paired(net) {
+                let pair = spec.pairs.iter().position(|(p, n)| p == net || n == net).expect("a pair");
+                let p_side = spec.pairs[pair].0 == net;
+                // The p side's left band is its own, and right of the axis the n side runs on that band
+                pair_bands.iter().filter(|b| b.1 == pair && p_side != on_right).map(|b| b.2).collect()
+            } else {
+                tracks.values().filter(|(n, _)| n == net).map(|(_, t)| *t).collect()
+            };
+            let Some(extent) = bounding(&mine) else { continue };
+            drawing.add(layers::METAL3, Rect::new(x - SPINE_WIDTH / 2, extent.y0, x + SPINE_WIDTH / 2, extent.y1), Some(net));
+            for track in &mine {
+                drawing.via2(x, track.center_y(), net);
+            }
+        }
+    }
+
+    // TIE LADDER: a closed ring with a rung between every two rows
+    let bottom = row_bottom - RING_WIDTH;
+    let top = (grid.rows as i32 - 1) * pitch_y + row_top + RING_WIDTH;
+    let left = Rect::new(left_side.x0, bottom, left_side.x1, top);
+    let right = Rect::new(mirror(left.x1), bottom, mirror(left.x0), top);
+    let loop_inner = Rect::new(left.x1, row_bottom, right.x0, top - RING_WIDTH);
+    ring::draw(&mut drawing, loop_inner, RING_WIDTH, ring::Kind::body_of(spec.device.polarity), rail);
+    for rung in 1..grid.rows {
+        let y = rung as i32 * pitch_y + row_bottom;
+        drawing.tie(Rect::new(left.x1, y - RING_WIDTH, right.x0, y), CONT_SPACE, psd_ties, rail);
+    }
+    for (net, track) in tracks.values() {
+        if net == rail {
+            drawing.via1(left.center_x(), track.center_y(), rail);
+            drawing.via1(right.center_x(), track.center_y(), rail);
+        }
+    }
+    let ladder = Rect::new(left.x0, bottom, right.x1, top);
+    if !psd_ties {
+        drawing.add(layers::NWELL, ladder.enlarged(NWELL_OVER_TIE, NWELL_OVER_TIE), None);
+    }
+
+    // PORTS on the tracks of the row nearest the centre
+    let mut by_centre: Vec<usize> = (0..grid.rows).collect();
+    by_centre.sort_by_key(|r| ((2 * *r as i64 - (grid.rows as i64 - 1)).abs(), *r));
+    let mut ports = Vec::new();
+    let mut names: Vec<(&str, i32)> = gates.iter().map(|g| (*g, gate_slot(g))).collect();
+    names.extend(signals.iter().filter(|n| !gates.contains(n)).map(|n| (*n, signal_slot(n))));
+    names.push((rail, 0));
+    for (name, slot) in names {
+        let usage = match (name == rail, psd_ties) {
+            (false, _) => PortUse::Signal,
+            (true, true) => PortUse::Ground,
+            (true, false) => PortUse::Power,
+        };
+        let rect = if is_paired(name) {
+            let pair = spec.pairs.iter().position(|(p, n)| p == name || n == name).expect("a pair");
+            let p_side = spec.pairs[pair].0 == name;
+            let Some(row) = by_centre.iter().find(|r| crossings.contains_key(&(**r, pair))) else {
+                bail!("net {name} has no track")
+            };
+            let left_p = band(signal_slot(&spec.pairs[pair].0)).shifted(0, *row as i32 * pitch_y);
+            let (x0, x1) = span_of(name);
+            pin_piece(axis, left_p, x0, x1, !p_side)
+        } else {
+            let Some((_, track)) = by_centre.iter().find_map(|r| tracks.get(&(*r, slot))) else {
+                bail!("net {name} has no track");
+            };
+            *track
+        };
+        ports.push(Port { name: name.to_string(), layer: layers::METAL2.name.to_string(), rect, usage });
+    }
+
+    let mut placement = Placement {
+        cell: spec.cell.clone(),
+        command: spec.command.clone(),
+        kit_version: spec.kit_version.clone(),
+        unit_pitch: pitch_x,
+        units,
+        shapes: drawing.shapes,
+        caps: Vec::new(),
+        instances: Vec::new(),
+        ports,
+        bbox: ladder,
+        pairs: spec.pairs.iter().map(|(p, n)| [p.clone(), n.clone()]).collect(),
+    };
+    placement.normalise();
+    Ok(placement)
+}

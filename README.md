@@ -2,7 +2,7 @@
 
 pattern-tiler is a Rust program that tiles matched analog layout for the IHP SG13G2 process at 3.3 V. Each command writes a SPICE subcircuit, a GDS and a LEF for one cell, all from one placement description, which it also writes as placement.json. Leaf transistors and MIM capacitors come from the kit's own SG13_dev PCells, drawn once by KLayout and cached under build/cache.
 
-The first block built with it is fdota, a fully differential folded-cascode OTA with switched-capacitor common-mode feedback and a 5-bit offset trim DAC. It is the amplifier of the column integrator of a microbolometer readout. What is built so far is fdota's schematic, sized from gm/ID tables and measured at tt, ss and ff by the op, loop, cmloop, noise, trim, dac and step benches, and the first cells of its layout: the input pair, pair_in, and the folding sources, src_p, both built from the sizing by `cells fdota`, the trim DAC's mirror array, trim_dac, the CMFB capacitor array, cmfb_caps, and the guard ring cells pair_in_ring and src_p_ring. Every cell passes signoff's drc, lvs, pex and lef and the project's own centroid, dummies, ring, antenna and match checks. Everything that is not built or not met yet is listed in signoff/pending.
+The first block built with it is fdota, a fully differential folded-cascode OTA with switched-capacitor common-mode feedback and a 5-bit offset trim DAC. It is the amplifier of the column integrator of a microbolometer readout. What is built so far is fdota's schematic, sized from gm/ID tables and measured at tt, ss and ff by the op, loop, cmloop, noise, trim, dac and step benches, and the first cells of its layout: the six core cells pair_in, src_p, casc_p, casc_n, sink_n and bias_n, built from the sizing by `cells fdota`, the trim DAC's mirror array, trim_dac, the CMFB capacitor array, cmfb_caps, and the guard ring cells pair_in_ring and src_p_ring. Every cell passes signoff's drc, lvs, pex and lef and the project's own centroid, dummies, ring and antenna checks, and every cell with a differential pair but cmfb_caps passes the match check. Everything that is not built or not met yet is listed in signoff/pending.
 
 ## Use
 
@@ -34,14 +34,29 @@ signoff judges what the project built. Its last line is the verdict, and only `S
 
     pattern-tiler cells fdota --spec specs/fdota.toml -o build/fdota
 
-runs the sizing and builds the block's core cells under build/fdota/cells/NAME/, each with NAME.spice, NAME.gds, NAME.lef and placement.json. Each cell takes the model, W, L, unit count and nets of its devices from the sized schematic's own instances, so no size is typed twice. The Makefile's `cells` target calls it after every sizing run.
+runs the sizing and builds the block's six core cells under build/fdota/cells/NAME/, each with NAME.spice, NAME.gds, NAME.lef and placement.json. Each cell takes the model, W, L, unit count and nets of its devices from the sized schematic's own instances, so no size is typed twice. The Makefile's `cells` target calls it after every sizing run. The two pairs are drawn by the pair code in rows, and the other four by the matched array.
 
-| Cell | Devices | Rows | Ports | Unit pitch, µm | Size, µm | Area, µm² |
+| Cell | Devices (groups) | Units | Ports | Unit pitch, µm | Size, µm | Area, µm² |
 |---|---|---|---|---|---|---|
-| pair_in | M1 (A) and M2 (B), 32 units of 8u/1u a side | ABBA over BAAB, 16 units a side in each | inp, inn, xp, xn, tail, vss | 2.28 | 86.12 by 29.48 | 2538.8 |
-| src_p | M4 (A) and M5 (B), 8 units of 9.5u/2u a side | ABBA over BAAB, 4 units a side in each | vbp, xp, xn, vdd | 3.28 | 41.68 by 30.46 | 1269.6 |
+| pair_in | M1 (A), M2 (B), 8u/1u | 32 + 32 in two rows, ABBA over BAAB | inp, inn, xp, xn, tail, vss | 2.28 | 86.12 by 29.48 | 2538.8 |
+| src_p | M4 (A), M5 (B), 9.5u/2u | 8 + 8 in two rows, ABBA over BAAB | vbp, xp, xn, vdd | 3.28 | 41.68 by 30.46 | 1269.6 |
+| casc_p | M6, M7 and the replica M6 (XMR6), 5.44u/0.5u | 8 + 8 + 4 in 2 by 10 | vcp, outp, outn, xp, xn, vbn_ref, xr, vdd | 1.78 | 35.04 by 30.04 | 1052.6 |
+| casc_n | M8, M9 and the replica M8 (XMR8), 3.2u/0.5u | 8 + 8 + 4 in 2 by 10 | vcn, outp, outn, sp, sn, vbn_ref, zr, vss | 1.78 | 33.16 by 24.38 | 808.4 |
+| sink_n | M10, M11 on cmc and the replica M10 (XMR10) on vbn_ref, 8.66u/4u | 8 + 8 + 4 in 3 by 8 | cmc, vbn_ref, sp, sn, zr, vss | 5.28 | 63.00 by 47.87 | 3015.8 |
+| bias_n | the tail M3, the ibias diode (XMB0), the vbp and vcp pulls (XMB1, XMB3) and the replica tail (XMR3), 8.66u/4u | 16 + 2 + 2 + 2 + 4 in 3 by 9 | ibias, tail, vbp, vcp, tr, vss | 5.28 | 68.68 by 50.27 | 3452.5 |
 
-The sizes and areas are those of signoff's lef and lvs checks. Both cells have one dummy at each end of every row. pair_in sits in a closed p+ tie ring on vss. src_p sits in one NWell inside an n+ tie ring on vdd, and its sources and dummies go to the rail.
+The sizes and areas are those of signoff's lef and lvs checks. Every row has one dummy at each end, and a place of the order that no group takes is a dummy too. The NMOS cells sit in a p+ tie ring on vss and the PMOS cells in one NWell inside an n+ ring on vdd, with dummies on the rail. The remaining devices of the block (the PMOS bias diodes and sources, the vcn diode, the DAC reference sink, the replica input device, the switches and the inverters) are left to the block's own rows.
+
+### Matched arrays
+
+    pattern-tiler array --dev sg13_hv_nmos --unit-w 3.2u --l 0.5u --pattern auto \
+        --group 8:outp:vcn:sp:8 --group 9:outn:vcn:sn:8 --group r8:vbn_ref:vcn:zr:4 --pair outp:outn --pair sp:sn -o build/casc_n
+
+draws groups of unit devices, each given as NAME:DRAIN:GATE:SOURCE:UNITS, with the cell's devices named XM and the group's name. `--pair P:N` names a differential pair of drain or source nets, p side first. Each row has a gate track per gate net above it and below it the rail, then every drain and source net, with each pair's two nets side by side. Metal3 spines on both sides join each net's tracks across rows, and a tie ladder (a ring with a rung between every two rows) ties the bodies. `mirror` is the array's case with every gate on g and every source on the rail, and trim_dac's views are unchanged by the move, byte for byte.
+
+Without pairs the order is `--pattern auto`'s common-centroid grid. With pairs the order is also its own mirror image about the vertical axis, with each group swapped for its partner, the group whose nets are its own with every pair swapped (M7 for M6). The units are placed in orbits of four, (x, y), (-x, y), (x, -y) and (-x, -y): a group with a partner takes two opposite corners of an orbit and its partner the other two, turned at every other orbit, and a group of its own takes whole orbits, or pairs (x, 0) and (-x, 0) where the row count is odd. The groups of their own, the replicas, take the innermost orbits. Such an array keeps an even column count, so no unit sits on the axis, and then draws the pairs as the pair code does: the units right of the axis swap their stripes, the centre gap is 1.8 µm of Activ, each pair's straps cross over there, the p side's spine sits on the left and the n side's at the mirrored x, and each n-side pin is the mirror image of its p-side pin.
+
+A group without a drain, gate or source net, with a net twice among its terminals (a diode's drain on its gate aside), with no units, or without its mirror partner is refused with one line and no output, as are two one-unit groups in one cell (tests/array.rs). `cells fdota` refuses a sizing that would put two one-unit groups into one cell and names the cell and the groups (tests/size.rs).
 
 ### Rows
 
@@ -57,8 +72,8 @@ Each differential pin is the part of the p-side strap left of its crossover, and
 
 ### Tests of the cells
 
-- tests/cells.rs compares every device of each core cell, through the cell's port map, with the device of the flat views/fdota.spice that has the same role (A of pair_in is XM1, B is XM2, A of src_p is XM4, B is XM5): model, W, L, count and the net on every terminal. A source moved from tail to vss, a count, length or gate changed, a device that stands for nothing, a missing group and a garbled netlist are each found.
-- It also reads the committed LEF of each core cell and its ring cell (src/pins.rs): each cell is symmetric about its axis, each n-side pin is the exact mirror image of its p-side pin and lies right of the axis, every other pin and every obstruction is its own mirror image. tests/pins.rs holds the one-row, four-unit pair_in of the commit before as a case that must fail (tests/cases/pins), whose da and db straps both crossed the axis on tracks of their own.
+- tests/cells.rs compares every device of each core cell, through the cell's port map, with the device of the flat views/fdota.spice that has the same role (A of pair_in is XM1 and B is XM2; the arrays' devices carry the schematic's names): model, W, L, count and the net on every terminal. A source moved from tail to vss in pair_in, XM8's source moved from sp to the rail in casc_n, a count, length or gate changed, a device that stands for nothing, a missing group and a garbled netlist are each found.
+- It also reads the committed LEF of each core cell and of the ring cells (src/pins.rs): each cell is symmetric about its axis, each n-side pin is the exact mirror image of its p-side pin and lies right of the axis, every other pin and every obstruction is its own mirror image. tests/pins.rs holds the earlier one-row, four-unit pair_in as a case that must fail (tests/cases/pins), whose da and db straps both crossed the axis on tracks of their own.
 - `every_differential_strap_crosses_over_at_the_axis` in src/pair.rs holds that the metal under a mirrored point of a p-side strap is the n side's in every row and on every track.
 - `the_planted_aabb_order_leaves_the_two_row_pair_half_a_pitch_off` in tests/cells.rs applies tests/faults/pair_aabb.patch to a copy of src/pattern.rs, compiles it alone with rustc and runs it on pair_in's rows. It gives AABB over BAAB, which puts each group 0.5 pitch off the centre, where a letter swap would have given AABB over BBAA with a common centroid.
 - tests/size.rs builds the cells from edited specification copies: they follow pair.m and the source unit, and an m of 30 in two rows is refused with no output.
@@ -297,7 +312,7 @@ tests/crossings.rs runs scripts/crossings.py on two made-up crossings (tests/cas
 
 ## Layout checks
 
-Extraction cannot tell whether the groups of a matched cell share a centroid, whether its rows end in dummies or whether its tie ring is closed, so `make check` runs three checks of our own: centroid and dummies on every matched cell (pair_in, src_p, trim_dac and cmfb_caps), and ring on the transistor cells and the ring cells. They are KLayout Python scripts that read the built GDS, never placement.json, so a fault in the tiler's placement or in its GDS writer is seen either way:
+Extraction cannot tell whether the groups of a matched cell share a centroid, whether its rows end in dummies or whether its tie ring is closed, so `make check` runs three checks of our own: centroid and dummies on every matched cell (the six core cells, trim_dac and cmfb_caps), and ring on the transistor cells and the ring cells. They are KLayout Python scripts that read the built GDS, never placement.json, so a fault in the tiler's placement or in its GDS writer is seen either way:
 
     klayout -zz -r checks/centroid.py -rd gds=build/fdota/cells/pair_in/pair_in.gds
     klayout -zz -r checks/dummies.py -rd gds=build/fdota/cells/pair_in/pair_in.gds
@@ -333,11 +348,16 @@ A net's total is the sum of every capacitor on it or on one of its pieces (NET__
 | pair_in | inp/inn | 84.770 | 84.719 | 0.051 | 1.695 |
 | pair_in | xp/xn | 79.004 | 79.086 | 0.082 | 1.582 |
 | src_p | xp/xn | 27.442 | 27.451 | 0.009 | 1.000 |
+| casc_p | xp/xn | 26.919 | 26.966 | 0.047 | 1.000 |
+| casc_p | outp/outn | 24.630 | 24.650 | 0.020 | 1.000 |
+| casc_n | sp/sn | 23.629 | 23.676 | 0.047 | 1.000 |
+| casc_n | outp/outn | 21.516 | 21.539 | 0.022 | 1.000 |
+| sink_n | sp/sn | 35.723 | 35.742 | 0.019 | 1.000 |
 | pair_in_ring | inp/inn | 84.761 | 84.708 | 0.053 | 1.695 |
 | pair_in_ring | xp/xn | 79.004 | 79.086 | 0.082 | 1.582 |
 | src_p_ring | xp/xn | 27.440 | 27.449 | 0.009 | 1.000 |
 
-The figures are `make match` on this commit. cmfb_caps is run and printed but does not fail the stage, because its pairs miss today (c0_top/c3_top 2.76 fF apart, c0_bot/c3_bot 1.09 fF, c1_top/c2_top 1.12 fF), which signoff/pending lists.
+The figures are `make match` on this commit; bias_n has no pair. cmfb_caps is run and printed but does not fail the stage, because its pairs miss today (c0_top/c3_top 2.76 fF apart, c0_bot/c3_bot 1.09 fF, c1_top/c2_top 1.12 fF), which signoff/pending lists.
 
 ### Antenna stage
 
