@@ -422,3 +422,100 @@ pub fn build(spec: &ArraySpec, leaf: &Leaf) -> Result<Placement> {
     placement.normalise();
     Ok(placement)
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::device;
+    use crate::leaf::LeafKey;
+
+    /// The kit's nmosHV PCell at 3.2u/0.5u, in the shape that build/cache holds: Activ 1.18 um wide.
+    fn leaf() -> Leaf {
+        let device = device::lookup("sg13_hv_nmos").unwrap();
+        let key = LeafKey::mos(&device, 3200, 500);
+        Leaf {
+            cell: gds21::GdsStruct::new(key.cell_name()),
+            key,
+            bbox: Rect::new(-270, -520, 1450, 3720),
+            activ: Rect::new(0, 0, 1180, 3200),
+            gate: Rect::new(340, -180, 840, 3380),
+            source: Rect::new(70, 0, 230, 3200),
+            drain: Rect::new(950, 0, 1110, 3200),
+            thick_oxide: Some(Rect::new(-270, -520, 1450, 3720)),
+            psd: None,
+        }
+    }
+
+    fn group(name: &str, drain: &str, gate: &str, source: &str, count: usize) -> ArrayGroup {
+        ArrayGroup { name: name.into(), drain: drain.into(), gate: gate.into(), source: source.into(), count }
+    }
+
+    fn casc_n() -> ArraySpec {
+        ArraySpec {
+            cell: "casc_n".into(),
+            device: device::lookup("sg13_hv_nmos").unwrap(),
+            w: 3200,
+            l: 500,
+            groups: vec![
+                group("8", "outp", "vcn", "sp", 8),
+                group("9", "outn", "vcn", "sn", 8),
+                group("r8", "vbn_ref", "vcn", "zr", 4),
+            ],
+            pairs: vec![("outp".into(), "outn".into()), ("sp".into(), "sn".into())],
+            dummies: 1,
+            command: String::new(),
+            kit_version: String::new(),
+        }
+    }
+
+    #[test]
+    fn partners_swap_every_pair() {
+        assert_eq!(casc_n().partners().unwrap(), [Some(1), Some(0), None]);
+        let mut lopsided = casc_n();
+        lopsided.groups[1].source = "sp".into();
+        assert!(lopsided.partners().unwrap_err().to_string().contains("no mirror partner"));
+    }
+
+    #[test]
+    fn each_n_side_pin_mirrors_its_p_side_pin() {
+        let placement = build(&casc_n(), &leaf()).unwrap();
+        let axis2 = placement.bbox.x0 + placement.bbox.x1;
+        for [p, n] in &placement.pairs {
+            let pin = |net: &str| placement.ports.iter().find(|q| q.name == net).unwrap().rect;
+            let (pp, nn) = (pin(p), pin(n));
+            assert!(2 * pp.x1 <= axis2, "{p} is not left of the axis");
+            assert_eq!(nn, Rect::new(axis2 - pp.x1, pp.y0, axis2 - pp.x0, pp.y1), "{n} against {p}");
+        }
+        let shared = placement.ports.iter().find(|q| q.name == "vcn").unwrap().rect;
+        assert_eq!(shared.x0 + shared.x1, axis2, "the shared gate is centred");
+    }
+
+    #[test]
+    fn each_unit_mirrors_its_partner() {
+        let spec = casc_n();
+        let placement = build(&spec, &leaf()).unwrap();
+        let axis2 = placement.bbox.x0 + placement.bbox.x1;
+        let partner = |group: &str| -> String {
+            match group {
+                "8" => "9".into(),
+                "9" => "8".into(),
+                other => other.into(),
+            }
+        };
+        for unit in &placement.units {
+            let (x0, x1) = (unit.x + leaf().activ.x0, unit.x + leaf().activ.x1);
+            let twin = placement.units.iter().find(|u| u.row == unit.row && u.x + leaf().activ.x1 == axis2 - x0).unwrap();
+            assert_eq!(twin.group, partner(&unit.group), "{} at {x0}..{x1}", unit.name);
+        }
+    }
+
+    #[test]
+    fn a_mirror_is_an_array_with_one_gate_and_the_rail() {
+        let mut spec = casc_n();
+        spec.pairs.clear();
+        spec.groups = vec![group("ref", "g", "g", "vss", 4), group("d0", "d0", "g", "vss", 2)];
+        let placement = build(&spec, &leaf()).unwrap();
+        assert_eq!(placement.port_names(), ["g", "d0", "vss"]);
+        assert!(placement.pairs.is_empty());
+    }
+}
