@@ -38,4 +38,4 @@ The devices that match nothing in particular (the PMOS bias diodes and sources, 
 
 ## CI time
 
-CI_TIME
+`taskset -c 0,1 bash .ci/run` on a clean clone of 9980c8a with an empty HOME was green (SIGNOFF OPEN) in 2283 s, against 2135 s for step 12. The stages took: cells 148 s, cargo-test 383 s, check 81 s, antenna 43 s, match 15 s, crosscheck 89 s, step 144 s and signoff 1379 s (spec 448 s, faults 930 s, drc 25 s, lvs and pex 32 s each). The four cells add about 150 s, most of it in `make check`, the antenna stage and the faults' copies.
