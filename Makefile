@@ -81,21 +81,21 @@ layout-checks: cells
 	for gds in $(TIED); do $(KLAYOUT) -zz -r checks/ring.py -rd gds=$$gds || status=1; done; exit $$status
 
 # The extracted capacitance of each differential pair of a cell, from signoff's extraction of the cell alone. The
-# pairs are the cell's placement description's, and bias_n has none. The pairs of cmfb_caps miss today (signoff/pending), so its run is
-# printed and does not fail the stage, while a run that cannot judge it does.
-PAIRED := $(filter-out %/bias_n.gds,$(CORE)) $(RINGED)
+# pairs are the cell's placement description's. bias_n has none. The pairs of cmfb_caps miss today (signoff/pending),
+# so its miss is printed and does not fail the stage, while a run that cannot judge it does (exit 2).
+UNPAIRED := bias_n
+PAIRED := $(filter-out $(foreach cell,$(UNPAIRED),%/$(cell).gds),$(CORE)) $(RINGED)
 MATCH_MISSES := $(CAPS)
+MATCH_ONE = ( cell=$$(basename $$gds .gds); \
+	  signoff extract signoff/fdota.toml $$cell > /dev/null || { echo "match $$cell: FAIL signoff extract stopped"; exit 2; }; \
+	  $(PYTHON) checks/match.py build/extracted/$$cell.spice --placement $$(dirname $$gds)/placement.json )
 
 match: cells
-	@status=0; for gds in $(PAIRED) $(MATCH_MISSES); do cell=$$(basename $$gds .gds); \
-	  signoff extract signoff/fdota.toml $$cell > /dev/null || { echo "match $$cell: FAIL signoff extract stopped"; status=1; continue; }; \
-	  $(PYTHON) checks/match.py build/extracted/$$cell.spice --placement $$(dirname $$gds)/placement.json; verdict=$$?; \
-	  case "$$verdict $(MATCH_MISSES)" in \
-	    "0 "*) ;; \
-	    "1 "*$$gds*) echo "match $$cell: a listed miss (signoff/pending)";; \
-	    *) status=1;; \
-	  esac; \
-	done; exit $$status
+	@status=0; \
+	for gds in $(PAIRED); do $(MATCH_ONE) || status=1; done; \
+	for gds in $(MATCH_MISSES); do $(MATCH_ONE); case $$? in \
+	  0) ;; 1) echo "match $$(basename $$gds .gds): a listed miss (signoff/pending)";; *) status=1;; esac; done; \
+	exit $$status
 
 # The kit's antenna deck, which signoff's drc leaves out. Reports go to build/antenna/CELL.
 antenna: $(BUILT)

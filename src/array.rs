@@ -6,7 +6,7 @@ use std::collections::BTreeMap;
 use anyhow::{Result, bail};
 
 use crate::device::{Device, Polarity};
-use crate::draw::{Drawing, gate_contacts, track_above, track_below};
+use crate::draw::{Drawing, draw_unit, gate_contacts, track_above, track_below};
 use crate::geom::{Rect, bounding};
 use crate::layers;
 use crate::leaf::Leaf;
@@ -192,7 +192,7 @@ pub fn build(spec: &ArraySpec, leaf: &Leaf) -> Result<Placement> {
     }
 
     // ROW GEOMETRY, in a unit's coordinates
-    let (contacts, poly, pad) = gate_contacts(leaf);
+    let (_, _, pad) = gate_contacts(leaf);
     let gate_slot = |net: &str| -> i32 { -1 - gates.iter().position(|g| *g == net).expect("a gate net") as i32 };
     let below = leaf.activ.y0 - FIRST_TRACK_GAP;
     let signal_slot = |net: &str| -> i32 {
@@ -262,10 +262,10 @@ pub fn build(spec: &ArraySpec, leaf: &Leaf) -> Result<Placement> {
     let span_of = |net: &str| -> (i32, i32) {
         if net == rail { rail_span } else { (spine_x(net) - SPINE_WIDTH / 2, mirror(spine_x(net)) + SPINE_WIDTH / 2) }
     };
-    let is_paired = |net: &str| spec.pairs.iter().any(|(p, n)| p == net || n == net);
+    let pair_of = |net: &str| spec.pairs.iter().position(|(p, n)| p == net || n == net);
     // The slot of a net on one side: right of the axis the two slots of a pair swap
     let slot_on = |net: &str, right: bool| -> i32 {
-        if is_paired(net) && right { signal_slot(spec.swapped(net)) } else { signal_slot(net) }
+        if pair_of(net).is_some() && right { signal_slot(spec.swapped(net)) } else { signal_slot(net) }
     };
 
     let mut drawing = Drawing::new();
@@ -274,8 +274,7 @@ pub fn build(spec: &ArraySpec, leaf: &Leaf) -> Result<Placement> {
     let mut use_track = |row: usize, slot: i32, net: &str| -> Rect {
         let local = band(slot);
         let y = row as i32 * pitch_y;
-        if is_paired(net) {
-            let pair = spec.pairs.iter().position(|(p, n)| p == net || n == net).expect("a pair");
+        if let Some(pair) = pair_of(net) {
             crossings.insert((row, pair), ());
             return local.shifted(0, y);
         }
@@ -284,31 +283,12 @@ pub fn build(spec: &ArraySpec, leaf: &Leaf) -> Result<Placement> {
     };
 
     for unit in &units {
-        let (dx, dy) = (unit.x, unit.y);
-        let right = symmetric && dx > axis;
-        drawing.add(layers::GATPOLY, poly.shifted(dx, dy), Some(&unit.nets.g));
-        for contact in &contacts {
-            drawing.add(layers::CONT, contact.shifted(dx, dy), Some(&unit.nets.g));
-        }
-        let pad = pad.shifted(dx, dy);
-        let (source, drain) = if right { (leaf.drain, leaf.source) } else { (leaf.source, leaf.drain) };
-        let (source, drain) = (source.shifted(dx, dy), drain.shifted(dx, dy));
-        if unit.group == "dummy" {
-            drawing.add(
-                layers::METAL1,
-                Rect::new(source.x0.min(drain.x0), source.y0, source.x1.max(drain.x1), pad.y1),
-                Some(rail),
-            );
-        } else {
-            let track = use_track(unit.row, gate_slot(&unit.nets.g), &unit.nets.g);
-            drawing.add(layers::METAL1, Rect::new(pad.x0, pad.y0, pad.x1, track.y1), Some(&unit.nets.g));
-            drawing.via1(pad.center_x(), track.center_y(), &unit.nets.g);
-        }
-        for (stripe, net) in [(source, &unit.nets.s), (drain, &unit.nets.d)] {
-            let track = use_track(unit.row, slot_on(net, right), net);
-            drawing.add(layers::METAL1, Rect::new(stripe.x0, track.center_y() - VIA_PAD / 2, stripe.x1, stripe.y0), Some(net));
-            drawing.via1(stripe.center_x(), track.center_y(), net);
-        }
+        let right = symmetric && unit.x > axis;
+        let mut track = |net: &str, gate: bool| {
+            let slot = if gate { gate_slot(net) } else { slot_on(net, right) };
+            use_track(unit.row, slot, net)
+        };
+        draw_unit(&mut drawing, unit, leaf, right, rail, &mut track);
     }
 
     // OXIDE AND IMPLANT OVER EACH ROW
@@ -337,8 +317,7 @@ pub fn build(spec: &ArraySpec, leaf: &Leaf) -> Result<Placement> {
     }
     for (left, right) in &spines {
         for (net, x, on_right) in [(*left, spine_x(left), false), (*right, mirror(spine_x(left)), true)] {
-            let mine: Vec<Rect> = if is_paired(net) {
-                let pair = spec.pairs.iter().position(|(p, n)| p == net || n == net).expect("a pair");
+            let mine: Vec<Rect> = if let Some(pair) = pair_of(net) {
                 let p_side = spec.pairs[pair].0 == net;
                 // The p side's left band is its own, and right of the axis the n side runs on that band
                 pair_bands.iter().filter(|b| b.1 == pair && p_side != on_right).map(|b| b.2).collect()
@@ -388,8 +367,7 @@ pub fn build(spec: &ArraySpec, leaf: &Leaf) -> Result<Placement> {
             (true, true) => PortUse::Ground,
             (true, false) => PortUse::Power,
         };
-        let rect = if is_paired(name) {
-            let pair = spec.pairs.iter().position(|(p, n)| p == name || n == name).expect("a pair");
+        let rect = if let Some(pair) = pair_of(name) {
             let p_side = spec.pairs[pair].0 == name;
             let Some(row) = by_centre.iter().find(|r| crossings.contains_key(&(**r, pair))) else {
                 bail!("net {name} has no track")

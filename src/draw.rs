@@ -1,7 +1,7 @@
 use crate::geom::{Rect, snap};
 use crate::layers::{self, Layer};
 use crate::leaf::Leaf;
-use crate::placement::{Port, PortUse, Shape};
+use crate::placement::{Port, PortUse, Shape, Unit};
 use crate::rules::*;
 use crate::units::GRID;
 
@@ -139,6 +139,40 @@ pub fn gate_contacts(leaf: &Leaf) -> (Vec<Rect>, Rect, Rect) {
     let poly = Rect::new(gate.x0, leaf.activ.y1, gate.x1, y0 + CONT + CONT_IN_POLY);
     let pad = Rect::new(x0 - M1_ENDCAP, y0 - M1_ENDCAP, x0 + span + M1_ENDCAP, y0 + CONT + M1_ENDCAP);
     (contacts, poly, pad)
+}
+
+/// Draws one unit's gate contacts and its Metal1 and Via1 down or up to its tracks. `right` swaps the source and
+/// drain stripes, so that a unit right of an axis mirrors its partner. `track` gives the track of a net in the cell,
+/// the gate's when its flag is set. A dummy's stripes and gate pad are joined on Metal1, on the rail.
+pub fn draw_unit(
+    drawing: &mut Drawing,
+    unit: &Unit,
+    leaf: &Leaf,
+    right: bool,
+    rail: &str,
+    track: &mut dyn FnMut(&str, bool) -> Rect,
+) {
+    let (contacts, poly, pad) = gate_contacts(leaf);
+    let (dx, dy) = (unit.x, unit.y);
+    drawing.add(layers::GATPOLY, poly.shifted(dx, dy), Some(&unit.nets.g));
+    for contact in &contacts {
+        drawing.add(layers::CONT, contact.shifted(dx, dy), Some(&unit.nets.g));
+    }
+    let pad = pad.shifted(dx, dy);
+    let (source, drain) = if right { (leaf.drain, leaf.source) } else { (leaf.source, leaf.drain) };
+    let (source, drain) = (source.shifted(dx, dy), drain.shifted(dx, dy));
+    if unit.group == "dummy" {
+        drawing.add(layers::METAL1, Rect::new(source.x0.min(drain.x0), source.y0, source.x1.max(drain.x1), pad.y1), Some(rail));
+    } else {
+        let gate = track(&unit.nets.g, true);
+        drawing.add(layers::METAL1, Rect::new(pad.x0, pad.y0, pad.x1, gate.y1), Some(&unit.nets.g));
+        drawing.via1(pad.center_x(), gate.center_y(), &unit.nets.g);
+    }
+    for (stripe, net) in [(source, &unit.nets.s), (drain, &unit.nets.d)] {
+        let strap = track(net, false);
+        drawing.add(layers::METAL1, Rect::new(stripe.x0, strap.center_y() - VIA_PAD / 2, stripe.x1, stripe.y0), Some(net));
+        drawing.via1(stripe.center_x(), strap.center_y(), net);
+    }
 }
 
 /// Track `index` of a stack that grows down from `top` (index counts away from the row).

@@ -4,14 +4,11 @@ use std::process::ExitCode;
 use anyhow::{Context, Result};
 use clap::{Args, Parser, Subcommand};
 
-use pattern_tiler::fdota::design::Design;
 use pattern_tiler::fdota::{cells, predict, report, schematic, sizing};
 use pattern_tiler::kitmodels::KitModels;
 use pattern_tiler::leaf::{Kit, Leaf, LeafCache, LeafKey};
-use pattern_tiler::limits::Limits;
 use pattern_tiler::output::{self, Staged};
 use pattern_tiler::placement::Placement;
-use pattern_tiler::tables::Tables;
 use pattern_tiler::{array, capa, device, gdsout, lefout, mirror, pair, pattern, ring, ringcell, spice, trimseeds, units};
 
 #[derive(Parser)]
@@ -332,26 +329,14 @@ fn run_capa(cache: &Path, args: &CapaArgs, command: String) -> Result<()> {
     Ok(())
 }
 
-fn write_cell(out: &Path, placement: &Placement, leaf: &Leaf) -> Result<()> {
-    let spice = spice::subcircuit(placement);
-    let lef = lefout::abstract_text(placement)?;
-    let gds = gdsout::library(placement, &[&leaf.cell], &[])?;
-    write_views(out, placement, spice, lef, gds, &[])
+/// The SPICE, LEF and GDS of a cell of one leaf.
+fn cell_views(placement: &Placement, leaf: &Leaf) -> Result<(String, String, gds21::GdsLibrary)> {
+    Ok((spice::subcircuit(placement), lefout::abstract_text(placement)?, gdsout::library(placement, &[&leaf.cell], &[])?))
 }
 
-/// The views of one cell into a folder that a staged output holds.
-fn write_files(folder: &Path, placement: &Placement, leaf: &Leaf) -> Result<()> {
-    let cell = &placement.cell;
-    let write = |file: &str, text: String| -> Result<()> {
-        let path = folder.join(file);
-        std::fs::write(&path, text).with_context(|| format!("writing {}", path.display()))
-    };
-    write("placement.json", serde_json::to_string_pretty(placement)? + "\n")?;
-    write(&format!("{cell}.spice"), spice::subcircuit(placement))?;
-    write(&format!("{cell}.lef"), lefout::abstract_text(placement)?)?;
-    let gds_path = folder.join(format!("{cell}.gds"));
-    let gds = gdsout::library(placement, &[&leaf.cell], &[])?;
-    gds.save(&gds_path).map_err(|e| anyhow::anyhow!("writing {}: {e:?}", gds_path.display()))
+fn write_cell(out: &Path, placement: &Placement, leaf: &Leaf) -> Result<()> {
+    let (spice, lef, gds) = cell_views(placement, leaf)?;
+    write_views(out, placement, spice, lef, gds, &[])
 }
 
 /// The views of one cell, written together or not at all.
@@ -363,26 +348,40 @@ fn write_views(
     gds: gds21::GdsLibrary,
     more: &[(&str, String)],
 ) -> Result<()> {
-    let cell = &placement.cell;
     let staged = Staged::new(out)?;
-    for (file, text) in more {
-        staged.write(file, text)?;
-    }
-    staged.write("placement.json", serde_json::to_string_pretty(placement)? + "\n")?;
-    staged.write(&format!("{cell}.spice"), spice)?;
-    staged.write(&format!("{cell}.lef"), lef)?;
-    let gds_path = staged.dir.join(format!("{cell}.gds"));
-    gds.save(&gds_path).map_err(|e| anyhow::anyhow!("writing {}: {e:?}", gds_path.display()))?;
+    write_into(&staged.dir, placement, spice, lef, gds, more)?;
     staged.commit()
+}
+
+/// The views of one cell into an existing folder.
+fn write_into(
+    folder: &Path,
+    placement: &Placement,
+    spice: String,
+    lef: String,
+    gds: gds21::GdsLibrary,
+    more: &[(&str, String)],
+) -> Result<()> {
+    let cell = &placement.cell;
+    let write = |file: &str, text: &str| -> Result<()> {
+        let path = folder.join(file);
+        std::fs::write(&path, text).with_context(|| format!("writing {}", path.display()))
+    };
+    for (file, text) in more {
+        write(file, text)?;
+    }
+    write("placement.json", &(serde_json::to_string_pretty(placement)? + "\n"))?;
+    write(&format!("{cell}.spice"), &spice)?;
+    write(&format!("{cell}.lef"), &lef)?;
+    let gds_path = folder.join(format!("{cell}.gds"));
+    gds.save(&gds_path).map_err(|e| anyhow::anyhow!("writing {}: {e:?}", gds_path.display()))
 }
 
 fn run_size(args: &SizeArgs, command: String) -> Result<()> {
     anyhow::ensure!(args.block == "fdota", "no block '{}'; the tiler sizes fdota", args.block);
     output::check_target(&args.out)?;
-    let design = Design::load(&args.spec)?;
-    let limits = Limits::load(&args.limits)?;
+    let (design, limits, tables) = sizing::load_inputs(&args.spec, &args.limits, &args.tables)?;
     let corners = sizing::CORNERS.iter().map(|name| limits.corner(name)).collect::<Result<Vec<_>>>()?;
-    let tables = Tables::load(&args.tables, &[sizing::NMOS, sizing::PMOS], &corners)?;
     let kit = KitModels::from_env()?;
     let sized = sizing::size(&design, &tables, &kit)?;
     let predictions = predict::predictions(&sized.sizes, &design, &limits, &tables, &kit)?;
@@ -424,7 +423,8 @@ fn run_cells(cache: &Path, args: &CellsArgs, command: String) -> Result<()> {
     for (placement, leaf) in &built {
         let folder = staged.dir.join(&placement.cell);
         std::fs::create_dir(&folder).with_context(|| format!("creating {}", folder.display()))?;
-        write_files(&folder, placement, leaf)?;
+        let (spice, lef, gds) = cell_views(placement, leaf)?;
+        write_into(&folder, placement, spice, lef, gds, &[])?;
         println!("{}: {} x {} um", placement.cell, placement.bbox.width() as f64 / 1e3, placement.bbox.height() as f64 / 1e3);
     }
     staged.commit()

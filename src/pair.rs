@@ -4,7 +4,7 @@
 use anyhow::{Result, bail};
 
 use crate::device::{Device, Polarity};
-use crate::draw::{Drawing, gate_contacts, track_above, track_below};
+use crate::draw::{Drawing, draw_unit, gate_contacts, track_above, track_below};
 use crate::geom::{Rect, bounding};
 use crate::layers;
 use crate::leaf::Leaf;
@@ -239,7 +239,7 @@ pub fn build(spec: &PairSpec, leaf: &Leaf) -> Result<Placement> {
     let rail = spec.device.rail();
     spec.nets.check(rail)?;
     let rows = pair_rows(&spec.pattern, spec.m, spec.rows)?;
-    let (contacts, poly, pad) = gate_contacts(leaf);
+    let (_, _, pad) = gate_contacts(leaf);
     let row_tracks = RowTracks::new(leaf, pad, &spec.nets, rail);
     let pairs = spec.nets.pairs();
 
@@ -293,31 +293,8 @@ pub fn build(spec: &PairSpec, leaf: &Leaf) -> Result<Placement> {
 
     // UNITS: right of the axis the source and drain stripes swap, so each unit is the mirror image of its partner
     for unit in &units {
-        let (dx, dy) = (unit.x, unit.y);
-        let right = dx > axis;
-        drawing.add(layers::GATPOLY, poly.shifted(dx, dy), Some(&unit.nets.g));
-        for contact in &contacts {
-            drawing.add(layers::CONT, contact.shifted(dx, dy), Some(&unit.nets.g));
-        }
-        let pad = pad.shifted(dx, dy);
-        let (source, drain) = if right { (leaf.drain, leaf.source) } else { (leaf.source, leaf.drain) };
-        let (source, drain) = (source.shifted(dx, dy), drain.shifted(dx, dy));
-        if unit.group == "dummy" {
-            drawing.add(
-                layers::METAL1,
-                Rect::new(source.x0.min(drain.x0), source.y0, source.x1.max(drain.x1), pad.y1),
-                Some(rail),
-            );
-        } else {
-            let track = row_tracks.find(&unit.nets.g, right).shifted(0, dy);
-            drawing.add(layers::METAL1, Rect::new(pad.x0, pad.y0, pad.x1, track.y1), Some(&unit.nets.g));
-            drawing.via1(pad.center_x(), track.center_y(), &unit.nets.g);
-        }
-        for (stripe, net) in [(source, &unit.nets.s), (drain, &unit.nets.d)] {
-            let track = row_tracks.find(net, right).shifted(0, dy);
-            drawing.add(layers::METAL1, Rect::new(stripe.x0, track.center_y() - VIA_PAD / 2, stripe.x1, stripe.y0), Some(net));
-            drawing.via1(stripe.center_x(), track.center_y(), net);
-        }
+        let right = unit.x > axis;
+        draw_unit(&mut drawing, unit, leaf, right, rail, &mut |net, _| row_tracks.find(net, right).shifted(0, unit.y));
     }
 
     // TRACKS AND CROSSOVERS

@@ -145,25 +145,14 @@ pub fn auto_grid(counts: &[usize], pitch_x: i64, pitch_y: i64, end_columns: usiz
     let total = check_counts(counts)?;
     let odd = counts.iter().any(|c| c % 2 == 1);
 
-    // SHAPES, least area first, with a penalty for an elongated array
-    let mut shapes: Vec<(f64, usize, usize)> = Vec::new();
-    for rows in (1..=total).filter(|r| !odd || r % 2 == 1) {
-        let mut columns = total.div_ceil(rows);
-        if odd && columns % 2 == 0 {
-            columns += 1;
-        }
-        for extra in 0..3 {
-            let columns = columns + extra * if odd { 2 } else { 1 };
-            let width = ((columns + 2 * end_columns) as i64 * pitch_x) as f64;
-            let height = (rows as i64 * pitch_y) as f64;
-            let (long, short) = (width.max(height), width.min(height));
-            shapes.push((width * height * (1.0 + (long - short) / (2.0 * short)), rows, columns));
-        }
-    }
-    shapes.sort_by(|a, b| a.0.total_cmp(&b.0).then(a.1.cmp(&b.1)));
-    shapes
-        .iter()
-        .find_map(|(_, rows, columns)| assign(counts, *rows, *columns, pitch_x, pitch_y))
+    let first_columns = |rows: usize| {
+        let columns = total.div_ceil(rows);
+        if odd && columns % 2 == 0 { columns + 1 } else { columns }
+    };
+    let rows_allowed = |rows: usize| !odd || rows % 2 == 1;
+    ranked_shapes(total, rows_allowed, first_columns, if odd { 2 } else { 1 }, pitch_x, pitch_y, end_columns)
+        .into_iter()
+        .find_map(|(rows, columns)| assign(counts, rows, columns, pitch_x, pitch_y))
         .ok_or_else(|| anyhow::anyhow!("no common-centroid array holds the ratio {counts:?}"))
 }
 
@@ -198,11 +187,29 @@ pub fn mirrored_grid(
         }
     }
 
+    let first_columns = |rows: usize| total.div_ceil(rows).next_multiple_of(2);
+    ranked_shapes(total, |_| true, first_columns, 2, pitch_x, pitch_y, end_columns)
+        .into_iter()
+        .find_map(|(rows, columns)| assign_mirrored(counts, partner, rows, columns, pitch_x, pitch_y))
+        .ok_or_else(|| anyhow::anyhow!("no mirrored common-centroid array holds the counts {counts:?}"))
+}
+
+/// Shapes (rows, columns) for `total` units, least area first with a penalty for an elongated array. Each allowed
+/// row count starts at `first_columns` and tries two more widths `step` apart; `end_columns` dummy columns at both
+/// row ends weigh in.
+fn ranked_shapes(
+    total: usize,
+    rows_allowed: impl Fn(usize) -> bool,
+    first_columns: impl Fn(usize) -> usize,
+    step: usize,
+    pitch_x: i64,
+    pitch_y: i64,
+    end_columns: usize,
+) -> Vec<(usize, usize)> {
     let mut shapes: Vec<(f64, usize, usize)> = Vec::new();
-    for rows in 1..=total {
-        let columns = total.div_ceil(rows).next_multiple_of(2);
+    for rows in (1..=total).filter(|r| rows_allowed(*r)) {
         for extra in 0..3 {
-            let columns = columns + 2 * extra;
+            let columns = first_columns(rows) + extra * step;
             let width = ((columns + 2 * end_columns) as i64 * pitch_x) as f64;
             let height = (rows as i64 * pitch_y) as f64;
             let (long, short) = (width.max(height), width.min(height));
@@ -210,10 +217,7 @@ pub fn mirrored_grid(
         }
     }
     shapes.sort_by(|a, b| a.0.total_cmp(&b.0).then(a.1.cmp(&b.1)));
-    shapes
-        .iter()
-        .find_map(|(_, rows, columns)| assign_mirrored(counts, partner, *rows, *columns, pitch_x, pitch_y))
-        .ok_or_else(|| anyhow::anyhow!("no mirrored common-centroid array holds the counts {counts:?}"))
+    shapes.into_iter().map(|(_, rows, columns)| (rows, columns)).collect()
 }
 
 fn assign_mirrored(counts: &[usize], partner: &[Option<usize>], rows: usize, columns: usize, px: i64, py: i64) -> Option<Grid> {

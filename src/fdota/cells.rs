@@ -4,16 +4,13 @@ use std::path::Path;
 
 use anyhow::{Context, Result, bail};
 
-use super::design::Design;
 use super::schematic::{Schematic, schematic};
-use super::sizing::{self, CORNERS, NMOS, PMOS};
+use super::sizing;
 use crate::array::{ArrayGroup, ArraySpec};
 use crate::circuit::{Circuit, Element};
 use crate::device;
 use crate::kitmodels::KitModels;
-use crate::limits::Limits;
 use crate::pair::{PairNets, PairSpec};
-use crate::tables::Tables;
 
 /// The p side of each differential pair of the block, in the order of the n side below.
 pub const P_SIDE: [&str; 4] = ["inp", "xp", "sp", "outp"];
@@ -61,10 +58,7 @@ impl CellPlan {
 
 /// fdota's schematic from its design inputs, the specification's limits and the gm/ID tables.
 pub fn sized_schematic(spec: &Path, limits: &Path, tables: &Path) -> Result<Schematic> {
-    let design = Design::load(spec)?;
-    let limits = Limits::load(limits)?;
-    let corners = CORNERS.iter().map(|name| limits.corner(name)).collect::<Result<Vec<_>>>()?;
-    let tables = Tables::load(tables, &[NMOS, PMOS], &corners)?;
+    let (design, _, tables) = sizing::load_inputs(spec, limits, tables)?;
     let sized = sizing::size(&design, &tables, &KitModels::from_env()?)?;
     Ok(schematic(&sized.sizes))
 }

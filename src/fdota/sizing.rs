@@ -1,11 +1,14 @@
 //! Sizing of fdota: a square-law first cut of the currents and ratios, then W from the gm/ID tables.
 
+use std::path::Path;
+
 use anyhow::{Context, Result, ensure};
 
 use super::design::{Design, SizeInput};
 use crate::capa;
 use crate::device;
 use crate::kitmodels::KitModels;
+use crate::limits::Limits;
 use crate::tables::Tables;
 use crate::units::{format_length, parse_length};
 
@@ -142,6 +145,15 @@ fn whole(value: f64, what: &str) -> Result<usize> {
     let rounded = value.round();
     ensure!(rounded >= 1.0 && (value - rounded).abs() < 1e-6, "{what} must be a whole number of units, got {value:.3}");
     Ok(rounded as usize)
+}
+
+/// The design inputs, the specification's limits and the gm/ID tables at the specification's corners.
+pub fn load_inputs(spec: &Path, limits: &Path, tables: &Path) -> Result<(Design, Limits, Tables)> {
+    let design = Design::load(spec)?;
+    let limits = Limits::load(limits)?;
+    let corners = CORNERS.iter().map(|name| limits.corner(name)).collect::<Result<Vec<_>>>()?;
+    let tables = Tables::load(tables, &[NMOS, PMOS], &corners)?;
+    Ok((design, limits, tables))
 }
 
 /// Unit counts and currents of the branches, from the design's currents alone.
