@@ -15,18 +15,22 @@ $(TILER): Cargo.toml Cargo.lock $(wildcard src/*.rs src/*/*.rs) scripts/draw_pce
 
 # CELLS
 CORE_CELLS := pair_in src_p casc_p casc_n sink_n bias_n
+BLOCK_CELLS := $(CORE_CELLS) trim_dac cmfb_caps
 CORE := $(foreach cell,$(CORE_CELLS),build/fdota/cells/$(cell)/$(cell).gds)
-TRANSISTORS := $(CORE) build/trim_dac/trim_dac.gds
-CAPS := build/fdota/cmfb_caps/cmfb_caps.gds
+TRANSISTORS := $(CORE) build/fdota/cells/trim_dac/trim_dac.gds
+CAPS := build/fdota/cells/cmfb_caps/cmfb_caps.gds
 MATCHED := $(TRANSISTORS) $(CAPS)
 RINGED := build/pair_in_ring/pair_in_ring.gds build/src_p_ring/src_p_ring.gds
+BLOCK := $(MATCHED) build/fdota/fdota.spice build/fdota/devices.tsv build/fdota/sizing.md
 
-cells: $(MATCHED) $(RINGED) build/fdota/fdota.spice
+cells: $(BLOCK) $(RINGED)
 
-# The core cells take every unit size, count and net from the sizing. They live in the block's own folder, which
-# the sizing replaces whole, so they are rebuilt after every sizing run.
-$(CORE) &: $(TILER) build/fdota/fdota.spice
-	$(TILER) cells fdota --spec specs/fdota.toml -o build/fdota
+# The block's cells take every unit size, count and net from the sizing, and its netlist holds one subcircuit per
+# cell. All of it lives in the block's own folder, which each run replaces whole. The sizing report also sets the
+# row's 40 trim seeds, doc/trim_seeds.csv, beside its predictions.
+$(BLOCK) &: $(TILER) specs/fdota.toml signoff/fdota.limits.toml $(wildcard tables/*.csv) $(wildcard doc/trim_seeds.csv)
+	@mkdir -p build
+	$(TILER) block fdota --spec specs/fdota.toml -o build/fdota
 
 build/pair_in_ring/pair_in_ring.gds: build/fdota/cells/pair_in/pair_in.gds
 	$(TILER) ring --kind psub --around build/fdota/cells/pair_in -o build/pair_in_ring
@@ -34,29 +38,11 @@ build/pair_in_ring/pair_in_ring.gds: build/fdota/cells/pair_in/pair_in.gds
 build/src_p_ring/src_p_ring.gds: build/fdota/cells/src_p/src_p.gds
 	$(TILER) ring --kind nwell --around build/fdota/cells/src_p -o build/src_p_ring
 
-# The DAC's unit size and group counts are the sizing run's.
-build/trim_dac/trim_dac.gds: $(TILER) build/fdota/fdota.spice
-	$(TILER) $$(cat build/fdota/trim_dac.args) -o build/trim_dac
-
-# The CMFB capacitors are the sizing's too. They live in the block's own folder, which the sizing replaces whole,
-# so they are rebuilt after every sizing run.
-$(CAPS): $(TILER) build/fdota/fdota.spice
-	$(TILER) $$(cat build/fdota/cmfb_caps.args) -o build/fdota/cmfb_caps > /dev/null
-
-# SIZING
-# The schematic and the sizing report come from the design inputs, the specification and the tables. The report
-# also sets the row's 40 trim seeds, doc/trim_seeds.csv, beside its predictions.
-build/fdota/fdota.spice: $(TILER) specs/fdota.toml signoff/fdota.limits.toml $(wildcard tables/*.csv) $(wildcard doc/trim_seeds.csv)
-	@mkdir -p build
-	$(TILER) size fdota --spec specs/fdota.toml -o build/fdota
-
 # Copies the generated views over the committed ones; signoff's rebuilt check compares them.
 views: cells
-	for cell in $(CORE_CELLS); do cp build/fdota/cells/$$cell/$$cell.spice build/fdota/cells/$$cell/$$cell.lef views/; done
+	for cell in $(BLOCK_CELLS); do cp build/fdota/cells/$$cell/$$cell.spice build/fdota/cells/$$cell/$$cell.lef views/; done
 	cp build/pair_in_ring/pair_in_ring.spice build/pair_in_ring/pair_in_ring.lef views/
 	cp build/src_p_ring/src_p_ring.spice build/src_p_ring/src_p_ring.lef views/
-	cp build/trim_dac/trim_dac.spice build/trim_dac/trim_dac.lef views/
-	cp build/fdota/cmfb_caps/cmfb_caps.spice build/fdota/cmfb_caps/cmfb_caps.lef views/
 	cp build/fdota/fdota.spice views/fdota.spice
 	cp build/fdota/sizing.md doc/fdota_sizing.md
 
@@ -128,7 +114,7 @@ crosscheck-servo: cells
 	@for corner in tt ss ff; do \
 	  cp build/signoff/fdota.sim.xbudget/spec/xbudget/$$corner/command.log build/crosscheck/xbudget_$$corner.log || exit 1; done
 	@status=0; \
-	$(PYTHON) scripts/crosscheck.py capa build/fdota/cmfb_caps/report.md build/crosscheck/xcapa.txt || status=1; \
+	$(PYTHON) scripts/crosscheck.py capa build/fdota/cells/cmfb_caps/report.md build/crosscheck/xcapa.txt || status=1; \
 	$(PYTHON) scripts/crosscheck.py budget build/fdota/sizing.md build/crosscheck/xbudget_tt.log build/crosscheck/xbudget_ss.log \
 	  build/crosscheck/xbudget_ff.log || status=1; \
 	$(PYTHON) scripts/crosscheck.py ugf build/fdota/sizing.md build/crosscheck/xcheck.txt signoff/fdota.limits.toml || status=1; \

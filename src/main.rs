@@ -4,7 +4,7 @@ use std::process::ExitCode;
 use anyhow::{Context, Result};
 use clap::{Args, Parser, Subcommand};
 
-use pattern_tiler::fdota::{cells, predict, report, schematic, sizing};
+use pattern_tiler::fdota::{block, cells, predict, report, schematic, sizing};
 use pattern_tiler::kitmodels::KitModels;
 use pattern_tiler::leaf::{Kit, Leaf, LeafCache, LeafKey};
 use pattern_tiler::output::{self, Staged};
@@ -33,10 +33,10 @@ enum Command {
     Capa(CapaArgs),
     /// A closed guard ring around a built cell: p+ on vss (psub) or n+ in an NWell on vdd (nwell)
     Ring(RingArgs),
-    /// Sizes a block from gm/ID tables and writes its schematic and a sizing report
+    /// Sizes a block from gm/ID tables and writes its sizing report
     Size(SizeArgs),
-    /// Sizes a block and builds its core cells under OUT/cells, one folder per cell
-    Cells(CellsArgs),
+    /// Sizes a block, builds its cells under OUT/cells and writes its placement description and netlist
+    Block(SizeArgs),
 }
 
 #[derive(Args)]
@@ -144,24 +144,6 @@ struct SizeArgs {
     #[arg(long, default_value = "doc/trim_seeds.csv")]
     trim_seeds: PathBuf,
     /// Output folder
-    #[arg(short = 'o', long)]
-    out: PathBuf,
-}
-
-#[derive(Args)]
-struct CellsArgs {
-    /// The block, fdota
-    block: String,
-    /// Design inputs
-    #[arg(long)]
-    spec: PathBuf,
-    /// The specification's limits
-    #[arg(long, default_value = "signoff/fdota.limits.toml")]
-    limits: PathBuf,
-    /// Folder of the gm/ID tables
-    #[arg(long, default_value = "tables")]
-    tables: PathBuf,
-    /// The block's output folder; the cells go to its folder cells
     #[arg(short = 'o', long)]
     out: PathBuf,
 }
@@ -377,56 +359,82 @@ fn write_into(
     gds.save(&gds_path).map_err(|e| anyhow::anyhow!("writing {}: {e:?}", gds_path.display()))
 }
 
-fn run_size(args: &SizeArgs, command: String) -> Result<()> {
-    anyhow::ensure!(args.block == "fdota", "no block '{}'; the tiler sizes fdota", args.block);
+/// The sizing, its report, and the block built from it.
+struct Prepared {
+    report: String,
+    trim_dac_args: String,
+    cmfb_caps_args: String,
+    cells: Vec<block::BuiltCell>,
+    description: block::BlockPlacement,
+    netlist: String,
+    devices: String,
+}
+
+fn prepare(cache: &Path, args: &SizeArgs, command: &str) -> Result<Prepared> {
+    anyhow::ensure!(args.block == "fdota", "no block '{}'; the tiler builds fdota", args.block);
     output::check_target(&args.out)?;
     let (design, limits, tables) = sizing::load_inputs(&args.spec, &args.limits, &args.tables)?;
     let corners = sizing::CORNERS.iter().map(|name| limits.corner(name)).collect::<Result<Vec<_>>>()?;
-    let kit = KitModels::from_env()?;
-    let sized = sizing::size(&design, &tables, &kit)?;
-    let predictions = predict::predictions(&sized.sizes, &design, &limits, &tables, &kit)?;
+    let models = KitModels::from_env()?;
+    let sized = sizing::size(&design, &tables, &models)?;
+    let predictions = predict::predictions(&sized.sizes, &design, &limits, &tables, &models)?;
     let schematic = schematic::schematic(&sized.sizes);
 
-    let title = format!("fdota written by pattern-tiler from its sizing ({command})");
-    let spice = schematic.circuit.spice(&title);
-    let vos_max = corners.iter().map(|c| Ok((c.name.clone(), limits.param(c, "vos_max")? * 1e3))).collect::<Result<_>>()?;
-    let seeds = trimseeds::section(&args.trim_seeds, &spice, &predictions.corners, &vos_max)?;
+    let kit = Kit::from_env()?;
+    let kit_version = kit.version.clone();
+    let plans = cells::plan(&schematic, &sized.sizes, &models, command, &kit_version)?;
+    let cache = LeafCache::new(cache, kit);
+    let built = block::build_cells(&plans, &cache, &models)?;
+    let description = block::describe(&schematic, &plans, &built, command, &kit_version)?;
+    let texts = built.iter().map(|c| (c.placement.cell.clone(), c.spice.clone())).collect();
+    let netlist = block::netlist(&description, &texts)?;
+    let devices = block::devices_tsv(&description)?;
 
+    let vos_max = corners.iter().map(|c| Ok((c.name.clone(), limits.param(c, "vos_max")? * 1e3))).collect::<Result<_>>()?;
+    let seeds = trimseeds::section(&args.trim_seeds, &netlist, &predictions.corners, &vos_max)?;
+    Ok(Prepared {
+        report: report::report(&sized, &predictions, &schematic, &tables, command, &seeds),
+        trim_dac_args: schematic::trim_dac_args(&sized.sizes) + "\n",
+        cmfb_caps_args: schematic::cmfb_caps_args(&sized.sizes) + "\n",
+        cells: built,
+        description,
+        netlist,
+        devices,
+    })
+}
+
+fn run_size(cache: &Path, args: &SizeArgs, command: String) -> Result<()> {
+    let prepared = prepare(cache, args, &command)?;
     let staged = Staged::new(&args.out)?;
-    staged.write("fdota.spice", spice)?;
-    staged.write("sizing.md", report::report(&sized, &predictions, &schematic, &tables, &command, &seeds))?;
-    staged.write("trim_dac.args", schematic::trim_dac_args(&sized.sizes) + "\n")?;
-    staged.write("cmfb_caps.args", schematic::cmfb_caps_args(&sized.sizes) + "\n")?;
+    staged.write("sizing.md", prepared.report)?;
+    staged.write("trim_dac.args", prepared.trim_dac_args)?;
+    staged.write("cmfb_caps.args", prepared.cmfb_caps_args)?;
     staged.commit()
 }
 
-fn run_cells(cache: &Path, args: &CellsArgs, command: String) -> Result<()> {
-    anyhow::ensure!(args.block == "fdota", "no block '{}'; the tiler builds the cells of fdota", args.block);
-    let schematic = cells::sized_schematic(&args.spec, &args.limits, &args.tables)?;
-    let kit = Kit::from_env()?;
-    let plans = cells::plan(&schematic, &command, &kit.version)?;
-    let cache = LeafCache::new(cache, kit);
-    let mut built = Vec::new();
-    for plan in &plans {
-        let (device, w, l) = plan.unit();
-        let leaf = cache.get(&LeafKey::mos(&device, w, l))?;
-        let placement = match &plan.spec {
-            cells::CellSpec::Pair(spec) => pair::build(spec, &leaf),
-            cells::CellSpec::Array(spec) => array::build(spec, &leaf),
-        }
-        .with_context(|| format!("cell {}", plan.name))?;
-        built.push((placement, leaf));
-    }
-
-    std::fs::create_dir_all(&args.out).with_context(|| format!("creating {}", args.out.display()))?;
-    let staged = Staged::new(&args.out.join("cells"))?;
-    for (placement, leaf) in &built {
-        let folder = staged.dir.join(&placement.cell);
+fn run_block(cache: &Path, args: &SizeArgs, command: String) -> Result<()> {
+    let prepared = prepare(cache, args, &command)?;
+    let staged = Staged::new(&args.out)?;
+    staged.write("sizing.md", prepared.report)?;
+    staged.write("trim_dac.args", prepared.trim_dac_args)?;
+    staged.write("cmfb_caps.args", prepared.cmfb_caps_args)?;
+    let cells = staged.dir.join("cells");
+    std::fs::create_dir(&cells).with_context(|| format!("creating {}", cells.display()))?;
+    for cell in prepared.cells {
+        let folder = cells.join(&cell.placement.cell);
         std::fs::create_dir(&folder).with_context(|| format!("creating {}", folder.display()))?;
-        let (spice, lef, gds) = cell_views(placement, leaf)?;
-        write_into(&folder, placement, spice, lef, gds, &[])?;
-        println!("{}: {} x {} um", placement.cell, placement.bbox.width() as f64 / 1e3, placement.bbox.height() as f64 / 1e3);
+        let more: Vec<(&str, String)> = cell.report.into_iter().map(|r| ("report.md", r)).collect();
+        write_into(&folder, &cell.placement, cell.spice, cell.lef, cell.gds, &more)?;
+        println!(
+            "{}: {} x {} um",
+            cell.placement.cell,
+            cell.placement.bbox.width() as f64 / 1e3,
+            cell.placement.bbox.height() as f64 / 1e3
+        );
     }
+    staged.write("placement.json", serde_json::to_string_pretty(&prepared.description)? + "\n")?;
+    staged.write("fdota.spice", prepared.netlist)?;
+    staged.write("devices.tsv", prepared.devices)?;
     staged.commit()
 }
 
@@ -439,8 +447,8 @@ fn main() -> ExitCode {
         Command::Mirror(args) => run_mirror(&cli.cache, args, format!("pattern-tiler {}", words.join(" "))),
         Command::Array(args) => run_array(&cli.cache, args, format!("pattern-tiler {}", words.join(" "))),
         Command::Ring(args) => run_ring(args, format!("pattern-tiler {}", words.join(" "))),
-        Command::Size(args) => run_size(args, format!("pattern-tiler {}", words.join(" "))),
-        Command::Cells(args) => run_cells(&cli.cache, args, format!("pattern-tiler {}", words.join(" "))),
+        Command::Size(args) => run_size(&cli.cache, args, format!("pattern-tiler {}", words.join(" "))),
+        Command::Block(args) => run_block(&cli.cache, args, format!("pattern-tiler {}", words.join(" "))),
     };
     match result {
         Ok(()) => ExitCode::SUCCESS,

@@ -1,4 +1,4 @@
-//! The core cells against the flat schematic, device by device, and their abstracts against the mirror rules.
+//! The block's cells against the flat schematic, device by device, and their abstracts against the mirror rules.
 
 use std::fs;
 use std::path::Path;
@@ -7,13 +7,23 @@ use std::process::Command;
 mod common;
 use common::root;
 
-use pattern_tiler::fdota::cells::{CellPlan, plan, role_findings, sized_schematic};
+use pattern_tiler::fdota::cells::{CellPlan, CellSpec, plan, role_findings, sized_schematic};
+use pattern_tiler::kitmodels::KitModels;
 use pattern_tiler::pins::{mirror_findings, read_lef};
 
-fn plans() -> Vec<CellPlan> {
+fn sized() -> (pattern_tiler::fdota::sizing::Sizes, pattern_tiler::fdota::schematic::Schematic) {
     let at = |path: &str| root().join(path);
-    let schematic = sized_schematic(&at("specs/fdota.toml"), &at("signoff/fdota.limits.toml"), &at("tables")).unwrap();
-    plan(&schematic, "", "").unwrap()
+    sized_schematic(&at("specs/fdota.toml"), &at("signoff/fdota.limits.toml"), &at("tables")).unwrap()
+}
+
+fn plans() -> Vec<CellPlan> {
+    let (sizes, schematic) = sized();
+    plan(&schematic, &sizes, &KitModels::from_env().unwrap(), "", "").unwrap()
+}
+
+/// The flat schematic of the committed sizing, which the block's netlist divides into cells.
+fn flat() -> String {
+    sized().1.circuit.spice("flat")
 }
 
 fn view(name: &str) -> String {
@@ -24,11 +34,11 @@ fn view(name: &str) -> String {
 // DEVICE ROLES
 
 #[test]
-fn every_device_of_every_core_cell_matches_its_role() {
-    let flat = view("fdota.spice");
+fn every_device_of_every_cell_matches_its_role() {
+    let flat = flat();
     let plans = plans();
     let names: Vec<&str> = plans.iter().map(|p| p.name.as_str()).collect();
-    assert_eq!(names, ["pair_in", "src_p", "casc_p", "casc_n", "sink_n", "bias_n"]);
+    assert_eq!(names, ["pair_in", "src_p", "casc_p", "casc_n", "sink_n", "bias_n", "trim_dac", "cmfb_caps"]);
     for plan in &plans {
         let findings = role_findings(plan, &view(&format!("{}.spice", plan.name)), &flat).unwrap();
         assert!(findings.is_empty(), "{}", findings.join("\n"));
@@ -37,7 +47,7 @@ fn every_device_of_every_core_cell_matches_its_role() {
 
 #[test]
 fn a_source_moved_to_another_net_is_found() {
-    let flat = view("fdota.spice");
+    let flat = flat();
     let plans = plans();
     let pair_in = plans.iter().find(|p| p.name == "pair_in").unwrap();
     let cell = view("pair_in.spice");
@@ -49,7 +59,7 @@ fn a_source_moved_to_another_net_is_found() {
 
 #[test]
 fn a_group_s_source_moved_to_the_rail_is_found() {
-    let flat = view("fdota.spice");
+    let flat = flat();
     let plans = plans();
     let casc_n = plans.iter().find(|p| p.name == "casc_n").unwrap();
     let cell = view("casc_n.spice");
@@ -61,7 +71,7 @@ fn a_group_s_source_moved_to_the_rail_is_found() {
 
 #[test]
 fn a_wrong_count_size_or_gate_is_found() {
-    let flat = view("fdota.spice");
+    let flat = flat();
     let plans = plans();
     let src_p = plans.iter().find(|p| p.name == "src_p").unwrap();
     let cell = view("src_p.spice");
@@ -78,7 +88,7 @@ fn a_wrong_count_size_or_gate_is_found() {
 
 #[test]
 fn a_device_with_no_role_or_a_missing_group_is_found() {
-    let flat = view("fdota.spice");
+    let flat = flat();
     let plans = plans();
     let pair_in = plans.iter().find(|p| p.name == "pair_in").unwrap();
     let cell = view("pair_in.spice");
@@ -92,7 +102,7 @@ fn a_device_with_no_role_or_a_missing_group_is_found() {
 
 #[test]
 fn garbled_netlists_are_refused() {
-    let flat = view("fdota.spice");
+    let flat = flat();
     let plans = plans();
     let pair_in = plans.iter().find(|p| p.name == "pair_in").unwrap();
     let cell = view("pair_in.spice");
@@ -111,7 +121,7 @@ fn pin_findings(name: &str, pairs: &[(&str, &str)]) -> Vec<String> {
 
 #[test]
 fn core_cells_and_the_ring_cells_have_mirror_image_pins() {
-    for plan in plans() {
+    for plan in plans().into_iter().filter(|p| matches!(p.spec, CellSpec::Pair(_) | CellSpec::Array(_))) {
         let pairs = plan.pairs();
         let pairs: Vec<(&str, &str)> = pairs.iter().map(|(p, n)| (p.as_str(), n.as_str())).collect();
         let mut names = vec![plan.name.clone()];
@@ -135,6 +145,9 @@ fn the_dac_is_symmetric() {
 fn the_capacitor_array_has_mirror_image_pins() {
     // Cc+ and Cs+ are c0 and c1, their partners c3 and c2
     let pairs = [("c0_top", "c3_top"), ("c0_bot", "c3_bot"), ("c1_top", "c2_top"), ("c1_bot", "c2_bot")];
+    let planned = plans().into_iter().find(|p| p.name == "cmfb_caps").unwrap().pairs();
+    let planned: Vec<(&str, &str)> = planned.iter().map(|(p, n)| (p.as_str(), n.as_str())).collect();
+    assert_eq!(planned, [pairs[0], pairs[1], pairs[2], pairs[3]]);
     let findings = pin_findings("cmfb_caps", &pairs);
 
     // A listed miss: the array's TopMetal1 lies 5 nm off the cell's axis (signoff/pending). Its pins pass.

@@ -1,5 +1,6 @@
 //! fdota: its design inputs, sizing, predictions, report, schematic and core cells.
 
+pub mod block;
 pub mod cells;
 pub mod design;
 pub mod predict;

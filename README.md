@@ -2,7 +2,7 @@
 
 pattern-tiler is a Rust program that tiles matched analog layout for the IHP SG13G2 process at 3.3 V. Each command writes a SPICE subcircuit, a GDS and a LEF for one cell, all from one placement description, which it also writes as placement.json. Leaf transistors and MIM capacitors come from the kit's own SG13_dev PCells, drawn once by KLayout and cached under build/cache.
 
-The first block built with it is fdota, a fully differential folded-cascode OTA with switched-capacitor common-mode feedback and a 5-bit offset trim DAC. It is the amplifier of the column integrator of a microbolometer readout. What is built so far is fdota's schematic, sized from gm/ID tables and measured at tt, ss and ff by the op, loop, cmloop, noise, trim, dac and step benches, and the first cells of its layout: the six core cells pair_in, src_p, casc_p, casc_n, sink_n and bias_n, built from the sizing by `cells fdota`, the trim DAC's mirror array, trim_dac, the CMFB capacitor array, cmfb_caps, and the guard ring cells pair_in_ring and src_p_ring. Every cell passes signoff's drc, lvs, pex and lef and the project's own centroid, dummies, ring and antenna checks, and every cell with a differential pair but cmfb_caps passes the match check. Everything that is not built or not met yet is listed in signoff/pending.
+The first block built with it is fdota, a fully differential folded-cascode OTA with switched-capacitor common-mode feedback and a 5-bit offset trim DAC. It is the amplifier of the column integrator of a microbolometer readout. What is built so far is fdota's schematic, sized from gm/ID tables and measured at tt, ss and ff by the op, loop, cmloop, noise, trim, dac and step benches, and the first cells of its layout: the six core cells pair_in, src_p, casc_p, casc_n, sink_n and bias_n, the trim DAC's mirror array, trim_dac, the CMFB capacitor array, cmfb_caps, all eight built from the sizing by `block fdota`, and the guard ring cells pair_in_ring and src_p_ring. fdota's schematic is written from the block's placement description with one subcircuit per cell. Every cell passes signoff's drc, lvs, pex and lef and the project's own centroid, dummies, ring and antenna checks, and every cell with a differential pair but cmfb_caps passes the match check. Everything that is not built or not met yet is listed in signoff/pending.
 
 ## Use
 
@@ -32,9 +32,9 @@ signoff judges what the project built. Its last line is the verdict, and only `S
 
 ## Core cells
 
-    pattern-tiler cells fdota --spec specs/fdota.toml -o build/fdota
+    pattern-tiler block fdota --spec specs/fdota.toml -o build/fdota
 
-runs the sizing and builds the block's six core cells under build/fdota/cells/NAME/, each with NAME.spice, NAME.gds, NAME.lef and placement.json. Each cell takes the model, W, L, unit count and nets of its devices from the sized schematic's own instances, so no size is typed twice. The Makefile's `cells` target calls it after every sizing run. The two pairs are drawn by the pair code in rows, and the other four by the matched array.
+runs the sizing and builds the block's eight cells under build/fdota/cells/NAME/, each with NAME.spice, NAME.gds, NAME.lef and placement.json: the six core cells, trim_dac and cmfb_caps (see fdota's netlist for the rest of what it writes). Each cell takes the model, W, L, unit count and nets of its devices from the sized schematic's own instances, so no size is typed twice. The Makefile's `cells` target calls it. The two pairs are drawn by the pair code in rows, the other four core cells by the matched array, trim_dac by the mirror code and cmfb_caps by the capa code.
 
 | Cell | Devices (groups) | Units | Ports | Unit pitch, µm | Size, µm | Area, µm² |
 |---|---|---|---|---|---|---|
@@ -56,7 +56,7 @@ draws groups of unit devices, each given as NAME:DRAIN:GATE:SOURCE:UNITS, with t
 
 Without pairs the order is `--pattern auto`'s common-centroid grid. With pairs the order is also its own mirror image about the vertical axis, with each group swapped for its partner, the group whose nets are its own with every pair swapped (M7 for M6). The units are placed in orbits of four, (x, y), (-x, y), (x, -y) and (-x, -y): a group with a partner takes two opposite corners of an orbit and its partner the other two, turned at every other orbit, and a group of its own takes whole orbits, or pairs (x, 0) and (-x, 0) where the row count is odd. The groups of their own, the replicas, take the innermost orbits. Such an array keeps an even column count, so no unit sits on the axis, and then draws the pairs as the pair code does: the units right of the axis swap their stripes, the centre gap is 1.8 µm of Activ, each pair's straps cross over there, the p side's spine sits on the left and the n side's at the mirrored x, and each n-side pin is the mirror image of its p-side pin.
 
-A group without a drain, gate or source net, with a net twice among its terminals (a diode's drain on its gate aside), with no units, or without its mirror partner is refused with one line and no output, as are two one-unit groups in one cell (tests/array.rs). `cells fdota` refuses a sizing that would put two one-unit groups into one cell and names the cell and the groups (tests/size.rs).
+A group without a drain, gate or source net, with a net twice among its terminals (a diode's drain on its gate aside), with no units, or without its mirror partner is refused with one line and no output, as are two one-unit groups in one cell (tests/array.rs). `block fdota` refuses a sizing that would put two one-unit groups into one cell, or an odd count of units into a group of its own in a mirrored array (a replica of one unit), and names the cell and the groups (tests/size.rs).
 
 ### Rows
 
@@ -72,11 +72,11 @@ Each differential pin is the part of the p-side strap left of its crossover, and
 
 ### Tests of the cells
 
-- tests/cells.rs compares every device of each core cell, through the cell's port map, with the device of the flat views/fdota.spice that has the same role (A of pair_in is XM1 and B is XM2; the arrays' devices carry the schematic's names): model, W, L, count and the net on every terminal. A source moved from tail to vss in pair_in, XM8's source moved from sp to the rail in casc_n, a count, length or gate changed, a device that stands for nothing, a missing group and a garbled netlist are each found.
+- tests/cells.rs compares every device of each of the eight cells, through the cell's port map, with the device of the flat schematic of the same sizing that has the same role (A of pair_in is XM1 and B is XM2; the arrays' devices carry the schematic's names; trim_dac's d0 to d4 are XMU0 to XMU4, d5 is XMRD and ref is XMDR; cmfb_caps' c0 to c3 are XCCP, XCSP, XCSN and XCCN): model, W, L, count and the net on every terminal. A source moved from tail to vss in pair_in, XM8's source moved from sp to the rail in casc_n, a count, length or gate changed, a device that stands for nothing, a missing group and a garbled netlist are each found.
 - It also reads the committed LEF of each core cell and of the ring cells (src/pins.rs): each cell is symmetric about its axis, each n-side pin is the exact mirror image of its p-side pin and lies right of the axis, every other pin and every obstruction is its own mirror image. tests/pins.rs holds the earlier one-row, four-unit pair_in as a case that must fail (tests/cases/pins), whose da and db straps both crossed the axis on tracks of their own.
 - `every_differential_strap_crosses_over_at_the_axis` in src/pair.rs holds that the metal under a mirrored point of a p-side strap is the n side's in every row and on every track.
 - `the_planted_aabb_order_leaves_the_two_row_pair_half_a_pitch_off` in tests/cells.rs applies tests/faults/pair_aabb.patch to a copy of src/pattern.rs, compiles it alone with rustc and runs it on pair_in's rows. It gives AABB over BAAB, which puts each group 0.5 pitch off the centre, where a letter swap would have given AABB over BBAA with a common centroid.
-- tests/size.rs builds the cells from edited specification copies: they follow pair.m and the source unit, and an m of 30 in two rows is refused with no output.
+- tests/size.rs builds the block from edited specification copies: the cells follow pair.m and the source unit, and an m of 30 in two rows or a replica of one unit is refused with no output.
 
 ## Rings
 
@@ -105,7 +105,7 @@ The trim DAC's current sources are one PMOS mirror array:
 
     pattern-tiler mirror --dev sg13_hv_pmos --ratio 1:2:4:8:16:8 --ref 16 --unit-w 2.04u --l 4u --pattern auto -o build/trim_dac
 
-`--ratio` gives the unit count of each output group, here the five bits from the LSB up and the eight units of the vbn_ref replica's DAC share. `--ref 16` adds a diode-connected reference group on the gate net. The unit size and the counts are the sizing run's, which writes these arguments to build/fdota/trim_dac.args, and the Makefile reads them from there. The command also takes sg13_hv_nmos, for the bias and sink mirrors of the block, and any ratio that gives at least two groups, at most one group of one unit and at most 1024 units. Anything else is refused with one line and no output.
+`--ratio` gives the unit count of each output group, here the five bits from the LSB up and the eight units of the vbn_ref replica's DAC share. `--ref 16` adds a diode-connected reference group on the gate net. The unit size and the counts are the sizing run's, which writes these arguments to build/fdota/trim_dac.args. The block's own trim_dac, build/fdota/cells/trim_dac, is drawn by the same code from the sized schematic's DAC devices. The command also takes sg13_hv_nmos, for the bias and sink mirrors of the block, and any ratio that gives at least two groups, at most one group of one unit and at most 1024 units. Anything else is refused with one line and no output.
 
 | Port | Layer | Net |
 |---|---|---|
@@ -132,7 +132,7 @@ The four capacitors of the switched-capacitor CMFB are one array:
 
     pattern-tiler capa --dev cap_cmim --unit 100f --ratio 1:1:1:1 -o build/cmfb_caps
 
-`--ratio` gives the units of each capacitor, and `--unit` the capacitance of one unit. A capacitor of one unit is drawn as two half units, because four one-unit groups cannot share a centroid; a capacitor of two or more units is drawn as that many whole units, an even number. Each drawn unit is a square cap_cmim from the kit's PCell, sized by the kit's area and perimeter coefficients (1.5 fF/µm² and 0.04 fF/µm at cap_typ, from its model files) to within 1% of its share. The block's array uses the sizing's unit of 400 fF, which the sizing writes to build/fdota/cmfb_caps.args as `capa --dev cap_cmim --unit 400f --ratio 1:1:1:1`. The Makefile builds it into build/fdota/cmfb_caps, and the half unit in fdota's schematic comes from the same code.
+`--ratio` gives the units of each capacitor, and `--unit` the capacitance of one unit. A capacitor of one unit is drawn as two half units, because four one-unit groups cannot share a centroid; a capacitor of two or more units is drawn as that many whole units, an even number. Each drawn unit is a square cap_cmim from the kit's PCell, sized by the kit's area and perimeter coefficients (1.5 fF/µm² and 0.04 fF/µm at cap_typ, from its model files) to within 1% of its share. The block's array uses the sizing's unit of 400 fF, which the sizing writes to build/fdota/cmfb_caps.args as `capa --dev cap_cmim --unit 400f --ratio 1:1:1:1`. `block fdota` builds it into build/fdota/cells/cmfb_caps, and the half unit in fdota's schematic comes from the same code.
 
 The drawn units sit in two rows, the lower row the reverse of the upper, inside a ring of dummy units whose plates are both on vss. With four capacitors c0 to c3 the order is (from `make cells`, top row first, `--` a dummy):
 
@@ -164,7 +164,7 @@ The block is sized before it is laid out:
 
     pattern-tiler size fdota --spec specs/fdota.toml -o build/fdota
 
-writes the schematic build/fdota/fdota.spice and the report build/fdota/sizing.md. specs/fdota.toml holds the design choices (currents, unit sizes, gm/ID targets, the cascode margin, the trim step, the capacitor value and the units of the vbn_ref replica). Corners, load and vos_max come from the specification, signoff/fdota.limits.toml, and the kit's mismatch coefficients and MIM capacitance come from its ngspice model files. Every current is a whole number of mirror units of the 10 µA bias input. W follows from the gm/ID tables at tt, and the two cascode gate diodes are sized so that M4 and M10 keep 0.2 V above VDS,sat. The report lists every device and predicts gm1, the UGF, both non-dominant poles, the phase margin, the supply current, the trim step, the untrimmed offset, σ of the DAC's MSB step, the trim range, σ of cmc - vbn_ref and the input noise at 10 kHz at each corner. It gives VDS - VDS,sat (VGS - VDS,sat for a diode) of M4, the DAC units, M10, the tail and the NMOS bias units with their replicas at each corner, and says whether each stays 0.1 V or more above VDS,sat. The tail's VDS takes the input pair's threshold rise over its source-bulk voltage from the design inputs, as the cascode rows do. A table lists each instance's share of σ(cmc - vbn_ref) at each corner (see Trim calibration). The committed copies are views/fdota.spice and doc/fdota_sizing.md, and signoff compares them with the ones just built.
+writes the report build/fdota/sizing.md; `block fdota` writes the same report beside the block's netlist (see fdota's netlist). specs/fdota.toml holds the design choices (currents, unit sizes, gm/ID targets, the cascode margin, the trim step, the capacitor value and the units of the vbn_ref replica). Corners, load and vos_max come from the specification, signoff/fdota.limits.toml, and the kit's mismatch coefficients and MIM capacitance come from its ngspice model files. Every current is a whole number of mirror units of the 10 µA bias input. W follows from the gm/ID tables at tt, and the two cascode gate diodes are sized so that M4 and M10 keep 0.2 V above VDS,sat. The report lists every device and predicts gm1, the UGF, both non-dominant poles, the phase margin, the supply current, the trim step, the untrimmed offset, σ of the DAC's MSB step, the trim range, σ of cmc - vbn_ref and the input noise at 10 kHz at each corner. It gives VDS - VDS,sat (VGS - VDS,sat for a diode) of M4, the DAC units, M10, the tail and the NMOS bias units with their replicas at each corner, and says whether each stays 0.1 V or more above VDS,sat. The tail's VDS takes the input pair's threshold rise over its source-bulk voltage from the design inputs, as the cascode rows do. A table lists each instance's share of σ(cmc - vbn_ref) at each corner (see Trim calibration). The committed copy of the report is doc/fdota_sizing.md, and signoff compares it with the one just built.
 
 | Port | Function |
 |---|---|
