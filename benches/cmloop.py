@@ -2,43 +2,34 @@ import math
 import os
 import re
 import shutil
-import subprocess
 import sys
 
-CELL = "fdota"
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from netlist import (  # noqa: E402
+    CAP_MODELS,
+    CELL,
+    DEVICES,
+    GROUND,
+    MOS_MODELS,
+    SCHEMATIC,
+    Element,
+    Refused,
+    logical_lines,
+    read_table,
+    require,
+    resolve,
+    simulate,
+    spiceinit,
+    subcircuits,
+    top,
+)
+
 NET = "cmc"
 GATE_NET = "cmc_gate"
-SINKS = ("xm10", "xm11")
-MOS_MODELS = {"sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos"}
-CAP_MODELS = {"cap_cmim"}
-OTHER_MODELS = {"rsil", "rppd", "rhigh", "ntap1", "ptap1", "dantenna", "dpantenna"}
+SINKS = ("M10", "M11")
 WIDTH_TOLERANCE = 1e-3
 FIGURES = ("cm_error_mv", "ugf_mhz", "pm_deg")
 PHASES = 2
-SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
-
-
-class Refused(Exception):
-    pass
-
-
-def number(text):
-    found = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkgt])?", text.lower())
-    if not found:
-        raise Refused(f"'{text}' is not a number")
-    return float(found.group(1)) * SCALE.get(found.group(2), 1.0)
-
-
-def logical_lines(text):
-    lines = []
-    for raw in text.splitlines():
-        if raw.startswith("+"):
-            if not lines:
-                raise Refused("the netlist begins with a continuation line")
-            lines[-1] += " " + raw[1:]
-        else:
-            lines.append(raw)
-    return lines
 
 
 def on_net(node):
@@ -46,129 +37,142 @@ def on_net(node):
     return node == NET or re.fullmatch(rf"{NET}__\d+", node) is not None
 
 
-class Element:
-    def __init__(self, line, subcircuits=()):
-        tokens = re.sub(r"\s*=\s*", "=", line.strip()).split()
-        self.name = tokens[0]
-        self.params = {}
-        positional = []
-        for token in tokens[1:]:
-            key, equals, value = token.partition("=")
-            if equals:
-                if not key or not value:
-                    raise Refused(f"garbled parameter '{token}' in: {line.strip()}")
-                self.params[key.lower()] = value
-            elif self.params:
-                raise Refused(f"a node after the parameters in: {line.strip()}")
+def passive(element):
+    return element.model in CAP_MODELS or (element.model is None and element.kind in "cr")
+
+
+def sink_width(schematic_text, table, source):
+    """M10 plus M11, each found in the schematic at its path in the device table."""
+    circuits = subcircuits(logical_lines(schematic_text))
+    require(table, SINKS, source)
+    width = 0.0
+    for role in SINKS:
+        leaf = resolve(circuits, CELL, table[role])
+        if leaf.element.model not in MOS_MODELS:
+            raise Refused(f"{role} at {table[role]} in the schematic is no MOS device")
+        width += leaf.element.width()
+    return width
+
+
+# THE BREAK
+class Break:
+    def __init__(self, circuits):
+        self.circuits = circuits
+        self.names = set(circuits)
+        self.seen = False
+        self.gates = []  # (name, width)
+        self.notes = []
+
+    def reach(self, circuit, net, prefix):
+        """The gates and the other terminals that a net of a subcircuit reaches, through its own instances."""
+        gates, others = [], []
+        for _, element in circuit.elements:
+            touching = [index for index, node in enumerate(element.nodes) if node.lower() == net]
+            if not touching:
+                continue
+            name = prefix + element.name
+            if element.model in MOS_MODELS:
+                if 1 in touching:
+                    gates.append((name, element.width()))
+                if touching != [1]:
+                    others.append(name)
+            elif element.model in self.circuits:
+                if element.params:
+                    raise Refused(f"{name} on {NET} has parameters, which the edit does not follow")
+                inner = self.circuits[element.model]
+                for index in touching:
+                    found = self.reach(inner, inner.ports[index], name + ".")
+                    gates += found[0]
+                    others += found[1]
+            elif passive(element):
+                others.append(name)
             else:
-                positional.append(token)
-        kind = self.name[0].lower()
-        if kind == "x":
-            if len(positional) < 2:
-                raise Refused(f"an instance with no model: {line.strip()}")
-            self.nodes, self.model = positional[:-1], positional[-1].lower()
-            if self.model not in MOS_MODELS | CAP_MODELS | OTHER_MODELS | set(subcircuits):
-                raise Refused(f"{self.name} is an instance of an unknown model {positional[-1]}")
-        elif kind in "crl":
-            if len(positional) != 3:
-                raise Refused(f"a two-terminal element without two nodes and a value: {line.strip()}")
-            self.nodes, self.model = positional[:2], None
-            number(positional[2])
-        else:
-            self.nodes, self.model = positional, None
-        if self.model in MOS_MODELS:
-            if len(self.nodes) != 4:
-                raise Refused(f"a MOS device without four nodes: {line.strip()}")
-            self.width()
-        if self.model in CAP_MODELS and len(self.nodes) != 2:
-            raise Refused(f"a capacitor without two nodes: {line.strip()}")
+                raise Refused(f"{name} on {NET} is neither a MOS device, a capacitor nor a resistor")
+        return gates, others
 
-    def width(self):
-        if "w" not in self.params:
-            raise Refused(f"{self.name} has no width")
-        return number(self.params["w"]) * number(self.params.get("m", "1"))
+    def edit(self, element, line):
+        """The lines that stand for one element of fdota after the break."""
+        touching = [index for index, node in enumerate(element.nodes) if on_net(node)]
+        if not touching:
+            return [line]
+        self.seen = True
+        if element.model in MOS_MODELS:
+            if 1 not in touching:
+                return [line]
+            tokens = line.split()
+            tokens[2] = GATE_NET
+            self.gates.append((element.name, element.width()))
+            return [" ".join(tokens)]
+        if element.model in self.circuits:
+            return self.descend(element, line, touching)
+        if passive(element):
+            return [line]
+        raise Refused(f"{element.name} on {NET} is neither a MOS device, a capacitor nor a resistor")
 
+    def descend(self, element, line, touching):
+        """A port that reaches gates only moves to cmc_gate, and an instance with a port that reaches gates and
+        other terminals is flattened one level."""
+        if element.params:
+            raise Refused(f"{element.name} on {NET} has parameters, which the edit does not follow")
+        inner = self.circuits[element.model]
+        reached = {index: self.reach(inner, inner.ports[index], element.name + ".") for index in touching}
+        mixed = [inner.ports[index] for index, (gates, others) in reached.items() if gates and others]
+        if mixed:
+            self.notes.append(f"{element.name} flattened, its port {mixed[0]} reaches gates and other terminals")
+            prefix = element.name.lower() + "."
+            lines = []
+            for _, part in inner.elements:
+                lines += self.edit(*self.flattened(part, element, inner, prefix))
+            return lines
+        tokens = line.split()
+        for index, (gates, others) in reached.items():
+            if gates:
+                tokens[1 + index] = GATE_NET
+                self.gates += gates
+                self.notes.append(f"{element.name} port {inner.ports[index]} on {GATE_NET}")
+        return [" ".join(tokens)]
 
-def cell_body(lines, cell):
-    """Index of the .subckt line of cell and of its .ends."""
-    starts = [i for i, line in enumerate(lines) if line.split()[:2] and line.split()[0].lower() == ".subckt"]
-    mine = [i for i in starts if len(lines[i].split()) > 1 and lines[i].split()[1].lower() == cell]
-    if len(mine) != 1:
-        raise Refused(f"the netlist holds {len(mine)} definitions of {cell}, not one")
-    for end in range(mine[0] + 1, len(lines)):
-        word = lines[end].split()[0].lower() if lines[end].split() else ""
-        if word == ".ends":
-            return mine[0], end
-        if word == ".subckt":
-            break
-    raise Refused(f"{cell} has no .ends of its own")
-
-
-def subcircuit_names(lines):
-    return {line.split()[1].lower() for line in lines if len(line.split()) > 1 and line.split()[0].lower() == ".subckt"}
-
-
-def is_element(line):
-    stripped = line.strip()
-    return bool(stripped) and stripped[0] not in "*.;"
-
-
-def sink_width(schematic_text):
-    lines = logical_lines(schematic_text)
-    start, end = cell_body(lines, CELL)
-    found = {}
-    for line in lines[start + 1 : end]:
-        if is_element(line):
-            element = Element(line)
-            if element.name.lower() in SINKS:
-                found[element.name.lower()] = element.width()
-    missing = [name for name in SINKS if name not in found]
-    if missing:
-        raise Refused(f"the schematic has no {', '.join(missing)}")
-    return sum(found.values())
+    def flattened(self, part, instance, inner, prefix):
+        """An element of an instance written into fdota, named and netted as ngspice names them."""
+        if part.kind not in "xcrl":
+            raise Refused(f"{instance.name} cannot be flattened, its {part.name} is neither an instance, R, C nor L")
+        ports = dict(zip(inner.ports, instance.nodes))
+        nodes = []
+        for node in part.nodes:
+            node = node.lower()
+            nodes.append(ports[node] if node in ports else node if node in GROUND else prefix + node)
+        name = prefix + part.name.lower() if part.kind == "x" else f"{part.kind}.{prefix}{part.name.lower()}"
+        line = part.written(name, nodes)
+        return Element(line, self.names), line
 
 
 def break_loop(netlist_text, expected_width):
-    """Moves every gate on cmc and its pieces to cmc_gate and brings both nets out as ports."""
+    """Moves every gate on cmc and its pieces to cmc_gate, through the instances, and brings both nets out as ports."""
     lines = logical_lines(netlist_text)
-    start, end = cell_body(lines, CELL)
-    ports = [port.lower() for port in lines[start].split()[2:]]
-    if NET in ports or GATE_NET in ports:
+    circuits = subcircuits(lines)
+    cell = top(circuits, CELL)
+    if NET in cell.ports or GATE_NET in cell.ports:
         raise Refused(f"{CELL} already has a port {NET} or {GATE_NET}")
+    if any(node.lower() == GATE_NET for _, element in cell.elements for node in element.nodes):
+        raise Refused(f"the netlist already has a net {GATE_NET}")
 
-    subcircuits = subcircuit_names(lines)
-    moved, width, seen = 0, 0.0, False
-    edited = list(lines)
-    for index in range(start + 1, end):
-        if not is_element(lines[index]):
-            continue
-        element = Element(lines[index], subcircuits)
-        touching = [i for i, node in enumerate(element.nodes) if on_net(node)]
-        if any(node.lower() == GATE_NET for node in element.nodes):
-            raise Refused(f"the netlist already has a net {GATE_NET}")
-        if not touching:
-            continue
-        seen = True
-        if element.model in MOS_MODELS:
-            if 1 in touching:
-                tokens = lines[index].split()
-                tokens[2] = GATE_NET
-                edited[index] = " ".join(tokens)
-                moved += 1
-                width += element.width()
-        elif element.model not in CAP_MODELS and element.name[0].lower() not in "cr":
-            raise Refused(f"{element.name} on {NET} is neither a MOS device, a capacitor nor a resistor")
+    edit = Break(circuits)
+    elements = dict(cell.elements)
+    body = []
+    for index in range(cell.start + 1, cell.end):
+        body += edit.edit(elements[index], lines[index]) if index in elements else [lines[index]]
 
-    if not seen:
+    if not edit.seen:
         raise Refused(f"no element of {CELL} is on {NET}")
-    if not moved:
+    if not edit.gates:
         raise Refused(f"no gate of {CELL} is on {NET}")
+    width = sum(width for _, width in edit.gates)
     if abs(width - expected_width) > WIDTH_TOLERANCE * expected_width:
         raise Refused(
             f"the moved gates are {width * 1e6:.3f} um wide, the schematic's M10 and M11 {expected_width * 1e6:.3f} um"
         )
-    edited[start] = f"{lines[start]} {NET} {GATE_NET}"
-    return "\n".join(edited) + "\n", moved, width
+    edited = [*lines[: cell.start], f"{lines[cell.start]} {NET} {GATE_NET}", *body, *lines[cell.end :]]
+    return "\n".join(edited) + "\n", edit
 
 
 def figures(output):
@@ -189,10 +193,17 @@ def figures(output):
     return values
 
 
-def spiceinit(pdk_root):
-    kit = os.path.join(pdk_root, "ihp-sg13g2", "libs.tech", "ngspice", "osdi")
-    models = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
-    return "set num_threads=1\nset ng_nomodcheck\n" + "".join(f"osdi {os.path.join(kit, m)}\n" for m in models)
+def expected_width(schematic, devices):
+    with open(schematic) as file:
+        text = file.read()
+    return sink_width(text, read_table(devices), devices)
+
+
+def report(edit):
+    width = sum(width for _, width in edit.gates)
+    print(f"cmloop: {len(edit.gates)} gates, {width * 1e6:.2f} um, moved from {NET} to {GATE_NET}")
+    for note in edit.notes:
+        print(f"cmloop: {note}")
 
 
 def run(root, deck):
@@ -202,29 +213,19 @@ def run(root, deck):
     except KeyError as missing:
         raise Refused(f"{missing.args[0]} is not set; signoff runs this bench")
 
-    with open(os.path.join(root, "views", f"{CELL}.spice")) as file:
-        expected = sink_width(file.read())
+    expected = expected_width(os.path.join(root, SCHEMATIC), os.path.join(root, DEVICES))
     with open(netlist) as file:
-        text, moved, width = break_loop(file.read(), expected)
+        text, edit = break_loop(file.read(), expected)
     with open(os.path.join(folder, "cells_broken.spice"), "w") as file:
         file.write(text)
     if os.path.abspath(header) != os.path.join(os.path.abspath(folder), "header.spice"):
         shutil.copy(header, os.path.join(folder, "header.spice"))
     with open(os.path.join(folder, ".spiceinit"), "w") as file:
         file.write(spiceinit(pdk_root))
-    shutil.copy(os.path.join(root, deck), os.path.join(folder, "cmloop.sp"))
+    with open(os.path.join(root, deck)) as file:
+        values = figures(simulate(folder, "cmloop", file.read()))
 
-    ngspice = os.environ.get("NGSPICE", "ngspice")
-    result = subprocess.run([ngspice, "-b", "cmloop.sp"], cwd=folder, capture_output=True, text=True)
-    with open(os.path.join(folder, "cmloop.out"), "w") as file:
-        file.write(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise Refused(f"ngspice exited with {result.returncode}; see {folder}/cmloop.out")
-    if re.search(r"^\s*error", result.stdout + result.stderr, re.M | re.I):
-        raise Refused(f"ngspice reported an error; see {folder}/cmloop.out")
-    values = figures(result.stdout)
-
-    print(f"cmloop: {moved} gates, {width * 1e6:.2f} um, moved from {NET} to {GATE_NET}")
+    report(edit)
     for phase in range(PHASES):
         print(f"cmloop: phi{phase + 1} held")
         for name in FIGURES:
@@ -233,18 +234,17 @@ def run(root, deck):
 
 def main(argv):
     try:
-        if len(argv) == 5 and argv[1] == "break":
-            with open(argv[3]) as file:
-                expected = sink_width(file.read())
+        if len(argv) == 6 and argv[1] == "break":
+            expected = expected_width(argv[3], argv[4])
             with open(argv[2]) as file:
-                text, moved, width = break_loop(file.read(), expected)
-            with open(argv[4], "w") as file:
+                text, edit = break_loop(file.read(), expected)
+            with open(argv[5], "w") as file:
                 file.write(text)
-            print(f"cmloop: {moved} gates, {width * 1e6:.2f} um, moved from {NET} to {GATE_NET}")
+            report(edit)
         elif len(argv) == 2 and argv[1] != "break":
             run(os.getcwd(), argv[1])
         else:
-            raise Refused("usage: cmloop.py DECK, or cmloop.py break NETLIST SCHEMATIC OUT")
+            raise Refused("usage: cmloop.py DECK, or cmloop.py break NETLIST SCHEMATIC DEVICES OUT")
     except (Refused, OSError) as error:
         print(f"cmloop: error: {error}", file=sys.stderr)
         return 1

@@ -1,20 +1,22 @@
 import math
 import os
 import re
-import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from cmloop import (  # noqa: E402
+from netlist import (  # noqa: E402
+    CAP_MODELS,
     CELL,
-    Element,
+    DEVICES,
     Refused,
-    cell_body,
-    is_element,
+    leaves,
     logical_lines,
     number,
+    read_table,
+    resolve,
+    simulate,
     spiceinit,
-    subcircuit_names,
+    subcircuits,
 )
 
 MISMATCH_LIB = os.path.join("ihp-sg13g2", "libs.tech", "ngspice", "models", "sg13g2_moshv_mismatch.lib")
@@ -29,11 +31,13 @@ CODE = ("e16", 1)  # code 16: the trim bench's first trial, one unit pair from z
 
 
 class Device:
-    def __init__(self, element):
-        self.name = element.name.lower()
+    def __init__(self, role, leaf):
+        element = leaf.element
+        self.name = "x" + role.lower()  # the sizing report's instance name
+        self.instance = leaf.path
         self.model = element.model
         self.kind = KINDS[element.model]
-        self.gate = element.nodes[1].lower()
+        self.gate = leaf.nets[1]
         self.w = element_number(element, "w")
         self.l = element_number(element, "l")
         self.m = element_number(element, "m", "1")
@@ -51,7 +55,7 @@ class Device:
 
     def path(self):
         # the kit's sg13_hv_nmos and sg13_hv_pmos subcircuits name their PSP instance after themselves
-        return f"@n.xdut.{self.name}.n{self.model}"
+        return f"@n.xdut.{self.instance}.n{self.model}"
 
 
 def element_number(element, key, default=None):
@@ -76,18 +80,24 @@ def kit_coefficients(text):
     return kit
 
 
-def devices(text):
-    """The MOS devices of the flat fdota; capacitors are passed over and anything else is refused."""
-    lines = logical_lines(text)
-    start, end = cell_body(lines, CELL)
-    subcircuits = subcircuit_names(lines)
+def devices(text, table):
+    """The MOS devices of fdota, by their roles in the device table. Every other MOS device must be a dummy, with all
+    four terminals on one net, and anything but a MOS device or a capacitor is refused."""
+    circuits = subcircuits(logical_lines(text))
+    listed = set(table.values())
+    for leaf in leaves(circuits, CELL):
+        model = leaf.element.model
+        if model in KINDS:
+            if leaf.path not in listed and not leaf.dummy():
+                raise Refused(f"{leaf.name} is an sg13_hv MOS device of {CELL} with no role in {DEVICES}")
+        elif model not in CAP_MODELS and leaf.element.kind != "c":
+            line = leaf.element.written(leaf.name, leaf.element.nodes)
+            raise Refused(f"{leaf.name} is neither an sg13_hv MOS device nor a capacitor: {line}")
     found = []
-    for line in filter(is_element, lines[start + 1 : end]):
-        element = Element(line, subcircuits)
-        if element.model in KINDS:
-            found.append(Device(element))
-        elif element.model != "cap_cmim" and element.name[0].lower() != "c":
-            raise Refused(f"{element.name} is neither an sg13_hv MOS device nor a capacitor: {line.strip()}")
+    for role, path in table.items():
+        leaf = resolve(circuits, CELL, path)
+        if leaf.element.model in KINDS:
+            found.append(Device(role, leaf))
     if not found:
         raise Refused(f"{CELL} has no MOS device")
     return found
@@ -216,21 +226,6 @@ def check_reference(found, values, kit):
             )
 
 
-def simulate(folder, name, text):
-    with open(os.path.join(folder, f"{name}.sp"), "w") as file:
-        file.write(text)
-    ngspice = os.environ.get("NGSPICE", "ngspice")
-    result = subprocess.run([ngspice, "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
-    log = os.path.join(folder, f"{name}.out")
-    with open(log, "w") as file:
-        file.write(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise Refused(f"ngspice exited with {result.returncode}; see {log}")
-    if re.search(r"^\s*error", result.stdout + result.stderr, re.M | re.I):
-        raise Refused(f"ngspice reported an error; see {log}")
-    return result.stdout
-
-
 def main():
     try:
         netlist, header, folder = (os.environ[name] for name in ("SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_DIR"))
@@ -241,8 +236,9 @@ def main():
     try:
         with open(os.path.join(pdk_root, MISMATCH_LIB)) as file:
             kit = kit_coefficients(file.read())
+        table = read_table(DEVICES)
         with open(netlist) as file:
-            found = devices(file.read())
+            found = devices(file.read(), table)
         with open(os.path.join(folder, ".spiceinit"), "w") as file:
             file.write(spiceinit(pdk_root))
         with open(TRIM_DECK) as file:

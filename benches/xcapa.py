@@ -5,7 +5,7 @@ import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from cmloop import Element, Refused, cell_body, is_element, logical_lines, number  # noqa: E402
+from netlist import Element, Refused, cell_body, is_element, logical_lines, number  # noqa: E402
 
 CELL = "cmfb_caps"
 MODEL = "cap_cmim"

@@ -1,6 +1,7 @@
 fdota cross-check of gm, the UGF and the headroom, on the schematic only
 * Reads devices by name, so no row uses it and signoff run leaves it out. make crosscheck runs it
-* through signoff sim --schematic at tt.
+* through signoff sim --schematic at tt. benches/named.py fills in each device's instance path by its role from
+* build/fdota/devices.tsv, and includes the header and the netlist.
 vdd vdd 0 {vdd}
 vcm vcm 0 {vdd/2}
 iib vdd ibias 10u
@@ -24,18 +25,18 @@ iproben 0 outn dc 0 ac 0
 .control
 set num_threads = 1
 op
-let gm1_us = 1e6*@n.xdut.xm1.nsg13_hv_nmos[gm]
-let gm2_us = 1e6*@n.xdut.xm2.nsg13_hv_nmos[gm]
-let gm4_us = 1e6*@n.xdut.xm4.nsg13_hv_pmos[gm]
-let gm10_us = 1e6*@n.xdut.xm10.nsg13_hv_nmos[gm]
-let id1_ua = 1e6*@n.xdut.xm1.nsg13_hv_nmos[ids]
-let itail_ua = 1e6*@n.xdut.xm3.nsg13_hv_nmos[ids]
-let cgg1_ff = 1e15*(@n.xdut.xm1.nsg13_hv_nmos[cgg]+@n.xdut.xm1.nsg13_hv_nmos[cgsol]+@n.xdut.xm1.nsg13_hv_nmos[cgdol]+@n.xdut.xm1.nsg13_hv_nmos[lp_cgbov])
-let m4_margin_v = @n.xdut.xm4.nsg13_hv_pmos[vds]-@n.xdut.xm4.nsg13_hv_pmos[vdss]
-let m10_margin_v = @n.xdut.xm10.nsg13_hv_nmos[vds]-@n.xdut.xm10.nsg13_hv_nmos[vdss]
-let mr10_margin_v = @n.xdut.xmr10.nsg13_hv_nmos[vds]-@n.xdut.xmr10.nsg13_hv_nmos[vdss]
-let m3_margin_v = @n.xdut.xm3.nsg13_hv_nmos[vds]-@n.xdut.xm3.nsg13_hv_nmos[vdss]
-let mr3_margin_v = @n.xdut.xmr3.nsg13_hv_nmos[vds]-@n.xdut.xmr3.nsg13_hv_nmos[vdss]
+let gm1_us = 1e6*@n.xdut.<<M1>>.nsg13_hv_nmos[gm]
+let gm2_us = 1e6*@n.xdut.<<M2>>.nsg13_hv_nmos[gm]
+let gm4_us = 1e6*@n.xdut.<<M4>>.nsg13_hv_pmos[gm]
+let gm10_us = 1e6*@n.xdut.<<M10>>.nsg13_hv_nmos[gm]
+let id1_ua = 1e6*@n.xdut.<<M1>>.nsg13_hv_nmos[ids]
+let itail_ua = 1e6*@n.xdut.<<M3>>.nsg13_hv_nmos[ids]
+let cgg1_ff = 1e15*(@n.xdut.<<M1>>.nsg13_hv_nmos[cgg]+@n.xdut.<<M1>>.nsg13_hv_nmos[cgsol]+@n.xdut.<<M1>>.nsg13_hv_nmos[cgdol]+@n.xdut.<<M1>>.nsg13_hv_nmos[lp_cgbov])
+let m4_margin_v = @n.xdut.<<M4>>.nsg13_hv_pmos[vds]-@n.xdut.<<M4>>.nsg13_hv_pmos[vdss]
+let m10_margin_v = @n.xdut.<<M10>>.nsg13_hv_nmos[vds]-@n.xdut.<<M10>>.nsg13_hv_nmos[vdss]
+let mr10_margin_v = @n.xdut.<<MR10>>.nsg13_hv_nmos[vds]-@n.xdut.<<MR10>>.nsg13_hv_nmos[vdss]
+let m3_margin_v = @n.xdut.<<M3>>.nsg13_hv_nmos[vds]-@n.xdut.<<M3>>.nsg13_hv_nmos[vdss]
+let mr3_margin_v = @n.xdut.<<MR3>>.nsg13_hv_nmos[vds]-@n.xdut.<<MR3>>.nsg13_hv_nmos[vdss]
 let vbn_ref_error_mv = 1000*(v(xdut.cmc)-v(xdut.vbn_ref))
 print gm1_us gm2_us gm4_us gm10_us id1_ua itail_ua cgg1_ff m4_margin_v m10_margin_v vbn_ref_error_mv
 print mr10_margin_v m3_margin_v mr3_margin_v

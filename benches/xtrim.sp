@@ -1,6 +1,7 @@
 fdota cross-check of the trim step against 2 Iu/gm1, on the schematic only
 * Reads devices by name, so no row uses it and signoff run leaves it out. make crosscheck runs it
-* through signoff sim --schematic at tt.
+* through signoff sim --schematic at tt. benches/named.py fills in each device's instance path by its role from
+* build/fdota/devices.tsv, and includes the header and the netlist.
 .param code=0
 vdd vdd 0 {vdd}
 vcm vcm 0 {vdd/2}
@@ -32,9 +33,9 @@ foreach code 0 15 16 17 31
   let vout{$code}_mv = 1000*(v(outp)-v(outn))
   print vout{$code}_mv
   if $code = 16
-    let gm1_us = 1e6*(@n.xdut.xm1.nsg13_hv_nmos[gm]+@n.xdut.xm2.nsg13_hv_nmos[gm])/2
-    let iu_ua = 1e6*abs(@n.xdut.xmu0.nsg13_hv_pmos[ids])
-    let iu_msb_ua = 1e6*abs(@n.xdut.xmu4.nsg13_hv_pmos[ids])/16
+    let gm1_us = 1e6*(@n.xdut.<<M1>>.nsg13_hv_nmos[gm]+@n.xdut.<<M2>>.nsg13_hv_nmos[gm])/2
+    let iu_ua = 1e6*abs(@n.xdut.<<MU0>>.nsg13_hv_pmos[ids])
+    let iu_msb_ua = 1e6*abs(@n.xdut.<<MU4>>.nsg13_hv_pmos[ids])/16
     print gm1_us iu_ua iu_msb_ua
   end
 end

@@ -35,10 +35,11 @@ fn run_deck(bench: &str, aimed: String) -> (bool, String) {
         // the deck includes header.spice and the netlist that cmloop.py breaks
         fs::write(folder.path().join("header.spice"), header).unwrap();
         let schematic = root().join("views/fdota.spice");
+        let devices = root().join("build/fdota/devices.tsv");
         let status = Command::new("python3")
             .arg(root().join("benches/cmloop.py"))
             .arg("break")
-            .args([&schematic, &schematic, &folder.path().join("cells_broken.spice")])
+            .args([&schematic, &schematic, &devices, &folder.path().join("cells_broken.spice")])
             .status()
             .unwrap();
         assert!(status.success());

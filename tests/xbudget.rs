@@ -1,4 +1,5 @@
-//! benches/xbudget.py on small netlists in tests/cases/xbudget, with a stand-in kit and a stand-in for ngspice.
+//! benches/xbudget.py on small netlists and their device tables in tests/cases/xbudget, with a stand-in kit and a
+//! stand-in for ngspice.
 
 use std::fs;
 use std::os::unix::fs::PermissionsExt;
@@ -17,11 +18,13 @@ fn case(name: &str) -> PathBuf {
     root().join("tests/cases/xbudget").join(name)
 }
 
-/// One bench run as signoff starts it. `op` and `budget` are what the stand-in for ngspice prints for
-/// xbudget_op.sp and xbudget.sp, each with the status it exits with.
+/// One bench run as signoff starts it, from a project root whose build/fdota/devices.tsv is the case `devices`.
+/// `op` and `budget` are what the stand-in for ngspice prints for xbudget_op.sp and xbudget.sp, each with the
+/// status it exits with.
 #[derive(Clone, Copy)]
 struct Bench {
     netlist: &'static str,
+    devices: Option<&'static str>,
     library: Option<&'static str>,
     op: (&'static str, i32),
     budget: (&'static str, i32),
@@ -31,6 +34,7 @@ struct Bench {
 
 const GOOD: Bench = Bench {
     netlist: "fdota.spice",
+    devices: Some("devices.tsv"),
     library: Some("mismatch.lib"),
     op: ("op_ok.out", 0),
     budget: ("budget_ok.out", 0),
@@ -55,6 +59,11 @@ impl Bench {
         let folder = tempfile::tempdir().unwrap();
         let run = folder.path().join("run");
         fs::create_dir(&run).unwrap();
+        let project = folder.path().join("project");
+        fs::create_dir_all(project.join("build/fdota")).unwrap();
+        if let Some(devices) = self.devices {
+            fs::copy(case(devices), project.join("build/fdota/devices.tsv")).unwrap();
+        }
 
         // stand-in kit
         let pdk = folder.path().join("pdk");
@@ -85,7 +94,7 @@ impl Bench {
             Some(trim) => {
                 let benches = folder.path().join("benches");
                 fs::create_dir(&benches).unwrap();
-                for name in ["xbudget.py", "cmloop.py"] {
+                for name in ["xbudget.py", "netlist.py"] {
                     fs::copy(root().join("benches").join(name), benches.join(name)).unwrap();
                 }
                 if case(trim).exists() {
@@ -97,6 +106,7 @@ impl Bench {
         let mut command = Command::new("python3");
         command
             .arg(script)
+            .current_dir(&project)
             .env("SIGNOFF_NETLIST", case(self.netlist))
             .env("SIGNOFF_HEADER", &header)
             .env("SIGNOFF_DIR", &run)
@@ -206,7 +216,8 @@ fn the_replica_must_follow_its_own_threshold() {
         let says = format!("the threshold of xm1 moves cmc - vbn_ref by {slope} times itself, not between -1.1 and -0.9");
         fails(Bench { budget: (printed, 0), ..GOOD }, &[&says]);
     }
-    fails(Bench { netlist: "no_reference.spice", ..GOOD }, &["no device of fdota has its gate on vbn_ref"]);
+    let no_reference = Bench { netlist: "no_reference.spice", devices: Some("devices_mos.tsv"), ..GOOD };
+    fails(no_reference, &["no device of fdota has its gate on vbn_ref"]);
 }
 
 #[test]
@@ -239,18 +250,63 @@ fn a_failed_simulation_fails_the_bench() {
 
 #[test]
 fn netlists_it_cannot_read_fail() {
-    for (netlist, says) in [
-        ("missing.spice", "No such file"),
-        ("no_fdota.spice", "the netlist holds 0 definitions of fdota, not one"),
-        ("instance.spice", "XB1 is neither an sg13_hv MOS device nor a capacitor"),
-        ("diode.spice", "D1 is neither an sg13_hv MOS device nor a capacitor"),
-        ("unknown_model.spice", "XQ1 is an instance of an unknown model npn13g2"),
-        ("low_voltage.spice", "XM2 is neither an sg13_hv MOS device nor a capacitor"),
-        ("no_length.spice", "XM2 has no l"),
-        ("no_mos.spice", "fdota has no MOS device"),
+    for (netlist, devices, says) in [
+        ("missing.spice", "devices.tsv", "No such file"),
+        ("no_fdota.spice", "devices_m1.tsv", "the netlist holds 0 definitions of fdota, not one"),
+        ("instance.spice", "devices_m1.tsv", "XB1.XM1 is an sg13_hv MOS device of fdota with no role in build/fdota/devices.tsv"),
+        ("diode.spice", "devices_m1.tsv", "D1 is neither an sg13_hv MOS device nor a capacitor"),
+        ("unknown_model.spice", "devices_m1.tsv", "XQ1 is an instance of an unknown model npn13g2"),
+        ("low_voltage.spice", "devices_m1_m2.tsv", "XM2 is neither an sg13_hv MOS device nor a capacitor"),
+        ("no_length.spice", "devices_m1_m2.tsv", "XM2 has no l"),
+        ("no_mos.spice", "devices_caps.tsv", "fdota has no MOS device"),
     ] {
-        let run = fails(Bench { netlist, ..GOOD }, &[says]);
+        let run = fails(Bench { netlist, devices: Some(devices), ..GOOD }, &[says]);
         assert!(!run.written("xbudget_op.sp").exists(), "{netlist}: {}", run.text);
+    }
+}
+
+#[test]
+fn devices_inside_cells_are_moved_at_their_paths_under_their_roles() {
+    let hier = Bench { netlist: "hier.spice", devices: Some("hier.tsv"), ..GOOD };
+    let run = hier.run();
+    assert!(run.passed, "{}", run.text);
+    let printed: Vec<&str> = run.text.lines().collect();
+    assert_eq!(
+        printed,
+        ["xbudget: 3 devices at tt", "cm_error_mv = 23.4", "xm1_mv = 6", "xm2_mv = 3", "xm3_mv = 2", "sigma_mv = 7"],
+        "{}",
+        run.text
+    );
+
+    // the same steps as the flat fdota.spice, at the cells' paths
+    let deck = fs::read_to_string(run.written("xbudget.sp")).unwrap();
+    for step in [
+        "alter @n.xdut.xsink.xma.nsg13_hv_nmos[delvto] = 0.004",
+        "alter @n.xdut.xpair.xma.nsg13_hv_nmos[w] = 2.002e-06",
+        "alter @n.xdut.xm3.nsg13_hv_pmos[delvto] = 0.0025",
+    ] {
+        assert!(deck.lines().any(|line| line == step), "{step}: {deck}");
+    }
+    assert!(!deck.contains("xmdummy"), "{deck}");
+    assert_eq!(deck.lines().filter(|line| line.starts_with("echo budget ")).count(), 12, "{deck}");
+    let table = fs::read_to_string(run.written("budget.tsv")).unwrap();
+    assert!(table.lines().any(|row| row == "xm1\tdelvto\t0.004\t-4"), "{table}");
+
+    // sink's inner net vbn_ref is xsink.vbn_ref, not fdota's vbn_ref
+    let inner = Bench { netlist: "hier_inner_reference.spice", ..hier };
+    fails(inner, &["no device of fdota has its gate on vbn_ref"]);
+}
+
+#[test]
+fn a_missing_garbled_or_stray_device_table_fails() {
+    for (devices, says) in [
+        (None, "No such file or directory: 'build/fdota/devices.tsv'"),
+        (Some("devices_garbled.tsv"), "build/fdota/devices.tsv line 4 is not a role and a lower-case instance path"),
+        (Some("devices_stray.tsv"), "fdota holds no xm9"),
+        (Some("devices_m1_m2.tsv"), "XM3 is an sg13_hv MOS device of fdota with no role in build/fdota/devices.tsv"),
+    ] {
+        let run = fails(Bench { devices, ..GOOD }, &[says]);
+        assert!(!run.written("xbudget_op.sp").exists(), "{devices:?}: {}", run.text);
     }
 }
 

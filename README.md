@@ -188,20 +188,29 @@ The tables in tables/ hold gm/ID, ID/W, gds/ID, Cgg/W, VDS,sat and the flicker a
 | benches/loop.sp | unity-gain feedback with a Tian probe in each feedback path, driven in antiphase, phi1 held and then phi2 held | loop.dc_gain_db, loop.ugf_mhz and loop.pm_deg for each phase |
 | benches/cmloop.py with benches/cmloop.sp | the common-mode loop broken at the gates of M10 and M11 with a Tian probe, in unity-gain feedback, phi1 held and then phi2 held | cmloop.ugf_mhz and cmloop.pm_deg for each phase |
 | benches/noise.sp | unity-gain feedback, .noise on v(outp,outn) from a source in the inn feedback path, phi1 held and then phi2 held | noise.vn_10k_nv for each phase |
-| benches/xcheck.sp | as loop, phi2 held | gm of M1, M2, M4 and M10, the gate capacitance of M1, the headroom of M4, M10, XMR10, M3 and XMR3 and cmc minus vbn_ref from the .op, and the UGF |
+| benches/named.py with benches/xcheck.sp | as loop, phi2 held | gm of M1, M2, M4 and M10, the gate capacitance of M1, the headroom of M4, M10, XMR10, M3 and XMR3 and cmc minus vbn_ref from the .op, and the UGF |
 | benches/xbudget.py | as trim at code 16 on nominal models, with one mismatch parameter of one device moved by one σ at a time | the nominal cmc - vbn_ref, each device's share of σ(cmc - vbn_ref) and their root sum of squares |
 | benches/xstep.sp | as loop, with a 10 mV differential step in the feedback paths in place of the probes | the step's overshoot for each phase |
 | benches/xcmstep.sp | as loop without probes, with equal current steps of 0.5 µA into both outputs | the common-mode time constant, its UGF 1/(2π τ) and overshoot for each phase |
 | benches/trim.sp | unity-gain feedback, the successive-approximation search over the trim code | trim.vos_before_mv, trim.delta_mv, trim.code, trim.vos_after_mv, trim.trim_ok and trim.cm_error_mv |
 | benches/dac.sp | unity-gain feedback, every trim code from 0 to 31, one .op each | dac.step_mv, the mean step, and dac.dnl_lsb for each of the 31 steps |
-| benches/xtrim.sp | unity-gain feedback at codes 0, 15, 16, 17 and 31 | the output at each code, and gm1 and the unit current of the DAC from the .op |
+| benches/named.py with benches/xtrim.sp | unity-gain feedback at codes 0, 15, 16, 17 and 31 | the output at each code, and gm1 and the unit current of the DAC from the .op |
 | benches/step.sp with benches/step.py | a switched-capacitor integrator on the real CMFB clocks at 1 MHz, no servo: cmc from 0 V and from vdd at codes 0 and 31, then 2 V charge-transfer steps and a current ramp at code 16 | step.cm_error_mv at the end of phi1 and of phi2 of the 21st period for each start and code, step.slew_v_us for each edge, step.swing_vpp |
 
 Every bench that holds cmc, all but step, does it with a servo through 1 GH, and the run stops with an error when the output common mode is more than 10 mV from vcm. tests/benches.rs aims the servo of op, loop, cmloop, noise and trim 9.7 mV and 10.3 mV above vcm and sees each bench run and stop. No bench that a row uses reads a device by name, because the extracted netlist renumbers its devices, and the cargo test `signoff_decks_read_no_device` holds every deck and bench script that a row uses to that.
 
-cmloop is a command bench. benches/cmloop.py copies the netlist that signoff hands it, moves the gate of every MOS device on cmc or on a piece cmc__N to a new net cmc_gate, and brings cmc and cmc_gate out as two more ports of fdota. benches/cmloop.sp then puts the Tian probe between them and the servo on the capacitor side. The edit refuses a netlist unless the moved gates add up to the width of M10 plus M11 in views/fdota.spice within 0.1%, and it refuses anything else on cmc that it cannot read as a MOS device, a capacitor or a resistor. The bench takes the last downward 0 dB crossing of the loop gain as its unity crossing. Below 1 kHz the servo's path through 1 GH and the capacitors' path cancel in a notch, which at ss, 85 °C with bcs passives dips under 0 dB near 300 Hz, and the first crossing there gave 92.8° and 359.7° at 238 Hz and 341 Hz where the loop crosses at 7.5 and 5.3 MHz (the corner crossing study). The bench exits non-zero when ngspice fails, reports an error or prints other than one number per phase for each figure. tests/cmloop.rs runs the edit on small netlists in tests/cases/cmloop: gates on split pieces, no cmc, a width one finger short and widths just inside and just past 0.1% on both sides, a garbled line, a garbled width, a device with three nodes and a subcircuit instance on cmc. It also runs the bench with a stand-in for ngspice that fails, reports an error, prints one phase only or prints nan.
+cmloop is a command bench. benches/cmloop.py copies the netlist that signoff hands it, moves the gate of every MOS device on cmc or on a piece cmc__N to a new net cmc_gate, and brings cmc and cmc_gate out as two more ports of fdota. benches/cmloop.sp then puts the Tian probe between them and the servo on the capacitor side. The edit follows cmc into subcircuit instances through their port maps and flattens only what it must. An instance port on cmc that reaches only gates inside its cell is connected to cmc_gate, and one that reaches only capacitors or other terminals stays. An instance with a port that reaches both is flattened one level, its elements named and netted as ngspice names them (xmixed.x0, xmixed.hold), and its own instances are judged in the same way. A flat netlist, as the extraction gives, is edited as before. The edit refuses a netlist unless the moved gates add up to the width of M10 plus M11 within 0.1%, both found in views/fdota.spice at their paths in build/fdota/devices.tsv (see Device paths). It also refuses anything else on cmc that it cannot read as a MOS device, a capacitor, a resistor or an instance without parameters. `python3 benches/cmloop.py break NETLIST SCHEMATIC DEVICES OUT` writes the edited netlist alone. The bench takes the last downward 0 dB crossing of the loop gain as its unity crossing. Below 1 kHz the servo's path through 1 GH and the capacitors' path cancel in a notch, which at ss, 85 °C with bcs passives dips under 0 dB near 300 Hz, and the first crossing there gave 92.8° and 359.7° at 238 Hz and 341 Hz where the loop crosses at 7.5 and 5.3 MHz (the corner crossing study). The bench exits non-zero when ngspice fails, reports an error or prints other than one number per phase for each figure.
 
-xcheck and xbudget read devices by name, and xstep and xcmstep serve only comparisons. No row uses them, so `signoff run` leaves them out, and `make crosscheck-servo` runs them with noise, loop, cmloop and dac on the schematic at tt through `signoff sim` (xbudget at tt, ss and ff), and xcapa on signoff's extraction of cmfb_caps. scripts/crosscheck.py then makes seven comparisons. `make crosscheck` runs crosscheck-servo and crosscheck-step, which makes two more on the step bench (see Clocked step), and `make test` times them as two stages.
+tests/cmloop.rs runs the edit on small netlists in tests/cases/cmloop:
+
+- flat netlists with gates on split pieces, no cmc, a width one finger short, widths just inside and just past 0.1% on both sides, a garbled line, a garbled width and a device with three nodes;
+- hierarchical ones with eight gates reached through ports on cmc__1 and cmc__2, where one instance is flattened and two ports move whole, a width one unit short inside a cell, and a diode or a multiplied instance on cmc;
+- instance_on_cmc.spice, a subcircuit instance whose port reaches two gates only, which the flat edit refused and which now passes;
+- the sinks read from a hierarchical schematic, and a device table without M11, with a garbled row, with M11 at a capacitor, with paths that the schematic lacks, or missing.
+
+It also runs the bench with a stand-in for ngspice that fails, reports an error, prints one phase only or prints nan, and without its device table.
+
+xcheck, xtrim and xbudget read devices by name, and xstep and xcmstep serve only comparisons. No row uses them, so `signoff run` leaves them out, and `make crosscheck-servo` runs them with noise, loop, cmloop and dac on the schematic at tt through `signoff sim` (xbudget at tt, ss and ff), and xcapa on signoff's extraction of cmfb_caps. scripts/crosscheck.py then makes seven comparisons. `make crosscheck` runs crosscheck-servo and crosscheck-step, which makes two more on the step bench (see Clocked step), and `make test` times them as two stages.
 
 | Check | Compared | Within |
 |---|---|---|
@@ -213,7 +222,15 @@ xcheck and xbudget read devices by name, and xstep and xcmstep serve only compar
 | budget | each instance's share of σ(cmc - vbn_ref) in the sizing report against xbudget's figure for that device, and the report's root sum of squares against xbudget's sigma_mv over every device, at tt, ss and ff | 20%; 10% |
 | capa | each capacitor of cmfb_caps's report at cap_typ against 1.5 fF/µm² times the area and 0.04 fF/µm times the perimeter of its extracted cap_cmim devices (the kit's cmim_caspec and cmim_cpspec); and against the capacitance between its two ports in an AC run at 1 MHz on the extracted netlist, every other port held at 0 V (benches/xcapa.py) | 2%; 10% |
 
-tests/crosscheck.rs runs each comparison on hand-made inputs in tests/cases/crosscheck: a case that matches the hand calculation, cases just inside and just past each tolerance on both sides, and missing or garbled inputs. tests/xbudget.rs runs benches/xbudget.py with a stand-in for ngspice on small netlists in tests/cases/xbudget, with a stand-in of the kit's mismatch library: shares and their sum by hand, the one-σ steps that the deck writes from the coefficients, the replica M10's threshold moving cmc - vbn_ref just inside and just past -1.1 and -0.9 times itself (an alter that missed its device moves nothing), and failed runs and unreadable inputs. tests/xcapa.rs runs benches/xcapa.py with a stand-in for ngspice on small netlists in tests/cases/xcapa: the drawn MIM of each capacitor by hand, and an unpaired port, a line that is no capacitor, resistor or instance, a pair without a cap_cmim, a netlist without .ends or without a file, and an ngspice that fails, reports an error, prints nothing or prints nan, each of which stops the bench.
+tests/crosscheck.rs runs each comparison on hand-made inputs in tests/cases/crosscheck: a case that matches the hand calculation, cases just inside and just past each tolerance on both sides, and missing or garbled inputs. tests/xbudget.rs runs benches/xbudget.py with a stand-in for ngspice on small netlists in tests/cases/xbudget, with a stand-in of the kit's mismatch library: shares and their sum by hand, the one-σ steps that the deck writes from the coefficients, the same steps at the paths of a hierarchical netlist, the replica M10's threshold moving cmc - vbn_ref just inside and just past -1.1 and -0.9 times itself (an alter that missed its device moves nothing), failed runs and unreadable inputs, and a device table that is missing, garbled, names a device that the netlist lacks or leaves a MOS device without a role. tests/xcapa.rs runs benches/xcapa.py with a stand-in for ngspice on small netlists in tests/cases/xcapa: the drawn MIM of each capacitor by hand, and an unpaired port, a line that is no capacitor, resistor or instance, a pair without a cap_cmim, a netlist without .ends or without a file, and an ngspice that fails, reports an error, prints nothing or prints nan, each of which stops the bench.
+
+### Device paths
+
+fdota's schematic holds one subcircuit per cell, so a device's name depends on the cell that holds it. build/fdota/devices.tsv, written with fdota's netlist, maps each role of the sizing report (M10 for XM10) to its instance path inside fdota (xsink_n.xm10), and every bench that reads a device takes the path from there. Dummies have no role. benches/netlist.py reads the table and the netlist for cmloop, xbudget and benches/named.py. The table is refused with one line when it has no header role<TAB>path after its comment lines, when a row is not an upper-case role and a lower-case dotted path, when a role or a path comes twice, or when it lacks a role that a bench needs. A path is followed through the port maps of the instances on it, so each terminal of the device is given as a net of fdota, and a net inside a cell as INSTANCE.NET. A path that leads to no device or passes through an instance with parameters is refused, as is a netlist with a loop of instances, a wrong port count or a nested or unclosed .subckt. `python3 benches/netlist.py NETLIST DEVICES` prints each role with its path, model and nets.
+
+xcheck and xtrim are command benches run by benches/named.py, which replaces each role in double angle brackets in the deck (`@n.xdut.<<M1>>.nsg13_hv_nmos[gm]`) with its path. It checks that each path is in the netlist and is an instance of the model that the lookup names, includes the header and the netlist below the title line, runs ngspice in the run folder and prints ngspice's `name = value` lines. It exits non-zero when a role or a path is missing, a placeholder is left over, ngspice fails or reports an error, or nothing is printed. xbudget takes every MOS role from the table and moves each device at its path, and every other MOS device of fdota must be a dummy, with all four terminals on one net. Its printed names stay x and the role in lower case (xm10_mv), as in the sizing report.
+
+tests/netlist.rs runs benches/netlist.py on a netlist of two levels of cells, on a dozen garbled device tables and on netlists whose hierarchy cannot be followed. tests/named.rs runs benches/named.py with a stand-in for ngspice: a deck filled in from the table, both committed decks, a role missing from the table or the netlist, a lookup of the wrong model, a garbled table, an unclosed or lower-case placeholder, an ngspice that fails, reports an error or prints nothing, and missing inputs.
 
 ### Clocked step
 
@@ -375,7 +392,7 @@ checks/antenna.py runs the kit's run_drc.py with --antenna_only, prints one line
 | scripts/ | the KLayout script that draws one PCell, the stage timer, the cross-check and the trim Monte Carlo report |
 | specs/ | fdota's design inputs |
 | tables/ | the gm/ID tables and their generator |
-| benches/ | the ngspice benches, the cmloop edit and the step bench's post script |
+| benches/ | the ngspice benches, the cmloop edit, the netlist reader, the runner of the benches that read devices by name and the step bench's post script |
 | checks/ | the layout checks (centroid, dummies, ring, KLayout Python), their device extraction (devices.py), the antenna stage (antenna.py) and the match check (match.py) |
 | views/ | committed SPICE and LEF views, and fdota's schematic |
 | signoff/ | fdota.toml, the copied specification and the open list |
