@@ -116,7 +116,7 @@ The section "Review of the block layout" of the same document was written after 
 Review of the core cells and the DAC transfer
 ---------------------------------------------
 
-The section "Review of the core cells and the DAC transfer" of the same document was written after the sizing landed. It lists six more cases, of which C2, C3, C5 and C6 are met here and C1 and C4 wait for the block's placement.
+The section "Review of the core cells and the DAC transfer" of the same document was written after the sizing landed. It lists six more cases, of which C1, C2, C3, C5 and C6 are met here and C4 waits for the block's placement.
 
 .. list-table::
    :header-rows: 1
@@ -130,8 +130,8 @@ The section "Review of the core cells and the DAC transfer" of the same document
    * - C1
      - A schematic written as one subcircuit per cell hides M10 and M11 inside sink_n, so the cmloop edit refuses the netlist and the cross-check's device paths no longer exist.
      - high
-     - The cmloop edit descends into subcircuit instances, and the cross-check takes its device paths from the netlister, before the schematic becomes hierarchical.
-     - Not built yet. Today the schematic is flat, and tests/cmloop.rs holds that the edit refuses a subcircuit instance on cmc.
+     - The cmloop edit follows cmc into subcircuit instances through their port maps and flattens only an instance whose port reaches gates and other terminals alike. The netlister writes build/fdota/devices.tsv beside the block's netlist, and xcheck, xtrim (through benches/named.py), xbudget and the cmloop edit take every device path from it. The schematic then became one subcircuit per cell.
+     - ``gates_inside_subcircuits_move_through_their_ports`` and ``a_width_inside_a_subcircuit_one_unit_short_is_refused`` in tests/cmloop.rs; tests/named.rs and tests/netlist.rs; cmloop in ``signoff run`` and ``make crosscheck`` at tt on the hierarchical views/fdota.spice in CI. tests/block.rs flattens that netlist and finds every device of the flat schematic on the same nets through devices.tsv.
    * - C2
      - In a two-row pair whose second row is a letter swap of the first, AABB over BBAA shares one centroid, so pair_aabb is not caught.
      - medium
@@ -191,7 +191,7 @@ The fourth review read the floorplan, the routing rules, the CMFB array at 400 f
      - The 0.1% agreement of flat and hierarchical figures is below what the step bench resolves on cm_error at ss.
      - medium
      - Each figure is compared within 0.1% or three times the difference of the flat schematic with its device lines reordered.
-     - Not built yet: the hierarchical schematic.
+     - scripts/agreement.py with its tests (tests/agreement.rs). The floors of the reordered run are committed in doc/reorder_floor.csv, and all 96 figures of op, loop, cmloop, noise, step and dac at tt, ss and ff agreed (doc/reports/step14.md).
    * - D5
      - Setting fdota's layout before it is routed would drop the schematic items that cs_to_vss and msb_half_units are judged on.
      - medium
@@ -231,7 +231,7 @@ The fifth review read the plan for the router and the extracted figures, worked 
      - cm_error_mc is 3σ of 40 samples, known to about 11%. With σ near 3 mV at ss, a true 3σ of 9.55 mV, any netlist that draws the devices afresh (the hierarchical schematic, the extracted block) would miss ±10 mV about one time in three.
      - high
      - At the same currents, the NMOS bias units (the tail, the replica tail, the ibias diode, the vbp and vcp pulls and the DAC's reference sink) went from L = 2 µm to 4 µm and the sinks M10, M11 and the replica M10 from gm/ID 5 to 8 in specs/fdota.toml. The sizing report lists each instance's share of σ(cmc - vbn_ref), now with the one W and one L that the kit draws per instance, and the headroom of every resized device. The limit and the 40 CI seeds stay.
-     - ``make trim-mc SEEDS=400`` (doc/trim_mc.md): σ of 1.28, 1.31 and 1.27 mV at tt, ss and ff, mean - 3σ down to -4.31 mV at ss, against 1.27, 1.30 and 1.26 mV predicted. The row's 40 seeds: -4.44 mV at worst (ss). ``make crosscheck`` compares each instance's share with benches/xbudget.py at the three corners. The supply current at ff fell from 263.7 µA to 254.2 µA (``signoff run signoff/fdota.toml --only spec``). The run after extraction comes with the layout.
+     - ``make trim-mc SEEDS=400`` (doc/trim_mc.md): σ of 1.28, 1.31 and 1.27 mV at tt, ss and ff, mean - 3σ down to -4.31 mV at ss, against 1.27, 1.30 and 1.26 mV predicted. The row's 40 seeds: -4.44 mV at worst (ss) on the flat schematic, -4.71 mV on the schematic of one subcircuit per cell, whose mismatch draws follow another instance order. ``make crosscheck`` compares each instance's share with benches/xbudget.py at the three corners. The supply current at ff fell from 263.7 µA to 254.2 µA (``signoff run signoff/fdota.toml --only spec``). The run after extraction comes with the layout.
    * - E2
      - A choice of "rc" over "c" on any figure that moves by 1% at tt picks "rc" on solver noise alone, the CI budget had no line for the block's drc, lvs and pex, and a check that reads one net name misses the NET__* pieces of "rc".
      - high

@@ -180,6 +180,16 @@ The gate of the CMFB sinks M10 and M11 is the internal net cmc, which a bench re
 
 The tables in tables/ hold gm/ID, ID/W, gds/ID, Cgg/W, VDS,sat and the flicker and white noise of sg13_hv_nmos and sg13_hv_pmos against VGS at L of 0.5, 1, 2 and 4 µm, at the supply and temperature of each corner. `make tables` regenerates them (tables/README.md).
 
+### fdota's netlist
+
+`block fdota` also writes the block's placement description, build/fdota/placement.json: each of the eight cells as an instance with the block's net on each of its ports and the role of each of its devices, and the devices that match nothing in particular (the PMOS bias diodes and sources, the vcn diode, the DAC reference sink, the replica input device, the switches and the inverters) as loose units with their terminal nets. Positions stay empty until the block is placed. From that description the netlister writes build/fdota/fdota.spice, one .subckt per cell with the same text as the cell's own view, then fdota instancing the cells (Xpair_in, Xsink_n, ...) and its loose units. views/fdota.spice is that file, and signoff's rebuilt check compares it. The cells' dummies come with them; their terminals all lie on one rail.
+
+build/fdota/devices.tsv gives each role of the sizing report its instance path in fdota (M1 is xpair_in.xma, MU4 is xtrim_dac.xmd4, SP4 is xsp4), and the benches read devices through it (see Device paths).
+
+A net given to no port of its cell, a port left open, a cell listed twice or a role given to a device that the cell does not hold stops the netlister with one line naming it, and `block` writes nothing (tests/block.rs). tests/block.rs also flattens the written netlist and compares it with the flat schematic of the same sizing: the number of devices less the dummies, the total W of each kind of device, and for every role the model, W, L, count and the net on every terminal, found through devices.tsv.
+
+The two schematics give the same figures. scripts/agreement.py compares every value that op, loop, cmloop, noise, step and dac print at tt, ss and ff (96 figures by bench and corner), each within 0.1% of the flat schematic's or three times the difference that the flat schematic gives with fdota's device lines in reverse order, whichever is larger. That second bound serves the figures near zero, such as cm_error at ss, where 0.1% is below what a bench resolves. The floors come from one pair of runs on the flat schematic and are committed in doc/reorder_floor.csv, which `agreement.py floor` wrote; all 96 agreed (doc/reports/step14.md). The mismatch rows draw their samples in the order of the netlist, so their samples moved while σ and the yield stayed (same report). tests/agreement.rs holds values just inside and just past each bound, the value of least margin picked in either order, and missing or garbled runs and floors, which fail.
+
 ### Benches
 
 | Bench | Configuration | Figures |
@@ -388,13 +398,13 @@ checks/antenna.py runs the kit's run_drc.py with --antenna_only, prints one line
 
 | Path | Contents |
 |---|---|
-| src/ | the tool: command line, patterns, placement description, leaf cache, rings, writers, the pin rules; src/fdota/ holds fdota's design inputs, sizing, predictions, report, schematic and core cells |
-| scripts/ | the KLayout script that draws one PCell, the stage timer, the cross-check and the trim Monte Carlo report |
+| src/ | the tool: command line, patterns, placement description, leaf cache, rings, writers, the pin rules; src/fdota/ holds fdota's design inputs, sizing, predictions, report, flat schematic, cells and the block's placement description and netlist |
+| scripts/ | the KLayout script that draws one PCell, the stage timer, the cross-check, the trim Monte Carlo report, the corner crossing table and the flat against hierarchical comparison |
 | specs/ | fdota's design inputs |
 | tables/ | the gm/ID tables and their generator |
 | benches/ | the ngspice benches, the cmloop edit, the netlist reader, the runner of the benches that read devices by name and the step bench's post script |
 | checks/ | the layout checks (centroid, dummies, ring, KLayout Python), their device extraction (devices.py), the antenna stage (antenna.py) and the match check (match.py) |
 | views/ | committed SPICE and LEF views, and fdota's schematic |
 | signoff/ | fdota.toml, the copied specification and the open list |
-| doc/ | the project's design review, fdota's sizing report, and a report for each step in doc/reports |
+| doc/ | the project's design review, fdota's sizing report, the trim seeds and the reordering floors, and a report for each step in doc/reports |
 | tests/ | cargo tests of the command line, the layout checks, the benches and the cross-checks; cases in tests/cases, planted faults in tests/faults |
