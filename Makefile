@@ -66,9 +66,10 @@ layout-checks: cells
 	  $(KLAYOUT) -zz -r checks/$$name.py -rd gds=$$gds || status=1; done; done; \
 	for gds in $(TIED); do $(KLAYOUT) -zz -r checks/ring.py -rd gds=$$gds || status=1; done; exit $$status
 
-# The extracted capacitance of each differential pair of a cell, from signoff's extraction of the cell alone. The
-# pairs are the cell's placement description's. bias_n has none. The pairs of cmfb_caps miss today (signoff/pending),
-# so its miss is printed and does not fail the stage, while a run that cannot judge it does (exit 2).
+# The extracted capacitance of each differential pair of a cell, in total and to each neighbour, from signoff's
+# extraction of the cell alone. The pairs are the cell's placement description's. bias_n has none. The pairs of
+# cmfb_caps miss today (signoff/pending), so its miss is printed and does not fail the stage, while a run that cannot
+# judge it does (exit 2).
 UNPAIRED := bias_n
 PAIRED := $(filter-out $(foreach cell,$(UNPAIRED),%/$(cell).gds),$(CORE)) $(RINGED)
 MATCH_MISSES := $(CAPS)

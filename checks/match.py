@@ -3,6 +3,7 @@ import json
 import math
 import re
 import sys
+from collections import defaultdict
 from decimal import Decimal, DecimalException
 
 LIMIT_RELATIVE = 0.02  # of the larger total
@@ -129,7 +130,19 @@ def read_pairs(path):
             raise Failed(f"{path} has a malformed pair {json.dumps(pair)}; a pair is [p net, n net]")
         if pair[0].lower() == pair[1].lower():
             raise Failed(f"{path} has a pair that names {pair[0]} twice")
-    return pairs
+
+    # A neighbour on one side is matched with its partner on the other, so a net must have one partner.
+    partners = {}
+    for pair in pairs:
+        for net, partner in (pair, pair[::-1]):
+            known = partners.setdefault(net.lower(), partner.lower())
+            if known != partner.lower():
+                raise Failed(f"{path} pairs {net} with both {known} and {partner}")
+    for net in partners:
+        for other in partners:
+            if other != net and on_net(other, net):
+                raise Failed(f"{path} has a pair net {other} that would be taken for a piece of {net}")
+    return pairs, partners
 
 
 def on_net(terminal, net):
@@ -151,7 +164,67 @@ def total(net, capacitors):
     return value if found else None
 
 
-def judge(cell, capacitors, pairs):
+def net_of(terminal, pair_nets):
+    """The net that a capacitor terminal is on: a pair net that it is a piece of, or the name before any __."""
+    for net in pair_nets:
+        if on_net(terminal, net):
+            return net
+    return terminal.split("__", 1)[0]
+
+
+def couplings(capacitors, pair_nets):
+    """The capacitance between every two nets in F, pieces added up on both ends, looked up from either net."""
+    between = defaultdict(lambda: defaultdict(Decimal))
+    for first, second, farad in capacitors:
+        first, second = net_of(first, pair_nets), net_of(second, pair_nets)
+        if first != second:
+            between[first][second] += farad
+            between[second][first] += farad
+    return between
+
+
+def compare(p_value, n_value):
+    larger = max(p_value, n_value)
+    difference = abs(p_value - n_value)
+    bound = max(Decimal(str(LIMIT_RELATIVE)) * larger, Decimal(str(LIMIT_FF)))
+    share = 100 * difference / larger if larger else Decimal(0)
+    return difference, bound, share, difference <= bound
+
+
+def judge_neighbours(p_net, n_net, between, partners):
+    """One line per neighbour that misses and one for the worst neighbour, and whether any missed."""
+    p, n = p_net.lower(), n_net.lower()
+
+    # A net that couples to neither side still counts where its partner couples to n.
+    nets = set(between[p]) | set(between[n])
+    nets |= {partners.get(net, net) for net in nets}
+    nets -= {p, n}
+
+    lines = []
+    worst = None
+    missed = False
+    for net in sorted(nets):
+        mate = partners.get(net, net)
+        p_value = between[p].get(net, Decimal(0)) * FEMTO
+        n_value = between[n].get(mate, Decimal(0)) * FEMTO
+        if not p_value and not n_value:
+            continue
+        difference, bound, share, passed = compare(p_value, n_value)
+        values = f"C({p_net}, {net}) {p_value:.3f} fF, C({n_net}, {mate}) {n_value:.3f} fF: {difference:.3f} fF apart"
+        if not passed:
+            lines.append(f"FAIL {values} ({share:.2f}% of the larger), bound {bound:.3f} fF")
+            missed = True
+        if worst is None or difference / bound > worst[0]:
+            worst = (difference / bound, values, bound)
+
+    if worst is None:
+        lines.append(f"worst neighbour of {p_net}/{n_net}: none, the pair couples to no other net")
+        return lines, False
+    lines.append(f"worst neighbour of {p_net}/{n_net}: {worst[1]}, {worst[0]:.2f} times its bound of {worst[2]:.3f} fF")
+    return lines, missed
+
+
+def judge(cell, capacitors, pairs, partners):
     totals = {}
     for pair in pairs:
         for net in pair:
@@ -160,39 +233,42 @@ def judge(cell, capacitors, pairs):
                 raise Failed(f"net {net} of pair {pair[0]}/{pair[1]} is on no capacitor of {cell}")
             totals[net] = value * FEMTO
 
-    relative = Decimal(str(LIMIT_RELATIVE))
-    floor = Decimal(str(LIMIT_FF))
+    between = couplings(capacitors, partners)
     lines = []
     results = []
+    neighbours_missed = 0
     for p_net, n_net in pairs:
         p_value, n_value = totals[p_net], totals[n_net]
-        larger = max(p_value, n_value)
-        difference = abs(p_value - n_value)
-        bound = max(relative * larger, floor)
-        share = 100 * difference / larger if larger else Decimal(0)
-        passed = difference <= bound
+        difference, bound, share, passed = compare(p_value, n_value)
         lines.append(
             f"{'pass' if passed else 'FAIL'} {p_net} {p_value:.3f} fF, {n_net} {n_value:.3f} fF: "
             f"{difference:.3f} fF apart ({share:.2f}% of the larger), bound {bound:.3f} fF"
         )
         results.append((difference / bound, f"{p_net}/{n_net}", difference, bound, passed))
 
+        neighbour_lines, missed = judge_neighbours(p_net, n_net, between, partners)
+        lines += neighbour_lines
+        neighbours_missed += missed
+
     worst = max(results, key=lambda result: result[0])
     lines.append(f"worst pair {worst[1]}: {worst[2]:.3f} fF apart, {worst[0]:.2f} times its bound of {worst[3]:.3f} fF")
-    missed = sum(not result[4] for result in results)
-    return lines, missed
+    totals_missed = sum(not result[4] for result in results)
+    return lines, totals_missed, neighbours_missed
 
 
 def main():
-    parser = Parser(description="Compares the extracted capacitance of the two nets of each differential pair.")
+    parser = Parser(
+        description="Compares the extracted capacitance of the two nets of each differential pair, in total and to "
+        "each neighbour."
+    )
     parser.add_argument("netlist", help="flat netlist extracted from the layout")
     parser.add_argument("--placement", required=True, help="placement description of the cell, with its pairs")
     arguments = parser.parse_args()
 
     try:
         cell, capacitors = read_netlist(arguments.netlist)
-        pairs = read_pairs(arguments.placement)
-        lines, missed = judge(cell, capacitors, pairs)
+        pairs, partners = read_pairs(arguments.placement)
+        lines, totals_missed, neighbours_missed = judge(cell, capacitors, pairs, partners)
     except Failed as error:
         print(f"match: FAIL {error}")
         sys.exit(2)
@@ -200,10 +276,13 @@ def main():
     limit = f"{LIMIT_RELATIVE:.0%} or {LIMIT_FF:g} fF"
     for line in lines:
         print(f"match {cell}: {line}")
-    if missed:
-        print(f"match {cell}: FAIL {missed} of {len(pairs)} differential pairs differ by more than {limit}")
+    if totals_missed or neighbours_missed:
+        print(
+            f"match {cell}: FAIL {totals_missed} of {len(pairs)} differential pairs differ by more than {limit} "
+            f"in total and {neighbours_missed} of {len(pairs)} to a neighbour"
+        )
         sys.exit(1)
-    print(f"match {cell}: PASS every differential pair agrees within {limit}")
+    print(f"match {cell}: PASS every differential pair agrees within {limit} in total and to each neighbour")
 
 
 main()

@@ -46,7 +46,7 @@ fn pair_just_inside_the_one_femtofarad_floor_passes_in_both_orders() {
         .passes()
         .has("match bounds: pass c10_99 10.990 fF, c10 10.000 fF: 0.990 fF apart (9.01% of the larger), bound 1.000 fF")
         .has("match bounds: pass c10 10.000 fF, c10_99 10.990 fF: 0.990 fF apart (9.01% of the larger), bound 1.000 fF")
-        .ends_with("match bounds: PASS every differential pair agrees within 2% or 1 fF");
+        .ends_with("match bounds: PASS every differential pair agrees within 2% or 1 fF in total and to each neighbour");
 }
 
 #[test]
@@ -57,7 +57,9 @@ fn pair_just_past_the_one_femtofarad_floor_fails_in_both_orders() {
         .fails()
         .has("match bounds: FAIL c11_01 11.010 fF, c10 10.000 fF: 1.010 fF apart (9.17% of the larger), bound 1.000 fF")
         .has("match bounds: FAIL c10 10.000 fF, c11_01 11.010 fF: 1.010 fF apart (9.17% of the larger), bound 1.000 fF")
-        .ends_with("match bounds: FAIL 2 of 2 differential pairs differ by more than 2% or 1 fF");
+        .ends_with(
+            "match bounds: FAIL 2 of 2 differential pairs differ by more than 2% or 1 fF in total and 2 of 2 to a neighbour",
+        );
 }
 
 #[test]
@@ -111,6 +113,7 @@ fn totals_count_every_capacitor_on_a_net_and_its_pieces() {
     verdict
         .passes()
         .has("match totals: pass inp 4.625 fF, inn 4.825 fF: 0.200 fF apart (4.15% of the larger), bound 1.000 fF")
+        .has("match totals: worst neighbour of inp/inn: C(inp, vss) 3.750 fF, C(inn, vss) 3.200 fF: 0.550 fF apart")
         .has("match totals: worst pair inp/inn: 0.200 fF apart")
         .ends_with("match totals: PASS");
 }
@@ -127,7 +130,9 @@ fn worst_pair_is_the_one_furthest_past_its_bound_in_either_order() {
         .has("pass cp 10.000 fF, cn 10.500 fF: 0.500 fF apart")
         .has("FAIL dp 200.000 fF, dn 195.000 fF: 5.000 fF apart (2.50% of the larger), bound 4.000 fF")
         .has("match worst: worst pair bp/bn: 3.000 fF apart, 3.00 times its bound of 1.000 fF")
-        .ends_with("match worst: FAIL 3 of 4 differential pairs");
+        .ends_with(
+            "match worst: FAIL 3 of 4 differential pairs differ by more than 2% or 1 fF in total and 3 of 4 to a neighbour",
+        );
 
     let (verdict, status) = check("worst.spice", "worst_reversed.json");
     assert_eq!(status, 1, "{}", verdict.text);
@@ -135,7 +140,145 @@ fn worst_pair_is_the_one_furthest_past_its_bound_in_either_order() {
         .fails()
         .has("FAIL bn 10.000 fF, bp 13.000 fF: 3.000 fF apart")
         .has("match worst: worst pair bn/bp: 3.000 fF apart, 3.00 times its bound of 1.000 fF")
-        .ends_with("match worst: FAIL 3 of 4 differential pairs");
+        .ends_with(
+            "match worst: FAIL 3 of 4 differential pairs differ by more than 2% or 1 fF in total and 3 of 4 to a neighbour",
+        );
+}
+
+// NEIGHBOURS
+
+#[test]
+fn neighbours_just_past_the_one_femtofarad_floor_fail_while_the_totals_agree() {
+    // out is larger on the p side and tail on the n side.
+    let (verdict, status) = check("neighbours.spice", "neighbour_floor_past.json");
+    assert_eq!(status, 1, "{}", verdict.text);
+    verdict
+        .fails()
+        .has("match neighbours: pass ap 8.000 fF, an 8.000 fF: 0.000 fF apart")
+        .has("match neighbours: FAIL C(ap, out) 5.000 fF, C(an, out) 3.990 fF: 1.010 fF apart (20.20% of the larger), bound 1.000 fF")
+        .has("match neighbours: FAIL C(ap, tail) 3.000 fF, C(an, tail) 4.010 fF: 1.010 fF apart (25.19% of the larger), bound 1.000 fF")
+        .ends_with("match neighbours: FAIL 0 of 1 differential pairs differ by more than 2% or 1 fF in total and 1 of 1 to a neighbour");
+}
+
+#[test]
+fn neighbours_just_inside_the_one_femtofarad_floor_pass() {
+    let (verdict, status) = check("neighbours.spice", "neighbour_floor_inside.json");
+    assert_eq!(status, 0, "{}", verdict.text);
+    verdict
+        .passes()
+        .has("match neighbours: worst neighbour of bp/bn: C(bp, out) 5.000 fF, C(bn, out) 4.010 fF: 0.990 fF apart, 0.99 times its bound of 1.000 fF")
+        .lacks("FAIL")
+        .ends_with("match neighbours: PASS every differential pair agrees within 2% or 1 fF in total and to each neighbour");
+}
+
+#[test]
+fn neighbours_just_past_two_percent_fail_while_the_totals_agree() {
+    let (verdict, status) = check("neighbours.spice", "neighbour_share_past.json");
+    assert_eq!(status, 1, "{}", verdict.text);
+    verdict
+        .fails()
+        .has("match neighbours: pass cp 202.100 fF, cn 202.100 fF: 0.000 fF apart")
+        .has("match neighbours: FAIL C(cp, out) 102.100 fF, C(cn, out) 100.000 fF: 2.100 fF apart (2.06% of the larger), bound 2.042 fF")
+        .has("match neighbours: FAIL C(cp, vss) 100.000 fF, C(cn, vss) 102.100 fF: 2.100 fF apart (2.06% of the larger), bound 2.042 fF")
+        .ends_with("match neighbours: FAIL 0 of 1 differential pairs differ by more than 2% or 1 fF in total and 1 of 1 to a neighbour");
+}
+
+#[test]
+fn neighbours_just_inside_two_percent_pass() {
+    let (verdict, status) = check("neighbours.spice", "neighbour_share_inside.json");
+    assert_eq!(status, 0, "{}", verdict.text);
+    verdict
+        .passes()
+        .has("match neighbours: worst neighbour of dp/dn: C(dp, out) 101.900 fF, C(dn, out) 100.000 fF: 1.900 fF apart, 0.93 times its bound of 2.038 fF")
+        .lacks("FAIL")
+        .ends_with("match neighbours: PASS");
+}
+
+#[test]
+fn worst_neighbour_is_the_one_furthest_past_its_bound_in_either_order() {
+    // small is 3 fF apart against a 1 fF bound. large is 5 fF apart, the most, but against a bound of 4 fF.
+    let (verdict, status) = check("worst_neighbour.spice", "worst_neighbour.json");
+    assert_eq!(status, 1, "{}", verdict.text);
+    verdict
+        .fails()
+        .has("FAIL C(wp, large) 195.000 fF, C(wn, large) 200.000 fF: 5.000 fF apart (2.50% of the larger), bound 4.000 fF")
+        .has("FAIL C(wp, small) 13.000 fF, C(wn, small) 10.000 fF: 3.000 fF apart (23.08% of the larger), bound 1.000 fF")
+        .lacks("C(wp, near)")
+        .has("worst neighbour of wp/wn: C(wp, small) 13.000 fF, C(wn, small) 10.000 fF: 3.000 fF apart, 3.00 times its bound of 1.000 fF")
+        .ends_with("match worst_neighbour: FAIL 0 of 1 differential pairs differ by more than 2% or 1 fF in total and 1 of 1 to a neighbour");
+
+    let (verdict, status) = check("worst_neighbour.spice", "worst_neighbour_reversed.json");
+    assert_eq!(status, 1, "{}", verdict.text);
+    verdict
+        .fails()
+        .has("FAIL C(wn, large) 200.000 fF, C(wp, large) 195.000 fF: 5.000 fF apart")
+        .has("worst neighbour of wn/wp: C(wn, small) 10.000 fF, C(wp, small) 13.000 fF: 3.000 fF apart, 3.00 times its bound of 1.000 fF")
+        .ends_with("match worst_neighbour: FAIL 0 of 1 differential pairs");
+}
+
+#[test]
+fn neighbours_add_up_the_pieces_of_the_pair_and_of_the_neighbour() {
+    // The sums are worked out in pieces.spice. Taken piece by piece, out and vss would each look different.
+    let (verdict, status) = check("pieces.spice", "pieces.json");
+    assert_eq!(status, 1, "{}", verdict.text);
+    verdict
+        .fails()
+        .has("match pieces: pass inp 8.000 fF, inn 7.500 fF: 0.500 fF apart")
+        .has("match pieces: FAIL C(inp, out) 2.500 fF, C(inn, out) 4.000 fF: 1.500 fF apart (37.50% of the larger), bound 1.000 fF")
+        .has("match pieces: FAIL C(inp, vss) 4.000 fF, C(inn, vss) 2.500 fF: 1.500 fF apart (37.50% of the larger), bound 1.000 fF")
+        .lacks("__")
+        .lacks("C(inp, inn)")
+        .ends_with("match pieces: FAIL 0 of 1 differential pairs differ by more than 2% or 1 fF in total and 1 of 1 to a neighbour");
+}
+
+#[test]
+fn neighbour_on_a_pair_is_compared_with_its_partner() {
+    // Each gate couples to the drain across, 5 and 5.2 fF. Taken as the same net, outn would be 5 against 0.5 fF.
+    let (verdict, status) = check("partners.spice", "partners.json");
+    assert_eq!(status, 0, "{}", verdict.text);
+    verdict
+        .passes()
+        .has("match partners: worst neighbour of inp/inn: C(inp, outn) 5.000 fF, C(inn, outp) 5.200 fF: 0.200 fF apart")
+        .has("match partners: worst neighbour of outp/outn: C(outp, inn) 5.200 fF, C(outn, inp) 5.000 fF: 0.200 fF apart")
+        .lacks("FAIL")
+        .ends_with("match partners: PASS every differential pair agrees within 2% or 1 fF in total and to each neighbour");
+}
+
+#[test]
+fn neighbour_on_one_side_only_is_compared_with_zero() {
+    let (verdict, status) = check("one_side.spice", "one_side.json");
+    assert_eq!(status, 1, "{}", verdict.text);
+    verdict
+        .fails()
+        .has("match one_side: pass inp 11.500 fF, inn 11.500 fF: 0.000 fF apart")
+        .has("match one_side: FAIL C(inp, out) 1.200 fF, C(inn, out) 0.000 fF: 1.200 fF apart (100.00% of the larger), bound 1.000 fF")
+        .has("match one_side: FAIL C(inp, bp) 0.000 fF, C(inn, bn) 1.500 fF: 1.500 fF apart (100.00% of the larger), bound 1.000 fF")
+        .lacks("C(inp, bn)")
+        .ends_with("match one_side: FAIL 0 of 2 differential pairs differ by more than 2% or 1 fF in total and 2 of 2 to a neighbour");
+}
+
+#[test]
+fn cmfb_caps_couplings_across_its_pairs_fail() {
+    let (verdict, status) = check("cmfb_caps.spice", "cmfb_caps.json");
+    assert_eq!(status, 1, "{}", verdict.text);
+    verdict
+        .fails()
+        .has("match cmfb_caps: FAIL C(c0_bot, c3_top) 4.520 fF, C(c3_bot, c0_top) 0.250 fF: 4.270 fF apart (94.47% of the larger), bound 1.000 fF")
+        .has("match cmfb_caps: worst neighbour of c0_bot/c3_bot: C(c0_bot, c3_top) 4.520 fF, C(c3_bot, c0_top) 0.250 fF: 4.270 fF apart, 4.27 times its bound of 1.000 fF")
+        .has("match cmfb_caps: FAIL C(c0_top, c3_bot) 0.250 fF, C(c3_top, c0_bot) 4.520 fF: 4.270 fF apart")
+        .lacks("FAIL C(c0_bot, c0_top)")
+        .ends_with("match cmfb_caps: FAIL 2 of 2 differential pairs differ by more than 2% or 1 fF in total and 2 of 2 to a neighbour");
+}
+
+#[test]
+fn pair_that_couples_only_to_itself_has_no_neighbour_and_passes() {
+    let (verdict, status) = check("alone.spice", "totals.json");
+    assert_eq!(status, 0, "{}", verdict.text);
+    verdict
+        .passes()
+        .has("match alone: pass inp 2.000 fF, inn 2.000 fF: 0.000 fF apart")
+        .has("match alone: worst neighbour of inp/inn: none, the pair couples to no other net")
+        .ends_with("match alone: PASS");
 }
 
 // INPUT THAT CANNOT BE JUDGED
@@ -175,6 +318,8 @@ fn placements_without_usable_pairs_fail_with_status_2() {
         ("empty_pairs.json", "empty_pairs.json has no pairs, only []"),
         ("malformed_pair.json", "a malformed pair [\"inp\", \"inn\", \"out\"]"),
         ("same_net_twice.json", "a pair that names inp twice"),
+        ("two_partners.json", "pairs inp with both inn and out"),
+        ("piece_pair.json", "a pair net inp__1 that would be taken for a piece of inp"),
     ] {
         let (verdict, status) = check("totals.spice", placement);
         refused(&verdict, status, says);

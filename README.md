@@ -368,7 +368,11 @@ Geometry alone cannot show that the two nets of a differential pair carry the sa
     signoff extract signoff/fdota.toml pair_in
     python3 checks/match.py build/extracted/pair_in.spice --placement build/fdota/cells/pair_in/placement.json
 
-A net's total is the sum of every capacitor on it or on one of its pieces (NET__anything), and a pair passes when the two totals agree within 2% of the larger or 1 fF, whichever is larger. The check prints each pair, the worst pair against its bound and PASS or FAIL, and exits 1 on a miss. A missing file, a netlist without .subckt or .ends, a capacitor line that it cannot read, a net that is on no capacitor and a placement without pairs stop it with exit 2. tests/match.rs runs it on hand-written netlists in tests/cases/match: pairs just inside and just past the 1 fF floor and the 2% share with the larger value on either side, pairs exactly on each bound, totals worked out by hand, the worst of several misses in both orders, and each kind of input that cannot be judged.
+A net's capacitance is the sum over the net and its pieces (NET__anything). Each pair is compared in total and neighbour by neighbour, and each comparison passes when the two values agree within 2% of the larger or 1 fF, whichever is larger. For every other net N that couples to either side, C(p, N) is compared with C(n, N'). N' is the partner of N when N is one side of a pair of the same cell, and N itself otherwise. An input pair needs this, because each gate couples mostly to the drain on the other side (C(inp, xn) against C(inn, xp)). A neighbour that couples to one side only is compared with zero. The coupling between p and n is one capacitor and is not compared.
+
+The check prints each pair's totals, a line for each neighbour that misses and the worst neighbour of each pair. It ends with the worst pair in total and a PASS or FAIL line that counts the pairs that miss in total and those that miss to a neighbour, and exits 1 on a miss. A missing file, a netlist without .subckt or .ends, a capacitor line that it cannot read, a net that is on no capacitor and a placement without usable pairs stop it with exit 2. A placement that gives a net two partners, or a pair net that would read as a piece of another (inp__1 beside inp), is refused as well.
+
+tests/match.rs runs it on hand-written netlists in tests/cases/match. The cases cover totals and neighbours just inside and just past the 1 fF floor and the 2% share, with the larger value on either side, pairs exactly on each bound, and totals and couplings of nets in pieces worked out by hand. They also cover the worst pair and the worst neighbour in both orders, a neighbour that is one side of a pair, a neighbour on one side only, four couplings taken from the extraction of cmfb_caps, and each kind of input that cannot be judged.
 
 | Cell | Pair | p side, fF | n side, fF | Apart, fF | Bound, fF |
 |---|---|---|---|---|---|
@@ -384,7 +388,23 @@ A net's total is the sum of every capacitor on it or on one of its pieces (NET__
 | pair_in_ring | xp/xn | 79.004 | 79.086 | 0.082 | 1.582 |
 | src_p_ring | xp/xn | 27.440 | 27.449 | 0.009 | 1.000 |
 
-The figures are `make match` on this commit; bias_n has no pair. cmfb_caps is run and printed but does not fail the stage, because its pairs miss today (c0_top/c3_top 2.76 fF apart, c0_bot/c3_bot 1.09 fF, c1_top/c2_top 1.12 fF), which signoff/pending lists.
+The worst neighbour of each pair is given below. Where the neighbour is one side of a pair, the n side's value is taken to its partner.
+
+| Cell | Pair | Neighbour of p | Neighbour of n | p side, fF | n side, fF | Apart, fF | Bound, fF |
+|---|---|---|---|---|---|---|---|
+| pair_in | inp/inn | xp | xn | 0.725 | 0.662 | 0.063 | 1.000 |
+| pair_in | xp/xn | tail | tail | 31.295 | 31.439 | 0.144 | 1.000 |
+| src_p | xp/xn | vdd | vdd | 13.674 | 13.777 | 0.104 | 1.000 |
+| casc_p | xp/xn | vbn_ref | vbn_ref | 4.594 | 4.745 | 0.152 | 1.000 |
+| casc_p | outp/outn | vdd | vdd | 5.643 | 5.767 | 0.124 | 1.000 |
+| casc_n | sp/sn | vbn_ref | vbn_ref | 4.282 | 4.434 | 0.152 | 1.000 |
+| casc_n | outp/outn | vss | vss | 5.205 | 5.268 | 0.064 | 1.000 |
+| sink_n | sp/sn | vbn_ref | vbn_ref | 0.521 | 0.533 | 0.012 | 1.000 |
+| pair_in_ring | inp/inn | xp | xn | 0.725 | 0.662 | 0.063 | 1.000 |
+| pair_in_ring | xp/xn | tail | tail | 31.295 | 31.439 | 0.144 | 1.000 |
+| src_p_ring | xp/xn | vdd | vdd | 13.739 | 13.838 | 0.099 | 1.000 |
+
+The figures are `make match` on this commit, and bias_n has no pair. cmfb_caps is run and printed but does not fail the stage, because its pairs miss today, which signoff/pending lists. In total c0_top/c3_top are 2.76 fF apart, c0_bot/c3_bot 1.09 fF and c1_top/c2_top 1.12 fF. All four pairs also miss to a neighbour. The worst is C(c0_bot, c3_top) 4.524 fF against C(c3_bot, c0_top) 0.247 fF, which both c0/c3 pairs see, and C(c1_top, c3_bot) 2.971 fF against C(c2_top, c0_bot) 0.087 fF comes next.
 
 ### Antenna stage
 
