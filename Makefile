@@ -67,12 +67,12 @@ layout-checks: cells
 	for gds in $(TIED); do $(KLAYOUT) -zz -r checks/ring.py -rd gds=$$gds || status=1; done; exit $$status
 
 # The extracted capacitance of each differential pair of a cell, in total and to each neighbour, from signoff's
-# extraction of the cell alone. The pairs are the cell's placement description's. bias_n has none. The pairs of
-# cmfb_caps miss today (signoff/pending), so its miss is printed and does not fail the stage, while a run that cannot
-# judge it does (exit 2).
+# extraction of the cell alone. The pairs are the cell's placement description's. bias_n has none. A cell listed
+# in MATCH_MISSES (signoff/pending) has its miss printed without failing the stage, while a run that cannot judge
+# it still fails (exit 2). None is listed today.
 UNPAIRED := bias_n
-PAIRED := $(filter-out $(foreach cell,$(UNPAIRED),%/$(cell).gds),$(CORE)) $(RINGED)
-MATCH_MISSES := $(CAPS)
+PAIRED := $(filter-out $(foreach cell,$(UNPAIRED),%/$(cell).gds),$(CORE)) $(CAPS) $(RINGED)
+MATCH_MISSES :=
 MATCH_ONE = ( cell=$$(basename $$gds .gds); \
 	  signoff extract signoff/fdota.toml $$cell > /dev/null || { echo "match $$cell: FAIL signoff extract stopped"; exit 2; }; \
 	  $(PYTHON) checks/match.py build/extracted/$$cell.spice --placement $$(dirname $$gds)/placement.json )

@@ -211,7 +211,7 @@ The fourth review read the floorplan, the routing rules, the CMFB array at 400 f
      - The plan's order Cc+ Cc- Cs+ Cs- over Cs- Cs+ Cc- Cc+ shares one centroid, but its mirror image puts Cs- where Cc+ was.
      - medium
      - ``capa`` draws Cc+ Cs+ Cs- Cc- over Cc- Cs- Cs+ Cc+ (c0 c1 c2 c3 over c3 c2 c1 c0), its own mirror image with each group swapped for its partner.
-     - The cargo test ``the_block_s_order_shares_its_centroid_and_is_its_own_mirror`` in src/capa.rs, and the pin test of D1. Not built yet: the match check on the array's two sides.
+     - The cargo test ``the_block_s_order_shares_its_centroid_and_is_its_own_mirror`` in src/capa.rs, the pin test of D1, and ``make match`` on cmfb_caps, where each of the four plate pairs agrees in total and neighbour by neighbour (see E6).
 
 Review of the routing and extraction plan
 -----------------------------------------
@@ -252,6 +252,56 @@ The fifth review read the plan for the router and the extracted figures, worked 
      - medium
      - The trim and dac benches take each code's operating point as the last point of a DC sweep of the servo's gain from 0, where the servo is open, to its full gain. No tolerance and no guard changed, and the row's 120 samples kept their codes. The study also found the cmloop bench taking a notch of the servo's path near 300 Hz for the unity crossing at ss, 85 °C with bcs passives, and the bench now takes the last downward crossing.
      - ``make crossings`` on the schematic (doc/crossings.md): 10 of 10 samples trimmed at each of the four crossings, and every row met. tests/benches.rs runs seed 8086 at ss, -40 °C and 3.0 V (``trim_finds_an_op_in_every_sample_of_seed_8086_at_ss_cold_3v0``) and cmloop at ss, 85 °C with bcs passives (``cmloop_takes_the_unity_crossing_above_the_notch_at_ss_hot_bcs``). The run on the extracted block waits for the layout (signoff/pending, unbuilt:study:crossings).
+
+Found at the review of the core cells, and at the review of the router
+--------------------------------------------------------------------
+
+Two cases were found by measuring the landed cells and the two-core CI run, and five more by a review of the router, the CMFB array's repair and the CI repair.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - E6
+     - cmfb_caps missed its own match check on three of four plate pairs (c0_top/c3_top 2.76 fF apart), because the Metal2 channel put the left net's track above the pair's port level and the right net's below it.
+     - medium
+     - Each net of a plate pair runs on one track left of the axis and on its partner's track right of it, with the crossover of the pair cells at the axis (src/capa.rs).
+     - ``make match`` on cmfb_caps: the four pairs 0.043, 0.016, 0.000 and 0.002 fF apart in total, and within 1 fF to every neighbour (doc/reports/step15.md).
+   * - E7
+     - Two-core CI took 2283 s, and the budget forecasts 55 to 65 minutes once the layout is set.
+     - medium
+     - The levers come before the router, with every test, row, sample and fault kept.
+     - Not built yet: the CI repair.
+   * - E8
+     - The LEF writer puts one box per metal layer in OBS, which covers the signal pins of nine of the ten cells.
+     - high
+     - OBS holds the real metal shapes, and every signal pin has a via landing free of the cell's Metal3.
+     - Not built yet: the router's step.
+   * - E9
+     - cmfb_caps was 81.195 µm wide, an odd number of grid steps, with no on-grid centre; its TopMetal1 lay 5 nm off its axis.
+     - high
+     - The MIM square is an even number of grid steps (11.49u), on which the kit's PCell centres its TopMetal1 and vias, so the array's axis falls on the grid. The cell is 81.14 µm wide.
+     - ``centre_findings`` in src/pins.rs with a case of odd width and one off the grid; ``every_cell_that_the_block_centres_has_an_on_grid_centre`` in tests/cells.rs on all ten cells; the mirror rules on cmfb_caps' LEF. Not built yet: the symmetry check on the placed block.
+   * - E10
+     - Once the layout is set, the row faults' copies would judge the parent's routed GDS.
+     - high
+     - Each row fault's copy places, routes and extracts fdota from its patched sources.
+     - Not built yet: the layout in the configuration.
+   * - E11
+     - The match check compared totals only, while C(outp, cmc) and C(outn, cmc) lay 4.39 fF apart in cmfb_caps.
+     - high
+     - checks/match.py also compares each pair neighbour by neighbour, C(p, N) against C(n, N'), N' being N's partner where N is one side of a pair, within the same bound.
+     - tests/match.rs with a neighbour just inside and just past the bound at equal totals; ``make match`` on every cell; C(outp, cmc) against C(outn, cmc) with c0_top and c3_top joined, 5.925 against 5.931 fF. Not built yet: the routed block.
+   * - E12
+     - A trim bench with a plain .op and the sweep as its fallback would be voided by signoff at any failed .op.
+     - medium
+     - A shorter sweep is kept only where 1000 seeds a corner and the crossings void no sample.
+     - Not built yet: the CI repair.
 
 Found by the step bench
 -----------------------

@@ -9,6 +9,7 @@ use crate::geom::{Rect, snap};
 use crate::kitmodels::KitModels;
 use crate::layers;
 use crate::leaf::CapLeaf;
+use crate::pair;
 use crate::placement::{CapUnit, Placement, Port, PortUse, Shape};
 use crate::rules::*;
 use crate::units::{GRID, format_length};
@@ -17,6 +18,7 @@ pub const MODEL: &str = "cap_cmim";
 pub const MAX_UNITS: usize = 64;
 pub const MIN_SIDE: i32 = 1140; // the PCell's Wmin and Lmin
 const RAIL: &str = "vss";
+const SIDE_STEP: i32 = 2 * GRID;
 
 // Tab offsets from a unit's centre. The two TopMetal1 tabs of a column keep TM1.b between them, and each Metal5 tab
 // stays clear of the islands under the TopVia1s.
@@ -67,13 +69,14 @@ pub fn capacitance(kit: &KitModels, section: &str, w: i32, l: i32) -> f64 {
     kit.mim_area(section) * w * l + kit.mim_perimeter_ff_um * 2.0 * (w + l)
 }
 
-/// The side of the square cap_cmim, on the manufacturing grid, whose capacitance at cap_typ is nearest `ff`.
+/// The side of the square cap_cmim, an even number of grid steps, whose capacitance at cap_typ is nearest `ff`.
+/// On an odd number of steps the PCell cannot centre its TopMetal1 and vias on the MIM, and they lie 2.5 nm off.
 pub fn side_for(kit: &KitModels, ff: f64) -> Result<i32> {
     ensure!(ff.is_finite() && ff > 0.0, "a capacitance of {ff} fF cannot be drawn");
     let (area, perimeter) = (kit.mim_area("cap_typ"), kit.mim_perimeter_ff_um);
     let side_um = (-4.0 * perimeter + ((4.0 * perimeter).powi(2) + 4.0 * area * ff).sqrt()) / (2.0 * area);
-    let near = (side_um * 1e3 / GRID as f64).floor() as i32 * GRID;
-    let side = [near, near + GRID]
+    let near = (side_um * 1e3 / SIDE_STEP as f64).floor() as i32 * SIDE_STEP;
+    let side = [near, near + SIDE_STEP]
         .into_iter()
         .min_by(|a, b| {
             (capacitance(kit, "cap_typ", *a, *a) - ff).abs().total_cmp(&(capacitance(kit, "cap_typ", *b, *b) - ff).abs())
@@ -139,11 +142,12 @@ pub fn side_of(index: usize, count: usize) -> Side {
     }
 }
 
-/// Metal2 levels of the channel from the top down: for each pair of partners and each plate, the left net's track,
-/// the pair's port level and the right net's track; then the middle group's tracks.
+/// Metal2 levels of the channel from the top down: for each pair of partners and each plate, the left group's
+/// track, the pair's port level and the right group's track; then the middle group's tracks. Each track holds its
+/// group left of the axis and the group's partner right of it, so both nets of a pair have the same neighbours.
 #[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord)]
 enum Level {
-    Track(usize, bool), // group, top plate
+    Track(usize, bool), // group left of the axis, top plate
     Port(usize, bool),  // the left group of the pair
 }
 
@@ -178,7 +182,10 @@ pub fn build(spec: &CapaSpec, groups: &[Group], leaves: &BTreeMap<i32, CapLeaf>)
     let pitch = ((widest + 2 * MIM_PLATE + PLATE_GAP).max(tab_span) + 9) / 10 * 10;
     let columns = top.len() + 2;
     let axis_twice = (columns as i32 - 1) * pitch + widest; // x + mirror(x), in MIM coordinates
+    ensure!(axis_twice % (2 * GRID) == 0, "the array's axis falls off the grid");
+    let axis = axis_twice / 2;
     let mirror = |x: i32| axis_twice - x;
+    let partner = |group: usize| count - 1 - group;
     let side_of_column = |column: usize| side_of(column, columns);
     let origin_x = |column: usize, side: i32| -> i32 {
         let centred = |c: usize| c as i32 * pitch + snap((widest - side) / 2, GRID);
@@ -248,8 +255,8 @@ pub fn build(spec: &CapaSpec, groups: &[Group], leaves: &BTreeMap<i32, CapLeaf>)
         });
     }
 
-    // TABS: each unit drops a TopMetal1 and a Metal5 tab into the channel, at its plate's own level
-    let mut spans: BTreeMap<(usize, bool), Vec<i32>> = BTreeMap::new(); // (group, top plate): x of each via stack
+    // TABS: each unit drops a TopMetal1 and a Metal5 tab into the channel, at its plate's track on its side
+    let mut spans: BTreeMap<(usize, bool, bool), Vec<i32>> = BTreeMap::new(); // (group, top plate, right): x of each stack
     for cap in caps.iter().filter(|c| c.group != "dummy") {
         let leaf = leaf_of(cap.w)?;
         let group = groups.iter().position(|g| g.name == cap.group).expect("a group of the array");
@@ -262,7 +269,8 @@ pub fn build(spec: &CapaSpec, groups: &[Group], leaves: &BTreeMap<i32, CapLeaf>)
                 Side::Right => cap.x + cap.w - local,
                 _ => cap.x + local,
             };
-            let y = level_y(Level::Track(group, is_top));
+            let right = side_of_column(cap.column) == Side::Right;
+            let y = level_y(Level::Track(if right { partner(group) } else { group }, is_top));
             let net = if is_top { cap.top.as_str() } else { cap.bottom.as_str() };
             if is_top {
                 let plate = leaf.top.shifted(cap.x, cap.y);
@@ -282,7 +290,7 @@ pub fn build(spec: &CapaSpec, groups: &[Group], leaves: &BTreeMap<i32, CapLeaf>)
                 drawing.add(layers::METAL5, Rect::new(x - BOTTOM_TAB_WIDTH / 2, end, x + BOTTOM_TAB_WIDTH / 2, reach), Some(net));
             }
             drawing.stack_to_metal5(x, y, net);
-            spans.entry((group, is_top)).or_default().push(x);
+            spans.entry((group, is_top, right)).or_default().push(x);
         }
     }
 
@@ -294,16 +302,15 @@ pub fn build(spec: &CapaSpec, groups: &[Group], leaves: &BTreeMap<i32, CapLeaf>)
     let mut ports = Vec::new();
     let mut pieces: BTreeMap<(usize, bool), Rect> = BTreeMap::new();
     for (index, &(group, is_top)) in left_nets.iter().enumerate() {
-        let partner = count - 1 - group;
         let port_y = level_y(Level::Port(group, is_top));
-        for (net_group, x) in [(group, jog_x(index)), (partner, mirror(jog_x(index)))] {
+        let track_y = level_y(Level::Track(group, is_top));
+        for (net_group, x) in [(group, jog_x(index)), (partner(group), mirror(jog_x(index)))] {
             let net = if is_top { groups[net_group].top() } else { groups[net_group].bottom() };
-            let track_y = level_y(Level::Track(net_group, is_top));
             drawing.add(layers::METAL3, Rect::new(x - SPINE_WIDTH / 2, port_y, x + SPINE_WIDTH / 2, track_y), Some(&net));
             for y in [port_y, track_y] {
                 drawing.via2(x, y, &net);
             }
-            spans.entry((net_group, is_top)).or_default().push(x);
+            spans.entry((net_group, is_top, net_group != group)).or_default().push(x);
             let piece = if net_group == group {
                 Rect::new(edge, port_y - TRACK_WIDTH / 2, x + VIA_N_PAD / 2 + METAL_EXTEND, port_y + TRACK_WIDTH / 2)
             } else {
@@ -314,20 +321,34 @@ pub fn build(spec: &CapaSpec, groups: &[Group], leaves: &BTreeMap<i32, CapLeaf>)
         }
     }
 
-    // TRACKS
-    let mut tracks: BTreeMap<(usize, bool), Rect> = BTreeMap::new();
-    for ((group, is_top), xs) in &spans {
-        let y = level_y(Level::Track(*group, *is_top));
+    // TRACKS: a pair's nets swap tracks at the axis, the middle group keeps one
+    let band = |group: usize, is_top: bool| {
+        let y = level_y(Level::Track(group, is_top));
+        Rect::new(0, y - TRACK_WIDTH / 2, 0, y + TRACK_WIDTH / 2)
+    };
+    let reach = |keys: &[(usize, bool, bool)]| -> (i32, i32) {
+        let xs: Vec<i32> = keys.iter().flat_map(|key| spans.get(key).into_iter().flatten().copied()).collect();
         let (low, high) = (xs.iter().min().expect("a via"), xs.iter().max().expect("a via"));
-        let track = Rect::new(
-            low - VIA_N_PAD / 2 - METAL_EXTEND,
-            y - TRACK_WIDTH / 2,
-            high + VIA_N_PAD / 2 + METAL_EXTEND,
-            y + TRACK_WIDTH / 2,
-        );
-        let net = if *is_top { groups[*group].top() } else { groups[*group].bottom() };
-        drawing.add(layers::METAL2, track, Some(&net));
-        tracks.insert((*group, *is_top), track);
+        (low - VIA_N_PAD / 2 - METAL_EXTEND, high + VIA_N_PAD / 2 + METAL_EXTEND)
+    };
+    let mut tracks: BTreeMap<(usize, bool), Rect> = BTreeMap::new();
+    for &(group, is_top) in &left_nets {
+        let (p, n) = (group, partner(group));
+        let net = |g: usize| if is_top { groups[g].top() } else { groups[g].bottom() };
+        let (x0, _) = reach(&[(p, is_top, false), (n, is_top, false)]);
+        let (_, x1) = reach(&[(p, is_top, true), (n, is_top, true)]);
+        ensure!(x0 + x1 == axis_twice, "the tracks of {} and {} are not mirror images", net(p), net(n));
+        pair::crossover(&mut drawing, axis, &net(p), &net(n), band(p, is_top), band(n, is_top), x0, x1);
+    }
+    if count % 2 == 1 {
+        let middle = count / 2;
+        for is_top in [true, false] {
+            let (x0, x1) = reach(&[(middle, is_top, false), (middle, is_top, true)]);
+            let track = Rect::new(x0, band(middle, is_top).y0, x1, band(middle, is_top).y1);
+            let net = if is_top { groups[middle].top() } else { groups[middle].bottom() };
+            drawing.add(layers::METAL2, track, Some(&net));
+            tracks.insert((middle, is_top), track);
+        }
     }
     for (index, group) in groups.iter().enumerate() {
         for (is_top, net) in [(true, group.top()), (false, group.bottom())] {
@@ -490,7 +511,7 @@ mod tests {
             key,
             mim: Rect::new(0, 0, side, side),
             bottom: Rect::new(-600, -600, side + 600, side + 600),
-            top: Rect::new(75, 75, side - 80, side - 80),
+            top: Rect::new(75, 75, side - 75, side - 75),
         }
     }
 
@@ -509,10 +530,10 @@ mod tests {
 
     #[test]
     fn a_half_unit_of_200_ff_by_hand() {
-        // 1.5 x 11.495^2 + 0.04 x 4 x 11.495 = 198.20 + 1.84 = 200.04 fF
+        // 1.5 x 11.49^2 + 0.04 x 4 x 11.49 = 198.03 + 1.84 = 199.87 fF, and 11.50u would give 200.22 fF
         let side = side_for(&kit(), 200.0).unwrap();
-        assert_eq!(side, 11495);
-        assert!((capacitance(&kit(), "cap_typ", side, side) - 200.04).abs() < 0.01);
+        assert_eq!(side, 11490);
+        assert!((capacitance(&kit(), "cap_typ", side, side) - 199.87).abs() < 0.01);
         // 5.72u: 1.5 x 32.72 + 0.04 x 22.88 = 49.08 + 0.92 = 50.00 fF
         assert_eq!(side_for(&kit(), 50.0).unwrap(), 5720);
     }
@@ -520,7 +541,7 @@ mod tests {
     #[test]
     fn one_unit_groups_are_split_and_larger_ones_are_not() {
         let found = groups(&kit(), 400.0, &[1, 1, 1, 1]).unwrap();
-        assert!(found.iter().all(|g| g.drawn == 2 && g.side == 11495));
+        assert!(found.iter().all(|g| g.drawn == 2 && g.side == 11490));
         let mixed = groups(&kit(), 100.0, &[1, 2]).unwrap();
         assert_eq!((mixed[0].drawn, mixed[1].drawn), (2, 2));
         assert!((mixed[0].ff() - 100.0).abs() < 1.0 && (mixed[1].ff() - 200.0).abs() < 2.0);
@@ -577,6 +598,81 @@ mod tests {
         assert_eq!(vss.x0 + vss.x1, twice);
         let names: Vec<&str> = placed.ports.iter().map(|p| p.name.as_str()).collect();
         assert_eq!(names, ["c0_top", "c0_bot", "c1_top", "c1_bot", "c2_top", "c2_bot", "c3_top", "c3_bot", "vss"]);
+    }
+
+    /// Every shape of the array, clipped to either side of the crossovers at the axis, against its mirror image on
+    /// the same layer and on its partner's net. Gives the pieces that have no image.
+    fn mirror_misses(placed: &Placement, count: usize) -> Vec<String> {
+        let twice = placed.bbox.x0 + placed.bbox.x1;
+        let partner = |net: &str| -> String {
+            match net.strip_prefix('c').and_then(|rest| rest.split_once('_')) {
+                Some((index, plate)) => format!("c{}_{plate}", count - 1 - index.parse::<usize>().unwrap()),
+                None => net.to_string(),
+            }
+        };
+        let window = 2 * (pair::CROSS_OFFSET + SPINE_WIDTH);
+        let (left_edge, right_edge) = ((twice - 2 * window) / 2, (twice + 2 * window) / 2);
+        let mut left = std::collections::BTreeSet::new();
+        let mut right = std::collections::BTreeSet::new();
+        for shape in &placed.shapes {
+            let Some(net) = &shape.net else { continue };
+            let r = shape.rect;
+            if r.x0 < left_edge {
+                left.insert((shape.layer.clone(), net.clone(), r.x0, r.y0, r.x1.min(left_edge), r.y1));
+            }
+            if r.x1 > right_edge {
+                let x0 = r.x0.max(right_edge);
+                right.insert((shape.layer.clone(), partner(net), twice - r.x1, r.y0, twice - x0, r.y1));
+            }
+        }
+        let shown =
+            |p: &(String, String, i32, i32, i32, i32)| format!("{} of {} at ({}, {})-({}, {})", p.0, p.1, p.2, p.3, p.4, p.5);
+        let mut misses: Vec<String> = left.difference(&right).map(|p| format!("left {}", shown(p))).collect();
+        misses.extend(right.difference(&left).map(|p| format!("right, mirrored, {}", shown(p))));
+        misses
+    }
+
+    #[test]
+    fn the_channel_is_its_own_mirror_image_with_each_net_swapped_for_its_partner() {
+        // Partners of unequal size (1:1:2) cannot be mirror images, and the middle group of an odd count has its
+        // upper tabs left of the axis and its lower tabs right of it
+        for ratio in [&[1, 1, 1, 1][..], &[2, 2], &[1, 1, 1, 1, 1, 1], &[2, 4, 4, 2]] {
+            let placed = built(100.0, ratio).placement;
+            let misses = mirror_misses(&placed, ratio.len());
+            assert!(misses.is_empty(), "{ratio:?}: {misses:#?}");
+        }
+        let placed = built(400.0, &[1, 1, 1, 1]).placement;
+        assert_eq!(placed.bbox.width() % (2 * GRID), 0, "an odd number of grid steps wide");
+        assert!(mirror_misses(&placed, 4).is_empty());
+
+        // a pair's two tracks swap nets at the axis
+        let twice = placed.bbox.x0 + placed.bbox.x1;
+        let net_at = |x: i32, y: i32| -> Vec<&str> {
+            let found = placed.shapes.iter().filter(|s| s.layer == layers::METAL2.name && s.rect.x0 <= x && x <= s.rect.x1);
+            found.filter(|s| s.rect.y0 <= y && y <= s.rect.y1).filter_map(|s| s.net.as_deref()).collect()
+        };
+        let (c0, c3) = (
+            placed.ports.iter().find(|p| p.name == "c0_top").unwrap(),
+            placed.ports.iter().find(|p| p.name == "c3_top").unwrap(),
+        );
+        assert_eq!(c0.rect.y0, c3.rect.y0);
+        for level in [c0.rect.center_y() + LEVEL_PITCH, c0.rect.center_y() - LEVEL_PITCH] {
+            let x = twice / 2 - 5000;
+            let (left, right) = (net_at(x, level), net_at(twice - x, level));
+            assert_eq!(left.len(), 1, "{left:?} at {level}");
+            let swapped = if left[0] == "c0_top" { "c3_top" } else { "c0_top" };
+            assert_eq!(right, [swapped], "at {level}");
+        }
+    }
+
+    #[test]
+    fn a_track_left_on_one_side_is_found() {
+        // the test's own lookup must see a shape moved off its mirror image
+        let mut placed = built(400.0, &[1, 1, 1, 1]).placement;
+        let index =
+            placed.shapes.iter().position(|s| s.layer == layers::METAL3.name && s.net.as_deref() == Some("c0_bot")).unwrap();
+        placed.shapes[index].rect = placed.shapes[index].rect.shifted(GRID, 0);
+        assert!(!mirror_misses(&placed, 4).is_empty());
     }
 
     #[test]

@@ -16,7 +16,7 @@ use crate::rules::*;
 /// Activ to Activ across the axis, where the straps of each differential pair cross over.
 pub const CENTRE_GAP: i32 = 1800;
 /// From the axis to the Via2 where the p-side net changes tracks.
-const CROSS_OFFSET: i32 = 600;
+pub const CROSS_OFFSET: i32 = 600;
 /// Every Activ of an NMOS pair lies within this distance of a p+ tie (LU.b).
 const LATCH_UP_REACH: i32 = 20_000;
 

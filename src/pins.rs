@@ -211,6 +211,22 @@ pub fn mirror_findings(lef: &Abstract, pairs: &[(&str, &str)]) -> Vec<String> {
     findings
 }
 
+/// A cell that the block centres on its axis needs a centre on the manufacturing grid, so its width must be an even
+/// number of grid steps. One line when it is not.
+pub fn centre_findings(lef: &Abstract) -> Vec<String> {
+    let step = crate::units::GRID;
+    if lef.width % (2 * step) == 0 {
+        return Vec::new();
+    }
+    let steps = if lef.width % step == 0 { format!("{} grid steps", lef.width / step) } else { "no whole grid steps".into() };
+    vec![format!(
+        "{} is {} um wide, {steps}, so its centre at x = {} um is off the grid",
+        lef.name,
+        um(i64::from(lef.width)),
+        axis(i64::from(lef.width))
+    )]
+}
+
 fn mirror_pair(p: &str, n: &str, left: &Layers, right: &Layers, width: i64, findings: &mut Vec<String>) {
     let names: BTreeSet<&String> = left.keys().chain(right.keys()).collect();
     for layer in names {
@@ -607,6 +623,23 @@ END LIBRARY
                 "xn on Metal2 at (12.500, 2.000)-(24.301, 2.400) um is not right of the axis at x = 12.5005 um",
             ]
         );
+    }
+
+    #[test]
+    fn a_width_of_an_even_count_of_grid_steps_has_an_on_grid_centre() {
+        assert_eq!(centre_findings(&read_lef(SYMMETRIC).unwrap()), Vec::<String>::new());
+        let odd = changed("SIZE 25 BY", "SIZE 25.005 BY");
+        assert_eq!(
+            centre_findings(&read_lef(&odd).unwrap()),
+            ["unit_pair is 25.005 um wide, 5001 grid steps, so its centre at x = 12.5025 um is off the grid"]
+        );
+        let off_grid = odd_width(XN);
+        assert_eq!(
+            centre_findings(&read_lef(&off_grid).unwrap()),
+            ["unit_pair is 25.001 um wide, no whole grid steps, so its centre at x = 12.5005 um is off the grid"]
+        );
+        let even = changed("SIZE 25 BY", "SIZE 25.01 BY");
+        assert_eq!(centre_findings(&read_lef(&even).unwrap()), Vec::<String>::new());
     }
 
     #[test]

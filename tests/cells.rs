@@ -9,7 +9,7 @@ use common::root;
 
 use pattern_tiler::fdota::cells::{CellPlan, CellSpec, plan, role_findings, sized_schematic};
 use pattern_tiler::kitmodels::KitModels;
-use pattern_tiler::pins::{mirror_findings, read_lef};
+use pattern_tiler::pins::{centre_findings, mirror_findings, read_lef};
 
 fn sized() -> (pattern_tiler::fdota::sizing::Sizes, pattern_tiler::fdota::schematic::Schematic) {
     let at = |path: &str| root().join(path);
@@ -149,11 +149,17 @@ fn the_capacitor_array_has_mirror_image_pins() {
     let planned: Vec<(&str, &str)> = planned.iter().map(|(p, n)| (p.as_str(), n.as_str())).collect();
     assert_eq!(planned, [pairs[0], pairs[1], pairs[2], pairs[3]]);
     let findings = pin_findings("cmfb_caps", &pairs);
+    assert!(findings.is_empty(), "{}", findings.join("\n"));
+}
 
-    // A listed miss: the array's TopMetal1 lies 5 nm off the cell's axis (signoff/pending). Its pins pass.
-    let known = "OBS on TopMetal1 at (0.675, 0.675)-(80.515, 64.910) um is not its own mirror image, and OBS has \
-                 nothing at (0.680, 0.675)-(80.520, 64.910) um";
-    assert_eq!(findings, [known], "the misses changed");
+#[test]
+fn every_cell_that_the_block_centres_has_an_on_grid_centre() {
+    let mut names: Vec<String> = plans().iter().map(|p| p.name.clone()).collect();
+    names.extend(["pair_in_ring".to_string(), "src_p_ring".to_string()]);
+    for name in names {
+        let findings = centre_findings(&read_lef(&view(&format!("{name}.lef"))).unwrap());
+        assert!(findings.is_empty(), "{}", findings.join("\n"));
+    }
 }
 
 // PLANTED AABB ORDER

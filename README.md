@@ -2,7 +2,7 @@
 
 pattern-tiler is a Rust program that tiles matched analog layout for the IHP SG13G2 process at 3.3 V. Each command writes a SPICE subcircuit, a GDS and a LEF for one cell, all from one placement description, which it also writes as placement.json. Leaf transistors and MIM capacitors come from the kit's own SG13_dev PCells, drawn once by KLayout and cached under build/cache.
 
-The first block built with it is fdota, a fully differential folded-cascode OTA with switched-capacitor common-mode feedback and a 5-bit offset trim DAC. It is the amplifier of the column integrator of a microbolometer readout. What is built so far is fdota's schematic, sized from gm/ID tables and measured at tt, ss and ff by the op, loop, cmloop, noise, trim, dac and step benches, and the first cells of its layout: the six core cells pair_in, src_p, casc_p, casc_n, sink_n and bias_n, the trim DAC's mirror array, trim_dac, the CMFB capacitor array, cmfb_caps, all eight built from the sizing by `block fdota`, and the guard ring cells pair_in_ring and src_p_ring. fdota's schematic is written from the block's placement description with one subcircuit per cell. Every cell passes signoff's drc, lvs, pex and lef and the project's own centroid, dummies, ring and antenna checks, and every cell with a differential pair but cmfb_caps passes the match check. Everything that is not built or not met yet is listed in signoff/pending.
+The first block built with it is fdota, a fully differential folded-cascode OTA with switched-capacitor common-mode feedback and a 5-bit offset trim DAC. It is the amplifier of the column integrator of a microbolometer readout. What is built so far is fdota's schematic, sized from gm/ID tables and measured at tt, ss and ff by the op, loop, cmloop, noise, trim, dac and step benches, and the first cells of its layout: the six core cells pair_in, src_p, casc_p, casc_n, sink_n and bias_n, the trim DAC's mirror array, trim_dac, the CMFB capacitor array, cmfb_caps, all eight built from the sizing by `block fdota`, and the guard ring cells pair_in_ring and src_p_ring. fdota's schematic is written from the block's placement description with one subcircuit per cell. Every cell passes signoff's drc, lvs, pex and lef and the project's own centroid, dummies, ring and antenna checks, and every cell with a differential pair passes the match check in total and neighbour by neighbour. Everything that is not built or not met yet is listed in signoff/pending.
 
 ## Use
 
@@ -132,7 +132,7 @@ The four capacitors of the switched-capacitor CMFB are one array:
 
     pattern-tiler capa --dev cap_cmim --unit 100f --ratio 1:1:1:1 -o build/cmfb_caps
 
-`--ratio` gives the units of each capacitor, and `--unit` the capacitance of one unit. A capacitor of one unit is drawn as two half units, because four one-unit groups cannot share a centroid; a capacitor of two or more units is drawn as that many whole units, an even number. Each drawn unit is a square cap_cmim from the kit's PCell, sized by the kit's area and perimeter coefficients (1.5 fF/µm² and 0.04 fF/µm at cap_typ, from its model files) to within 1% of its share. The block's array uses the sizing's unit of 400 fF, which the sizing writes to build/fdota/cmfb_caps.args as `capa --dev cap_cmim --unit 400f --ratio 1:1:1:1`. `block fdota` builds it into build/fdota/cells/cmfb_caps, and the half unit in fdota's schematic comes from the same code.
+`--ratio` gives the units of each capacitor, and `--unit` the capacitance of one unit. A capacitor of one unit is drawn as two half units, because four one-unit groups cannot share a centroid; a capacitor of two or more units is drawn as that many whole units, an even number. Each drawn unit is a square cap_cmim from the kit's PCell, sized by the kit's area and perimeter coefficients (1.5 fF/µm² and 0.04 fF/µm at cap_typ, from its model files) to within 1% of its share. Its side is an even number of 5 nm grid steps: on an odd number the PCell draws its TopMetal1 and vias 2.5 nm off the MIM's centre, and the array's axis falls between two grid points. The block's array uses the sizing's unit of 400 fF, which the sizing writes to build/fdota/cmfb_caps.args as `capa --dev cap_cmim --unit 400f --ratio 1:1:1:1`. `block fdota` builds it into build/fdota/cells/cmfb_caps, and the half unit in fdota's schematic comes from the same code.
 
 The drawn units sit in two rows, the lower row the reverse of the upper, inside a ring of dummy units whose plates are both on vss. With four capacitors c0 to c3 the order is (from `make cells`, top row first, `--` a dummy):
 
@@ -149,14 +149,14 @@ so every capacitor shares the centroid, and the array is its own mirror image wi
 | c0_bot to c3_bot | Metal2 | bottom plate (Metal5) of each capacitor |
 | vss | Metal2 | both plates of every dummy |
 
-Each unit drops a TopMetal1 tab and a Metal5 tab into a channel between the two rows, and a via stack takes each tab down to a Metal2 track of its plate, which joins the capacitor's units. The upper row's tabs sit left of each unit's centre and the lower row's right of it, mirrored in the right half, so no two tabs share an x. The capacitors of the left half (c0, c1) have their ports on the left edge and those of the right half on the right edge. Every n-side port is the exact mirror image of its p-side port, at the same height, and a Metal3 jog beside the first active column takes each net from its port to its own track, so a pair's two tracks run at different heights where they cross the axis. With an odd number of capacitors the middle one's tracks are its ports, centred on the axis. The dummies are joined by Metal5 across every gap of the ring and their top plates reach Metal5 through a TopVia1 between each two of them. vss comes down to a Metal2 pin centred on the axis under the lower dummy row.
+Each unit drops a TopMetal1 tab and a Metal5 tab into a channel between the two rows, and a via stack takes each tab down to a Metal2 track of its plate, which joins the capacitor's units. The upper row's tabs sit left of each unit's centre and the lower row's right of it, mirrored in the right half, so no two tabs share an x. Each pair of partners has two tracks per plate with its port level between them. Left of the axis the left capacitor's net runs on the upper track and its partner's on the lower, and right of the axis they swap, through the crossover of the pair cells (the left net climbs over on Metal3, its partner jogs on Metal2). Both nets of a pair so have the same neighbours over the same lengths, and the channel is its own mirror image with each net swapped for its partner. The capacitors of the left half (c0, c1) have their ports on the left edge and those of the right half on the right edge. Every n-side port is the exact mirror image of its p-side port, at the same height, and a Metal3 jog beside the first active column takes each net from its port to its track. With an odd number of capacitors the middle one's tracks are its ports, centred on the axis. The dummies are joined by Metal5 across every gap of the ring and their top plates reach Metal5 through a TopVia1 between each two of them. vss comes down to a Metal2 pin centred on the axis under the lower dummy row.
 
 | Cell | Units | Drawn | Size, µm |
 |---|---|---|---|
 | build/cmfb_caps | 100 fF | 8 of 5.72u, 49.99 fF each, and 16 dummies | 46.52 by 42.48 |
-| cmfb_caps of the block | 400 fF | 8 of 11.495u, 200.04 fF each, and 16 dummies | 81.195 by 65.59 |
+| cmfb_caps of the block | 400 fF | 8 of 11.49u, 199.87 fF each, and 16 dummies | 81.14 by 65.56 |
 
-The command prints, and writes to report.md beside the views, each capacitor's ports, units, drawn size and capacitance at cap_typ, cap_wcs and cap_bcs, and the cell's size; the sizes in the table are those reports', and the block's cell is 81.195 µm by 65.59 µm in signoff's lef check as well. The block's cell passes signoff's drc, lvs, pex and lef, and its views views/cmfb_caps.spice and views/cmfb_caps.lef are committed and compared by signoff. tests/capa.rs builds the command above into a folder of its own and runs the centroid and dummies checks on it and on arrays of 1:2, 1:1:2 and 2:2, and holds every n-side LEF pin of the array and of the committed view as the mirror image of its p-side pin, with a pin moved by one grid step as a case that must fail.
+The command prints, and writes to report.md beside the views, each capacitor's ports, units, drawn size and capacitance at cap_typ, cap_wcs and cap_bcs, and the cell's size; the sizes in the table are those reports', and the block's cell is 81.14 µm by 65.56 µm in signoff's lef check as well, 16228 grid steps wide, so its centre lies on the grid. Every cell that the block centres on its axis is an even number of grid steps wide, which `centre_findings` in src/pins.rs holds on each committed LEF (tests/cells.rs). The block's cell passes signoff's drc, lvs, pex and lef, and its views views/cmfb_caps.spice and views/cmfb_caps.lef are committed and compared by signoff. tests/capa.rs builds the command above into a folder of its own and runs the centroid and dummies checks on it and on arrays of 1:2, 1:1:2 and 2:2, and holds every n-side LEF pin of the array and of the committed view as the mirror image of its p-side pin, with a pin moved by one grid step as a case that must fail.
 
 ## fdota schematic
 
@@ -387,6 +387,10 @@ tests/match.rs runs it on hand-written netlists in tests/cases/match. The cases 
 | pair_in_ring | inp/inn | 84.761 | 84.708 | 0.053 | 1.695 |
 | pair_in_ring | xp/xn | 79.004 | 79.086 | 0.082 | 1.582 |
 | src_p_ring | xp/xn | 27.440 | 27.449 | 0.009 | 1.000 |
+| cmfb_caps | c0_top/c3_top | 18.365 | 18.322 | 0.043 | 1.000 |
+| cmfb_caps | c0_bot/c3_bot | 21.668 | 21.652 | 0.016 | 1.000 |
+| cmfb_caps | c1_top/c2_top | 20.309 | 20.309 | 0.000 | 1.000 |
+| cmfb_caps | c1_bot/c2_bot | 20.094 | 20.092 | 0.002 | 1.000 |
 
 The worst neighbour of each pair is given below. Where the neighbour is one side of a pair, the n side's value is taken to its partner.
 
@@ -404,7 +408,12 @@ The worst neighbour of each pair is given below. Where the neighbour is one side
 | pair_in_ring | xp/xn | tail | tail | 31.295 | 31.439 | 0.144 | 1.000 |
 | src_p_ring | xp/xn | vdd | vdd | 13.739 | 13.838 | 0.099 | 1.000 |
 
-The figures are `make match` on this commit, and bias_n has no pair. cmfb_caps is run and printed but does not fail the stage, because its pairs miss today, which signoff/pending lists. In total c0_top/c3_top are 2.76 fF apart, c0_bot/c3_bot 1.09 fF and c1_top/c2_top 1.12 fF. All four pairs also miss to a neighbour. The worst is C(c0_bot, c3_top) 4.524 fF against C(c3_bot, c0_top) 0.247 fF, which both c0/c3 pairs see, and C(c1_top, c3_bot) 2.971 fF against C(c2_top, c0_bot) 0.087 fF comes next.
+| cmfb_caps | c0_top/c3_top | c3_bot | c0_bot | 2.840 | 2.824 | 0.016 | 1.000 |
+| cmfb_caps | c0_bot/c3_bot | c3_top | c0_top | 2.824 | 2.840 | 0.016 | 1.000 |
+| cmfb_caps | c1_top/c2_top | untied_substrate | untied_substrate | 3.753 | 3.776 | 0.023 | 1.000 |
+| cmfb_caps | c1_bot/c2_bot | c1_top | c2_top | 2.968 | 2.955 | 0.014 | 1.000 |
+
+The figures are `make match` on this commit, and bias_n has no pair. cmfb_caps' four pairs lie 0.043, 0.016, 0.000 and 0.002 fF apart in total. Before its channel was its own mirror image they missed: 2.76, 1.09 and 1.12 fF apart in total for the top plates of c0/c3, the bottom plates of c0/c3 and the top plates of c1/c2, and C(c0_bot, c3_top) was 4.524 fF against C(c3_bot, c0_top) 0.247 fF. A cell listed in the Makefile's MATCH_MISSES would be printed as a miss without failing the stage; none is listed.
 
 ### Antenna stage
 
