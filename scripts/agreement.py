@@ -1,9 +1,4 @@
-"""Nominal figures of two netlists of one design, run by signoff sim --out, compared figure by figure.
-
-floor: the difference that reordering the flat schematic's device lines gives, per bench, corner and figure.
-compare: the hierarchical schematic against the flat one, each value within 0.1% of the flat value or three times
-the floor, whichever is larger.
-"""
+"""The nominal figures of two netlists of one design, from runs of signoff sim --out, compared value by value."""
 
 import argparse
 import csv
