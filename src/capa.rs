@@ -634,8 +634,7 @@ mod tests {
 
     #[test]
     fn the_channel_is_its_own_mirror_image_with_each_net_swapped_for_its_partner() {
-        // Partners of unequal size (1:1:2) cannot be mirror images, and the middle group of an odd count has its
-        // upper tabs left of the axis and its lower tabs right of it
+        // 1:2:1 and 1:1:2 are listed misses below
         for ratio in [&[1, 1, 1, 1][..], &[2, 2], &[1, 1, 1, 1, 1, 1], &[2, 4, 4, 2]] {
             let placed = built(100.0, ratio).placement;
             let misses = mirror_misses(&placed, ratio.len());
@@ -663,6 +662,22 @@ mod tests {
             let swapped = if left[0] == "c0_top" { "c3_top" } else { "c0_top" };
             assert_eq!(right, [swapped], "at {level}");
         }
+    }
+
+    #[test]
+    fn listed_misses_of_the_mirror_image() {
+        // A listed miss: the middle group of an odd count has its upper tabs left of its centre and its lower tabs
+        // right of it, so its TopMetal1 tabs are each other's images across rows, not their own
+        let misses = mirror_misses(&built(100.0, &[1, 2, 1]).placement, 3);
+        assert_eq!(
+            misses,
+            [
+                "left TopMetal1 of c1_top at (21560, 20405)-(22080, 29700)",
+                "right, mirrored, TopMetal1 of c1_top at (21560, 16750)-(22080, 22045)"
+            ]
+        );
+        // 1:1:2 pairs a capacitor of two half units with one of two whole units, whose tabs reach different depths
+        assert_eq!(mirror_misses(&built(100.0, &[1, 1, 2]).placement, 3).len(), 10);
     }
 
     #[test]

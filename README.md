@@ -149,7 +149,7 @@ so every capacitor shares the centroid, and the array is its own mirror image wi
 | c0_bot to c3_bot | Metal2 | bottom plate (Metal5) of each capacitor |
 | vss | Metal2 | both plates of every dummy |
 
-Each unit drops a TopMetal1 tab and a Metal5 tab into a channel between the two rows, and a via stack takes each tab down to a Metal2 track of its plate, which joins the capacitor's units. The upper row's tabs sit left of each unit's centre and the lower row's right of it, mirrored in the right half, so no two tabs share an x. Each pair of partners has two tracks per plate with its port level between them. Left of the axis the left capacitor's net runs on the upper track and its partner's on the lower, and right of the axis they swap, through the crossover of the pair cells (the left net climbs over on Metal3, its partner jogs on Metal2). Both nets of a pair so have the same neighbours over the same lengths, and the channel is its own mirror image with each net swapped for its partner. The capacitors of the left half (c0, c1) have their ports on the left edge and those of the right half on the right edge. Every n-side port is the exact mirror image of its p-side port, at the same height, and a Metal3 jog beside the first active column takes each net from its port to its track. With an odd number of capacitors the middle one's tracks are its ports, centred on the axis. The dummies are joined by Metal5 across every gap of the ring and their top plates reach Metal5 through a TopVia1 between each two of them. vss comes down to a Metal2 pin centred on the axis under the lower dummy row.
+Each unit drops a TopMetal1 tab and a Metal5 tab into a channel between the two rows, and a via stack takes each tab down to a Metal2 track of its plate, which joins the capacitor's units. The upper row's tabs sit left of each unit's centre and the lower row's right of it, mirrored in the right half, so no two tabs share an x. Each pair of partners has two tracks per plate with its port level between them. Left of the axis the left capacitor's net runs on the upper track and its partner's on the lower, and right of the axis they swap, through the crossover of the pair cells (the left net climbs over on Metal3, its partner jogs on Metal2). Both nets of a pair so have the same neighbours over the same lengths, and the channel is its own mirror image with each net swapped for its partner. The capacitors of the left half (c0, c1) have their ports on the left edge and those of the right half on the right edge. Every n-side port is the exact mirror image of its p-side port, at the same height, and a Metal3 jog beside the first active column takes each net from its port to its track. With an odd number of capacitors the middle one's tracks are its ports, centred on the axis. That middle capacitor is not its own mirror image, because its upper tabs lie left of its centre and its lower tabs right of it, and partners of unequal size (1:1:2) have tabs of different lengths. The cargo test `listed_misses_of_the_mirror_image` in src/capa.rs holds both as listed misses, and the block's 1:1:1:1 has neither. The dummies are joined by Metal5 across every gap of the ring and their top plates reach Metal5 through a TopVia1 between each two of them. vss comes down to a Metal2 pin centred on the axis under the lower dummy row.
 
 | Cell | Units | Drawn | Size, µm |
 |---|---|---|---|
