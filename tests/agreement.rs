@@ -1,6 +1,7 @@
 //! scripts/agreement.py: flat against hierarchical figures within 0.1% or three times the reordering floor.
 
-use std::path::PathBuf;
+use std::fs;
+use std::path::{Path, PathBuf};
 use std::process::{Command, Output};
 
 fn root() -> PathBuf {
@@ -11,11 +12,31 @@ fn case(name: &str) -> PathBuf {
     root().join("tests/cases/agreement").join(name)
 }
 
+/// A signoff run folder in `folder`, its op bench at tt printing the lines of tests/cases/agreement/NAME.txt; with no
+/// case, the run folder holds a deck and no log.
+fn run_folder(folder: &Path, name: &str, printed: Option<&str>) -> PathBuf {
+    let run = folder.join(name);
+    let corner = run.join("spec/op/tt");
+    fs::create_dir_all(&corner).unwrap();
+    match printed {
+        Some(text) => fs::copy(case(&format!("{text}.txt")), corner.join("run.log")).map(|_| ()).unwrap(),
+        None => fs::write(corner.join("run.sp"), "* op\n").unwrap(),
+    }
+    run
+}
+
 fn compare(hierarchical: &str, floor: &str) -> (i32, String) {
+    let folder = tempfile::tempdir().unwrap();
+    let flat = run_folder(folder.path(), "flat", Some("flat"));
+    let other = match hierarchical {
+        "absent" => folder.path().join("absent"),
+        "no_log" => run_folder(folder.path(), "no_log", None),
+        name => run_folder(folder.path(), "hierarchical", Some(name)),
+    };
     let output: Output = Command::new("python3")
         .arg(root().join("scripts/agreement.py"))
         .arg("compare")
-        .args([case("flat"), case(hierarchical)])
+        .args([flat, other])
         .args(["--benches", "op", "--floor"])
         .arg(case(floor))
         .output()
@@ -31,10 +52,11 @@ fn row<'a>(text: &'a str, figure: &str) -> &'a str {
 fn the_floor_is_the_greatest_difference_of_the_reordered_run() {
     let folder = tempfile::tempdir().unwrap();
     let out = folder.path().join("floor.csv");
+    let runs = [run_folder(folder.path(), "flat", Some("flat")), run_folder(folder.path(), "reordered", Some("reordered"))];
     let status = Command::new("python3")
         .arg(root().join("scripts/agreement.py"))
         .arg("floor")
-        .args([case("flat"), case("reordered")])
+        .args(runs)
         .args(["--benches", "op", "--made-by", "a test", "--out"])
         .arg(&out)
         .status()
