@@ -1,6 +1,8 @@
 //! A flat schematic: kit devices on named nets, written as one SPICE subcircuit.
 
-use anyhow::{Context, Result, bail};
+use std::collections::BTreeMap;
+
+use anyhow::{Context, Result, bail, ensure};
 
 use crate::units::{format_length, parse_length};
 
@@ -41,7 +43,12 @@ impl Circuit {
     }
 
     pub fn spice(&self, title: &str) -> String {
-        let mut text = format!("* {title}\n.subckt {} {}\n", self.name, self.ports.join(" "));
+        format!("* {title}\n{}", self.body())
+    }
+
+    /// The subcircuit from its .subckt line to its .ends, without a title.
+    pub fn body(&self) -> String {
+        let mut text = format!(".subckt {} {}\n", self.name, self.ports.join(" "));
         for instance in &self.instances {
             let line = match &instance.element {
                 Element::Mos { model, d, g, s, b, w, l, m } => {
@@ -99,6 +106,90 @@ impl Circuit {
             None => bail!("no .subckt"),
         }
     }
+}
+
+// LIBRARIES
+
+/// Every subcircuit of a netlist, by name.
+pub fn subcircuits(text: &str) -> Result<BTreeMap<String, Circuit>> {
+    let mut found = BTreeMap::new();
+    let mut current = String::new();
+    for line in text.lines() {
+        let word = line.split_whitespace().next().unwrap_or("").to_lowercase();
+        if word == ".subckt" {
+            ensure!(current.trim().is_empty(), "a .subckt inside another: {line}");
+            current = format!("{line}\n");
+        } else if word == ".ends" {
+            current.push_str(line);
+            current.push('\n');
+            let circuit = Circuit::parse(&current)?;
+            if found.contains_key(&circuit.name) {
+                bail!("subcircuit {} is defined twice", circuit.name);
+            }
+            found.insert(circuit.name.clone(), circuit);
+            current.clear();
+        } else if !current.is_empty() {
+            current.push_str(line);
+            current.push('\n');
+        } else if !(word.is_empty() || word.starts_with('*')) {
+            bail!("a line outside every subcircuit: {line}");
+        }
+    }
+    ensure!(current.is_empty(), "the last subcircuit has no .ends");
+    Ok(found)
+}
+
+/// One subcircuit of a netlist with every cell instance replaced by its devices. A device inside an instance is
+/// named by its path (XSINK_N.XM10), and a net inside it that is no port by the path of the net.
+pub fn flatten(text: &str, top: &str) -> Result<Circuit> {
+    let all = subcircuits(text)?;
+    let circuit = all.get(top).with_context(|| format!("the netlist has no subcircuit {top}"))?;
+    let mut flat = Circuit { name: circuit.name.clone(), ports: circuit.ports.clone(), instances: Vec::new() };
+    inline(&all, circuit, "", &BTreeMap::new(), &mut flat, 0)?;
+    Ok(flat)
+}
+
+fn inline(
+    all: &BTreeMap<String, Circuit>,
+    circuit: &Circuit,
+    prefix: &str,
+    outer: &BTreeMap<String, String>,
+    flat: &mut Circuit,
+    depth: usize,
+) -> Result<()> {
+    ensure!(depth < 16, "subcircuit {} instances itself", circuit.name);
+    let net = |name: &String| -> String {
+        match outer.get(name) {
+            Some(mapped) => mapped.clone(),
+            None if prefix.is_empty() => name.clone(),
+            None => format!("{prefix}{name}"),
+        }
+    };
+    for instance in &circuit.instances {
+        let name = format!("{prefix}{}", instance.name);
+        let element = match &instance.element {
+            Element::Mos { model, d, g, s, b, w, l, m } => {
+                Element::Mos { model: model.clone(), d: net(d), g: net(g), s: net(s), b: net(b), w: *w, l: *l, m: *m }
+            }
+            Element::Cap { model, plus, minus, w, l, m } => {
+                Element::Cap { model: model.clone(), plus: net(plus), minus: net(minus), w: *w, l: *l, m: *m }
+            }
+            Element::Cell { cell, nets } => {
+                let inner = all.get(cell).with_context(|| format!("{name} is an instance of {cell}, which is not defined"))?;
+                ensure!(
+                    inner.ports.len() == nets.len(),
+                    "{name} gives {} nets to the {} ports of {cell}",
+                    nets.len(),
+                    inner.ports.len()
+                );
+                let map = inner.ports.iter().cloned().zip(nets.iter().map(&net)).collect();
+                inline(all, inner, &format!("{name}."), &map, flat, depth + 1)?;
+                continue;
+            }
+        };
+        flat.instances.push(Instance { name, element });
+    }
+    Ok(())
 }
 
 fn parse_instance(words: &[&str]) -> Result<Instance> {

@@ -25,3 +25,4 @@ pub mod spice;
 pub mod tables;
 pub mod trimseeds;
 pub mod units;
+pub mod views;

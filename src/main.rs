@@ -9,6 +9,7 @@ use pattern_tiler::kitmodels::KitModels;
 use pattern_tiler::leaf::{Kit, Leaf, LeafCache, LeafKey};
 use pattern_tiler::output::{self, Staged};
 use pattern_tiler::placement::Placement;
+use pattern_tiler::views::CellViews;
 use pattern_tiler::{array, capa, device, gdsout, lefout, mirror, pair, pattern, ring, ringcell, spice, trimseeds, units};
 
 #[derive(Parser)]
@@ -39,17 +40,12 @@ enum Command {
     Block(SizeArgs),
 }
 
+/// The unit and the output of the commands that draw an array of one MOS unit.
 #[derive(Args)]
-struct MirrorArgs {
+struct UnitArgs {
     /// Device model, sg13_hv_pmos or sg13_hv_nmos
     #[arg(long)]
     dev: String,
-    /// Units of each output group, such as 1:2:4:8:16
-    #[arg(long)]
-    ratio: String,
-    /// Units of a diode-connected reference group on the gate net
-    #[arg(long = "ref", default_value_t = 0)]
-    reference: usize,
     /// Width of one unit, such as 2u
     #[arg(long)]
     unit_w: String,
@@ -68,31 +64,27 @@ struct MirrorArgs {
 }
 
 #[derive(Args)]
-struct ArrayArgs {
-    /// Device model, sg13_hv_pmos or sg13_hv_nmos
+struct MirrorArgs {
+    /// Units of each output group, such as 1:2:4:8:16
     #[arg(long)]
-    dev: String,
+    ratio: String,
+    /// Units of a diode-connected reference group on the gate net
+    #[arg(long = "ref", default_value_t = 0)]
+    reference: usize,
+    #[command(flatten)]
+    unit: UnitArgs,
+}
+
+#[derive(Args)]
+struct ArrayArgs {
     /// One group as NAME:DRAIN:GATE:SOURCE:UNITS, such as m8:outp:vcn:sp:8; repeat for each group
     #[arg(long = "group", required = true)]
     groups: Vec<String>,
     /// A differential pair of drain or source nets as P:N, such as outp:outn; repeat for each pair
     #[arg(long = "pair")]
     pairs: Vec<String>,
-    /// Width of one unit, such as 3.2u
-    #[arg(long)]
-    unit_w: String,
-    /// Gate length, such as 0.5u
-    #[arg(long)]
-    l: String,
-    /// Unit order; auto is the only one
-    #[arg(long)]
-    pattern: String,
-    /// Dummy units at each end of every row
-    #[arg(long, default_value_t = 1)]
-    dummies: usize,
-    /// Output folder; its name is the cell's name
-    #[arg(short = 'o', long)]
-    out: PathBuf,
+    #[command(flatten)]
+    unit: UnitArgs,
 }
 
 #[derive(Args)]
@@ -209,8 +201,7 @@ fn run_pair(cache: &Path, args: &PairArgs, command: String) -> Result<()> {
         command,
         kit_version,
     };
-    let placement = pair::build(&spec, &leaf)?;
-    write_cell(&args.out, &placement, &leaf)
+    CellViews::of_leaf(pair::build(&spec, &leaf)?, &leaf)?.write(&args.out)
 }
 
 fn run_ring(args: &RingArgs, command: String) -> Result<()> {
@@ -224,64 +215,80 @@ fn run_ring(args: &RingArgs, command: String) -> Result<()> {
     let spec = ringcell::RingSpec { cell, kind, gap, command };
     let placement = ringcell::build(&spec, &inner)?;
 
-    let spice = format!("{}{}", inner.spice, spice::subcircuit(&placement));
-    let lef = lefout::abstract_text(&ringcell::flattened(&placement, &inner))?;
-    let gds = gdsout::library(&placement, &[], &inner.structs)?;
-    write_views(&args.out, &placement, spice, lef, gds, &[])
+    let views = CellViews {
+        spice: format!("{}{}", inner.spice, spice::subcircuit(&placement)),
+        lef: lefout::abstract_text(&ringcell::flattened(&placement, &inner))?,
+        gds: gdsout::library(&placement, &[], &inner.structs)?,
+        report: None,
+        placement,
+    };
+    views.write(&args.out)
 }
 
-fn run_mirror(cache: &Path, args: &MirrorArgs, command: String) -> Result<()> {
+/// The device, W, L and cell name of an array of one unit, refused before the kit is read.
+fn unit_of(args: &UnitArgs, command: &str) -> Result<(device::Device, i32, i32, String)> {
     let device = device::lookup(&args.dev)?;
     let w = units::parse_length(&args.unit_w).context("--unit-w")?;
     let l = units::parse_length(&args.l).context("--l")?;
     device.check_size(w, l)?;
-    anyhow::ensure!(args.pattern == "auto", "unknown pattern '{}'; mirror places its groups with --pattern auto", args.pattern);
+    anyhow::ensure!(
+        args.pattern == "auto",
+        "unknown pattern '{}'; {command} places its groups with --pattern auto",
+        args.pattern
+    );
+    Ok((device, w, l, cell_name(&args.out)?))
+}
+
+/// Draws an array of one unit from the kit's leaf, writes its views and prints its order.
+fn draw_array(
+    cache: &Path,
+    args: &UnitArgs,
+    (device, w, l): (device::Device, i32, i32),
+    build: impl FnOnce(&Leaf, String) -> Result<Placement>,
+) -> Result<()> {
+    let kit = Kit::from_env()?;
+    let kit_version = kit.version.clone();
+    let cache = LeafCache::new(cache, kit);
+    let leaf = cache.get(&LeafKey::mos(&device, w, l))?;
+    let placement = build(&leaf, kit_version)?;
+    let order = mirror::order_text(&placement);
+    CellViews::of_leaf(placement, &leaf)?.write(&args.out)?;
+    print!("{order}");
+    Ok(())
+}
+
+fn run_mirror(cache: &Path, args: &MirrorArgs, command: String) -> Result<()> {
+    let (device, w, l, cell) = unit_of(&args.unit, "mirror")?;
     let ratio = pattern::parse_ratio(&args.ratio)?;
-    let cell = cell_name(&args.out)?;
     let mut spec = mirror::MirrorSpec {
-        cell: cell.clone(),
+        cell,
         device,
         w,
         l,
         ratio,
         reference: args.reference,
-        dummies: args.dummies,
+        dummies: args.unit.dummies,
         command,
         kit_version: String::new(),
     };
     mirror::check(&spec)?;
-
-    let kit = Kit::from_env()?;
-    spec.kit_version = kit.version.clone();
-    let cache = LeafCache::new(cache, kit);
-    let leaf = cache.get(&LeafKey::mos(&device, w, l))?;
-    let placement = mirror::build(&spec, &leaf)?;
-    write_cell(&args.out, &placement, &leaf)?;
-    print!("{}", mirror::order_text(&placement));
-    Ok(())
+    draw_array(cache, &args.unit, (device, w, l), |leaf, kit_version| {
+        spec.kit_version = kit_version;
+        mirror::build(&spec, leaf)
+    })
 }
 
 fn run_array(cache: &Path, args: &ArrayArgs, command: String) -> Result<()> {
-    let device = device::lookup(&args.dev)?;
-    let w = units::parse_length(&args.unit_w).context("--unit-w")?;
-    let l = units::parse_length(&args.l).context("--l")?;
-    device.check_size(w, l)?;
-    anyhow::ensure!(args.pattern == "auto", "unknown pattern '{}'; array places its groups with --pattern auto", args.pattern);
+    let (device, w, l, cell) = unit_of(&args.unit, "array")?;
     let groups = args.groups.iter().map(|text| array::parse_group(text)).collect::<Result<Vec<_>>>()?;
     let pairs = args.pairs.iter().map(|text| array::parse_pair(text)).collect::<Result<Vec<_>>>()?;
-    let cell = cell_name(&args.out)?;
-    let mut spec =
-        array::ArraySpec { cell, device, w, l, groups, pairs, dummies: args.dummies, command, kit_version: String::new() };
+    let dummies = args.unit.dummies;
+    let mut spec = array::ArraySpec { cell, device, w, l, groups, pairs, dummies, command, kit_version: String::new() };
     array::check(&spec)?;
-
-    let kit = Kit::from_env()?;
-    spec.kit_version = kit.version.clone();
-    let cache = LeafCache::new(cache, kit);
-    let leaf = cache.get(&LeafKey::mos(&device, w, l))?;
-    let placement = array::build(&spec, &leaf)?;
-    write_cell(&args.out, &placement, &leaf)?;
-    print!("{}", mirror::order_text(&placement));
-    Ok(())
+    draw_array(cache, &args.unit, (device, w, l), |leaf, kit_version| {
+        spec.kit_version = kit_version;
+        array::build(&spec, leaf)
+    })
 }
 
 fn run_capa(cache: &Path, args: &CapaArgs, command: String) -> Result<()> {
@@ -290,73 +297,15 @@ fn run_capa(cache: &Path, args: &CapaArgs, command: String) -> Result<()> {
     let ratio = pattern::parse_ratio(&args.ratio)?;
     let cell = cell_name(&args.out)?;
     let models = KitModels::from_env()?;
-    let groups = capa::groups(&models, unit_ff, &ratio)?;
+    capa::groups(&models, unit_ff, &ratio)?;
 
     let kit = Kit::from_env()?;
     let spec = capa::CapaSpec { cell, unit_ff, ratio, command, kit_version: kit.version.clone() };
-    let cache = LeafCache::new(cache, kit);
-    let mut leaves = std::collections::BTreeMap::new();
-    for side in groups.iter().map(|g| g.side) {
-        leaves.insert(side, cache.get_cap(&LeafKey::cmim(side, side))?);
-    }
-    let built = capa::build(&spec, &groups, &leaves)?;
-    let placement = &built.placement;
-    let spice = spice::subcircuit(placement);
-    let lef = lefout::abstract_with(placement, &built.plates)?;
-    let cells: Vec<&gds21::GdsStruct> = leaves.values().map(|l| &l.cell).collect();
-    let gds = gdsout::library(placement, &cells, &[])?;
-    let report = capa::report(&spec, &groups, &models, placement);
-    write_views(&args.out, placement, spice, lef, gds, &[("report.md", report.clone())])?;
+    let views = CellViews::capa(&spec, &LeafCache::new(cache, kit), &models)?;
+    let report = views.report.clone().unwrap_or_default();
+    views.write(&args.out)?;
     print!("{report}");
     Ok(())
-}
-
-/// The SPICE, LEF and GDS of a cell of one leaf.
-fn cell_views(placement: &Placement, leaf: &Leaf) -> Result<(String, String, gds21::GdsLibrary)> {
-    Ok((spice::subcircuit(placement), lefout::abstract_text(placement)?, gdsout::library(placement, &[&leaf.cell], &[])?))
-}
-
-fn write_cell(out: &Path, placement: &Placement, leaf: &Leaf) -> Result<()> {
-    let (spice, lef, gds) = cell_views(placement, leaf)?;
-    write_views(out, placement, spice, lef, gds, &[])
-}
-
-/// The views of one cell, written together or not at all.
-fn write_views(
-    out: &Path,
-    placement: &Placement,
-    spice: String,
-    lef: String,
-    gds: gds21::GdsLibrary,
-    more: &[(&str, String)],
-) -> Result<()> {
-    let staged = Staged::new(out)?;
-    write_into(&staged.dir, placement, spice, lef, gds, more)?;
-    staged.commit()
-}
-
-/// The views of one cell into an existing folder.
-fn write_into(
-    folder: &Path,
-    placement: &Placement,
-    spice: String,
-    lef: String,
-    gds: gds21::GdsLibrary,
-    more: &[(&str, String)],
-) -> Result<()> {
-    let cell = &placement.cell;
-    let write = |file: &str, text: &str| -> Result<()> {
-        let path = folder.join(file);
-        std::fs::write(&path, text).with_context(|| format!("writing {}", path.display()))
-    };
-    for (file, text) in more {
-        write(file, text)?;
-    }
-    write("placement.json", &(serde_json::to_string_pretty(placement)? + "\n"))?;
-    write(&format!("{cell}.spice"), &spice)?;
-    write(&format!("{cell}.lef"), &lef)?;
-    let gds_path = folder.join(format!("{cell}.gds"));
-    gds.save(&gds_path).map_err(|e| anyhow::anyhow!("writing {}: {e:?}", gds_path.display()))
 }
 
 /// The sizing, its report, and the block built from it.
@@ -364,10 +313,20 @@ struct Prepared {
     report: String,
     trim_dac_args: String,
     cmfb_caps_args: String,
-    cells: Vec<block::BuiltCell>,
+    cells: Vec<CellViews>,
     description: block::BlockPlacement,
     netlist: String,
     devices: String,
+}
+
+impl Prepared {
+    /// The sizing's own files: its report and the arguments of the commands that draw the DAC and the capacitors.
+    fn write_sizing(&self, staged: &Staged) -> Result<()> {
+        staged.write("sizing.md", &self.report)?;
+        staged.write("trim_dac.args", &self.trim_dac_args)?;
+        staged.write("cmfb_caps.args", &self.cmfb_caps_args)?;
+        Ok(())
+    }
 }
 
 fn prepare(cache: &Path, args: &SizeArgs, command: &str) -> Result<Prepared> {
@@ -406,31 +365,22 @@ fn prepare(cache: &Path, args: &SizeArgs, command: &str) -> Result<Prepared> {
 fn run_size(cache: &Path, args: &SizeArgs, command: String) -> Result<()> {
     let prepared = prepare(cache, args, &command)?;
     let staged = Staged::new(&args.out)?;
-    staged.write("sizing.md", prepared.report)?;
-    staged.write("trim_dac.args", prepared.trim_dac_args)?;
-    staged.write("cmfb_caps.args", prepared.cmfb_caps_args)?;
+    prepared.write_sizing(&staged)?;
     staged.commit()
 }
 
 fn run_block(cache: &Path, args: &SizeArgs, command: String) -> Result<()> {
     let prepared = prepare(cache, args, &command)?;
     let staged = Staged::new(&args.out)?;
-    staged.write("sizing.md", prepared.report)?;
-    staged.write("trim_dac.args", prepared.trim_dac_args)?;
-    staged.write("cmfb_caps.args", prepared.cmfb_caps_args)?;
+    prepared.write_sizing(&staged)?;
     let cells = staged.dir.join("cells");
     std::fs::create_dir(&cells).with_context(|| format!("creating {}", cells.display()))?;
     for cell in prepared.cells {
-        let folder = cells.join(&cell.placement.cell);
+        let (name, bbox) = (cell.placement.cell.clone(), cell.placement.bbox);
+        let folder = cells.join(&name);
         std::fs::create_dir(&folder).with_context(|| format!("creating {}", folder.display()))?;
-        let more: Vec<(&str, String)> = cell.report.into_iter().map(|r| ("report.md", r)).collect();
-        write_into(&folder, &cell.placement, cell.spice, cell.lef, cell.gds, &more)?;
-        println!(
-            "{}: {} x {} um",
-            cell.placement.cell,
-            cell.placement.bbox.width() as f64 / 1e3,
-            cell.placement.bbox.height() as f64 / 1e3
-        );
+        cell.write_into(&folder)?;
+        println!("{name}: {} x {} um", bbox.width() as f64 / 1e3, bbox.height() as f64 / 1e3);
     }
     staged.write("placement.json", serde_json::to_string_pretty(&prepared.description)? + "\n")?;
     staged.write("fdota.spice", prepared.netlist)?;

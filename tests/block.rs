@@ -8,6 +8,7 @@ use std::process::Command;
 mod common;
 use common::root;
 
+use pattern_tiler::circuit;
 use pattern_tiler::circuit::{Circuit, Element};
 use pattern_tiler::fdota::block::{self, BlockPlacement};
 use pattern_tiler::fdota::cells::sized_schematic;
@@ -66,7 +67,7 @@ fn devices_tsv(text: &str) -> BTreeMap<String, String> {
 #[test]
 fn the_block_holds_every_device_of_the_flat_schematic_and_no_other() {
     let folder = built();
-    let flattened = block::flatten(&read(folder.path(), "fdota.spice"), "fdota").unwrap();
+    let flattened = circuit::flatten(&read(folder.path(), "fdota.spice"), "fdota").unwrap();
     let schematic = flat();
     let paths = devices_tsv(&read(folder.path(), "devices.tsv"));
     assert_eq!(flattened.ports, schematic.circuit.ports);
@@ -185,7 +186,7 @@ fn a_role_given_twice_is_refused() {
 fn a_flattened_instance_of_an_undefined_cell_or_with_too_few_nets_is_refused() {
     let text = "* t\n.subckt inner a b\nXM1 a b a b sg13_hv_nmos w=1u l=1u ng=1 m=1\n.ends inner\n\
                 .subckt top x y\nXI x y inner\n.ends top\n";
-    let flat = block::flatten(text, "top").unwrap();
+    let flat = circuit::flatten(text, "top").unwrap();
     assert_eq!(flat.instances.len(), 1);
     assert_eq!(flat.instances[0].name, "XI.XM1");
     for (bad, words) in [
@@ -194,9 +195,9 @@ fn a_flattened_instance_of_an_undefined_cell_or_with_too_few_nets_is_refused() {
         (text.replace(".ends inner\n", ""), "a .subckt inside another"),
         (format!("{text}{}", &text[4..]), "defined twice"),
     ] {
-        let error = format!("{:#}", block::flatten(&bad, "top").unwrap_err());
+        let error = format!("{:#}", circuit::flatten(&bad, "top").unwrap_err());
         assert!(error.contains(words), "{words}: {error}");
     }
-    let circuit: Circuit = block::flatten(text, "inner").unwrap();
+    let circuit: Circuit = circuit::flatten(text, "inner").unwrap();
     assert_eq!(circuit.instances[0].name, "XM1");
 }

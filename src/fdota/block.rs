@@ -10,63 +10,31 @@ use super::schematic::Schematic;
 use crate::circuit::{Circuit, Element};
 use crate::kitmodels::KitModels;
 use crate::leaf::{LeafCache, LeafKey};
-use crate::placement::{Connection, Placement, Terminals};
-use crate::{array, capa, gdsout, lefout, mirror, pair, spice};
+use crate::placement::{Connection, Terminals};
+use crate::views::CellViews;
+use crate::{array, mirror, pair};
 
 pub const TITLE: &str = "fdota written by pattern-tiler from its placement description";
 
-/// A cell's views, as its own command writes them.
-pub struct BuiltCell {
-    pub placement: Placement,
-    pub spice: String,
-    pub lef: String,
-    pub gds: gds21::GdsLibrary,
-    pub report: Option<String>,
-}
-
 /// Draws every cell of the plan from the kit's leaves.
-pub fn build_cells(plans: &[CellPlan], cache: &LeafCache, models: &KitModels) -> Result<Vec<BuiltCell>> {
-    let mut built = Vec::new();
-    for plan in plans {
-        let cell = build_cell(plan, cache, models).with_context(|| format!("cell {}", plan.name))?;
-        built.push(cell);
-    }
-    Ok(built)
+pub fn build_cells(plans: &[CellPlan], cache: &LeafCache, models: &KitModels) -> Result<Vec<CellViews>> {
+    plans.iter().map(|plan| build_cell(plan, cache, models).with_context(|| format!("cell {}", plan.name))).collect()
 }
 
-fn build_cell(plan: &CellPlan, cache: &LeafCache, models: &KitModels) -> Result<BuiltCell> {
-    if let CellSpec::Capa(spec) = &plan.spec {
-        let groups = capa::groups(models, spec.unit_ff, &spec.ratio)?;
-        let mut leaves = BTreeMap::new();
-        for side in groups.iter().map(|g| g.side) {
-            leaves.insert(side, cache.get_cap(&LeafKey::cmim(side, side))?);
-        }
-        let built = capa::build(spec, &groups, &leaves)?;
-        let placement = built.placement;
-        let cells: Vec<&gds21::GdsStruct> = leaves.values().map(|l| &l.cell).collect();
-        return Ok(BuiltCell {
-            spice: spice::subcircuit(&placement),
-            lef: lefout::abstract_with(&placement, &built.plates)?,
-            gds: gdsout::library(&placement, &cells, &[])?,
-            report: Some(capa::report(spec, &groups, models, &placement)),
-            placement,
-        });
-    }
-    let (device, w, l) = plan.unit().context("no unit device")?;
+fn build_cell(plan: &CellPlan, cache: &LeafCache, models: &KitModels) -> Result<CellViews> {
+    let (device, w, l) = match (&plan.spec, plan.unit()) {
+        (CellSpec::Capa(spec), _) => return CellViews::capa(spec, cache, models),
+        (_, Some(unit)) => unit,
+        (_, None) => bail!("no unit device"),
+    };
     let leaf = cache.get(&LeafKey::mos(&device, w, l))?;
     let placement = match &plan.spec {
         CellSpec::Pair(spec) => pair::build(spec, &leaf)?,
         CellSpec::Array(spec) => array::build(spec, &leaf)?,
         CellSpec::Mirror(spec) => mirror::build(spec, &leaf)?,
-        CellSpec::Capa(_) => unreachable!(),
+        CellSpec::Capa(_) => unreachable!("drawn above"),
     };
-    Ok(BuiltCell {
-        spice: spice::subcircuit(&placement),
-        lef: lefout::abstract_text(&placement)?,
-        gds: gdsout::library(&placement, &[&leaf.cell], &[])?,
-        report: None,
-        placement,
-    })
+    CellViews::of_leaf(placement, &leaf)
 }
 
 // PLACEMENT DESCRIPTION
@@ -129,7 +97,7 @@ pub fn role_of(instance: &str) -> &str {
 pub fn describe(
     schematic: &Schematic,
     plans: &[CellPlan],
-    built: &[BuiltCell],
+    built: &[CellViews],
     command: &str,
     kit_version: &str,
 ) -> Result<BlockPlacement> {
@@ -171,7 +139,7 @@ pub fn describe(
         let Element::Mos { model, d, g, s, b, w, l, m } = &instance.element else {
             bail!("{} is held by no cell, and the block draws only transistors as loose units", instance.name);
         };
-        let role = schematic.roles.get(&instance.name).copied().unwrap_or("");
+        let role = schematic.roles.get(&instance.name).with_context(|| format!("{} has no role", instance.name))?;
         units.push(LooseUnit {
             name: instance.name.clone(),
             role: role.to_string(),
@@ -247,8 +215,7 @@ pub fn netlist(description: &BlockPlacement, cells: &BTreeMap<String, String>) -
     if let Some(twice) = names.iter().enumerate().find(|(i, name)| names[..*i].contains(name)) {
         bail!("{} is listed twice in the block", twice.1);
     }
-    let block = top.spice(TITLE);
-    text.push_str(block.split_once('\n').map_or("", |(_, rest)| rest));
+    text.push_str(&top.body());
     Ok(text)
 }
 
@@ -274,88 +241,4 @@ pub fn devices_tsv(description: &BlockPlacement) -> Result<String> {
         text.push_str(&format!("{role}\t{path}\n"));
     }
     Ok(text)
-}
-
-// FLATTENING
-
-/// Every subcircuit of a netlist, by name.
-pub fn subcircuits(text: &str) -> Result<BTreeMap<String, Circuit>> {
-    let mut found = BTreeMap::new();
-    let mut current = String::new();
-    for line in text.lines() {
-        let word = line.split_whitespace().next().unwrap_or("").to_lowercase();
-        if word == ".subckt" {
-            ensure!(current.trim().is_empty(), "a .subckt inside another: {line}");
-            current = format!("{line}\n");
-        } else if word == ".ends" {
-            current.push_str(line);
-            current.push('\n');
-            let circuit = Circuit::parse(&current)?;
-            if found.contains_key(&circuit.name) {
-                bail!("subcircuit {} is defined twice", circuit.name);
-            }
-            found.insert(circuit.name.clone(), circuit);
-            current.clear();
-        } else if !current.is_empty() {
-            current.push_str(line);
-            current.push('\n');
-        } else if !(word.is_empty() || word.starts_with('*')) {
-            bail!("a line outside every subcircuit: {line}");
-        }
-    }
-    ensure!(current.is_empty(), "the last subcircuit has no .ends");
-    Ok(found)
-}
-
-/// One subcircuit of a netlist with every cell instance replaced by its devices. A device inside an instance is
-/// named by its path (XSINK_N.XM10), and a net inside it that is no port by the path of the net.
-pub fn flatten(text: &str, top: &str) -> Result<Circuit> {
-    let all = subcircuits(text)?;
-    let circuit = all.get(top).with_context(|| format!("the netlist has no subcircuit {top}"))?;
-    let mut flat = Circuit { name: circuit.name.clone(), ports: circuit.ports.clone(), instances: Vec::new() };
-    inline(&all, circuit, "", &BTreeMap::new(), &mut flat, 0)?;
-    Ok(flat)
-}
-
-fn inline(
-    all: &BTreeMap<String, Circuit>,
-    circuit: &Circuit,
-    prefix: &str,
-    outer: &BTreeMap<String, String>,
-    flat: &mut Circuit,
-    depth: usize,
-) -> Result<()> {
-    ensure!(depth < 16, "subcircuit {} instances itself", circuit.name);
-    let net = |name: &String| -> String {
-        match outer.get(name) {
-            Some(mapped) => mapped.clone(),
-            None if prefix.is_empty() => name.clone(),
-            None => format!("{prefix}{name}"),
-        }
-    };
-    for instance in &circuit.instances {
-        let name = format!("{prefix}{}", instance.name);
-        let element = match &instance.element {
-            Element::Mos { model, d, g, s, b, w, l, m } => {
-                Element::Mos { model: model.clone(), d: net(d), g: net(g), s: net(s), b: net(b), w: *w, l: *l, m: *m }
-            }
-            Element::Cap { model, plus, minus, w, l, m } => {
-                Element::Cap { model: model.clone(), plus: net(plus), minus: net(minus), w: *w, l: *l, m: *m }
-            }
-            Element::Cell { cell, nets } => {
-                let inner = all.get(cell).with_context(|| format!("{name} is an instance of {cell}, which is not defined"))?;
-                ensure!(
-                    inner.ports.len() == nets.len(),
-                    "{name} gives {} nets to the {} ports of {cell}",
-                    nets.len(),
-                    inner.ports.len()
-                );
-                let map = inner.ports.iter().cloned().zip(nets.iter().map(&net)).collect();
-                inline(all, inner, &format!("{name}."), &map, flat, depth + 1)?;
-                continue;
-            }
-        };
-        flat.instances.push(crate::circuit::Instance { name, element });
-    }
-    Ok(())
 }
