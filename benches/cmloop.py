@@ -18,8 +18,8 @@ from netlist import (  # noqa: E402
     read_table,
     require,
     resolve,
+    signoff_run,
     simulate,
-    spiceinit,
     subcircuits,
     top,
 )
@@ -207,12 +207,7 @@ def report(edit):
 
 
 def run(root, deck):
-    try:
-        netlist, header, folder = (os.environ[name] for name in ("SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_DIR"))
-        pdk_root = os.environ["PDK_ROOT"]
-    except KeyError as missing:
-        raise Refused(f"{missing.args[0]} is not set; signoff runs this bench")
-
+    netlist, header, folder = signoff_run()
     expected = expected_width(os.path.join(root, SCHEMATIC), os.path.join(root, DEVICES))
     with open(netlist) as file:
         text, edit = break_loop(file.read(), expected)
@@ -220,8 +215,6 @@ def run(root, deck):
         file.write(text)
     if os.path.abspath(header) != os.path.join(os.path.abspath(folder), "header.spice"):
         shutil.copy(header, os.path.join(folder, "header.spice"))
-    with open(os.path.join(folder, ".spiceinit"), "w") as file:
-        file.write(spiceinit(pdk_root))
     with open(os.path.join(root, deck)) as file:
         values = figures(simulate(folder, "cmloop", file.read()))
 

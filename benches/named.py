@@ -11,8 +11,8 @@ from netlist import (  # noqa: E402
     read_table,
     require,
     resolve,
+    signoff_run,
     simulate,
-    spiceinit,
     subcircuits,
 )
 
@@ -51,12 +51,7 @@ def figures(output):
 
 
 def run(deck_path):
-    try:
-        netlist, header, folder = (os.environ[name] for name in ("SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_DIR"))
-        pdk_root = os.environ["PDK_ROOT"]
-    except KeyError as missing:
-        raise Refused(f"{missing.args[0]} is not set; signoff runs this bench")
-
+    netlist, header, folder = signoff_run()
     with open(deck_path) as file:
         deck = file.read()
     table = read_table(DEVICES)
@@ -68,8 +63,6 @@ def run(deck_path):
 
     # The includes go below the title line, which ngspice never reads as a statement.
     text = "\n".join([lines[0], f".include {os.path.abspath(header)}", f".include {os.path.abspath(netlist)}", *lines[1:]])
-    with open(os.path.join(folder, ".spiceinit"), "w") as file:
-        file.write(spiceinit(pdk_root))
     name = os.path.splitext(os.path.basename(deck_path))[0]
     return figures(simulate(folder, name, text + "\n"))
 

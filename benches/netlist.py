@@ -301,6 +301,19 @@ def spiceinit(pdk_root):
     return "set num_threads=1\nset ng_nomodcheck\n" + "".join(f"osdi {os.path.join(kit, m)}\n" for m in models)
 
 
+def signoff_run():
+    """The netlist, header and run folder that signoff hands a command bench. The folder gets a .spiceinit that loads
+    the kit's compiled models, which the header's MOS models need even where the netlist has none."""
+    try:
+        netlist, header, folder = (os.environ[name] for name in ("SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_DIR"))
+        pdk_root = os.environ["PDK_ROOT"]
+    except KeyError as missing:
+        raise Refused(f"{missing.args[0]} is not set; signoff runs this bench")
+    with open(os.path.join(folder, ".spiceinit"), "w") as file:
+        file.write(spiceinit(pdk_root))
+    return netlist, header, folder
+
+
 def simulate(folder, name, text):
     """Writes NAME.sp into folder, runs it and keeps ngspice's output as NAME.out; a failed or erring run is refused."""
     with open(os.path.join(folder, f"{name}.sp"), "w") as file:

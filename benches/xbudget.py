@@ -14,8 +14,8 @@ from netlist import (  # noqa: E402
     number,
     read_table,
     resolve,
+    signoff_run,
     simulate,
-    spiceinit,
     subcircuits,
 )
 
@@ -228,19 +228,15 @@ def check_reference(found, values, kit):
 
 def main():
     try:
-        netlist, header, folder = (os.environ[name] for name in ("SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_DIR"))
-        pdk_root, corner = os.environ["PDK_ROOT"], os.environ["SIGNOFF_CORNER"]
-    except KeyError as missing:
-        print(f"xbudget: error: {missing.args[0]} is not set; signoff runs this bench", file=sys.stderr)
-        return 1
-    try:
+        netlist, header, folder = signoff_run()
+        if "SIGNOFF_CORNER" not in os.environ:
+            raise Refused("SIGNOFF_CORNER is not set; signoff runs this bench")
+        corner, pdk_root = os.environ["SIGNOFF_CORNER"], os.environ["PDK_ROOT"]
         with open(os.path.join(pdk_root, MISMATCH_LIB)) as file:
             kit = kit_coefficients(file.read())
         table = read_table(DEVICES)
         with open(netlist) as file:
             found = devices(file.read(), table)
-        with open(os.path.join(folder, ".spiceinit"), "w") as file:
-            file.write(spiceinit(pdk_root))
         with open(TRIM_DECK) as file:
             circuit = trim_circuit(file.read())
         header, netlist = os.path.abspath(header), os.path.abspath(netlist)

@@ -5,12 +5,11 @@ import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from netlist import Element, Refused, cell_body, is_element, logical_lines, number  # noqa: E402
+from netlist import Element, Refused, cell_body, is_element, logical_lines, number, signoff_run  # noqa: E402
 
 CELL = "cmfb_caps"
 MODEL = "cap_cmim"
 FREQUENCY = 1e6
-OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 
 
 # NETLIST
@@ -106,21 +105,12 @@ def measure(name, ports, header, netlist, folder):
 
 def main():
     try:
-        netlist, header, folder = (os.environ[name] for name in ("SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_DIR"))
-        pdk_root = os.environ["PDK_ROOT"]
-    except KeyError as missing:
-        print(f"xcapa: error: {missing.args[0]} is not set; signoff runs this bench", file=sys.stderr)
-        return 1
-    try:
+        netlist, header, folder = signoff_run()
         with open(netlist) as file:
             ports, elements = cell(file.read())
         names = pairs(ports)
         sizes = {name: drawn(elements, name) for name in names}
 
-        # The header's MOS models need the kit's OSDI modules even though the cell has none.
-        osdi = os.path.join(pdk_root, "ihp-sg13g2", "libs.tech", "ngspice", "osdi")
-        with open(os.path.join(folder, ".spiceinit"), "w") as file:
-            file.write("set num_threads=1\nset ng_nomodcheck\n" + "".join(f"osdi {os.path.join(osdi, m)}\n" for m in OSDI))
         values = {name: measure(name, ports, os.path.abspath(header), os.path.abspath(netlist), folder) for name in names}
     except (Refused, OSError, ValueError) as error:
         print(f"xcapa: error: {error}", file=sys.stderr)
