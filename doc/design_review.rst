@@ -201,7 +201,7 @@ The fourth review read the floorplan, the routing rules, the CMFB array at 400 f
      - ``mirror`` ties every source to the rail and every group to one gate, which is wrong for casc_p, casc_n and sink_n.
      - high
      - These cells are drawn by a matched array in which each group names its own nets.
-     - ``pattern-tiler array`` and ``cells fdota`` draw casc_p, casc_n, sink_n and bias_n with each group on its own nets. ``every_device_of_every_core_cell_matches_its_role`` in tests/cells.rs compares each cell's devices with the flat schematic's, and ``a_group_s_source_moved_to_the_rail_is_found`` fails when XM8's source moves from sp to vss.
+     - ``pattern-tiler array`` and ``block fdota`` draw casc_p, casc_n, sink_n and bias_n with each group on its own nets. ``every_device_of_every_cell_matches_its_role`` in tests/cells.rs compares each cell's devices with the flat schematic's, and ``a_group_s_source_moved_to_the_rail_is_found`` fails when XM8's source moves from sp to vss.
    * - D7
      - The centroid and dummies checks found MOS devices only, so on cmfb_caps they would fail for want of devices.
      - medium
