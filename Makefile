@@ -6,7 +6,7 @@ TILER := target/release/pattern-tiler
 CELL ?= fdota
 TIMED := scripts/timed
 
-.PHONY: all cells views check crosscheck crosscheck-servo crosscheck-step crossings test signoff tables trim-mc trim-seeds clean
+.PHONY: all cells views placed check crosscheck crosscheck-servo crosscheck-step crossings test signoff tables trim-mc trim-seeds clean
 
 all: cells
 
@@ -21,13 +21,16 @@ TRANSISTORS := $(CORE) build/fdota/cells/trim_dac/trim_dac.gds
 CAPS := build/fdota/cells/cmfb_caps/cmfb_caps.gds
 MATCHED := $(TRANSISTORS) $(CAPS)
 RINGED := build/pair_in_ring/pair_in_ring.gds build/src_p_ring/src_p_ring.gds
-BLOCK := $(MATCHED) build/fdota/fdota.spice build/fdota/devices.tsv build/fdota/sizing.md
+PLACED := build/fdota/fdota.gds
+BLOCK := $(MATCHED) $(PLACED) build/fdota/fdota.lef build/fdota/floorplan.md build/fdota/fdota.spice build/fdota/devices.tsv \
+	build/fdota/sizing.md
 
 cells: $(BLOCK) $(RINGED)
 
 # The block's cells take every unit size, count and net from the sizing, and its netlist holds one subcircuit per
-# cell. All of it lives in the block's own folder, which each run replaces whole. The sizing report also sets the
-# row's 40 trim seeds, doc/trim_seeds.csv, beside its predictions.
+# cell. The block is placed from the same description into fdota.gds and fdota.lef, with its floorplan report. All
+# of it lives in the block's own folder, which each run replaces whole. The sizing report also sets the row's 40
+# trim seeds, doc/trim_seeds.csv, beside its predictions.
 $(BLOCK) &: $(TILER) specs/fdota.toml signoff/fdota.limits.toml $(wildcard tables/*.csv) $(wildcard doc/trim_seeds.csv)
 	@mkdir -p build
 	$(TILER) block fdota --spec specs/fdota.toml -o build/fdota
@@ -43,13 +46,14 @@ views: cells
 	for cell in $(BLOCK_CELLS); do cp build/fdota/cells/$$cell/$$cell.spice build/fdota/cells/$$cell/$$cell.lef views/; done
 	cp build/pair_in_ring/pair_in_ring.spice build/pair_in_ring/pair_in_ring.lef views/
 	cp build/src_p_ring/src_p_ring.spice build/src_p_ring/src_p_ring.lef views/
-	cp build/fdota/fdota.spice views/fdota.spice
+	cp build/fdota/fdota.spice build/fdota/fdota.lef views/
 	cp build/fdota/sizing.md doc/fdota_sizing.md
+	cp build/fdota/floorplan.md doc/fdota_floorplan.md
 
 # CHECKS
 # Every check runs on every matched cell before the verdict, so that one failure does not hide another.
 LAYOUT_CHECKS := centroid dummies
-BUILT := $(MATCHED) $(RINGED)
+BUILT := $(MATCHED) $(RINGED) $(PLACED)
 # The ring check judges every cell with a tie ring.
 TIED := $(TRANSISTORS) $(RINGED)
 
@@ -84,7 +88,8 @@ match: cells
 	  0) ;; 1) echo "match $$(basename $$gds .gds): a listed miss (signoff/pending)";; *) status=1;; esac; done; \
 	exit $$status
 
-# The kit's antenna deck, which signoff's drc leaves out. Reports go to build/antenna/CELL.
+# The kit's antenna deck, which signoff's drc leaves out, on every cell and on the placed block. Reports go to
+# build/antenna/CELL.
 antenna: $(BUILT)
 	@status=0; for gds in $(BUILT); do \
 	  $(PYTHON) checks/antenna.py $$gds --run-dir build/antenna/$$(basename $$gds .gds) || status=1; done; exit $$status
@@ -180,6 +185,17 @@ crossings: cells
 	  --made-by "\`make crossings\` at $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ' with changes')" \
 	  --out doc/crossings.md
 
+# The placed block in signoff's drc and lef alone, while fdota's layout stays empty in the configuration. The
+# stage fails on any failed item and on any verdict but PARTIAL. It runs on the built block, so `make cells` comes
+# first; a test runs it on a copy with a DRC error through PLACED_GDS.
+PLACED_GDS ?= $(PLACED)
+PLACED_LEF ?= build/fdota/fdota.lef
+PLACED_OUT ?= build/signoff/fdota_placed
+
+placed:
+	@signoff run signoff/fdota.toml --only drc,lef -D fdota_layout=$(PLACED_GDS) -D fdota_lef=$(PLACED_LEF) \
+	  --out $(PLACED_OUT); $(PYTHON) scripts/placed.py $(PLACED_OUT)/report.json
+
 test: cells
 	$(TIMED) cargo-test $(CARGO) test --release --locked
 	$(TIMED) check $(MAKE) --no-print-directory layout-checks
@@ -188,6 +204,7 @@ test: cells
 	$(TIMED) crosscheck $(MAKE) --no-print-directory crosscheck-servo
 	$(TIMED) step $(MAKE) --no-print-directory crosscheck-step
 	$(TIMED) signoff signoff run signoff/fdota.toml
+	$(TIMED) placed $(MAKE) --no-print-directory placed
 
 signoff: cells
 	signoff run signoff/$(CELL).toml

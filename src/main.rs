@@ -4,13 +4,13 @@ use std::process::ExitCode;
 use anyhow::{Context, Result};
 use clap::{Args, Parser, Subcommand};
 
-use pattern_tiler::fdota::{block, cells, predict, report, schematic, sizing};
+use pattern_tiler::fdota::{block, cells, floorplan, predict, report, schematic, sizing};
 use pattern_tiler::kitmodels::KitModels;
 use pattern_tiler::leaf::{Kit, Leaf, LeafCache, LeafKey};
 use pattern_tiler::output::{self, Staged};
 use pattern_tiler::placement::Placement;
 use pattern_tiler::views::CellViews;
-use pattern_tiler::{array, capa, device, gdsout, lefout, mirror, pair, pattern, ring, ringcell, spice, trimseeds, units};
+use pattern_tiler::{array, capa, device, gdsout, geom, lefout, mirror, pair, pattern, ring, ringcell, spice, trimseeds, units};
 
 #[derive(Parser)]
 #[command(name = "pattern-tiler", version, about = "Tiles matched analog layout for IHP SG13G2 from the kit's PCells")]
@@ -313,6 +313,9 @@ struct Prepared {
     report: String,
     trim_dac_args: String,
     cmfb_caps_args: String,
+    plans: Vec<cells::CellPlan>,
+    cache: LeafCache,
+    wiring: floorplan::Wiring,
     cells: Vec<CellViews>,
     description: block::BlockPlacement,
     netlist: String,
@@ -355,6 +358,13 @@ fn prepare(cache: &Path, args: &SizeArgs, command: &str) -> Result<Prepared> {
         report: report::report(&sized, &predictions, &schematic, &tables, command, &seeds),
         trim_dac_args: schematic::trim_dac_args(&sized.sizes) + "\n",
         cmfb_caps_args: schematic::cmfb_caps_args(&sized.sizes) + "\n",
+        plans,
+        cache,
+        wiring: floorplan::Wiring {
+            output_ff: design.estimates.wiring_ff,
+            fold_ff: design.estimates.fold_wiring_ff,
+            cascode_ff: design.estimates.cascode_wiring_ff,
+        },
         cells: built,
         description,
         netlist,
@@ -370,7 +380,13 @@ fn run_size(cache: &Path, args: &SizeArgs, command: String) -> Result<()> {
 }
 
 fn run_block(cache: &Path, args: &SizeArgs, command: String) -> Result<()> {
-    let prepared = prepare(cache, args, &command)?;
+    let mut prepared = prepare(cache, args, &command)?;
+    let tech_lef = std::path::PathBuf::from(std::env::var_os("PDK_ROOT").context("PDK_ROOT is not set")?)
+        .join("ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef");
+    let tech = std::fs::read_to_string(&tech_lef).with_context(|| format!("reading the kit's {}", tech_lef.display()))?;
+    let placed =
+        floorplan::place(&mut prepared.description, &prepared.plans, &prepared.cells, &prepared.cache, &tech, &prepared.wiring)?;
+    prepared.description.floorplan = Some(placed.floorplan);
     let staged = Staged::new(&args.out)?;
     prepared.write_sizing(&staged)?;
     let cells = staged.dir.join("cells");
@@ -385,6 +401,12 @@ fn run_block(cache: &Path, args: &SizeArgs, command: String) -> Result<()> {
     staged.write("placement.json", serde_json::to_string_pretty(&prepared.description)? + "\n")?;
     staged.write("fdota.spice", prepared.netlist)?;
     staged.write("devices.tsv", prepared.devices)?;
+    staged.write("fdota.lef", placed.lef)?;
+    staged.write("floorplan.md", placed.report)?;
+    let gds = staged.dir.join("fdota.gds");
+    placed.gds.save(&gds).map_err(|e| anyhow::anyhow!("writing {}: {e:?}", gds.display()))?;
+    let bbox = prepared.description.floorplan.as_ref().map(|f| f.bbox).unwrap_or(geom::Rect::new(0, 0, 0, 0));
+    println!("fdota: {} x {} um", bbox.width() as f64 / 1e3, bbox.height() as f64 / 1e3);
     staged.commit()
 }
 

@@ -42,26 +42,41 @@ pub fn read_built(folder: &Path) -> Result<Built> {
         bail!("--around {} holds no {cell}.gds beside its placement.json", folder.display());
     }
     let library = GdsLibrary::load(&gds).map_err(|e| anyhow!("cannot read {}: {}", gds.display(), one_line(format!("{e:?}"))))?;
-    let mut extent = Vec::new();
-    let mut nwell = Vec::new();
-    flatten(&library, &cell, (0, 0), 0, &mut |layer, datatype, rect| {
-        extent.push(rect);
-        if (layer, datatype) == (layers::NWELL.number, layers::NWELL.datatype) {
-            nwell.push(rect);
-        }
-    })?;
-    let extent = bounding(&extent).ok_or_else(|| anyhow!("{} draws nothing in {cell}", gds.display()))?;
 
     let netlist = folder.join(format!("{cell}.spice"));
     let spice = fs::read_to_string(&netlist).map_err(|_| anyhow!("--around {} holds no {cell}.spice", folder.display()))?;
     if !spice.lines().any(|l| l.split_whitespace().take(2).eq([".subckt", cell.as_str()])) {
         bail!("{} has no subcircuit {cell}", netlist.display());
     }
-    Ok(Built { placement, structs: library.structs, spice, extent, nwell })
+    Built::of(placement, library, spice).with_context(|| format!("reading {}", gds.display()))
+}
+
+impl Built {
+    /// A cell from its views in memory, measured as its GDS draws it.
+    pub fn of(placement: Placement, library: GdsLibrary, spice: String) -> Result<Built> {
+        let cell = placement.cell.clone();
+        let mut extent = Vec::new();
+        let mut nwell = Vec::new();
+        flatten(&library, &cell, (0, 0), 0, &mut |layer, datatype, rect| {
+            extent.push(rect);
+            if (layer, datatype) == (layers::NWELL.number, layers::NWELL.datatype) {
+                nwell.push(rect);
+            }
+        })?;
+        let extent = bounding(&extent).ok_or_else(|| anyhow!("the GDS draws nothing in {cell}"))?;
+        Ok(Built { placement, structs: library.structs, spice, extent, nwell })
+    }
+}
+
+/// The extent of everything that the structure `name` draws, with the structures below it.
+pub fn extent_of(library: &GdsLibrary, name: &str) -> Result<Rect> {
+    let mut shapes = Vec::new();
+    flatten(library, name, (0, 0), 0, &mut |_, _, rect| shapes.push(rect))?;
+    bounding(&shapes).ok_or_else(|| anyhow!("the GDS draws nothing in {name}"))
 }
 
 /// Calls `visit` with the layer, datatype and extent of every shape under the structure `name`, moved by `offset`.
-fn flatten(
+pub fn flatten(
     library: &GdsLibrary,
     name: &str,
     offset: (i32, i32),

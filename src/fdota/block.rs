@@ -6,6 +6,7 @@ use anyhow::{Context, Result, bail, ensure};
 use serde::{Deserialize, Serialize};
 
 use super::cells::{CellPlan, CellSpec};
+use super::floorplan::Floorplan;
 use super::schematic::Schematic;
 use crate::circuit::{Circuit, Element};
 use crate::kitmodels::KitModels;
@@ -75,6 +76,10 @@ pub struct LooseUnit {
     pub nets: Terminals,
     #[serde(flatten)]
     pub position: Position,
+    #[serde(skip_serializing_if = "Option::is_none", default)]
+    pub leaf: Option<String>,
+    #[serde(skip_serializing_if = "Option::is_none", default)]
+    pub row: Option<String>,
 }
 
 #[derive(Clone, Debug, Serialize, Deserialize)]
@@ -85,6 +90,8 @@ pub struct BlockPlacement {
     pub ports: Vec<String>,
     pub cells: Vec<CellInstance>,
     pub units: Vec<LooseUnit>,
+    #[serde(skip_serializing_if = "Option::is_none", default)]
+    pub floorplan: Option<Floorplan>,
 }
 
 /// The role of a flat schematic instance: its name without the leading X.
@@ -149,6 +156,8 @@ pub fn describe(
             m: *m,
             nets: Terminals::new(d, g, s, b),
             position: Position::default(),
+            leaf: None,
+            row: None,
         });
     }
     Ok(BlockPlacement {
@@ -158,6 +167,7 @@ pub fn describe(
         ports: flat.ports.clone(),
         cells,
         units,
+        floorplan: None,
     })
 }
 

@@ -114,6 +114,8 @@ pub struct Estimates {
     pub body_n_v: f64,
     pub body_pair_v: f64,
     pub wiring_ff: f64,
+    pub fold_wiring_ff: f64,
+    pub cascode_wiring_ff: f64,
     pub drain_share: f64,
     pub residual_share: f64,
     pub range_sigmas: f64,

@@ -3,6 +3,7 @@
 pub mod block;
 pub mod cells;
 pub mod design;
+pub mod floorplan;
 pub mod predict;
 pub mod report;
 pub mod schematic;

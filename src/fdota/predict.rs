@@ -80,6 +80,8 @@ pub struct Predictions {
     pub limits_used: Vec<(String, f64)>,
     pub cload_pf: f64,
     pub design_wiring_ff: f64,
+    pub fold_wiring_ff: f64,
+    pub cascode_wiring_ff: f64,
 }
 
 pub fn predictions(sizes: &Sizes, design: &Design, limits: &Limits, tables: &Tables, kit: &KitModels) -> Result<Predictions> {
@@ -114,6 +116,8 @@ pub fn predictions(sizes: &Sizes, design: &Design, limits: &Limits, tables: &Tab
         limits_used,
         cload_pf,
         design_wiring_ff: design.estimates.wiring_ff,
+        fold_wiring_ff: design.estimates.fold_wiring_ff,
+        cascode_wiring_ff: design.estimates.cascode_wiring_ff,
     })
 }
 
@@ -172,8 +176,8 @@ fn predict(
     let cap = 2.0 * design.cmfb.cap_ff * cap_scale; // Cc and Cs in phi2
     let load = cload_pf * 1e3 + cap + design.estimates.wiring_ff + cgg1 + share * (cgg6 + cgg8);
     let ugf = gm1 * 1e-6 / (2.0 * PI * load * 1e-15) / 1e6;
-    let cx = cgg6 + share * (cgg1 + cgg4);
-    let cy = cgg8 + share * cgg10;
+    let cx = cgg6 + share * (cgg1 + cgg4) + design.estimates.fold_wiring_ff;
+    let cy = cgg8 + share * cgg10 + design.estimates.cascode_wiring_ff;
     let fold = gm6 * 1e-6 / (2.0 * PI * cx * 1e-15) / 1e6;
     let cascode = gm8 * 1e-6 / (2.0 * PI * cy * 1e-15) / 1e6;
     let pm = 90.0 - (ugf / fold).atan().to_degrees() - (ugf / cascode).atan().to_degrees();

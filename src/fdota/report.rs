@@ -86,8 +86,8 @@ pub fn report(
     line("## Predictions".into());
     line(String::new());
     line(format!(
-        "From the tables at each corner's supply and temperature, with {:.1} pF of load per output, Cc and Cs in phi2, {:.0} fF of wiring and the pair's gate. The tables hold VSB = 0, so the cascodes' threshold rise over their source-bulk voltage is taken from the design inputs. They give gds at |VDS| of half the supply, which overstates the output resistance of M4 and M10 near VDS,sat, so the DC gain is left to the loop bench.",
-        predictions.cload_pf, predictions.design_wiring_ff
+        "From the tables at each corner's supply and temperature, with {:.1} pF of load per output, Cc and Cs in phi2, {:.0} fF of wiring and the pair's gate, and with {:.0} fF of wiring on each folding node and {:.0} fF on each cascode source. The tables hold VSB = 0, so the cascodes' threshold rise over their source-bulk voltage is taken from the design inputs. They give gds at |VDS| of half the supply, which overstates the output resistance of M4 and M10 near VDS,sat, so the DC gain is left to the loop bench.",
+        predictions.cload_pf, predictions.design_wiring_ff, predictions.fold_wiring_ff, predictions.cascode_wiring_ff
     ));
     line(String::new());
     line("| Figure | tt | ss | ff |".into());
