@@ -6,7 +6,7 @@ TILER := target/release/pattern-tiler
 CELL ?= fdota
 TIMED := scripts/timed
 
-.PHONY: all cells views check crosscheck crosscheck-servo crosscheck-step crossings test signoff tables trim-mc trim-seeds clean
+.PHONY: all cells views floorplan check crosscheck crosscheck-servo crosscheck-step crossings test signoff tables trim-mc trim-seeds clean
 
 all: cells
 
@@ -45,6 +45,13 @@ views: cells
 	cp build/src_p_ring/src_p_ring.spice build/src_p_ring/src_p_ring.lef views/
 	cp build/fdota/fdota.spice views/fdota.spice
 	cp build/fdota/sizing.md doc/fdota_sizing.md
+
+# FLOORPLAN
+# The drawing of the placed block. Its made-by text names no commit, so that a rebuild at a later commit gives the
+# committed file byte for byte, as tests/floorplan_svg.rs compares.
+floorplan: cells
+	$(PYTHON) scripts/floorplan_svg.py build/fdota/placement.json \
+	  --made-by "\`make floorplan\` from build/fdota/placement.json" --out doc/fdota_floorplan.svg
 
 # CHECKS
 # Every check runs on every matched cell before the verdict, so that one failure does not hide another.
