@@ -6,7 +6,7 @@ TILER := target/release/pattern-tiler
 CELL ?= fdota
 TIMED := scripts/timed
 
-.PHONY: all cells views placed check crosscheck crosscheck-servo crosscheck-step crossings test signoff tables trim-mc trim-seeds clean
+.PHONY: all cells views floorplan placed check crosscheck crosscheck-servo crosscheck-step crossings test signoff tables trim-mc trim-seeds clean
 
 all: cells
 
@@ -49,6 +49,13 @@ views: cells
 	cp build/fdota/fdota.spice build/fdota/fdota.lef views/
 	cp build/fdota/sizing.md doc/fdota_sizing.md
 	cp build/fdota/floorplan.md doc/fdota_floorplan.md
+
+# FLOORPLAN
+# The drawing of the placed block. Its made-by text names no commit, so that a rebuild at a later commit gives the
+# committed file byte for byte, as tests/floorplan_svg.rs compares.
+floorplan: cells
+	$(PYTHON) scripts/floorplan_svg.py build/fdota/placement.json \
+	  --made-by "\`make floorplan\` from build/fdota/placement.json" --out doc/fdota_floorplan.svg
 
 # CHECKS
 # Every check runs on every matched cell before the verdict, so that one failure does not hide another.
