@@ -42,7 +42,7 @@ build/src_p_ring/src_p_ring.gds: build/fdota/cells/src_p/src_p.gds
 	$(TILER) ring --kind nwell --around build/fdota/cells/src_p -o build/src_p_ring
 
 # Copies the generated views over the committed ones; signoff's rebuilt check compares them.
-views: cells
+views: cells floorplan
 	for cell in $(BLOCK_CELLS); do cp build/fdota/cells/$$cell/$$cell.spice build/fdota/cells/$$cell/$$cell.lef views/; done
 	cp build/pair_in_ring/pair_in_ring.spice build/pair_in_ring/pair_in_ring.lef views/
 	cp build/src_p_ring/src_p_ring.spice build/src_p_ring/src_p_ring.lef views/

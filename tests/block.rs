@@ -134,7 +134,8 @@ fn the_description_as_written_gives_the_written_netlist() {
     let (placed, cells) = description(folder.path());
     assert_eq!(block::netlist(&placed, &cells).unwrap(), read(folder.path(), "fdota.spice"));
     assert_eq!(block::devices_tsv(&placed).unwrap(), read(folder.path(), "devices.tsv"));
-    assert!(placed.cells.iter().all(|c| c.position.x.is_none()), "positions come with the floorplan");
+    assert!(placed.cells.iter().all(|c| c.position.x.is_some() && c.position.y.is_some()), "every cell is placed");
+    assert!(placed.units.iter().all(|u| u.position.x.is_some() && u.leaf.is_some()), "every loose unit is placed");
 }
 
 #[test]

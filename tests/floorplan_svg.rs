@@ -144,7 +144,6 @@ fn makefile_writes_the_drawing_with_the_same_made_by() {
 }
 
 #[test]
-#[ignore = "needs the placed block from make cells"]
 fn committed_floorplan_is_rebuilt() {
     let folder = tempfile::tempdir().unwrap();
     let (output, _) = run(&root().join("build/fdota/placement.json"), folder.path());

@@ -174,7 +174,6 @@ fn block_missing_from_the_gds_fails() {
 // PLACED BLOCK
 
 #[test]
-#[ignore = "needs the placed block from make cells"]
 fn placed_block_is_symmetric() {
     let block = root().join("build/fdota");
     symmetry(&block.join("fdota.gds"), &block.join("placement.json"))

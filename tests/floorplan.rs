@@ -1,0 +1,287 @@
+//! The placed block: its floorplan refused when edited into overlaps, pins off the edge or NMOS in the NWell band,
+//! the latch-up reach of its ties, its labels in the top cell alone and the critical nets' lengths.
+
+use std::path::Path;
+use std::process::Command;
+use std::sync::OnceLock;
+
+mod common;
+use common::root;
+
+use gds21::{GdsBoundary, GdsElement, GdsLibrary, GdsPoint, GdsStruct, GdsStructRef, GdsTextElem};
+use pattern_tiler::fdota::block::BlockPlacement;
+use pattern_tiler::fdota::floorplan::{self, Floorplan, Item, ItemKind, Pin, Side, Well};
+use pattern_tiler::geom::Rect;
+
+/// The block built once from the committed inputs into a scratch folder.
+fn built() -> &'static Path {
+    static FOLDER: OnceLock<tempfile::TempDir> = OnceLock::new();
+    FOLDER
+        .get_or_init(|| {
+            let folder = tempfile::tempdir().unwrap();
+            let output = Command::new(env!("CARGO_BIN_EXE_pattern-tiler"))
+                .current_dir(root())
+                .arg("--cache")
+                .arg(root().join("build/cache"))
+                .args(["block", "fdota", "--spec", "specs/fdota.toml", "-o"])
+                .arg(folder.path().join("fdota"))
+                .output()
+                .unwrap();
+            assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
+            folder
+        })
+        .path()
+}
+
+fn placed() -> (BlockPlacement, Floorplan) {
+    let text = std::fs::read_to_string(built().join("fdota/placement.json")).unwrap();
+    let description: BlockPlacement = serde_json::from_str(&text).unwrap();
+    let floorplan = description.floorplan.clone().expect("the block is placed");
+    (description, floorplan)
+}
+
+fn refused(floorplan: &Floorplan, ports: &[String], words: &str) {
+    let error = format!("{:#}", floorplan::check(floorplan, ports).unwrap_err());
+    assert_eq!(error.lines().count(), 1, "{error}");
+    assert!(error.contains(words), "'{words}' is not in: {error}");
+}
+
+fn item<'a>(floorplan: &'a mut Floorplan, name: &str) -> &'a mut Item {
+    floorplan.items.iter_mut().find(|i| i.name == name).unwrap()
+}
+
+// BAD INPUT
+
+#[test]
+fn the_placed_floorplan_passes_its_own_check() {
+    let (description, floorplan) = placed();
+    floorplan::check(&floorplan, &description.ports).unwrap();
+}
+
+#[test]
+fn two_items_that_overlap_are_named() {
+    let (description, mut floorplan) = placed();
+    let above = item(&mut floorplan, "Xsrc_p").bbox;
+    let moved = item(&mut floorplan, "Xcasc_p");
+    moved.bbox = moved.bbox.shifted(0, above.y0 - moved.bbox.y1 + 5);
+    refused(&floorplan, &description.ports, "Xsrc_p and Xcasc_p overlap");
+}
+
+#[test]
+fn a_pin_off_the_edge_is_named() {
+    let (description, mut floorplan) = placed();
+    let pin = floorplan.pins.iter_mut().find(|p| p.name == "inp").unwrap();
+    pin.rect = pin.rect.shifted(5, 0);
+    refused(&floorplan, &description.ports, "pin inp lies off the block's left edge");
+    let (_, mut floorplan) = placed();
+    let pin = floorplan.pins.iter_mut().find(|p| p.name == "trim[0]").unwrap();
+    pin.rect = pin.rect.shifted(0, -5);
+    refused(&floorplan, &description.ports, "pin trim[0] lies off the block's bottom edge");
+}
+
+#[test]
+fn a_port_without_a_pin_is_named() {
+    let (description, mut floorplan) = placed();
+    floorplan.pins.retain(|p| p.name != "vcm");
+    refused(&floorplan, &description.ports, "port vcm has no pin");
+}
+
+#[test]
+fn nmos_in_the_nwell_band_is_named() {
+    let (description, mut floorplan) = placed();
+    item(&mut floorplan, "Xpair_in").band = true;
+    refused(&floorplan, &description.ports, "Xpair_in holds NMOS devices and cannot sit in the NWell band");
+    let (_, mut floorplan) = placed();
+    let pair = item(&mut floorplan, "Xpair_in").bbox;
+    floorplan.nwell[0].y0 = pair.y1 - 5;
+    refused(&floorplan, &description.ports, "Xpair_in holds NMOS devices and lies in the NWell band");
+}
+
+// LATCH-UP
+
+fn boundary(layer: i16, r: Rect) -> GdsElement {
+    GdsElement::GdsBoundary(GdsBoundary {
+        layer,
+        datatype: 0,
+        xy: GdsPoint::vec(&[(r.x0, r.y0), (r.x1, r.y0), (r.x1, r.y1), (r.x0, r.y1), (r.x0, r.y0)]),
+        ..Default::default()
+    })
+}
+
+/// A p+ tie at the origin and N+ Activ whose far edge lies `reach` nm from it, in x.
+fn ties_and_activ(reaches: &[i32]) -> GdsLibrary {
+    let mut top = GdsStruct::new("top");
+    top.elems.push(boundary(1, Rect::new(0, 0, 500, 500)));
+    top.elems.push(boundary(14, Rect::new(-30, -30, 530, 530)));
+    for reach in reaches {
+        top.elems.push(boundary(1, Rect::new(500 + reach - 1000, 0, 500 + reach, 500)));
+    }
+    let mut library = GdsLibrary::new("case");
+    library.structs.push(top);
+    library
+}
+
+#[test]
+fn the_placed_block_keeps_every_n_activ_within_reach_of_a_tie() {
+    let library = GdsLibrary::load(built().join("fdota/fdota.gds")).unwrap();
+    let (worst, at) = floorplan::latch_up(&library, "fdota").unwrap();
+    assert!(worst <= floorplan::LATCH_UP_REACH, "{worst} nm at {at}");
+    assert!(worst > 1_000, "the N+ Activ of the block was not found: {worst} nm");
+}
+
+#[test]
+fn the_reach_is_the_farthest_point_of_the_farthest_activ() {
+    let (worst, _) = floorplan::latch_up(&ties_and_activ(&[20_000]), "top").unwrap();
+    assert_eq!(worst, 20_000);
+    let (worst, _) = floorplan::latch_up(&ties_and_activ(&[20_005]), "top").unwrap();
+    assert_eq!(worst, 20_005, "just past LU.b's reach");
+    for order in [[5_000, 12_000], [12_000, 5_000]] {
+        let (worst, at) = floorplan::latch_up(&ties_and_activ(&order), "top").unwrap();
+        assert_eq!(worst, 12_000, "{order:?}");
+        assert_eq!(at, "(12.50, 0.00) um");
+    }
+}
+
+#[test]
+fn activ_with_no_tie_at_all_fails() {
+    let mut library = ties_and_activ(&[5_000]);
+    library.structs[0].elems.remove(1);
+    let error = floorplan::latch_up(&library, "top").unwrap_err().to_string();
+    assert!(error.contains("no pSD tie"), "{error}");
+    assert!(floorplan::latch_up(&library, "nokit").is_err());
+}
+
+// LABELS
+
+fn labelled(name: &str, net_at: i32) -> GdsStruct {
+    let mut cell = GdsStruct::new(name);
+    cell.elems.push(boundary(10, Rect::new(net_at, 0, net_at + 1_000, 400)));
+    cell.elems.push(GdsElement::GdsTextElem(GdsTextElem {
+        string: "g".into(),
+        layer: 10,
+        texttype: 2,
+        xy: GdsPoint::new(net_at + 500, 200),
+        ..Default::default()
+    }));
+    cell
+}
+
+/// Texts on a label datatype in every structure but the top cell.
+fn labels_below(library: &GdsLibrary, top: &str) -> Vec<String> {
+    let mut found = Vec::new();
+    for cell in library.structs.iter().filter(|s| s.name != top) {
+        for element in &cell.elems {
+            if let GdsElement::GdsTextElem(t) = element
+                && (t.texttype == 2 || t.texttype == 25)
+            {
+                found.push(format!("{} in {}", t.string, cell.name));
+            }
+        }
+    }
+    found
+}
+
+#[test]
+fn two_cells_whose_labels_share_a_name_keep_them_out_of_the_block() {
+    // g of cell_a and g of cell_b are different nets, which labels in the block would join
+    let mut library = GdsLibrary::new("cells");
+    library.structs.push(labelled("cell_a", 0));
+    library.structs.push(labelled("cell_b", 2_000));
+    assert_eq!(labels_below(&library, "none").len(), 2);
+    let structs = floorplan::label_free(&library);
+    let item = |name: &str, y: i32| Item {
+        name: format!("X{name}"),
+        kind: ItemKind::Cell,
+        gds: name.into(),
+        x: 0,
+        y,
+        bbox: Rect::new(0, y, 3_000, y + 400),
+        well: Well::P,
+        band: false,
+        on_axis: false,
+    };
+    let small = Floorplan {
+        axis: 1_500,
+        bbox: Rect::new(0, 0, 3_000, 2_000),
+        items: vec![item("cell_a", 0), item("cell_b", 1_000)],
+        rows: Vec::new(),
+        mirrored: Vec::new(),
+        pins: vec![Pin {
+            name: "g".into(),
+            layer: "Metal3".into(),
+            rect: Rect::new(0, 1_500, 500, 2_000),
+            side: Some(Side::Left),
+        }],
+        pin_pairs: Vec::new(),
+        labels: Vec::new(),
+        nwell: Vec::new(),
+        rings: Vec::new(),
+        taps: Vec::new(),
+        straps: Vec::new(),
+    };
+    let block = floorplan::draw("small", &small, structs).unwrap();
+    assert_eq!(labels_below(&block, "small"), Vec::<String>::new());
+    let top = block.structs.iter().find(|s| s.name == "small").unwrap();
+    assert!(top.elems.iter().any(|e| matches!(e, GdsElement::GdsTextElem(t) if t.string == "g")), "the top cell keeps its pin");
+    let placed: Vec<&str> = top
+        .elems
+        .iter()
+        .filter_map(|e| if let GdsElement::GdsStructRef(GdsStructRef { name, .. }) = e { Some(name.as_str()) } else { None })
+        .collect();
+    assert_eq!(placed, ["cell_a", "cell_b"]);
+}
+
+#[test]
+fn the_placed_block_has_labels_in_its_top_cell_alone() {
+    let library = GdsLibrary::load(built().join("fdota/fdota.gds")).unwrap();
+    assert_eq!(labels_below(&library, "fdota"), Vec::<String>::new());
+    let top = library.structs.iter().find(|s| s.name == "fdota").unwrap();
+    let texts: Vec<&str> = top
+        .elems
+        .iter()
+        .filter_map(|e| if let GdsElement::GdsTextElem(t) = e { Some(t.string.as_str()) } else { None })
+        .collect();
+    for net in [
+        "inp", "inn", "outp", "outn", "vcm", "ibias", "phi1", "phi2", "trim[0]", "trim[4]", "vdd", "vss", "cmc", "xp", "xn",
+        "vbn_ref",
+    ] {
+        assert!(texts.contains(&net), "{net} is not labelled in the top cell: {texts:?}");
+    }
+}
+
+// CRITICAL NETS
+
+#[test]
+fn the_half_perimeter_spans_the_gaps_between_pins() {
+    // Pins 10 um apart in x, 4 um in y at their nearest edges: 14 um, in either order
+    let a = Rect::new(0, 0, 2_000, 1_000);
+    let b = Rect::new(12_000, 5_000, 13_000, 6_000);
+    assert_eq!(floorplan::half_perimeter(&[a, b]), 14_000);
+    assert_eq!(floorplan::half_perimeter(&[b, a]), 14_000);
+    assert_eq!(floorplan::half_perimeter(&[a, Rect::new(1_000, 500, 3_000, 800)]), 0, "pins that touch need no wire");
+    assert_eq!(floorplan::half_perimeter(&[]), 0);
+}
+
+const TECH: &str = "LAYER Metal3\n  TYPE ROUTING ;\n  WIDTH\t\t0.20 ;\n  SPACINGTABLE\n  WIDTH 0.39 0.21 ;\n  \
+                    CAPACITANCE  CPERSQDIST 1.20E-05 ;\n  EDGECAPACITANCE  4.48E-05 ;\nEND Metal3\n";
+
+#[test]
+fn wire_capacitance_by_hand() {
+    // 1.2e-5 pF/um2 x 0.2 um + 2 x 4.48e-5 pF/um = 9.2e-5 pF/um
+    let cap = floorplan::wire_cap(TECH, "Metal3").unwrap();
+    assert!((cap.ff_per_um() - 0.092).abs() < 1e-9, "{cap:?}");
+    assert!(floorplan::wire_cap(TECH, "Metal4").unwrap_err().to_string().contains("no layer Metal4"));
+    let lacking = TECH.replace("  EDGECAPACITANCE  4.48E-05 ;\n", "");
+    assert!(floorplan::wire_cap(&lacking, "Metal3").unwrap_err().to_string().contains("lacks"));
+    let garbled = TECH.replace("1.20E-05", "1.2O-05");
+    assert!(floorplan::wire_cap(&garbled, "Metal3").unwrap_err().to_string().contains("unreadable"));
+}
+
+#[test]
+fn the_report_gives_each_critical_net_against_the_sizing() {
+    let report = std::fs::read_to_string(built().join("fdota/floorplan.md")).unwrap();
+    for net in floorplan::CRITICAL {
+        assert!(report.lines().any(|l| l.starts_with(&format!("| {net} |"))), "{net} is not in the report");
+    }
+    assert!(report.contains("| outp |") && report.contains("| 100 |"), "{report}");
+}
