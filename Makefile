@@ -66,6 +66,33 @@ layout-checks: cells
 	  $(KLAYOUT) -zz -r checks/$$name.py -rd gds=$$gds || status=1; done; done; \
 	for gds in $(TIED); do $(KLAYOUT) -zz -r checks/ring.py -rd gds=$$gds || status=1; done; exit $$status
 
+# THE PLACED BLOCK
+# Each cell of the block must be an exact copy of its signed-off GDS, less the labels. centroid, dummies and ring
+# then judge each copy by name with the labels of its signed-off GDS, so the block's top cell is never judged as a
+# whole. The block's own rows carry no labels, so their dummies are told by extracted nets (labels=none).
+PLACED := build/fdota/fdota.gds
+PLACEMENT := build/fdota/placement.json
+PLACED_CELLS := $(MATCHED) build/pair_in_ring/pair_in_ring.gds
+PLACED_TIED := $(TRANSISTORS) build/pair_in_ring/pair_in_ring.gds
+PLACED_ROWS = $(PYTHON) -c 'import json, sys; print(*(row["gds"] for row in json.load(open(sys.argv[1]))["floorplan"]["rows"]))'
+
+.PHONY: placed-checks
+
+placed-checks: cells
+	@status=0; \
+	for gds in $(PLACED_CELLS); do \
+	  $(KLAYOUT) -zz -r checks/xor.py -rd gds=$(PLACED) -rd cell=$$(basename $$gds .gds) -rd against=$$gds || status=1; done; \
+	for gds in $(MATCHED); do for name in $(LAYOUT_CHECKS); do \
+	  $(KLAYOUT) -zz -r checks/$$name.py -rd gds=$(PLACED) -rd cell=$$(basename $$gds .gds) -rd labels=$$gds || status=1; \
+	done; done; \
+	for gds in $(PLACED_TIED); do \
+	  $(KLAYOUT) -zz -r checks/ring.py -rd gds=$(PLACED) -rd cell=$$(basename $$gds .gds) -rd labels=$$gds || status=1; done; \
+	rows=$$($(PLACED_ROWS) $(PLACEMENT)) || { echo "dummies: FAIL no floorplan rows in $(PLACEMENT)"; status=1; }; \
+	for row in $$rows; do \
+	  $(KLAYOUT) -zz -r checks/dummies.py -rd gds=$(PLACED) -rd cell=$$row -rd labels=none || status=1; done; \
+	$(KLAYOUT) -zz -r checks/symmetry.py -rd gds=$(PLACED) -rd placement=$(PLACEMENT) || status=1; \
+	exit $$status
+
 # The extracted capacitance of each differential pair of a cell, in total and to each neighbour, from signoff's
 # extraction of the cell alone. The pairs are the cell's placement description's. bias_n has none. A cell listed
 # in MATCH_MISSES (signoff/pending) has its miss printed without failing the stage, while a run that cannot judge
@@ -183,6 +210,7 @@ crossings: cells
 test: cells
 	$(TIMED) cargo-test $(CARGO) test --release --locked
 	$(TIMED) check $(MAKE) --no-print-directory layout-checks
+	$(TIMED) placed-checks $(MAKE) --no-print-directory placed-checks
 	$(TIMED) antenna $(MAKE) --no-print-directory antenna
 	$(TIMED) match $(MAKE) --no-print-directory match
 	$(TIMED) crosscheck $(MAKE) --no-print-directory crosscheck-servo

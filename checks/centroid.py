@@ -1,4 +1,4 @@
-# Common-centroid check of a matched cell: klayout -zz -r checks/centroid.py -rd gds=FILE [-rd cell=NAME]
+# Common-centroid check of a matched cell: klayout -zz -r checks/centroid.py -rd gds=FILE [-rd cell=NAME] [-rd labels=SIGNED.gds]
 import os
 import sys
 

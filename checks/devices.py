@@ -77,9 +77,9 @@ def group_name(key):
     return f"{model} g={first} sd={'/'.join(second)}"
 
 
-def read_top(path, cell_name=None):
+def read_layout(path, option="gds"):
     if not path:
-        raise CheckFailed("no GDS given (-rd gds=FILE)")
+        raise CheckFailed(f"no GDS given (-rd {option}=FILE)")
     if not os.path.isfile(path):
         raise CheckFailed(f"{path} is not a file")
     layout = pya.Layout()
@@ -87,6 +87,18 @@ def read_top(path, cell_name=None):
         layout.read(path)
     except Exception as error:
         raise CheckFailed(f"cannot read {path}: {str(error).splitlines()[0]}")
+    return layout
+
+
+def only_top(layout, path):
+    tops = list(layout.each_top_cell())
+    if len(tops) != 1:
+        raise CheckFailed(f"{path} has {len(tops)} top cells, where one is needed")
+    return layout.cell(tops[0])
+
+
+def read_top(path, cell_name=None):
+    layout = read_layout(path)
     if cell_name:
         if not layout.has_cell(cell_name):
             raise CheckFailed(f"{path} has no cell {cell_name}")
@@ -99,10 +111,35 @@ def read_top(path, cell_name=None):
     return layout, top
 
 
-def netlist(path, cell_name=None):
-    """The flattened top cell and its LayoutToNetlist, with the MOS devices, the capacitors and the nets extracted."""
+def copy_labels(layout, top, path):
+    """Copies every text of the top cell of the GDS at path, which must have the same name, into top.
+
+    The block places its cells without their labels. Their own labels bring back the net names that the checks
+    judge by, in memory only.
+    """
+    source = read_layout(path, "labels")
+    signed = only_top(source, path)
+    if signed.name != top.name:
+        raise CheckFailed(f"the labels' GDS {path} has top cell {signed.name}, not {top.name}")
+    for index in source.layer_indexes():
+        info = source.get_info(index)
+        target = top.shapes(layout.layer(info.layer, info.datatype))
+        texts = signed.begin_shapes_rec(index)
+        texts.shape_flags = pya.Shapes.STexts
+        while not texts.at_end():
+            target.insert(texts.shape().dtext.transformed(texts.dtrans()))
+            texts.next()
+
+
+def netlist(path, cell_name=None, labels=None):
+    """The flattened top cell and its LayoutToNetlist, with the MOS devices, the capacitors and the nets extracted.
+
+    With labels, the texts of that GDS's top cell are copied into the cell first.
+    """
     layout, top = read_top(path, cell_name)
     top.flatten(True)
+    if labels is not None:
+        copy_labels(layout, top, labels)
     l2n = pya.LayoutToNetlist(pya.RecursiveShapeIterator(layout, top, []))
 
     def polygons(layer, name):
@@ -169,9 +206,14 @@ def netlist(path, cell_name=None):
     return layout, top, l2n
 
 
-def net_name(device, terminal):
+def net_name(device, terminal, by_net=False):
+    """The net's label, or with by_net its KLayout name, which an unlabelled net has as well ($12)."""
     net = device.net_for_terminal(device.device_class().terminal_id(terminal))
-    return net.name if net and net.name else None
+    if not net:
+        return None
+    if by_net:
+        return net.expanded_name()
+    return net.name or None
 
 
 def terminal_shapes(l2n, device, terminal):
@@ -196,12 +238,12 @@ def label_problems(found, terminals):
     return problems
 
 
-def read_mos(device, l2n, dbu):
+def read_mos(device, l2n, dbu, by_net=False):
     model = device.device_class().name
     channel = terminal_shapes(l2n, device, "G")
     if channel.is_empty():
         raise CheckFailed(f"{model} device {device.expanded_name()} has no channel shape")
-    gate, source, drain = (net_name(device, terminal) for terminal in ("G", "S", "D"))
+    gate, source, drain = (net_name(device, terminal, by_net) for terminal in ("G", "S", "D"))
     box = channel.bbox()
     area = device.parameter("W") * device.parameter("L")
     x, y = box.center().x * dbu, box.center().y * dbu
@@ -209,12 +251,12 @@ def read_mos(device, l2n, dbu):
     return found, [("gate", found.gate), ("source", found.source), ("drain", found.drain)]
 
 
-def read_capacitor(device, l2n, dbu):
+def read_capacitor(device, l2n, dbu, by_net=False):
     model = device.device_class().name
     mim = terminal_shapes(l2n, device, "A")
     if mim.is_empty():
         raise CheckFailed(f"{model} device {device.expanded_name()} has no MIM shape")
-    top_plate, bottom_plate = net_name(device, "A"), net_name(device, "B")
+    top_plate, bottom_plate = net_name(device, "A", by_net), net_name(device, "B", by_net)
     box = mim.bbox()
     area = mim.area() * dbu * dbu
     x, y = box.center().x * dbu, box.center().y * dbu
@@ -222,14 +264,17 @@ def read_capacitor(device, l2n, dbu):
     return found, [("top plate", found.top_plate), ("bottom plate", found.bottom_plate)]
 
 
-def every_device(layout, top, l2n, labelled=True):
-    """MOS devices and capacitors of the extracted cell. With labelled, each terminal net must carry one label."""
+def every_device(layout, top, l2n, labelled=True, by_net=False):
+    """MOS devices and capacitors of the extracted cell. With labelled, each terminal net must carry one label.
+
+    With by_net, the terminals take the nets' KLayout names instead of their labels.
+    """
     circuit = l2n.netlist().circuit_by_name(top.name)
     devices = []
     problems = []
     for device in circuit.each_device() if circuit else []:
         reader = read_capacitor if device.device_class().name in CAPACITORS else read_mos
-        found, terminals = reader(device, l2n, layout.dbu)
+        found, terminals = reader(device, l2n, layout.dbu, by_net)
         if labelled:
             problems += label_problems(found, terminals)
         devices.append(found)
@@ -244,10 +289,19 @@ def mos_devices(layout, top, l2n, labelled=True):
     return [d for d in every_device(layout, top, l2n, labelled) if isinstance(d, Device)]
 
 
-def extract(path, cell_name=None):
+def extract(path, cell_name=None, labels=None):
     """The cell's name and its MOS devices and capacitors, each with the labelled nets on its terminals."""
-    layout, top, l2n = netlist(path, cell_name)
+    layout, top, l2n = netlist(path, cell_name, labels)
     devices = every_device(layout, top, l2n)
+    if not devices:
+        raise CheckFailed(f"cell {top.name} holds no MOS device or capacitor")
+    return top.name, devices
+
+
+def extract_by_net(path, cell_name=None):
+    """As extract, for a cell without labels: each terminal takes its net's KLayout name."""
+    layout, top, l2n = netlist(path, cell_name)
+    devices = every_device(layout, top, l2n, labelled=False, by_net=True)
     if not devices:
         raise CheckFailed(f"cell {top.name} holds no MOS device or capacitor")
     return top.name, devices
@@ -275,17 +329,26 @@ def most_common(values):
     return min(counts, key=lambda v: (-counts[v], v))
 
 
-def run(check, label, body, variables, reader=extract):
+def run(check, label, body, variables, reader=extract, unlabelled=None):
     """Runs one check on the GDS named by -rd gds=FILE (and -rd cell=NAME where it has several top cells).
 
-    reader(path, cell_name) gives the cell's name and what body judges, by default its labelled devices.
-    body returns the finding lines and whether the cell passed.
+    reader(path, cell_name, labels) gives the cell's name and what body judges, by default its labelled devices.
+    -rd labels=SIGNED.gds lends the cell the texts of that GDS. -rd labels=none hands the cell to
+    unlabelled(path, cell_name) instead, and a check without one refuses it. body returns the finding lines and
+    whether the cell passed.
     """
+    labels = variables.get("labels")
     try:
-        cell, subject = reader(variables.get("gds"), variables.get("cell"))
+        if labels == "none":
+            if unlabelled is None:
+                raise CheckFailed(f"labels=none is refused, because {check} needs the cell's labels")
+            cell, subject = unlabelled(variables.get("gds"), variables.get("cell"))
+        else:
+            cell, subject = reader(variables.get("gds"), variables.get("cell"), labels)
         lines, passed = body(subject)
     except CheckFailed as error:
-        print(f"{check}: FAIL {error}")
+        named = f"{check} {variables['cell']}" if variables.get("cell") else check
+        print(f"{named}: FAIL {error}")
         sys.exit(1)
     for line in lines:
         print(f"{check} {cell}: {line}")

@@ -1,9 +1,9 @@
-# End-dummy check: klayout -zz -r checks/dummies.py -rd gds=FILE [-rd cell=NAME]
+# End-dummy check: klayout -zz -r checks/dummies.py -rd gds=FILE [-rd cell=NAME] [-rd labels=SIGNED.gds|none]
 import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from devices import group_name, rows, run  # noqa: E402
+from devices import extract_by_net, group_name, rows, run  # noqa: E402
 
 
 def describe(device):
@@ -26,4 +26,6 @@ def judge(devices):
     return lines, every_row
 
 
-run("dummies", "every row begins and ends with a dummy", judge, globals())
+# An unlabelled row has no net names, so with labels=none a device is a dummy when its gate, source and drain are one
+# extracted net.
+run("dummies", "every row begins and ends with a dummy", judge, globals(), unlabelled=extract_by_net)

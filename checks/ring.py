@@ -1,4 +1,4 @@
-# Guard ring check of a cell: klayout -zz -r checks/ring.py -rd gds=FILE [-rd cell=NAME]
+# Guard ring check of a cell: klayout -zz -r checks/ring.py -rd gds=FILE [-rd cell=NAME] [-rd labels=SIGNED.gds]
 import os
 import sys
 
@@ -12,9 +12,9 @@ OPENING = 1.0  # um, so that gaps up to 2 um wide leave an open ring's inside wh
 SIDES = ["bottom", "top", "left", "right"]
 
 
-def read(path, cell_name=None):
+def read(path, cell_name=None, labels=None):
     """The cell's name, with its layout, netlist and MOS devices. Device terminals need no labels here."""
-    layout, top, l2n = netlist(path, cell_name)
+    layout, top, l2n = netlist(path, cell_name, labels)
     return top.name, (layout, top, l2n, mos_devices(layout, top, l2n, labelled=False))
 
 

@@ -7,7 +7,7 @@ The first block built with it is fdota, a fully differential folded-cascode OTA 
 ## Use
 
     make        # builds the tool and every cell into build/
-    make test   # cargo tests, the layout checks, the antenna and match stages, the cross-check, then signoff run signoff/fdota.toml
+    make test   # cargo tests, the layout checks, the placed block's checks, the antenna and match stages, the cross-check, then signoff run signoff/fdota.toml
 
 `make check` runs the layout checks, the kit's antenna deck and the match check alone, `make signoff CELL=fdota` runs the sign-off alone, `make trim-mc SEEDS=400` runs the trim calibration over mismatch (10 minutes on 8 cores, never in CI), `make crossings` runs the corner crossing study (doc/crossings.md, never in CI), and `make clean` removes build/ and target/.
 
@@ -361,6 +361,26 @@ The planted fault tests/faults/ring_cut.patch leaves the right side out of the r
 
 The centroid and dummies checks are tested by `cargo test` (tests/checks.rs) on small layouts that tests/draw_case.py draws from the descriptions in tests/cases, and on pair cells that the tiler builds. For the four-unit AABB row the centroid check prints each group 1.000 unit pitch from the centre and the two centroids 2.000 unit pitches apart, as the hand calculation in tests/cases/aabb.case gives. The capacitor cases draw the block's split order, which passes, and the same array without the split, four one-unit capacitors in a 2 by 2 block, which fails with each group 0.500 unit pitch off in x and in y, as tests/cases/caps_one_unit.case works out by hand; plates without a MIM and a plate net without a label or with two fail as well. The planted fault tests/faults/pair_aabb.patch makes the pattern code write AABB where a row of ABBA is asked. pair_in then reads AABB over BAAB, and signoff's faults check shows that `make check` fails with each group of pair_in 0.500 unit pitch off the centre in x.
 
+### Placed block
+
+The block's GDS, build/fdota/fdota.gds, places label-free copies of the signed-off cells under their own names and rows of its own loose transistors (fdota_row_NAME). `make placed-checks` judges each of them by name, never the top cell as a whole, and runs every check before the verdict:
+
+    klayout -zz -r checks/xor.py -rd gds=build/fdota/fdota.gds -rd cell=pair_in -rd against=build/fdota/cells/pair_in/pair_in.gds
+    klayout -zz -r checks/centroid.py -rd gds=build/fdota/fdota.gds -rd cell=pair_in -rd labels=build/fdota/cells/pair_in/pair_in.gds
+    klayout -zz -r checks/dummies.py -rd gds=build/fdota/fdota.gds -rd cell=fdota_row_steer -rd labels=none
+
+| Check | Cells | Rule |
+|---|---|---|
+| xor | the eight block cells and pair_in_ring | The flattened copy and the signed-off GDS's top cell, which must have the copy's name, hold the same shapes on every layer and datatype. Texts are ignored. |
+| centroid, dummies | the matched cells | As for the cell alone, with the texts of its signed-off GDS copied onto the copy. |
+| ring | the transistor cells and pair_in_ring | The same. |
+| dummies, labels=none | every row of floorplan.rows in build/fdota/placement.json | Every row begins and ends with a device whose gate, source and drain are one extracted net. |
+| symmetry | the block | checks/symmetry.py against the placement description. |
+
+The xor check prints one line per layer, with the area and extent of any difference in µm. A missing or unreadable GDS, a missing cell or a signed-off top cell of another name fails with one line. The labels are copied in memory only, and a labels GDS whose top cell is not the checked cell fails. Net names in a row without labels are KLayout's own ($12), and only the dummies check accepts labels=none. A placement description without floorplan rows fails the stage.
+
+tests/placed_checks.rs runs these checks on cells that tests/cases/placed/draw.py draws: an equal copy passes xor, flattened or not, and a copy with one Metal1 strap moved by 5 nm (two slivers of 0.009 µm²) or with a Metal2 square that the cell does not use fails. The copy of an ABBA row passes centroid with its own labels and the same geometry labelled AABB fails with each group 1.000 unit pitch off, while the copy without labels fails. A row of tied dummies at both ends passes dummies with labels=none and a row ending in a unit fails. The test also runs the Makefile stage on these cells.
+
 ### Match stage
 
 Geometry alone cannot show that the two nets of a differential pair carry the same parasitic capacitance, so `make check` (and `make match` alone) extracts each cell with a differential pair through signoff and compares the pairs that its placement description lists:
@@ -432,7 +452,7 @@ checks/antenna.py runs the kit's run_drc.py with --antenna_only, prints one line
 | specs/ | fdota's design inputs |
 | tables/ | the gm/ID tables and their generator |
 | benches/ | the ngspice benches, the cmloop edit, the netlist reader, the runner of the benches that read devices by name and the step bench's post script |
-| checks/ | the layout checks (centroid, dummies, ring, KLayout Python), their device extraction (devices.py), the antenna stage (antenna.py) and the match check (match.py) |
+| checks/ | the layout checks (centroid, dummies, ring, xor, KLayout Python), their device extraction (devices.py), the antenna stage (antenna.py) and the match check (match.py) |
 | views/ | committed SPICE and LEF views, and fdota's schematic |
 | signoff/ | fdota.toml, the copied specification and the open list |
 | doc/ | the project's design review, fdota's sizing report, the trim seeds and the reordering floors, and a report for each step in doc/reports |
