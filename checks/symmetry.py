@@ -101,7 +101,7 @@ def read_placement(path):
     return Plan(block, axis, items, units, rows, mirrored, pin_pairs)
 
 
-def read(gds, _cell):
+def read(gds, _cell, _labels=None):
     plan = read_placement(globals().get("placement"))
     layout, top = read_top(gds, plan.block)
     return top.name, (layout, top, plan)
