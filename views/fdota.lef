@@ -2,13 +2,13 @@ VERSION 5.8 ;
 MACRO fdota
     CLASS BLOCK  ;
     ORIGIN 0 0 ;
-    SIZE 95.18 BY 445.73 ;
+    SIZE 94.18 BY 416.09 ;
     PIN inp
         DIRECTION INOUT ;
         USE SIGNAL ;
         PORT
             LAYER Metal3 ;
-                RECT 0 267.79 1 268.79 ;
+                RECT 0 249.13 1 250.13 ;
         END
     END inp
     PIN inn
@@ -16,7 +16,7 @@ MACRO fdota
         USE SIGNAL ;
         PORT
             LAYER Metal3 ;
-                RECT 94.18 267.79 95.18 268.79 ;
+                RECT 93.18 249.13 94.18 250.13 ;
         END
     END inn
     PIN outp
@@ -24,7 +24,7 @@ MACRO fdota
         USE SIGNAL ;
         PORT
             LAYER Metal3 ;
-                RECT 0 161.6 1 162.6 ;
+                RECT 0 144.14 1 145.14 ;
         END
     END outp
     PIN outn
@@ -32,7 +32,7 @@ MACRO fdota
         USE SIGNAL ;
         PORT
             LAYER Metal3 ;
-                RECT 94.18 161.6 95.18 162.6 ;
+                RECT 93.18 144.14 94.18 145.14 ;
         END
     END outn
     PIN ibias
@@ -40,7 +40,7 @@ MACRO fdota
         USE SIGNAL ;
         PORT
             LAYER Metal4 ;
-                RECT 31.09 0 32.09 1 ;
+                RECT 30.59 0 31.59 1 ;
         END
     END ibias
     PIN trim[4]
@@ -48,7 +48,7 @@ MACRO fdota
         USE SIGNAL ;
         PORT
             LAYER Metal4 ;
-                RECT 35.09 0 36.09 1 ;
+                RECT 34.59 0 35.59 1 ;
         END
     END trim[4]
     PIN trim[3]
@@ -56,7 +56,7 @@ MACRO fdota
         USE SIGNAL ;
         PORT
             LAYER Metal4 ;
-                RECT 39.09 0 40.09 1 ;
+                RECT 38.59 0 39.59 1 ;
         END
     END trim[3]
     PIN phi1
@@ -64,7 +64,7 @@ MACRO fdota
         USE SIGNAL ;
         PORT
             LAYER Metal4 ;
-                RECT 43.09 0 44.09 1 ;
+                RECT 42.59 0 43.59 1 ;
         END
     END phi1
     PIN vcm
@@ -72,7 +72,7 @@ MACRO fdota
         USE SIGNAL ;
         PORT
             LAYER Metal4 ;
-                RECT 47.09 0 48.09 1 ;
+                RECT 46.59 0 47.59 1 ;
         END
     END vcm
     PIN phi2
@@ -80,7 +80,7 @@ MACRO fdota
         USE SIGNAL ;
         PORT
             LAYER Metal4 ;
-                RECT 51.09 0 52.09 1 ;
+                RECT 50.59 0 51.59 1 ;
         END
     END phi2
     PIN trim[2]
@@ -88,7 +88,7 @@ MACRO fdota
         USE SIGNAL ;
         PORT
             LAYER Metal4 ;
-                RECT 55.09 0 56.09 1 ;
+                RECT 54.59 0 55.59 1 ;
         END
     END trim[2]
     PIN trim[1]
@@ -96,7 +96,7 @@ MACRO fdota
         USE SIGNAL ;
         PORT
             LAYER Metal4 ;
-                RECT 59.09 0 60.09 1 ;
+                RECT 58.59 0 59.59 1 ;
         END
     END trim[1]
     PIN trim[0]
@@ -104,7 +104,7 @@ MACRO fdota
         USE SIGNAL ;
         PORT
             LAYER Metal4 ;
-                RECT 63.09 0 64.09 1 ;
+                RECT 62.59 0 63.59 1 ;
         END
     END trim[0]
     PIN vdd
@@ -112,7 +112,7 @@ MACRO fdota
         USE POWER ;
         PORT
             LAYER Metal5 ;
-                RECT 0 444.06 95.18 445.73 ;
+                RECT 0 414.42 94.18 416.09 ;
         END
     END vdd
     PIN vss
@@ -120,22 +120,22 @@ MACRO fdota
         USE GROUND ;
         PORT
             LAYER Metal5 ;
-                RECT 0 0 95.18 1.67 ;
+                RECT 0 0 94.18 1.67 ;
         END
     END vss
     OBS
         LAYER Metal1 ;
-            RECT 1.5 0.62 93.68 445.11 ;
+            RECT 1.5 0.62 92.68 415.47 ;
         LAYER Metal2 ;
-            RECT 4.665 0.67 90.515 445.06 ;
+            RECT 4.165 0.67 90.015 415.42 ;
         LAYER Metal3 ;
-            RECT 5.66 0.67 89.52 445.06 ;
+            RECT 5.16 0.67 89.02 415.42 ;
         LAYER Metal4 ;
-            RECT 7.39 0.67 87.79 445.06 ;
+            RECT 6.89 0.67 87.29 415.42 ;
         LAYER Metal5 ;
-            RECT 0 0 95.18 445.73 ;
+            RECT 0 0 94.18 416.09 ;
         LAYER TopMetal1 ;
-            RECT 7.695 37.015 87.485 101.225 ;
+            RECT 7.195 20.355 86.985 84.565 ;
     END
 END fdota
 END LIBRARY

@@ -23,8 +23,9 @@ use crate::views::CellViews;
 use crate::{gdsout, lefout};
 
 // FLOORPLAN RULES
-const SIDE: i32 = 3_000; // widest item to the block's left and right edges
-const GAP: i32 = 1_500; // item edge to a tie strip
+const SIDE: i32 = 2_500; // widest level to the block's left and right edges
+const SIDE_GAP: i32 = 2_500; // between the parts of one level, NW.b1 with a margin
+const GAP: i32 = 1_300; // item edge to a tie strip
 const STRAP: i32 = 1_600; // Metal5 strap over a tie strip
 const TAP_IN: i32 = 1_500; // tie strips end this far from the side edges
 const BAR: i32 = 1_200; // Metal5 bars at the side edges join each rail's straps
@@ -137,32 +138,23 @@ pub struct Floorplan {
 
 // ROWS OF LOOSE UNITS
 
-/// A row of the block's own units, left to right. A mirrored row holds the p-side units left of the axis and their
-/// partners in mirrored order right of it.
+/// A row of the block's own units, left to right, each unit of m fingers named m times.
 struct RowSpec {
     name: &'static str,
     polarity: Polarity,
-    left: &'static [&'static str],
-    partners: &'static [&'static str], // empty for a row of single units
+    units: &'static [&'static str],
 }
 
-const fn row(name: &'static str, polarity: Polarity, left: &'static [&'static str]) -> RowSpec {
-    RowSpec { name, polarity, left, partners: &[] }
+const fn row(name: &'static str, polarity: Polarity, units: &'static [&'static str]) -> RowSpec {
+    RowSpec { name, polarity, units }
 }
 
-const fn mirrored(
-    name: &'static str,
-    polarity: Polarity,
-    left: &'static [&'static str],
-    partners: &'static [&'static str],
-) -> RowSpec {
-    RowSpec { name, polarity, left, partners }
-}
-
-/// Every loose unit of the block, each unit of m fingers named m times.
-const ROWS: [RowSpec; 7] = [
+/// Every loose unit of the block. A row of p-side units left of the axis has a partner row right of it that holds
+/// their partners in mirrored order.
+const ROWS: [RowSpec; 10] = [
     row("bias_p", Polarity::P, &["XMB2", "XMR4", "XMR4", "XMB4", "XMR4", "XMR4", "XMB5"]),
-    mirrored("steer", Polarity::P, &["XSP0", "XSP1", "XSP2", "XSP3", "XSP4"], &["XSN0", "XSN1", "XSN2", "XSN3", "XSN4"]),
+    row("steer_p", Polarity::P, &["XSP0", "XSP1", "XSP2", "XSP3", "XSP4"]),
+    row("steer_n", Polarity::P, &["XSN4", "XSN3", "XSN2", "XSN1", "XSN0"]),
     row(
         "bias_n",
         Polarity::N,
@@ -171,29 +163,40 @@ const ROWS: [RowSpec; 7] = [
             "XMR2", "XMR2", "XMR2", "XMR2",
         ],
     ),
-    mirrored("switch_n", Polarity::N, &["XT1N", "XT2N", "XT5N", "XT6N"], &["XT3N", "XT4N", "XT7N", "XT8N"]),
-    mirrored("switch_p", Polarity::P, &["XT1P", "XT2P", "XT5P", "XT6P"], &["XT3P", "XT4P", "XT7P", "XT8P"]),
+    row("switch_np", Polarity::N, &["XT1N", "XT2N", "XT5N", "XT6N"]),
+    row("switch_nn", Polarity::N, &["XT8N", "XT7N", "XT4N", "XT3N"]),
+    row("switch_pp", Polarity::P, &["XT1P", "XT2P", "XT5P", "XT6P"]),
+    row("switch_pn", Polarity::P, &["XT8P", "XT7P", "XT4P", "XT3P"]),
     row("logic_n", Polarity::N, &["XIN4", "XIN3", "XK1N", "XK2N", "XIN2", "XIN1", "XIN0"]),
     row("logic_p", Polarity::P, &["XIP4", "XIP3", "XK1P", "XK2P", "XIP2", "XIP1", "XIP0"]),
 ];
 
-/// The stack from the vdd edge down: (name of a cell instance or a row, inside the NWell band).
-const STACK: [(&str, bool); 15] = [
-    ("bias_p", true),
-    ("Xtrim_dac", true),
-    ("steer", true),
-    ("Xsrc_p", true),
-    ("Xcasc_p", true),
-    ("Xpair_in", false),
-    ("Xbias_n", false),
-    ("bias_n", false),
-    ("Xcasc_n", false),
-    ("Xsink_n", false),
-    ("Xcmfb_caps", false),
-    ("switch_n", false),
-    ("switch_p", false),
-    ("logic_n", false),
-    ("logic_p", false),
+/// One level of the stack: a part centred on the axis (a cell instance or a row), and a pair of rows at mirrored
+/// places left and right of it.
+struct Level {
+    centre: &'static str,
+    sides: Option<(&'static str, &'static str)>,
+    band: bool, // inside the NWell band
+}
+
+const fn level(centre: &'static str, sides: Option<(&'static str, &'static str)>, band: bool) -> Level {
+    Level { centre, sides, band }
+}
+
+/// The stack from the vdd edge down.
+const STACK: [Level; 12] = [
+    level("bias_p", None, true),
+    level("Xtrim_dac", None, true),
+    level("Xsrc_p", Some(("steer_p", "steer_n")), true),
+    level("Xcasc_p", None, true),
+    level("Xpair_in", None, false),
+    level("Xbias_n", None, false),
+    level("bias_n", None, false),
+    level("Xcasc_n", None, false),
+    level("Xsink_n", None, false),
+    level("Xcmfb_caps", None, false),
+    level("logic_n", Some(("switch_np", "switch_nn")), false),
+    level("logic_p", Some(("switch_pp", "switch_pn")), false),
 ];
 
 /// The cell whose ports carry the labels of the internal nets.
@@ -221,8 +224,7 @@ fn leaf_of(unit: &LooseUnit, cache: &LeafCache) -> Result<Leaf> {
 /// size at both ends, one oxide and implant over all, and a closed body ring.
 fn draw_row(spec: &RowSpec, units: &BTreeMap<String, &LooseUnit>, cache: &LeafCache) -> Result<RowDrawn> {
     let mut order: Vec<Option<&str>> = vec![None];
-    order.extend(spec.left.iter().map(|u| Some(*u)));
-    order.extend(spec.partners.iter().rev().map(|u| Some(*u)));
+    order.extend(spec.units.iter().map(|u| Some(*u)));
     order.push(None);
     let named =
         |name: &str| units.get(name).copied().ok_or_else(|| anyhow!("row {} names {name}, which is no loose unit", spec.name));
@@ -459,60 +461,80 @@ pub fn place(
         rows_drawn.insert(spec.name, drawn);
     }
     for unit in &description.units {
-        let count = ROWS.iter().flat_map(|r| r.left.iter().chain(r.partners)).filter(|n| **n == unit.name).count();
+        let count = ROWS.iter().flat_map(|r| r.units).filter(|n| **n == unit.name).count();
         ensure!(count == unit.m, "{} has {} fingers in the rows of the floorplan, not its m = {}", unit.name, count, unit.m);
     }
-    for instance in &description.cells {
-        ensure!(STACK.iter().any(|(name, _)| *name == instance.name), "the floorplan has no place for {}", instance.name);
+    let placed_parts: Vec<&str> =
+        STACK.iter().flat_map(|l| std::iter::once(l.centre).chain(l.sides.into_iter().flat_map(|(a, b)| [a, b]))).collect();
+    for name in parts.keys() {
+        ensure!(placed_parts.contains(&name.as_str()), "the floorplan has no place for {name}");
     }
+    let part = |name: &str| parts.get(name).ok_or_else(|| anyhow!("the floorplan places {name}, which is no cell or row"));
 
     // STACK, from the vdd edge down
-    let widest = STACK
-        .iter()
-        .map(|(name, _)| parts.get(*name).map(|p| p.extent.width()).ok_or_else(|| anyhow!("nothing is named {name}")))
-        .collect::<Result<Vec<_>>>()?
-        .into_iter()
-        .max()
-        .unwrap_or(0);
+    let mut widest = 0;
+    for level in &STACK {
+        let mut width = part(level.centre)?.extent.width();
+        if let Some((left, right)) = level.sides {
+            let (left, right) = (part(left)?.extent, part(right)?.extent);
+            ensure!(
+                left.width() == right.width(),
+                "rows {} and {} differ in width",
+                level.sides.unwrap().0,
+                level.sides.unwrap().1
+            );
+            width += 2 * (SIDE_GAP + left.width());
+        }
+        widest = widest.max(width);
+    }
     let width = (widest + 2 * SIDE + 9) / 10 * 10;
     let axis = width / 2;
     let mut items = Vec::new();
     let mut taps = Vec::new();
     let mut top = -NWELL_OVER_TIE; // the first tie strip's top; the vdd edge is at 0
     let mut band_bottom = 0;
-    for (index, (name, band)) in STACK.iter().enumerate() {
-        let part = &parts[*name];
-        let above_in_band = index == 0 || STACK[index - 1].1;
+    let item_of = |part: &Part, x: i32, y: i32, band: bool, on_axis: bool| Item {
+        name: part.name.clone(),
+        kind: part.kind,
+        gds: part.gds.clone(),
+        x,
+        y,
+        bbox: part.extent.shifted(x, y),
+        well: part.well,
+        band,
+        on_axis,
+    };
+    for (index, level) in STACK.iter().enumerate() {
+        let above_in_band = index == 0 || STACK[index - 1].band;
         let tap = Rect::new(TAP_IN, top - RING_WIDTH, width - TAP_IN, top);
-        taps.push(Tap {
-            net: if above_in_band && *band { "vdd" } else { "vss" }.into(),
-            rect: tap,
-            psd: !(above_in_band && *band),
-        });
-        let item_top = tap.y0 - GAP;
+        let vdd = above_in_band && level.band;
+        taps.push(Tap { net: if vdd { "vdd" } else { "vss" }.into(), rect: tap, psd: !vdd });
+        let level_top = tap.y0 - GAP;
+
+        let centre = part(level.centre)?;
         ensure!(
-            (part.extent.x0 + part.extent.x1) % 10 == 0,
+            (centre.extent.x0 + centre.extent.x1) % 10 == 0,
             "{} is an odd number of grid steps wide, so it has no centre on the grid",
-            part.name
+            centre.name
         );
-        let x = axis - (part.extent.x0 + part.extent.x1) / 2;
-        let y = item_top - part.extent.y1;
-        let bbox = part.extent.shifted(x, y);
-        if *band {
-            band_bottom = bbox.y0;
+        let x = axis - (centre.extent.x0 + centre.extent.x1) / 2;
+        let middle = item_of(centre, x, level_top - centre.extent.y1, level.band, true);
+        let mut bottom = middle.bbox.y0;
+        if let Some((left, right)) = level.sides {
+            let (left, right) = (part(left)?, part(right)?);
+            let left_x = middle.bbox.x0 - SIDE_GAP - left.extent.x1;
+            let right_x = middle.bbox.x1 + SIDE_GAP - right.extent.x0;
+            for (side, x) in [(left, left_x), (right, right_x)] {
+                let item = item_of(side, x, level_top - side.extent.y1, level.band, false);
+                bottom = bottom.min(item.bbox.y0);
+                items.push(item);
+            }
         }
-        items.push(Item {
-            name: part.name.clone(),
-            kind: part.kind,
-            gds: part.gds.clone(),
-            x,
-            y,
-            bbox,
-            well: part.well,
-            band: *band,
-            on_axis: true,
-        });
-        top = bbox.y0 - GAP;
+        items.push(middle);
+        if level.band {
+            band_bottom = bottom;
+        }
+        top = bottom - GAP;
     }
     let last = Rect::new(TAP_IN, top - RING_WIDTH, width - TAP_IN, top);
     taps.push(Tap { net: "vss".into(), rect: last, psd: true });
@@ -574,7 +596,14 @@ pub fn place(
             })
             .collect();
         rows.push(Row { name: spec.name.into(), gds: item.gds.clone(), slots });
-        mirrored_pairs.extend(spec.left.iter().zip(spec.partners).map(|(p, n)| [p.to_string(), n.to_string()]));
+    }
+    for (left, right) in STACK.iter().filter_map(|l| l.sides) {
+        let row = |name: &str| ROWS.iter().find(|r| r.name == name).expect("levels name rows");
+        let (left, right) = (row(left), row(right));
+        ensure!(left.units.len() == right.units.len(), "rows {} and {} hold different counts", left.name, right.name);
+        for (p, n) in left.units.iter().zip(right.units.iter().rev()) {
+            mirrored_pairs.push([p.to_string(), n.to_string()]);
+        }
     }
     for unit in &mut description.units {
         let slot =

@@ -2,25 +2,28 @@
 
 Written by `pattern-tiler block fdota --spec specs/fdota.toml -o build/fdota` from the block's placement description; do not edit.
 
-The placed block is 95.18 um wide and 445.73 um tall, 42425 um2 (0.0424 mm2). Its cells and rows are stacked about the axis at x = 47.59 um, PMOS in one NWell band under vdd.
+The placed block is 94.18 um wide and 416.09 um tall, 39187 um2 (0.0392 mm2). Its cells and rows are stacked about the axis at x = 47.09 um, PMOS in one NWell band under vdd.
 
 | Item | Structure | Lower left, um | Width x height, um | Well |
 |---|---|---|---|---|
-| row_bias_p | fdota_row_bias_p | 30.79, 428.93 | 33.60 x 14.18 | NWell band |
-| Xtrim_dac | trim_dac | 5.43, 365.94 | 84.32 x 59.49 | NWell band |
-| row_steer | fdota_row_steer | 34.87, 356.76 | 25.44 x 5.68 | NWell band |
-| Xsrc_p | src_p | 26.75, 322.80 | 41.68 x 30.46 | NWell band |
-| Xcasc_p | casc_p | 30.07, 289.26 | 35.04 x 30.04 | NWell band |
-| Xpair_in | pair_in_ring | 3.00, 253.22 | 89.18 x 32.54 | substrate |
-| Xbias_n | bias_n | 13.25, 199.45 | 68.68 x 50.27 | substrate |
-| row_bias_n | fdota_row_bias_n | 21.69, 184.65 | 51.80 x 11.30 | substrate |
-| Xcasc_n | casc_n | 31.01, 156.77 | 33.16 x 24.38 | substrate |
-| Xsink_n | sink_n | 16.09, 105.40 | 63.00 x 47.87 | substrate |
-| Xcmfb_caps | cmfb_caps | 7.02, 36.34 | 81.14 x 65.56 | substrate |
-| row_switch_n | fdota_row_switch_n | 37.84, 29.16 | 19.50 x 3.68 | substrate |
-| row_switch_p | fdota_row_switch_p | 36.90, 20.68 | 21.38 x 4.98 | own NWell |
-| row_logic_n | fdota_row_logic_n | 38.48, 12.80 | 18.22 x 4.38 | substrate |
-| row_logic_p | fdota_row_logic_p | 37.54, 2.62 | 20.10 x 6.68 | own NWell |
+| row_bias_p | fdota_row_bias_p | 30.29, 399.49 | 33.60 x 14.18 | NWell band |
+| Xtrim_dac | trim_dac | 4.93, 336.90 | 84.32 x 59.49 | NWell band |
+| row_steer_p | fdota_row_steer_p | 7.21, 328.12 | 16.54 x 5.68 | NWell band |
+| row_steer_n | fdota_row_steer_n | 70.43, 328.12 | 16.54 x 5.68 | NWell band |
+| Xsrc_p | src_p | 26.25, 303.34 | 41.68 x 30.46 | NWell band |
+| Xcasc_p | casc_p | 29.57, 270.20 | 35.04 x 30.04 | NWell band |
+| Xpair_in | pair_in_ring | 2.50, 234.56 | 89.18 x 32.54 | substrate |
+| Xbias_n | bias_n | 12.75, 181.19 | 68.68 x 50.27 | substrate |
+| row_bias_n | fdota_row_bias_n | 21.19, 166.79 | 51.80 x 11.30 | substrate |
+| Xcasc_n | casc_n | 30.51, 139.31 | 33.16 x 24.38 | substrate |
+| Xsink_n | sink_n | 15.59, 88.34 | 63.00 x 47.87 | substrate |
+| Xcmfb_caps | cmfb_caps | 6.52, 19.68 | 81.14 x 65.56 | substrate |
+| row_switch_np | fdota_row_switch_np | 22.90, 12.90 | 12.58 x 3.68 | substrate |
+| row_switch_nn | fdota_row_switch_nn | 58.70, 12.90 | 12.58 x 3.68 | substrate |
+| row_logic_n | fdota_row_logic_n | 37.98, 12.20 | 18.22 x 4.38 | substrate |
+| row_switch_pp | fdota_row_switch_pp | 20.08, 4.12 | 14.46 x 4.98 | own NWell |
+| row_switch_pn | fdota_row_switch_pn | 59.64, 4.12 | 14.46 x 4.98 | own NWell |
+| row_logic_p | fdota_row_logic_p | 37.04, 2.42 | 20.10 x 6.68 | own NWell |
 
 ## Critical nets
 
@@ -28,11 +31,11 @@ The half-perimeter is that of the smallest box that touches every pin of the net
 
 | Net | Pins | Half-perimeter, um | On Metal3, fF | On Metal4, fF | Sizing's wiring, fF |
 |---|---|---|---|---|---|
-| xp | 10 | 105.3 | 9.7 | 9.7 | 10 |
-| xn | 10 | 105.3 | 9.7 | 9.7 | 10 |
-| sp | 2 | 51.8 | 4.8 | 4.8 | 5 |
-| sn | 2 | 51.8 | 4.8 | 4.8 | 5 |
-| cmc | 7 | 143.1 | 13.2 | 13.1 | none |
-| tail | 3 | 51.3 | 4.7 | 4.7 | none |
-| outp | 6 | 314.2 | 28.9 | 28.8 | 100 |
-| outn | 6 | 314.2 | 28.9 | 28.8 | 100 |
+| xp | 10 | 110.4 | 10.2 | 10.1 | 11 |
+| xn | 10 | 110.4 | 10.2 | 10.1 | 11 |
+| sp | 2 | 51.4 | 4.7 | 4.7 | 5 |
+| sn | 2 | 51.4 | 4.7 | 4.7 | 5 |
+| cmc | 7 | 142.6 | 13.1 | 13.1 | none |
+| tail | 3 | 50.9 | 4.7 | 4.7 | none |
+| outp | 6 | 301.6 | 27.7 | 27.7 | 100 |
+| outn | 6 | 301.6 | 27.7 | 27.7 | 100 |

@@ -100,7 +100,7 @@ The square law, with k' taken from the tables at gm/ID 5 and L = 2u, against the
 
 ## Predictions
 
-From the tables at each corner's supply and temperature, with 2.0 pF of load per output, Cc and Cs in phi2, 100 fF of wiring and the pair's gate, and with 10 fF of wiring on each folding node and 5 fF on each cascode source. The tables hold VSB = 0, so the cascodes' threshold rise over their source-bulk voltage is taken from the design inputs. They give gds at |VDS| of half the supply, which overstates the output resistance of M4 and M10 near VDS,sat, so the DC gain is left to the loop bench.
+From the tables at each corner's supply and temperature, with 2.0 pF of load per output, Cc and Cs in phi2, 100 fF of wiring and the pair's gate, and with 11 fF of wiring on each folding node and 5 fF on each cascode source. The tables hold VSB = 0, so the cascodes' threshold rise over their source-bulk voltage is taken from the design inputs. They give gds at |VDS| of half the supply, which overstates the output resistance of M4 and M10 near VDS,sat, so the DC gain is left to the loop bench.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -108,9 +108,9 @@ From the tables at each corner's supply and temperature, with 2.0 pF of load per
 | gm/ID of the input pair, 1/V | 20.8 | 17.7 | 25.1 |
 | load per output, pF | 3.60 | 3.65 | 3.58 |
 | UGF, MHz | 36.8 | 30.9 | 44.7 |
-| folding-node pole, MHz | 167 | 154 | 182 |
+| folding-node pole, MHz | 167 | 154 | 181 |
 | NMOS cascode source pole, MHz | 340 | 307 | 377 |
-| phase margin, deg | 71.4 | 73.0 | 69.4 |
+| phase margin, deg | 71.4 | 72.9 | 69.4 |
 | supply current, uA | 246.9 | 246.9 | 246.9 |
 | trim step, mV | 0.300 | 0.353 | 0.248 |
 | sigma of the untrimmed offset, mV | 0.76 | 0.77 | 0.75 |
