@@ -7,7 +7,8 @@ The first block built with it is fdota, a fully differential folded-cascode OTA 
 ## Use
 
     make        # builds the tool and every cell into build/
-    make test   # cargo tests, the layout checks, the placed block's checks, the antenna and match stages, the cross-check, then signoff run signoff/fdota.toml
+    make test   # cargo tests, the layout checks, the placed block's checks, the antenna and match stages, the cross-check,
+                # signoff run signoff/fdota.toml, then signoff's drc and lef on the placed block
 
 `make check` runs the layout checks, the kit's antenna deck and the match check alone, `make signoff CELL=fdota` runs the sign-off alone, `make trim-mc SEEDS=400` runs the trim calibration over mismatch (10 minutes on 8 cores, never in CI), `make crossings` runs the corner crossing study (doc/crossings.md, never in CI), and `make clean` removes build/ and target/.
 
@@ -337,6 +338,52 @@ On the schematic every row is met at every crossing and every trim sample finds 
 
 tests/crossings.rs runs scripts/crossings.py on two made-up crossings (tests/cases/crossings): worst values and worst crossings with unequal values in both orders, values on each limit and just past it, a yield just under 0.95, a row with no value and a trim sample stopped by an error (both written and failing), and missing or garbled values, sample logs and op logs, which fail with no table. The study runs on the schematic only. The run on the extracted block waits for the layout (signoff/pending, unbuilt:study:crossings), and the area row has no bench to run.
 
+## fdota placed
+
+`block fdota` places the block from the same description that gives its netlist, and writes build/fdota/fdota.gds, fdota.lef and the floorplan report floorplan.md (committed as views/fdota.lef and doc/fdota_floorplan.md, which signoff's rebuilt check compares). The floorplan is fixed code in src/fdota/floorplan.rs. Every cell and every row of loose units is centred on one vertical axis, stacked from the vdd edge down:
+
+| Level | Parts | Well |
+|---|---|---|
+| 1 | row bias_p: XMB2, XMR4 (4 units), XMB4, XMB5 | NWell band |
+| 2 | trim_dac | NWell band |
+| 3 | src_p, with the steering switches XSP0 to XSP4 left of it and XSN4 to XSN0 right of it | NWell band |
+| 4 | casc_p | NWell band |
+| 5 | pair_in in its p+ guard ring (pair_in_ring, drawn by the ring code) | substrate |
+| 6 | bias_n | substrate |
+| 7 | row bias_n: the replica input device XMR2 (16 units), XMB6, XMDN | substrate |
+| 8 | casc_n | substrate |
+| 9 | sink_n | substrate |
+| 10 | cmfb_caps | substrate |
+| 11 | the trim and clock inverters' NMOS, with the CMFB switches XT1N, XT2N, XT5N, XT6N left and their partners right | substrate |
+| 12 | the inverters' PMOS, with the CMFB switches' PMOS in the same order | own NWell each |
+
+Each row of loose units is a structure of its own (fdota_row_NAME) with a dummy of the end unit's size at both ends, one ThickGateOx and pSD over its units, a gate contact on each unit and a closed body ring, as a pair row has. A p-side row and its partner row sit at mirrored places beside the part in the middle, each unit at the mirrored x of its partner. A tie strip runs across the block above and below every level, n+ in the NWell band and p+ below it, with a Metal5 strap over it, tied down every 10 µm by via stacks from Metal1 to Metal5. Metal5 bars at both sides join the straps of each rail, and the top and bottom straps are the vdd and vss pins. No Metal5 crosses cmfb_caps, whose bottom plates are Metal5. inp and outp are Metal3 pins on the left edge, at the height of pair_in's inp and casc_n's outp, with inn and outn as their mirror images on the right; ibias, trim[4], trim[3], phi1, vcm, phi2, trim[2], trim[1] and trim[0] are Metal4 pins along the bottom, 4 µm apart with vcm on the axis. xp and xn are labelled on pair_in's ports, cmc and vbn_ref on sink_n's, each on a top-cell shape over the port. The cells are placed as label-free copies, so labels stand in the top cell alone.
+
+The placed block is 94.18 by 416.09 µm, 39,187 µm² (doc/fdota_floorplan.md, `make cells` at this commit), against the area row's 40,000 µm². Until the block is routed and passes lvs, fdota's layout and LEF stay empty in signoff/fdota.toml ([vars] fdota_layout and fdota_lef), so the main run keeps every row on the schematic. `make placed` sets them for one run:
+
+    signoff run signoff/fdota.toml --only drc,lef -D fdota_layout=build/fdota/fdota.gds -D fdota_lef=build/fdota/fdota.lef --out build/signoff/fdota_placed
+    python3 scripts/placed.py build/signoff/fdota_placed/report.json
+
+and the stage fails on any failed item, on a run that judged no fdota item and on any verdict but PARTIAL. The kit's DRC deck takes 9 to 10 s for all cells and the block on two cores.
+
+`block` refuses a floorplan in which two items overlap, a pin leaves the block's edge or a port has none, or an item of NMOS devices lies in the NWell band, naming both parts in one line, and it refuses a block in which any N+ Activ in the substrate lies more than 20 µm from a pSD tie (LU.b), with nothing written. tests/floorplan.rs edits the placed floorplan into each of these, measures the block's latch-up reach (ties and Activ at 20.000 and 20.005 µm, unequal reaches in both orders, no tie at all) and holds that a small block of two cells whose labels g lie on different nets, and the placed block itself, carry labels in the top cell only. tests/placed_stage.rs reads hand-written reports in tests/cases/placed_stage and runs `make placed` on a copy of the placed block with one Metal1 square of 100 nm, which fails drc (M1.a and M1.d) and lef.
+
+### Critical nets
+
+For xp, xn, the cascode sources sp and sn, cmc, tail, outp and outn, the floorplan report gives the half-perimeter of the smallest box that touches every pin of the net, and that length times the capacitance per µm of a wire of the kit's least width on Metal3 (0.0920 fF/µm) and on Metal4 (0.0918 fF/µm), from CPERSQDIST and EDGECAPACITANCE of the kit's technology LEF. tests/floorplan.rs works both by hand: 1.2e-5 pF/µm² × 0.2 µm + 2 × 4.48e-5 pF/µm, and pins 10 µm and 4 µm apart.
+
+| Net | Half-perimeter, µm | Metal3, fF | Sizing's wiring, fF |
+|---|---|---|---|
+| xp, xn | 110.4 | 10.2 | 11 |
+| sp, sn | 51.4 | 4.7 | 5 |
+| cmc | 142.6 | 13.1 | none |
+| tail | 50.9 | 4.7 | none |
+| outp, outn | 301.6 | 27.7 | 100 |
+
+The sizing assumed no wiring on the folding nodes and the cascode sources, so specs/fdota.toml now adds 11 fF to each folding node and 5 fF to each cascode source in the predictions. The predicted folding-node pole falls from 172 to 167 MHz at tt and the phase margin from 71.9 to 71.4°; the schematic itself does not change. No prediction reads cmc's or the tail's wiring: cmc is held by Cc+ and Cc- (800 fF).
+
+doc/fdota_floorplan.svg is drawn from build/fdota/placement.json by scripts/floorplan_svg.py (`make floorplan`, which `make views` runs): each item and each unit as a labelled box, the axis, the NWell, the ring, the taps, the straps and the pins. tests/floorplan_svg.rs draws a small hand-written placement (tests/cases/floorplan) and rebuilds the committed drawing byte for byte.
+
 ## Layout checks
 
 Extraction cannot tell whether the groups of a matched cell share a centroid, whether its rows end in dummies or whether its tie ring is closed, so `make check` runs three checks of our own: centroid and dummies on every matched cell (the six core cells, trim_dac and cmfb_caps), and ring on the transistor cells and the ring cells. They are KLayout Python scripts that read the built GDS, never placement.json, so a fault in the tiler's placement or in its GDS writer is seen either way:
@@ -375,11 +422,13 @@ The block's GDS, build/fdota/fdota.gds, places label-free copies of the signed-o
 | centroid, dummies | the matched cells | As for the cell alone, with the texts of its signed-off GDS copied onto the copy. |
 | ring | the transistor cells and pair_in_ring | The same. |
 | dummies, labels=none | every row of floorplan.rows in build/fdota/placement.json | Every row begins and ends with a device whose gate, source and drain are one extracted net. |
-| symmetry | the block | checks/symmetry.py against the placement description. |
+| symmetry | the block | Every item on the axis is centred on it, every mirrored pair of units sits at exactly mirrored x with the p side left, and xn, inn and outn are the exact mirror images of xp, inp and outp, from the GDS against the placement description, with no tolerance. |
 
 The xor check prints one line per layer, with the area and extent of any difference in µm. A missing or unreadable GDS, a missing cell or a signed-off top cell of another name fails with one line. The labels are copied in memory only, and a labels GDS whose top cell is not the checked cell fails. Net names in a row without labels are KLayout's own ($12), and only the dummies check accepts labels=none. A placement description without floorplan rows fails the stage.
 
 tests/placed_checks.rs runs these checks on cells that tests/cases/placed/draw.py draws: an equal copy passes xor, flattened or not, and a copy with one Metal1 strap moved by 5 nm (two slivers of 0.009 µm²) or with a Metal2 square that the cell does not use fails. The copy of an ABBA row passes centroid with its own labels and the same geometry labelled AABB fails with each group 1.000 unit pitch off, while the copy without labels fails. A row of tied dummies at both ends passes dummies with labels=none and a row ending in a unit fails. The test also runs the Makefile stage on these cells.
+
+tests/symmetry.rs runs checks/symmetry.py on a small stand-in block that tests/cases/symmetry/draw.py draws in variants: a mirrored unit, a p-side unit or an n-side unit moved by 5 nm, a cell on the axis moved by 5 nm in the GDS and the placement or in the GDS alone, a cell placed mirrored, p sides listed across the axis, and a missing or garbled GDS or placement, a placement without a floorplan or an axis, and a block that the GDS lacks, each of which fails. It also runs the check on the placed block.
 
 ### Match stage
 
@@ -448,11 +497,11 @@ checks/antenna.py runs the kit's run_drc.py with --antenna_only, prints one line
 | Path | Contents |
 |---|---|
 | src/ | the tool: command line, patterns, placement description, leaf cache, rings, writers, the pin rules; src/fdota/ holds fdota's design inputs, sizing, predictions, report, flat schematic, cells and the block's placement description and netlist |
-| scripts/ | the KLayout script that draws one PCell, the stage timer, the cross-check, the trim Monte Carlo report, the corner crossing table and the flat against hierarchical comparison |
+| scripts/ | the KLayout script that draws one PCell, the stage timer, the cross-check, the trim Monte Carlo report, the corner crossing table, the flat against hierarchical comparison, the floorplan drawing and the reader of the placed stage's report |
 | specs/ | fdota's design inputs |
 | tables/ | the gm/ID tables and their generator |
 | benches/ | the ngspice benches, the cmloop edit, the netlist reader, the runner of the benches that read devices by name and the step bench's post script |
-| checks/ | the layout checks (centroid, dummies, ring, xor, KLayout Python), their device extraction (devices.py), the antenna stage (antenna.py) and the match check (match.py) |
+| checks/ | the layout checks (centroid, dummies, ring, xor, symmetry, KLayout Python), their device extraction (devices.py), the antenna stage (antenna.py) and the match check (match.py) |
 | views/ | committed SPICE and LEF views, and fdota's schematic |
 | signoff/ | fdota.toml, the copied specification and the open list |
 | doc/ | the project's design review, fdota's sizing report, the trim seeds and the reordering floors, and a report for each step in doc/reports |
