@@ -176,12 +176,12 @@ The fourth review read the floorplan, the routing rules, the CMFB array at 400 f
      - Every port of a common-centroid row was a Metal2 strap across the axis, so a mirrored route onto xn landed on xp.
      - high
      - Each n-side pin is the exact mirror image of its p-side pin, and straps of a differential pair cross over at the axis.
-     - The six core cells and the two ring cells: ``core_cells_and_the_ring_cells_have_mirror_image_pins`` in tests/cells.rs reads each committed LEF with src/pins.rs, and tests/pins.rs fails the earlier one-row, four-unit pair_in, whose da and db straps crossed the axis on tracks of their own. ``every_differential_strap_crosses_over_at_the_axis`` in src/pair.rs holds the crossovers. ``make match`` finds inp/inn 0.051 fF and xp/xn 0.082 fF apart in pair_in, xp/xn 0.009 fF apart in src_p, and every pair of casc_p, casc_n and sink_n 0.019 to 0.047 fF apart. cmfb_caps: ``every_n_side_pin_mirrors_its_p_side_pin`` in tests/capa.rs and ``the_capacitor_array_has_mirror_image_pins`` in tests/cells.rs, which lists its TopMetal1 5 nm off the axis as a miss. Not built yet: the match of cmfb_caps (its pairs miss by 1.09 to 2.76 fF) and the symmetry check.
+     - The six core cells and the two ring cells: ``core_cells_and_the_ring_cells_have_mirror_image_pins`` in tests/cells.rs reads each committed LEF with src/pins.rs, and tests/pins.rs fails the earlier one-row, four-unit pair_in, whose da and db straps crossed the axis on tracks of their own. ``every_differential_strap_crosses_over_at_the_axis`` in src/pair.rs holds the crossovers. ``make match`` finds inp/inn 0.051 fF and xp/xn 0.082 fF apart in pair_in, xp/xn 0.009 fF apart in src_p, and every pair of casc_p, casc_n and sink_n 0.019 to 0.047 fF apart. cmfb_caps: ``every_n_side_pin_mirrors_its_p_side_pin`` in tests/capa.rs and ``the_capacitor_array_has_mirror_image_pins`` in tests/cells.rs, which lists its TopMetal1 5 nm off the axis as a miss. On the placed block, checks/symmetry.py (``make placed-checks``) holds every cell and row centred on the axis, the 13 mirrored pairs of loose units at exactly mirrored x and inn, outn and xn as the mirror images of inp, outp and xp, with tests/symmetry.rs moving a unit or a cell by 5 nm and a p-side pin across the axis. Not built yet: the match of cmfb_caps (its pairs miss by 1.09 to 2.76 fF).
    * - D2
      - On the flattened block the centroid check would judge every group against the block's centre, and same-named labels of different subcells could join nets.
      - high
      - The own checks run on each matched subcell by name, placed subcells are compared with their signed-off GDS, and the block places label-free copies.
-     - Not built yet: the placed block.
+     - ``make placed-checks``: checks/xor.py finds every copy in build/fdota/fdota.gds equal to its signed-off GDS, and centroid, dummies and ring pass on each copy by name with the signed-off labels (tests/placed_checks.rs). ``two_cells_whose_labels_share_a_name_keep_them_out_of_the_block`` and ``the_placed_block_has_labels_in_its_top_cell_alone`` in tests/floorplan.rs.
    * - D3
      - A clock edge coupled onto cmc moves the output common mode by the coupled charge over 800 fF.
      - medium
@@ -196,7 +196,7 @@ The fourth review read the floorplan, the routing rules, the CMFB array at 400 f
      - Setting fdota's layout before it is routed would drop the schematic items that cs_to_vss and msb_half_units are judged on.
      - medium
      - The layout enters through a variable that stays empty until lvs passes, and a stage of ``make test`` runs drc and lef on the placed block.
-     - Not built yet: the placed block.
+     - [vars] fdota_layout and fdota_lef of signoff/fdota.toml stay empty, and ``make placed`` runs drc and lef with them set to the placed block, failing on any failed item or a verdict but PARTIAL. ``a_placed_block_with_one_drc_error_fails_the_stage`` in tests/placed_stage.rs runs it on a copy with one Metal1 square of 100 nm.
    * - D6
      - ``mirror`` ties every source to the rail and every group to one gate, which is wrong for casc_p, casc_n and sink_n.
      - high
