@@ -285,3 +285,29 @@ fn the_report_gives_each_critical_net_against_the_sizing() {
     }
     assert!(report.contains("| outp |") && report.contains("| 100 |"), "{report}");
 }
+
+// SUPPLY
+
+#[test]
+fn no_metal5_of_the_top_cell_crosses_the_capacitor_array() {
+    let (_, floorplan) = placed();
+    let caps = floorplan.items.iter().find(|i| i.gds == "cmfb_caps").unwrap().bbox;
+    let library = GdsLibrary::load(built().join("fdota/fdota.gds")).unwrap();
+    let top = library.structs.iter().find(|s| s.name == "fdota").unwrap();
+    let mut metal5 = 0;
+    for element in &top.elems {
+        if let GdsElement::GdsBoundary(b) = element
+            && b.layer == 67
+        {
+            let xs = b.xy.iter().map(|p| p.x);
+            let ys = b.xy.iter().map(|p| p.y);
+            let shape = Rect::new(xs.clone().min().unwrap(), ys.clone().min().unwrap(), xs.max().unwrap(), ys.max().unwrap());
+            let apart = shape.x1 <= caps.x0 || caps.x1 <= shape.x0 || shape.y1 <= caps.y0 || caps.y1 <= shape.y0;
+            assert!(apart, "Metal5 {shape:?} crosses cmfb_caps at {caps:?}");
+            metal5 += 1;
+        }
+    }
+    assert!(metal5 > 20, "the top cell draws {metal5} Metal5 shapes");
+    let rails: Vec<&str> = floorplan.straps.iter().map(|s| s.net.as_str()).collect();
+    assert!(rails.contains(&"vdd") && rails.contains(&"vss"));
+}
