@@ -138,7 +138,7 @@ pub struct Floorplan {
 
 // ROWS OF LOOSE UNITS
 
-/// A row of the block's own units, left to right, each unit of m fingers named m times.
+/// A row of the block's own units, left to right. A unit of m fingers named at k places takes m / k at each.
 struct RowSpec {
     name: &'static str,
     polarity: Polarity,
@@ -152,17 +152,10 @@ const fn row(name: &'static str, polarity: Polarity, units: &'static [&'static s
 /// Every loose unit of the block. A row of p-side units left of the axis has a partner row right of it that holds
 /// their partners in mirrored order.
 const ROWS: [RowSpec; 10] = [
-    row("bias_p", Polarity::P, &["XMB2", "XMR4", "XMR4", "XMB4", "XMR4", "XMR4", "XMB5"]),
+    row("bias_p", Polarity::P, &["XMB2", "XMR4", "XMB4", "XMR4", "XMB5"]),
     row("steer_p", Polarity::P, &["XSP0", "XSP1", "XSP2", "XSP3", "XSP4"]),
     row("steer_n", Polarity::P, &["XSN4", "XSN3", "XSN2", "XSN1", "XSN0"]),
-    row(
-        "bias_n",
-        Polarity::N,
-        &[
-            "XMR2", "XMR2", "XMR2", "XMR2", "XMR2", "XMR2", "XMR2", "XMR2", "XMB6", "XMDN", "XMR2", "XMR2", "XMR2", "XMR2",
-            "XMR2", "XMR2", "XMR2", "XMR2",
-        ],
-    ),
+    row("bias_n", Polarity::N, &["XMR2", "XMB6", "XMDN", "XMR2"]),
     row("switch_np", Polarity::N, &["XT1N", "XT2N", "XT5N", "XT6N"]),
     row("switch_nn", Polarity::N, &["XT8N", "XT7N", "XT4N", "XT3N"]),
     row("switch_pp", Polarity::P, &["XT1P", "XT2P", "XT5P", "XT6P"]),
@@ -223,11 +216,16 @@ fn leaf_of(unit: &LooseUnit, cache: &LeafCache) -> Result<Leaf> {
 /// The row's units side by side on their Activ's bottom edge, gate contacts above each, a dummy of the end unit's
 /// size at both ends, one oxide and implant over all, and a closed body ring.
 fn draw_row(spec: &RowSpec, units: &BTreeMap<String, &LooseUnit>, cache: &LeafCache) -> Result<RowDrawn> {
-    let mut order: Vec<Option<&str>> = vec![None];
-    order.extend(spec.units.iter().map(|u| Some(*u)));
-    order.push(None);
     let named =
         |name: &str| units.get(name).copied().ok_or_else(|| anyhow!("row {} names {name}, which is no loose unit", spec.name));
+    let mut order: Vec<Option<&str>> = vec![None];
+    for name in spec.units {
+        let places = spec.units.iter().filter(|n| *n == name).count();
+        let m = named(name)?.m;
+        ensure!(m % places == 0, "{name} has m = {m}, which does not split evenly over its {places} places in row {}", spec.name);
+        order.extend(std::iter::repeat_n(Some(*name), m / places));
+    }
+    order.push(None);
     let rail = match spec.polarity {
         Polarity::N => "vss",
         Polarity::P => "vdd",
@@ -461,8 +459,8 @@ pub fn place(
         rows_drawn.insert(spec.name, drawn);
     }
     for unit in &description.units {
-        let count = ROWS.iter().flat_map(|r| r.units).filter(|n| **n == unit.name).count();
-        ensure!(count == unit.m, "{} has {} fingers in the rows of the floorplan, not its m = {}", unit.name, count, unit.m);
+        let rows = ROWS.iter().filter(|r| r.units.contains(&unit.name.as_str())).count();
+        ensure!(rows == 1, "{} sits in {rows} rows of the floorplan, not one", unit.name);
     }
     let placed_parts: Vec<&str> =
         STACK.iter().flat_map(|l| std::iter::once(l.centre).chain(l.sides.into_iter().flat_map(|(a, b)| [a, b]))).collect();
