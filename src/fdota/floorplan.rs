@@ -708,7 +708,7 @@ pub fn place(
         LATCH_UP_REACH / 1000
     );
     let lef = abstract_text(&description.block, &floorplan, &gds)?;
-    let report = report(description, &floorplan, &ports, caps, wiring);
+    let report = report(description, &floorplan, &ports, caps, wiring, &worst);
     Ok(Placed { report, floorplan, gds, lef })
 }
 
@@ -1008,6 +1008,7 @@ pub fn report(
     ports: &BTreeMap<String, Vec<Rect>>,
     caps: (WireCap, WireCap),
     wiring: &Wiring,
+    reach: &(i32, String),
 ) -> String {
     let b = floorplan.bbox;
     let area = b.area() as f64 / 1e6;
@@ -1017,12 +1018,16 @@ pub fn report(
     );
     text += &format!(
         "The placed block is {} um wide and {} um tall, {:.0} um2 ({:.4} mm2). Its cells and rows are stacked about \
-         the axis at x = {} um, PMOS in one NWell band under vdd.\n\n",
+         the axis at x = {} um, PMOS in one NWell band under vdd. The N+ Activ farthest from a pSD tie lies {} um \
+         from it, at {} (LU.b allows {} um).\n\n",
         um(b.width()),
         um(b.height()),
         area,
         area / 1e6,
-        um(floorplan.axis)
+        um(floorplan.axis),
+        um(reach.0),
+        reach.1,
+        LATCH_UP_REACH / 1000
     );
     text += "| Item | Structure | Lower left, um | Width x height, um | Well |\n|---|---|---|---|---|\n";
     for item in &floorplan.items {

@@ -2,7 +2,7 @@
 
 Written by `pattern-tiler block fdota --spec specs/fdota.toml -o build/fdota` from the block's placement description; do not edit.
 
-The placed block is 94.18 um wide and 416.09 um tall, 39187 um2 (0.0392 mm2). Its cells and rows are stacked about the axis at x = 47.09 um, PMOS in one NWell band under vdd.
+The placed block is 94.18 um wide and 416.09 um tall, 39187 um2 (0.0392 mm2). Its cells and rows are stacked about the axis at x = 47.09 um, PMOS in one NWell band under vdd. The N+ Activ farthest from a pSD tie lies 11.90 um from it, at (16.55, 248.52) um (LU.b allows 20 um).
 
 | Item | Structure | Lower left, um | Width x height, um | Well |
 |---|---|---|---|---|
