@@ -8,7 +8,7 @@ use gds21::{GdsBoundary, GdsElement, GdsLibrary, GdsPoint, GdsStruct, GdsTextEle
 use serde::{Deserialize, Serialize};
 
 use super::block::{BlockPlacement, LooseUnit};
-use super::cells::{CellPlan, CellSpec};
+use super::cells::CellPlan;
 use crate::device::{self, Polarity};
 use crate::draw::{Drawing, gate_contacts};
 use crate::geom::{Rect, bounding};
@@ -393,6 +393,7 @@ struct Part {
     ring: Option<Rect>, // a guard ring's outer edge, in the structure's coordinates
 }
 
+/// PMOS cells sit in NWell; NMOS cells and the capacitors on the substrate.
 fn well_of(plan: &CellPlan) -> Well {
     match plan.unit() {
         Some((device, ..)) if device.polarity == Polarity::P => Well::N,
@@ -437,8 +438,7 @@ pub fn place(
         };
         let extent = ringcell::extent_of(&library, &gds)?;
         gather(&mut structs, label_free(&library)).with_context(|| format!("cell {}", plan.name))?;
-        let well = if matches!(plan.spec, CellSpec::Capa(_)) { Well::P } else { well_of(plan) };
-        parts.insert(instance.clone(), Part { name: instance, kind: ItemKind::Cell, gds, extent, well, ring });
+        parts.insert(instance.clone(), Part { name: instance, kind: ItemKind::Cell, gds, extent, well: well_of(plan), ring });
     }
 
     // ROWS
@@ -473,14 +473,9 @@ pub fn place(
     let mut widest = 0;
     for level in &STACK {
         let mut width = part(level.centre)?.extent.width();
-        if let Some((left, right)) = level.sides {
-            let (left, right) = (part(left)?.extent, part(right)?.extent);
-            ensure!(
-                left.width() == right.width(),
-                "rows {} and {} differ in width",
-                level.sides.unwrap().0,
-                level.sides.unwrap().1
-            );
+        if let Some((left_name, right_name)) = level.sides {
+            let (left, right) = (part(left_name)?.extent, part(right_name)?.extent);
+            ensure!(left.width() == right.width(), "rows {left_name} and {right_name} differ in width");
             width += 2 * (SIDE_GAP + left.width());
         }
         widest = widest.max(width);
