@@ -31,3 +31,23 @@ The sizing added wiring only to the outputs, 100 fF each with the drain junction
 ## Not done here
 
 The block is not routed. Its layout and LEF stay empty in signoff/fdota.toml, so lvs, pex and the rows on the extracted block wait for the router, and the area row has no figure of signoff's yet. The Metal5 straps tie down onto the block's own tie strips; the cells' rails reach them only once they are routed.
+
+## CI
+
+`taskset -c 0,1 bash .ci/run` on a clean clone of 4c0124d with an empty HOME passed in 1119 s, SIGNOFF OPEN with every failure on the open list, and the placed stage PARTIAL with drc and lef passing.
+
+| Stage | Seconds |
+|---|---|
+| cells | 73 |
+| cargo-test | 202 |
+| check | 35 |
+| placed-checks | 66 |
+| antenna | 21 |
+| match | 6 |
+| crosscheck | 37 |
+| step | 66 |
+| signoff | 605 |
+| placed | 8 |
+| total | 1119 |
+
+placed-checks (about 30 KLayout starts) and the placed stage are new here, and the cargo tests of the placed block add about 15 s.
