@@ -50,4 +50,4 @@ The block is not routed. Its layout and LEF stay empty in signoff/fdota.toml, so
 | placed | 8 |
 | total | 1119 |
 
-placed-checks (about 30 KLayout starts) and the placed stage are new here, and the cargo tests of the placed block add about 15 s.
+placed-checks, which starts KLayout 44 times, and the placed stage are new here.
