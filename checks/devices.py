@@ -90,10 +90,10 @@ def read_layout(path, option="gds"):
     return layout
 
 
-def only_top(layout, path):
+def only_top(layout, path, remedy="one is needed"):
     tops = list(layout.each_top_cell())
     if len(tops) != 1:
-        raise CheckFailed(f"{path} has {len(tops)} top cells, where one is needed")
+        raise CheckFailed(f"{path} has {len(tops)} top cells; {remedy}")
     return layout.cell(tops[0])
 
 
@@ -104,10 +104,7 @@ def read_top(path, cell_name=None):
             raise CheckFailed(f"{path} has no cell {cell_name}")
         top = layout.cell(cell_name)
     else:
-        tops = list(layout.each_top_cell())
-        if len(tops) != 1:
-            raise CheckFailed(f"{path} has {len(tops)} top cells; name one with -rd cell=NAME")
-        top = layout.cell(tops[0])
+        top = only_top(layout, path, "name one with -rd cell=NAME")
     return layout, top
 
 
@@ -289,10 +286,11 @@ def mos_devices(layout, top, l2n, labelled=True):
     return [d for d in every_device(layout, top, l2n, labelled) if isinstance(d, Device)]
 
 
-def extract(path, cell_name=None, labels=None):
-    """The cell's name and its MOS devices and capacitors, each with the labelled nets on its terminals."""
+def extract(path, cell_name=None, labels=None, by_net=False):
+    """The cell's name and its MOS devices and capacitors, each with the labelled nets on its terminals, or with
+    by_net the nets' KLayout names."""
     layout, top, l2n = netlist(path, cell_name, labels)
-    devices = every_device(layout, top, l2n)
+    devices = every_device(layout, top, l2n, labelled=not by_net, by_net=by_net)
     if not devices:
         raise CheckFailed(f"cell {top.name} holds no MOS device or capacitor")
     return top.name, devices
@@ -300,11 +298,7 @@ def extract(path, cell_name=None, labels=None):
 
 def extract_by_net(path, cell_name=None):
     """As extract, for a cell without labels: each terminal takes its net's KLayout name."""
-    layout, top, l2n = netlist(path, cell_name)
-    devices = every_device(layout, top, l2n, labelled=False, by_net=True)
-    if not devices:
-        raise CheckFailed(f"cell {top.name} holds no MOS device or capacitor")
-    return top.name, devices
+    return extract(path, cell_name, by_net=True)
 
 
 def rows(devices):

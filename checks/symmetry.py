@@ -131,6 +131,16 @@ def mirror_miss(left, right, axis2):
     return f"its edges {low:+d} and {high:+d} nm off"
 
 
+def mirror_fault(left, right, axis2, p, n):
+    """Where box right, of n, misses the mirror image of box left, of p, as ("x" or "y", text); None if it is."""
+    if left.left + right.right != axis2 or left.right + right.left != axis2:
+        image = f"x = {axis2 - left.right} to {axis2 - left.left} nm"
+        return "x", f"{n} lies at {span(right)} and the mirror image of {p} at {image}, {mirror_miss(left, right, axis2)}"
+    if (left.bottom, left.top) != (right.bottom, right.top):
+        return "y", f"{p} at y = {left.bottom} to {left.top} nm and {n} at y = {right.bottom} to {right.top} nm"
+    return None
+
+
 def leaf_box(layout, leaf, x, y):
     return layout.cell(leaf).bbox().moved(x, y)
 
@@ -285,20 +295,14 @@ def judge_pair(layout, top, plan, placements, p, n):
         left = leaf_box(layout, *p_spots[k])
         right = leaf_box(layout, *n_spots[count - 1 - k])
         pair = f"{p} and {n}" if count == 1 else f"{p} slot {k + 1} and {n} slot {count - k}"
-        image = f"x = {axis2 - left.right} to {axis2 - left.left} nm"
         if left.left + left.right >= axis2:
             centre = half(left.left + left.right)
             lines.append(f"FAIL {pair}: {p} lies at {span(left)}, its centre x = {centre} nm not left of the axis")
-        if left.left + right.right != axis2 or left.right + right.left != axis2:
-            lines.append(
-                f"FAIL {pair} do not sit at mirrored x about x = {plan.axis} nm: {n} lies at {span(right)} and the "
-                f"mirror image of {p} at {image}, {mirror_miss(left, right, axis2)}"
-            )
-        elif (left.bottom, left.top) != (right.bottom, right.top):
-            lines.append(
-                f"FAIL {pair} do not sit at the same y: {p} at y = {left.bottom} to {left.top} nm "
-                f"and {n} at y = {right.bottom} to {right.top} nm"
-            )
+        fault = mirror_fault(left, right, axis2, p, n)
+        if fault and fault[0] == "x":
+            lines.append(f"FAIL {pair} do not sit at mirrored x about x = {plan.axis} nm: {fault[1]}")
+        elif fault:
+            lines.append(f"FAIL {pair} do not sit at the same y: {fault[1]}")
         else:
             lines.append(f"pass {pair} sit at mirrored x ({span(left)} and {span(right)} about x = {plan.axis} nm)")
     return lines
@@ -331,17 +335,11 @@ def judge_pins(layout, top, plan):
         if left.right > plan.axis:
             where = "across" if left.left < plan.axis else "right of"
             lines.append(f"FAIL pin {p} lies {where} the axis at x = {plan.axis} nm, {span(left)}")
-        image = f"x = {axis2 - left.right} to {axis2 - left.left} nm"
-        if left.left + right.right != axis2 or left.right + right.left != axis2:
-            lines.append(
-                f"FAIL pin {n} lies at {span(right)} and the mirror image of pin {p} at {image}, "
-                f"{mirror_miss(left, right, axis2)}"
-            )
-        elif (left.bottom, left.top) != (right.bottom, right.top):
-            lines.append(
-                f"FAIL pin {n} lies at y = {right.bottom} to {right.top} nm and pin {p} at y = {left.bottom} to "
-                f"{left.top} nm"
-            )
+        fault = mirror_fault(left, right, axis2, f"pin {p}", f"pin {n}")
+        if fault and fault[0] == "x":
+            lines.append(f"FAIL {fault[1]}")
+        elif fault:
+            lines.append(f"FAIL pins {p} and {n} do not sit at the same y: {fault[1]}")
         else:
             lines.append(
                 f"pass pin {n} on {n_metal} is the mirror image of pin {p} ({span(left)} and {span(right)} "

@@ -141,6 +141,22 @@ pub fn gate_contacts(leaf: &Leaf) -> (Vec<Rect>, Rect, Rect) {
     (contacts, poly, pad)
 }
 
+/// Draws a placed unit's gate extension and contacts and gives its Metal1 pad, which the caller draws.
+pub fn draw_gate(drawing: &mut Drawing, unit: &Unit, leaf: &Leaf) -> Rect {
+    let (contacts, poly, pad) = gate_contacts(leaf);
+    let (dx, dy) = (unit.x, unit.y);
+    drawing.add(layers::GATPOLY, poly.shifted(dx, dy), Some(&unit.nets.g));
+    for contact in &contacts {
+        drawing.add(layers::CONT, contact.shifted(dx, dy), Some(&unit.nets.g));
+    }
+    pad.shifted(dx, dy)
+}
+
+/// The Metal1 that joins a dummy's source and drain stripes to its gate pad.
+pub fn dummy_join(source: Rect, drain: Rect, pad: Rect) -> Rect {
+    Rect::new(source.x0.min(drain.x0), source.y0, source.x1.max(drain.x1), pad.y1)
+}
+
 /// Draws one unit's gate contacts and its Metal1 and Via1 down or up to its tracks. `right` swaps the source and
 /// drain stripes, so that a unit right of an axis mirrors its partner. `track` gives the track of a net in the cell,
 /// the gate's when its flag is set. A dummy's stripes and gate pad are joined on Metal1, on the rail.
@@ -152,17 +168,12 @@ pub fn draw_unit(
     rail: &str,
     track: &mut dyn FnMut(&str, bool) -> Rect,
 ) {
-    let (contacts, poly, pad) = gate_contacts(leaf);
+    let pad = draw_gate(drawing, unit, leaf);
     let (dx, dy) = (unit.x, unit.y);
-    drawing.add(layers::GATPOLY, poly.shifted(dx, dy), Some(&unit.nets.g));
-    for contact in &contacts {
-        drawing.add(layers::CONT, contact.shifted(dx, dy), Some(&unit.nets.g));
-    }
-    let pad = pad.shifted(dx, dy);
     let (source, drain) = if right { (leaf.drain, leaf.source) } else { (leaf.source, leaf.drain) };
     let (source, drain) = (source.shifted(dx, dy), drain.shifted(dx, dy));
     if unit.group == "dummy" {
-        drawing.add(layers::METAL1, Rect::new(source.x0.min(drain.x0), source.y0, source.x1.max(drain.x1), pad.y1), Some(rail));
+        drawing.add(layers::METAL1, dummy_join(source, drain, pad), Some(rail));
     } else {
         let gate = track(&unit.nets.g, true);
         drawing.add(layers::METAL1, Rect::new(pad.x0, pad.y0, pad.x1, gate.y1), Some(&unit.nets.g));

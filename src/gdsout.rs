@@ -28,6 +28,12 @@ fn label(layer: Layer, text: &str, x: i32, y: i32) -> GdsElement {
     })
 }
 
+/// A labelled pin: the shape on the metal's pin layer with the net's name at its centre.
+pub fn pin(metal: &str, name: &str, rect: &Rect) -> Result<[GdsElement; 2]> {
+    let layer = layers::pin_of(layers::by_name(metal)?)?;
+    Ok([boundary(layer, rect), label(layer, name, rect.center_x(), rect.center_y())])
+}
+
 /// Every library and structure carries the same date, the Unix epoch, so that a cell built twice is the same file.
 fn fixed_dates() -> GdsDateTimes {
     let epoch = chrono::DateTime::UNIX_EPOCH.naive_utc();
@@ -83,9 +89,7 @@ pub fn library(placement: &Placement, leaves: &[&GdsStruct], cells: &[GdsStruct]
         top.elems.push(boundary(layers::by_name(&shape.layer)?, &shape.rect));
     }
     for port in &placement.ports {
-        let pin = layers::pin_of(layers::by_name(&port.layer)?)?;
-        top.elems.push(boundary(pin, &port.rect));
-        top.elems.push(label(pin, &port.name, port.rect.center_x(), port.rect.center_y()));
+        top.elems.extend(pin(&port.layer, &port.name, &port.rect)?);
     }
     library.structs.push(top);
     library.dates = fixed_dates();

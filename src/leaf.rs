@@ -19,6 +19,7 @@ const DRAW_SCRIPT: &str = include_str!("../scripts/draw_pcell.py");
 
 /// The process kit under $PDK_ROOT, with a fingerprint of its PCell code.
 pub struct Kit {
+    pub root: PathBuf,
     pub klayout_path: PathBuf,
     pub version: String,
 }
@@ -43,7 +44,13 @@ impl Kit {
             hash.update(file.strip_prefix(&pcells).unwrap_or(file).to_string_lossy().as_bytes());
             hash.update(fs::read(file).with_context(|| format!("reading {}", file.display()))?);
         }
-        Ok(Kit { klayout_path, version: hex(&hash.finalize())[..16].to_string() })
+        Ok(Kit { root: kit.to_path_buf(), klayout_path, version: hex(&hash.finalize())[..16].to_string() })
+    }
+
+    /// The kit's technology LEF, which gives each routing layer's width and capacitance.
+    pub fn tech_lef(&self) -> Result<String> {
+        let path = self.root.join("libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef");
+        fs::read_to_string(&path).with_context(|| format!("reading the kit's {}", path.display()))
     }
 }
 

@@ -10,7 +10,7 @@ use pattern_tiler::leaf::{Kit, Leaf, LeafCache, LeafKey};
 use pattern_tiler::output::{self, Staged};
 use pattern_tiler::placement::Placement;
 use pattern_tiler::views::CellViews;
-use pattern_tiler::{array, capa, device, gdsout, geom, lefout, mirror, pair, pattern, ring, ringcell, spice, trimseeds, units};
+use pattern_tiler::{array, capa, device, gdsout, lefout, mirror, pair, pattern, ring, ringcell, spice, trimseeds, units};
 
 #[derive(Parser)]
 #[command(name = "pattern-tiler", version, about = "Tiles matched analog layout for IHP SG13G2 from the kit's PCells")]
@@ -381,11 +381,10 @@ fn run_size(cache: &Path, args: &SizeArgs, command: String) -> Result<()> {
 
 fn run_block(cache: &Path, args: &SizeArgs, command: String) -> Result<()> {
     let mut prepared = prepare(cache, args, &command)?;
-    let tech_lef = std::path::PathBuf::from(std::env::var_os("PDK_ROOT").context("PDK_ROOT is not set")?)
-        .join("ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef");
-    let tech = std::fs::read_to_string(&tech_lef).with_context(|| format!("reading the kit's {}", tech_lef.display()))?;
+    let tech = prepared.cache.kit.tech_lef()?;
     let placed =
         floorplan::place(&mut prepared.description, &prepared.plans, &prepared.cells, &prepared.cache, &tech, &prepared.wiring)?;
+    let bbox = placed.floorplan.bbox;
     prepared.description.floorplan = Some(placed.floorplan);
     let staged = Staged::new(&args.out)?;
     prepared.write_sizing(&staged)?;
@@ -405,7 +404,6 @@ fn run_block(cache: &Path, args: &SizeArgs, command: String) -> Result<()> {
     staged.write("floorplan.md", placed.report)?;
     let gds = staged.dir.join("fdota.gds");
     placed.gds.save(&gds).map_err(|e| anyhow::anyhow!("writing {}: {e:?}", gds.display()))?;
-    let bbox = prepared.description.floorplan.as_ref().map(|f| f.bbox).unwrap_or(geom::Rect::new(0, 0, 0, 0));
     println!("fdota: {} x {} um", bbox.width() as f64 / 1e3, bbox.height() as f64 / 1e3);
     staged.commit()
 }

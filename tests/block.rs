@@ -3,10 +3,9 @@
 use std::collections::BTreeMap;
 use std::fs;
 use std::path::Path;
-use std::process::Command;
 
 mod common;
-use common::root;
+use common::{build_block, root};
 
 use pattern_tiler::circuit;
 use pattern_tiler::circuit::{Circuit, Element};
@@ -17,15 +16,7 @@ use pattern_tiler::fdota::schematic::Schematic;
 /// The block built from the committed inputs into a scratch folder.
 fn built() -> tempfile::TempDir {
     let folder = tempfile::tempdir().unwrap();
-    let output = Command::new(env!("CARGO_BIN_EXE_pattern-tiler"))
-        .current_dir(root())
-        .arg("--cache")
-        .arg(root().join("build/cache"))
-        .args(["block", "fdota", "--spec", "specs/fdota.toml", "-o"])
-        .arg(folder.path().join("fdota"))
-        .output()
-        .unwrap();
-    assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
+    build_block(folder.path());
     folder
 }
 

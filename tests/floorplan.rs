@@ -2,11 +2,10 @@
 //! the latch-up reach of its ties, its labels in the top cell alone and the critical nets' lengths.
 
 use std::path::Path;
-use std::process::Command;
 use std::sync::OnceLock;
 
 mod common;
-use common::root;
+use common::build_block;
 
 use gds21::{GdsBoundary, GdsElement, GdsLibrary, GdsPoint, GdsStruct, GdsStructRef, GdsTextElem};
 use pattern_tiler::fdota::block::BlockPlacement;
@@ -19,15 +18,7 @@ fn built() -> &'static Path {
     FOLDER
         .get_or_init(|| {
             let folder = tempfile::tempdir().unwrap();
-            let output = Command::new(env!("CARGO_BIN_EXE_pattern-tiler"))
-                .current_dir(root())
-                .arg("--cache")
-                .arg(root().join("build/cache"))
-                .args(["block", "fdota", "--spec", "specs/fdota.toml", "-o"])
-                .arg(folder.path().join("fdota"))
-                .output()
-                .unwrap();
-            assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
+            build_block(folder.path());
             folder
         })
         .path()

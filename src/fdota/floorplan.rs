@@ -4,13 +4,13 @@
 use std::collections::BTreeMap;
 
 use anyhow::{Context, Result, anyhow, bail, ensure};
-use gds21::{GdsBoundary, GdsElement, GdsLibrary, GdsPoint, GdsStruct, GdsTextElem};
+use gds21::{GdsElement, GdsLibrary, GdsStruct, GdsTextElem};
 use serde::{Deserialize, Serialize};
 
 use super::block::{BlockPlacement, LooseUnit};
 use super::cells::CellPlan;
 use crate::device::{self, Polarity};
-use crate::draw::{Drawing, gate_contacts};
+use crate::draw::{Drawing, draw_gate, dummy_join};
 use crate::geom::{Rect, bounding};
 use crate::layers::{self, Layer};
 use crate::leaf::{Leaf, LeafCache, LeafKey};
@@ -273,21 +273,13 @@ fn draw_row(spec: &RowSpec, units: &BTreeMap<String, &LooseUnit>, cache: &LeafCa
     let mut content = Vec::new();
     for unit in &placed {
         let leaf = &leaves[&unit.leaf];
-        let (contacts, poly, pad) = gate_contacts(leaf);
         let (dx, dy) = (unit.x, unit.y);
-        drawing.add(layers::GATPOLY, poly.shifted(dx, dy), Some(&unit.nets.g));
-        for contact in &contacts {
-            drawing.add(layers::CONT, contact.shifted(dx, dy), Some(&unit.nets.g));
-        }
         // A lone gate pad is drawn up to M1.d's least area
-        let pad = Rect::new(pad.x0, pad.y0, pad.x1, pad.y0 + least_height(&pad)).shifted(dx, dy);
+        let pad = draw_gate(&mut drawing, unit, leaf);
+        let pad = Rect::new(pad.x0, pad.y0, pad.x1, pad.y0 + least_height(&pad));
         let (source, drain) = (leaf.source.shifted(dx, dy), leaf.drain.shifted(dx, dy));
         if unit.group == "dummy" {
-            drawing.add(
-                layers::METAL1,
-                Rect::new(source.x0.min(drain.x0), source.y0, source.x1.max(drain.x1), pad.y1),
-                Some(rail),
-            );
+            drawing.add(layers::METAL1, dummy_join(source, drain, pad), Some(rail));
         } else {
             drawing.add(layers::METAL1, pad, Some(&unit.nets.g));
             // The stripes of a narrow unit grow down to the same least area
@@ -761,15 +753,6 @@ pub fn check(floorplan: &Floorplan, ports: &[String]) -> Result<()> {
 
 // DRAWING
 
-fn boundary(layer: Layer, r: &Rect) -> GdsElement {
-    GdsElement::GdsBoundary(GdsBoundary {
-        layer: layer.number,
-        datatype: layer.datatype,
-        xy: GdsPoint::vec(&[(r.x0, r.y0), (r.x1, r.y0), (r.x1, r.y1), (r.x0, r.y1), (r.x0, r.y0)]),
-        ..Default::default()
-    })
-}
-
 /// The top cell's own shapes: tie strips with their via stacks, straps, the NWell band and the labels' metal.
 fn top_drawing(floorplan: &Floorplan) -> Result<Drawing> {
     let mut drawing = Drawing::new();
@@ -839,15 +822,7 @@ pub fn draw(block: &str, floorplan: &Floorplan, structs: Vec<GdsStruct>) -> Resu
     let mut library = gdsout::library(&placement, &[], &structs)?;
     let top = library.structs.iter_mut().find(|s| s.name == block).expect("the library holds its top cell");
     for label in &floorplan.labels {
-        let pin = layers::pin_of(layers::by_name(&label.layer)?)?;
-        top.elems.push(boundary(pin, &label.rect));
-        top.elems.push(GdsElement::GdsTextElem(GdsTextElem {
-            string: label.name.clone(),
-            layer: pin.number,
-            texttype: pin.datatype,
-            xy: GdsPoint::new(label.rect.center_x(), label.rect.center_y()),
-            ..Default::default()
-        }));
+        top.elems.extend(gdsout::pin(&label.layer, &label.name, &label.rect)?);
     }
     Ok(library)
 }

@@ -36,6 +36,20 @@ pub fn draw_cases(name: &str) -> PathBuf {
     folder
 }
 
+/// The block built by `pattern-tiler block fdota` from the committed inputs into FOLDER/fdota, with the project's
+/// leaf cache.
+pub fn build_block(folder: &Path) {
+    let output = Command::new(env!("CARGO_BIN_EXE_pattern-tiler"))
+        .current_dir(root())
+        .arg("--cache")
+        .arg(root().join("build/cache"))
+        .args(["block", "fdota", "--spec", "specs/fdota.toml", "-o"])
+        .arg(folder.join("fdota"))
+        .output()
+        .unwrap();
+    assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
+}
+
 /// What a check script printed, and whether it passed.
 pub struct Verdict {
     pub passed: bool,
