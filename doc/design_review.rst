@@ -212,6 +212,11 @@ The fourth review read the floorplan, the routing rules, the CMFB array at 400 f
      - medium
      - ``capa`` draws Cc+ Cs+ Cs- Cc- over Cc- Cs- Cs+ Cc+ (c0 c1 c2 c3 over c3 c2 c1 c0), its own mirror image with each group swapped for its partner.
      - The cargo test ``the_block_s_order_shares_its_centroid_and_is_its_own_mirror`` in src/capa.rs, the pin test of D1, and ``make match`` on cmfb_caps, where each of the four plate pairs agrees in total and neighbour by neighbour (see E6).
+   * - D9
+     - Found later by extraction: the bottom vss strip's axis via stack lay on the vcm pin, shorting vcm to vss.
+     - high
+     - Stacks keep 0.4 µm from other nets' pins; block refuses pins touching other metal.
+     - ``no_signal_pin_touches_other_metal_of_the_top_cell``, tests/floorplan.rs.
 
 Review of the routing and extraction plan
 -----------------------------------------

@@ -1,5 +1,6 @@
-//! The placed block: its floorplan refused when edited into overlaps, pins off the edge or NMOS in the NWell band,
-//! the latch-up reach of its ties, its labels in the top cell alone and the critical nets' lengths.
+//! The placed block: its floorplan refused when edited into overlaps, pins off the edge or on metal of another net, or
+//! NMOS in the NWell band; its via stacks clear of pins, the latch-up reach of its ties, its labels in the top cell
+//! alone and the critical nets' lengths.
 
 use std::path::Path;
 use std::sync::OnceLock;
@@ -11,6 +12,7 @@ use gds21::{GdsBoundary, GdsElement, GdsLibrary, GdsPoint, GdsStruct, GdsStructR
 use pattern_tiler::fdota::block::BlockPlacement;
 use pattern_tiler::fdota::floorplan::{self, Floorplan, Item, ItemKind, Pin, Side, Well};
 use pattern_tiler::geom::Rect;
+use pattern_tiler::layers;
 
 /// The block built once from the committed inputs into a scratch folder.
 fn built() -> &'static Path {
@@ -86,6 +88,48 @@ fn nmos_in_the_nwell_band_is_named() {
     let pair = item(&mut floorplan, "Xpair_in").bbox;
     floorplan.nwell[0].y0 = pair.y1 - 5;
     refused(&floorplan, &description.ports, "Xpair_in holds NMOS devices and lies in the NWell band");
+}
+
+/// vcm moved onto Metal5 with the bottom vss strap cut back to start at the pin's top: abutting joins the two,
+/// 5 nm apart does not.
+#[test]
+fn a_pin_on_metal_of_another_net_is_named() {
+    let (description, mut floorplan) = placed();
+    let bottom = floorplan.taps.len() - 1;
+    let pin = floorplan.pins.iter_mut().find(|p| p.name == "vcm").unwrap();
+    pin.layer = "Metal5".into();
+    let top = pin.rect.y1;
+    floorplan.straps[bottom].rect.y0 = top;
+    let strap = floorplan.straps[bottom].rect;
+    refused(&floorplan, &description.ports, &format!("pin vcm lies on vss Metal5 at {strap:?}"));
+    floorplan.straps[bottom].rect.y0 = top + 5;
+    floorplan::check(&floorplan, &description.ports).unwrap();
+    floorplan.pins.iter_mut().find(|p| p.name == "vcm").unwrap().layer = "Metal 5".into();
+    let error = format!("{:#}", floorplan::check(&floorplan, &description.ports).unwrap_err());
+    assert_eq!(error, "pin vcm: unknown layer 'Metal 5'");
+}
+
+/// The bottom strip's stacks at the axis and at 10 um right of it, with trim[2] (centred 8 um right of the axis)
+/// moved right until its edge lies STACK_CLEAR (0.4 um) from the second stack's pads, and 5 nm further.
+#[test]
+fn a_stack_keeps_clear_of_a_pin_of_another_net() {
+    let (_, floorplan) = placed();
+    let y = floorplan.taps.last().unwrap().rect.center_y();
+    let axis = floorplan.axis;
+    let has = |floorplan: &Floorplan, x: i32| floorplan::stacks(floorplan).iter().any(|s| s.0 == x && s.1 == y);
+    assert!(!has(&floorplan, axis), "the bottom strip has a stack on vcm");
+    assert!(has(&floorplan, axis + 10_000) && has(&floorplan, axis - 10_000));
+    let above = floorplan.taps[floorplan.taps.len() - 2].rect.center_y();
+    assert!(floorplan::stacks(&floorplan).iter().any(|s| s.0 == axis && s.1 == above), "the strip above lost its stack");
+    let moved = |dx: i32| {
+        let mut floorplan = floorplan.clone();
+        let pin = floorplan.pins.iter_mut().find(|p| p.name == "trim[2]").unwrap();
+        pin.rect = pin.rect.shifted(dx, 0);
+        assert_eq!(pin.rect.x1, axis + 10_000 - 200 - 400 + dx - 900);
+        floorplan
+    };
+    assert!(has(&moved(900), axis + 10_000), "a pin 0.4 um from the pads leaves the stack");
+    assert!(!has(&moved(905), axis + 10_000), "a pin 0.395 um from the pads keeps the stack");
 }
 
 // LATCH-UP
@@ -301,4 +345,44 @@ fn no_metal5_of_the_top_cell_crosses_the_capacitor_array() {
     assert!(metal5 > 20, "the top cell draws {metal5} Metal5 shapes");
     let rails: Vec<&str> = floorplan.straps.iter().map(|s| s.net.as_str()).collect();
     assert!(rails.contains(&"vdd") && rails.contains(&"vss"));
+}
+
+/// The top cell's boundaries on one layer and datatype, as rectangles.
+fn top_boxes(library: &GdsLibrary, top: &str, layer: i16, datatype: i16) -> Vec<Rect> {
+    let cell = library.structs.iter().find(|s| s.name == top).unwrap();
+    let mut boxes = Vec::new();
+    for element in &cell.elems {
+        if let GdsElement::GdsBoundary(b) = element
+            && b.layer == layer
+            && b.datatype == datatype
+        {
+            let xs = b.xy.iter().map(|p| p.x);
+            let ys = b.xy.iter().map(|p| p.y);
+            boxes.push(Rect::new(xs.clone().min().unwrap(), ys.clone().min().unwrap(), xs.max().unwrap(), ys.max().unwrap()));
+        }
+    }
+    boxes
+}
+
+/// Metal of the top cell on a signal pin's layer that touches the pin, other than the pin's own shape, joins the
+/// pin to another net: the top cell draws only the rails' strips, stacks and straps and the internal nets' labels.
+/// The bottom vss strip's stack on the axis lay on the vcm pin until the stacks kept clear of pins.
+#[test]
+fn no_signal_pin_touches_other_metal_of_the_top_cell() {
+    let (_, floorplan) = placed();
+    let library = GdsLibrary::load(built().join("fdota/fdota.gds")).unwrap();
+    let mut seen = 0;
+    for pin in floorplan.pins.iter().filter(|p| p.name != "vdd" && p.name != "vss") {
+        let layer = layers::by_name(&pin.layer).unwrap();
+        let p = pin.rect;
+        for shape in top_boxes(&library, "fdota", layer.number, layer.datatype) {
+            if shape == p {
+                seen += 1;
+                continue;
+            }
+            let apart = shape.x1 < p.x0 || p.x1 < shape.x0 || shape.y1 < p.y0 || p.y1 < shape.y0;
+            assert!(apart, "{} {shape:?} touches pin {} at {p:?}", pin.layer, pin.name);
+        }
+    }
+    assert_eq!(seen, 13, "the top cell draws each signal pin's shape once");
 }

@@ -30,6 +30,7 @@ const STRAP: i32 = 1_600; // Metal5 strap over a tie strip
 const TAP_IN: i32 = 1_500; // tie strips end this far from the side edges
 const BAR: i32 = 1_200; // Metal5 bars at the side edges join each rail's straps
 const STACK_PITCH: i32 = 10_000; // via stacks along a tie strip
+const STACK_CLEAR: i32 = TRACK_SPACE; // a via stack's pads to a pin of another net, M2.b to M4.b with a margin
 const PIN: i32 = 1_000;
 const PIN_PITCH: i32 = 4_000; // pins along the bottom edge
 pub const LATCH_UP_REACH: i32 = 20_000; // LU.b
@@ -717,8 +718,13 @@ fn overlap(a: &Rect, b: &Rect) -> bool {
     a.x0 < b.x1 && b.x0 < a.x1 && a.y0 < b.y1 && b.y0 < a.y1
 }
 
-/// Refuses a floorplan whose items overlap, whose pins leave the edge, or whose NWell band holds an item of the
-/// wrong well, naming the two parts.
+/// Overlapping or abutting, which joins two shapes of one layer.
+fn touch(a: &Rect, b: &Rect) -> bool {
+    a.x0 <= b.x1 && b.x0 <= a.x1 && a.y0 <= b.y1 && b.y0 <= a.y1
+}
+
+/// Refuses a floorplan whose items overlap, whose pins leave the edge or lie on the top cell's metal of another
+/// net, or whose NWell band holds an item of the wrong well, naming the two parts.
 pub fn check(floorplan: &Floorplan, ports: &[String]) -> Result<()> {
     let items = &floorplan.items;
     for (index, a) in items.iter().enumerate() {
@@ -748,24 +754,54 @@ pub fn check(floorplan: &Floorplan, ports: &[String]) -> Result<()> {
     for port in ports {
         ensure!(floorplan.pins.iter().any(|p| p.name == *port), "port {port} has no pin on the block's edge");
     }
+    let drawn = top_drawing(floorplan)?;
+    for pin in &floorplan.pins {
+        layers::by_name(&pin.layer).with_context(|| format!("pin {}", pin.name))?;
+        for shape in &drawn.shapes {
+            let net = shape.net.as_deref().unwrap_or("no net");
+            ensure!(
+                !(shape.layer == pin.layer && net != pin.name && touch(&shape.rect, &pin.rect)),
+                "pin {} lies on {net} {} at {:?}",
+                pin.name,
+                shape.layer,
+                shape.rect
+            );
+        }
+    }
     Ok(())
 }
 
 // DRAWING
+
+/// The via stacks that tie each strip up to its strap: every STACK_PITCH from the axis, less any whose pads would
+/// come within STACK_CLEAR of a pin of another net, as the bottom strip's stack on the axis would on vcm.
+pub fn stacks(floorplan: &Floorplan) -> Vec<(i32, i32, String)> {
+    let mut stacks = Vec::new();
+    for tap in &floorplan.taps {
+        let y = tap.rect.center_y();
+        let reach = (tap.rect.x1 - floorplan.axis) - VIA_N_PAD;
+        let count = reach / STACK_PITCH;
+        for k in -count..=count {
+            let x = floorplan.axis + k * STACK_PITCH;
+            let keep_out = Rect::around(x, y, VIA_N_PAD, VIA_N_PAD).enlarged(STACK_CLEAR, STACK_CLEAR);
+            if floorplan.pins.iter().any(|p| p.name != tap.net && overlap(&p.rect, &keep_out)) {
+                continue;
+            }
+            stacks.push((x, y, tap.net.clone()));
+        }
+    }
+    stacks
+}
 
 /// The top cell's own shapes: tie strips with their via stacks, straps, the NWell band and the labels' metal.
 fn top_drawing(floorplan: &Floorplan) -> Result<Drawing> {
     let mut drawing = Drawing::new();
     for tap in &floorplan.taps {
         drawing.tie(tap.rect, 0, tap.psd, &tap.net);
-        let y = tap.rect.center_y();
-        let reach = (tap.rect.x1 - floorplan.axis) - VIA_N_PAD;
-        let count = reach / STACK_PITCH;
-        for k in -count..=count {
-            let x = floorplan.axis + k * STACK_PITCH;
-            drawing.via1(x, y, &tap.net);
-            drawing.stack_to_metal5(x, y, &tap.net);
-        }
+    }
+    for (x, y, net) in stacks(floorplan) {
+        drawing.via1(x, y, &net);
+        drawing.stack_to_metal5(x, y, &net);
     }
     for strap in &floorplan.straps {
         drawing.add(layers::by_name(&strap.layer)?, strap.rect, Some(&strap.net));

@@ -174,7 +174,7 @@ writes the report build/fdota/sizing.md; `block fdota` writes the same report be
 | vcm | output common-mode reference |
 | ibias | 10 µA bias input, into a diode-connected sg13_hv_nmos |
 | phi1, phi2 | CMFB clock phases |
-| trim[4:0] | trim code; each bit steers its DAC units to xp when set and to xn when clear |
+| trim[4:0] | trim code at vdd logic levels (0 V and vdd); each bit steers its DAC units to xp when set and to xn when clear |
 | vdd, vss | 3.3 V supply and ground |
 
 The gate of the CMFB sinks M10 and M11 is the internal net cmc, which a bench reaches as xdut.cmc. vbn_ref, the voltage that Cs samples in phi1, comes from a replica of half an output branch at half its current, four units of M4, M6, M8 and M10 (`[replica] units` in specs/fdota.toml), with a replica input device at vcm so that its tail units see the tail's VDS. The replica started at one unit per device; the row cm_error_mc then missed (see Trim calibration), and four units brought σ of cmc - vbn_ref from about 5 mV to about 3 mV for 30 µA more supply. To give the row margin at the same currents, the NMOS bias units (the tail, the replica tail, the ibias diode, the vbp and vcp pulls and the DAC's reference sink) went from L = 2 µm to 4 µm, and the sinks M10, M11 and the replica M10 from gm/ID 5 to 8, which divides every current error by 1.6 where it reaches their gate. Both are now the same unit, 8.66u/4u at 5 µA, and σ of cmc - vbn_ref is about 1.3 mV. Cc and Cs are 400 fF each, two half units of cap_cmim, and each CMFB switch is a transmission gate of the kit's smallest sg13_hv devices, 0.3u/0.45u. The switches on cmc leave part of their channel charge on Cc when phi2 ends, and the output common mode moves by that charge over Cc (see Clocked step).
@@ -357,7 +357,7 @@ tests/crossings.rs runs scripts/crossings.py on two made-up crossings (tests/cas
 | 11 | the trim and clock inverters' NMOS, with the CMFB switches XT1N, XT2N, XT5N, XT6N left and their partners right | substrate |
 | 12 | the inverters' PMOS, with the CMFB switches' PMOS in the same order | own NWell each |
 
-Each row of loose units is a structure of its own (fdota_row_NAME) with a dummy of the end unit's size at both ends, one ThickGateOx and pSD over its units, a gate contact on each unit and a closed body ring, as a pair row has. A p-side row and its partner row sit at mirrored places beside the part in the middle, each unit at the mirrored x of its partner. A tie strip runs across the block above and below every level, n+ in the NWell band and p+ below it, with a Metal5 strap over it, tied down every 10 µm by via stacks from Metal1 to Metal5. Metal5 bars at both sides join the straps of each rail, and the top and bottom straps are the vdd and vss pins. No Metal5 crosses cmfb_caps, whose bottom plates are Metal5. inp and outp are Metal3 pins on the left edge, at the height of pair_in's inp and casc_n's outp, with inn and outn as their mirror images on the right; ibias, trim[4], trim[3], phi1, vcm, phi2, trim[2], trim[1] and trim[0] are Metal4 pins along the bottom, 4 µm apart with vcm on the axis. xp and xn are labelled on pair_in's ports, cmc and vbn_ref on sink_n's, each on a top-cell shape over the port. The cells are placed as label-free copies, so labels stand in the top cell alone.
+Each row of loose units is a structure of its own (fdota_row_NAME) with a dummy of the end unit's size at both ends, one ThickGateOx and pSD over its units, a gate contact on each unit and a closed body ring, as a pair row has. A p-side row and its partner row sit at mirrored places beside the part in the middle, each unit at the mirrored x of its partner. A tie strip runs across the block above and below every level, n+ in the NWell band and p+ below it, with a Metal5 strap over it, tied down by via stacks from Metal1 to Metal5 every 10 µm from the axis. A stack whose pads would come within 0.4 µm of a pin of another net is left out, which on the bottom vss strip is the one on the axis, under vcm. Metal5 bars at both sides join the straps of each rail, and the top and bottom straps are the vdd and vss pins. No Metal5 crosses cmfb_caps, whose bottom plates are Metal5. inp and outp are Metal3 pins on the left edge, at the height of pair_in's inp and casc_n's outp, with inn and outn as their mirror images on the right; ibias, trim[4], trim[3], phi1, vcm, phi2, trim[2], trim[1] and trim[0] are Metal4 pins along the bottom, 4 µm apart with vcm on the axis. xp and xn are labelled on pair_in's ports, cmc and vbn_ref on sink_n's, each on a top-cell shape over the port. The cells are placed as label-free copies, so labels stand in the top cell alone.
 
 The placed block is 94.18 by 416.09 µm, 39,187 µm² (doc/fdota_floorplan.md, `make cells` at this commit), against the area row's 40,000 µm². Until the block is routed and passes lvs, fdota's layout and LEF stay empty in signoff/fdota.toml ([vars] fdota_layout and fdota_lef), so the main run keeps every row on the schematic. `make placed` sets them for one run:
 
@@ -366,7 +366,7 @@ The placed block is 94.18 by 416.09 µm, 39,187 µm² (doc/fdota_floorplan.md, `
 
 and the stage fails on any failed item, on a run that judged no fdota item and on any verdict but PARTIAL. The kit's DRC deck takes 9 to 10 s for all cells and the block on two cores.
 
-`block` refuses a floorplan in which two items overlap, a pin leaves the block's edge or a port has none, or an item of NMOS devices lies in the NWell band, naming both parts in one line, and it refuses a block in which any N+ Activ in the substrate lies more than 20 µm from a pSD tie (LU.b), with nothing written. tests/floorplan.rs edits the placed floorplan into each of these, measures the block's latch-up reach (ties and Activ at 20.000 and 20.005 µm, unequal reaches in both orders, no tie at all) and holds that a small block of two cells whose labels g lie on different nets, and the placed block itself, carry labels in the top cell only. tests/placed_stage.rs reads hand-written reports in tests/cases/placed_stage and runs `make placed` on a copy of the placed block with one Metal1 square of 100 nm, which fails drc (M1.a and M1.d) and lef.
+`block` refuses a floorplan in which two items overlap, a pin leaves the block's edge, touches the top cell's metal of another net or has an unknown layer, a port has no pin, or an item of NMOS devices lies in the NWell band, naming both parts in one line, and it refuses a block in which any N+ Activ in the substrate lies more than 20 µm from a pSD tie (LU.b), with nothing written. tests/floorplan.rs edits the placed floorplan into each of these (a pin on a strap abutting it and 5 nm from it among them), holds the stacks clear of a pin 0.4 µm from their pads and drops one 5 nm nearer, reads that no signal pin of the placed GDS touches other metal of the top cell, measures the block's latch-up reach (ties and Activ at 20.000 and 20.005 µm, unequal reaches in both orders, no tie at all) and holds that a small block of two cells whose labels g lie on different nets, and the placed block itself, carry labels in the top cell only. tests/placed_stage.rs reads hand-written reports in tests/cases/placed_stage and runs `make placed` on a copy of the placed block with one Metal1 square of 100 nm, which fails drc (M1.a and M1.d) and lef.
 
 ### Critical nets
 
