@@ -12,7 +12,8 @@ use gds21::{GdsBoundary, GdsElement, GdsLibrary, GdsPoint, GdsStruct, GdsStructR
 use pattern_tiler::fdota::block::BlockPlacement;
 use pattern_tiler::fdota::floorplan::{self, Floorplan, Item, ItemKind, Pin, Side, Well};
 use pattern_tiler::geom::Rect;
-use pattern_tiler::layers;
+use pattern_tiler::layers::{self, Layer};
+use pattern_tiler::leaf::extent;
 
 /// The block built once from the committed inputs into a scratch folder.
 fn built() -> &'static Path {
@@ -110,7 +111,7 @@ fn a_pin_on_metal_of_another_net_is_named() {
 }
 
 /// The bottom strip's stacks at the axis and at 10 um right of it, with trim[2] (centred 8 um right of the axis)
-/// moved right until its edge lies STACK_CLEAR (0.4 um) from the second stack's pads, and 5 nm further.
+/// moved right until its edge lies STACK_CLEAR (0.4 um) from the second stack's pads, and 5 nm nearer.
 #[test]
 fn a_stack_keeps_clear_of_a_pin_of_another_net() {
     let (_, floorplan) = placed();
@@ -121,15 +122,15 @@ fn a_stack_keeps_clear_of_a_pin_of_another_net() {
     assert!(has(&floorplan, axis + 10_000) && has(&floorplan, axis - 10_000));
     let above = floorplan.taps[floorplan.taps.len() - 2].rect.center_y();
     assert!(floorplan::stacks(&floorplan).iter().any(|s| s.0 == axis && s.1 == above), "the strip above lost its stack");
-    let moved = |dx: i32| {
+    let pads_left = axis + 10_000 - 200; // the stack's 0.4 um pads
+    let with_pin_at = |x1: i32| {
         let mut floorplan = floorplan.clone();
         let pin = floorplan.pins.iter_mut().find(|p| p.name == "trim[2]").unwrap();
-        pin.rect = pin.rect.shifted(dx, 0);
-        assert_eq!(pin.rect.x1, axis + 10_000 - 200 - 400 + dx - 900);
+        pin.rect = pin.rect.shifted(x1 - pin.rect.x1, 0);
         floorplan
     };
-    assert!(has(&moved(900), axis + 10_000), "a pin 0.4 um from the pads leaves the stack");
-    assert!(!has(&moved(905), axis + 10_000), "a pin 0.395 um from the pads keeps the stack");
+    assert!(has(&with_pin_at(pads_left - 400), axis + 10_000), "a pin 0.4 um from the pads drops the stack");
+    assert!(!has(&with_pin_at(pads_left - 395), axis + 10_000), "a pin 0.395 um from the pads leaves the stack in");
 }
 
 // LATCH-UP
@@ -328,40 +329,26 @@ fn no_metal5_of_the_top_cell_crosses_the_capacitor_array() {
     let (_, floorplan) = placed();
     let caps = floorplan.items.iter().find(|i| i.gds == "cmfb_caps").unwrap().bbox;
     let library = GdsLibrary::load(built().join("fdota/fdota.gds")).unwrap();
-    let top = library.structs.iter().find(|s| s.name == "fdota").unwrap();
-    let mut metal5 = 0;
-    for element in &top.elems {
-        if let GdsElement::GdsBoundary(b) = element
-            && b.layer == 67
-        {
-            let xs = b.xy.iter().map(|p| p.x);
-            let ys = b.xy.iter().map(|p| p.y);
-            let shape = Rect::new(xs.clone().min().unwrap(), ys.clone().min().unwrap(), xs.max().unwrap(), ys.max().unwrap());
-            let apart = shape.x1 <= caps.x0 || caps.x1 <= shape.x0 || shape.y1 <= caps.y0 || caps.y1 <= shape.y0;
-            assert!(apart, "Metal5 {shape:?} crosses cmfb_caps at {caps:?}");
-            metal5 += 1;
-        }
+    let metal5 = top_boxes(&library, "fdota", layers::METAL5);
+    for shape in &metal5 {
+        let apart = shape.x1 <= caps.x0 || caps.x1 <= shape.x0 || shape.y1 <= caps.y0 || caps.y1 <= shape.y0;
+        assert!(apart, "Metal5 {shape:?} crosses cmfb_caps at {caps:?}");
     }
-    assert!(metal5 > 20, "the top cell draws {metal5} Metal5 shapes");
+    assert!(metal5.len() > 20, "the top cell draws {} Metal5 shapes", metal5.len());
     let rails: Vec<&str> = floorplan.straps.iter().map(|s| s.net.as_str()).collect();
     assert!(rails.contains(&"vdd") && rails.contains(&"vss"));
 }
 
-/// The top cell's boundaries on one layer and datatype, as rectangles.
-fn top_boxes(library: &GdsLibrary, top: &str, layer: i16, datatype: i16) -> Vec<Rect> {
+/// The bounding boxes of the top cell's boundaries on one layer.
+fn top_boxes(library: &GdsLibrary, top: &str, layer: Layer) -> Vec<Rect> {
     let cell = library.structs.iter().find(|s| s.name == top).unwrap();
-    let mut boxes = Vec::new();
-    for element in &cell.elems {
-        if let GdsElement::GdsBoundary(b) = element
-            && b.layer == layer
-            && b.datatype == datatype
-        {
-            let xs = b.xy.iter().map(|p| p.x);
-            let ys = b.xy.iter().map(|p| p.y);
-            boxes.push(Rect::new(xs.clone().min().unwrap(), ys.clone().min().unwrap(), xs.max().unwrap(), ys.max().unwrap()));
-        }
-    }
-    boxes
+    cell.elems
+        .iter()
+        .filter_map(|e| match e {
+            GdsElement::GdsBoundary(b) if b.layer == layer.number && b.datatype == layer.datatype => extent(&b.xy),
+            _ => None,
+        })
+        .collect()
 }
 
 /// Metal of the top cell on a signal pin's layer that touches the pin, other than the pin's own shape, joins the
@@ -373,9 +360,8 @@ fn no_signal_pin_touches_other_metal_of_the_top_cell() {
     let library = GdsLibrary::load(built().join("fdota/fdota.gds")).unwrap();
     let mut seen = 0;
     for pin in floorplan.pins.iter().filter(|p| p.name != "vdd" && p.name != "vss") {
-        let layer = layers::by_name(&pin.layer).unwrap();
         let p = pin.rect;
-        for shape in top_boxes(&library, "fdota", layer.number, layer.datatype) {
+        for shape in top_boxes(&library, "fdota", layers::by_name(&pin.layer).unwrap()) {
             if shape == p {
                 seen += 1;
                 continue;
